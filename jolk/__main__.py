@@ -1,0 +1,5 @@
+import sys
+
+from jolk.cli import main
+
+sys.exit(main())

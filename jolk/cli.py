@@ -1,0 +1,104 @@
+# Jolk command line
+
+import argparse
+import sys
+from pathlib import Path
+
+from jolk import consistency, kit, kitlib, leakage, liberty, netlist, report
+from jolk.ngspice import SimulationError
+
+ERRORS = (kit.KitError, kitlib.LibertyError, kitlib.LefError, netlist.NetlistError, SimulationError,
+          consistency.ConsistencyError, ValueError)
+
+
+def characterise(args) -> int:
+    netlist_path = args.build / "netlist" / f"{netlist.short_name(args.cell)}.sp"
+    records = leakage.characterise(args.cell, args.corner, netlist_path, args.build)
+    print(f"jolk: {args.cell} at {args.corner}: {len(records)} operating points accepted")
+    return 0
+
+
+def header(args) -> int:
+    process, temp, vdd = kit.parse_liberty_corner(args.corner)
+    source = kitlib.kit_source(process, vdd)
+    text = kitlib.render_header(kitlib.read_header(source), f"jolk__{args.corner}", temp)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    print(f"jolk: header of jolk__{args.corner} from {source.name}")
+    return 0
+
+
+def fragment(args) -> int:
+    liberty.write_fragment(args.cell, args.corner, args.table, args.out)
+    print(f"jolk: {args.cell} at {args.corner} -> {args.out}")
+    return 0
+
+
+def check_when(args) -> int:
+    tables = {}
+    for table in args.table:
+        records = leakage.read_csv(table)
+        tables[records[0]["cell"]] = table
+    failed = 0
+    for library in args.library:
+        faults = consistency.check(library, tables)
+        for fault in faults:
+            print(f"jolk: {library.name}: {fault}")
+        print(f"jolk: {library.name}: when consistency {'failed' if faults else 'passed'}")
+        failed += len(faults)
+    return 1 if failed else 0
+
+
+def write_report(args) -> int:
+    report.write(args.table, args.out)
+    print(f"jolk: report -> {args.out}")
+    return 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="jolk", description="Standby leakage of sky130_fd_sc_hd cells.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("netlist", help="flatten kit cells")
+    command.add_argument("--out", type=Path, required=True)
+    command.add_argument("cells", nargs="+")
+    command.set_defaults(run=lambda args: netlist.main(["--out", str(args.out), *args.cells]))
+
+    command = commands.add_parser("characterise", help="prepare states and run the leakage loop")
+    command.add_argument("cell")
+    command.add_argument("--corner", choices=sorted(kit.CORNERS), required=True)
+    command.add_argument("--build", type=Path, default=Path("build"))
+    command.set_defaults(run=characterise)
+
+    command = commands.add_parser("header", help="write a library header from the kit's")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--out", type=Path, required=True)
+    command.set_defaults(run=header)
+
+    command = commands.add_parser("fragment", help="write one cell's Liberty at one corner")
+    command.add_argument("cell")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--table", type=Path, required=True)
+    command.add_argument("--out", type=Path, required=True)
+    command.set_defaults(run=fragment)
+
+    command = commands.add_parser("check-when", help="check written when strings against the loop")
+    command.add_argument("library", type=Path, nargs="+")
+    command.add_argument("--table", type=Path, nargs="+", required=True)
+    command.set_defaults(run=check_when)
+
+    command = commands.add_parser("report", help="write the leakage report")
+    command.add_argument("table", type=Path, nargs="+")
+    command.add_argument("--out", type=Path, required=True)
+    command.set_defaults(run=write_report)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except ERRORS as error:
+        print(f"jolk: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

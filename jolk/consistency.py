@@ -1,0 +1,76 @@
+# When-string consistency of written Liberty
+
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from jolk import kitlib, leakage, states
+
+# Written values carry seven digits
+RELATIVE = 1e-6
+
+
+class ConsistencyError(RuntimeError):
+    pass
+
+
+def text(value) -> str:
+    return str(value).strip().strip('"')
+
+
+def library_cells(path: Path) -> tuple[float, float, dict]:
+    """Temperature, leakage unit in watts and each cell's written leakage by when string."""
+    if not path.is_file():
+        raise ConsistencyError(f"missing Liberty file {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise ConsistencyError(f"{path}: cannot be parsed ({error})") from None
+
+    conditions = library.get_groups("operating_conditions")
+    if len(conditions) != 1:
+        raise ConsistencyError(f"{path}: {len(conditions)} operating_conditions groups")
+    temp = float(conditions[0]["temperature"])
+    unit = kitlib.power_unit(path, text(library["leakage_power_unit"]))
+
+    cells = {}
+    for cell in library.get_groups("cell"):
+        name = text(cell.args[0])
+        written = {}
+        for group in cell.get_groups("leakage_power"):
+            when = text(group["when"])
+            if when in written:
+                raise ConsistencyError(f"{path}: {name} writes {when} twice")
+            written[when] = float(group["value"]) * unit
+        cells[name] = written
+    return temp, unit, cells
+
+
+def check(path: Path, tables: dict[str, Path]) -> list[str]:
+    """Every written when string is reachable and carries the loop's measurement of that state.
+
+    Returns the faults found; an empty list passes.
+    """
+    temp, unit, cells = library_cells(path)
+    faults = []
+    for cell, written in cells.items():
+        if cell not in tables:
+            raise ConsistencyError(f"{path}: no leakage table for {cell}")
+        measured = {record["when"]: record["power"] for record in leakage.read_csv(tables[cell])
+                    if record["temp"] == temp}
+        if not measured:
+            raise ConsistencyError(f"{tables[cell]}: no records at {temp:g} C")
+
+        for when, value in written.items():
+            if not states.reachable(cell, when):
+                faults.append(f"{cell}: {when} is not reachable under the cell's function")
+                continue
+            if when not in measured:
+                faults.append(f"{cell}: {when} was not measured at {temp:g} C")
+                continue
+            if abs(value - measured[when]) > RELATIVE * abs(measured[when]):
+                faults.append(f"{cell}: {when} is written as {value:.6e} W but measured {measured[when]:.6e} W")
+        for when in measured:
+            if when not in written:
+                faults.append(f"{cell}: state {when} is not written")
+    return faults

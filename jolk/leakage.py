@@ -1,0 +1,317 @@
+# State preparation and leakage runs
+
+import csv
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from jolk import kit, netlist, ngspice, states
+from jolk.ngspice import SimulationError
+
+RAILS = ("VPWR", "VGND", "VPB", "VNB")
+GROUNDS = ("VGND", "VNB")
+
+# Preparation transient
+CLOCK_EDGES_NS = (4.0, 8.0, 12.0)
+RELEASE_NS = 1.0
+RISE_NS = 0.1
+CLOCK_MOVE_NS = 16.0
+DATA_MOVE_NS = 18.0
+STOP_NS = 22.0
+PREPARE_TEMP = 25.0
+
+# Acceptance of an operating point
+BALANCE_FLOOR_A = 1e-15
+BALANCE_SHARE = 1e-3
+LEVEL_SHARE = 0.10
+
+
+@dataclass
+class Job:
+    cell: str
+    corner: str
+    netlist: Path
+    run_dir: Path
+    cache_dir: Path
+
+    @property
+    def function(self) -> states.CellFunction:
+        return states.function(self.cell)
+
+    @property
+    def vdd(self) -> float:
+        return kit.CORNERS[self.corner].vdd
+
+
+def rail_level(pin: str, vdd: float) -> float:
+    return 0.0 if pin in GROUNDS else vdd
+
+
+def pattern_label(pattern: tuple) -> str:
+    return ",".join(f"{name}={value}" for name, value in pattern)
+
+
+def load_cell(path: Path, cell: str) -> netlist.Subckt:
+    library = netlist.read_library(path)
+    full = states.function(cell).full_name
+    if full not in library:
+        raise SimulationError(f"{path} holds no subcircuit {full}")
+    return library[full]
+
+
+def inner_nodes(subckt: netlist.Subckt) -> list[str]:
+    ports = {port.upper() for port in subckt.ports}
+    nodes = {}
+    for device in subckt.devices:
+        for node in device.nodes:
+            if node.upper() not in ports:
+                nodes[node] = None
+    return sorted(nodes)
+
+
+def pwl(points: list[tuple[float, float]]) -> str:
+    return "pwl(" + " ".join(f"{time:g}n {level:g}" for time, level in points) + ")"
+
+
+def write_wave(kind, pattern: dict, vdd: float) -> list[tuple[float, float]]:
+    if kind == "clock":
+        points, level = [(0.0, 0.0)], 0.0
+        for edge in CLOCK_EDGES_NS:
+            points += [(edge, level), (edge + RISE_NS, vdd - level)]
+            level = vdd - level
+        return points
+    if kind == "release":
+        return [(0.0, 0.0), (RELEASE_NS, 0.0), (RELEASE_NS + RISE_NS, vdd)]
+    if isinstance(kind, str):
+        return [(0.0, vdd * pattern[kind])]
+    return [(0.0, vdd * kind)]
+
+
+def write_end(kind, pattern: dict) -> int:
+    if kind in ("clock", "release"):
+        return 1
+    if isinstance(kind, str):
+        return pattern[kind]
+    return kind
+
+
+def check_level(label: str, name: str, value: float, wanted: int, vdd: float) -> None:
+    target = vdd * wanted
+    if abs(value - target) > LEVEL_SHARE * vdd:
+        raise SimulationError(f"{label}: {name} is {value:.4g} V, not within 10% of {target:g} V")
+
+
+# State preparation
+
+def settle_wave(kind, pattern: dict, level: int, vdd: float) -> list[tuple[float, float]]:
+    """The write sequence, then the move to the state's own input level."""
+    points = write_wave(kind, pattern, vdd)
+    start = write_end(kind, pattern)
+    moved = CLOCK_MOVE_NS if kind == "clock" else DATA_MOVE_NS
+    return points + [(moved, vdd * start), (moved + RISE_NS, vdd * level)]
+
+
+def prepare(job: Job) -> dict:
+    """Nodeset table of every state, from a transient that writes its stored pattern and then
+    moves the inputs to the state's levels."""
+    function = job.function
+    subckt = load_cell(job.netlist, job.cell)
+    nodes = inner_nodes(subckt)
+    table = states.states(job.cell)
+
+    copies = []
+    for index, state in enumerate(table):
+        stored = dict(state.pattern)
+        sources = []
+        nets = {pin: pin if pin in RAILS else f"{pin}_p{index}" for pin in subckt.ports}
+        for pin in function.inputs:
+            wave = settle_wave(function.write[pin], stored, state.inputs[pin], job.vdd)
+            sources.append(f"v{pin}_p{index} {nets[pin]} 0 {pwl(wave)}")
+        probes = [f"v(xp{index}.{node})[last]" for node in nodes]
+        probes += [f"v({nets[pin]})[last]" for pin in function.outputs]
+        copies.append({
+            "index": index,
+            "label": state.when,
+            "sources": sources,
+            "instance": f"xp{index} " + " ".join(nets[pin] for pin in subckt.ports) + f" {subckt.name}",
+            "probes": ngspice.chunks(probes),
+            "probe_names": probes,
+        })
+
+    deck = ngspice.render(
+        "prepare.sp.j2",
+        cell=subckt.name,
+        corner=job.corner,
+        model_lib=kit.model_lib(),
+        section=job.corner,
+        temp=PREPARE_TEMP,
+        netlist=job.netlist.read_text(),
+        vdd=job.vdd,
+        copies=copies,
+        step="10p",
+        stop=f"{STOP_NS:g}n",
+    )
+    log = ngspice.simulate(deck, job.run_dir, job.cache_dir)
+    found = ngspice.sections(log)
+    nodesets = {}
+    for copy, state in zip(copies, table):
+        label = f"{job.cell} {job.corner} preparation of {state.when}"
+        if str(copy["index"]) not in found:
+            raise SimulationError(f"{label}: no values in the log")
+        values = ngspice.printed_values(found[str(copy["index"])], copy["probe_names"], label)
+        levels = {node: values[f"v(xp{copy['index']}.{node})[last]"] for node in nodes}
+        for pin in function.outputs:
+            levels[pin] = values[f"v({pin}_p{copy['index']})[last]"]
+
+        # Check the state reached
+        for pin, wanted in state.outputs.items():
+            check_level(label, pin, levels[pin], wanted, job.vdd)
+        for node, wanted in states.node_levels(job.cell, state).items():
+            check_level(label, node, levels[node], wanted, job.vdd)
+        nodesets[state.when] = levels
+
+    return nodesets
+
+
+# Leakage runs
+
+def source_power(currents: dict, voltages: dict) -> float:
+    """Power delivered by every source into the cell."""
+    return sum(voltages[name] * currents[name] for name in currents)
+
+
+def measure(job: Job, nodesets: dict, temps=kit.TEMPS) -> list[dict]:
+    """Rail and input currents of every state at every temperature, in one session."""
+    function = job.function
+    subckt = load_cell(job.netlist, job.cell)
+    nodes = inner_nodes(subckt)
+    sources = list(RAILS) + list(function.inputs)
+
+    parameters = {node: f"n{index}" for index, node in enumerate(nodes + list(function.outputs))}
+    probe_of = {node: f"xdut.{node}" for node in nodes}
+    probe_of.update({pin: pin for pin in function.outputs})
+    node_rows = [{"param": parameters[node], "probe": probe_of[node]} for node in parameters]
+
+    table = states.states(job.cell)
+    groups = []
+    for index, state in enumerate(table):
+        if state.when not in nodesets:
+            raise SimulationError(f"{job.cell} {job.corner}: no nodeset table for {state.when}")
+        groups.append({
+            "index": index,
+            "label": state.when,
+            "nodeset": [{"param": parameters[node], "value": f"{nodesets[state.when][node]:.9g}"}
+                        for node in parameters],
+            "sources": [(pin, f"{job.vdd * level:g}") for pin, level in state.inputs.items()],
+        })
+
+    stored_nodes = list(function.stored_nodes)
+    current_names = [f"i(v{name})" for name in sources]
+    level_names = [f"v({pin})" for pin in function.outputs] + [f"v(xdut.{node})" for node in stored_nodes]
+    deck = ngspice.render(
+        "leakage.sp.j2",
+        cell=subckt.name,
+        corner=job.corner,
+        model_lib=kit.model_lib(),
+        section=job.corner,
+        netlist=job.netlist.read_text(),
+        vdd=job.vdd,
+        inputs=function.inputs,
+        instance="xdut " + " ".join(subckt.ports) + f" {subckt.name}",
+        nodes=node_rows,
+        states=groups,
+        temps=[f"{temp:g}" for temp in temps],
+        probes=ngspice.chunks(current_names + level_names),
+    )
+    log = ngspice.simulate(deck, job.run_dir, job.cache_dir)
+    found = ngspice.sections(log)
+    voltages = {name: rail_level(name, job.vdd) for name in RAILS}
+    records = []
+    for index, state in enumerate(table):
+        voltages.update({pin: job.vdd * level for pin, level in state.inputs.items()})
+        for temp in temps:
+            label = f"{job.cell} {job.corner} state {state.when} at {temp:g} C"
+            marker = f"{index} {temp:g}"
+            if marker not in found:
+                raise SimulationError(f"{label}: no values in the log")
+            values = ngspice.printed_values(found[marker], current_names + level_names, label)
+
+            # Current into the cell at each pin
+            currents = {name: -values[f"i(v{name})"] for name in sources}
+            rail_largest = max(abs(currents[name]) for name in RAILS)
+            balance = sum(currents.values())
+            if abs(balance) > BALANCE_FLOOR_A + BALANCE_SHARE * rail_largest:
+                raise SimulationError(f"{label}: currents sum to {balance:.3e} A")
+
+            for pin, wanted in state.outputs.items():
+                check_level(label, pin, values[f"v({pin})"], wanted, job.vdd)
+            for node, wanted in states.node_levels(job.cell, state).items():
+                check_level(label, node, values[f"v(xdut.{node})"], wanted, job.vdd)
+
+            records.append({
+                "cell": function.full_name,
+                "corner": job.corner,
+                "when": state.when,
+                "pattern": pattern_label(state.pattern),
+                "temp": temp,
+                "currents": currents,
+                "power": source_power(currents, voltages),
+            })
+
+    return records
+
+
+def write_csv(records: list[dict], path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    names = list(records[0]["currents"])
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "corner", "when", "pattern", "temp_C"] + [f"I_{name}_A" for name in names]
+                        + ["power_W"])
+        for record in records:
+            writer.writerow([record["cell"], record["corner"], record["when"], record["pattern"],
+                             f"{record['temp']:g}"]
+                            + [f"{record['currents'][name]:.6e}" for name in names]
+                            + [f"{record['power']:.6e}"])
+
+
+def read_csv(path: Path) -> list[dict]:
+    if not path.is_file():
+        raise SimulationError(f"missing leakage table {path}")
+    records = []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        required = {"cell", "corner", "when", "pattern", "temp_C", "power_W"}
+        if reader.fieldnames is None or not required <= set(reader.fieldnames):
+            raise SimulationError(f"{path}: header lacks {sorted(required)}")
+        for number, row in enumerate(reader, start=2):
+            try:
+                records.append({
+                    "cell": row["cell"],
+                    "corner": row["corner"],
+                    "when": row["when"],
+                    "pattern": row["pattern"],
+                    "temp": float(row["temp_C"]),
+                    "currents": {name[2:-2]: float(value) for name, value in row.items()
+                                 if name.startswith("I_") and name.endswith("_A")},
+                    "power": float(row["power_W"]),
+                })
+            except (TypeError, ValueError):
+                raise SimulationError(f"{path}:{number}: cannot read the row") from None
+    if not records:
+        raise SimulationError(f"{path}: no rows")
+    return records
+
+
+def characterise(cell: str, corner: str, netlist_path: Path, build: Path) -> list[dict]:
+    short = states.function(cell).name
+    cache_dir = build / "cache"
+    preparation = Job(cell, corner, netlist_path, build / "run" / f"prepare.{short}.{corner}", cache_dir)
+    nodesets = prepare(preparation)
+    (build / "prepare" / corner).mkdir(parents=True, exist_ok=True)
+    (build / "prepare" / corner / f"{short}.json").write_text(json.dumps(nodesets, indent=1))
+
+    leakage = Job(cell, corner, netlist_path, build / "run" / f"leakage.{short}.{corner}", cache_dir)
+    records = measure(leakage, nodesets)
+    write_csv(records, build / "leakage" / corner / f"{short}.csv")
+    return records

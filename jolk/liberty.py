@@ -1,0 +1,90 @@
+# Liberty cell fragments
+
+from pathlib import Path
+
+from jolk import kit, kitlib, leakage, ngspice, states
+
+FLAGS = ("clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
+
+
+def quoted(value: str) -> str:
+    return f'"{value}"'
+
+
+def leakage_groups(records: list[dict], temp: float, unit: float) -> list[dict]:
+    groups = []
+    for record in records:
+        if record["temp"] != temp:
+            continue
+        groups.append({"when": record["when"], "value": f"{record['power'] / unit:.6e}"})
+    return groups
+
+
+def pin_attributes(pin: dict, function: states.CellFunction) -> list[tuple[str, str]]:
+    attributes = [("direction", pin["direction"])]
+    for flag in FLAGS:
+        if flag in pin:
+            attributes.append((flag, quoted("true" if pin[flag] else "false")))
+    for supply in ("related_power_pin", "related_ground_pin"):
+        if supply in pin:
+            attributes.append((supply, quoted(pin[supply])))
+    if pin["direction"] == "output":
+        if function.group == "ff":
+            attributes.append(("function", quoted("IQ")))
+        else:
+            attributes.append(("state_function", quoted(function.liberty["state_function"])))
+    if pin["direction"] == "internal":
+        attributes.append(("internal_node", quoted(pin["name"])))
+    return attributes
+
+
+def fragment(cell: str, corner: str, records: list[dict], source: str) -> str:
+    """One cell's group at one Liberty corner, from the loop's records at its temperature."""
+    function = states.function(cell)
+    process, temp, vdd = kit.parse_liberty_corner(corner)
+    kit_library = kitlib.kit_source(process, vdd)
+    header = kitlib.read_header(kit_library)
+
+    groups = leakage_groups(records, temp, header.leakage_unit)
+    if not groups:
+        raise ngspice.SimulationError(f"{cell}: no leakage records at {temp:g} C for {corner}")
+    mean = sum(float(group["value"]) for group in groups) / len(groups)
+
+    pg_pins = []
+    for pg in kitlib.kit_pg_pins(kit_library, function.full_name):
+        attributes = [(key, pg[key]) for key in ("pg_type", "voltage_name", "related_bias_pin",
+                                                  "physical_connection") if key in pg]
+        pg_pins.append({"name": pg["name"], "attributes": attributes})
+
+    pins = [{"name": pin["name"], "attributes": pin_attributes(pin, function)}
+            for pin in kitlib.kit_pins(kit_library, function.full_name)]
+
+    statetable = None
+    if "statetable" in function.liberty:
+        inputs, internal, table = function.liberty["statetable"]
+        statetable = {"inputs": inputs, "internal": internal, "table": table}
+    ff = None
+    if function.group == "ff":
+        ff = [(key, function.liberty[key]) for key in ("clear", "clocked_on", "next_state")
+              if key in function.liberty]
+
+    return ngspice.render(
+        "cell.lib.j2",
+        cell=function.full_name,
+        corner=corner,
+        source=source,
+        area=f"{kitlib.lef_area(kit.lef(), function.full_name):.6f}",
+        cell_leakage=f"{mean:.6e}",
+        gating=function.liberty.get("clock_gating_integrated_cell"),
+        pg_pins=pg_pins,
+        leakage=groups,
+        ff=ff,
+        statetable=statetable,
+        pins=pins,
+    )
+
+
+def write_fragment(cell: str, corner: str, table: Path, out: Path) -> None:
+    records = leakage.read_csv(table)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(fragment(cell, corner, records, table.as_posix()))
