@@ -9,13 +9,17 @@ CELLS ?= dfrtp_4 dlclkp_2
 PROCESSES ?= tt
 CORNERS ?= tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80
 
+# Points that the kit ships: gated where Liberty is written, printed at 100 C
+GATED := $(filter tt_025C_1v80 ff_n40C_1v95 ss_n40C_1v60,$(CORNERS))
+REPORTED := $(foreach process,$(PROCESSES),$(filter $(process)_%,tt_100C_1v80 ff_100C_1v95 ss_100C_1v60))
+
 process = $(firstword $(subst _, ,$(1)))
 LIBS := $(CORNERS:%=$(BUILD)/lib/jolk__%.lib)
 TABLES := $(foreach process,$(PROCESSES),$(CELLS:%=$(BUILD)/leakage/$(process)/%.csv))
 LEAKAGE_SOURCES := jolk/leakage.py jolk/ngspice.py jolk/states.py templates/prepare.sp.j2 templates/leakage.sp.j2
 LIBERTY_SOURCES := jolk/liberty.py jolk/kitlib.py jolk/states.py templates/cell.lib.j2
 
-.PHONY: all libs tables check-when report test clean
+.PHONY: all libs tables check-when report sample test clean
 .DELETE_ON_ERROR:
 
 all: libs report check-when
@@ -47,8 +51,8 @@ define corner_rules
 $(BUILD)/lib/$(1)/header.lib: jolk/kitlib.py | $(PYTHON)
 	$(JOLK) header --corner $(1) --out $$@
 
-$(BUILD)/lib/$(1)/%.lib: $(BUILD)/leakage/$(call process,$(1))/%.csv $(LIBERTY_SOURCES)
-	$(JOLK) fragment $$* --corner $(1) --table $$< --out $$@
+$(BUILD)/lib/$(1)/%.lib: $(BUILD)/leakage/$(call process,$(1))/%.csv $(LIBERTY_SOURCES) $(if $(filter $(1),$(GATED)),$(BUILD)/report/kit_$(1).json)
+	$(JOLK) fragment $$* --corner $(1) --table $$< --out $$@ --report-dir $(BUILD)/report
 
 $(BUILD)/lib/jolk__$(1).lib: $(BUILD)/lib/$(1)/header.lib $(CELLS:%=$(BUILD)/lib/$(1)/%.lib)
 	cat $$^ > $$@.tmp
@@ -57,13 +61,21 @@ $(BUILD)/lib/jolk__$(1).lib: $(BUILD)/lib/$(1)/header.lib $(CELLS:%=$(BUILD)/lib
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
+# Kit comparison
+$(BUILD)/report/kit_%.json: $(TABLES) jolk/compare.py
+	$(JOLK) compare --corner $* $(TABLES) --out-dir $(BUILD)/report
+
 check-when: $(LIBS) $(TABLES)
 	$(JOLK) check-when $(LIBS) --table $(TABLES)
 
-report: $(BUILD)/report/leakage.md
+report: $(BUILD)/report/leakage.md $(REPORTED:%=$(BUILD)/report/kit_%.json)
 
 $(BUILD)/report/leakage.md: $(TABLES) jolk/report.py
 	$(JOLK) report $(TABLES) --out $@
+
+# Committed Liberty sample, renewed by hand after a change that moves it
+sample: $(BUILD)/lib/jolk__tt_025C_1v80.lib
+	cp $< lib/jolk__tt_025C_1v80.lib
 
 test: | $(PYTHON)
 	$(PYTHON) -m pytest -v tests

@@ -4,11 +4,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from jolk import consistency, kit, kitlib, leakage, liberty, netlist, report
+from jolk import compare, consistency, kit, kitlib, leakage, liberty, netlist, report
 from jolk.ngspice import SimulationError
 
 ERRORS = (kit.KitError, kitlib.LibertyError, kitlib.LefError, netlist.NetlistError, SimulationError,
-          consistency.ConsistencyError, ValueError)
+          consistency.ConsistencyError, compare.ComparisonError, ValueError)
 
 
 def characterise(args) -> int:
@@ -29,8 +29,22 @@ def header(args) -> int:
 
 
 def fragment(args) -> int:
-    liberty.write_fragment(args.cell, args.corner, args.table, args.out)
+    dropped = compare.cells_left_out(args.corner, args.report_dir)
+    liberty.write_fragment(args.cell, args.corner, args.table, args.out, dropped)
     print(f"jolk: {args.cell} at {args.corner} -> {args.out}")
+    return 0
+
+
+def kit_compare(args) -> int:
+    gated = args.corner in compare.GATED
+    if not gated and args.corner not in compare.REPORTED:
+        raise compare.ComparisonError(f"the kit ships no point {args.corner} to compare with")
+    rows = compare.error_rows(args.corner, args.table)
+    compare.write(args.corner, rows, args.out_dir, gated)
+    print("\n".join(compare.summary(args.corner, rows, gated)))
+    if gated and compare.corner_median(rows) > compare.LIMIT_PCT:
+        print(f"jolk: kit comparison at {args.corner} failed")
+        return 1
     return 0
 
 
@@ -80,7 +94,14 @@ def main(argv=None) -> int:
     command.add_argument("--corner", required=True)
     command.add_argument("--table", type=Path, required=True)
     command.add_argument("--out", type=Path, required=True)
+    command.add_argument("--report-dir", type=Path, default=Path("build/report"))
     command.set_defaults(run=fragment)
+
+    command = commands.add_parser("compare", help="compare measured states with the kit's shipped leakage")
+    command.add_argument("table", type=Path, nargs="+")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--out-dir", type=Path, default=Path("build/report"))
+    command.set_defaults(run=kit_compare)
 
     command = commands.add_parser("check-when", help="check written when strings against the loop")
     command.add_argument("library", type=Path, nargs="+")

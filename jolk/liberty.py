@@ -84,7 +84,13 @@ def fragment(cell: str, corner: str, records: list[dict], source: str) -> str:
     )
 
 
-def write_fragment(cell: str, corner: str, table: Path, out: Path) -> None:
-    records = leakage.read_csv(table)
+def write_fragment(cell: str, corner: str, table: Path, out: Path, dropped: dict[str, float]) -> None:
+    """Write a cell's fragment, or only a note where the kit comparison leaves the cell out."""
+    full = states.function(cell).full_name
     out.parent.mkdir(parents=True, exist_ok=True)
+    if full in dropped:
+        out.write_text(f"/* {full} is left out at {corner}: its median error against the kit's "
+                       f"shipped leakage is {dropped[full]:.1f}% */\n")
+        return
+    records = leakage.read_csv(table)
     out.write_text(fragment(cell, corner, records, table.as_posix()))

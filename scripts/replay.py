@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+# Direct replay of written leakage states
+
+"""Run as a signoff [[bench]] command: writes every listed state of one cell into its own copy
+of the kit's subcircuit with a transient, solves an operating point from the transient's final
+node voltages, and prints how far the written model lies from it.
+
+The decks here are written from scratch and share nothing with the characterisation loop.
+"""
+
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+OPTIONS = ".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9 itl1=1000"
+RAILS = ("VPWR", "VPB", "VGND", "VNB")
+EDGE_NS = 0.05
+STOP_NS = 12.0
+SHARE = 0.02
+FLOOR_A = 1e-12
+REFUSED = ("gmin stepping", "source stepping", "transient op", "iteration limit", "singular",
+           "timestep too small", "no convergence", "error")
+
+# Inputs as steps (ns, level) and the output level each state must hold
+STATES = {
+    "sky130_fd_sc_hd__dlclkp_2": {
+        "!CLK&!GATE&!GCLK": ({"CLK": [(0, 0)], "GATE": [(0, 0)]}, {"GCLK": 0}),
+        "!CLK&GATE&!GCLK": ({"CLK": [(0, 0)], "GATE": [(0, 1)]}, {"GCLK": 0}),
+        "CLK&!GATE&!GCLK": ({"CLK": [(0, 0), (2, 1)], "GATE": [(0, 0)]}, {"GCLK": 0}),
+        "CLK&GATE&!GCLK": ({"CLK": [(0, 0), (2, 1)], "GATE": [(0, 0), (4, 1)]}, {"GCLK": 0}),
+        "CLK&!GATE&GCLK": ({"CLK": [(0, 0), (2, 1)], "GATE": [(0, 1), (4, 0)]}, {"GCLK": 1}),
+        "CLK&GATE&GCLK": ({"CLK": [(0, 0), (2, 1)], "GATE": [(0, 1)]}, {"GCLK": 1}),
+    },
+    "sky130_fd_sc_hd__dfrtp_4": {
+        "RESET_B&!CLK&!D&Q": ({"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1), (6, 0)], "D": [(0, 1), (8, 0)]},
+                              {"Q": 1}),
+        "RESET_B&!CLK&D&Q": ({"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1), (6, 0)], "D": [(0, 1)]},
+                             {"Q": 1}),
+        "RESET_B&CLK&!D&Q": ({"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1)], "D": [(0, 1), (8, 0)]},
+                             {"Q": 1}),
+        "RESET_B&CLK&D&Q": ({"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1)], "D": [(0, 1)]}, {"Q": 1}),
+    },
+}
+
+
+def fail(message: str) -> None:
+    print(f"replay: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def subcircuit(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
+    """Ports and inner nodes of the cell in the netlist that signoff supplies."""
+    text = netlist.read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if match is None:
+        fail(f"{netlist} holds no subcircuit {cell}")
+    ports = match.group(1).split()
+    nodes = set()
+    for line in match.group(2).splitlines():
+        words = line.split()
+        if words and words[0][0].upper() == "X":
+            nodes.update(word for word in words[1:5] if "=" not in word)
+    return ports, sorted(nodes - set(ports))
+
+
+def pwl(steps: list[tuple[float, int]], vdd: float) -> str:
+    points = [f"0 {vdd * steps[0][1]:g}"]
+    level = steps[0][1]
+    for time, value in steps[1:]:
+        points += [f"{time:g}n {vdd * level:g}", f"{time + EDGE_NS:g}n {vdd * value:g}"]
+        level = value
+    return "pwl(" + " ".join(points) + ")"
+
+
+def copies(cell: str, ports: list[str], vdd: float, dc: bool) -> list[str]:
+    lines = []
+    for index, (when, (inputs, _)) in enumerate(STATES[cell].items()):
+        nets = [f"{port}_{index}" for port in ports]
+        for rail in RAILS:
+            level = vdd if rail in ("VPWR", "VPB") else 0.0
+            lines.append(f"v{rail}_{index} {rail}_{index} 0 {level:g}")
+        for pin, steps in inputs.items():
+            value = f"{vdd * steps[-1][1]:g}" if dc else pwl(steps, vdd)
+            lines.append(f"v{pin}_{index} {pin}_{index} 0 {value}")
+        lines.append(f"x{index} " + " ".join(nets) + f" {cell}")
+    return lines
+
+
+def ngspice(deck: str, folder: Path, name: str, strict: bool) -> str:
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder,
+                            capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    log_path = folder / f"{name}.log"
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    if result.returncode != 0 or not log:
+        fail(f"ngspice {name} exited {result.returncode}")
+    lowered = log.lower()
+    for word in REFUSED if strict else ():
+        if word in lowered:
+            fail(f"ngspice {name} reported '{word}'")
+    return log
+
+
+def printed(log: str) -> dict[str, float]:
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def written(cell: str, when: str, corner: str, temp: float, process: str) -> tuple[float, str]:
+    """The model's leakage of a state in watts: the written Liberty, or the loop's table where the
+    kit comparison left the cell out of this corner."""
+    library_path = Path(f"build/lib/jolk__{corner}.lib")
+    if not library_path.is_file():
+        fail(f"missing {library_path}")
+    library = parse_liberty(library_path.read_text())
+    unit = str(library["leakage_power_unit"]).strip('"')
+    scale = {"1nW": 1e-9, "1pW": 1e-12, "1uW": 1e-6, "1mW": 1e-3}.get(unit)
+    if scale is None:
+        fail(f"{library_path}: unknown leakage_power_unit {unit}")
+    for group in library.get_groups("cell"):
+        if str(group.args[0]).strip('"') != cell:
+            continue
+        for state in group.get_groups("leakage_power"):
+            if str(state["when"]).strip('"') == when:
+                return float(state["value"]) * scale, library_path.name
+        fail(f"{library_path}: {cell} has no state {when}")
+
+    table = Path(f"build/leakage/{process}/{cell.split('__')[-1]}.csv")
+    if not table.is_file():
+        fail(f"{cell} is not in {library_path} and {table} is missing")
+    with table.open(newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row["when"] == when and float(row["temp_C"]) == temp:
+                return float(row["power_W"]), table.as_posix()
+    fail(f"{table}: no {when} at {temp:g} C")
+
+
+def main() -> None:
+    cell = sys.argv[1]
+    if cell not in STATES:
+        fail(f"no replay states for {cell}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    process = os.environ["SIGNOFF_PROCESS"]
+    ports, nodes = subcircuit(netlist, cell)
+
+    # Write each state with a transient
+    transient = [f"* replay transient {cell}", header, netlist.read_text(), OPTIONS]
+    transient += copies(cell, ports, vdd, dc=False)
+    probes = [f"v(x{index}.{node})[last]" for index in range(len(STATES[cell])) for node in nodes]
+    transient += [".control", "set numdgt=12", f"tran 10p {STOP_NS:g}n", "let last = length(time) - 1"]
+    transient += [f"print {probe}" for probe in probes]
+    transient += [".endc", ".end"]
+    finals = printed(ngspice("\n".join(transient) + "\n", folder, "transient", strict=False))
+    missing = [probe for probe in probes if probe.lower() not in finals]
+    if missing:
+        fail(f"transient printed no value for {missing[0]}")
+
+    # Solve every state from its final voltages
+    point = [f"* replay operating point {cell}", header, netlist.read_text(), OPTIONS]
+    point += copies(cell, ports, vdd, dc=True)
+    point += [f".nodeset v({probe[2:-7]})={finals[probe.lower()]:.9g}" for probe in probes]
+    currents = [f"i(v{name}_{index})" for index, (when, (inputs, _)) in enumerate(STATES[cell].items())
+                for name in RAILS + tuple(inputs)]
+    outputs = [f"v({pin}_{index})" for index, (when, (_, held)) in enumerate(STATES[cell].items())
+               for pin in held]
+    point += [".control", "set numdgt=12", "op"] + [f"print {name}" for name in currents + outputs]
+    point += [".endc", ".end"]
+    values = printed(ngspice("\n".join(point) + "\n", folder, "point", strict=True))
+
+    worst = 0.0
+    for index, (when, (inputs, held)) in enumerate(STATES[cell].items()):
+        for pin, level in held.items():
+            voltage = values.get(f"v({pin.lower()}_{index})")
+            if voltage is None or abs(voltage - vdd * level) > 0.1 * vdd:
+                fail(f"{when}: {pin} is {voltage} V, not the state's level")
+        power = 0.0
+        for name in RAILS + tuple(inputs):
+            current = values.get(f"i(v{name.lower()}_{index})")
+            if current is None:
+                fail(f"{when}: no current printed for {name}")
+            level = vdd if name in ("VPWR", "VPB") else (vdd * inputs[name][-1][1] if name in inputs else 0.0)
+            power -= level * current
+        model, source = written(cell, when, corner, temp, process)
+        excess = abs(model - power) / max(SHARE * abs(power), FLOOR_A * vdd)
+        worst = max(worst, excess)
+        print(f"replay: {when} at {corner}: direct {power * 1e12:.4f} pW, written {model * 1e12:.4f} pW "
+              f"({source}), {100 * (model - power) / power:+.2f}%")
+        print(f"excess = {excess:.4f}")
+    print(f"worst_excess = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    main()
