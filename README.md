@@ -1,0 +1,62 @@
+# Jolk
+
+Jolk characterises the standby leakage of sequential sky130_fd_sc_hd cells, and of a clock-gated register bank built from them, by sleep state, temperature and process corner. It measures the current in each supply rail (VPWR, VGND, VPB, VNB) with ngspice operating points and writes Liberty that OpenSTA and Yosys read, so that you can see which clock and data state to park a block in for a short hot sleep and for a long cold one.
+
+The question comes from the paper on dual-Vt footed domino leakage, which found that total leakage depends jointly on the clock level and the input levels. Jolk asks it of flip-flops, latches and clock gates. The paper's 65 nm and 45 nm figures are not reproduced here and are not used as pass marks.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine that has the tools below:
+
+```
+make         # characterises the default cells at tt and writes Liberty and a short report
+make test    # runs the tests
+```
+
+`make` creates a Python virtual environment in `.venv` and installs Jolk with its dependencies into it. It then flattens the kit's cells, prepares every sleep state with a transient, runs the leakage loop at -40, 25, 100 and 125 C, compares the 25 C and 100 C figures with the kit's shipped leakage, and writes these files:
+
+| file | contents |
+|---|---|
+| `build/leakage/tt/CELL.csv` | rail and input currents and total power of every state at every temperature |
+| `build/lib/jolk__tt_n40C_1v80.lib` and the 25 C and 125 C libraries | Liberty, merged from one fragment per cell and corner |
+| `build/report/leakage.md` | every state by rail, and the lowest and highest state at each temperature |
+| `build/report/kit_tt_025C_1v80.md` | comparison with the kit's shipped leakage, with its histogram and misses |
+
+The default cells are sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlclkp_2. Set `CELLS` to change them, for example `make CELLS=dlclkp_2`. A small sample of the written Liberty is kept in `lib/`. Renew it with `make sample` after a change that moves it.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every simulation, in batch mode with one thread per run |
+| OpenSTA (`sta`) | reading the written Liberty, through `signoff` |
+| Yosys | reading the written Liberty, through `signoff` |
+| `signoff` | the project's sign-off, configured in `signoff/jolk.toml` |
+| Python 3.11 with venv | the package (numpy, jinja2, liberty-parser; pytest for the tests) |
+| the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) | cell netlists, device models, the kit's Liberty and LEF |
+
+Every package that Jolk names is served by PyPI, so none was replaced.
+
+## Sign-off
+
+Run `signoff run signoff/jolk.toml` from the project's root after `make`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of figures not yet met and parts not yet built. `.ci/run` runs the tests, the main job and the whole sign-off, and prints that list.
+
+## How a state is measured
+
+Each state of a cell is a combination of input levels and stored values that the cell's function can reach, named by a `when` string in the kit's pin names. A transient writes the stored value with the clock and data pins and then moves the inputs to the state's levels. Its final node voltages become the nodesets of that state's operating points. The leakage deck runs one ngspice session per cell and corner, sets the nodesets with `alterparam` and `reset` before every state, and sets the temperature before every operating point.
+
+An operating point is accepted only when Newton converged without gmin or source stepping, when the currents of all sources sum to zero within 1 fA plus 0.1% of the largest rail current, and when every output and stored node is within 10% of the rail that the state requires. A point that fails any of these stops the build with the cell, state and temperature named.
+
+The value written under `related_pg_pin : "VPWR"` is the power of all sources, the nwell (VPB) current included, because OpenSTA leaves out leakage booked to a pin of `pg_type` nwell. `cell_leakage_power` is the mean of the written states.
+
+Results are cached in `build/cache/` by the SHA-256 of the rendered deck, the ngspice version and every file that the deck reads through `.lib` and `.include`. Only the ngspice log is cached, so every check and sum runs again on a cached result. A cache file that cannot be read is an error.
+
+## Checks
+
+| check | where | limit |
+|---|---|---|
+| `when` consistency (`make check-when`) | every written cell and corner | every written `when` string is reachable under the cell's function and carries the loop's measurement |
+| kit comparison (`jolk compare`) | tt_025C_1v80 | median error of the written states at most 50% |
+| `when` replay (`scripts/replay.py`, a `signoff` bench) | dlclkp_2, and dfrtp_4 with Q high, at tt 25 and 125 C | each state within 2% or 1 pA of a direct run, whichever is larger |
+
+A cell whose own median error against the kit exceeds 50% at a compared point is left out of that corner's library and stands on `signoff/pending` with its measured median. The kit's 100 C files are compared in the report only, because no Liberty is written at 100 C.
