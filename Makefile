@@ -19,10 +19,10 @@ TABLES := $(foreach process,$(PROCESSES),$(CELLS:%=$(BUILD)/leakage/$(process)/%
 LEAKAGE_SOURCES := jolk/leakage.py jolk/ngspice.py jolk/states.py templates/prepare.sp.j2 templates/leakage.sp.j2
 LIBERTY_SOURCES := jolk/liberty.py jolk/kitlib.py jolk/states.py templates/cell.lib.j2
 
-.PHONY: all libs tables check-when report sample test clean
+.PHONY: all libs tables check-when corners report sample test clean
 .DELETE_ON_ERROR:
 
-all: libs report check-when
+all: libs report check-when corners
 
 libs: $(LIBS)
 
@@ -67,6 +67,9 @@ $(BUILD)/report/kit_%.json: $(TABLES) jolk/compare.py
 
 check-when: $(LIBS) $(TABLES)
 	$(JOLK) check-when $(LIBS) --table $(TABLES)
+
+corners: $(LIBS)
+	$(JOLK) corners --config signoff/jolk.toml --pending signoff/pending
 
 report: $(BUILD)/report/leakage.md $(REPORTED:%=$(BUILD)/report/kit_%.json)
 

@@ -4,11 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from jolk import compare, consistency, kit, kitlib, leakage, liberty, netlist, report
+from jolk import compare, consistency, coverage, kit, kitlib, leakage, liberty, netlist, report
 from jolk.ngspice import SimulationError
 
 ERRORS = (kit.KitError, kitlib.LibertyError, kitlib.LefError, netlist.NetlistError, SimulationError,
-          consistency.ConsistencyError, compare.ComparisonError, ValueError)
+          consistency.ConsistencyError, compare.ComparisonError, coverage.CoverageError,
+          ValueError)
 
 
 def characterise(args) -> int:
@@ -69,6 +70,17 @@ def write_report(args) -> int:
     return 0
 
 
+def corner_coverage(args) -> int:
+    status = coverage.corners(args.config, args.pending, Path("."))
+    for name, state in status.items():
+        print(f"jolk: corner {name}: {state}")
+    missing = [name for name, state in status.items() if state == "missing"]
+    if missing:
+        print(f"jolk: corners with neither a lib nor a pending row: {', '.join(missing)}")
+        return 1
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="jolk", description="Standby leakage of sky130_fd_sc_hd cells.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -112,6 +124,11 @@ def main(argv=None) -> int:
     command.add_argument("table", type=Path, nargs="+")
     command.add_argument("--out", type=Path, required=True)
     command.set_defaults(run=write_report)
+
+    command = commands.add_parser("corners", help="check that every locked corner has a lib or a pending row")
+    command.add_argument("--config", type=Path, default=Path("signoff/jolk.toml"))
+    command.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    command.set_defaults(run=corner_coverage)
 
     args = parser.parse_args(argv)
     try:

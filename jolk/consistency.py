@@ -1,5 +1,6 @@
 # When-string consistency of written Liberty
 
+import math
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -38,10 +39,18 @@ def library_cells(path: Path) -> tuple[float, float, dict]:
         name = text(cell.args[0])
         written = {}
         for group in cell.get_groups("leakage_power"):
-            when = text(group["when"])
+            when = text(group["when"]) if group["when"] is not None else None
+            if when is None or group["value"] is None:
+                raise ConsistencyError(f"{path}: {name} has a leakage_power group without when or value")
             if when in written:
                 raise ConsistencyError(f"{path}: {name} writes {when} twice")
-            written[when] = float(group["value"]) * unit
+            try:
+                value = float(group["value"])
+            except (TypeError, ValueError):
+                value = math.nan
+            if not math.isfinite(value):
+                raise ConsistencyError(f"{path}: {name} {when} has the value {group['value']}")
+            written[when] = value * unit
         cells[name] = written
     return temp, unit, cells
 

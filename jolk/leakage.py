@@ -2,6 +2,7 @@
 
 import csv
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -275,6 +276,13 @@ def write_csv(records: list[dict], path: Path) -> None:
                             + [f"{record['power']:.6e}"])
 
 
+def finite(text: str) -> float:
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
+
+
 def read_csv(path: Path) -> list[dict]:
     if not path.is_file():
         raise SimulationError(f"missing leakage table {path}")
@@ -282,8 +290,9 @@ def read_csv(path: Path) -> list[dict]:
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         required = {"cell", "corner", "when", "pattern", "temp_C", "power_W"}
+        required |= {f"I_{rail}_A" for rail in RAILS}
         if reader.fieldnames is None or not required <= set(reader.fieldnames):
-            raise SimulationError(f"{path}: header lacks {sorted(required)}")
+            raise SimulationError(f"{path}: header lacks {sorted(required - set(reader.fieldnames or []))}")
         for number, row in enumerate(reader, start=2):
             try:
                 records.append({
@@ -291,10 +300,10 @@ def read_csv(path: Path) -> list[dict]:
                     "corner": row["corner"],
                     "when": row["when"],
                     "pattern": row["pattern"],
-                    "temp": float(row["temp_C"]),
-                    "currents": {name[2:-2]: float(value) for name, value in row.items()
+                    "temp": finite(row["temp_C"]),
+                    "currents": {name[2:-2]: finite(value) for name, value in row.items()
                                  if name.startswith("I_") and name.endswith("_A")},
-                    "power": float(row["power_W"]),
+                    "power": finite(row["power_W"]),
                 })
             except (TypeError, ValueError):
                 raise SimulationError(f"{path}:{number}: cannot read the row") from None

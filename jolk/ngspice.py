@@ -172,6 +172,8 @@ def sections(log: str) -> dict[str, list[str]]:
             if current is not None:
                 raise SimulationError(f"section {current!r} has no end marker")
             current = stripped.removeprefix("JOLK-BEGIN ").strip()
+            if current in found:
+                raise SimulationError(f"section {current!r} appears twice")
             found[current] = []
         elif stripped.startswith("JOLK-END "):
             label = stripped.removeprefix("JOLK-END ").strip()

@@ -28,8 +28,8 @@ def cell_section(records: list[dict]) -> list[str]:
 
     # Table of states by rail
     lines += ["Power is in pW, rail currents into the cell in pA.", ""]
-    lines.append("| state | T (C) | power | VPWR | VPB | VGND | VNB |")
-    lines.append("|---|---|---|---|---|---|---|")
+    lines.append("| state | T (C) | power | " + " | ".join(leakage.RAILS) + " |")
+    lines.append("|---" * (3 + len(leakage.RAILS)) + "|")
     for record in records:
         currents = record["currents"]
         lines.append(f"| `{record['when']}` | {record['temp']:g} | {pico(record['power'])} | "

@@ -1,6 +1,7 @@
 # Sleep states of the cells
 
 import itertools
+import re
 from dataclasses import dataclass, field
 from typing import Callable
 
@@ -73,7 +74,9 @@ def parse_when(text: str, pins: tuple[str, ...]) -> dict:
     for literal in text.strip().split("&"):
         literal = literal.strip()
         negated = literal.startswith("!")
-        pin = literal.lstrip("!").strip()
+        pin = literal[1:].strip() if negated else literal
+        if not re.fullmatch(r"[A-Za-z_]\w*", pin):
+            raise StateError(f"when {text!r}: cannot read the literal {literal!r}")
         if pin not in pins:
             raise StateError(f"when {text!r}: unknown pin {pin!r}")
         if pin in levels:

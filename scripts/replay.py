@@ -48,6 +48,11 @@ STATES = {
 }
 
 
+def excess(model: float, direct: float, vdd: float) -> float:
+    """Distance of the model from the direct run, as a share of max(2%, 1 pA at vdd)."""
+    return abs(model - direct) / max(SHARE * abs(direct), FLOOR_A * vdd)
+
+
 def fail(message: str) -> None:
     print(f"replay: {message}", file=sys.stderr)
     sys.exit(1)
@@ -195,11 +200,11 @@ def main() -> None:
             level = vdd if name in ("VPWR", "VPB") else (vdd * inputs[name][-1][1] if name in inputs else 0.0)
             power -= level * current
         model, source = written(cell, when, corner, temp, process)
-        excess = abs(model - power) / max(SHARE * abs(power), FLOOR_A * vdd)
-        worst = max(worst, excess)
+        share = excess(model, power, vdd)
+        worst = max(worst, share)
         print(f"replay: {when} at {corner}: direct {power * 1e12:.4f} pW, written {model * 1e12:.4f} pW "
               f"({source}), {100 * (model - power) / power:+.2f}%")
-        print(f"excess = {excess:.4f}")
+        print(f"excess = {share:.4f}")
     print(f"worst_excess = {worst:.4f}")
 
 

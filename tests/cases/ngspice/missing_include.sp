@@ -1,0 +1,3 @@
+* deck including a file that is not there
+.include absent.sp
+.end

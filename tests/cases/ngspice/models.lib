@@ -1,0 +1,4 @@
+* library with one section
+.lib tt
+.include sub/inner.sp
+.endl tt

@@ -1,0 +1,257 @@
+# ngspice log and cache tests
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from jolk import ngspice
+from jolk.ngspice import SimulationError
+
+CASES = Path(__file__).parent / "cases" / "ngspice"
+
+LOG = """
+Circuit: * jolk leakage sky130_fd_sc_hd__dlclkp_2 tt
+
+JOLK-BEGIN 0 25
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+i(vvpwr) = -1.25e-11
+v(gclk) = 1.799999e+00
+JOLK-END 0 25
+Reset re-loads circuit * jolk leakage sky130_fd_sc_hd__dlclkp_2 tt
+JOLK-BEGIN 0 125
+i(vvpwr) = -2.5e-10
+JOLK-END 0 125
+"""
+
+DIVIDER = """* divider for the cache tests
+v1 in 0 1
+r1 in out 1k
+.include load.sp
+.control
+op
+echo "JOLK-BEGIN op"
+print v(out)
+echo "JOLK-END op"
+.endc
+.end
+"""
+
+
+def divider_value(log):
+    return ngspice.printed_values(ngspice.sections(log)["op"], ["v(out)"], "divider")["v(out)"]
+
+
+# Sections
+
+def test_sections():
+    found = ngspice.sections(LOG)
+    assert list(found) == ["0 25", "0 125"]
+    assert found["0 25"][2:] == ["i(vvpwr) = -1.25e-11", "v(gclk) = 1.799999e+00"]
+    assert found["0 125"] == ["i(vvpwr) = -2.5e-10"]
+    assert ngspice.sections("no markers here\n") == {}
+
+
+@pytest.mark.parametrize("log, problem", [
+    ("JOLK-BEGIN 0 25\ni(vvpwr) = 1\n", "section '0 25' has no end marker"),
+    ("JOLK-BEGIN 0 25\nJOLK-BEGIN 1 25\nJOLK-END 1 25\n", "section '0 25' has no end marker"),
+    ("JOLK-BEGIN 0 25\nJOLK-END 0 125\n", "end marker '0 125' closes section '0 25'"),
+    ("JOLK-END 0 25\n", "end marker '0 25' closes section None"),
+])
+def test_broken_markers_raise(log, problem):
+    with pytest.raises(SimulationError, match=problem):
+        ngspice.sections(log)
+
+
+def test_repeated_section_raises():
+    # a second section of one label would replace the first one's values
+    log = "JOLK-BEGIN 0 25\nv(q) = 1.8\nJOLK-END 0 25\nJOLK-BEGIN 0 25\nv(q) = 0\nJOLK-END 0 25\n"
+    with pytest.raises(SimulationError):
+        found = ngspice.sections(log)
+        print(f"sections returned {found}")
+
+
+# Printed values
+
+def test_printed_values():
+    lines = ngspice.sections(LOG)["0 25"]
+    values = ngspice.printed_values(lines, ["i(vVPWR)", "v(gclk)"], "state 0")
+    assert values == {"i(vVPWR)": -1.25e-11, "v(gclk)": 1.799999}
+    assert list(values) == ["i(vVPWR)", "v(gclk)"]
+
+
+def test_missing_value_raises():
+    lines = ngspice.sections(LOG)["0 125"]
+    with pytest.raises(SimulationError, match="state 1: no value printed for v\\(gclk\\)"):
+        ngspice.printed_values(lines, ["i(vvpwr)", "v(gclk)"], "state 1")
+    with pytest.raises(SimulationError, match="no value printed for v\\(q\\)"):
+        ngspice.printed_values([], ["v(q)"], "empty")
+
+
+def test_garbled_value_raises():
+    with pytest.raises((SimulationError, ValueError)):
+        ngspice.printed_values(["v(q) = 1.2.3"], ["v(q)"], "garbled")
+    with pytest.raises(SimulationError, match="no value printed"):
+        ngspice.printed_values(["v(q) = 1.8 V"], ["v(q)"], "unit")
+
+
+@pytest.mark.parametrize("note", [
+    "Transient op started",
+    "Note: Starting dynamic gmin stepping",
+    "Warning: Dynamic gmin stepping failed",
+    "Note: Starting source stepping",
+    "Warning: singular matrix:  check node xdut.a_643_307#",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+    "Iteration limit reached",
+    "Note: no convergence in op",
+    "Error: no such vector v(xdut.nonode)",
+])
+def test_solver_note_refused(note):
+    lines = ["i(vvpwr) = -1.25e-11", note, "v(gclk) = 1.8"]
+    with pytest.raises(SimulationError, match="state 0: ngspice reported"):
+        ngspice.printed_values(lines, ["i(vvpwr)", "v(gclk)"], "state 0")
+
+
+def test_solver_note_refused_after_values():
+    lines = ["i(vvpwr) = -1.25e-11", "v(gclk) = 1.8", "Note: Transient op finished successfully"]
+    with pytest.raises(SimulationError, match="Transient op"):
+        ngspice.printed_values(lines, ["i(vvpwr)", "v(gclk)"], "state 0")
+
+
+def test_chunks():
+    names = [f"v(n{index})" for index in range(17)]
+    lines = ngspice.chunks(names)
+    assert len(lines) == 3
+    assert lines[0] == " ".join(names[:8])
+    assert lines[2] == "v(n16)"
+    assert " ".join(lines).split() == names
+    assert ngspice.chunks(names, 20) == [" ".join(names)]
+    assert ngspice.chunks([]) == []
+
+
+# Included files
+
+def test_included_files():
+    deck = (CASES / "deck.sp").read_text()
+    found = ngspice.included_files(deck, CASES)
+    assert found == [
+        (CASES / "models.lib").resolve(),
+        (CASES / "sub" / "inner.sp").resolve(),
+        (CASES / "cell.sp").resolve(),
+    ]
+
+
+def test_missing_include_raises():
+    deck = (CASES / "missing_include.sp").read_text()
+    with pytest.raises(SimulationError, match="deck includes a missing file: .*absent.sp"):
+        ngspice.included_files(deck, CASES)
+    with pytest.raises(SimulationError, match="missing file"):
+        ngspice.cache_key(deck, CASES)
+
+
+# Cache
+
+def test_cache_key_follows_included_files(tmp_path):
+    shutil.copytree(CASES, tmp_path / "cases")
+    folder = tmp_path / "cases"
+    deck = (folder / "deck.sp").read_text()
+    first = ngspice.cache_key(deck, folder)
+    assert ngspice.cache_key(deck, folder) == first
+    assert ngspice.cache_key(deck + "* one more line\n", folder) != first
+
+    # edit the netlist two levels down
+    inner = folder / "sub" / "inner.sp"
+    inner.write_text(inner.read_text().replace("is=1e-15", "is=2e-15"))
+    second = ngspice.cache_key(deck, folder)
+    assert second != first
+
+    # edit a directly included netlist
+    cell = folder / "cell.sp"
+    cell.write_text(cell.read_text().replace("1k", "2k"))
+    assert ngspice.cache_key(deck, folder) not in (first, second)
+
+
+def test_cache_round_trip(tmp_path):
+    cache = tmp_path / "cache"
+    assert ngspice.cache_read(cache, "abc") is None
+    ngspice.cache_write(cache, "abc", LOG)
+    assert ngspice.cache_read(cache, "abc") == LOG
+    assert [path.name for path in cache.iterdir()] == ["abc.json"]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "not json",
+    '{"key": "abc"',
+    '{"key": "abc"}',
+    '{"log": "JOLK-BEGIN"}',
+    '{"key": "other", "log": "JOLK-BEGIN"}',
+    '{"key": "abc", "log": 12}',
+    '["abc", "log"]',
+])
+def test_garbled_cache_file_raises(tmp_path, text):
+    (tmp_path / "abc.json").write_text(text)
+    with pytest.raises(SimulationError, match="cannot be read"):
+        ngspice.cache_read(tmp_path, "abc")
+
+
+def test_simulate_uses_and_refreshes_the_cache(tmp_path, monkeypatch):
+    run_dir, cache_dir = tmp_path / "run", tmp_path / "cache"
+    run_dir.mkdir()
+    (run_dir / "load.sp").write_text("r2 out 0 1k\n")
+
+    # run ngspice the first time
+    log = ngspice.simulate(DIVIDER, run_dir, cache_dir)
+    assert divider_value(log) == pytest.approx(0.5, rel=1e-9)
+    print(f"{ngspice.version()}: v(out) = {divider_value(log)}")
+    assert len(list(cache_dir.glob("*.json"))) == 1
+
+    # take the second run from the cache
+    real_run = ngspice.run
+    calls = []
+
+    def counted(deck, folder):
+        calls.append(folder)
+        return real_run(deck, folder)
+
+    monkeypatch.setattr(ngspice, "run", counted)
+    assert ngspice.simulate(DIVIDER, run_dir, cache_dir) == log
+    assert calls == []
+
+    # change the included netlist so that the cache misses
+    (run_dir / "load.sp").write_text("r2 out 0 3k\n")
+    changed = ngspice.simulate(DIVIDER, run_dir, cache_dir)
+    assert len(calls) == 1
+    assert divider_value(changed) == pytest.approx(0.75, rel=1e-9)
+    assert len(list(cache_dir.glob("*.json"))) == 2
+
+
+def test_simulate_refuses_garbled_cache(tmp_path, monkeypatch):
+    run_dir, cache_dir = tmp_path / "run", tmp_path / "cache"
+    run_dir.mkdir()
+    (run_dir / "load.sp").write_text("r2 out 0 1k\n")
+    key = ngspice.cache_key(DIVIDER, run_dir)
+    cache_dir.mkdir()
+    (cache_dir / f"{key}.json").write_text(json.dumps({"key": key})[:-3])
+
+    def refuse(deck, folder):
+        raise AssertionError("a garbled cache file was taken as a miss")
+
+    monkeypatch.setattr(ngspice, "run", refuse)
+    with pytest.raises(SimulationError, match="delete it to rerun"):
+        ngspice.simulate(DIVIDER, run_dir, cache_dir)
+
+
+def test_failing_deck_raises(tmp_path):
+    with pytest.raises(SimulationError, match="ngspice exited"):
+        ngspice.run("* broken deck\n.control\nquit 1\n.endc\n.end\n", tmp_path)
+
+
+def test_missing_ngspice_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="ngspice is not on PATH"):
+        ngspice.executable()
+    with pytest.raises(SimulationError, match="ngspice is not on PATH"):
+        ngspice.run(DIVIDER, tmp_path / "run")
