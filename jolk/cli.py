@@ -43,8 +43,15 @@ def kit_compare(args) -> int:
     rows = compare.error_rows(args.corner, args.table)
     compare.write(args.corner, rows, args.out_dir, gated)
     print("\n".join(compare.summary(args.corner, rows, gated)))
-    if gated and compare.corner_median(rows) > compare.LIMIT_PCT:
-        print(f"jolk: kit comparison at {args.corner} failed")
+    if not gated:
+        return 0
+    try:
+        median = compare.corner_median(rows)
+    except compare.ComparisonError as error:
+        print(f"jolk: kit comparison at {args.corner} failed: {error}")
+        return 1
+    if median > compare.LIMIT_PCT:
+        print(f"jolk: kit comparison at {args.corner} failed: median error {median:.1f}%")
         return 1
     return 0
 

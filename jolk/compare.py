@@ -105,8 +105,10 @@ def summary(corner: str, rows: list[Row], gated: bool) -> list[str]:
         lines.append("none")
     lines += [f"- {row.cell} `{row.when}`: {row.ours * 1e12:.2f} pW against the kit's {row.kit * 1e12:.2f} pW "
               f"({row.error_pct:.0f}%)" for row in misses]
-    if gated:
+    if gated and len(dropped) < len(cell_medians(rows)):
         lines += ["", f"Median error over the written states: {corner_median(rows):.1f}%"]
+    elif gated:
+        lines += ["", "No cell is left to write at this corner."]
     lines.append("")
     return lines
 
