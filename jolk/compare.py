@@ -44,7 +44,11 @@ def error_rows(corner: str, tables: list[Path]) -> list[Row]:
             raise ComparisonError(f"{table}: no records at {process} and {temp:g} C")
         cell = records[0]["cell"]
         shipped = kitlib.kit_leakage(source, cell)
-        ours = {record["when"]: record["power"] for record in records}
+        ours = {}
+        for record in records:
+            if record["when"] in ours:
+                raise ComparisonError(f"{table}: {record['when']} appears twice at {temp:g} C")
+            ours[record["when"]] = record["power"]
         if set(ours) != set(shipped):
             raise ComparisonError(f"{cell}: the kit's states {sorted(set(shipped) - set(ours))} and ours "
                                   f"{sorted(set(ours) - set(shipped))} do not pair up at {corner}")
@@ -135,6 +139,8 @@ def cells_left_out(corner: str, report_dir: Path) -> dict[str, float]:
         raise ComparisonError(f"{corner} is compared with the kit, but {path} is missing")
     try:
         decision = json.loads(path.read_text())
+        if decision["corner"] != corner:
+            raise ValueError("corner")
         return {str(cell): float(median) for cell, median in decision["left_out"].items()}
     except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError):
         raise ComparisonError(f"{path} cannot be read") from None

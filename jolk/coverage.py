@@ -54,6 +54,8 @@ def corners(config_path: Path, pending_path: Path, root: Path) -> dict[str, str]
 
     status = {}
     for corner in locked:
+        if "name" not in corner or "process" not in corner:
+            raise CoverageError(f"{config['include']}: a corner lacks its name or process")
         name, process = corner["name"], corner["process"]
         if name in libraries:
             status[name] = "lib"

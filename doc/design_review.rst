@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before the build by reviewers who got only the specification and the plan. Their findings are listed first, each with the test or run of this project that covers it, or the row of ``signoff/pending`` that waits for it. Findings made while building the first two cells follow, then the review of the changed state preparation, then the cases of the second review of the plan.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The kit comparison cannot meet 50% for every cell. dfrtp_4 at tt 25 C has a median error of 115%.
+     - high
+     - The limit stays. A kit cell whose median exceeds 50% at a compared point is left out of that corner's library only, and is listed with its median. The corner's gate is the median over the states still written.
+     - ``jolk compare`` in ``make`` (tt_025C_1v80: dfrtp_4 115.1%, left out; dlclkp_2 27.3%, gate met); ``tests/test_compare.py``; pending row ``jolk:liberty:sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/present``
+   * - 2
+     - The doubled pull-down length is caught by nothing when only one finger is doubled.
+     - high
+     - The fault doubles all four fingers (X8, X14, X23, X29) and is caught by the ``when`` replay of dfrtp_4 at 125 C.
+     - fault ``pulldown_length_doubled``, row ``replay_dfrtp_4``
+   * - 3
+     - The CK swap on dlclkp_2 is invisible at 25 C (0.02 and 0.08 pA).
+     - high
+     - The ``when`` consistency check rejects the unreachable strings that the swap writes.
+     - fault ``dlclkp_clock_swapped`` (caught by ``make check-when``); ``tests/test_consistency.py``
+   * - 4
+     - A cache keyed on the deck text alone misses a changed netlist.
+     - medium
+     - The deck inlines the netlist and nodesets, and the key covers every file reached through ``.lib`` and ``.include``. A garbled cache file is an error.
+     - ``tests/test_ngspice.py`` (changed included file misses, garbled file raises)
+   * - 5
+     - One nodeset table per stored pattern sent ``RESET_B&CLK&!D&Q`` to the wrong solution.
+     - medium
+     - The nodeset table is now taken per state (see the first finding of the build below).
+     - ``tests/test_leakage.py`` (preparation of ``RESET_B&CLK&!D&Q``)
+   * - 6
+     - ``.option seed`` in the deck overrides ``setseed``.
+     - high
+     - No ``.option seed``; ``setseed`` before every ``reset``.
+     - not built yet: ``plan:montecarlo:tt``
+   * - 7
+     - The crossing rule on empirical CDFs always has a root.
+     - high
+     - Crossing of the two density curves between the medians, with "no overlap" when apart.
+     - not built yet: ``plan:montecarlo:statistics``
+   * - 8
+     - Direct runs built from ``signoff``'s header inherit gmin 1e-12.
+     - high
+     - The replay decks set gmin, abstol, reltol and vntol after the header.
+     - row ``replay_dlclkp_2`` and ``replay_dfrtp_4`` at tt_025C_1v80 (agreement within 0.01%)
+   * - 9
+     - CI did not fit 60 minutes on 2 cores.
+     - high
+     - 9 corners; faults rebuild only what they touch.
+     - ``.ci/run`` wall time in ``doc/results.md``
+   * - 10
+     - At 30 samples U differences below about 36% are noise.
+     - medium
+     - Sample counts and bootstrap intervals with every figure.
+     - not built yet: ``plan:montecarlo:statistics``
+
+Findings of the build
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 31 27
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - dfrtp_4 ``RESET_B&!CLK&!D&Q`` at tt, -40 C converged to Q = 1.7 nV from the nodeset table of its stored pattern (taken with CLK high and D = Q), both after ``alter`` from a neighbour and after a fresh ``reset``.
+     - high
+     - One copy of the cell per state in the preparation transient. Each copy writes its stored pattern, then moves CLK at 16 ns and the other inputs at 18 ns to the state's levels. Its final voltages are that state's nodesets, set with ``alterparam`` and ``reset`` before the state.
+     - ``make`` (every state of both cells accepted at four temperatures); ``tests/test_leakage.py``
+   * - dfrtp_4 ``!RESET_B&!CLK&!D&!Q`` at -40 C needed dynamic gmin stepping after ``alter`` from CLK high to CLK low.
+     - medium
+     - ``itl1=1000`` in the leakage and replay decks, so that plain Newton gets enough iterations. Gmin stepping still voids a point.
+     - ``tests/test_ngspice.py`` (solver notes refused); ``make``
+   * - A cache of computed powers would return the clean sum to a copy with the VPB fault, so the fault would not be seen.
+     - high
+     - Only the ngspice log is cached. Every sum and acceptance check runs again on a cached log.
+     - fault ``vpb_dropped``
+   * - The report labelled its rail columns VPWR, VPB, VGND, VNB but filled them in the order VPWR, VGND, VPB, VNB.
+     - medium
+     - The header is built from the same rail list as the rows.
+     - ``tests/test_report.py`` (``test_cell_section_rail_columns``)
+   * - ``read_csv`` took ``nan`` and a table without a VPB column, the consistency check passed a Liberty value of ``nan``, a repeated log section replaced the first, and ``!!CLK`` was read as CLK low.
+     - medium
+     - Each is now refused with an error.
+     - ``tests/test_leakage.py``, ``tests/test_consistency.py``, ``tests/test_ngspice.py``, ``tests/test_states.py``
+   * - With the VPB current dropped, the kit comparison leaves both cells out of tt_025C_1v80 and stops the build, which ``signoff`` counts as no catch.
+     - low
+     - The fault names ``make libs`` as its command, which must print the gate's failure.
+     - fault ``vpb_dropped``
+   * - ``signoff`` 1.6c fails a corner that has no lib only while no ``[[spec]]`` row names fewer corners. Once the replay rows name the two tt corners, the six ff and ss corners are judged by nothing.
+     - medium
+     - A ``tool:`` row on the pending list, and ``jolk corners``, which fails unless every locked corner has a lib or a ``plan:corner`` row.
+     - ``make corners``; ``tests/test_coverage.py``

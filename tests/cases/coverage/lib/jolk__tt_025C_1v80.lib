@@ -1,0 +1,2 @@
+library ("jolk__tt_025C_1v80") {
+}
