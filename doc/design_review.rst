@@ -105,3 +105,37 @@ Findings of the build
      - medium
      - A ``tool:`` row on the pending list, and ``jolk corners``, which fails unless every locked corner has a lib or a ``plan:corner`` row.
      - ``make corners``; ``tests/test_coverage.py``
+   * - The corner gate of the kit comparison, the median over the states of the cells still written, cannot exceed 50% while any cell is written, because every such cell has at least half of its states within 50%. It fails only when every cell is left out.
+     - medium
+     - None in this issue. The gate and the 50% limit stay as the plan gives them. The per-cell rule is what removes a cell, and the gate catches a corner left with nothing (the VPB fault does this).
+     - ``tests/test_compare.py``; fault ``vpb_dropped``
+
+Second review of the plan
+-------------------------
+
+These cases were raised by reading the plan, without simulation. Each was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Case
+     - Severity
+     - Resolution
+     - Covered by
+   * - Under the kit's ``mc`` section every device draws its own process parameters, so the bank's U comes out too small. Two identical dfrtp_4 in one deck at tt, 125 C (CLK high, D low, Q high) drew 237.7 and 241.3 pA with seed 1001 and 240.4 and 226.9 pA with seed 1002.
+     - high
+     - Still open. The Monte Carlo is not built yet, and its row now carries the rule: one draw per sample for every device of a type, with a test that two identical cells agree within a sample and differ between seeds.
+     - ``plan:montecarlo:tt``
+   * - Three cells and the ff and ss libraries have no accurate independent check.
+     - high
+     - Fixed for the two cells built here: the ``when`` replay now runs every written state of dfrtp_4 and dlclkp_2 at tt, 25 and 125 C (largest distance 0.01%). The rows of the other four cells and of the ff and ss corners now carry the rule.
+     - rows ``replay_dlclkp_2``, ``replay_dfrtp_4``; ``plan:cell:*``, ``plan:corner:ff``, ``plan:corner:ss``
+   * - The Yosys mapping needs flops from a library that leaves them out. The kit comparison does leave dfrtp_4 out of tt_025C_1v80 (median 115.1%).
+     - high
+     - Already handled for the libraries: a miss removes a cell only from the compared temperature point, so dfrtp_4 stays in tt_n40C_1v80 and tt_125C_1v80. The mapping is not built yet, and its row now says to map the flops at tt_125C_1v80.
+     - ``plan:check:yosys_mapping``
+   * - CI runs 30 Monte Carlo samples at ff and ss where 100 are asked for.
+     - medium
+     - Not built yet. The row now asks for 100 samples in CI.
+     - ``plan:montecarlo:ff_ss``
