@@ -43,6 +43,16 @@ class Job:
     def vdd(self) -> float:
         return kit.CORNERS[self.corner].vdd
 
+    def deck_values(self, subckt: netlist.Subckt) -> dict:
+        return {
+            "cell": subckt.name,
+            "corner": self.corner,
+            "model_lib": kit.model_lib(),
+            "section": self.corner,
+            "netlist": self.netlist.read_text(),
+            "vdd": self.vdd,
+        }
+
 
 def rail_level(pin: str, vdd: float) -> float:
     return 0.0 if pin in GROUNDS else vdd
@@ -141,13 +151,8 @@ def prepare(job: Job) -> dict:
 
     deck = ngspice.render(
         "prepare.sp.j2",
-        cell=subckt.name,
-        corner=job.corner,
-        model_lib=kit.model_lib(),
-        section=job.corner,
+        **job.deck_values(subckt),
         temp=PREPARE_TEMP,
-        netlist=job.netlist.read_text(),
-        vdd=job.vdd,
         copies=copies,
         step="10p",
         stop=f"{STOP_NS:g}n",
@@ -211,12 +216,7 @@ def measure(job: Job, nodesets: dict, temps=kit.TEMPS) -> list[dict]:
     level_names = [f"v({pin})" for pin in function.outputs] + [f"v(xdut.{node})" for node in stored_nodes]
     deck = ngspice.render(
         "leakage.sp.j2",
-        cell=subckt.name,
-        corner=job.corner,
-        model_lib=kit.model_lib(),
-        section=job.corner,
-        netlist=job.netlist.read_text(),
-        vdd=job.vdd,
+        **job.deck_values(subckt),
         inputs=function.inputs,
         instance="xdut " + " ".join(subckt.ports) + f" {subckt.name}",
         nodes=node_rows,

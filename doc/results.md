@@ -1,0 +1,140 @@
+# Results
+
+Every figure on this page comes from one run of `.ci/run` on a clean clone of commit af76813, on 2026-12-19, on this machine (8 cores, ngspice 45, sky130A models from `libs.tech/combined/sky130.lib.spice`, section `tt`). The leakage tables are copied from `build/report/leakage.md`, which `make` wrote in that run (generator: `jolk report`).
+
+## Run times
+
+| step | wall time | notes |
+|---|---|---|
+| `make test` | 56 s | includes creating `.venv` and installing Jolk (about 25 s); 283 tests |
+| `make`, characterisation of both cells at tt | 53 s | one ngspice session per cell for the preparation and one for the leakage loop, run one after the other with an empty cache; Liberty, kit comparison and report included |
+| `signoff run signoff/jolk.toml` | 73 s | 9 s for the two replay rows, 62 s for the four faults, run side by side |
+| one fault (`pulldown_length_doubled`) | 34 s | 26.9 s to rebuild dfrtp_4's netlist, leakage table and Liberty, 6.9 s for the replay row at tt_125C_1v80 (timed apart from CI, in a copy of the same clone) |
+| whole `.ci/run` | 182 s | 8 cores |
+
+In earlier runs on the same machine the leakage session alone took 22.7 s for dfrtp_4 (12 states, 4 temperatures, one `reset` per state) and 12.7 s for dlclkp_2 (6 states).
+
+## Lowest and highest state
+
+Power is the power of all sources, VPB included, in pW.
+
+| cell | T (C) | lowest state | power | highest state | power |
+|---|---|---|---|---|---|
+| dfrtp_4 | -40 | `RESET_B&CLK&!D&Q` | 15.163 | `!RESET_B&CLK&D&!Q` | 28.506 |
+| dfrtp_4 | 25 | `RESET_B&CLK&!D&Q` | 16.600 | `RESET_B&CLK&D&!Q` | 28.794 |
+| dfrtp_4 | 100 | `!RESET_B&CLK&!D&!Q` | 94.209 | `RESET_B&CLK&!D&Q` | 133.370 |
+| dfrtp_4 | 125 | `RESET_B&!CLK&D&Q` | 374.891 | `RESET_B&CLK&D&!Q` | 483.684 |
+| dlclkp_2 | -40 | `!CLK&!GATE&!GCLK` | 10.877 | `!CLK&GATE&!GCLK` | 12.283 |
+| dlclkp_2 | 25 | `!CLK&!GATE&!GCLK` | 11.055 | `CLK&!GATE&GCLK` | 12.834 |
+| dlclkp_2 | 100 | `!CLK&!GATE&!GCLK` | 62.219 | `CLK&!GATE&GCLK` | 97.957 |
+| dlclkp_2 | 125 | `!CLK&!GATE&!GCLK` | 278.163 | `CLK&!GATE&GCLK` | 349.128 |
+
+dfrtp_4's lowest state changes from `RESET_B&CLK&!D&Q` at 25 C to `RESET_B&!CLK&D&Q` at 125 C. dlclkp_2 is lowest with CLK low and GATE low at every temperature. At 25 C the nwell (VPB) source carries 91 to 99% of each state's power, and at 125 C only 3.5 to 6.2%, the rest flowing from VPWR to VGND.
+
+## Checks
+
+| check | result |
+|---|---|
+| `when` consistency | passed at tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80 |
+| kit comparison at tt_025C_1v80 | dfrtp_4 median 115.1%, left out of that corner; dlclkp_2 median 27.3%, written; gate median 27.3% |
+| kit comparison at tt_100C_1v80 (report only) | dfrtp_4 median 97.7%, dlclkp_2 97.8%; the kit's 100 C values are a median of 44 times the models' (19 to 58) |
+| `when` replay, dlclkp_2, 6 states, tt 25 and 125 C | largest distance 0.0003 of the bound (under 0.01%) |
+| `when` replay, dfrtp_4, 12 states, tt 25 and 125 C | largest distance 0.0007 of the bound (0.01%) |
+| `signoff` leakage re-simulation | 18 of 18 items within its factor of 1.35; every state it ran agreed within 0.1% at gmin 1e-15 |
+| faults | 4 of 4 caught (table below) |
+
+| fault | caught by | figure |
+|---|---|---|
+| temperature set once outside the loop | `signoff` arcs at tt_125C_1v80 | Liberty 16.8 pW against 418.4 pW for `RESET_B&CLK&!D&Q` |
+| VPB current dropped from the sum | kit comparison at tt_025C_1v80 | both cells left out, so the corner fails |
+| CK=1 and CK=0 `when` strings swapped on dlclkp_2 | `make check-when` | unreachable strings such as `!CLK&GATE&GCLK` |
+| length doubled on dfrtp_4's Q pull-down | row `replay_dfrtp_4` at tt_125C_1v80 | 4.62 times the bound (about 9%) |
+
+## Leakage of every state
+
+### sky130_fd_sc_hd__dfrtp_4 at tt
+
+Power is in pW, rail currents into the cell in pA.
+
+| state | T (C) | power | VPWR | VGND | VPB | VNB |
+|---|---|---|---|---|---|---|
+| `!RESET_B&!CLK&!D&!Q` | -40 | 24.483 | 0.071 | -13.531 | 13.531 | -0.071 |
+| `!RESET_B&!CLK&!D&!Q` | 25 | 24.805 | 0.188 | -13.686 | 13.593 | -0.095 |
+| `!RESET_B&!CLK&!D&!Q` | 100 | 100.028 | 41.855 | -55.452 | 13.717 | -0.119 |
+| `!RESET_B&!CLK&!D&!Q` | 125 | 425.697 | 222.774 | -236.369 | 13.725 | -0.128 |
+| `!RESET_B&!CLK&D&!Q` | -40 | 25.892 | 0.048 | -14.337 | 14.337 | -0.047 |
+| `!RESET_B&!CLK&D&!Q` | 25 | 26.408 | 0.273 | -14.613 | 14.398 | -0.058 |
+| `!RESET_B&!CLK&D&!Q` | 100 | 115.898 | 49.865 | -64.313 | 14.523 | -0.075 |
+| `!RESET_B&!CLK&D&!Q` | 125 | 459.495 | 240.744 | -255.178 | 14.531 | -0.096 |
+| `!RESET_B&CLK&!D&!Q` | -40 | 20.412 | 0.094 | -11.246 | 11.246 | -0.094 |
+| `!RESET_B&CLK&!D&!Q` | 25 | 20.618 | 0.206 | -11.340 | 11.248 | -0.114 |
+| `!RESET_B&CLK&!D&!Q` | 100 | 94.209 | 41.079 | -52.206 | 11.259 | -0.132 |
+| `!RESET_B&CLK&!D&!Q` | 125 | 413.726 | 218.587 | -229.706 | 11.261 | -0.141 |
+| `!RESET_B&CLK&D&!Q` | -40 | 28.506 | 0.070 | -15.766 | 15.767 | -0.070 |
+| `!RESET_B&CLK&D&!Q` | 25 | 28.739 | 0.198 | -15.876 | 15.768 | -0.091 |
+| `!RESET_B&CLK&D&!Q` | 100 | 109.786 | 45.212 | -60.883 | 15.780 | -0.109 |
+| `!RESET_B&CLK&D&!Q` | 125 | 456.269 | 237.701 | -253.363 | 15.781 | -0.119 |
+| `RESET_B&!CLK&!D&!Q` | -40 | 24.483 | 0.071 | -13.531 | 13.531 | -0.071 |
+| `RESET_B&!CLK&!D&!Q` | 25 | 24.838 | 0.206 | -13.716 | 13.593 | -0.083 |
+| `RESET_B&!CLK&!D&!Q` | 100 | 105.224 | 44.741 | -58.363 | 13.717 | -0.095 |
+| `RESET_B&!CLK&!D&!Q` | 125 | 442.146 | 231.912 | -245.528 | 13.725 | -0.108 |
+| `RESET_B&!CLK&!D&Q` | -40 | 17.736 | 0.154 | -9.701 | 9.700 | -0.153 |
+| `RESET_B&!CLK&!D&Q` | 25 | 18.829 | 0.761 | -10.295 | 9.700 | -0.165 |
+| `RESET_B&!CLK&!D&Q` | 100 | 130.569 | 62.839 | -72.337 | 9.700 | -0.201 |
+| `RESET_B&!CLK&!D&Q` | 125 | 425.534 | 226.708 | -236.148 | 9.700 | -0.260 |
+| `RESET_B&!CLK&D&!Q` | -40 | 25.892 | 0.048 | -14.337 | 14.337 | -0.047 |
+| `RESET_B&!CLK&D&!Q` | 25 | 26.440 | 0.289 | -14.642 | 14.400 | -0.047 |
+| `RESET_B&!CLK&D&!Q` | 100 | 119.112 | 51.635 | -66.113 | 14.538 | -0.060 |
+| `RESET_B&!CLK&D&!Q` | 125 | 466.512 | 244.627 | -259.088 | 14.546 | -0.085 |
+| `RESET_B&!CLK&D&Q` | -40 | 19.145 | 0.130 | -10.507 | 10.506 | -0.129 |
+| `RESET_B&!CLK&D&Q` | 25 | 20.278 | 0.758 | -11.135 | 10.508 | -0.130 |
+| `RESET_B&!CLK&D&Q` | 100 | 124.153 | 58.453 | -68.814 | 10.521 | -0.160 |
+| `RESET_B&!CLK&D&Q` | 125 | 374.891 | 197.751 | -208.053 | 10.521 | -0.219 |
+| `RESET_B&CLK&!D&!Q` | -40 | 20.412 | 0.094 | -11.246 | 11.246 | -0.094 |
+| `RESET_B&CLK&!D&!Q` | 25 | 20.672 | 0.237 | -11.390 | 11.248 | -0.094 |
+| `RESET_B&CLK&!D&!Q` | 100 | 102.900 | 45.907 | -57.066 | 11.259 | -0.100 |
+| `RESET_B&CLK&!D&!Q` | 125 | 441.141 | 233.818 | -244.963 | 11.261 | -0.114 |
+| `RESET_B&CLK&!D&Q` | -40 | 15.163 | 0.131 | -8.293 | 8.293 | -0.130 |
+| `RESET_B&CLK&!D&Q` | 25 | 16.600 | 0.823 | -9.079 | 8.399 | -0.142 |
+| `RESET_B&CLK&!D&Q` | 100 | 133.370 | 65.501 | -73.911 | 8.594 | -0.183 |
+| `RESET_B&CLK&!D&Q` | 125 | 418.384 | 223.838 | -232.183 | 8.597 | -0.252 |
+| `RESET_B&CLK&D&!Q` | -40 | 28.506 | 0.070 | -15.767 | 15.767 | -0.070 |
+| `RESET_B&CLK&D&!Q` | 25 | 28.794 | 0.228 | -15.926 | 15.768 | -0.070 |
+| `RESET_B&CLK&D&!Q` | 100 | 118.477 | 50.040 | -65.743 | 15.780 | -0.078 |
+| `RESET_B&CLK&D&!Q` | 125 | 483.684 | 252.932 | -268.620 | 15.781 | -0.093 |
+| `RESET_B&CLK&D&Q` | -40 | 23.258 | 0.108 | -12.814 | 12.813 | -0.106 |
+| `RESET_B&CLK&D&Q` | 25 | 24.567 | 0.729 | -13.529 | 12.920 | -0.119 |
+| `RESET_B&CLK&D&Q` | 100 | 128.644 | 58.355 | -71.314 | 13.114 | -0.155 |
+| `RESET_B&CLK&D&Q` | 125 | 385.917 | 201.280 | -214.184 | 13.118 | -0.213 |
+
+### sky130_fd_sc_hd__dlclkp_2 at tt
+
+Power is in pW, rail currents into the cell in pA.
+
+| state | T (C) | power | VPWR | VGND | VPB | VNB |
+|---|---|---|---|---|---|---|
+| `!CLK&!GATE&!GCLK` | -40 | 10.877 | 0.070 | -5.973 | 5.973 | -0.070 |
+| `!CLK&!GATE&!GCLK` | 25 | 11.055 | 0.169 | -6.048 | 5.973 | -0.094 |
+| `!CLK&!GATE&!GCLK` | 100 | 62.219 | 28.593 | -34.458 | 5.973 | -0.108 |
+| `!CLK&!GATE&!GCLK` | 125 | 278.163 | 148.562 | -154.422 | 5.973 | -0.113 |
+| `!CLK&GATE&!GCLK` | -40 | 12.283 | 0.059 | -6.766 | 6.766 | -0.058 |
+| `!CLK&GATE&!GCLK` | 25 | 12.696 | 0.243 | -6.995 | 6.810 | -0.058 |
+| `!CLK&GATE&!GCLK` | 100 | 75.941 | 35.328 | -42.123 | 6.862 | -0.067 |
+| `!CLK&GATE&!GCLK` | 125 | 306.205 | 163.256 | -170.032 | 6.858 | -0.082 |
+| `CLK&!GATE&!GCLK` | -40 | 10.877 | 0.070 | -5.973 | 5.973 | -0.070 |
+| `CLK&!GATE&!GCLK` | 25 | 11.084 | 0.185 | -6.077 | 5.973 | -0.081 |
+| `CLK&!GATE&!GCLK` | 100 | 67.197 | 31.359 | -37.240 | 5.973 | -0.092 |
+| `CLK&!GATE&!GCLK` | 125 | 293.796 | 157.247 | -163.118 | 5.974 | -0.102 |
+| `CLK&!GATE&GCLK` | -40 | 12.019 | 0.048 | -6.630 | 6.629 | -0.047 |
+| `CLK&!GATE&GCLK` | 25 | 12.834 | 0.439 | -7.082 | 6.691 | -0.047 |
+| `CLK&!GATE&GCLK` | 100 | 97.957 | 47.606 | -54.354 | 6.815 | -0.067 |
+| `CLK&!GATE&GCLK` | 125 | 349.128 | 187.138 | -193.856 | 6.822 | -0.104 |
+| `CLK&GATE&!GCLK` | -40 | 10.877 | 0.070 | -5.973 | 5.973 | -0.070 |
+| `CLK&GATE&!GCLK` | 25 | 11.117 | 0.203 | -6.106 | 5.973 | -0.070 |
+| `CLK&GATE&!GCLK` | 100 | 72.104 | 34.085 | -39.981 | 5.973 | -0.077 |
+| `CLK&GATE&!GCLK` | 125 | 309.217 | 165.814 | -171.696 | 5.974 | -0.091 |
+| `CLK&GATE&GCLK` | -40 | 12.019 | 0.048 | -6.630 | 6.629 | -0.047 |
+| `CLK&GATE&GCLK` | 25 | 12.833 | 0.437 | -7.082 | 6.693 | -0.047 |
+| `CLK&GATE&GCLK` | 100 | 96.348 | 46.702 | -53.460 | 6.824 | -0.067 |
+| `CLK&GATE&GCLK` | 125 | 341.488 | 182.885 | -189.612 | 6.831 | -0.104 |
+
