@@ -76,7 +76,7 @@ report: $(BUILD)/report/leakage.md $(REPORTED:%=$(BUILD)/report/kit_%.json)
 $(BUILD)/report/leakage.md: $(TABLES) jolk/report.py
 	$(JOLK) report $(TABLES) --out $@
 
-# Committed Liberty sample, renewed by hand after a change that moves it
+# Committed Liberty sample; run after a change that moves it
 sample: $(BUILD)/lib/jolk__tt_025C_1v80.lib
 	cp $< lib/jolk__tt_025C_1v80.lib
 

@@ -57,6 +57,7 @@ Results are cached in `build/cache/` by the SHA-256 of the rendered deck, the ng
 |---|---|---|
 | `when` consistency (`make check-when`) | every written cell and corner | every written `when` string is reachable under the cell's function and carries the loop's measurement |
 | kit comparison (`jolk compare`) | tt_025C_1v80 | median error of the written states at most 50% |
-| `when` replay (`scripts/replay.py`, a `signoff` bench) | dlclkp_2, and dfrtp_4 with Q high, at tt 25 and 125 C | each state within 2% or 1 pA of a direct run, whichever is larger |
+| `when` replay (`scripts/replay.py`, a `signoff` bench) | every state of dlclkp_2 and dfrtp_4 at tt 25 and 125 C | each state within 2% or 1 pA of a direct run, whichever is larger |
+| corner coverage (`make corners`) | every corner of `signoff/jolk.limits.toml` | a lib, or a `plan:corner` row on `signoff/pending` |
 
 A cell whose own median error against the kit exceeds 50% at a compared point is left out of that corner's library and stands on `signoff/pending` with its measured median. The kit's 100 C files are compared in the report only, because no Liberty is written at 100 C.

@@ -11,6 +11,7 @@ Every figure on this page comes from one run of `.ci/run` on a clean clone of co
 | `signoff run signoff/jolk.toml` | 73 s | 9 s for the two replay rows, 62 s for the four faults, run side by side |
 | one fault (`pulldown_length_doubled`) | 34 s | 26.9 s to rebuild dfrtp_4's netlist, leakage table and Liberty, 6.9 s for the replay row at tt_125C_1v80 (timed apart from CI, in a copy of the same clone) |
 | whole `.ci/run` | 182 s | 8 cores |
+| whole `.ci/run`, limited to 2 cores with `taskset -c 0,1` | 216 s | a second clean clone of the same commit, run while helpers used other cores |
 
 In earlier runs on the same machine the leakage session alone took 22.7 s for dfrtp_4 (12 states, 4 temperatures, one `reset` per state) and 12.7 s for dlclkp_2 (6 states).
 
