@@ -83,8 +83,8 @@ Findings of the build
      - ``make`` (every state of both cells accepted at four temperatures); ``tests/test_leakage.py``
    * - dfrtp_4 ``!RESET_B&!CLK&!D&!Q`` at -40 C needed dynamic gmin stepping after ``alter`` from CLK high to CLK low.
      - medium
-     - ``itl1=1000`` in the leakage and replay decks, so that plain Newton gets enough iterations. Gmin stepping still voids a point.
-     - ``tests/test_ngspice.py`` (solver notes refused); ``make``
+     - Per-state nodesets with a ``reset`` before every state (the row above). A raised iteration limit (``itl1=1000``) was tried first and removed after the review below showed that it hides a wrong nodeset table. The default limit of 100 stands, so a point that needs more goes to gmin stepping and is refused.
+     - ``tests/test_ngspice.py`` (solver notes refused); ``make`` (every point converged without stepping, results unchanged by the removal)
    * - A cache of computed powers would return the clean sum to a copy with the VPB fault, so the fault would not be seen.
      - high
      - Only the ngspice log is cached. Every sum and acceptance check runs again on a cached log.
@@ -109,6 +109,42 @@ Findings of the build
      - medium
      - None in this issue. The gate and the 50% limit stay as the plan gives them. The per-cell rule is what removes a cell, and the gate catches a corner left with nothing (the VPB fault does this).
      - ``tests/test_compare.py``; fault ``vpb_dropped``
+
+Review of the per-state preparation
+-----------------------------------
+
+The change to one preparation copy and one ``reset`` per state was reviewed by a reviewer who had no part in it and got the specification, the plan and the changed code. Its cases were run with ngspice 45 on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - A ``reset`` per state makes the Monte Carlo far too slow: 100 samples of 36 bank states is 3600 resets, about 180 CPU minutes at tt against 32 in the budget. The bank under ``mc`` took 1.48 s per state with a reset.
+     - high
+     - Not built yet. The Monte Carlo row now asks for one ``reset`` per sample and for holds in place of nodesets (a B source per held node pulling it to a target changed by ``alter``, released by a short DC sweep), which the reviewer measured at 0.18 s per bank state and within 2.3e-4 of the largest rail current of the reset design on 216 cell points.
+     - ``plan:montecarlo:tt``
+   * - One preparation copy per state does not scale to the bank: 36 copies of 294 devices took 2558 s and 9.0 GB for one corner, growing with the square of the copy count.
+     - high
+     - Not built yet. The bank row now asks for each bank state's nodesets to be composed from the cells' own tables (the dlclkp_2 state for CLK, EN and its latch, the dfrtp_4 state with CLK equal to GCLK for every bit). The reviewer ran all 36 states at four temperatures at tt and ss this way with no stepping and every stored node within 6e-8 of VDD of its level.
+     - ``plan:cell:jolk_regbank8``
+   * - A bank write with the gate latch low and Q high never clocks the bits, so 6 of the 36 bank states would stop the build.
+     - medium
+     - Not built yet. Composing the bank's tables needs no bank write. A bank transient, if one is kept, must hold EN high over the first rising edge.
+     - ``plan:cell:jolk_regbank8``
+   * - ``itl1=1000`` let plain Newton accept the old per-pattern table for ``!RESET_B&!CLK&!D&!Q`` at -40 C after 236 iterations, where the default limit falls into gmin stepping, which is refused.
+     - low
+     - ``itl1=1000`` removed from the leakage and replay decks. The per-state design needs at most 50 iterations per point, and results are unchanged.
+     - ``make``; rows ``replay_dlclkp_2`` and ``replay_dfrtp_4``
+   * - The six cells' preparation at tt takes 106 s (sdfxtp_2 53 s and 0.95 GB).
+     - low
+     - Recorded in ``doc/results.md`` for the budget. Four of the cells are not built yet.
+     - ``doc/results.md``
+
+The reviewer found these sound: preparing at -40 or 125 C instead of 25 C moves no power by more than 9.4e-5 of its value (dfrtp_4 and dlclkp_2 at tt, ss and ff); the acceptance rules refuse a state landed on its Q-low twin at ss, 125 C; the preparation reaches every state of dfrtp_4 and dlclkp_2 at tt, ss and ff, and clock-first, data-first and simultaneous moves reach every state of the four later cells at tt; a ``reset`` per state costs 0.09 s for dfrtp_4.
 
 Second review of the plan
 -------------------------

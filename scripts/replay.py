@@ -17,7 +17,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-OPTIONS = ".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9 itl1=1000"
+OPTIONS = ".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9"
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
 EDGE_NS = 0.05
 STOP_NS = 12.0

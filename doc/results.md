@@ -13,6 +13,8 @@ Every figure on this page comes from one run of `.ci/run` on a clean clone of co
 | whole `.ci/run` | 182 s | 8 cores |
 | whole `.ci/run`, limited to 2 cores with `taskset -c 0,1` | 216 s | a second clean clone of the same commit, run while helpers used other cores |
 
+The design review of the per-state preparation measured 106 s for the preparation transients of all six cells at tt (sdfxtp_2 alone 53 s and 0.95 GB), of which four cells are not built yet.
+
 In earlier runs on the same machine the leakage session alone took 22.7 s for dfrtp_4 (12 states, 4 temperatures, one `reset` per state) and 12.7 s for dlclkp_2 (6 states).
 
 ## Lowest and highest state
