@@ -1,17 +1,17 @@
 # Results
 
-Every figure on this page comes from one run of `.ci/run` on a clean clone of commit af76813, on 2026-12-19, on this machine (8 cores, ngspice 45, sky130A models from `libs.tech/combined/sky130.lib.spice`, section `tt`). The leakage tables are copied from `build/report/leakage.md`, which `make` wrote in that run (generator: `jolk report`).
+Every figure on this page comes from one run of `.ci/run` on a clean clone of commit 7312e74, on 2026-12-19, on this machine (8 cores, ngspice 45, sky130A models from `libs.tech/combined/sky130.lib.spice`, section `tt`), unless its row names another run. The leakage tables are copied from `build/report/leakage.md`, which `make` wrote in that run (generator: `jolk report`). An earlier run of commit af76813 wrote the same tables to the last digit.
 
 ## Run times
 
 | step | wall time | notes |
 |---|---|---|
-| `make test` | 56 s | includes creating `.venv` and installing Jolk (about 25 s); 283 tests |
-| `make`, characterisation of both cells at tt | 53 s | one ngspice session per cell for the preparation and one for the leakage loop, run one after the other with an empty cache; Liberty, kit comparison and report included |
-| `signoff run signoff/jolk.toml` | 73 s | 9 s for the two replay rows, 62 s for the four faults, run side by side |
-| one fault (`pulldown_length_doubled`) | 34 s | 26.9 s to rebuild dfrtp_4's netlist, leakage table and Liberty, 6.9 s for the replay row at tt_125C_1v80 (timed apart from CI, in a copy of the same clone) |
-| whole `.ci/run` | 182 s | 8 cores |
-| whole `.ci/run`, limited to 2 cores with `taskset -c 0,1` | 216 s | a second clean clone of the same commit, run while helpers used other cores |
+| `make test` | 43 s | includes creating `.venv` and installing Jolk; 288 tests in 26 s |
+| `make`, characterisation of both cells at tt | 39 s | one ngspice session per cell for the preparation and one for the leakage loop, run one after the other with an empty cache; Liberty, kit comparison and report included |
+| `signoff run signoff/jolk.toml` | 60 s | 6 s for the two replay rows, 53 s for the four faults, run side by side |
+| one fault (`pulldown_length_doubled`) | 34 s | 26.9 s to rebuild dfrtp_4's netlist, leakage table and Liberty, 6.9 s for the replay row at tt_125C_1v80 (timed apart from CI, in a copy of the clone of commit af76813) |
+| whole `.ci/run` | 143 s | 8 cores |
+| whole `.ci/run`, limited to 2 cores with `taskset -c 0,1` | 216 s | a clean clone of commit 89632de, run while other jobs used the remaining cores |
 
 The design review of the per-state preparation measured 106 s for the preparation transients of all six cells at tt (sdfxtp_2 alone 53 s and 0.95 GB), of which four cells are not built yet.
 
