@@ -12,7 +12,7 @@ vVGND VGND 0 0
 vVNB VNB 0 0
 
 {% for copy in copies %}
-* stored pattern {{ copy.label }}
+* state {{ copy.label }}
 {% for source in copy.sources %}
 {{ source }}
 {% endfor %}
