@@ -63,7 +63,7 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
 # Kit comparison
 $(BUILD)/report/kit_%.json: $(TABLES) jolk/compare.py
-	$(JOLK) compare --corner $* $(TABLES) --out-dir $(BUILD)/report
+	$(JOLK) compare --corner $* $(filter $(BUILD)/leakage/$(call process,$*)/%,$(TABLES)) --out-dir $(BUILD)/report
 
 check-when: $(LIBS) $(TABLES)
 	$(JOLK) check-when $(LIBS) --table $(TABLES)

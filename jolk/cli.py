@@ -60,10 +60,11 @@ def check_when(args) -> int:
     tables = {}
     for table in args.table:
         records = leakage.read_csv(table)
-        tables[records[0]["cell"]] = table
+        tables.setdefault(records[0]["corner"], {})[records[0]["cell"]] = table
     failed = 0
     for library in args.library:
-        faults = consistency.check(library, tables)
+        process = consistency.library_process(library)
+        faults = consistency.check(library, tables.get(process, {}))
         for fault in faults:
             print(f"jolk: {library.name}: {fault}")
         print(f"jolk: {library.name}: when consistency {'failed' if faults else 'passed'}")

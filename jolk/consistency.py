@@ -5,7 +5,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from jolk import kitlib, leakage, states
+from jolk import kit, kitlib, leakage, states
 
 # Written values carry seven digits
 RELATIVE = 1e-6
@@ -19,8 +19,8 @@ def text(value) -> str:
     return str(value).strip().strip('"')
 
 
-def library_cells(path: Path) -> tuple[float, float, dict]:
-    """Temperature, leakage unit in watts and each cell's written leakage by when string."""
+def library_cells(path: Path) -> tuple[str, float, float, dict]:
+    """Process, temperature, leakage unit in watts and each cell's written leakage by when string."""
     if not path.is_file():
         raise ConsistencyError(f"missing Liberty file {path}")
     try:
@@ -32,6 +32,10 @@ def library_cells(path: Path) -> tuple[float, float, dict]:
     if len(conditions) != 1:
         raise ConsistencyError(f"{path}: {len(conditions)} operating_conditions groups")
     temp = float(conditions[0]["temperature"])
+    try:
+        process = kit.parse_liberty_corner(text(conditions[0].args[0]))[0]
+    except (kit.KitError, IndexError):
+        raise ConsistencyError(f"{path}: operating_conditions are not named by a corner") from None
     unit = kitlib.power_unit(path, text(library["leakage_power_unit"]))
 
     cells = {}
@@ -52,7 +56,11 @@ def library_cells(path: Path) -> tuple[float, float, dict]:
                 raise ConsistencyError(f"{path}: {name} {when} has the value {group['value']}")
             written[when] = value * unit
         cells[name] = written
-    return temp, unit, cells
+    return process, temp, unit, cells
+
+
+def library_process(path: Path) -> str:
+    return library_cells(path)[0]
 
 
 def check(path: Path, tables: dict[str, Path]) -> list[str]:
@@ -60,15 +68,15 @@ def check(path: Path, tables: dict[str, Path]) -> list[str]:
 
     Returns the faults found; an empty list passes.
     """
-    temp, unit, cells = library_cells(path)
+    process, temp, unit, cells = library_cells(path)
     faults = []
     for cell, written in cells.items():
         if cell not in tables:
             raise ConsistencyError(f"{path}: no leakage table for {cell}")
         measured = {record["when"]: record["power"] for record in leakage.read_csv(tables[cell])
-                    if record["temp"] == temp}
+                    if record["temp"] == temp and record["corner"] == process}
         if not measured:
-            raise ConsistencyError(f"{tables[cell]}: no records at {temp:g} C")
+            raise ConsistencyError(f"{tables[cell]}: no records at {process} and {temp:g} C")
 
         for when, value in written.items():
             if not states.reachable(cell, when):

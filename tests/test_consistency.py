@@ -35,8 +35,8 @@ def test_good_library_passes():
 
 
 def test_library_cells():
-    temp, unit, cells = consistency.library_cells(CASES / "good.lib")
-    assert (temp, unit) == (25.0, 1e-9)
+    process, temp, unit, cells = consistency.library_cells(CASES / "good.lib")
+    assert (process, temp, unit) == ("tt", 25.0, 1e-9)
     assert list(cells) == [DLCLKP]
     assert cells[DLCLKP]["CLK&GATE&GCLK"] == pytest.approx(1.5e-11, rel=1e-12)
 
@@ -122,7 +122,7 @@ def test_bad_power_unit_raises(tmp_path):
 
 
 def test_temperature_not_in_table_raises():
-    with pytest.raises(ConsistencyError, match="no records at 100 C"):
+    with pytest.raises(ConsistencyError, match="no records at tt and 100 C"):
         check("hot.lib")
 
 
@@ -134,3 +134,11 @@ def test_cell_without_table_raises():
 def test_missing_table_raises(tmp_path):
     with pytest.raises(SimulationError, match="missing leakage table"):
         check("good.lib", {DLCLKP: tmp_path / "dlclkp_2.csv"})
+
+
+def test_table_of_another_process_raises(tmp_path):
+    print("a tt library checked against an ff table")
+    table = tmp_path / "dlclkp_2.csv"
+    table.write_text((CASES / "dlclkp_2.csv").read_text().replace(",tt,", ",ff,"))
+    with pytest.raises(ConsistencyError, match="no records at tt and 25 C"):
+        check("good.lib", {DLCLKP: table})
