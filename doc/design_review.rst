@@ -101,7 +101,7 @@ Findings of the build
      - low
      - The fault names ``make libs`` as its command, which must print the gate's failure.
      - fault ``vpb_dropped``
-   * - ``signoff`` 1.6c fails a corner that has no lib only while no ``[[spec]]`` row names fewer corners. Once the replay rows name the two tt corners, the six ff and ss corners are judged by nothing.
+   * - ``signoff`` 1.6c fails a corner that has no lib only when the configuration has no ``[[spec]]`` row at all. With the replay rows, with or without their ``corners`` keys, it only notes the six ff and ss corners, so they are judged by nothing (runs of ``signoff run --only liberty`` on 2026-12-20 on ``signoff/jolk.toml``, on a copy without the ``corners`` keys and on a copy without ``[[spec]]`` rows).
      - medium
      - A ``tool:`` row on the pending list, and ``jolk corners``, which fails unless every locked corner has a lib or a ``plan:corner`` row.
      - ``make corners``; ``tests/test_coverage.py``

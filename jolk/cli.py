@@ -45,13 +45,9 @@ def kit_compare(args) -> int:
     print("\n".join(compare.summary(args.corner, rows, gated)))
     if not gated:
         return 0
-    try:
-        median = compare.corner_median(rows)
-    except compare.ComparisonError as error:
-        print(f"jolk: kit comparison at {args.corner} failed: {error}")
-        return 1
-    if median > compare.LIMIT_PCT:
-        print(f"jolk: kit comparison at {args.corner} failed: median error {median:.1f}%")
+    failure = compare.corner_failure(rows)
+    if failure:
+        print(f"jolk: kit comparison at {args.corner} failed: {failure}")
         return 1
     return 0
 

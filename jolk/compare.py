@@ -77,12 +77,28 @@ def corner_median(rows: list[Row]) -> float:
     return statistics.median(kept)
 
 
+def corner_failure(rows: list[Row]) -> str | None:
+    """Why a gated corner fails, or None when its median over the written states is within the limit."""
+    try:
+        median = corner_median(rows)
+    except ComparisonError as error:
+        return str(error)
+    if median > LIMIT_PCT:
+        return f"median error {median:.1f}%"
+    return None
+
+
+def misses(rows: list[Row]) -> list[Row]:
+    return [row for row in rows if row.error_pct > LIMIT_PCT]
+
+
 def histogram(rows: list[Row]) -> list[tuple[str, int]]:
+    # Bins are closed on the right, so that a state exactly at the limit counts below it
     top = max(row.error_pct for row in rows)
     bins = []
     low = 0.0
-    while low <= top:
-        count = sum(low <= row.error_pct < low + BIN_PCT for row in rows)
+    while not bins or low < top:
+        count = sum((low < row.error_pct or low == 0.0) and row.error_pct <= low + BIN_PCT for row in rows)
         bins.append((f"{low:.0f} to {low + BIN_PCT:.0f}%", count))
         low += BIN_PCT
     return bins
@@ -104,11 +120,11 @@ def summary(corner: str, rows: list[Row], gated: bool) -> list[str]:
     lines += ["", "| error | states |", "|---|---|"]
     lines += [f"| {label} | {count} |" for label, count in histogram(rows)]
     lines += ["", f"States more than {LIMIT_PCT:g}% from the kit:", ""]
-    misses = [row for row in rows if row.error_pct > LIMIT_PCT]
-    if not misses:
+    missed = misses(rows)
+    if not missed:
         lines.append("none")
     lines += [f"- {row.cell} `{row.when}`: {row.ours * 1e12:.2f} pW against the kit's {row.kit * 1e12:.2f} pW "
-              f"({row.error_pct:.0f}%)" for row in misses]
+              f"({row.error_pct:.0f}%)" for row in missed]
     if gated and len(dropped) < len(cell_medians(rows)):
         lines += ["", f"Median error over the written states: {corner_median(rows):.1f}%"]
     elif gated:

@@ -1,13 +1,6 @@
 #!/usr/bin/env python3
 # Direct replay of written leakage states
 
-"""Run as a signoff [[bench]] command: writes every listed state of one cell into its own copy
-of the kit's subcircuit with a transient, solves an operating point from the transient's final
-node voltages, and prints how far the written model lies from it.
-
-The decks here are written from scratch and share nothing with the characterisation loop.
-"""
-
 import csv
 import os
 import re
@@ -28,34 +21,34 @@ REFUSED = ("gmin stepping", "source stepping", "transient op", "iteration limit"
 
 # Inputs as steps (ns, level) and the output level each state must hold
 STATES = {
-    "sky130_fd_sc_hd__dlclkp_2": {
-        "!CLK&!GATE&!GCLK": ({"CLK": [(0, 0)], "GATE": [(0, 0)]}, {"GCLK": 0}),
-        "!CLK&GATE&!GCLK": ({"CLK": [(0, 0)], "GATE": [(0, 1)]}, {"GCLK": 0}),
-        "CLK&!GATE&!GCLK": ({"CLK": [(0, 0), (2, 1)], "GATE": [(0, 0)]}, {"GCLK": 0}),
-        "CLK&GATE&!GCLK": ({"CLK": [(0, 0), (2, 1)], "GATE": [(0, 0), (4, 1)]}, {"GCLK": 0}),
-        "CLK&!GATE&GCLK": ({"CLK": [(0, 0), (2, 1)], "GATE": [(0, 1), (4, 0)]}, {"GCLK": 1}),
-        "CLK&GATE&GCLK": ({"CLK": [(0, 0), (2, 1)], "GATE": [(0, 1)]}, {"GCLK": 1}),
-    },
-    "sky130_fd_sc_hd__dfrtp_4": {
-        "!RESET_B&!CLK&!D&!Q": ({"RESET_B": [(0, 0)], "CLK": [(0, 0)], "D": [(0, 0)]}, {"Q": 0}),
-        "!RESET_B&!CLK&D&!Q": ({"RESET_B": [(0, 0)], "CLK": [(0, 0)], "D": [(0, 1)]}, {"Q": 0}),
-        "!RESET_B&CLK&!D&!Q": ({"RESET_B": [(0, 0)], "CLK": [(0, 0), (2, 1)], "D": [(0, 0)]}, {"Q": 0}),
-        "!RESET_B&CLK&D&!Q": ({"RESET_B": [(0, 0)], "CLK": [(0, 0), (2, 1)], "D": [(0, 1)]}, {"Q": 0}),
-        "RESET_B&!CLK&!D&!Q": ({"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1), (6, 0)], "D": [(0, 0)]},
-                               {"Q": 0}),
-        "RESET_B&!CLK&D&!Q": ({"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1), (6, 0)], "D": [(0, 0), (8, 1)]},
-                              {"Q": 0}),
-        "RESET_B&CLK&!D&!Q": ({"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1)], "D": [(0, 0)]}, {"Q": 0}),
-        "RESET_B&CLK&D&!Q": ({"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1)], "D": [(0, 0), (8, 1)]},
-                             {"Q": 0}),
-        "RESET_B&!CLK&!D&Q": ({"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1), (6, 0)], "D": [(0, 1), (8, 0)]},
-                              {"Q": 1}),
-        "RESET_B&!CLK&D&Q": ({"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1), (6, 0)], "D": [(0, 1)]},
-                             {"Q": 1}),
-        "RESET_B&CLK&!D&Q": ({"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1)], "D": [(0, 1), (8, 0)]},
-                             {"Q": 1}),
-        "RESET_B&CLK&D&Q": ({"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1)], "D": [(0, 1)]}, {"Q": 1}),
-    },
+    "sky130_fd_sc_hd__dlclkp_2": [
+        ("!CLK&!GATE&!GCLK", {"CLK": [(0, 0)], "GATE": [(0, 0)]}, {"GCLK": 0}),
+        ("!CLK&GATE&!GCLK", {"CLK": [(0, 0)], "GATE": [(0, 1)]}, {"GCLK": 0}),
+        ("CLK&!GATE&!GCLK", {"CLK": [(0, 0), (2, 1)], "GATE": [(0, 0)]}, {"GCLK": 0}),
+        ("CLK&GATE&!GCLK", {"CLK": [(0, 0), (2, 1)], "GATE": [(0, 0), (4, 1)]}, {"GCLK": 0}),
+        ("CLK&!GATE&GCLK", {"CLK": [(0, 0), (2, 1)], "GATE": [(0, 1), (4, 0)]}, {"GCLK": 1}),
+        ("CLK&GATE&GCLK", {"CLK": [(0, 0), (2, 1)], "GATE": [(0, 1)]}, {"GCLK": 1}),
+    ],
+    "sky130_fd_sc_hd__dfrtp_4": [
+        ("!RESET_B&!CLK&!D&!Q", {"RESET_B": [(0, 0)], "CLK": [(0, 0)], "D": [(0, 0)]}, {"Q": 0}),
+        ("!RESET_B&!CLK&D&!Q", {"RESET_B": [(0, 0)], "CLK": [(0, 0)], "D": [(0, 1)]}, {"Q": 0}),
+        ("!RESET_B&CLK&!D&!Q", {"RESET_B": [(0, 0)], "CLK": [(0, 0), (2, 1)], "D": [(0, 0)]}, {"Q": 0}),
+        ("!RESET_B&CLK&D&!Q", {"RESET_B": [(0, 0)], "CLK": [(0, 0), (2, 1)], "D": [(0, 1)]}, {"Q": 0}),
+        ("RESET_B&!CLK&!D&!Q", {"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1), (6, 0)], "D": [(0, 0)]},
+         {"Q": 0}),
+        ("RESET_B&!CLK&D&!Q", {"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1), (6, 0)], "D": [(0, 0), (8, 1)]},
+         {"Q": 0}),
+        ("RESET_B&CLK&!D&!Q", {"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1)], "D": [(0, 0)]}, {"Q": 0}),
+        ("RESET_B&CLK&D&!Q", {"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1)], "D": [(0, 0), (8, 1)]},
+         {"Q": 0}),
+        ("RESET_B&!CLK&!D&Q", {"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1), (6, 0)], "D": [(0, 1), (8, 0)]},
+         {"Q": 1}),
+        ("RESET_B&!CLK&D&Q", {"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1), (6, 0)], "D": [(0, 1)]},
+         {"Q": 1}),
+        ("RESET_B&CLK&!D&Q", {"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1)], "D": [(0, 1), (8, 0)]},
+         {"Q": 1}),
+        ("RESET_B&CLK&D&Q", {"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1)], "D": [(0, 1)]}, {"Q": 1}),
+    ],
 }
 
 
@@ -95,7 +88,7 @@ def pwl(steps: list[tuple[float, int]], vdd: float) -> str:
 
 def copies(cell: str, ports: list[str], vdd: float, dc: bool) -> list[str]:
     lines = []
-    for index, (when, (inputs, _)) in enumerate(STATES[cell].items()):
+    for index, (when, inputs, _) in enumerate(STATES[cell]):
         nets = [f"{port}_{index}" for port in ports]
         for rail in RAILS:
             level = vdd if rail in ("VPWR", "VPB") else 0.0
@@ -105,6 +98,86 @@ def copies(cell: str, ports: list[str], vdd: float, dc: bool) -> list[str]:
             lines.append(f"v{pin}_{index} {pin}_{index} 0 {value}")
         lines.append(f"x{index} " + " ".join(nets) + f" {cell}")
     return lines
+
+
+def when_levels(when: str) -> dict[str, int]:
+    levels = {}
+    for literal in when.split("&"):
+        match = re.fullmatch(r"(!?)([A-Za-z_]\w*)", literal)
+        if match is None:
+            fail(f"{when}: cannot read the literal {literal!r}")
+        if match.group(2) in levels:
+            fail(f"{when}: {match.group(2)} appears twice")
+        levels[match.group(2)] = 0 if match.group(1) else 1
+    return levels
+
+
+def check_states(cell: str, ports: list[str], states: list, whens: set[str]) -> None:
+    """Every state's final input levels and held outputs are those of its when string, every level is
+    0 or 1, and every written state is listed exactly once."""
+    listed = [entry[0] for entry in states]
+    twice = sorted({when for when in listed if listed.count(when) > 1})
+    if twice:
+        fail(f"{cell}: {', '.join(twice)} listed more than once")
+    if set(listed) != whens:
+        fail(f"{cell}: written states not listed: {sorted(whens - set(listed))}, "
+             f"listed states not written: {sorted(set(listed) - whens)}")
+
+    signals = sorted(port for port in ports if port not in RAILS)
+    for when, inputs, held in states:
+        levels = when_levels(when)
+        if sorted([*inputs, *held]) != sorted(levels) or sorted(levels) != signals:
+            fail(f"{when}: inputs {sorted(inputs)} and held outputs {sorted(held)} are not the pins "
+                 f"of the when string and the cell's signal ports {signals}")
+        for pin, steps in inputs.items():
+            if not steps or steps[0][0] != 0:
+                fail(f"{when}: {pin} has no level at 0 ns")
+            times = [time for time, _ in steps]
+            if times != sorted(set(times)) or times[-1] + EDGE_NS >= STOP_NS:
+                fail(f"{when}: {pin} steps at {times} ns are not in order before {STOP_NS:g} ns")
+            for _, level in steps:
+                if type(level) is not int or level not in (0, 1):
+                    fail(f"{when}: {pin} is driven to level {level!r}, not 0 or 1")
+            if steps[-1][1] != levels[pin]:
+                fail(f"{when}: {pin} ends at {steps[-1][1]}, but the state has {levels[pin]}")
+        for pin, level in held.items():
+            if type(level) is not int or level not in (0, 1):
+                fail(f"{when}: {pin} is held at level {level!r}, not 0 or 1")
+            if level != levels[pin]:
+                fail(f"{when}: {pin} is held at {level}, but the state has {levels[pin]}")
+
+
+def check_sources(cell: str, lines: list[str], vdd: float) -> None:
+    """Every source of a deck ends at the level of its state's when string, and a transient source
+    moves only between the rails."""
+    sources = {}
+    for line in lines:
+        match = re.fullmatch(r"v(\w+)_(\d+) (\w+)_(\d+) 0 (.+)", line)
+        if match is None:
+            continue
+        if match.group(1) != match.group(3) or match.group(2) != match.group(4):
+            fail(f"source line {line!r} drives another net")
+        value = match.group(5)
+        words = value[4:-1].split()[1::2] if value.startswith("pwl(") else [value]
+        try:
+            volts = [float(word) for word in words]
+        except ValueError:
+            fail(f"cannot read the source line {line!r}")
+        sources[(match.group(1), int(match.group(2)))] = volts
+
+    for index, (when, inputs, _) in enumerate(STATES[cell]):
+        wanted = {rail: (vdd if rail in ("VPWR", "VPB") else 0.0) for rail in RAILS}
+        wanted.update({pin: vdd * level for pin, level in when_levels(when).items() if pin in inputs})
+        for pin, level in wanted.items():
+            volts = sources.pop((pin, index), None)
+            if volts is None:
+                fail(f"{when}: no source for {pin}")
+            if any(min(abs(volt), abs(volt - vdd)) > 1e-9 for volt in volts):
+                fail(f"{when}: {pin} is driven to {volts} V, not between 0 and {vdd:g} V")
+            if abs(volts[-1] - level) > 1e-9:
+                fail(f"{when}: {pin} ends at {volts[-1]:g} V, not {level:g} V")
+    if sources:
+        fail(f"sources of no state: {sorted(sources)}")
 
 
 def ngspice(deck: str, folder: Path, name: str, strict: bool) -> str:
@@ -131,8 +204,8 @@ def printed(log: str) -> dict[str, float]:
     return values
 
 
-def written(cell: str, when: str, corner: str, temp: float, process: str) -> tuple[float, str]:
-    """The model's leakage of a state in watts: the written Liberty, or the loop's table where the
+def written_states(cell: str, corner: str, temp: float, process: str) -> tuple[dict[str, float], str]:
+    """The model's leakage of every state in watts: the written Liberty, or the loop's table where the
     kit comparison left the cell out of this corner."""
     library_path = Path(f"build/lib/jolk__{corner}.lib")
     if not library_path.is_file():
@@ -142,22 +215,36 @@ def written(cell: str, when: str, corner: str, temp: float, process: str) -> tup
     scale = {"1nW": 1e-9, "1pW": 1e-12, "1uW": 1e-6, "1mW": 1e-3}.get(unit)
     if scale is None:
         fail(f"{library_path}: unknown leakage_power_unit {unit}")
+    models = {}
     for group in library.get_groups("cell"):
         if str(group.args[0]).strip('"') != cell:
             continue
         for state in group.get_groups("leakage_power"):
-            if str(state["when"]).strip('"') == when:
-                return float(state["value"]) * scale, library_path.name
-        fail(f"{library_path}: {cell} has no state {when}")
+            when = str(state["when"]).strip('"')
+            if when in models:
+                fail(f"{library_path}: {cell} has {when} twice")
+            models[when] = float(state["value"]) * scale
+        return models, library_path.name
 
     table = Path(f"build/leakage/{process}/{cell.split('__')[-1]}.csv")
     if not table.is_file():
         fail(f"{cell} is not in {library_path} and {table} is missing")
     with table.open(newline="") as handle:
         for row in csv.DictReader(handle):
-            if row["when"] == when and float(row["temp_C"]) == temp:
-                return float(row["power_W"]), table.as_posix()
-    fail(f"{table}: no {when} at {temp:g} C")
+            if float(row["temp_C"]) != temp:
+                continue
+            if row["when"] in models:
+                fail(f"{table}: {row['when']} twice at {temp:g} C")
+            models[row["when"]] = float(row["power_W"])
+    return models, table.as_posix()
+
+
+def written(cell: str, when: str, corner: str, temp: float, process: str) -> tuple[float, str]:
+    models, source = written_states(cell, corner, temp, process)
+    if when not in models:
+        missing = f"{cell} has no state {when}" if source.endswith(".lib") else f"no {when} at {temp:g} C"
+        fail(f"{source}: {missing}")
+    return models[when], source
 
 
 def main() -> None:
@@ -173,9 +260,16 @@ def main() -> None:
     process = os.environ["SIGNOFF_PROCESS"]
     ports, nodes = subcircuit(netlist, cell)
 
+    # Check the listed states against the written ones
+    models, source = written_states(cell, corner, temp, process)
+    if not models:
+        fail(f"{source}: no written state of {cell} at {temp:g} C")
+    check_states(cell, ports, STATES[cell], set(models))
+
     # Write each state with a transient
-    transient = [f"* replay transient {cell}", header, netlist.read_text(), OPTIONS]
-    transient += copies(cell, ports, vdd, dc=False)
+    sources = copies(cell, ports, vdd, dc=False)
+    check_sources(cell, sources, vdd)
+    transient = [f"* replay transient {cell}", header, netlist.read_text(), OPTIONS] + sources
     probes = [f"v(x{index}.{node})[last]" for index in range(len(STATES[cell])) for node in nodes]
     transient += [".control", "set numdgt=12", f"tran 10p {STOP_NS:g}n", "let last = length(time) - 1"]
     transient += [f"print {probe}" for probe in probes]
@@ -186,19 +280,20 @@ def main() -> None:
         fail(f"transient printed no value for {missing[0]}")
 
     # Solve every state from its final voltages
-    point = [f"* replay operating point {cell}", header, netlist.read_text(), OPTIONS]
-    point += copies(cell, ports, vdd, dc=True)
+    sources = copies(cell, ports, vdd, dc=True)
+    check_sources(cell, sources, vdd)
+    point = [f"* replay operating point {cell}", header, netlist.read_text(), OPTIONS] + sources
     point += [f".nodeset v({probe[2:-7]})={finals[probe.lower()]:.9g}" for probe in probes]
-    currents = [f"i(v{name}_{index})" for index, (when, (inputs, _)) in enumerate(STATES[cell].items())
+    currents = [f"i(v{name}_{index})" for index, (when, inputs, _) in enumerate(STATES[cell])
                 for name in RAILS + tuple(inputs)]
-    outputs = [f"v({pin}_{index})" for index, (when, (_, held)) in enumerate(STATES[cell].items())
+    outputs = [f"v({pin}_{index})" for index, (when, _, held) in enumerate(STATES[cell])
                for pin in held]
     point += [".control", "set numdgt=12", "op"] + [f"print {name}" for name in currents + outputs]
     point += [".endc", ".end"]
     values = printed(ngspice("\n".join(point) + "\n", folder, "point", strict=True))
 
     worst = 0.0
-    for index, (when, (inputs, held)) in enumerate(STATES[cell].items()):
+    for index, (when, inputs, held) in enumerate(STATES[cell]):
         for pin, level in held.items():
             voltage = values.get(f"v({pin.lower()}_{index})")
             if voltage is None or abs(voltage - vdd * level) > 0.1 * vdd:
@@ -210,7 +305,7 @@ def main() -> None:
                 fail(f"{when}: no current printed for {name}")
             level = vdd if name in ("VPWR", "VPB") else (vdd * inputs[name][-1][1] if name in inputs else 0.0)
             power -= level * current
-        model, source = written(cell, when, corner, temp, process)
+        model = models[when]
         share = excess(model, power, vdd)
         worst = max(worst, share)
         print(f"replay: {when} at {corner}: direct {power * 1e12:.4f} pW, written {model * 1e12:.4f} pW "

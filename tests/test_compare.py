@@ -76,6 +76,63 @@ def test_left_out_names_only_the_cell_past_limit(dropped_first):
     assert compare.left_out(rows) == {"cell_dropped": pytest.approx(200.0, rel=1e-9)}
 
 
+# Exactly at the limit, which "at most 50%" passes
+
+KIT_EXACT_W = 2.0 ** -37
+
+
+def exact_rows(cell, factors):
+    """Rows whose power is the kit's times a factor; powers of two keep 50% exact in floating point."""
+    return [Row(cell, f"S{index}", KIT_EXACT_W * factor, KIT_EXACT_W) for index, factor in enumerate(factors)]
+
+
+@pytest.mark.parametrize("factor", [1.5, 0.5])
+def test_state_exactly_at_limit_is_no_miss(factor):
+    rows = exact_rows("cell_a", [factor])
+    assert rows[0].error_pct == 50.0
+    assert compare.misses(rows) == []
+    text = "\n".join(compare.summary(CORNER, rows, gated=True))
+    print(text)
+    assert "more than 50% from the kit:\n\nnone" in text
+
+
+@pytest.mark.parametrize("factor", [1.501, 0.499])
+def test_state_just_past_limit_is_a_miss(factor):
+    rows = exact_rows("cell_a", [factor])
+    assert compare.misses(rows) == rows
+    assert "- cell_a `S0`" in "\n".join(compare.summary(CORNER, rows, gated=True))
+
+
+@pytest.mark.parametrize("factors", [[1.5, 1.5, 1.5], [1.25, 1.5, 3.0], [0.5, 0.5, 0.5], [3.0, 0.5, 1.0]])
+def test_cell_median_exactly_at_limit_is_kept(factors):
+    rows = exact_rows("cell_a", factors)
+    assert compare.cell_medians(rows)["cell_a"] == 50.0
+    print(f"errors {[row.error_pct for row in rows]}: left out {compare.left_out(rows)}")
+    assert compare.left_out(rows) == {}
+
+
+def test_corner_median_exactly_at_limit_passes():
+    rows = exact_rows("cell_a", [1.5, 1.25, 3.0]) + exact_rows("cell_b", [0.5, 1.0, 0.25])
+    assert compare.corner_median(rows) == 50.0
+    assert compare.corner_failure(rows) is None
+
+
+def test_corner_with_every_cell_left_out_fails():
+    rows = exact_rows("cell_a", [1.501, 1.501, 1.0])
+    assert compare.corner_failure(rows) == "no written state is left to compare"
+
+
+@pytest.mark.parametrize("factors, bins", [
+    ([1.0, 1.25, 1.5], [("0 to 25%", 2), ("25 to 50%", 1)]),
+    ([1.251, 0.499], [("0 to 25%", 0), ("25 to 50%", 1), ("50 to 75%", 1)]),
+    ([1.0], [("0 to 25%", 1)]),
+])
+def test_histogram_edges_count_below(factors, bins):
+    rows = exact_rows("cell_a", factors)
+    print(f"errors {[row.error_pct for row in rows]}")
+    assert compare.histogram(rows) == bins
+
+
 # Corner median
 
 @pytest.mark.parametrize("dropped_first", [True, False])

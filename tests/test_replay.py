@@ -2,6 +2,7 @@
 
 import importlib.util
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -160,3 +161,185 @@ def test_temperature_missing_from_table_fails(build, capsys):
     library_at_125(build)
     message = fails(capsys, replay.written, DFRTP, "RESET_B&!CLK&D&Q", "tt_125C_1v80", 125.0, "tt")
     assert "no RESET_B&!CLK&D&Q at 125 C" in message
+
+
+# Replay state table against the when strings
+
+def kit_ports(cell):
+    from jolk import kit
+    ports, _ = replay.subcircuit(kit.cell_spice(), cell)
+    return ports
+
+
+def loop_states(cell):
+    from jolk import states
+    return {state.when for state in states.states(cell)}
+
+
+def edited_states(cell, when, inputs=None, held=None):
+    """A copy of the cell's replay table with one state's inputs or held outputs replaced."""
+    table = []
+    for entry in replay.STATES[cell]:
+        if entry[0] == when:
+            entry = (when, {**entry[1], **(inputs or {})}, {**entry[2], **(held or {})})
+        table.append(entry)
+    return table
+
+
+@pytest.mark.parametrize("cell", [DLCLKP, DFRTP])
+def test_table_matches_when_strings(cell):
+    whens = loop_states(cell)
+    print(f"{cell}: {len(replay.STATES[cell])} listed, {len(whens)} in the loop's state table")
+    replay.check_states(cell, kit_ports(cell), replay.STATES[cell], whens)
+
+
+@pytest.mark.parametrize("cell", [DLCLKP, DFRTP])
+@pytest.mark.parametrize("dc", [False, True])
+def test_deck_sources_match_when_strings(cell, dc):
+    lines = replay.copies(cell, kit_ports(cell), 1.8, dc=dc)
+    replay.check_sources(cell, lines, 1.8)
+
+
+@pytest.mark.parametrize("when, inputs, held, message", [
+    ("RESET_B&!CLK&D&!Q", {"RESET_B": [(0, 2)]}, None, "RESET_B is driven to level 2, not 0 or 1"),
+    ("RESET_B&!CLK&D&!Q", {"RESET_B": [(0, -1), (1, 1)]}, None, "RESET_B is driven to level -1"),
+    ("RESET_B&!CLK&D&!Q", {"D": [(0, 0), (8, 1.0)]}, None, "D is driven to level 1.0"),
+    ("RESET_B&!CLK&D&!Q", {"D": [(0, 1), (8, 0)]}, None, "D ends at 0, but the state has 1"),
+    ("RESET_B&CLK&!D&Q", {"CLK": [(0, 0), (2, 1), (6, 0)]}, None, "CLK ends at 0, but the state has 1"),
+    ("RESET_B&CLK&!D&Q", None, {"Q": 0}, "Q is held at 0, but the state has 1"),
+    ("RESET_B&CLK&!D&Q", None, {"Q": 2}, "Q is held at level 2"),
+    ("RESET_B&CLK&!D&Q", {"D": [(1, 1), (8, 0)]}, None, "D has no level at 0 ns"),
+    ("RESET_B&CLK&!D&Q", {"D": [(0, 1), (8, 1), (4, 0)]}, None, "are not in order"),
+    ("RESET_B&CLK&!D&Q", {"D": [(0, 1), (12, 0)]}, None, "are not in order before 12 ns"),
+    ("RESET_B&CLK&!D&Q", {"Q": [(0, 1)]}, None, "are not the pins"),
+])
+def test_table_fault_fails(capsys, when, inputs, held, message):
+    table = edited_states(DFRTP, when, inputs, held)
+    error = fails(capsys, replay.check_states, DFRTP, kit_ports(DFRTP), table, loop_states(DFRTP))
+    assert message in error
+
+
+def test_undriven_input_fails(capsys):
+    table = [(when, {pin: steps for pin, steps in inputs.items() if pin != "GATE"}, held)
+             for when, inputs, held in replay.STATES[DLCLKP]]
+    error = fails(capsys, replay.check_states, DLCLKP, kit_ports(DLCLKP), table, loop_states(DLCLKP))
+    assert "are not the pins" in error
+
+
+def test_state_listed_twice_fails(capsys):
+    table = replay.STATES[DLCLKP] + [replay.STATES[DLCLKP][2]]
+    error = fails(capsys, replay.check_states, DLCLKP, kit_ports(DLCLKP), table, loop_states(DLCLKP))
+    assert "CLK&!GATE&!GCLK listed more than once" in error
+
+
+def test_written_state_not_listed_fails(capsys):
+    table = [entry for entry in replay.STATES[DLCLKP] if entry[0] != "CLK&GATE&GCLK"]
+    error = fails(capsys, replay.check_states, DLCLKP, kit_ports(DLCLKP), table, loop_states(DLCLKP))
+    assert "written states not listed: ['CLK&GATE&GCLK']" in error
+
+
+def test_listed_state_not_written_fails(capsys):
+    whens = loop_states(DLCLKP) - {"!CLK&GATE&!GCLK"}
+    error = fails(capsys, replay.check_states, DLCLKP, kit_ports(DLCLKP), replay.STATES[DLCLKP], whens)
+    assert "listed states not written: ['!CLK&GATE&!GCLK']" in error
+
+
+@pytest.mark.parametrize("when", ["!!CLK&GATE&GCLK", "CLK&GATE&GCLK&", "CLK&CLK&GCLK"])
+def test_garbled_when_fails(capsys, when):
+    table = [(when, {"CLK": [(0, 1)], "GATE": [(0, 1)]}, {"GCLK": 1})]
+    fails(capsys, replay.check_states, DLCLKP, kit_ports(DLCLKP), table, {when})
+
+
+# Deck sources against the when strings
+
+def dc_lines():
+    return replay.copies(DLCLKP, kit_ports(DLCLKP), 1.8, dc=True)
+
+
+def replaced(lines, old, new):
+    assert old in lines, old
+    return [new if line == old else line for line in lines]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vGATE_1 GATE_1 0 1.8", "vGATE_1 GATE_1 0 3.6", "GATE is driven to [3.6] V"),
+    ("vGATE_1 GATE_1 0 1.8", "vGATE_1 GATE_1 0 0", "GATE ends at 0 V, not 1.8 V"),
+    ("vVPB_3 VPB_3 0 1.8", "vVPB_3 VPB_3 0 0", "VPB ends at 0 V, not 1.8 V"),
+    ("vCLK_4 CLK_4 0 1.8", "vCLK_4 CLK_4 0 1.8V", "cannot read the source line"),
+    ("vCLK_4 CLK_4 0 1.8", "vCLK_4 CLK_5 0 1.8", "drives another net"),
+    ("vGATE_1 GATE_1 0 1.8", "* no GATE source", "!CLK&GATE&!GCLK: no source for GATE"),
+])
+def test_deck_source_fault_fails(capsys, old, new, message):
+    error = fails(capsys, replay.check_sources, DLCLKP, replaced(dc_lines(), old, new), 1.8)
+    assert message in error
+
+
+def test_extra_source_fails(capsys):
+    error = fails(capsys, replay.check_sources, DLCLKP, dc_lines() + ["vGATE_9 GATE_9 0 0"], 1.8)
+    assert "sources of no state" in error
+
+
+def test_transient_source_between_rails_fails(capsys):
+    lines = replay.copies(DFRTP, kit_ports(DFRTP), 1.8, dc=False)
+    index = [entry[0] for entry in replay.STATES[DFRTP]].index("RESET_B&!CLK&!D&Q")
+    old = next(line for line in lines if line.startswith(f"vCLK_{index} "))
+    # start the clock at 1.0 V, so it swings between 1.0 and 1.8 V and ends at the state's level
+    new = old.replace("pwl(0 0 2n 0 ", "pwl(0 1 2n 1 ")
+    assert new != old
+    error = fails(capsys, replay.check_sources, DFRTP, replaced(lines, old, new), 1.8)
+    assert "CLK is driven to [1.0" in error
+
+
+# Bench refuses a wrong table before simulating
+
+def bench_environment(tmp_path, monkeypatch, build):
+    from jolk import kit
+    (tmp_path / "header.sp").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(kit.cell_spice()))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_CORNER", CORNER)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+
+    # every dfrtp_4 state at 25 C, where the library leaves the cell out
+    from jolk import states
+    rows = ["cell,corner,when,pattern,temp_C,power_W"]
+    rows += [f"{DFRTP},tt,{state.when},IQ={state.stored['IQ']},25,{20 + index}e-12"
+             for index, state in enumerate(states.states("dfrtp_4"))]
+    (build / "build" / "leakage" / "tt" / "dfrtp_4.csv").write_text("\n".join(rows) + "\n")
+
+    simulated = []
+
+    def no_simulation(deck, folder, name, strict):
+        simulated.append(name)
+        raise RuntimeError("reached ngspice")
+
+    monkeypatch.setattr(replay, "ngspice", no_simulation)
+    monkeypatch.setattr(sys, "argv", ["replay.py", DFRTP])
+    return simulated
+
+
+def test_bench_reaches_ngspice_with_good_table(build, tmp_path, monkeypatch):
+    simulated = bench_environment(tmp_path, monkeypatch, build)
+    with pytest.raises(RuntimeError, match="reached ngspice"):
+        replay.main()
+    assert simulated == ["transient"]
+
+
+def test_bench_refuses_state_at_twice_supply(build, tmp_path, monkeypatch, capsys):
+    simulated = bench_environment(tmp_path, monkeypatch, build)
+    monkeypatch.setitem(replay.STATES, DFRTP, edited_states(DFRTP, "RESET_B&!CLK&D&!Q", {"RESET_B": [(0, 2)]}))
+    error = fails(capsys, replay.main)
+    assert "RESET_B is driven to level 2" in error
+    assert simulated == []
+
+
+def test_bench_refuses_missing_written_state(build, tmp_path, monkeypatch, capsys):
+    simulated = bench_environment(tmp_path, monkeypatch, build)
+    table = [entry for entry in replay.STATES[DFRTP] if entry[0] != "RESET_B&CLK&D&Q"]
+    monkeypatch.setitem(replay.STATES, DFRTP, table)
+    error = fails(capsys, replay.main)
+    assert "written states not listed: ['RESET_B&CLK&D&Q']" in error
+    assert simulated == []
