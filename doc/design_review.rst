@@ -175,3 +175,37 @@ These cases were raised by reading the plan, without simulation. Each was checke
      - medium
      - Not built yet. The row now asks for 100 samples in CI.
      - ``plan:montecarlo:ff_ss``
+
+Review of the first landing
+---------------------------
+
+A review of the first landing planted mutations in the code and reported those that no test or check saw. Each is now covered, and each of the three mutations is a planted fault that ``signoff`` applies to a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Case
+     - Severity
+     - Resolution
+     - Covered by
+   * - The replay table drove RESET_B at twice the supply (3.6 V) in ``RESET_B&!CLK&D&!Q``. The review reported that the direct figure moved by 0.47%, under the 2% share, so the row passed while it measured another state.
+     - high
+     - ``scripts/replay.py`` checks its table before any simulation. Every level must be 0 or 1, each state's final input levels and held outputs must be those of its ``when`` string, its pins must be the cell's signal ports, and every state of the written model must be listed exactly once. Every source line of both decks must end at its state's level, and a transient source may move only between the rails.
+     - fault ``replay_reset_twice_supply``; ``tests/test_replay.py``
+   * - The replay table was a Python dictionary, in which a state written twice keeps only its last entry without a warning.
+     - medium
+     - The table is a list, and a state listed twice stops the bench.
+     - ``tests/test_replay.py`` (``test_state_listed_twice_fails``)
+   * - The preparation clock started at 1.0 V instead of 0 V, so it toggled between 0.8 and 1.0 V and only the final ramp clocked the pattern in. The review reported that the written values moved in the sixth digit.
+     - high
+     - The write waveforms of every copy in the rendered preparation deck are compared with the write sequence: clock edges from rail to rail at 4, 8 and 12 ns, reset released at 1 ns, data at its pattern's level until 18 ns, at tt and ss.
+     - fault ``prepare_clock_offset``; ``tests/test_prepare.py``
+   * - The kit comparison's per-state miss test changed from ``> 50%`` to ``>= 50%`` was seen by nothing, because no case sat exactly at 50%.
+     - medium
+     - Cases exactly at 50% (a state's error, a cell's median and the corner's median) pass, beside the cases just past it. The histogram's bins are now closed on the right, so that a state exactly at 50% is counted in the 25 to 50% bin.
+     - fault ``kit_miss_inclusive``; ``tests/test_compare.py``
+   * - The ``tool:`` row said that ``signoff`` fails corners with no lib while no ``[[spec]]`` row names fewer corners.
+     - low
+     - The reason now says what runs of ``signoff run --only liberty`` on 2026-12-20 showed: with the replay rows, with or without their ``corners`` keys, the six ff and ss corners are only noted, and they fail only in a configuration with no ``[[spec]]`` row.
+     - ``plan:corner:no_lib_failure``; ``make corners``

@@ -64,7 +64,8 @@ def fail(message: str) -> None:
 
 def subcircuit(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
     """Ports and inner nodes of the cell in the netlist that signoff supplies."""
-    text = netlist.read_text()
+    # Join continuation lines first, since a long port list can wrap
+    text = re.sub(r"\n[ \t]*\+", " ", netlist.read_text())
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if match is None:
         fail(f"{netlist} holds no subcircuit {cell}")
@@ -148,13 +149,15 @@ def check_states(cell: str, ports: list[str], states: list, whens: set[str]) -> 
 
 
 def check_sources(cell: str, lines: list[str], vdd: float) -> None:
-    """Every source of a deck ends at the level of its state's when string, and a transient source
-    moves only between the rails."""
+    """Every source of a deck ends at the level of its state's when string, and every point of a
+    transient source lies on a rail."""
     sources = {}
     for line in lines:
+        if not line.lower().startswith("v"):
+            continue
         match = re.fullmatch(r"v(\w+)_(\d+) (\w+)_(\d+) 0 (.+)", line)
         if match is None:
-            continue
+            fail(f"cannot read the source line {line!r}")
         if match.group(1) != match.group(3) or match.group(2) != match.group(4):
             fail(f"source line {line!r} drives another net")
         value = match.group(5)
@@ -173,7 +176,7 @@ def check_sources(cell: str, lines: list[str], vdd: float) -> None:
             if volts is None:
                 fail(f"{when}: no source for {pin}")
             if any(min(abs(volt), abs(volt - vdd)) > 1e-9 for volt in volts):
-                fail(f"{when}: {pin} is driven to {volts} V, not between 0 and {vdd:g} V")
+                fail(f"{when}: {pin} is driven to {volts} V, not only to 0 and {vdd:g} V")
             if abs(volts[-1] - level) > 1e-9:
                 fail(f"{when}: {pin} ends at {volts[-1]:g} V, not {level:g} V")
     if sources:

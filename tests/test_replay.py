@@ -91,6 +91,13 @@ def test_subcircuit_with_prefix_name():
     assert nodes == ["other_node"]
 
 
+def test_subcircuit_with_continued_lines():
+    ports, nodes = replay.subcircuit(CASES / "cells.sp", "latch_wrapped")
+    print(f"ports {ports}, inner nodes {nodes}")
+    assert ports == ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    assert nodes == ["a_27_47#"]
+
+
 @pytest.mark.parametrize("cell", ["latch_absent", "latch_sm"])
 def test_missing_subcircuit_fails(capsys, cell):
     message = fails(capsys, replay.subcircuit, CASES / "cells.sp", cell)
@@ -267,6 +274,7 @@ def replaced(lines, old, new):
     ("vVPB_3 VPB_3 0 1.8", "vVPB_3 VPB_3 0 0", "VPB ends at 0 V, not 1.8 V"),
     ("vCLK_4 CLK_4 0 1.8", "vCLK_4 CLK_4 0 1.8V", "cannot read the source line"),
     ("vCLK_4 CLK_4 0 1.8", "vCLK_4 CLK_5 0 1.8", "drives another net"),
+    ("vCLK_4 CLK_4 0 1.8", "vCLK_4 CLK_4 VGND_4 1.8", "cannot read the source line"),
     ("vGATE_1 GATE_1 0 1.8", "* no GATE source", "!CLK&GATE&!GCLK: no source for GATE"),
 ])
 def test_deck_source_fault_fails(capsys, old, new, message):

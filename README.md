@@ -60,4 +60,6 @@ Results are cached in `build/cache/` by the SHA-256 of the rendered deck, the ng
 | `when` replay (`scripts/replay.py`, a `signoff` bench) | every state of dlclkp_2 and dfrtp_4 at tt 25 and 125 C | each state within 2% or 1 pA of a direct run, whichever is larger |
 | corner coverage (`make corners`) | every corner of `signoff/jolk.limits.toml` | a lib, or a `plan:corner` row on `signoff/pending` |
 
+The replay bench stops before it simulates when its own state table drives a pin to a level other than 0 or VDD, when a state's final input levels or held outputs differ from its `when` string, or when a written state is missing from the table or listed twice.
+
 A cell whose own median error against the kit exceeds 50% at a compared point is left out of that corner's library and stands on `signoff/pending` with its measured median. The kit's 100 C files are compared in the report only, because no Liberty is written at 100 C.
