@@ -199,7 +199,7 @@ A review of the first landing planted mutations in the code and reported those t
      - ``tests/test_replay.py`` (``test_state_listed_twice_fails``)
    * - The preparation clock started at 1.0 V instead of 0 V, so it toggled between 0.8 and 1.0 V and only the final ramp clocked the pattern in. The review reported that the written values moved in the sixth digit.
      - high
-     - The write waveforms of every copy in the rendered preparation deck are compared with the write sequence: clock edges from rail to rail at 4, 8 and 12 ns, reset released at 1 ns, data at its pattern's level until 18 ns, at tt and ss.
+     - The preparation refuses a write waveform with any point off the rails, before the deck is run. The tests compare the write waveforms of every copy in the rendered deck with the write sequence: clock edges from rail to rail at 4, 8 and 12 ns, reset released at 1 ns, data at its pattern's level until 18 ns, at tt and ss.
      - fault ``prepare_clock_offset``; ``tests/test_prepare.py``
    * - The kit comparison's per-state miss test changed from ``> 50%`` to ``>= 50%`` was seen by nothing, because no case sat exactly at 50%.
      - medium
@@ -209,3 +209,19 @@ A review of the first landing planted mutations in the code and reported those t
      - low
      - The reason now says what runs of ``signoff run --only liberty`` on 2026-12-20 showed: with the replay rows, with or without their ``corners`` keys, the six ff and ss corners are only noted, and they fail only in a configuration with no ``[[spec]]`` row.
      - ``plan:corner:no_lib_failure``; ``make corners``
+   * - A mutation probe of the new checks (104 single mutations of ``scripts/replay.py``, the preparation waveforms and ``jolk/compare.py``) left 33 alive. Three of them cannot change behaviour, and the other 30 now fail at least one new case.
+     - medium
+     - Cases added for each: step times at and past the end of the replay transient, a held level that is not an integer, loosely read ``when`` strings, a source named for another pin, a source 1 mV off a rail, a state written twice in the Liberty or the table, each power unit, a cell named as a prefix of another, a wrong transient or operating-point deck in the bench, fixed-level preparation inputs, the copies' rail nets, levels at ff, the preparation temperature, medians over an even number of states, and every point the kit ships.
+     - ``tests/test_replay.py``, ``tests/test_prepare.py``, ``tests/test_compare.py``
+   * - The replay table could drive an output and leave an input floating, since each pin of the state was still named once (dfrtp_4 ``RESET_B&CLK&D&Q`` with Q driven and D held).
+     - high
+     - The held pins of every state must be the cell's outputs.
+     - ``tests/test_replay.py`` (``test_output_driven_and_input_held_fails``)
+   * - A source written twice in a replay deck kept only its last line, so a first line at the wrong level was not seen.
+     - medium
+     - A source name written twice stops the bench.
+     - ``tests/test_replay.py`` (``test_source_written_twice_fails``)
+   * - The preparation accepted a stored or state level other than 0 or 1 and wrote it as a source beyond the rails.
+     - low
+     - The write waveform is refused when any point is off the rails.
+     - ``tests/test_prepare.py`` (``test_write_level_off_the_rails_fails``, ``test_clock_off_the_rails_is_refused``)

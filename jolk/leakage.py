@@ -119,7 +119,12 @@ def settle_wave(kind, pattern: dict, level: int, vdd: float) -> list[tuple[float
     points = write_wave(kind, pattern, vdd)
     start = write_end(kind, pattern)
     moved = CLOCK_MOVE_NS if kind == "clock" else DATA_MOVE_NS
-    return points + [(moved, vdd * start), (moved + RISE_NS, vdd * level)]
+    points += [(moved, vdd * start), (moved + RISE_NS, vdd * level)]
+
+    # Refuse any point off the rails
+    if any(value not in (0.0, vdd) for _, value in points):
+        raise SimulationError(f"write wave {kind!r} for {pattern} moved to {level} leaves the rails: {points}")
+    return points
 
 
 def prepare(job: Job) -> dict:

@@ -19,6 +19,9 @@ FLOOR_A = 1e-12
 REFUSED = ("gmin stepping", "source stepping", "transient op", "iteration limit", "singular",
            "timestep too small", "no convergence", "error")
 
+# Output pins, which a state holds and never drives
+OUTPUTS = {"sky130_fd_sc_hd__dlclkp_2": ("GCLK",), "sky130_fd_sc_hd__dfrtp_4": ("Q",)}
+
 # Inputs as steps (ns, level) and the output level each state must hold
 STATES = {
     "sky130_fd_sc_hd__dlclkp_2": [
@@ -130,6 +133,8 @@ def check_states(cell: str, ports: list[str], states: list, whens: set[str]) -> 
         if sorted([*inputs, *held]) != sorted(levels) or sorted(levels) != signals:
             fail(f"{when}: inputs {sorted(inputs)} and held outputs {sorted(held)} are not the pins "
                  f"of the when string and the cell's signal ports {signals}")
+        if sorted(held) != sorted(OUTPUTS[cell]):
+            fail(f"{when}: holds {sorted(held)}, but the cell's outputs are {sorted(OUTPUTS[cell])}")
         for pin, steps in inputs.items():
             if not steps or steps[0][0] != 0:
                 fail(f"{when}: {pin} has no level at 0 ns")
@@ -166,7 +171,10 @@ def check_sources(cell: str, lines: list[str], vdd: float) -> None:
             volts = [float(word) for word in words]
         except ValueError:
             fail(f"cannot read the source line {line!r}")
-        sources[(match.group(1), int(match.group(2)))] = volts
+        key = (match.group(1), int(match.group(2)))
+        if key in sources:
+            fail(f"source v{key[0]}_{key[1]} is written twice")
+        sources[key] = volts
 
     for index, (when, inputs, _) in enumerate(STATES[cell]):
         wanted = {rail: (vdd if rail in ("VPWR", "VPB") else 0.0) for rail in RAILS}
@@ -252,7 +260,7 @@ def written(cell: str, when: str, corner: str, temp: float, process: str) -> tup
 
 def main() -> None:
     cell = sys.argv[1]
-    if cell not in STATES:
+    if cell not in STATES or cell not in OUTPUTS:
         fail(f"no replay states for {cell}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()

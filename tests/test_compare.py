@@ -289,3 +289,61 @@ def test_command_rejects_corner_kit_does_not_ship(tmp_path, capsys):
     assert code == 1
     assert "the kit ships no point tt_n40C_1v80" in output
     assert not list(tmp_path.iterdir())
+
+
+# Medians over an even number of states
+
+def test_corner_median_of_even_count_is_mean_of_middle_pair():
+    rows = rows_of("cell_a", [10.0, 40.0]) + rows_of("cell_b", [20.0, 30.0])
+    median = compare.corner_median(rows)
+    print(f"errors 10, 20, 30, 40%: corner median {median:.3f}%")
+    assert median == pytest.approx(25.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors, dropped", [([49.6, 50.2], False), ([49.8, 50.4], True)])
+def test_even_cell_median_at_limit(errors, dropped):
+    rows = rows_of("cell_a", errors)
+    print(f"cell_a errors {errors}: median {compare.cell_medians(rows)['cell_a']:.3f}%")
+    assert ("cell_a" in compare.left_out(rows)) == dropped
+
+
+@pytest.mark.parametrize("factors", [[1.25, 1.75], [1.75, 1.25]])
+def test_even_cell_median_exactly_at_limit_is_kept(factors):
+    rows = exact_rows("cell_a", factors)
+    assert compare.cell_medians(rows)["cell_a"] == 50.0
+    assert compare.left_out(rows) == {}
+
+
+# Every point the kit ships
+
+def table_at(tmp_path, process, temp, power):
+    """The 12 pW table moved to another process and temperature, with every state at one power."""
+    lines = (CASES / "dlclkp_2_12pW.csv").read_text().splitlines()
+    rows = [line.replace(",tt,", f",{process},").replace(",25,", f",{temp},").replace("1.200000e-11", power)
+            for line in lines[1:] if ",25," in line]
+    path = tmp_path / "dlclkp_2.csv"
+    path.write_text("\n".join([lines[0], *rows]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("corner, process, temp", [
+    ("tt_025C_1v80", "tt", "25"), ("ff_n40C_1v95", "ff", "-40"), ("ss_n40C_1v60", "ss", "-40")])
+def test_command_gates_every_written_point(tmp_path, capsys, corner, process, temp):
+    # 1 nW in every state is far above the kit at each of these points
+    table = table_at(tmp_path, process, temp, "1.000000e-09")
+    code, output = run([str(table), "--corner", corner, "--out-dir", str(tmp_path / "report")], capsys)
+    assert code == 1
+    assert f"kit comparison at {corner} failed" in output
+    assert list(compare.cells_left_out(corner, tmp_path / "report")) == [DLCLKP]
+
+
+@pytest.mark.parametrize("corner, process", [("tt_100C_1v80", "tt"), ("ff_100C_1v95", "ff"), ("ss_100C_1v60", "ss")])
+def test_command_reports_every_100C_point(tmp_path, capsys, corner, process):
+    table = table_at(tmp_path, process, "100", "1.000000e-09")
+    code, output = run([str(table), "--corner", corner, "--out-dir", str(tmp_path / "report")], capsys)
+    assert code == 0
+    assert "No Liberty is written at this point" in output
+    decision = json.loads((tmp_path / "report" / f"kit_{corner}.json").read_text())
+    print(f"decision at {corner}: {decision}")
+    assert decision["gated"] is False
+    assert decision["left_out"] == {}

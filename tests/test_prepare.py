@@ -5,6 +5,7 @@ import re
 import pytest
 
 from jolk import kit, leakage, netlist, ngspice, states
+from jolk.ngspice import SimulationError
 
 # Write sequence of the preparation transient (ns)
 CLOCK_EDGES = ((4.0, 1), (8.0, 0), (12.0, 1))
@@ -161,8 +162,7 @@ def data_moved_early(monkeypatch):
     monkeypatch.setattr(leakage, "DATA_MOVE_NS", 10.0)
 
 
-@pytest.mark.parametrize("patch, pin", [(clock_from_one_volt, "CLK"), (release_late, "RESET_B"),
-                                        (data_moved_early, "D")])
+@pytest.mark.parametrize("patch, pin", [(release_late, "RESET_B"), (data_moved_early, "D")])
 def test_wrong_waveform_is_seen(netlists, tmp_path, monkeypatch, patch, pin):
     deck = preparation_deck(netlists, tmp_path, monkeypatch, "dfrtp_4", "tt", patch)
     found = sources(deck)
@@ -172,3 +172,61 @@ def test_wrong_waveform_is_seen(netlists, tmp_path, monkeypatch, patch, pin):
         compare_waves(found[(pin, 5)], wanted, f"{state.when} {pin}")
     print(error.value)
 
+
+def test_clock_off_the_rails_is_refused(netlists, tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "simulate", lambda *args: pytest.fail("the deck reached ngspice"))
+    clock_from_one_volt(monkeypatch)
+    job = leakage.Job("dfrtp_4", "tt", netlists / "dfrtp_4.sp", tmp_path / "run", tmp_path / "cache")
+    with pytest.raises(SimulationError, match="write wave 'clock' .* leaves the rails") as error:
+        leakage.prepare(job)
+    print(error.value)
+
+
+# Fixed-level inputs
+
+@pytest.mark.parametrize("kind", [0, 1])
+@pytest.mark.parametrize("level", [0, 1])
+def test_fixed_level_input_waveform(kind, level):
+    wave = leakage.settle_wave(kind, {"IQ": 1 - kind}, level, 1.8)
+    wanted = [(0.0, 1.8 * kind), (DATA_MOVE, 1.8 * kind), (DATA_MOVE + RISE, 1.8 * level)]
+    print(f"fixed level {kind} moved to {level}: {wave}")
+    compare_waves(wave, wanted, f"fixed level {kind} moved to {level}")
+
+
+@pytest.mark.parametrize("kind, pattern, level", [("IQ", {"IQ": 2}, 1), ("IQ", {"IQ": 1}, 2), (0.5, {}, 0)])
+def test_write_level_off_the_rails_fails(kind, pattern, level):
+    # the replay bench refuses such levels, and a preparation source at 2 x VDD would be just as wrong
+    with pytest.raises(SimulationError, match="leaves the rails"):
+        wave = leakage.settle_wave(kind, pattern, level, 1.8)
+        print(f"{kind} with {pattern} moved to {level}: {wave}")
+
+
+# Copies in the preparation deck
+
+@pytest.mark.parametrize("cell", sorted(WRITE))
+def test_copies_share_rails_and_own_pins(netlists, tmp_path, monkeypatch, cell):
+    deck = preparation_deck(netlists, tmp_path, monkeypatch, cell, "tt")
+    ports = leakage.load_cell(netlists / f"{cell}.sp", cell).ports
+    instances = re.findall(r"^xp(\d+) (.*) (\S+)$", deck, re.M)
+    assert len(instances) == len(states.states(cell))
+    for index, nets, name in instances:
+        wanted = [port if port in leakage.RAILS else f"{port}_p{index}" for port in ports]
+        print(f"{cell} copy {index}: {nets}")
+        assert nets.split() == wanted
+        assert name == netlist.full_name(cell)
+
+
+@pytest.mark.parametrize("cell", sorted(WRITE))
+def test_write_levels_exact_at_ff(netlists, tmp_path, monkeypatch, cell):
+    deck = preparation_deck(netlists, tmp_path, monkeypatch, cell, "ff")
+    for (pin, index), points in sources(deck).items():
+        levels = sorted({level for _, level in points})
+        print(f"{cell} copy {index} {pin}: levels {levels}")
+        assert all(level == 0.0 or level == 1.95 for level in levels)
+
+
+def test_preparation_at_25C(netlists, tmp_path, monkeypatch):
+    deck = preparation_deck(netlists, tmp_path, monkeypatch, "dfrtp_4", "tt")
+    temp = re.search(r"^\.temp (\S+)$", deck, re.M)
+    print(f"preparation deck .temp {temp.group(1)}")
+    assert float(temp.group(1)) == 25.0

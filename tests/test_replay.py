@@ -201,6 +201,14 @@ def test_table_matches_when_strings(cell):
 
 
 @pytest.mark.parametrize("cell", [DLCLKP, DFRTP])
+def test_outputs_are_the_cell_functions(cell):
+    from jolk import states
+    outputs = states.function(cell).outputs
+    print(f"{cell}: replay holds {replay.OUTPUTS[cell]}, the cell function gives {outputs}")
+    assert sorted(replay.OUTPUTS[cell]) == sorted(outputs)
+
+
+@pytest.mark.parametrize("cell", [DLCLKP, DFRTP])
 @pytest.mark.parametrize("dc", [False, True])
 def test_deck_sources_match_when_strings(cell, dc):
     lines = replay.copies(cell, kit_ports(cell), 1.8, dc=dc)
@@ -351,3 +359,162 @@ def test_bench_refuses_missing_written_state(build, tmp_path, monkeypatch, capsy
     error = fails(capsys, replay.main)
     assert "written states not listed: ['RESET_B&CLK&D&Q']" in error
     assert simulated == []
+
+
+# State table faults past each limit
+
+def test_when_pins_short_of_cell_ports_fail(capsys):
+    # the state names and drives only the inputs, so the output is missing on both sides
+    table = [("CLK&GATE", {"CLK": [(0, 0), (2, 1)], "GATE": [(0, 1)]}, {})]
+    error = fails(capsys, replay.check_states, DLCLKP, kit_ports(DLCLKP), table, {"CLK&GATE"})
+    assert "are not the pins" in error
+
+
+@pytest.mark.parametrize("steps, message", [
+    ([], "CLK has no level at 0 ns"),
+    ([(-1, 0), (2, 1)], "CLK has no level at 0 ns"),
+    ([(0, 0), (2, 1), (2, 1)], "are not in order"),
+    ([(0, 0), (11.95, 1)], "are not in order before 12 ns"),
+    ([(0, 0), (11.96, 1)], "are not in order before 12 ns"),
+])
+def test_clock_step_fault_fails(capsys, steps, message):
+    table = edited_states(DLCLKP, "CLK&GATE&GCLK", {"CLK": steps})
+    error = fails(capsys, replay.check_states, DLCLKP, kit_ports(DLCLKP), table, loop_states(DLCLKP))
+    assert message in error
+
+
+def test_last_step_just_before_stop_passes():
+    # the edge ends at 11.95 ns, inside the 12 ns transient
+    table = edited_states(DLCLKP, "CLK&GATE&GCLK", {"CLK": [(0, 0), (11.9, 1)]})
+    print(f"CLK steps {dict(table[-1][1])['CLK']}")
+    replay.check_states(DLCLKP, kit_ports(DLCLKP), table, loop_states(DLCLKP))
+
+
+@pytest.mark.parametrize("level", [True, 1.0])
+def test_held_level_not_an_integer_fails(capsys, level):
+    table = edited_states(DFRTP, "RESET_B&CLK&!D&Q", held={"Q": level})
+    error = fails(capsys, replay.check_states, DFRTP, kit_ports(DFRTP), table, loop_states(DFRTP))
+    assert f"Q is held at level {level!r}" in error
+
+
+@pytest.mark.parametrize("when, clk, gate, gclk", [
+    ("!!CLK&GATE&!GCLK", 0, 1, 0),
+    ("CLK&GATE&GCLK+", 1, 1, 1),
+    ("CLK&!CLK&GATE&!GCLK", 0, 1, 0),
+])
+def test_garbled_when_read_loosely_fails(capsys, when, clk, gate, gclk):
+    # the table agrees with a loose reading of the string, so only the reader can refuse it
+    table = [(when, {"CLK": [(0, clk)], "GATE": [(0, gate)]}, {"GCLK": gclk})]
+    error = fails(capsys, replay.check_states, DLCLKP, kit_ports(DLCLKP), table, {when})
+    assert "cannot read the literal" in error or "appears twice" in error
+
+
+def test_output_driven_and_input_held_fails(capsys):
+    # Q gets the source and D is left floating, yet every pin of the state is named once
+    table = [(when, inputs, held) if when != "RESET_B&CLK&D&Q" else
+             (when, {"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1)], "Q": [(0, 1)]}, {"D": 1})
+             for when, inputs, held in replay.STATES[DFRTP]]
+    error = fails(capsys, replay.check_states, DFRTP, kit_ports(DFRTP), table, loop_states(DFRTP))
+    assert "D" in error and "Q" in error
+
+
+# Deck source faults past each limit
+
+def test_source_named_for_another_pin_fails(capsys):
+    lines = replaced(dc_lines(), "vCLK_4 CLK_4 0 1.8", "vCLK_4 GATE_4 0 1.8")
+    error = fails(capsys, replay.check_sources, DLCLKP, lines, 1.8)
+    assert "drives another net" in error
+
+
+def test_transient_source_one_millivolt_off_rail_fails(capsys):
+    lines = replay.copies(DLCLKP, kit_ports(DLCLKP), 1.8, dc=False)
+    old = "vCLK_2 CLK_2 0 pwl(0 0 2n 0 2.05n 1.8)"
+    new = "vCLK_2 CLK_2 0 pwl(0 0.001 2n 0.001 2.05n 1.8)"
+    error = fails(capsys, replay.check_sources, DLCLKP, replaced(lines, old, new), 1.8)
+    assert "CLK is driven to [0.001" in error
+
+
+def test_source_written_twice_fails(capsys):
+    # a first GATE source at the wrong level, then the right one under the same name
+    lines = dc_lines()
+    at = lines.index("vGATE_1 GATE_1 0 1.8")
+    lines = lines[:at] + ["vGATE_1 GATE_1 0 0"] + lines[at:]
+    error = fails(capsys, replay.check_sources, DLCLKP, lines, 1.8)
+    assert "GATE" in error
+
+
+# Written values past each limit
+
+def test_library_state_twice_fails(build, capsys):
+    edit_library(build, 'when : "!CLK&GATE&!GCLK";', 'when : "CLK&GATE&GCLK";')
+    message = fails(capsys, replay.written, DLCLKP, "CLK&GATE&GCLK", CORNER, 25.0, "tt")
+    assert f"{DLCLKP} has CLK&GATE&GCLK twice" in message
+
+
+def test_table_state_twice_fails(build, capsys):
+    path = build / "build" / "leakage" / "tt" / "dfrtp_4.csv"
+    row = next(line for line in path.read_text().splitlines() if ",RESET_B&CLK&D&Q,IQ=1,25," in line)
+    path.write_text(path.read_text() + row.replace("2.500000e-11", "9.000000e-11") + "\n")
+    message = fails(capsys, replay.written, DFRTP, "RESET_B&CLK&D&Q", CORNER, 25.0, "tt")
+    assert "RESET_B&CLK&D&Q twice at 25 C" in message
+
+
+@pytest.mark.parametrize("unit, scale", [("1pW", 1e-12), ("1nW", 1e-9), ("1uW", 1e-6), ("1mW", 1e-3)])
+def test_written_in_each_unit(build, unit, scale):
+    edit_library(build, '"1nW"', f'"{unit}"')
+    value, _ = replay.written(DLCLKP, "CLK&GATE&GCLK", CORNER, 25.0, "tt")
+    print(f"7.5e-3 {unit}: {value:.4e} W")
+    assert value == pytest.approx(7.5e-3 * scale, rel=1e-12)
+
+
+def test_written_from_named_cell_not_its_sibling(build):
+    # a dlclkp_1 group ahead of dlclkp_2 with other values
+    sibling = ('    cell ("sky130_fd_sc_hd__dlclkp_1") {\n        leakage_power () {\n'
+               '            when : "CLK&GATE&GCLK";\n            value : 9.000000e-03;\n        }\n    }\n')
+    opening = '    cell ("sky130_fd_sc_hd__dlclkp_2") {'
+    edit_library(build, opening, sibling + opening)
+    value, _ = replay.written(DLCLKP, "CLK&GATE&GCLK", CORNER, 25.0, "tt")
+    print(f"{DLCLKP} CLK&GATE&GCLK: {value:.4e} W")
+    assert value == pytest.approx(7.5e-12, rel=1e-12)
+
+
+# Bench refuses a wrong deck before simulating it
+
+def nwell_grounded(monkeypatch, in_dc_deck):
+    """Tie the first copy's nwell to ground in the transient or the operating-point deck."""
+    original = replay.copies
+
+    def copies(cell, ports, vdd, dc):
+        lines = original(cell, ports, vdd, dc=dc)
+        if dc != in_dc_deck:
+            return lines
+        return [line.replace("vVPB_0 VPB_0 0 1.8", "vVPB_0 VPB_0 0 0") for line in lines]
+
+    monkeypatch.setattr(replay, "copies", copies)
+
+
+def test_bench_refuses_wrong_transient_deck(build, tmp_path, monkeypatch, capsys):
+    simulated = bench_environment(tmp_path, monkeypatch, build)
+    nwell_grounded(monkeypatch, in_dc_deck=False)
+    error = fails(capsys, replay.main)
+    assert "VPB ends at 0 V, not 1.8 V" in error
+    assert simulated == []
+
+
+def test_bench_refuses_wrong_operating_point_deck(build, tmp_path, monkeypatch, capsys):
+    bench_environment(tmp_path, monkeypatch, build)
+    simulated = []
+
+    # Answer the transient with 0 V on every probe
+    def transient_only(deck, folder, name, strict):
+        simulated.append(name)
+        if name != "transient":
+            raise RuntimeError("reached the operating point")
+        probes = [line.removeprefix("print ") for line in deck.splitlines() if line.startswith("print ")]
+        return "\n".join(f"{probe} = 0.0" for probe in probes) + "\n"
+
+    monkeypatch.setattr(replay, "ngspice", transient_only)
+    nwell_grounded(monkeypatch, in_dc_deck=True)
+    error = fails(capsys, replay.main)
+    assert "VPB ends at 0 V, not 1.8 V" in error
+    assert simulated == ["transient"]
