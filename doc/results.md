@@ -12,8 +12,12 @@ Every figure on this page comes from one run of `.ci/run` on a clean clone of co
 | one fault (`pulldown_length_doubled`) | 34 s | 26.9 s to rebuild dfrtp_4's netlist, leakage table and Liberty, 6.9 s for the replay row at tt_125C_1v80 (timed apart from CI, in a copy of the clone of commit af76813) |
 | whole `.ci/run` | 143 s | 8 cores |
 | whole `.ci/run`, limited to 2 cores with `taskset -c 0,1` | 216 s | a clean clone of commit 89632de, run while other jobs used the remaining cores |
+| whole `.ci/run`, seven faults | 340 s | a clean clone of commit 1e76796 on 2026-12-20, 8 cores: `make test` 399 tests in 49 s, `make` 66 s, `signoff run` 174 s of which 171 s for the seven faults side by side |
+| whole `.ci/run`, seven faults, limited to 2 cores with `taskset -c 0,1` | 450 s | a clean clone of commit 1e76796 on 2026-12-20: `make test` 399 tests in 61 s, `make` 89 s, `signoff run` 259 s of which 230 s for the faults |
 
 The design review of the per-state preparation measured 106 s for the preparation transients of all six cells at tt (sdfxtp_2 alone 53 s and 0.95 GB), of which four cells are not built yet.
+
+The runs of 2026-12-20 were slower per simulation than those of 2026-12-19 on a host of the same kind. The preparation test of dfrtp_4 (`test_prepare_holds_a_stored_one`) alone took 39 s in a separate `make test` that day, with no other job running. The three faults added that day run only a test file each and ended within 25 s of the start of the faults check. The longest fault at 8 cores, `pulldown_length_doubled`, took 166 s to rebuild the netlists and leakage tables and run its replay row.
 
 In earlier runs on the same machine the leakage session alone took 22.7 s for dfrtp_4 (12 states, 4 temperatures, one `reset` per state) and 12.7 s for dlclkp_2 (6 states).
 
@@ -44,7 +48,7 @@ dfrtp_4's lowest state changes from `RESET_B&CLK&!D&Q` at 25 C to `RESET_B&!CLK&
 | `when` replay, dlclkp_2, 6 states, tt 25 and 125 C | largest distance 0.0003 of the bound (under 0.01%) |
 | `when` replay, dfrtp_4, 12 states, tt 25 and 125 C | largest distance 0.0007 of the bound (0.01%) |
 | `signoff` leakage re-simulation | 18 of 18 items within its factor of 1.35; every state it ran agreed within 0.1% at gmin 1e-15 |
-| faults | 4 of 4 caught (table below) |
+| faults | 4 of 4 caught (table below); 7 of 7 in the runs of commit 1e76796 |
 
 | fault | caught by | figure |
 |---|---|---|
@@ -52,6 +56,9 @@ dfrtp_4's lowest state changes from `RESET_B&CLK&!D&Q` at 25 C to `RESET_B&!CLK&
 | VPB current dropped from the sum | kit comparison at tt_025C_1v80 | both cells left out, so the corner fails |
 | CK=1 and CK=0 `when` strings swapped on dlclkp_2 | `make check-when` | unreachable strings such as `!CLK&GATE&GCLK` |
 | length doubled on dfrtp_4's Q pull-down | row `replay_dfrtp_4` at tt_125C_1v80 | 4.62 times the bound (about 9%) |
+| replay table drives RESET_B at level 2 in `RESET_B&!CLK&D&!Q` (commit 1e76796) | `tests/test_replay.py` | the table check stops the bench before it simulates |
+| preparation clock starts its pulses from 1.0 V (commit 1e76796) | `tests/test_prepare.py` | the preparation refuses the write wave, whose points lie off the rails |
+| a state exactly 50% from the kit counted as a miss (commit 1e76796) | `tests/test_compare.py` | `test_state_exactly_at_limit_is_no_miss` fails |
 
 ## Leakage of every state
 
