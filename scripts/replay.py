@@ -250,14 +250,6 @@ def written_states(cell: str, corner: str, temp: float, process: str) -> tuple[d
     return models, table.as_posix()
 
 
-def written(cell: str, when: str, corner: str, temp: float, process: str) -> tuple[float, str]:
-    models, source = written_states(cell, corner, temp, process)
-    if when not in models:
-        missing = f"{cell} has no state {when}" if source.endswith(".lib") else f"no {when} at {temp:g} C"
-        fail(f"{source}: {missing}")
-    return models[when], source
-
-
 def main() -> None:
     cell = sys.argv[1]
     if cell not in STATES or cell not in OUTPUTS:

@@ -106,8 +106,14 @@ def test_missing_subcircuit_fails(capsys, cell):
 
 # Written value of a state
 
+def written(cell, when, corner, temp, process):
+    models, source = replay.written_states(cell, corner, temp, process)
+    assert when in models, f"{when} not in {source}"
+    return models[when], source
+
+
 def test_written_from_library(build):
-    value, source = replay.written(DLCLKP, "!CLK&GATE&!GCLK", CORNER, 25.0, "tt")
+    value, source = written(DLCLKP, "!CLK&GATE&!GCLK", CORNER, 25.0, "tt")
     print(f"{value:.4e} W from {source}")
     assert value == pytest.approx(1.25e-11, rel=1e-12)
     assert source == f"jolk__{CORNER}.lib"
@@ -115,59 +121,65 @@ def test_written_from_library(build):
 
 def test_written_in_picowatts(build):
     edit_library(build, '"1nW"', '"1pW"')
-    value, source = replay.written(DLCLKP, "CLK&GATE&GCLK", CORNER, 25.0, "tt")
+    value, source = written(DLCLKP, "CLK&GATE&GCLK", CORNER, 25.0, "tt")
     assert value == pytest.approx(7.5e-15, rel=1e-12)
 
 
 def test_written_from_table_when_cell_left_out(build):
-    value, source = replay.written(DFRTP, "RESET_B&CLK&D&Q", CORNER, 25.0, "tt")
+    value, source = written(DFRTP, "RESET_B&CLK&D&Q", CORNER, 25.0, "tt")
     print(f"{value:.4e} W from {source}")
     assert value == pytest.approx(2.5e-11, rel=1e-12)
     assert source == "build/leakage/tt/dfrtp_4.csv"
 
     library_at_125(build)
-    value, source = replay.written(DFRTP, "RESET_B&CLK&D&Q", "tt_125C_1v80", 125.0, "tt")
+    value, source = written(DFRTP, "RESET_B&CLK&D&Q", "tt_125C_1v80", 125.0, "tt")
     assert value == pytest.approx(4.0e-10, rel=1e-12)
 
 
 def test_missing_library_fails(build, capsys):
-    message = fails(capsys, replay.written, DLCLKP, "CLK&GATE&GCLK", "tt_125C_1v80", 125.0, "tt")
+    message = fails(capsys, replay.written_states, DLCLKP, "tt_125C_1v80", 125.0, "tt")
     assert "missing build/lib/jolk__tt_125C_1v80.lib" in message
 
 
+def missing_state_fails(capsys, cell, corner, temp, when):
+    """The bench's own test: a listed state that the written model lacks stops it."""
+    models, source = replay.written_states(cell, corner, temp, "tt")
+    print(f"{source} at {temp:g} C: {sorted(models)}")
+    assert when not in models
+    message = fails(capsys, replay.check_states, cell, kit_ports(cell), replay.STATES[cell], set(models))
+    assert "listed states not written" in message and when in message.split("listed states not written")[1]
+
+
 def test_state_missing_from_library_fails(build, capsys):
-    message = fails(capsys, replay.written, DLCLKP, "CLK&!GATE&GCLK", CORNER, 25.0, "tt")
-    assert f"{DLCLKP} has no state CLK&!GATE&GCLK" in message
+    missing_state_fails(capsys, DLCLKP, CORNER, 25.0, "CLK&!GATE&GCLK")
 
 
 @pytest.mark.parametrize("unit", ['"10nW"', '"1nJ"', '"1fW"'])
 def test_unknown_power_unit_fails(build, capsys, unit):
     edit_library(build, '"1nW"', unit)
-    message = fails(capsys, replay.written, DLCLKP, "CLK&GATE&GCLK", CORNER, 25.0, "tt")
+    message = fails(capsys, replay.written_states, DLCLKP, CORNER, 25.0, "tt")
     assert "unknown leakage_power_unit" in message
 
 
 def test_missing_power_unit_fails(build, capsys):
     edit_library(build, 'leakage_power_unit : "1nW";', "")
-    message = fails(capsys, replay.written, DLCLKP, "CLK&GATE&GCLK", CORNER, 25.0, "tt")
+    message = fails(capsys, replay.written_states, DLCLKP, CORNER, 25.0, "tt")
     assert "leakage_power_unit" in message
 
 
 def test_missing_table_fails(build, capsys):
     (build / "build" / "leakage" / "tt" / "dfrtp_4.csv").unlink()
-    message = fails(capsys, replay.written, DFRTP, "RESET_B&CLK&D&Q", CORNER, 25.0, "tt")
+    message = fails(capsys, replay.written_states, DFRTP, CORNER, 25.0, "tt")
     assert "build/leakage/tt/dfrtp_4.csv is missing" in message
 
 
 def test_state_missing_from_table_fails(build, capsys):
-    message = fails(capsys, replay.written, DFRTP, "RESET_B&CLK&!D&Q", CORNER, 25.0, "tt")
-    assert "no RESET_B&CLK&!D&Q at 25 C" in message
+    missing_state_fails(capsys, DFRTP, CORNER, 25.0, "RESET_B&CLK&!D&Q")
 
 
 def test_temperature_missing_from_table_fails(build, capsys):
     library_at_125(build)
-    message = fails(capsys, replay.written, DFRTP, "RESET_B&!CLK&D&Q", "tt_125C_1v80", 125.0, "tt")
-    assert "no RESET_B&!CLK&D&Q at 125 C" in message
+    missing_state_fails(capsys, DFRTP, "tt_125C_1v80", 125.0, "RESET_B&!CLK&D&Q")
 
 
 # Replay state table against the when strings
@@ -447,7 +459,7 @@ def test_source_written_twice_fails(capsys):
 
 def test_library_state_twice_fails(build, capsys):
     edit_library(build, 'when : "!CLK&GATE&!GCLK";', 'when : "CLK&GATE&GCLK";')
-    message = fails(capsys, replay.written, DLCLKP, "CLK&GATE&GCLK", CORNER, 25.0, "tt")
+    message = fails(capsys, replay.written_states, DLCLKP, CORNER, 25.0, "tt")
     assert f"{DLCLKP} has CLK&GATE&GCLK twice" in message
 
 
@@ -455,14 +467,14 @@ def test_table_state_twice_fails(build, capsys):
     path = build / "build" / "leakage" / "tt" / "dfrtp_4.csv"
     row = next(line for line in path.read_text().splitlines() if ",RESET_B&CLK&D&Q,IQ=1,25," in line)
     path.write_text(path.read_text() + row.replace("2.500000e-11", "9.000000e-11") + "\n")
-    message = fails(capsys, replay.written, DFRTP, "RESET_B&CLK&D&Q", CORNER, 25.0, "tt")
+    message = fails(capsys, replay.written_states, DFRTP, CORNER, 25.0, "tt")
     assert "RESET_B&CLK&D&Q twice at 25 C" in message
 
 
 @pytest.mark.parametrize("unit, scale", [("1pW", 1e-12), ("1nW", 1e-9), ("1uW", 1e-6), ("1mW", 1e-3)])
 def test_written_in_each_unit(build, unit, scale):
     edit_library(build, '"1nW"', f'"{unit}"')
-    value, _ = replay.written(DLCLKP, "CLK&GATE&GCLK", CORNER, 25.0, "tt")
+    value, _ = written(DLCLKP, "CLK&GATE&GCLK", CORNER, 25.0, "tt")
     print(f"7.5e-3 {unit}: {value:.4e} W")
     assert value == pytest.approx(7.5e-3 * scale, rel=1e-12)
 
@@ -473,7 +485,7 @@ def test_written_from_named_cell_not_its_sibling(build):
                '            when : "CLK&GATE&GCLK";\n            value : 9.000000e-03;\n        }\n    }\n')
     opening = '    cell ("sky130_fd_sc_hd__dlclkp_2") {'
     edit_library(build, opening, sibling + opening)
-    value, _ = replay.written(DLCLKP, "CLK&GATE&GCLK", CORNER, 25.0, "tt")
+    value, _ = written(DLCLKP, "CLK&GATE&GCLK", CORNER, 25.0, "tt")
     print(f"{DLCLKP} CLK&GATE&GCLK: {value:.4e} W")
     assert value == pytest.approx(7.5e-12, rel=1e-12)
 
