@@ -52,7 +52,8 @@ PG_TYPES = {
     "deeppwell",
 }
 PIN_DIRECTIONS = {"input", "output", "inout", "internal"}
-PIN_FLAGS = ("clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
+PIN_FLAGS = ("clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin", "clock_gate_test_pin")
+PIN_TYPES = {"nextstate_type": {"data", "scan_in", "scan_enable", "preset", "clear", "load", "clocked_on"}}
 PIN_SUPPLIES = ("related_power_pin", "related_ground_pin")
 
 # Strings and comments are matched whole so that braces inside them are not counted
@@ -375,6 +376,12 @@ def kit_pins(path, cell: str) -> list[dict]:
         for supply in PIN_SUPPLIES:
             if supply in pin:
                 entry[supply] = text_value(single(path, pin, supply, where))
+        for attribute, allowed in PIN_TYPES.items():
+            if attribute in pin:
+                value = text_value(single(path, pin, attribute, where))
+                if value not in allowed:
+                    raise LibertyError(f"{path}: {where} has {attribute} {value!r}")
+                entry[attribute] = value
         pins.append(entry)
     if not pins:
         raise LibertyError(f"{path}: cell {cell} has no pin groups")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from jolk import kit, kitlib, leakage, ngspice, states
 
-FLAGS = ("clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
+FLAGS = ("clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin", "clock_gate_test_pin")
 
 
 def quoted(value: str) -> str:
@@ -25,11 +25,13 @@ def pin_attributes(pin: dict, function: states.CellFunction) -> list[tuple[str, 
     for flag in FLAGS:
         if flag in pin:
             attributes.append((flag, quoted("true" if pin[flag] else "false")))
+    if "nextstate_type" in pin:
+        attributes.append(("nextstate_type", quoted(pin["nextstate_type"])))
     for supply in ("related_power_pin", "related_ground_pin"):
         if supply in pin:
             attributes.append((supply, quoted(pin[supply])))
     if pin["direction"] == "output":
-        if function.group == "ff":
+        if function.group in ("ff", "latch"):
             attributes.append(("function", quoted("IQ")))
         else:
             attributes.append(("state_function", quoted(function.liberty["state_function"])))
@@ -63,10 +65,11 @@ def fragment(cell: str, corner: str, records: list[dict], source: str) -> str:
     if "statetable" in function.liberty:
         inputs, internal, table = function.liberty["statetable"]
         statetable = {"inputs": inputs, "internal": internal, "table": table}
-    ff = None
-    if function.group == "ff":
-        ff = [(key, function.liberty[key]) for key in ("clear", "clocked_on", "next_state")
-              if key in function.liberty]
+    storage = None
+    if function.group in ("ff", "latch"):
+        keys = ("clear", "clocked_on", "next_state") if function.group == "ff" else ("data_in", "enable")
+        storage = {"group": function.group,
+                   "attributes": [(key, function.liberty[key]) for key in keys if key in function.liberty]}
 
     return ngspice.render(
         "cell.lib.j2",
@@ -78,7 +81,7 @@ def fragment(cell: str, corner: str, records: list[dict], source: str) -> str:
         gating=function.liberty.get("clock_gating_integrated_cell"),
         pg_pins=pg_pins,
         leakage=groups,
-        ff=ff,
+        storage=storage,
         statetable=statetable,
         pins=pins,
     )

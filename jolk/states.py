@@ -22,6 +22,8 @@ class CellFunction:
     `write` gives each input's level in the preparation transient for a stored
     pattern: a number is a fixed level, "clock" pulses and ends high, "release"
     is low for the first pulse and then high, and a stored name follows it.
+    `order` lists the signal pins as the kit's when strings do, where outputs
+    are not last.
     """
 
     name: str
@@ -34,6 +36,7 @@ class CellFunction:
     write: dict[str, object]
     group: str
     liberty: dict = field(default_factory=dict)
+    order: tuple[str, ...] = ()
 
     @property
     def full_name(self) -> str:
@@ -41,7 +44,8 @@ class CellFunction:
 
     @property
     def pins(self) -> tuple[str, ...]:
-        return self.inputs + self.outputs
+        """Signal pins in the order of the kit's when strings."""
+        return self.order or self.inputs + self.outputs
 
 
 @dataclass(frozen=True)
@@ -53,7 +57,8 @@ class State:
 
     @property
     def levels(self) -> dict:
-        return {**self.inputs, **self.outputs}
+        values = {**self.inputs, **self.outputs}
+        return {pin: values[pin] for pin in function(self.cell).pins}
 
     @property
     def when(self) -> str:
@@ -88,6 +93,10 @@ def parse_when(text: str, pins: tuple[str, ...]) -> dict:
     return levels
 
 
+def scan_mux(values: dict) -> int:
+    return values["SCD"] if values["SCE"] else values["D"]
+
+
 # Cell functions, inputs in the order of the kit's when strings
 FUNCTIONS = {
     "dfrtp_4": CellFunction(
@@ -117,6 +126,63 @@ FUNCTIONS = {
         group="clock_gating",
         liberty={"clock_gating_integrated_cell": "latch_posedge", "state_function": "(CLK*M0)",
                  "statetable": ("CLK GATE", "M0", "L L : - : L,L H : - : H,H - : - : N")},
+    ),
+    "sdfxtp_2": CellFunction(
+        name="sdfxtp_2",
+        inputs=("CLK", "D", "SCD", "SCE"),
+        stored=("IQ",),
+        outputs=("Q",),
+        stable=lambda v: True,
+        output_levels=lambda v: {"Q": v["IQ"]},
+        stored_nodes={
+            "a_1355_413#": lambda v: v["IQ"],
+            "a_1098_183#": lambda v: v["IQ"] if v["CLK"] else scan_mux(v),
+        },
+        write={"CLK": "clock", "D": "IQ", "SCD": "IQ", "SCE": 0},
+        group="ff",
+        liberty={"clocked_on": "CLK", "next_state": "(D&!SCE) | (SCD&SCE)"},
+    ),
+    "edfxtp_1": CellFunction(
+        name="edfxtp_1",
+        inputs=("CLK", "D", "DE"),
+        stored=("IQ",),
+        outputs=("Q",),
+        stable=lambda v: True,
+        output_levels=lambda v: {"Q": v["IQ"]},
+        stored_nodes={
+            "a_1591_413#": lambda v: 1 - v["IQ"],
+            "a_1150_159#": lambda v: v["IQ"] if v["CLK"] or not v["DE"] else v["D"],
+        },
+        write={"CLK": "clock", "D": "IQ", "DE": 1},
+        group="ff",
+        liberty={"clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)"},
+    ),
+    "dlxtn_1": CellFunction(
+        name="dlxtn_1",
+        inputs=("D", "GATE_N"),
+        stored=("IQ",),
+        outputs=("Q",),
+        stable=lambda v: v["GATE_N"] == 1 or v["IQ"] == v["D"],
+        output_levels=lambda v: {"Q": v["IQ"]},
+        stored_nodes={"a_560_47#": lambda v: v["IQ"]},
+        write={"GATE_N": "clock", "D": "IQ"},
+        group="latch",
+        liberty={"data_in": "D", "enable": "!GATE_N"},
+    ),
+    "sdlclkp_1": CellFunction(
+        name="sdlclkp_1",
+        inputs=("CLK", "GATE", "SCE"),
+        stored=("M0",),
+        outputs=("GCLK",),
+        stable=lambda v: v["CLK"] == 1 or v["M0"] == (v["GATE"] | v["SCE"]),
+        output_levels=lambda v: {"GCLK": v["CLK"] & v["M0"]},
+        stored_nodes={"a_464_315#": lambda v: v["M0"]},
+        write={"CLK": "clock", "GATE": "M0", "SCE": 0},
+        group="clock_gating",
+        liberty={"clock_gating_integrated_cell": "latch_posedge_precontrol", "state_function": "(CLK*M0)",
+                 "statetable": ("CLK GATE SCE", "M0",
+                                "L L L : - : L,L L H : - : H,L H L : - : H,L H H : - : H,H - - : - : N")},
+        order=("CLK", "GATE", "GCLK", "SCE"),
     ),
 }
 

@@ -291,6 +291,18 @@ def test_garbled_pins_raise():
         kitlib.kit_pins(CASES / "small.lib", "latch_no_direction")
     with pytest.raises(kitlib.LibertyError, match="no pin groups"):
         kitlib.kit_pins(CASES / "small.lib", "latch_empty")
+    with pytest.raises(kitlib.LibertyError, match="nextstate_type 'scan_out'"):
+        kitlib.kit_pins(CASES / "small.lib", "latch_bad_nextstate")
+
+
+def test_kit_pins_of_scan_flop_and_test_pin(tt_source):
+    print("reading the scan pins of sdfxtp_2 and the test pin of sdlclkp_1")
+    scan = {pin["name"]: pin for pin in kitlib.kit_pins(tt_source, "sky130_fd_sc_hd__sdfxtp_2")}
+    assert {name: pin.get("nextstate_type") for name, pin in scan.items()} == {
+        "CLK": None, "D": "data", "Q": None, "SCD": "scan_in", "SCE": "scan_enable"}
+    gate = {pin["name"]: pin for pin in kitlib.kit_pins(tt_source, "sky130_fd_sc_hd__sdlclkp_1")}
+    assert gate["SCE"]["clock_gate_test_pin"] is True
+    assert "clock_gate_test_pin" not in gate["GATE"]
 
 
 # Layout

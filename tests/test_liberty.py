@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from jolk import leakage, liberty
+from jolk import leakage, liberty, states
 from jolk.ngspice import SimulationError
 
 DLCLKP = "sky130_fd_sc_hd__dlclkp_2"
@@ -93,3 +93,67 @@ def test_missing_table_raises(tmp_path):
     print("a missing leakage table")
     with pytest.raises(SimulationError, match="missing leakage table"):
         liberty.write_fragment("dlclkp_2", CORNER, tmp_path / "none.csv", tmp_path / "out.lib", {})
+
+
+def cell_records(cell):
+    rows = []
+    for index, state in enumerate(states.states(cell)):
+        power = (10.0 + index) * 1e-12
+        currents = {"VPWR": 0.0, "VGND": -power / 1.8, "VPB": power / 1.8, "VNB": 0.0}
+        rows.append({"cell": states.function(cell).full_name, "corner": "tt", "when": state.when,
+                     "pattern": "", "temp": 25.0, "currents": currents, "power": power})
+    return rows
+
+
+def written_group(tmp_path, cell):
+    table = tmp_path / f"{cell}.csv"
+    leakage.write_csv(cell_records(cell), table)
+    out = tmp_path / f"{cell}.lib"
+    liberty.write_fragment(cell, CORNER, table, out, {})
+    (group,) = parsed(out)
+    return group, {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
+
+
+def unquoted(value) -> str:
+    return str(value).strip('"')
+
+
+def test_latch_group_of_dlxtn(tmp_path):
+    print("writing dlxtn_1 with its latch group")
+    cell, pins = written_group(tmp_path, "dlxtn_1")
+    (latch,) = cell.get_groups("latch")
+    assert [unquoted(arg) for arg in latch.args] == ["IQ", "IQ_N"]
+    assert unquoted(latch["data_in"]) == "D" and unquoted(latch["enable"]) == "!GATE_N"
+    assert not cell.get_groups("ff") and not cell.get_groups("statetable")
+    assert unquoted(pins["Q"]["function"]) == "IQ"
+    assert len(cell.get_groups("leakage_power")) == 6
+
+
+def test_ff_groups_of_scan_and_enable_flops(tmp_path):
+    print("writing sdfxtp_2 and edfxtp_1 with their next_state functions")
+    cell, pins = written_group(tmp_path, "sdfxtp_2")
+    (flop,) = cell.get_groups("ff")
+    assert unquoted(flop["next_state"]) == "(D&!SCE) | (SCD&SCE)"
+    assert unquoted(flop["clocked_on"]) == "CLK" and flop["clear"] is None
+    assert {name: unquoted(pin["nextstate_type"]) for name, pin in pins.items() if pin["nextstate_type"]} == {
+        "D": "data", "SCD": "scan_in", "SCE": "scan_enable"}
+    assert len(cell.get_groups("leakage_power")) == 32
+
+    cell, pins = written_group(tmp_path, "edfxtp_1")
+    (flop,) = cell.get_groups("ff")
+    assert unquoted(flop["next_state"]) == "(D&DE) | (IQ&!DE)"
+    assert len(cell.get_groups("leakage_power")) == 16
+
+
+def test_scan_clock_gate(tmp_path):
+    print("writing sdlclkp_1 with its statetable and test pin")
+    cell, pins = written_group(tmp_path, "sdlclkp_1")
+    assert unquoted(cell["clock_gating_integrated_cell"]) == "latch_posedge_precontrol"
+    (table,) = cell.get_groups("statetable")
+    assert [unquoted(arg) for arg in table.args] == ["CLK GATE SCE", "M0"]
+    assert unquoted(table["table"]).split(",")[-1].strip() == "H - - : - : N"
+    assert unquoted(pins["SCE"]["clock_gate_test_pin"]) == "true"
+    assert unquoted(pins["GATE"]["clock_gate_enable_pin"]) == "true"
+    assert unquoted(pins["GCLK"]["state_function"]) == "(CLK*M0)"
+    whens = [unquoted(group["when"]) for group in cell.get_groups("leakage_power")]
+    assert "!CLK&!GATE&!GCLK&SCE" in whens and len(whens) == 12

@@ -43,6 +43,57 @@ def test_dlclkp_has_six_states():
     assert [state.stored["M0"] for state in table] == [0, 1, 0, 1, 0, 1]
 
 
+@pytest.mark.parametrize("cell, count", [("sdfxtp_2", 32), ("edfxtp_1", 16), ("dlxtn_1", 6), ("sdlclkp_1", 12)])
+def test_state_counts_of_the_other_cells(cell, count):
+    table = states.states(cell)
+    print(f"{cell}: {len(table)} states")
+    assert len(table) == count
+    assert len({state.when for state in table}) == count
+
+
+def test_flops_hold_either_value_in_every_input_vector():
+    for cell, inputs in (("sdfxtp_2", 4), ("edfxtp_1", 3)):
+        table = states.states(cell)
+        assert sorted(state.stored["IQ"] for state in table) == [0] * 2 ** inputs + [1] * 2 ** inputs
+        assert all(state.outputs == {"Q": state.stored["IQ"]} for state in table)
+
+
+def test_transparent_latch_follows_d():
+    table = by_when("dlxtn_1")
+    assert sorted(table) == sorted(["!D&!GATE_N&!Q", "D&!GATE_N&Q", "!D&GATE_N&!Q", "!D&GATE_N&Q",
+                                    "D&GATE_N&!Q", "D&GATE_N&Q"])
+    assert not states.reachable("dlxtn_1", "D&!GATE_N&!Q")
+    assert not states.reachable("dlxtn_1", "!D&!GATE_N&Q")
+
+
+def test_scan_clock_gate_in_kit_pin_order():
+    table = by_when("sdlclkp_1")
+
+    # the kit puts the output GCLK between GATE and SCE
+    assert "!CLK&!GATE&!GCLK&SCE" in table
+    assert table["!CLK&!GATE&!GCLK&SCE"].stored == {"M0": 1}
+    assert table["!CLK&!GATE&!GCLK&!SCE"].stored == {"M0": 0}
+    assert states.reachable("sdlclkp_1", "CLK&!GATE&GCLK&!SCE")
+    assert not states.reachable("sdlclkp_1", "!CLK&GATE&GCLK&!SCE")
+    assert sum(1 for state in table.values() if state.inputs["CLK"] == 0) == 4
+    with pytest.raises(StateError, match="no level for SCE"):
+        states.reachable("sdlclkp_1", "CLK&GATE&GCLK")
+
+
+def test_node_levels_of_the_masters():
+    scan = by_when("sdfxtp_2")
+
+    # a low clock opens the master to the scan mux, a high one shows Q
+    assert states.node_levels("sdfxtp_2", scan["!CLK&D&!SCD&SCE&Q"]) == {"a_1355_413#": 1, "a_1098_183#": 0}
+    assert states.node_levels("sdfxtp_2", scan["!CLK&!D&SCD&SCE&!Q"]) == {"a_1355_413#": 0, "a_1098_183#": 1}
+    assert states.node_levels("sdfxtp_2", scan["!CLK&D&!SCD&!SCE&!Q"]) == {"a_1355_413#": 0, "a_1098_183#": 1}
+    assert states.node_levels("sdfxtp_2", scan["CLK&D&SCD&!SCE&!Q"]) == {"a_1355_413#": 0, "a_1098_183#": 0}
+    enable = by_when("edfxtp_1")
+    assert states.node_levels("edfxtp_1", enable["!CLK&D&DE&!Q"]) == {"a_1591_413#": 1, "a_1150_159#": 1}
+    assert states.node_levels("edfxtp_1", enable["!CLK&D&!DE&!Q"]) == {"a_1591_413#": 1, "a_1150_159#": 0}
+    assert states.node_levels("edfxtp_1", enable["CLK&!D&DE&Q"]) == {"a_1591_413#": 0, "a_1150_159#": 1}
+
+
 def test_state_fields():
     state = by_when("dfrtp_4")["RESET_B&CLK&!D&Q"]
     assert state.cell == "dfrtp_4"

@@ -74,6 +74,12 @@ library ("small_tt_025C_1v80") {
             clock : "false";
         }
     }
+    cell ("latch_bad_nextstate") {
+        pin ("D") {
+            direction : "input";
+            nextstate_type : "scan_out";
+        }
+    }
     cell ("latch_open") {
         pin ("D") {
             direction : "input";
