@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 JOLK := $(PYTHON) -m jolk
 BUILD := build
 
-CELLS ?= dfrtp_4 dlclkp_2
+CELLS ?= dfrtp_4 dlclkp_2 sdfxtp_2 edfxtp_1 dlxtn_1 sdlclkp_1
 PROCESSES ?= tt
 CORNERS ?= tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80
 
@@ -16,13 +16,14 @@ REPORTED := $(foreach process,$(PROCESSES),$(filter $(process)_%,tt_100C_1v80 ff
 process = $(firstword $(subst _, ,$(1)))
 LIBS := $(CORNERS:%=$(BUILD)/lib/jolk__%.lib)
 TABLES := $(foreach process,$(PROCESSES),$(CELLS:%=$(BUILD)/leakage/$(process)/%.csv))
+DEVICE_TABLES := $(foreach process,$(PROCESSES),$(CELLS:%=$(BUILD)/devices/$(process)/%.csv))
 LEAKAGE_SOURCES := jolk/leakage.py jolk/ngspice.py jolk/states.py templates/prepare.sp.j2 templates/leakage.sp.j2
-LIBERTY_SOURCES := jolk/liberty.py jolk/kitlib.py jolk/states.py templates/cell.lib.j2
+LIBERTY_SOURCES := jolk/liberty.py jolk/kitlib.py jolk/states.py jolk/capacitance.py templates/cell.lib.j2
 
-.PHONY: all libs tables check-when corners report sample test clean
+.PHONY: all libs tables check-when corners report map sample test clean
 .DELETE_ON_ERROR:
 
-all: libs report check-when corners
+all: libs report check-when corners map
 
 libs: $(LIBS)
 
@@ -46,13 +47,24 @@ $(BUILD)/leakage/$(1)/%.csv: $(BUILD)/netlist/%.sp $(LEAKAGE_SOURCES)
 endef
 $(foreach process,$(PROCESSES),$(eval $(call process_rules,$(process))))
 
+# Input pin capacitance, one ngspice session per cell and process corner
+define capacitance_rules
+$(BUILD)/capacitance/$(1)/%.csv: $(BUILD)/netlist/%.sp jolk/capacitance.py jolk/ngspice.py templates/capacitance.sp.j2
+	$(JOLK) capacitance $$* --corner $(1) --build $(BUILD)
+endef
+$(foreach process,$(PROCESSES),$(eval $(call capacitance_rules,$(process))))
+
+# Device currents of the lowest and highest states
+$(BUILD)/devices/%.csv: $(BUILD)/leakage/%.csv jolk/devices.py jolk/rank.py templates/devices.sp.j2
+	$(JOLK) devices $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --build $(BUILD)
+
 # Liberty fragments and merged libraries
 define corner_rules
 $(BUILD)/lib/$(1)/header.lib: jolk/kitlib.py | $(PYTHON)
 	$(JOLK) header --corner $(1) --out $$@
 
-$(BUILD)/lib/$(1)/%.lib: $(BUILD)/leakage/$(call process,$(1))/%.csv $(LIBERTY_SOURCES) $(if $(filter $(1),$(GATED)),$(BUILD)/report/kit_$(1).json)
-	$(JOLK) fragment $$* --corner $(1) --table $$< --out $$@ --report-dir $(BUILD)/report
+$(BUILD)/lib/$(1)/%.lib: $(BUILD)/leakage/$(call process,$(1))/%.csv $(BUILD)/capacitance/$(call process,$(1))/%.csv $(LIBERTY_SOURCES) $(if $(filter $(1),$(GATED)),$(BUILD)/report/kit_$(1).json)
+	$(JOLK) fragment $$* --corner $(1) --table $$< --capacitance $(BUILD)/capacitance/$(call process,$(1))/$$*.csv --out $$@ --report-dir $(BUILD)/report
 
 $(BUILD)/lib/jolk__$(1).lib: $(BUILD)/lib/$(1)/header.lib $(CELLS:%=$(BUILD)/lib/$(1)/%.lib)
 	cat $$^ > $$@.tmp
@@ -73,12 +85,25 @@ corners: $(LIBS)
 
 report: $(BUILD)/report/leakage.md $(REPORTED:%=$(BUILD)/report/kit_%.json)
 
-$(BUILD)/report/leakage.md: $(TABLES) jolk/report.py
-	$(JOLK) report $(TABLES) --out $@
+$(BUILD)/report/leakage.md: $(TABLES) $(DEVICE_TABLES) jolk/report.py jolk/rank.py jolk/devices.py
+	$(JOLK) report $(TABLES) --devices $(DEVICE_TABLES) --out $@
 
-# Committed Liberty sample; run after a change that moves it
-sample: $(BUILD)/lib/jolk__tt_025C_1v80.lib
-	cp $< lib/jolk__tt_025C_1v80.lib
+# Yosys mapping: flops where the kit comparison keeps them written, the latch at 25 C
+FLOP_DESIGNS := reg_reset reg_enable reg_scan
+MAPPED := $(foreach corner,$(filter tt_n40C_1v80 tt_125C_1v80,$(CORNERS)),$(FLOP_DESIGNS:%=$(BUILD)/map/$(corner)/%.txt)) \
+	$(if $(filter tt_025C_1v80,$(CORNERS)),$(BUILD)/map/tt_025C_1v80/latch_low.txt)
+
+map: $(MAPPED)
+
+$(BUILD)/map/%.txt: $(LIBS) jolk/mapping.py synth/map.ys
+	mkdir -p $(@D)
+	$(PYTHON) -m jolk.mapping tests/cases/synth/$(notdir $*).v --top $(notdir $*) \
+		--liberty $(BUILD)/lib/jolk__$(patsubst %/,%,$(dir $*)).lib --out $(BUILD)/run/map.$(subst /,.,$*) > $@.tmp; \
+		status=$$?; cat $@.tmp; [ $$status -eq 0 ] && mv $@.tmp $@
+
+# Committed Liberty samples; run after a change that moves them
+sample: $(BUILD)/lib/jolk__tt_025C_1v80.lib $(BUILD)/lib/jolk__tt_125C_1v80.lib
+	cp $^ lib/
 
 test: | $(PYTHON)
 	$(PYTHON) -m pytest -v tests

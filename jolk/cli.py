@@ -2,9 +2,10 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
-from jolk import compare, consistency, coverage, kit, kitlib, leakage, liberty, netlist, report
+from jolk import capacitance, compare, consistency, coverage, devices, kit, kitlib, leakage, liberty, netlist, report
 from jolk.ngspice import SimulationError
 
 ERRORS = (kit.KitError, kitlib.LibertyError, kitlib.LefError, netlist.NetlistError, SimulationError,
@@ -16,6 +17,26 @@ def characterise(args) -> int:
     netlist_path = args.build / "netlist" / f"{netlist.short_name(args.cell)}.sp"
     records = leakage.characterise(args.cell, args.corner, netlist_path, args.build)
     print(f"jolk: {args.cell} at {args.corner}: {len(records)} operating points accepted")
+    return 0
+
+
+def pin_capacitance(args) -> int:
+    netlist_path = args.build / "netlist" / f"{netlist.short_name(args.cell)}.sp"
+    started = time.monotonic()
+    records = capacitance.characterise(args.cell, args.corner, netlist_path, args.build)
+    for record in records:
+        print(f"jolk: {record['cell']} {args.corner} {record['temp']:g} C {record['pin']}: "
+              f"rise {record['rise'] * 1e15:.4f} fF, fall {record['fall'] * 1e15:.4f} fF")
+    print(f"jolk: {args.cell} at {args.corner}: {len(records)} pin values in {time.monotonic() - started:.1f} s")
+    return 0
+
+
+def device_leakage(args) -> int:
+    started = time.monotonic()
+    rows = devices.characterise(args.cell, args.corner, args.build)
+    runs = len(devices.runs_of(rows))
+    print(f"jolk: {args.cell} at {args.corner}: {len(rows)} device rows from {runs} runs "
+          f"in {time.monotonic() - started:.1f} s")
     return 0
 
 
@@ -31,7 +52,7 @@ def header(args) -> int:
 
 def fragment(args) -> int:
     dropped = compare.cells_left_out(args.corner, args.report_dir)
-    liberty.write_fragment(args.cell, args.corner, args.table, args.out, dropped)
+    liberty.write_fragment(args.cell, args.corner, args.table, args.capacitance, args.out, dropped)
     print(f"jolk: {args.cell} at {args.corner} -> {args.out}")
     return 0
 
@@ -69,7 +90,7 @@ def check_when(args) -> int:
 
 
 def write_report(args) -> int:
-    report.write(args.table, args.out)
+    report.write(args.table, args.out, args.devices)
     print(f"jolk: report -> {args.out}")
     return 0
 
@@ -100,6 +121,18 @@ def main(argv=None) -> int:
     command.add_argument("--build", type=Path, default=Path("build"))
     command.set_defaults(run=characterise)
 
+    command = commands.add_parser("capacitance", help="measure input pin capacitance by charge over swing")
+    command.add_argument("cell")
+    command.add_argument("--corner", choices=sorted(kit.CORNERS), required=True)
+    command.add_argument("--build", type=Path, default=Path("build"))
+    command.set_defaults(run=pin_capacitance)
+
+    command = commands.add_parser("devices", help="per-device currents of the lowest and highest states")
+    command.add_argument("cell")
+    command.add_argument("--corner", choices=sorted(kit.CORNERS), required=True)
+    command.add_argument("--build", type=Path, default=Path("build"))
+    command.set_defaults(run=device_leakage)
+
     command = commands.add_parser("header", help="write a library header from the kit's")
     command.add_argument("--corner", required=True)
     command.add_argument("--out", type=Path, required=True)
@@ -109,6 +142,7 @@ def main(argv=None) -> int:
     command.add_argument("cell")
     command.add_argument("--corner", required=True)
     command.add_argument("--table", type=Path, required=True)
+    command.add_argument("--capacitance", type=Path, required=True)
     command.add_argument("--out", type=Path, required=True)
     command.add_argument("--report-dir", type=Path, default=Path("build/report"))
     command.set_defaults(run=fragment)
@@ -127,6 +161,7 @@ def main(argv=None) -> int:
     command = commands.add_parser("report", help="write the leakage report")
     command.add_argument("table", type=Path, nargs="+")
     command.add_argument("--out", type=Path, required=True)
+    command.add_argument("--devices", type=Path, nargs="+", default=[])
     command.set_defaults(run=write_report)
 
     command = commands.add_parser("corners", help="check that every locked corner has a lib or a pending row")

@@ -2,8 +2,9 @@
 
 from pathlib import Path
 
-from jolk import kit, kitlib, leakage, ngspice, states
+from jolk import capacitance, kit, kitlib, leakage, ngspice, states
 
+CAPACITANCE_UNITS = {"1pf": 1e-12, "1ff": 1e-15}
 FLAGS = ("clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin", "clock_gate_test_pin")
 
 
@@ -20,8 +21,17 @@ def leakage_groups(records: list[dict], temp: float, unit: float) -> list[dict]:
     return groups
 
 
-def pin_attributes(pin: dict, function: states.CellFunction) -> list[tuple[str, str]]:
+def capacitance_unit(header: kitlib.Header) -> float:
+    unit = header.units["capacitive_load_unit"].lower()
+    if unit not in CAPACITANCE_UNITS:
+        raise kitlib.LibertyError(f"{header.source}: capacitive_load_unit {unit} is not read")
+    return CAPACITANCE_UNITS[unit]
+
+
+def pin_attributes(pin: dict, function: states.CellFunction, loads: dict | None = None) -> list[tuple[str, str]]:
     attributes = [("direction", pin["direction"])]
+    if loads is not None:
+        attributes += [(name, f"{value:.6f}") for name, value in loads.items()]
     for flag in FLAGS:
         if flag in pin:
             attributes.append((flag, quoted("true" if pin[flag] else "false")))
@@ -40,12 +50,15 @@ def pin_attributes(pin: dict, function: states.CellFunction) -> list[tuple[str, 
     return attributes
 
 
-def fragment(cell: str, corner: str, records: list[dict], source: str) -> str:
-    """One cell's group at one Liberty corner, from the loop's records at its temperature."""
+def fragment(cell: str, corner: str, records: list[dict], source: str,
+             capacitances: dict[str, tuple[float, float]]) -> str:
+    """One cell's group at one Liberty corner, from the loop's records and the pin capacitances
+    at its temperature."""
     function = states.function(cell)
     process, temp, vdd = kit.parse_liberty_corner(corner)
     kit_library = kitlib.kit_source(process, vdd)
     header = kitlib.read_header(kit_library)
+    unit = capacitance_unit(header)
 
     groups = leakage_groups(records, temp, header.leakage_unit)
     if not groups:
@@ -58,8 +71,17 @@ def fragment(cell: str, corner: str, records: list[dict], source: str) -> str:
                                                   "physical_connection") if key in pg]
         pg_pins.append({"name": pg["name"], "attributes": attributes})
 
-    pins = [{"name": pin["name"], "attributes": pin_attributes(pin, function)}
-            for pin in kitlib.kit_pins(kit_library, function.full_name)]
+    # Write the mean of rise and fall as the pin's capacitance, as the kit does
+    pins = []
+    for pin in kitlib.kit_pins(kit_library, function.full_name):
+        loads = None
+        if pin["direction"] == "input":
+            if pin["name"] not in capacitances:
+                raise ngspice.SimulationError(f"{cell}: no capacitance of input {pin['name']} at {corner}")
+            rise, fall = capacitances[pin["name"]]
+            loads = {"capacitance": (rise + fall) / 2 / unit, "rise_capacitance": rise / unit,
+                     "fall_capacitance": fall / unit}
+        pins.append({"name": pin["name"], "attributes": pin_attributes(pin, function, loads)})
 
     statetable = None
     if "statetable" in function.liberty:
@@ -87,7 +109,7 @@ def fragment(cell: str, corner: str, records: list[dict], source: str) -> str:
     )
 
 
-def write_fragment(cell: str, corner: str, table: Path, out: Path, dropped: dict[str, float]) -> None:
+def write_fragment(cell: str, corner: str, table: Path, loads: Path, out: Path, dropped: dict[str, float]) -> None:
     """Write a cell's fragment, or only a note where the kit comparison leaves the cell out."""
     full = states.function(cell).full_name
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -96,4 +118,6 @@ def write_fragment(cell: str, corner: str, table: Path, out: Path, dropped: dict
                        f"shipped leakage is {dropped[full]:.1f}% */\n")
         return
     records = leakage.read_csv(table)
-    out.write_text(fragment(cell, corner, records, table.as_posix()))
+    temp = kit.parse_liberty_corner(corner)[1]
+    capacitances = capacitance.pin_values(loads, temp)
+    out.write_text(fragment(cell, corner, records, f"{table.as_posix()} and {loads.as_posix()}", capacitances))

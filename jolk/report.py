@@ -1,58 +1,203 @@
 # Leakage report
 
+from dataclasses import dataclass
 from pathlib import Path
 
-from jolk import kit, leakage
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from jolk import devices, kit, leakage, netlist, rank
 
 PAPER_NOTE = ("The 65 nm and 45 nm figures of the paper on dual-Vt footed domino leakage are not "
               "reproduced here and are not used as pass marks.")
+FLIP_TEMPS = (25.0, 125.0)
 
 
-def lowest(values: dict) -> str:
-    return min(values, key=values.get)
+class ReportError(ValueError):
+    pass
 
 
-def highest(values: dict) -> str:
-    return max(values, key=values.get)
+@dataclass
+class Table:
+    path: Path
+    cell: str
+    corner: str
+    vdd: float
+    records: list[dict]
+
+    @property
+    def short(self) -> str:
+        return netlist.short_name(self.cell)
+
+    @property
+    def temps(self) -> list[float]:
+        return sorted({record["temp"] for record in self.records})
+
+    @property
+    def states(self) -> list[str]:
+        return list(dict.fromkeys(record["when"] for record in self.records))
+
+    def powers(self, temp: float) -> dict[str, float]:
+        return {record["when"]: record["power"] for record in self.records if record["temp"] == temp}
 
 
 def pico(value: float) -> str:
     return f"{value * 1e12:.3f}"
 
 
-def cell_section(records: list[dict]) -> list[str]:
-    cell = records[0]["cell"]
-    corner = records[0]["corner"]
-    temps = sorted({record["temp"] for record in records})
-    lines = [f"## {cell} at {corner}", ""]
+def load(path: Path) -> Table:
+    records = leakage.read_csv(path)
+
+    # Refuse mixed or unknown cells and corners
+    cells = sorted({record["cell"] for record in records})
+    corners = sorted({record["corner"] for record in records})
+    if len(cells) != 1 or len(corners) != 1:
+        raise ReportError(f"{path}: one cell at one corner expected, found {cells} at {corners}")
+    if corners[0] not in kit.CORNERS:
+        raise ReportError(f"{path}: unknown process corner {corners[0]!r}")
+    table = Table(path, cells[0], corners[0], kit.CORNERS[corners[0]].vdd, records)
+
+    # Require every state once at every temperature
+    seen = set()
+    for record in records:
+        key = (record["when"], record["temp"])
+        if key in seen:
+            raise ReportError(f"{path}: {record['when']} at {record['temp']:g} C is listed twice")
+        seen.add(key)
+    for temp in table.temps:
+        missing = [when for when in table.states if (when, temp) not in seen]
+        if missing:
+            raise ReportError(f"{path}: no row at {temp:g} C for {', '.join(missing)}")
+    for temp in FLIP_TEMPS:
+        if temp not in table.temps:
+            raise ReportError(f"{path}: no rows at {temp:g} C, so the flip cannot be judged")
+
+    # Refuse powers that a log axis cannot show
+    for record in records:
+        if record["power"] <= 0.0:
+            raise ReportError(f"{path}: {record['when']} at {record['temp']:g} C has power "
+                              f"{record['power']:g} W, not above zero")
+    return table
+
+
+def opening() -> list[str]:
+    floor_pa = rank.TIE_FLOOR_A * 1e12
+    return [
+        "# Standby leakage", "",
+        f"Every figure below comes from the ngspice runs of this build, with the kit's "
+        f"{kit.LIBRARY} netlists and the {kit.model_lib().name} models.", "",
+        PAPER_NOTE, "",
+        f"Two states are tied when their powers differ by no more than {rank.TIE_SHARE:.0%} of the larger "
+        f"or {floor_pa:g} pA times the supply voltage, whichever is larger. Tied states are named together, "
+        f"the least (or greatest) first. The lowest state flips when no state tied for lowest at "
+        f"{FLIP_TEMPS[0]:g} C is also tied for lowest at {FLIP_TEMPS[1]:g} C, and the highest state likewise.", "",
+        "`cell_leakage_power` in the Liberty is the mean of the written states, given in the mean column.", "",
+    ]
+
+
+def flip_table(tables: list[Table]) -> list[str]:
+    cold, hot = FLIP_TEMPS
+    lines = [f"## Flips between {cold:g} and {hot:g} C", "",
+             "| cell | corner | lowest flips | highest flips |", "|---|---|---|---|"]
+    for table in tables:
+        flags = rank.flips(table.powers(cold), table.powers(hot), table.vdd)
+        lines.append(f"| {table.cell} | {table.corner} | {'yes' if flags['lowest'] else 'no'} | "
+                     f"{'yes' if flags['highest'] else 'no'} |")
+    lines.append("")
+    return lines
+
+
+def named(states: list[str], powers: dict[str, float]) -> tuple[str, str]:
+    return (", ".join(f"`{state}`" for state in states),
+            ", ".join(pico(powers[state]) for state in states))
+
+
+def cell_section(table: Table, plot: str, devices_lines: list[str]) -> list[str]:
+    lines = [f"## {table.cell} at {table.corner}", "",
+             f"![Leakage power of {table.short} by state at {FLIP_TEMPS[0]:g} and {FLIP_TEMPS[1]:g} C]({plot})", ""]
 
     # Table of states by rail
     lines += ["Power is in pW, rail currents into the cell in pA.", ""]
     lines.append("| state | T (C) | power | " + " | ".join(leakage.RAILS) + " |")
     lines.append("|---" * (3 + len(leakage.RAILS)) + "|")
-    for record in records:
+    for record in table.records:
         currents = record["currents"]
         lines.append(f"| `{record['when']}` | {record['temp']:g} | {pico(record['power'])} | "
                      + " | ".join(pico(currents[rail]) for rail in leakage.RAILS) + " |")
     lines.append("")
 
-    # Lowest and highest per temperature
-    lines.append("| T (C) | lowest state | power (pW) | highest state | power (pW) |")
-    lines.append("|---|---|---|---|---|")
-    for temp in temps:
-        values = {record["when"]: record["power"] for record in records if record["temp"] == temp}
-        low, high = lowest(values), highest(values)
-        lines.append(f"| {temp:g} | `{low}` | {pico(values[low])} | `{high}` | {pico(values[high])} |")
+    # Lowest, highest and mean per temperature
+    lines.append("| T (C) | lowest state | power (pW) | highest state | power (pW) | mean (pW) |")
+    lines.append("|---|---|---|---|---|---|")
+    for temp in table.temps:
+        powers = table.powers(temp)
+        low_states, low_powers = named(rank.lowest(powers, table.vdd), powers)
+        high_states, high_powers = named(rank.highest(powers, table.vdd), powers)
+        mean = sum(powers.values()) / len(powers)
+        lines.append(f"| {temp:g} | {low_states} | {low_powers} | {high_states} | {high_powers} | {pico(mean)} |")
     lines.append("")
-    return lines
+
+    return lines + devices_lines
 
 
-def write(tables: list[Path], out: Path) -> None:
-    lines = ["# Standby leakage", "",
-             f"Every figure below comes from the ngspice runs of this build, with the kit's "
-             f"{kit.LIBRARY} netlists and the {kit.model_lib().name} models.", "",
-             PAPER_NOTE, ""]
-    for table in tables:
-        lines += cell_section(leakage.read_csv(table))
+def draw(tables: list[Table], path: Path) -> Figure:
+    widths = [max(4.0, 0.3 * len(table.states) + 1.5) for table in tables]
+    figure = Figure(figsize=(sum(widths), 4.5))
+    FigureCanvasAgg(figure)
+    axes_list = figure.subplots(1, len(tables), squeeze=False, width_ratios=widths)[0]
+
+    # Plot one panel per corner, one series per temperature
+    for axes, table in zip(axes_list, tables):
+        positions = range(len(table.states))
+        for temp, marker in zip(FLIP_TEMPS, ("o", "s")):
+            powers = table.powers(temp)
+            axes.plot(positions, [powers[state] * 1e12 for state in table.states], marker=marker,
+                      linestyle="none", label=f"{temp:g} C")
+        axes.set_yscale("log")
+        axes.set_xticks(list(positions), table.states, rotation=90, fontsize=7)
+        axes.set_ylabel("leakage power (pW)")
+        axes.set_title(f"{table.short} at {table.corner}")
+        axes.grid(True, which="both", axis="y", linewidth=0.3)
+        axes.legend()
+
+    figure.tight_layout()
+    figure.savefig(path, format="png", dpi=100)
+    return figure
+
+
+def write(tables: list[Path], out: Path, device_paths: list[Path] = ()) -> None:
+    loaded = [load(path) for path in tables]
+
+    # Refuse a cell and corner given twice
+    keys = [(table.corner, table.short) for table in loaded]
+    for key in set(keys):
+        if keys.count(key) > 1:
+            raise ReportError(f"{key[1]} at {key[0]} is given by more than one table")
+
+    # Match device tables by their path, build/devices/PROCESS/CELL.csv
+    device_tables = {}
+    for path in device_paths:
+        key = (path.parent.name, path.stem)
+        if key not in keys:
+            raise ReportError(f"device table {path} has no leakage table of {key[1]} at {key[0]}")
+        if key in device_tables:
+            raise ReportError(f"device tables {device_tables[key]} and {path} are for the same cell and corner")
+        if not path.is_file():
+            raise ReportError(f"missing device table {path}")
+        device_tables[key] = path
+
+    # Build every section before anything is written
+    lines = opening() + flip_table(loaded)
+    plots = {}
+    for table, key in zip(loaded, keys):
+        plots.setdefault(table.short, []).append(table)
+        devices_lines = []
+        if key in device_tables:
+            devices_lines = devices.report_section(device_tables[key])
+        lines += cell_section(table, f"{table.short}.png", devices_lines)
+
+    # Draw one figure per cell, then write the markdown last
     out.parent.mkdir(parents=True, exist_ok=True)
+    for short, cell_tables in plots.items():
+        draw(cell_tables, out.parent / f"{short}.png")
     out.write_text("\n".join(lines))

@@ -2,6 +2,7 @@
 # Direct replay of written leakage states
 
 import csv
+import itertools
 import os
 import re
 import subprocess
@@ -20,7 +21,73 @@ REFUSED = ("gmin stepping", "source stepping", "transient op", "iteration limit"
            "timestep too small", "no convergence", "error")
 
 # Output pins, which a state holds and never drives
-OUTPUTS = {"sky130_fd_sc_hd__dlclkp_2": ("GCLK",), "sky130_fd_sc_hd__dfrtp_4": ("Q",)}
+OUTPUTS = {
+    "sky130_fd_sc_hd__dlclkp_2": ("GCLK",),
+    "sky130_fd_sc_hd__dfrtp_4": ("Q",),
+    "sky130_fd_sc_hd__sdfxtp_2": ("Q",),
+    "sky130_fd_sc_hd__edfxtp_1": ("Q",),
+    "sky130_fd_sc_hd__dlxtn_1": ("Q",),
+    "sky130_fd_sc_hd__sdlclkp_1": ("GCLK",),
+}
+
+
+def wave(start: int, *changes: tuple[float, int]) -> list[tuple[float, int]]:
+    """Steps from a start level, leaving out changes that keep the level."""
+    steps = [(0, start)]
+    for time, level in changes:
+        if level != steps[-1][1]:
+            steps.append((time, level))
+    return steps
+
+
+def when_of(levels: dict[str, int]) -> str:
+    return "&".join(pin if level else "!" + pin for pin, level in levels.items())
+
+
+def sdfxtp_states() -> list:
+    rows = []
+    for clk, d, scd, sce, q in itertools.product((0, 1), repeat=5):
+        # Clock Q in through D with scan off, then move to the state's levels
+        inputs = {"CLK": wave(0, (2, 1), (6, clk)), "D": wave(q, (8, d)), "SCD": wave(scd),
+                  "SCE": wave(0, (8, sce))}
+        rows.append((when_of({"CLK": clk, "D": d, "SCD": scd, "SCE": sce, "Q": q}), inputs, {"Q": q}))
+    return rows
+
+
+def edfxtp_states() -> list:
+    rows = []
+    for clk, d, de, q in itertools.product((0, 1), repeat=4):
+        # Clock Q in with the enable high, then move to the state's levels
+        inputs = {"CLK": wave(0, (2, 1), (6, clk)), "D": wave(q, (8, d)), "DE": wave(1, (8, de))}
+        rows.append((when_of({"CLK": clk, "D": d, "DE": de, "Q": q}), inputs, {"Q": q}))
+    return rows
+
+
+def dlxtn_states() -> list:
+    rows = []
+    for d, gate_n, q in itertools.product((0, 1), repeat=3):
+        if not gate_n and d != q:
+            continue
+        # Pass Q while GATE_N is low, close the latch, then set D
+        inputs = {"D": wave(q, (4, d)), "GATE_N": wave(0, (2, gate_n))}
+        rows.append((when_of({"D": d, "GATE_N": gate_n, "Q": q}), inputs, {"Q": q}))
+    return rows
+
+
+def sdlclkp_states() -> list:
+    rows = []
+    for clk, gate, sce, latch in itertools.product((0, 1), repeat=4):
+        if not clk and latch != gate | sce:
+            continue
+        # Pass the latch value through GATE while CLK is low, then raise CLK and set GATE and SCE
+        if clk:
+            inputs = {"CLK": wave(0, (2, 1)), "GATE": wave(latch, (4, gate)), "SCE": wave(0, (4, sce))}
+        else:
+            inputs = {"CLK": wave(0), "GATE": wave(gate), "SCE": wave(sce)}
+        gclk = clk & latch
+        rows.append((when_of({"CLK": clk, "GATE": gate, "GCLK": gclk, "SCE": sce}), inputs, {"GCLK": gclk}))
+    return rows
+
 
 # Inputs as steps (ns, level) and the output level each state must hold
 STATES = {
@@ -52,6 +119,10 @@ STATES = {
          {"Q": 1}),
         ("RESET_B&CLK&D&Q", {"RESET_B": [(0, 1)], "CLK": [(0, 0), (2, 1)], "D": [(0, 1)]}, {"Q": 1}),
     ],
+    "sky130_fd_sc_hd__sdfxtp_2": sdfxtp_states(),
+    "sky130_fd_sc_hd__edfxtp_1": edfxtp_states(),
+    "sky130_fd_sc_hd__dlxtn_1": dlxtn_states(),
+    "sky130_fd_sc_hd__sdlclkp_1": sdlclkp_states(),
 }
 
 
@@ -270,6 +341,7 @@ def main() -> None:
     check_states(cell, ports, STATES[cell], set(models))
 
     # Write each state with a transient
+    print(f"replay: writing {len(STATES[cell])} states of {cell} at {corner}", flush=True)
     sources = copies(cell, ports, vdd, dc=False)
     check_sources(cell, sources, vdd)
     transient = [f"* replay transient {cell}", header, netlist.read_text(), OPTIONS] + sources
@@ -283,6 +355,7 @@ def main() -> None:
         fail(f"transient printed no value for {missing[0]}")
 
     # Solve every state from its final voltages
+    print(f"replay: solving {len(STATES[cell])} states from the transient's final voltages", flush=True)
     sources = copies(cell, ports, vdd, dc=True)
     check_sources(cell, sources, vdd)
     point = [f"* replay operating point {cell}", header, netlist.read_text(), OPTIONS] + sources

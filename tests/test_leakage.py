@@ -324,6 +324,24 @@ def test_prepare_holds_a_stored_one(build):
         assert levels[node] < 0.1 * VDD, node
 
 
+def test_prepare_reaches_every_latch_state(tmp_path):
+    library = netlist.read_library(kit.cell_spice())
+    flat = tmp_path / "dlxtn_1.sp"
+    netlist.write_flat(netlist.flatten(netlist.full_name("dlxtn_1"), library), flat, "flat dlxtn_1 for test_leakage")
+    job = leakage.Job("dlxtn_1", "tt", flat, tmp_path / "run", tmp_path / "cache")
+    start = time.perf_counter()
+    nodesets = leakage.prepare(job)
+    print(f"\nprepared {len(nodesets)} dlxtn_1 states in {time.perf_counter() - start:.1f} s")
+    assert len(nodesets) == 6
+
+    # check the stored node of the held and the transparent states
+    for when, level in (("D&GATE_N&!Q", 0), ("!D&GATE_N&Q", 1), ("D&!GATE_N&Q", 1), ("!D&!GATE_N&!Q", 0)):
+        print(f"{when}: Q {nodesets[when]['Q']:.4f} V, a_560_47# {nodesets[when]['a_560_47#']:.4f} V")
+        for node in ("Q", "a_560_47#"):
+            assert abs(nodesets[when][node] - level * VDD) < 0.1 * VDD, (when, node)
+        assert abs(nodesets[when]["a_715_21#"] - (1 - level) * VDD) < 0.1 * VDD, when
+
+
 def test_prepare_without_ngspice_fails(build, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     job = leakage.Job("dfrtp_4", "tt", build / "netlist" / "dfrtp_4.sp", tmp_path / "run", tmp_path / "cache")

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from jolk import leakage, liberty, states
+from jolk import capacitance, leakage, liberty, states
 from jolk.ngspice import SimulationError
 
 DLCLKP = "sky130_fd_sc_hd__dlclkp_2"
@@ -32,11 +32,22 @@ def records(temp=25.0):
     return rows
 
 
+def load_table(tmp_path, cell, temp=25.0):
+    """Pin capacitances of 1.0, 1.1, ... fF on the rise and 0.1 fF less on the fall."""
+    full = states.function(cell).full_name
+    rows = [{"cell": full, "corner": "tt", "temp": temp, "pin": pin, "rise": (1.0 + 0.1 * index) * 1e-15,
+             "fall": (0.9 + 0.1 * index) * 1e-15}
+            for index, pin in enumerate(states.function(cell).inputs)]
+    path = tmp_path / f"{cell}.capacitance.csv"
+    capacitance.write_csv(rows, path)
+    return path
+
+
 def written_cell(tmp_path, rows, dropped=None):
     table = tmp_path / "dlclkp_2.csv"
     leakage.write_csv(rows, table)
     out = tmp_path / "dlclkp_2.lib"
-    liberty.write_fragment("dlclkp_2", CORNER, table, out, dropped or {})
+    liberty.write_fragment("dlclkp_2", CORNER, table, load_table(tmp_path, "dlclkp_2"), out, dropped or {})
     return out
 
 
@@ -92,7 +103,30 @@ def test_no_record_at_the_corner_temperature_raises(tmp_path):
 def test_missing_table_raises(tmp_path):
     print("a missing leakage table")
     with pytest.raises(SimulationError, match="missing leakage table"):
-        liberty.write_fragment("dlclkp_2", CORNER, tmp_path / "none.csv", tmp_path / "out.lib", {})
+        liberty.write_fragment("dlclkp_2", CORNER, tmp_path / "none.csv", load_table(tmp_path, "dlclkp_2"),
+                               tmp_path / "out.lib", {})
+
+
+def test_pin_capacitance_in_picofarads(tmp_path):
+    print("writing dlclkp_2 with CLK 1.0/0.9 fF and GATE 1.1/1.0 fF")
+    (cell,) = parsed(written_cell(tmp_path, records()))
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+
+    # mean of rise and fall, in the kit's unit of 1 pF
+    assert float(pins["CLK"]["capacitance"]) == pytest.approx(0.00095, abs=1e-9)
+    assert float(pins["CLK"]["rise_capacitance"]) == pytest.approx(0.0010, abs=1e-9)
+    assert float(pins["CLK"]["fall_capacitance"]) == pytest.approx(0.0009, abs=1e-9)
+    assert float(pins["GATE"]["capacitance"]) == pytest.approx(0.00105, abs=1e-9)
+    assert pins["GCLK"]["capacitance"] is None and pins["M0"]["capacitance"] is None
+
+
+def test_missing_pin_capacitance_raises(tmp_path):
+    print("a capacitance table without the 25 C rows")
+    table = tmp_path / "dlclkp_2.csv"
+    leakage.write_csv(records(), table)
+    with pytest.raises(SimulationError, match="no rows at 25 C"):
+        liberty.write_fragment("dlclkp_2", CORNER, table, load_table(tmp_path, "dlclkp_2", temp=125.0),
+                               tmp_path / "out.lib", {})
 
 
 def cell_records(cell):
@@ -109,7 +143,7 @@ def written_group(tmp_path, cell):
     table = tmp_path / f"{cell}.csv"
     leakage.write_csv(cell_records(cell), table)
     out = tmp_path / f"{cell}.lib"
-    liberty.write_fragment(cell, CORNER, table, out, {})
+    liberty.write_fragment(cell, CORNER, table, load_table(tmp_path, cell), out, {})
     (group,) = parsed(out)
     return group, {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
 

@@ -1,6 +1,8 @@
 # When replay bench tests
 
 import importlib.util
+import itertools
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -11,6 +13,12 @@ REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "replay"
 DLCLKP = "sky130_fd_sc_hd__dlclkp_2"
 DFRTP = "sky130_fd_sc_hd__dfrtp_4"
+SDFXTP = "sky130_fd_sc_hd__sdfxtp_2"
+EDFXTP = "sky130_fd_sc_hd__edfxtp_1"
+DLXTN = "sky130_fd_sc_hd__dlxtn_1"
+SDLCLKP = "sky130_fd_sc_hd__sdlclkp_1"
+ADDED = [SDFXTP, EDFXTP, DLXTN, SDLCLKP]
+CELLS = [DLCLKP, DFRTP] + ADDED
 CORNER = "tt_025C_1v80"
 
 # Load the bench script from its path, since scripts/ is not a package
@@ -205,14 +213,14 @@ def edited_states(cell, when, inputs=None, held=None):
     return table
 
 
-@pytest.mark.parametrize("cell", [DLCLKP, DFRTP])
+@pytest.mark.parametrize("cell", CELLS)
 def test_table_matches_when_strings(cell):
     whens = loop_states(cell)
     print(f"{cell}: {len(replay.STATES[cell])} listed, {len(whens)} in the loop's state table")
     replay.check_states(cell, kit_ports(cell), replay.STATES[cell], whens)
 
 
-@pytest.mark.parametrize("cell", [DLCLKP, DFRTP])
+@pytest.mark.parametrize("cell", CELLS)
 def test_outputs_are_the_cell_functions(cell):
     from jolk import states
     outputs = states.function(cell).outputs
@@ -220,7 +228,7 @@ def test_outputs_are_the_cell_functions(cell):
     assert sorted(replay.OUTPUTS[cell]) == sorted(outputs)
 
 
-@pytest.mark.parametrize("cell", [DLCLKP, DFRTP])
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("dc", [False, True])
 def test_deck_sources_match_when_strings(cell, dc):
     lines = replay.copies(cell, kit_ports(cell), 1.8, dc=dc)
@@ -320,7 +328,7 @@ def test_transient_source_between_rails_fails(capsys):
 
 # Bench refuses a wrong table before simulating
 
-def bench_environment(tmp_path, monkeypatch, build):
+def bench_environment(tmp_path, monkeypatch, build, cell=DFRTP, power=None):
     from jolk import kit
     (tmp_path / "header.sp").write_text("* header\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -331,12 +339,15 @@ def bench_environment(tmp_path, monkeypatch, build):
     monkeypatch.setenv("SIGNOFF_CORNER", CORNER)
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
 
-    # every dfrtp_4 state at 25 C, where the library leaves the cell out
+    # Write every state at 25 C, where the small library leaves the cell out
     from jolk import states
     rows = ["cell,corner,when,pattern,temp_C,power_W"]
-    rows += [f"{DFRTP},tt,{state.when},IQ={state.stored['IQ']},25,{20 + index}e-12"
-             for index, state in enumerate(states.states("dfrtp_4"))]
-    (build / "build" / "leakage" / "tt" / "dfrtp_4.csv").write_text("\n".join(rows) + "\n")
+    for index, state in enumerate(states.states(cell)):
+        pattern = ";".join(f"{name}={level}" for name, level in state.stored.items())
+        value = power[state.when] if power else (20 + index) * 1e-12
+        rows.append(f"{cell},tt,{state.when},{pattern},25,{value:.6e}")
+    table = build / "build" / "leakage" / "tt" / f"{cell.split('__')[-1]}.csv"
+    table.write_text("\n".join(rows) + "\n")
 
     simulated = []
 
@@ -345,12 +356,13 @@ def bench_environment(tmp_path, monkeypatch, build):
         raise RuntimeError("reached ngspice")
 
     monkeypatch.setattr(replay, "ngspice", no_simulation)
-    monkeypatch.setattr(sys, "argv", ["replay.py", DFRTP])
+    monkeypatch.setattr(sys, "argv", ["replay.py", cell])
     return simulated
 
 
-def test_bench_reaches_ngspice_with_good_table(build, tmp_path, monkeypatch):
-    simulated = bench_environment(tmp_path, monkeypatch, build)
+@pytest.mark.parametrize("cell", [DFRTP] + ADDED)
+def test_bench_reaches_ngspice_with_good_table(build, tmp_path, monkeypatch, cell):
+    simulated = bench_environment(tmp_path, monkeypatch, build, cell)
     with pytest.raises(RuntimeError, match="reached ngspice"):
         replay.main()
     assert simulated == ["transient"]
@@ -530,3 +542,233 @@ def test_bench_refuses_wrong_operating_point_deck(build, tmp_path, monkeypatch, 
     error = fails(capsys, replay.main)
     assert "VPB ends at 0 V, not 1.8 V" in error
     assert simulated == ["transient"]
+
+
+# Added cells against their Liberty functions
+
+def every_combination(pins):
+    return {"&".join(pin if level else "!" + pin for pin, level in zip(pins, levels))
+            for levels in itertools.product((0, 1), repeat=len(pins))}
+
+
+# Flops reach every combination, and an open latch holds its input
+INDEPENDENT = {
+    SDFXTP: every_combination(["CLK", "D", "SCD", "SCE", "Q"]),
+    EDFXTP: every_combination(["CLK", "D", "DE", "Q"]),
+    DLXTN: {"!D&!GATE_N&!Q", "D&!GATE_N&Q", "!D&GATE_N&!Q", "!D&GATE_N&Q", "D&GATE_N&!Q", "D&GATE_N&Q"},
+    SDLCLKP: {"!CLK&!GATE&!GCLK&!SCE", "!CLK&!GATE&!GCLK&SCE", "!CLK&GATE&!GCLK&!SCE", "!CLK&GATE&!GCLK&SCE"}
+    | {"CLK&" + when for when in every_combination(["GATE", "GCLK", "SCE"])},
+}
+
+
+@pytest.mark.parametrize("cell, count", [(SDFXTP, 32), (EDFXTP, 16), (DLXTN, 6), (SDLCLKP, 12)])
+def test_added_table_matches_independent_states(cell, count):
+    print(f"{cell}: {len(replay.STATES[cell])} listed, {len(INDEPENDENT[cell])} worked out")
+    assert len(INDEPENDENT[cell]) == count
+    replay.check_states(cell, kit_ports(cell), replay.STATES[cell], INDEPENDENT[cell])
+
+
+@pytest.mark.parametrize("cell", ADDED)
+def test_independent_states_are_the_loops(cell):
+    assert INDEPENDENT[cell] == loop_states(cell)
+
+
+@pytest.mark.parametrize("cell, when, inputs, held", [
+    (SDFXTP, "!CLK&D&!SCD&SCE&Q",
+     {"CLK": [(0, 0), (2, 1), (6, 0)], "D": [(0, 1)], "SCD": [(0, 0)], "SCE": [(0, 0), (8, 1)]}, {"Q": 1}),
+    (SDFXTP, "CLK&!D&SCD&!SCE&Q",
+     {"CLK": [(0, 0), (2, 1)], "D": [(0, 1), (8, 0)], "SCD": [(0, 1)], "SCE": [(0, 0)]}, {"Q": 1}),
+    (SDFXTP, "CLK&D&SCD&SCE&!Q",
+     {"CLK": [(0, 0), (2, 1)], "D": [(0, 0), (8, 1)], "SCD": [(0, 1)], "SCE": [(0, 0), (8, 1)]}, {"Q": 0}),
+    (EDFXTP, "CLK&!D&!DE&Q",
+     {"CLK": [(0, 0), (2, 1)], "D": [(0, 1), (8, 0)], "DE": [(0, 1), (8, 0)]}, {"Q": 1}),
+    (EDFXTP, "!CLK&D&DE&!Q",
+     {"CLK": [(0, 0), (2, 1), (6, 0)], "D": [(0, 0), (8, 1)], "DE": [(0, 1)]}, {"Q": 0}),
+    (DLXTN, "!D&!GATE_N&!Q", {"D": [(0, 0)], "GATE_N": [(0, 0)]}, {"Q": 0}),
+    (DLXTN, "D&GATE_N&!Q", {"D": [(0, 0), (4, 1)], "GATE_N": [(0, 0), (2, 1)]}, {"Q": 0}),
+    (SDLCLKP, "!CLK&!GATE&!GCLK&SCE", {"CLK": [(0, 0)], "GATE": [(0, 0)], "SCE": [(0, 1)]}, {"GCLK": 0}),
+    (SDLCLKP, "CLK&!GATE&GCLK&SCE",
+     {"CLK": [(0, 0), (2, 1)], "GATE": [(0, 1), (4, 0)], "SCE": [(0, 0), (4, 1)]}, {"GCLK": 1}),
+    (SDLCLKP, "CLK&GATE&!GCLK&SCE",
+     {"CLK": [(0, 0), (2, 1)], "GATE": [(0, 0), (4, 1)], "SCE": [(0, 0), (4, 1)]}, {"GCLK": 0}),
+])
+def test_pinned_rows(cell, when, inputs, held):
+    rows = [entry for entry in replay.STATES[cell] if entry[0] == when]
+    print(f"{cell} {when}: {rows}")
+    assert rows == [(when, inputs, held)]
+
+
+# Logic of the cells, to follow each row's steps without ngspice
+
+def level_at(steps, time):
+    return [level for step, level in steps if step <= time][-1]
+
+
+def stored_after(cell, inputs):
+    """The stored value that a row's steps leave, or None where no edge or open latch wrote it or a data
+    pin moves with the edge that closes the cell."""
+    times = sorted({time for steps in inputs.values() for time, _ in steps})
+    stored = None
+    before = {pin: steps[0][1] for pin, steps in inputs.items()}
+    for time in times:
+        now = {pin: level_at(steps, time) for pin, steps in inputs.items()}
+        moved = {pin for pin in now if now[pin] != before[pin]}
+        if cell in (SDFXTP, EDFXTP, DFRTP):
+            if "CLK" in moved and now["CLK"] == 1:
+                if moved - {"CLK"}:
+                    return None
+                if cell == SDFXTP:
+                    stored = before["SCD"] if before["SCE"] else before["D"]
+                elif cell == EDFXTP:
+                    stored = before["D"] if before["DE"] else stored
+                elif before["RESET_B"]:
+                    stored = before["D"]
+            if cell == DFRTP and now["RESET_B"] == 0:
+                stored = 0
+        else:
+            enable = {DLXTN: ("GATE_N", 0), DLCLKP: ("CLK", 0), SDLCLKP: ("CLK", 0)}[cell]
+            data = {DLXTN: ("D",), DLCLKP: ("GATE",), SDLCLKP: ("GATE", "SCE")}[cell]
+            if enable[0] in moved and now[enable[0]] != enable[1] and moved - {enable[0]}:
+                return None
+            if now[enable[0]] == enable[1]:
+                stored = max(now[pin] for pin in data)
+        before = now
+    return stored
+
+
+def output_after(cell, inputs):
+    stored = stored_after(cell, inputs)
+    if stored is None:
+        return None
+    if cell in (DLCLKP, SDLCLKP):
+        return {"GCLK": inputs["CLK"][-1][1] & stored}
+    return {"Q": stored}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_row_writes_its_held_output(cell):
+    for when, inputs, held in replay.STATES[cell]:
+        print(f"{cell} {when}: {output_after(cell, inputs)}")
+        assert output_after(cell, inputs) == held, when
+
+
+@pytest.mark.parametrize("cell, inputs, expected", [
+    # no clock edge, so nothing writes the flop
+    (SDFXTP, {"CLK": [(0, 1)], "D": [(0, 1)], "SCD": [(0, 1)], "SCE": [(0, 0)]}, None),
+    # scan enabled while the clock rises, so SCD is written and not D
+    (SDFXTP, {"CLK": [(0, 0), (2, 1)], "D": [(0, 1)], "SCD": [(0, 0)], "SCE": [(0, 1)]}, {"Q": 0}),
+    # enable low at the edge, so the flop keeps its unknown value
+    (EDFXTP, {"CLK": [(0, 0), (2, 1)], "D": [(0, 1)], "DE": [(0, 0)]}, None),
+    # D moves with the closing edge of the latch
+    (DLXTN, {"D": [(0, 1), (2, 0)], "GATE_N": [(0, 0), (2, 1)]}, None),
+    # SCE alone opens the gate while the clock is low
+    (SDLCLKP, {"CLK": [(0, 0), (2, 1)], "GATE": [(0, 0)], "SCE": [(0, 1), (4, 0)]}, {"GCLK": 1}),
+])
+def test_logic_follows_a_wrong_sequence(cell, inputs, expected):
+    assert output_after(cell, inputs) == expected
+
+
+# Added cells' wrong rows
+
+def renamed(cell, old, new, inputs=None, held=None):
+    table = []
+    for when, row_inputs, row_held in replay.STATES[cell]:
+        if when == old:
+            when, row_inputs, row_held = new, inputs or row_inputs, held or row_held
+        table.append((when, row_inputs, row_held))
+    return table
+
+
+@pytest.mark.parametrize("cell, table, message", [
+    (SDFXTP, lambda: edited_states(SDFXTP, "!CLK&D&!SCD&SCE&Q", {"SCE": [(0, 0)]}),
+     "!CLK&D&!SCD&SCE&Q: SCE ends at 0, but the state has 1"),
+    (SDFXTP, lambda: edited_states(SDFXTP, "CLK&D&SCD&SCE&!Q", held={"Q": 1}),
+     "CLK&D&SCD&SCE&!Q: Q is held at 1, but the state has 0"),
+    (EDFXTP, lambda: [(when, {pin: steps for pin, steps in inputs.items() if pin != "DE"}, held)
+                      for when, inputs, held in replay.STATES[EDFXTP]], "are not the pins"),
+    (EDFXTP, lambda: edited_states(EDFXTP, "CLK&!D&!DE&Q", {"CLK": [(0, 0), (2, 1), (6, 0)]}),
+     "CLK&!D&!DE&Q: CLK ends at 0, but the state has 1"),
+    # Q differs from D while the latch is open, which the function never reaches
+    (DLXTN, lambda: renamed(DLXTN, "D&!GATE_N&Q", "!D&!GATE_N&Q", {"D": [(0, 0)], "GATE_N": [(0, 0)]}),
+     "written states not listed: ['D&!GATE_N&Q'], listed states not written: ['!D&!GATE_N&Q']"),
+    # GCLK placed last, as a port list would have it, and not between GATE and SCE
+    (SDLCLKP, lambda: renamed(SDLCLKP, "CLK&GATE&GCLK&SCE", "CLK&GATE&SCE&GCLK"),
+     "listed states not written: ['CLK&GATE&SCE&GCLK']"),
+    (SDLCLKP, lambda: replay.STATES[SDLCLKP] + [replay.STATES[SDLCLKP][7]],
+     "CLK&!GATE&GCLK&SCE listed more than once"),
+])
+def test_added_wrong_row_fails(capsys, cell, table, message):
+    error = fails(capsys, replay.check_states, cell, kit_ports(cell), table(), INDEPENDENT[cell])
+    assert message in error
+
+
+def test_bench_refuses_added_cell_with_a_state_short(build, tmp_path, monkeypatch, capsys):
+    simulated = bench_environment(tmp_path, monkeypatch, build, SDLCLKP)
+    table = [entry for entry in replay.STATES[SDLCLKP] if entry[0] != "!CLK&GATE&!GCLK&SCE"]
+    monkeypatch.setitem(replay.STATES, SDLCLKP, table)
+    error = fails(capsys, replay.main)
+    assert "written states not listed: ['!CLK&GATE&!GCLK&SCE']" in error
+    assert simulated == []
+
+
+# Bench verdict from answered runs
+
+def answered(monkeypatch, cell, direct, outputs=None):
+    """Answer the transient with 0 V on every probe and the operating point with each state's direct power
+    on VPWR and its held outputs at their levels, or at the volts given by state index."""
+    def ngspice(deck, folder, name, strict):
+        lines = []
+        for line in deck.splitlines():
+            if not line.startswith("print "):
+                continue
+            probe = line.removeprefix("print ")
+            value = 0.0
+            current = re.fullmatch(r"i\(vVPWR_(\d+)\)", probe)
+            voltage = re.fullmatch(r"v\((\w+)_(\d+)\)", probe)
+            if name == "point" and current:
+                value = -direct[int(current.group(1))] / 1.8
+            elif name == "point" and voltage:
+                index = int(voltage.group(2))
+                level = replay.STATES[cell][index][2][voltage.group(1)]
+                value = (outputs or {}).get(index, 1.8 * level)
+            lines.append(f"{probe} = {value:.9e}")
+        return "\n".join(lines) + "\n"
+
+    monkeypatch.setattr(replay, "ngspice", ngspice)
+
+
+def dlxtn_power(first, last):
+    """Written power of dlxtn_1, 100 pW in every state except the first and last listed."""
+    whens = [entry[0] for entry in replay.STATES[DLXTN]]
+    power = {when: 100e-12 for when in whens}
+    power[whens[0]], power[whens[-1]] = first, last
+    return power
+
+
+@pytest.mark.parametrize("first, last, worst", [
+    (101e-12, 104e-12, 2.0),
+    (104e-12, 101e-12, 2.0),
+    (98e-12, 100.5e-12, 1.0),
+])
+def test_bench_reports_the_worst_state(build, tmp_path, monkeypatch, capsys, first, last, worst):
+    bench_environment(tmp_path, monkeypatch, build, DLXTN, dlxtn_power(first, last))
+    answered(monkeypatch, DLXTN, [100e-12] * len(replay.STATES[DLXTN]))
+    replay.main()
+    printed = capsys.readouterr().out
+    print(printed)
+    assert f"worst_excess = {worst:.4f}" in printed
+    assert printed.count("excess = ") == len(replay.STATES[DLXTN]) + 1
+
+
+@pytest.mark.parametrize("volts, passes", [(1.8 - 0.179, True), (1.8 - 0.181, False), (0.179, False)])
+def test_held_output_just_inside_and_past_the_limit(build, tmp_path, monkeypatch, capsys, volts, passes):
+    # the last dlxtn_1 row holds Q high
+    count = len(replay.STATES[DLXTN])
+    bench_environment(tmp_path, monkeypatch, build, DLXTN, dlxtn_power(100e-12, 100e-12))
+    answered(monkeypatch, DLXTN, [100e-12] * count, {count - 1: volts})
+    if passes:
+        replay.main()
+        assert "worst_excess = 0.0000" in capsys.readouterr().out
+    else:
+        error = fails(capsys, replay.main)
+        assert "D&GATE_N&Q: Q is" in error and "not the state's level" in error

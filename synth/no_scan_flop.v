@@ -1,0 +1,1 @@
+// Empty extract pattern, for a library that holds no sdfxtp_2

@@ -13,16 +13,19 @@ make         # characterises the default cells at tt and writes Liberty and a sh
 make test    # runs the tests
 ```
 
-`make` creates a Python virtual environment in `.venv` and installs Jolk with its dependencies into it. It then flattens the kit's cells, prepares every sleep state with a transient, runs the leakage loop at -40, 25, 100 and 125 C, compares the 25 C and 100 C figures with the kit's shipped leakage, and writes these files:
+`make` creates a Python virtual environment in `.venv` and installs Jolk with its dependencies into it. It then flattens the kit's cells, prepares every sleep state with a transient, runs the leakage loop at -40, 25, 100 and 125 C, measures the input pin capacitances, compares the 25 C and 100 C figures with the kit's shipped leakage, runs the device currents of each cell's lowest and highest state, maps small designs onto the written cells with Yosys, and writes these files:
 
 | file | contents |
 |---|---|
 | `build/leakage/tt/CELL.csv` | rail and input currents and total power of every state at every temperature |
+| `build/capacitance/tt/CELL.csv` | rise and fall capacitance of every input at -40, 25 and 125 C |
+| `build/devices/tt/CELL.csv` | terminal currents of every transistor in the lowest and highest state at 25 and 125 C |
 | `build/lib/jolk__tt_n40C_1v80.lib` and the 25 C and 125 C libraries | Liberty, merged from one fragment per cell and corner |
-| `build/report/leakage.md` | every state by rail, and the lowest and highest state at each temperature |
+| `build/report/leakage.md` and `build/report/CELL.png` | every state by rail, the lowest and highest state at each temperature with ties, the flip flag, the dominant devices, and a plot of every state at 25 and 125 C |
 | `build/report/kit_tt_025C_1v80.md` | comparison with the kit's shipped leakage, with its histogram and misses |
+| `build/map/CORNER/DESIGN.txt` | the cells that each small design maps onto |
 
-The default cells are sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlclkp_2. Set `CELLS` to change them, for example `make CELLS=dlclkp_2`. A small sample of the written Liberty is kept in `lib/`. Renew it with `make sample` after a change that moves it.
+The default cells are sky130_fd_sc_hd__dfrtp_4, dlclkp_2, sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1. Set `CELLS` to change them, for example `make CELLS=dlclkp_2`. Small samples of the written Liberty at tt, 25 and 125 C, are kept in `lib/`. Renew them with `make sample` after a change that moves them.
 
 ## Tools
 
@@ -30,9 +33,9 @@ The default cells are sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlclkp_2. Se
 |---|---|
 | ngspice 45 | every simulation, in batch mode with one thread per run |
 | OpenSTA (`sta`) | reading the written Liberty, through `signoff` |
-| Yosys | reading the written Liberty, through `signoff` |
+| Yosys | reading the written Liberty, through `signoff`, and mapping the designs of `tests/cases/synth` with `synth/map.ys` |
 | `signoff` | the project's sign-off, configured in `signoff/jolk.toml` |
-| Python 3.11 with venv | the package (numpy, jinja2, liberty-parser; pytest for the tests) |
+| Python 3.11 with venv | the package (numpy, jinja2, liberty-parser, matplotlib; pytest for the tests) |
 | the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) | cell netlists, device models, the kit's Liberty and LEF |
 
 Every package that Jolk names is served by PyPI, so none was replaced.
@@ -49,6 +52,12 @@ An operating point is accepted only when Newton converged without gmin or source
 
 The value written under `related_pg_pin : "VPWR"` is the power of all sources, the nwell (VPB) current included, because OpenSTA leaves out leakage booked to a pin of `pg_type` nwell. `cell_leakage_power` is the mean of the written states.
 
+Input pin capacitance is measured by charge over swing. A transient ramps each input from rail to rail and back in 0.1 ns, with the other inputs held at fixed levels (clock low, data and enables low, active-low reset and gate inactive, and a mux input with its own branch selected). The charge delivered by the pin's source over each edge and its settling, divided by the supply, gives the rise and fall capacitance. The Liberty carries both, and their mean as `capacitance`.
+
+The device currents of each cell's lowest and highest state at 25 and 125 C come from ngspice's BSIM4 values, from the same nodesets as the leakage loop. The currents of all devices are summed onto the rails and must agree with the loop's rail currents of the same state within 1% plus 1 fA, so that a device table cannot drift from the leakage it explains.
+
+Two states whose powers differ by no more than 2% of the larger, or by 1 pA times the supply, are a tie. The report names tied states together, and flags a cell whose set of tied lowest (or highest) states at 25 C shares no state with that at 125 C.
+
 Results are cached in `build/cache/` by the SHA-256 of the rendered deck, the ngspice version and every file that the deck reads through `.lib` and `.include`. Only the ngspice log is cached, so every check and sum runs again on a cached result. A cache file that cannot be read is an error.
 
 ## Checks
@@ -57,8 +66,12 @@ Results are cached in `build/cache/` by the SHA-256 of the rendered deck, the ng
 |---|---|---|
 | `when` consistency (`make check-when`) | every written cell and corner | every written `when` string is reachable under the cell's function and carries the loop's measurement |
 | kit comparison (`jolk compare`) | tt_025C_1v80 | median error of the written states at most 50% |
-| `when` replay (`scripts/replay.py`, a `signoff` bench) | every state of dlclkp_2 and dfrtp_4 at tt 25 and 125 C | each state within 2% or 1 pA of a direct run, whichever is larger |
+| `when` replay (`scripts/replay.py`, a `signoff` bench) | every state of the six cells at tt 25 and 125 C | each state within 2% or 1 pA of a direct run, whichever is larger |
+| device sums (`jolk devices`) | lowest and highest state of every cell at tt 25 and 125 C | the devices' currents summed onto each rail within 1% plus 1 fA of the loop |
+| Yosys mapping (`make map`, `tests/test_synth.py`) | flops at tt_n40C_1v80 and tt_125C_1v80, the latch at tt_025C_1v80 | every flop and latch maps to a written cell: reset register to dfrtp_4, enable register to edfxtp_1, scan register to sdfxtp_2, latch to dlxtn_1 |
 | corner coverage (`make corners`) | every corner of `signoff/jolk.limits.toml` | a lib, or a `plan:corner` row on `signoff/pending` |
+
+The flops are mapped at -40 and 125 C because the kit comparison leaves dfrtp_4, sdfxtp_2 and edfxtp_1 out of tt_025C_1v80. Yosys 0.69's `dfflibmap` does not read a scan flop's two-input `next_state`, so `synth/map.ys` first takes each mux in front of a plain flop to sdfxtp_2 with `extract`, and only when the written library holds that cell.
 
 The replay bench stops before it simulates when its own state table drives a pin to a level other than 0 or VDD, when a state's final input levels or held outputs differ from its `when` string, or when a written state is missing from the table or listed twice.
 
