@@ -225,3 +225,49 @@ A review of the first landing planted mutations in the code and reported those t
      - low
      - The write waveform is refused when any point is off the rails.
      - ``tests/test_prepare.py`` (``test_write_level_off_the_rails_fails``, ``test_clock_off_the_rails_is_refused``)
+
+Findings of the four later cells
+--------------------------------
+
+These were found while sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1 were built at tt with pin capacitance, device currents, the ranking and the Yosys mapping. Each was shown by a run or a test on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Case
+     - Severity
+     - Resolution
+     - Covered by
+   * - The kit's ``when`` strings of sdlclkp_1 put the output between the inputs (``CLK&GATE&GCLK&SCE``). Strings written with the inputs first would not pair with the kit's, and the kit comparison would stop on the cell.
+     - medium
+     - A cell function may give its pins in the kit's order, and every ``when`` string of the cell follows it.
+     - ``tests/test_states.py`` (``test_scan_clock_gate_in_kit_pin_order``); the kit comparison pairs all 12 states
+   * - With DE low, the D input of edfxtp_1 leaves its branch of the mux floating, and its charge over swing read 1.07 fF on the rise and 0.79 fF on the fall, depending on history.
+     - medium
+     - Each mux input is ramped with its own branch selected (DE high for D, SCE high for SCD of sdfxtp_2).
+     - ``tests/test_capacitance.py`` (``test_side_levels``)
+   * - ngspice's BSIM4 drain current ``id`` keeps its sign when a transistor runs with drain and source swapped, so the device currents of a reversed pass gate summed onto the wrong rail.
+     - high
+     - The channel's direction is taken from the sign of ``vds``. The currents of every device, summed onto the rails, must agree with the leakage loop's rail currents within 1% plus 1 fA, or the run fails.
+     - ``tests/test_devices.py`` (lone nfet and pfet at four biases against ngspice's source currents); the rail check in every ``jolk devices`` run
+   * - Yosys 0.69's ``dfflibmap`` passes over sdfxtp_2 without a warning, because its ``next_state`` has two data inputs, and maps a scan register onto dfrtp_4 with its reset tied off behind a kit mux.
+     - medium
+     - ``synth/map.ys`` takes a mux in front of a plain flop to sdfxtp_2 with ``extract`` before ``dfflibmap``. A test checks that every mapped flop loads ``d`` on D, the previous bit on SCD and the scan enable on SCE.
+     - ``tests/test_synth.py`` (``test_design_maps_onto_its_own_cell``, ``test_scan_flops_take_scan_in_when_enabled``)
+   * - The ``extract`` step made sdfxtp_2 instances even for a written library that does not hold sdfxtp_2.
+     - medium
+     - The mapping uses the scan pattern only when the written library holds sdfxtp_2, and an empty pattern otherwise.
+     - ``tests/test_synth.py`` (``test_run_maps_onto_written_library``)
+   * - The tie floor of 1 pA at the supply is 1.8 pW at tt, 10 to 17% of these cells' power at 25 C. Every state of dlclkp_2 ties at -40 and 25 C, so the lowest and highest lists name all six.
+     - low
+     - None. The rule is the specification's. The report names every tied state and gives each power, so that you can still see the order.
+     - ``tests/test_rank.py``; ``build/report/leakage.md``
+   * - The plan flags a flip when the lowest or highest state changes "by more than a tie", which does not say how two tied sets compare.
+     - low
+     - A cell flips when its tied lowest (or highest) states at 25 C share no state with those at 125 C. The README and the report state the rule.
+     - ``tests/test_rank.py``
+   * - The kit's shipped pin capacitances are 1.27 to 1.88 times those measured here on the flat netlists (largest for dfrtp_4 D and RESET_B). The kit's tables carry layout parasitics that the flat netlists do not.
+     - low
+     - None. Every value is this project's own measurement on the netlist that ``signoff`` also simulates, and ``signoff`` re-simulates every pin within its factor of 1.35.
+     - ``signoff`` arcs (capacitance items); ``tests/test_capacitance.py`` (``test_hand_calculation_of_dlxtn_1_d``)

@@ -1,6 +1,6 @@
 # Results
 
-Every figure on this page comes from one run of `.ci/run` on a clean clone of commit 7312e74, on 2026-12-19, on this machine (8 cores, ngspice 45, sky130A models from `libs.tech/combined/sky130.lib.spice`, section `tt`), unless its row names another run. The leakage tables are copied from `build/report/leakage.md`, which `make` wrote in that run (generator: `jolk report`). An earlier run of commit af76813 wrote the same tables to the last digit.
+The figures of the two first cells on this page come from one run of `.ci/run` on a clean clone of commit 7312e74, on 2026-12-19, on this machine (8 cores, ngspice 45, sky130A models from `libs.tech/combined/sky130.lib.spice`, section `tt`), unless their row names another run. The figures of the four later cells (sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1), and the pin capacitances, device shares, ranking and mapping of all six, come from `.ci/run` on a clean clone of commit dc1a089 on 2026-12-20 (the CI run of issue 3). The leakage tables are copied from `build/report/leakage.md`, which `make` wrote in those runs (generator: `jolk report`). An earlier run of commit af76813 wrote the same tables of the first two cells to the last digit, and the run of dc1a089 wrote them again unchanged.
 
 ## Run times
 
@@ -14,6 +14,8 @@ Every figure on this page comes from one run of `.ci/run` on a clean clone of co
 | whole `.ci/run`, limited to 2 cores with `taskset -c 0,1` | 216 s | a clean clone of commit 89632de, run while other jobs used the remaining cores |
 | whole `.ci/run`, seven faults | 340 s | a clean clone of commit 1e76796 on 2026-12-20, 8 cores: `make test` 399 tests in 49 s, `make` 66 s, `signoff run` 174 s of which 171 s for the seven faults side by side |
 | whole `.ci/run`, seven faults, limited to 2 cores with `taskset -c 0,1` | 450 s | a clean clone of commit 1e76796 on 2026-12-20: `make test` 399 tests in 61 s, `make` 89 s, `signoff run` 259 s of which 230 s for the faults |
+
+| whole `.ci/run`, six cells, eight faults | 1562 s | a clean clone of commit dc1a089 on 2026-12-20, 8 cores shared with a review build running `make` at the same time: `make test` 699 tests in 188 s, `make` (serial) 712 s, `signoff run` 606 s of which 105 s for the six replay rows and 499 s for the eight faults side by side |
 
 The design review of the per-state preparation measured 106 s for the preparation transients of all six cells at tt (sdfxtp_2 alone 53 s and 0.95 GB), of which four cells are not built yet.
 
@@ -38,17 +40,78 @@ Power is the power of all sources, VPB included, in pW.
 
 dfrtp_4's lowest state changes from `RESET_B&CLK&!D&Q` at 25 C to `RESET_B&!CLK&D&Q` at 125 C. dlclkp_2 is lowest with CLK low and GATE low at every temperature. At 25 C the nwell (VPB) source carries 91 to 99% of each state's power, and at 125 C only 3.5 to 6.2%, the rest flowing from VPWR to VGND.
 
+The four later cells, from the run of commit dc1a089. Tied states are listed together (within 2% or 1.8 pW, whichever is larger), least or greatest first, and the report gives each one's power. A flip means that the tied lowest (or highest) states at 25 C share no state with those at 125 C.
+
+| cell | T (C) | lowest state | power | highest state | power |
+|---|---|---|---|---|---|
+| sdfxtp_2 | 25 | `CLK&!D&!SCD&!SCE&Q`, `CLK&!D&SCD&!SCE&Q` | 10.726, 10.759 | `CLK&D&SCD&SCE&!Q` and two tied | 24.777 |
+| sdfxtp_2 | 125 | `CLK&!D&!SCD&!SCE&!Q` and two tied | 361.675 | `CLK&!D&SCD&SCE&!Q` | 508.884 |
+| edfxtp_1 | 25 | `!CLK&!D&!DE&!Q` and four tied | 11.079 | `CLK&D&DE&Q` | 23.616 |
+| edfxtp_1 | 125 | `!CLK&D&!DE&Q` | 293.322 | `CLK&D&DE&!Q` | 477.511 |
+| dlxtn_1 | 25 | `!D&GATE_N&Q` | 5.904 | `D&GATE_N&!Q` | 12.508 |
+| dlxtn_1 | 125 | `!D&GATE_N&!Q` | 221.075 | `D&GATE_N&!Q` | 266.710 |
+| sdlclkp_1 | 25 | `!CLK&!GATE&!GCLK&!SCE` and two tied | 8.416 | `CLK&GATE&GCLK&!SCE`, `CLK&GATE&GCLK&SCE` | 19.276, 19.273 |
+| sdlclkp_1 | 125 | `!CLK&GATE&!GCLK&SCE` | 214.750 | `CLK&!GATE&GCLK&!SCE` | 362.589 |
+
+| cell | lowest state flips | highest state flips |
+|---|---|---|
+| dfrtp_4 | yes | no |
+| dlclkp_2 | no | no |
+| sdfxtp_2 | no | yes |
+| edfxtp_1 | yes | yes |
+| dlxtn_1 | yes | no |
+| sdlclkp_1 | yes | yes |
+
+Under the tie rule every state of dlclkp_2 ties at 25 C, so it cannot flip. dlxtn_1 is cheapest holding Q high at 25 C and holding Q low at 125 C, with GATE_N high and D low in both.
+
+## Dominant devices
+
+In dfrtp_4's state `RESET_B&!CLK&D&Q` (Q high), its lowest state at 125 C at 374.891 pW, the current flows through off channels, and bulk current into the nwell is 5.0% of the power. At 25 C the nwell's share of the lowest state is 90.7%.
+
+| device | model | W/L (um) | share of power at 125 C |
+|---|---|---|---|
+| X25 | pfet_01v8_hvt | 0.64/0.15 | 14.8% |
+| X8, X14, X23, X29 (Q pull-down fingers) | nfet_01v8 | 0.65/0.15 | 11.9% each, 47.6% together |
+| X2 | nfet_01v8 | 0.64/0.15 | 11.6% |
+| X26, X28 | pfet_01v8_hvt | 0.42/0.15 | 4.9% each |
+
+In every lowest and highest state of the six cells at 25 C, the nwell (VPB) carries 88.9 to 98.6% of the power. It is gate-induced drain and source leakage (GIDL and GISL) of the hvt PMOS: in dfrtp_4's lowest state at 25 C their sum is 8.305 pA of the 8.398 pA that the PMOS bulks carry. At 125 C it carries 3.4 to 5.9%, and the rest is channel current of off devices.
+
+## Pin capacitance
+
+Rise and fall capacitance by charge over swing at tt, 25 C, in fF. The Liberty's `capacitance` is their mean.
+
+| cell | pin: rise/fall |
+|---|---|
+| dfrtp_4 | CLK 1.331/1.331, D 1.090/1.090, RESET_B 1.913/1.875 |
+| dlclkp_2 | CLK 2.512/2.494, GATE 1.292/1.275 |
+| sdfxtp_2 | CLK 1.331/1.331, D 1.331/1.331, SCD 1.293/1.276, SCE 2.246/2.283 |
+| edfxtp_1 | CLK 1.331/1.331, D 1.331/1.331, DE 2.499/2.489 |
+| dlxtn_1 | D 1.329/1.331, GATE_N 1.332/1.331 |
+| sdlclkp_1 | CLK 2.512/2.494, GATE 1.331/1.331, SCE 1.313/1.313 |
+
+The hand calculation in `tests/test_capacitance.py` gives 1.590 fF for dlxtn_1 D, from the gate area and oxide thickness of X7 and X15 and the kit's overlap capacitances, against 1.329 fF measured (ratio 0.84). `signoff` re-simulated every pin of the six cells within its factor of 1.35 (98 of 98 arcs items).
+
+## Yosys mapping
+
+| design | library | cells |
+|---|---|---|
+| `reg_reset`, 8 bits with asynchronous reset | tt_n40C_1v80, tt_125C_1v80 | 8 dfrtp_4 |
+| `reg_enable`, 8 bits with enable | tt_n40C_1v80, tt_125C_1v80 | 8 edfxtp_1 |
+| `reg_scan`, 8-bit scan chain | tt_n40C_1v80, tt_125C_1v80 | 8 sdfxtp_2 |
+| `latch_low`, 8 bits transparent while the gate is low | tt_025C_1v80 | 8 dlxtn_1 |
+
 ## Checks
 
 | check | result |
 |---|---|
 | `when` consistency | passed at tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80 |
-| kit comparison at tt_025C_1v80 | dfrtp_4 median 115.1%, left out of that corner; dlclkp_2 median 27.3%, written; gate median 27.3% |
-| kit comparison at tt_100C_1v80 (report only) | dfrtp_4 median 97.7%, dlclkp_2 97.8%; the kit's 100 C values are a median of 44 times the models' (19 to 58) |
-| `when` replay, dlclkp_2, 6 states, tt 25 and 125 C | largest distance 0.0003 of the bound (under 0.01%) |
-| `when` replay, dfrtp_4, 12 states, tt 25 and 125 C | largest distance 0.0007 of the bound (0.01%) |
+| kit comparison at tt_025C_1v80 | left out of that corner: dfrtp_4 (median 115.1%), sdfxtp_2 (85.8%) and edfxtp_1 (57.1%); written: dlclkp_2 (27.3%), dlxtn_1 (26.4%) and sdlclkp_1 (43.0%); gate median over the written states 35.6% (run of dc1a089) |
+| kit comparison at tt_100C_1v80 (report only) | medians 96.5 to 97.8% for all six cells (run of dc1a089); the kit's 100 C values are a median of 44 times the models' for the first two cells (19 to 58) |
+| `when` replay, tt 25 and 125 C, every state (run of dc1a089) | largest distance as a share of the bound: dlclkp_2 0.0003, dfrtp_4 0.0007, sdfxtp_2 0.0019, edfxtp_1 0.0009, dlxtn_1 0.0003, sdlclkp_1 0.0008 |
+| device sums against the loop (run of dc1a089) | every lowest and highest state of the six cells at 25 and 125 C within 1% plus 1 fA per pin |
 | `signoff` leakage re-simulation | 18 of 18 items within its factor of 1.35; every state it ran agreed within 0.1% at gmin 1e-15 |
-| faults | 4 of 4 caught (table below); 7 of 7 in the runs of commit 1e76796 |
+| faults | 4 of 4 caught (table below); 7 of 7 in the runs of commit 1e76796; 8 of 8 in the run of dc1a089 |
 
 | fault | caught by | figure |
 |---|---|---|
@@ -59,6 +122,7 @@ dfrtp_4's lowest state changes from `RESET_B&CLK&!D&Q` at 25 C to `RESET_B&!CLK&
 | replay table drives RESET_B at level 2 in `RESET_B&!CLK&D&!Q` (commit 1e76796) | `tests/test_replay.py` | the table check stops the bench before it simulates |
 | preparation clock starts its pulses from 1.0 V (commit 1e76796) | `tests/test_prepare.py` | the preparation refuses the write wave, whose points lie off the rails |
 | a state exactly 50% from the kit counted as a miss (commit 1e76796) | `tests/test_compare.py` | `test_state_exactly_at_limit_is_no_miss` fails |
+| the state chooser returns the maximum (commit dc1a089) | `tests/test_rank.py` | `test_lowest_of_unequal_powers[reversed]` and 18 more fail |
 
 ## Leakage of every state
 
