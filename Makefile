@@ -23,6 +23,9 @@ LIBERTY_SOURCES := jolk/liberty.py jolk/kitlib.py jolk/states.py jolk/capacitanc
 .PHONY: all libs tables check-when corners report map sample test clean
 .DELETE_ON_ERROR:
 
+# Keep the netlists and capacitance tables that make would treat as intermediate
+.SECONDARY:
+
 all: libs report check-when corners map
 
 libs: $(LIBS)

@@ -143,6 +143,10 @@ The change to one preparation copy and one ``reset`` per state was reviewed by a
      - low
      - Recorded in ``doc/results.md`` for the budget. Four of the cells are not built yet.
      - ``doc/results.md``
+   * - The mapping checker counts cells only. The scan register's pins were checked, but an enable or latch gate reached through an inverter would still pass.
+     - low
+     - Every design's test checks that each bit's pins connect straight to the design's own nets.
+     - ``tests/test_synth.py`` (``test_storage_pins_keep_their_sense``)
 
 The reviewer found these sound: preparing at -40 or 125 C instead of 25 C moves no power by more than 9.4e-5 of its value (dfrtp_4 and dlclkp_2 at tt, ss and ff); the acceptance rules refuse a state landed on its Q-low twin at ss, 125 C; the preparation reaches every state of dfrtp_4 and dlclkp_2 at tt, ss and ff, and clock-first, data-first and simultaneous moves reach every state of the four later cells at tt; a ``reset`` per state costs 0.09 s for dfrtp_4.
 
@@ -245,16 +249,16 @@ These were found while sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1 were built at t
      - ``tests/test_states.py`` (``test_scan_clock_gate_in_kit_pin_order``); the kit comparison pairs all 12 states
    * - With DE low, the D input of edfxtp_1 leaves its branch of the mux floating, and its charge over swing read 1.07 fF on the rise and 0.79 fF on the fall, depending on history.
      - medium
-     - Each mux input is ramped with its own branch selected (DE high for D, SCE high for SCD of sdfxtp_2).
-     - ``tests/test_capacitance.py`` (``test_side_levels``)
+     - Each input is ramped under every side state and the largest value is written, so the floating branch gives only the least value in the table (see the review below).
+     - ``tests/test_capacitance.py``
    * - ngspice's BSIM4 drain current ``id`` keeps its sign when a transistor runs with drain and source swapped, so the device currents of a reversed pass gate summed onto the wrong rail.
      - high
      - The channel's direction is taken from the sign of ``vds``. The currents of every device, summed onto the rails, must agree with the leakage loop's rail currents within 1% plus 1 fA, or the run fails.
      - ``tests/test_devices.py`` (lone nfet and pfet at four biases against ngspice's source currents); the rail check in every ``jolk devices`` run
    * - Yosys 0.69's ``dfflibmap`` passes over sdfxtp_2 without a warning, because its ``next_state`` has two data inputs, and maps a scan register onto dfrtp_4 with its reset tied off behind a kit mux.
      - medium
-     - ``synth/map.ys`` takes a mux in front of a plain flop to sdfxtp_2 with ``extract`` before ``dfflibmap``. A test checks that every mapped flop loads ``d`` on D, the previous bit on SCD and the scan enable on SCE.
-     - ``tests/test_synth.py`` (``test_design_maps_onto_its_own_cell``, ``test_scan_flops_take_scan_in_when_enabled``)
+     - ``synth/map.ys`` takes a mux in front of a plain flop to sdfxtp_2 with ``extract`` before ``dfflibmap``. A test checks, for every design, that each mapped bit takes its data, clock, enable, reset or scan pins straight from the design's own nets, so that a swapped mux input or an inverted enable is seen.
+     - ``tests/test_synth.py`` (``test_design_maps_onto_its_own_cell``, ``test_storage_pins_keep_their_sense``)
    * - The ``extract`` step made sdfxtp_2 instances even for a written library that does not hold sdfxtp_2.
      - medium
      - The mapping uses the scan pattern only when the written library holds sdfxtp_2, and an empty pattern otherwise.
@@ -271,3 +275,47 @@ These were found while sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1 were built at t
      - low
      - None. Every value is this project's own measurement on the netlist that ``signoff`` also simulates, and ``signoff`` re-simulates every pin within its factor of 1.35.
      - ``signoff`` arcs (capacitance items); ``tests/test_capacitance.py`` (``test_hand_calculation_of_dlxtn_1_d``)
+
+Review of the four later cells
+------------------------------
+
+The landing of the four later cells, pin capacitance, device currents, ranking and mapping (commit dc1a089) was reviewed by a reviewer who had no part in it and got the specification, the plan and the change. Its cases were run with ngspice 45 and Yosys 0.69 on this machine, in a clone of that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Case
+     - Severity
+     - Resolution
+     - Covered by
+   * - SCE of sdfxtp_2 was written at 2.246/2.283 fF (rise/fall) from one side state (SCD low), but reads 2.640/2.645 fF with SCD high, 17.6% above the written value. Other legal side states move edfxtp_1 D and sdlclkp_1 GATE down by a factor of 1.6 to 1.7.
+     - medium
+     - Each input is now ramped under every combination of levels on the other inputs, and the Liberty takes the largest rise and the largest fall. The table names the side state of each value and gives the least, so the spread is in the build. SCE of sdfxtp_2 is written at 2.641/2.645 fF, and dlclkp_2 and sdlclkp_1 CLK and edfxtp_1 DE rose by about 5%. The sdfxtp_2 deck grew from 4 to 32 copies and from 15 s to 123 s.
+     - ``tests/test_capacitance.py`` (the side-state enumeration, the largest picked in both orders, and a real run showing sdfxtp_2 SCE written at least at its value with SCD high); ``signoff`` arcs (capacitance items)
+   * - ``make`` deleted the capacitance tables and flat netlists as intermediate files, although the README lists the tables and each Liberty fragment names its table.
+     - low
+     - The Makefile marks every intermediate file secondary, so nothing it builds is deleted.
+     - ``make`` in ``.ci/run``
+   * - A difference exactly on the tie bound in decimal (100 and 98 pW, 10 and 11.8 pW at 1.8 V) fell on either side of it by the rounding of binary floating point.
+     - low
+     - The comparison allows 1e-9 of the bound for rounding. Cases exactly on the bound are ties, and cases 1e-7 of the bound past it are not.
+     - ``tests/test_rank.py`` (``test_tie_exactly_at_bound``)
+   * - With A, B and C at 100, 101.9 and 103.8 pW at 25 C and in the reverse order at 125 C, no flip is flagged, although A and C trade places.
+     - medium
+     - None, by choice. B ties the lowest at both temperatures, so one state serves a cold and a hot sleep alike, which is the question the flag answers. The README gives the rule, and the case is a test that pins it.
+     - ``tests/test_rank.py`` (``test_chained_tie_is_no_flip``)
+   * - Every state of dlclkp_2 ties at -40 and 25 C under the 1.8 pW floor, so its flags could never be set, and the report printed "no" as if the order were known.
+     - low
+     - The flip table has a column that names each temperature at which a cell's lowest and highest states share a state.
+     - ``tests/test_report.py`` (``test_order_within_a_tie_is_not_resolved``)
+   * - The device rail check missed a device removed from the table when its drain and source are both inner nodes (sdfxtp_2 X32, 1.44% of the power of ``CLK&!D&SCD&SCE&!Q`` at 125 C), and a rail relabelled between two sources at the same voltage.
+     - low
+     - The device currents must also balance at every inner node within 1% of the largest device current there plus 1 fA. Removing one device at a time from the tables of this build, the checks now stop every removal but those of devices carrying at most 0.17% of the state's power. A relabelled rail that carries less than 1% of the rail's current still passes.
+     - ``tests/test_devices.py`` (``test_inner_node_balance``, ``test_dropped_device_fails``); the node balance in every ``jolk devices`` run
+   * - The mapping checker counts cells only. The scan register's pins were checked, but an enable or latch gate reached through an inverter would still pass.
+     - low
+     - Every design's test checks that each bit's pins connect straight to the design's own nets.
+     - ``tests/test_synth.py`` (``test_storage_pins_keep_their_sense``)
+
+The reviewer found these sound: every stored node of the four cells has the right node and polarity; each state run from every other state's nodeset at 125 C (and at -40 C for three cells) either failed the acceptance rules or landed within 0.5% of the state's own power; the device currents of a reversed nfet, pfet and special nfet matched ngspice's ammeters to four digits; the capacitance hand calculation; Yosys equivalence of every mapped design and of six more of the reviewer's own (inverted scan select, active-low enable, latch transparent while its gate is high, negative-edge flop, asynchronous set, a mux with fanout); and the replay's write sequences.

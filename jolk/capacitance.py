@@ -1,6 +1,7 @@
 # Input pin capacitance
 
 import csv
+import itertools
 import math
 import re
 from pathlib import Path
@@ -10,21 +11,14 @@ from jolk.ngspice import SimulationError
 
 RAILS = ("VPWR", "VGND", "VPB", "VNB")
 
-# Levels held on the other inputs while one pin is ramped: clock low, data,
-# scan and clock enables low, and active-low reset and gate inactive (high).
-# The data enable of edfxtp_1 is held high so that D drives its own branch.
-SIDE_LEVELS = {
-    "sky130_fd_sc_hd__dfrtp_4": {"CLK": 0, "D": 0, "RESET_B": 1},
-    "sky130_fd_sc_hd__dlclkp_2": {"CLK": 0, "GATE": 0},
-    "sky130_fd_sc_hd__sdfxtp_2": {"CLK": 0, "D": 0, "SCD": 0, "SCE": 0},
-    "sky130_fd_sc_hd__edfxtp_1": {"CLK": 0, "D": 0, "DE": 1},
-    "sky130_fd_sc_hd__dlxtn_1": {"D": 0, "GATE_N": 1},
-    "sky130_fd_sc_hd__sdlclkp_1": {"CLK": 0, "GATE": 0, "SCE": 0},
-}
-# Mux data pins are ramped with their own branch selected, because a branch
-# switched off leaves its stack floating and the pin's charge then depends on history
-SELECTED = {
-    "sky130_fd_sc_hd__sdfxtp_2": {"SCD": {"SCE": 1}},
+# Inputs in the kit's port order
+INPUTS = {
+    "sky130_fd_sc_hd__dfrtp_4": ("CLK", "D", "RESET_B"),
+    "sky130_fd_sc_hd__dlclkp_2": ("CLK", "GATE"),
+    "sky130_fd_sc_hd__sdfxtp_2": ("CLK", "D", "SCD", "SCE"),
+    "sky130_fd_sc_hd__edfxtp_1": ("CLK", "D", "DE"),
+    "sky130_fd_sc_hd__dlxtn_1": ("D", "GATE_N"),
+    "sky130_fd_sc_hd__sdlclkp_1": ("CLK", "GATE", "SCE"),
 }
 OUTPUTS = {
     "sky130_fd_sc_hd__dfrtp_4": ("Q",),
@@ -46,13 +40,15 @@ STEP_PS = 10
 TAIL_SHARE = 0.1
 TAIL_LIMIT = 0.01
 
-COLUMNS = ("cell", "corner", "temp_C", "pin", "rise_F", "fall_F")
+COLUMNS = ("cell", "corner", "temp_C", "pin", "rise_F", "fall_F", "rise_side", "fall_side",
+           "least_rise_F", "least_fall_F")
 TEMP_MATCH = 1e-6
 
 ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 ROW_COUNT = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
 TABLE_HEADER = re.compile(r"^\s*Index\s+time\s+(\S+)\s*$")
 TABLE_ROW = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s*$")
+SIDE_LEVEL = re.compile(r"([A-Z][A-Z0-9_]*)=([01])")
 
 
 class CapacitanceError(SimulationError):
@@ -61,19 +57,38 @@ class CapacitanceError(SimulationError):
 
 def inputs(cell: str) -> list[str]:
     full = netlist.full_name(cell)
-    if full not in SIDE_LEVELS:
-        raise CapacitanceError(f"no side levels for {full}")
-    return list(SIDE_LEVELS[full])
+    if full not in INPUTS:
+        raise CapacitanceError(f"no input list for {full}")
+    return list(INPUTS[full])
 
 
-def side_levels(cell: str, pin: str) -> dict[str, int]:
-    """Levels of every input but the one ramped."""
+def side_states(cell: str, pin: str) -> list[dict[str, int]]:
+    """Every combination of levels on the inputs other than the one ramped."""
     full = netlist.full_name(cell)
     if pin not in inputs(full):
         raise CapacitanceError(f"{full} has no input {pin}")
-    levels = {other: level for other, level in SIDE_LEVELS[full].items() if other != pin}
-    levels.update(SELECTED.get(full, {}).get(pin, {}))
+    others = [other for other in INPUTS[full] if other != pin]
+    return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+
+
+def side_name(levels: dict[str, int]) -> str:
+    return " ".join(f"{pin}={level}" for pin, level in levels.items())
+
+
+def read_side(text: str) -> dict[str, int]:
+    """Levels from a side state name such as 'CLK=0 D=1', refusing anything else."""
+    levels: dict[str, int] = {}
+    for word in text.split(" "):
+        match = SIDE_LEVEL.fullmatch(word)
+        if match is None or match.group(1) in levels:
+            raise ValueError(text)
+        levels[match.group(1)] = int(match.group(2))
     return levels
+
+
+def copies(cell: str, pins: list[str]) -> list[tuple[str, dict[str, int]]]:
+    """One copy of the cell per pin and side state, pins in the order given."""
+    return [(pin, levels) for pin in pins for levels in side_states(cell, pin)]
 
 
 def load_cell(path: Path, cell: str) -> netlist.Subckt:
@@ -108,14 +123,15 @@ def deck(cell: str, corner: str, subckt: netlist.Subckt, netlist_text: str, pins
          temps) -> str:
     full = netlist.full_name(cell)
     vdd = kit.CORNERS[corner].vdd
-    copies = []
-    for index, pin in enumerate(pins):
+    blocks = []
+    for index, (pin, levels) in enumerate(copies(full, pins)):
         nets = {port: port if port in RAILS else f"{port}_c{index}" for port in subckt.ports}
         sources = [f"v{pin}_c{index} {nets[pin]} 0 {ramp(vdd)}"]
-        for other, level in side_levels(full, pin).items():
+        for other, level in levels.items():
             sources.append(f"v{other}_c{index} {nets[other]} 0 {vdd * level:g}")
-        copies.append({
+        blocks.append({
             "pin": pin,
+            "side": side_name(levels),
             "sources": sources,
             "instance": f"xc{index} " + " ".join(nets[port] for port in subckt.ports) + f" {subckt.name}",
             "probe": probe(pin, index),
@@ -128,7 +144,7 @@ def deck(cell: str, corner: str, subckt: netlist.Subckt, netlist_text: str, pins
         section=corner,
         netlist=netlist_text,
         vdd=vdd,
-        copies=copies,
+        copies=blocks,
         temps=[f"{temp:g}" for temp in temps],
         step=f"{STEP_PS}p",
         stop=f"{STOP_NS:g}n",
@@ -240,28 +256,57 @@ def parse(log: str, cell: str, corner: str, pins: list[str], temps) -> list[dict
         analysed, tables = waveforms(found[f"{temp:g}"], label)
         if abs(analysed - temp) > TEMP_MATCH:
             raise CapacitanceError(f"{label}: ngspice ran the transient at {analysed:g} C")
-        for index, pin in enumerate(pins):
+        for index, (pin, levels) in enumerate(copies(full, pins)):
+            side = side_name(levels)
             name = probe(pin, index)
             if name not in tables:
-                raise CapacitanceError(f"{label}: no waveform for {pin}")
+                raise CapacitanceError(f"{label}: no waveform for {pin} with {side}")
             times, source_currents = tables[name]
 
             # Integrate on ngspice's own time points. The trapezoidal method rings after
             # each ramp corner, and the trapezoid rule on the same points cancels the ringing.
             currents = [-value for value in source_currents]
-            charges = {edge: edge_charge(times, currents, *window, f"{label} {pin} {edge}")
+            charges = {edge: edge_charge(times, currents, *window, f"{label} {pin} with {side} {edge}")
                        for edge, window in windows.items()}
-            rise, fall = capacitances(charges["rise"], charges["fall"], vdd, f"{label} {pin}")
-            records.append({"cell": full, "corner": corner, "temp": temp, "pin": pin,
+            rise, fall = capacitances(charges["rise"], charges["fall"], vdd, f"{label} {pin} with {side}")
+            records.append({"cell": full, "corner": corner, "temp": temp, "pin": pin, "side": side,
                             "rise": rise, "fall": fall})
     return records
+
+
+def largest(records: list[dict]) -> list[dict]:
+    """One row per cell, corner, temperature and pin, with the largest and least value over its side states."""
+    groups: dict[tuple, list[dict]] = {}
+    for record in records:
+        key = (record["cell"], record["corner"], record["temp"], record["pin"])
+        groups.setdefault(key, []).append(record)
+
+    rows = []
+    for (cell, corner, temp, pin), group in groups.items():
+        # Refuse an incomplete or repeated set of side states
+        wanted = [side_name(levels) for levels in side_states(cell, pin)]
+        sides = [record["side"] for record in group]
+        if sorted(sides) != sorted(wanted):
+            missing = [side for side in wanted if side not in sides]
+            raise CapacitanceError(f"{cell} {corner} at {temp:g} C {pin}: side states "
+                                   f"{' / '.join(sides)} are not the {len(wanted)} expected"
+                                   + (f" (missing {' / '.join(missing)})" if missing else ""))
+
+        rise = max(group, key=lambda record: record["rise"])
+        fall = max(group, key=lambda record: record["fall"])
+        rows.append({"cell": cell, "corner": corner, "temp": temp, "pin": pin,
+                     "rise": rise["rise"], "fall": fall["fall"],
+                     "rise_side": rise["side"], "fall_side": fall["side"],
+                     "least_rise": min(record["rise"] for record in group),
+                     "least_fall": min(record["fall"] for record in group)})
+    return rows
 
 
 # Runs
 
 def measure(cell: str, corner: str, netlist_path: Path, run_dir: Path, cache_dir: Path,
             temps=kit.LIBERTY_TEMPS, pins=None) -> list[dict]:
-    """Rise and fall capacitance of the cell's inputs, one copy per pin, in one session."""
+    """Rise and fall capacitance of the cell's inputs under every side state, one copy each, in one session."""
     if corner not in kit.CORNERS:
         raise CapacitanceError(f"unknown process corner {corner!r}")
     subckt = load_cell(netlist_path, cell)
@@ -277,22 +322,23 @@ def measure(cell: str, corner: str, netlist_path: Path, run_dir: Path, cache_dir
 def characterise(cell: str, corner: str, netlist_path: Path, build: Path) -> list[dict]:
     short = netlist.short_name(netlist.full_name(cell))
     run_dir = build / "run" / f"capacitance.{short}.{corner}"
-    records = measure(cell, corner, netlist_path, run_dir, build / "cache")
-    write_csv(records, build / "capacitance" / corner / f"{short}.csv")
-    return records
+    rows = largest(measure(cell, corner, netlist_path, run_dir, build / "cache"))
+    write_csv(rows, build / "capacitance" / corner / f"{short}.csv")
+    return rows
 
 
 # Tables
 
-def write_csv(records: list[dict], path: Path) -> None:
+def write_csv(rows: list[dict], path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(".tmp")
     with temporary.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
-        for record in records:
-            writer.writerow([record["cell"], record["corner"], f"{record['temp']:g}", record["pin"],
-                             f"{record['rise']:.6e}", f"{record['fall']:.6e}"])
+        for row in rows:
+            writer.writerow([row["cell"], row["corner"], f"{row['temp']:g}", row["pin"],
+                             f"{row['rise']:.6e}", f"{row['fall']:.6e}", row["rise_side"], row["fall_side"],
+                             f"{row['least_rise']:.6e}", f"{row['least_fall']:.6e}"])
     temporary.replace(path)
 
 
@@ -319,17 +365,29 @@ def read_csv(path: Path) -> list[dict]:
                 temp = float(row["temp_C"])
                 if not math.isfinite(temp):
                     raise ValueError(row["temp_C"])
-                records.append({"cell": row["cell"], "corner": row["corner"], "temp": temp, "pin": row["pin"],
-                                "rise": positive(row["rise_F"]), "fall": positive(row["fall_F"])})
+                record = {"cell": row["cell"], "corner": row["corner"], "temp": temp, "pin": row["pin"],
+                          "rise": positive(row["rise_F"]), "fall": positive(row["fall_F"]),
+                          "rise_side": row["rise_side"], "fall_side": row["fall_side"],
+                          "least_rise": positive(row["least_rise_F"]), "least_fall": positive(row["least_fall_F"])}
+                for edge in ("rise", "fall"):
+                    if record["pin"] in read_side(record[f"{edge}_side"]):
+                        raise ValueError(record[f"{edge}_side"])
             except (TypeError, ValueError):
                 raise CapacitanceError(f"{path}:{number}: cannot read the row") from None
+
+            # Refuse a spread that is upside down
+            for edge in ("rise", "fall"):
+                if record[f"least_{edge}"] > record[edge]:
+                    raise CapacitanceError(f"{path}:{number}: least {edge} {record[f'least_{edge}']:.6e} F "
+                                           f"exceeds the largest {record[edge]:.6e} F")
+            records.append(record)
     if not records:
         raise CapacitanceError(f"{path}: no rows")
     return records
 
 
 def pin_values(path: Path, temp: float) -> dict[str, tuple[float, float]]:
-    """Rise and fall capacitance of every input of the table's cell at one temperature."""
+    """Largest rise and fall capacitance over the side states of every input of the table's cell at one temperature."""
     records = read_csv(path)
     cells = {record["cell"] for record in records}
     corners = {record["corner"] for record in records}
@@ -342,11 +400,20 @@ def pin_values(path: Path, temp: float) -> dict[str, tuple[float, float]]:
     for record in records:
         if abs(record["temp"] - temp) > TEMP_MATCH:
             continue
-        if record["pin"] not in wanted:
-            raise CapacitanceError(f"{path}: {cell} has no input {record['pin']}")
-        if record["pin"] in values:
-            raise CapacitanceError(f"{path}: {record['pin']} appears twice at {temp:g} C")
-        values[record["pin"]] = (record["rise"], record["fall"])
+        pin = record["pin"]
+        if pin not in wanted:
+            raise CapacitanceError(f"{path}: {cell} has no input {pin}")
+        if pin in values:
+            raise CapacitanceError(f"{path}: {pin} appears twice at {temp:g} C")
+
+        # Check that each named side state sets exactly the other inputs
+        others = sorted(other for other in wanted if other != pin)
+        for edge in ("rise", "fall"):
+            named = sorted(read_side(record[f"{edge}_side"]))
+            if named != others:
+                raise CapacitanceError(f"{path}: {pin} {edge}_side '{record[f'{edge}_side']}' does not set "
+                                       f"exactly {' '.join(others)}")
+        values[pin] = (record["rise"], record["fall"])
     if not values:
         raise CapacitanceError(f"{path}: no rows at {temp:g} C")
     missing = [pin for pin in wanted if pin not in values]

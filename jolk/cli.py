@@ -26,7 +26,9 @@ def pin_capacitance(args) -> int:
     records = capacitance.characterise(args.cell, args.corner, netlist_path, args.build)
     for record in records:
         print(f"jolk: {record['cell']} {args.corner} {record['temp']:g} C {record['pin']}: "
-              f"rise {record['rise'] * 1e15:.4f} fF, fall {record['fall'] * 1e15:.4f} fF")
+              f"rise {record['rise'] * 1e15:.4f} fF ({record['rise_side']}), "
+              f"fall {record['fall'] * 1e15:.4f} fF ({record['fall_side']}), "
+              f"least {record['least_rise'] * 1e15:.4f}/{record['least_fall'] * 1e15:.4f} fF")
     print(f"jolk: {args.cell} at {args.corner}: {len(records)} pin values in {time.monotonic() - started:.1f} s")
     return 0
 

@@ -303,6 +303,34 @@ def check_rails(rows: list[dict], records: list[dict]) -> int:
     return compared
 
 
+def check_nodes(rows: list[dict], pins) -> int:
+    """Balance the device currents at every node that no source drives.
+
+    A device left out of the table, whose terminals are all inner nodes, moves
+    no pin current but leaves its nodes unbalanced. Returns the number of nodes
+    checked and raises on the first that misses.
+    """
+    checked = 0
+    for (when, temp, choice), members in runs_of(rows).items():
+        totals: dict[str, float] = {}
+        largest: dict[str, float] = {}
+        for row in members:
+            for terminal in TERMINALS:
+                node = row["nodes"][terminal]
+                if node in pins:
+                    continue
+                current = row["currents"][terminal]
+                totals[node] = totals.get(node, 0.0) + current
+                largest[node] = max(largest.get(node, 0.0), abs(current))
+        for node, total in totals.items():
+            bound = RAIL_FLOOR_A + RAIL_SHARE * largest[node]
+            if abs(total) > bound:
+                raise SimulationError(f"{members[0]['cell']} {when} at {temp:g} C ({choice}): the device currents "
+                                      f"into {node} sum to {total:.4e} A, more than {bound:.2e} A")
+            checked += 1
+    return checked
+
+
 # Power shares
 
 def power(row: dict) -> float:
@@ -391,5 +419,7 @@ def characterise(cell: str, corner: str, build: Path) -> list[dict]:
     rows = measure(job, nodesets, runs)
     compared = check_rails(rows, records)
     print(f"jolk: {short} {corner}: {compared} pin currents agree with the leakage loop")
+    balanced = check_nodes(rows, records[0]["currents"])
+    print(f"jolk: {short} {corner}: the device currents balance at {balanced} inner nodes")
     write_csv(rows, build / "devices" / corner / f"{short}.csv")
     return rows

@@ -5,6 +5,10 @@ import math
 TIE_SHARE = 0.02
 TIE_FLOOR_A = 1e-12
 
+# Powers such as 100 and 98 pW sit exactly on the bound in decimal but not in binary,
+# so the comparison allows for the rounding of the last bits
+ROUNDING = 1e-9
+
 
 class RankError(ValueError):
     pass
@@ -33,7 +37,7 @@ def tie_bound(first: float, second: float, vdd: float) -> float:
 
 
 def tied(first: float, second: float, vdd: float) -> bool:
-    return abs(first - second) <= tie_bound(first, second, vdd)
+    return abs(first - second) <= tie_bound(first, second, vdd) * (1.0 + ROUNDING)
 
 
 def lowest(powers: dict[str, float], vdd: float) -> list[str]:

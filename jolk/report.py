@@ -95,14 +95,23 @@ def opening() -> list[str]:
     ]
 
 
+def unresolved(table: Table, temp: float) -> bool:
+    """Whether some state ties both the lowest and the highest, so the order is within a tie."""
+    powers = table.powers(temp)
+    return not set(rank.lowest(powers, table.vdd)).isdisjoint(rank.highest(powers, table.vdd))
+
+
 def flip_table(tables: list[Table]) -> list[str]:
     cold, hot = FLIP_TEMPS
     lines = [f"## Flips between {cold:g} and {hot:g} C", "",
-             "| cell | corner | lowest flips | highest flips |", "|---|---|---|---|"]
+             "A cell whose lowest and highest states share a state at a temperature is not resolved there "
+             "by the tie rule, and its flags say little.", "",
+             "| cell | corner | lowest flips | highest flips | not resolved at |", "|---|---|---|---|---|"]
     for table in tables:
         flags = rank.flips(table.powers(cold), table.powers(hot), table.vdd)
+        open_temps = [f"{temp:g} C" for temp in FLIP_TEMPS if unresolved(table, temp)]
         lines.append(f"| {table.cell} | {table.corner} | {'yes' if flags['lowest'] else 'no'} | "
-                     f"{'yes' if flags['highest'] else 'no'} |")
+                     f"{'yes' if flags['highest'] else 'no'} | {', '.join(open_temps) or 'resolved'} |")
     lines.append("")
     return lines
 

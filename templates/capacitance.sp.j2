@@ -11,7 +11,7 @@ vVGND VGND 0 0
 vVNB VNB 0 0
 {% for copy in copies %}
 
-* pin {{ copy.pin }} ramped, other inputs held
+* pin {{ copy.pin }} ramped with {{ copy.side }}
 {% for source in copy.sources %}
 {{ source }}
 {% endfor %}

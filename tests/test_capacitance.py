@@ -1,5 +1,6 @@
 # Input pin capacitance tests
 
+import itertools
 import re
 from pathlib import Path
 
@@ -20,7 +21,8 @@ def test_read_good_table():
     print(f"{len(records)} rows")
     assert len(records) == 6
     assert records[0] == {"cell": "sky130_fd_sc_hd__dlxtn_1", "corner": "tt", "temp": -40.0, "pin": "D",
-                          "rise": 1.29e-15, "fall": 1.30e-15}
+                          "rise": 1.29e-15, "fall": 1.30e-15, "rise_side": "GATE_N=0", "fall_side": "GATE_N=1",
+                          "least_rise": 1.05e-15, "least_fall": 1.15e-15}
 
 
 def test_pin_values_at_each_temperature():
@@ -32,6 +34,11 @@ def test_pin_values_at_each_temperature():
         assert values["D"] == wanted
 
 
+def test_least_equal_to_largest_is_read():
+    records = capacitance.read_csv(CASES / "least_equal.csv")
+    assert (records[0]["least_rise"], records[0]["least_fall"]) == (records[0]["rise"], records[0]["fall"])
+
+
 @pytest.mark.parametrize("name, message", [
     ("absent.csv", "missing capacitance table"),
     ("garbled.csv", r"garbled.csv:2: cannot read the row"),
@@ -39,7 +46,15 @@ def test_pin_values_at_each_temperature():
     ("nan.csv", r"nan.csv:2: cannot read the row"),
     ("infinite.csv", r"infinite.csv:2: cannot read the row"),
     ("negative.csv", r"negative.csv:2: cannot read the row"),
+    ("negative_least.csv", r"negative_least.csv:2: cannot read the row"),
+    ("missing_least.csv", r"missing_least.csv:2: cannot read the row"),
+    ("side_garbled.csv", r"side_garbled.csv:2: cannot read the row"),
+    ("side_empty.csv", r"side_empty.csv:2: cannot read the row"),
+    ("side_self.csv", r"side_self.csv:2: cannot read the row"),
+    ("least_rise_above.csv", r"least_rise_above.csv:2: least rise 1.330001e-15 F exceeds the largest 1.330000e-15"),
+    ("least_fall_above.csv", r"least_fall_above.csv:2: least fall 1.340001e-15 F exceeds the largest 1.340000e-15"),
     ("bad_header.csv", "header is not"),
+    ("old_header.csv", "header is not"),
     ("header_only.csv", "no rows"),
     ("empty.csv", "header is not"),
 ])
@@ -56,6 +71,8 @@ def test_read_refuses(name, message):
     ("two_cells.csv", 25.0, "more than one cell"),
     ("unknown_pin.csv", 25.0, "has no input GATE"),
     ("nan.csv", 25.0, "cannot read the row"),
+    ("side_wrong_input.csv", 25.0, "D fall_side 'GATE=0' does not set exactly GATE_N"),
+    ("side_extra_input.csv", 25.0, "GATE_N rise_side 'D=0 CLK=1' does not set exactly D"),
 ])
 def test_pin_values_refuses(name, temp, message):
     print(f"{name} at {temp:g} C")
@@ -66,6 +83,11 @@ def test_pin_values_refuses(name, temp, message):
 def test_missing_pin_table_still_gives_the_complete_temperature():
     values = capacitance.pin_values(CASES / "missing_pin.csv", 125.0)
     assert set(values) == {"D", "GATE_N"}
+
+
+def test_wrong_side_table_still_gives_the_other_temperature():
+    values = capacitance.pin_values(CASES / "side_wrong_input.csv", 125.0)
+    assert values["D"] == (1.38e-15, 1.39e-15)
 
 
 # Integration
@@ -164,8 +186,13 @@ def table(name: str, times: list[float], values: list[float]) -> list[str]:
     return lines
 
 
-def pulse_log(temps=(25.0,), analysed=None, pins=("D", "GATE_N"), peak=36e-6, extra=(), rows=None) -> str:
-    """A log as the capacitance deck prints it; source current is negative while charge flows into the pin."""
+def pulse_log(temps=(25.0,), analysed=None, pins=("D", "GATE_N"), peak=36e-6, extra=(), rows=None,
+              changed=None, dropped=None) -> str:
+    """A dlxtn_1 log as the capacitance deck prints it, one table per pin and side state.
+
+    Source current is negative while charge flows into the pin. `changed` maps a
+    (pin, side) copy to its own waveform values, and `dropped` names a copy left out.
+    """
     times = [0.0, 1.0e-9, 1.05e-9, 1.1e-9, 4.0e-9, 4.05e-9, 4.1e-9, 7.0e-9]
     values = [0.0, 0.0, -peak, 0.0, 0.0, peak, 0.0, 0.0]
     lines = ["", "Circuit: * jolk capacitance sky130_fd_sc_hd__dlxtn_1 tt", *extra]
@@ -173,8 +200,11 @@ def pulse_log(temps=(25.0,), analysed=None, pins=("D", "GATE_N"), peak=36e-6, ex
         lines += [f"JOLK-BEGIN {temp:g}",
                   f"Doing analysis at TEMP = {analysed if analysed is not None else temp:f} and TNOM = 27.000000",
                   f"No. of Data Rows : {rows or len(times)}"]
-        for index, pin in enumerate(pins):
-            lines += table(f"i(v{pin.lower()}_c{index})", times, values)
+        for index, (pin, levels) in enumerate(capacitance.copies("dlxtn_1", list(pins))):
+            copy = (pin, capacitance.side_name(levels))
+            if copy == dropped:
+                continue
+            lines += table(f"i(v{pin.lower()}_c{index})", times, (changed or {}).get(copy, values))
         lines.append(f"JOLK-END {temp:g}")
     return "\n".join(lines) + "\n"
 
@@ -182,13 +212,26 @@ def pulse_log(temps=(25.0,), analysed=None, pins=("D", "GATE_N"), peak=36e-6, ex
 def test_parse_pulse_log():
     records = capacitance.parse(pulse_log(temps=(-40.0, 25.0)), "dlxtn_1", "tt", ["D", "GATE_N"], (-40.0, 25.0))
     for record in records:
-        print(f"{record['temp']:g} C {record['pin']}: {record['rise']:.4e} F, {record['fall']:.4e} F")
+        print(f"{record['temp']:g} C {record['pin']} with {record['side']}: "
+              f"{record['rise']:.4e} F, {record['fall']:.4e} F")
 
-    # 1.8e-15 C over 1.8 V
-    assert len(records) == 4
+    # 1.8e-15 C over 1.8 V, for two pins under two side states each
+    assert [(record["temp"], record["pin"], record["side"]) for record in records] == [
+        (temp, pin, side) for temp in (-40.0, 25.0)
+        for pin, side in (("D", "GATE_N=0"), ("D", "GATE_N=1"), ("GATE_N", "D=0"), ("GATE_N", "D=1"))]
     for record in records:
         assert record["rise"] == pytest.approx(1.0e-15, rel=1e-9)
         assert record["fall"] == pytest.approx(1.0e-15, rel=1e-9)
+
+
+def test_parse_keeps_each_side_state_apart():
+    # Double the rise charge of GATE_N=1 only
+    doubled_rise = [0.0, 0.0, -72e-6, 0.0, 0.0, 36e-6, 0.0, 0.0]
+    records = capacitance.parse(pulse_log(changed={("D", "GATE_N=1"): doubled_rise}), "dlxtn_1", "tt", ["D"], (25.0,))
+    values = {record["side"]: (record["rise"], record["fall"]) for record in records}
+    print(values)
+    assert values["GATE_N=0"] == (pytest.approx(1.0e-15, rel=1e-9), pytest.approx(1.0e-15, rel=1e-9))
+    assert values["GATE_N=1"] == (pytest.approx(2.0e-15, rel=1e-9), pytest.approx(1.0e-15, rel=1e-9))
 
 
 @pytest.mark.parametrize("line", [
@@ -214,8 +257,13 @@ def test_parse_refuses_missing_temperature():
 
 
 def test_parse_refuses_missing_pin():
-    with pytest.raises(CapacitanceError, match="no waveform for GATE_N"):
+    with pytest.raises(CapacitanceError, match="no waveform for GATE_N with D=0"):
         capacitance.parse(pulse_log(pins=("D",)), "dlxtn_1", "tt", ["D", "GATE_N"], (25.0,))
+
+
+def test_parse_refuses_missing_side_state():
+    with pytest.raises(CapacitanceError, match="no waveform for D with GATE_N=1"):
+        capacitance.parse(pulse_log(dropped=("D", "GATE_N=1")), "dlxtn_1", "tt", ["D", "GATE_N"], (25.0,))
 
 
 def test_parse_refuses_truncated_table():
@@ -229,28 +277,134 @@ def test_parse_refuses_reversed_current():
         capacitance.parse(pulse_log(peak=-36e-6), "dlxtn_1", "tt", ["D", "GATE_N"], (25.0,))
 
 
+def test_parse_refuses_one_reversed_side_state():
+    reversed_fall = [0.0, 0.0, -36e-6, 0.0, 0.0, -36e-6, 0.0, 0.0]
+    with pytest.raises(CapacitanceError, match=r"GATE_N with D=1: the falling edge delivers"):
+        capacitance.parse(pulse_log(changed={("GATE_N", "D=1"): reversed_fall}), "dlxtn_1", "tt",
+                          ["D", "GATE_N"], (25.0,))
+
+
+def test_parse_refuses_one_unsettled_side_state():
+    # A steady 1 uA into the pin puts 0.3 fC in the last tenth of each 3 ns window
+    drifting = [-1e-6, -1e-6, -37e-6, -1e-6, -1e-6, 35e-6, -1e-6, -1e-6]
+    with pytest.raises(CapacitanceError, match=r"D with GATE_N=0 rise: .* has not settled"):
+        capacitance.parse(pulse_log(changed={("D", "GATE_N=0"): drifting}), "dlxtn_1", "tt",
+                          ["D", "GATE_N"], (25.0,))
+
+
 def test_parse_refuses_garbled_row():
     text = pulse_log().replace("\t4.050000000000e-09\t", "\t4.05OOOOOOOOOe-09\t", 1)
     with pytest.raises(CapacitanceError, match="cannot read"):
         capacitance.parse(text, "dlxtn_1", "tt", ["D", "GATE_N"], (25.0,))
 
 
-# Cells and decks
+# Side states
 
-def test_side_levels():
-    assert capacitance.side_levels("dfrtp_4", "D") == {"CLK": 0, "RESET_B": 1}
-    assert capacitance.side_levels("dlxtn_1", "D") == {"GATE_N": 1}
-    assert capacitance.side_levels("edfxtp_1", "D") == {"CLK": 0, "DE": 1}
-    assert capacitance.side_levels("sdfxtp_2", "D") == {"CLK": 0, "SCD": 0, "SCE": 0}
-    assert capacitance.side_levels("sdfxtp_2", "SCD") == {"CLK": 0, "D": 0, "SCE": 1}
+@pytest.fixture(scope="module")
+def kit_library():
+    return netlist.read_library(kit.cell_spice())
+
+
+@pytest.mark.parametrize("cell, count", [
+    ("dfrtp_4", 3), ("dlclkp_2", 2), ("sdfxtp_2", 4), ("edfxtp_1", 3), ("dlxtn_1", 2), ("sdlclkp_1", 3),
+])
+def test_side_states_of_every_cell(cell, count, kit_library):
+    pins = capacitance.inputs(cell)
+    per_pin = 2 ** (count - 1)
+    print(f"{cell}: {count} inputs, {count} x {per_pin} side states")
+
+    # Check the inputs against the kit's port order
+    ports = kit_library[netlist.full_name(cell)].ports
+    assert pins == [port for port in ports if port in pins] and len(pins) == count
+
+    # Check every combination of the other inputs, each once
+    for pin in pins:
+        others = [other for other in pins if other != pin]
+        states = capacitance.side_states(cell, pin)
+        assert len(states) == per_pin
+        assert all(list(levels) == others for levels in states)
+        assert sorted(tuple(levels.values()) for levels in states) == sorted(
+            itertools.product((0, 1), repeat=count - 1))
+    assert len(capacitance.copies(cell, pins)) == count * per_pin
+
+
+def test_side_state_names():
+    levels = {"CLK": 0, "D": 1, "SCD": 1}
+    assert capacitance.side_name(levels) == "CLK=0 D=1 SCD=1"
+    assert capacitance.read_side("CLK=0 D=1 SCD=1") == levels
+    assert capacitance.side_states("dlxtn_1", "D") == [{"GATE_N": 0}, {"GATE_N": 1}]
     with pytest.raises(CapacitanceError, match="has no input Q"):
-        capacitance.side_levels("dfrtp_4", "Q")
+        capacitance.side_states("dfrtp_4", "Q")
+
+
+@pytest.mark.parametrize("text", ["", "CLK=2", "CLK=0  D=1", "clk=0", "CLK=0 CLK=1", "CLK=0,D=1", "CLK"])
+def test_garbled_side_state_refused(text):
+    with pytest.raises(ValueError):
+        capacitance.read_side(text)
 
 
 def test_unknown_cell_refused():
-    with pytest.raises(CapacitanceError, match="no side levels for sky130_fd_sc_hd__inv_1"):
+    with pytest.raises(CapacitanceError, match="no input list for sky130_fd_sc_hd__inv_1"):
         capacitance.inputs("inv_1")
 
+
+# Largest over the side states
+
+def side_records(pin: str, values: dict[str, tuple[float, float]], cell="sky130_fd_sc_hd__dlxtn_1") -> list[dict]:
+    return [{"cell": cell, "corner": "tt", "temp": 25.0, "pin": pin, "side": side, "rise": rise, "fall": fall}
+            for side, (rise, fall) in values.items()]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_of_unequal_values_in_both_orders(order):
+    # Peak the rise under one side state and the fall under the other
+    records = side_records("D", {"GATE_N=0": (2.0e-15, 1.0e-15), "GATE_N=1": (1.5e-15, 1.7e-15)})[::order]
+    rows = capacitance.largest(records)
+    print(rows)
+    assert rows == [{"cell": "sky130_fd_sc_hd__dlxtn_1", "corner": "tt", "temp": 25.0, "pin": "D",
+                     "rise": 2.0e-15, "fall": 1.7e-15, "rise_side": "GATE_N=0", "fall_side": "GATE_N=1",
+                     "least_rise": 1.5e-15, "least_fall": 1.0e-15}]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_of_eight_side_states_in_both_orders(order):
+    sides = [capacitance.side_name(levels) for levels in capacitance.side_states("sdfxtp_2", "SCE")]
+    values = {side: ((2.0 + 0.01 * index) * 1e-15, (2.1 - 0.01 * index) * 1e-15) for index, side in enumerate(sides)}
+    values["CLK=0 D=0 SCD=1"] = (2.64e-15, 2.645e-15)
+    records = side_records("SCE", values, "sky130_fd_sc_hd__sdfxtp_2")[::order]
+    row = capacitance.largest(records)[0]
+    print(row)
+    assert (row["rise"], row["rise_side"]) == (2.64e-15, "CLK=0 D=0 SCD=1")
+    assert (row["fall"], row["fall_side"]) == (2.645e-15, "CLK=0 D=0 SCD=1")
+    assert (row["least_rise"], row["least_fall"]) == (pytest.approx(2.0e-15), pytest.approx(2.03e-15))
+
+
+def test_largest_refuses_a_missing_side_state():
+    records = side_records("D", {"GATE_N=0": (2.0e-15, 1.0e-15)})
+    with pytest.raises(CapacitanceError, match=r"D: side states GATE_N=0 are not the 2 expected \(missing GATE_N=1\)"):
+        capacitance.largest(records)
+
+
+def test_largest_refuses_a_repeated_side_state():
+    records = side_records("D", {"GATE_N=0": (2.0e-15, 1.0e-15), "GATE_N=1": (1.0e-15, 1.0e-15)})
+    records.append(dict(records[0]))
+    with pytest.raises(CapacitanceError, match="are not the 2 expected"):
+        capacitance.largest(records)
+
+
+def test_largest_written_and_read_back(tmp_path):
+    records = (side_records("D", {"GATE_N=0": (1.1e-15, 1.4e-15), "GATE_N=1": (1.3e-15, 1.2e-15)})
+               + side_records("GATE_N", {"D=0": (1.25e-15, 1.3e-15), "D=1": (1.35e-15, 1.15e-15)}))
+    path = tmp_path / "dlxtn_1.csv"
+    capacitance.write_csv(capacitance.largest(records), path)
+    print(path.read_text())
+    assert capacitance.pin_values(path, 25.0) == {"D": (1.3e-15, 1.4e-15), "GATE_N": (1.35e-15, 1.3e-15)}
+    row = capacitance.read_csv(path)[0]
+    assert (row["rise_side"], row["fall_side"], row["least_rise"], row["least_fall"]) == (
+        "GATE_N=1", "GATE_N=0", 1.1e-15, 1.2e-15)
+
+
+# Cells and decks
 
 def test_missing_netlist_refused(tmp_path):
     with pytest.raises(CapacitanceError, match="missing flat netlist"):
@@ -263,11 +417,10 @@ def test_port_mismatch_refused():
 
 
 @pytest.fixture(scope="module")
-def flat(tmp_path_factory):
+def flat(tmp_path_factory, kit_library):
     folder = tmp_path_factory.mktemp("netlist")
-    library = netlist.read_library(kit.cell_spice())
     for cell in ("dlxtn_1", "sdfxtp_2"):
-        subckt = netlist.flatten(netlist.full_name(cell), library)
+        subckt = netlist.flatten(netlist.full_name(cell), kit_library)
         netlist.write_flat(subckt, folder / f"{cell}.sp", f"flat {cell} for test_capacitance")
     return folder
 
@@ -278,20 +431,31 @@ def test_deck_loops_temperatures_inside_the_session(flat):
     deck = capacitance.deck("sdfxtp_2", "ss", subckt, path.read_text(), capacitance.inputs("sdfxtp_2"),
                             kit.LIBERTY_TEMPS)
     control = deck[deck.index(".control"):]
-    print(control)
+    print(control[:400])
     assert deck.count(".lib ") == 1 and re.search(r"^\.lib \S+ ss$", deck, re.M)
     assert ".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9" in deck
     assert "set num_threads=1" in control
     assert re.findall(r"option temp=(\S+)\n.*\ntran ", control) == ["-40", "25", "125"]
-    assert control.count("print time i(v") == 12
+    assert control.count("print time i(v") == 3 * 32
 
-    # The scan data copy runs with scan enabled, at the ss supply
-    assert "vSCD_c2 SCD_c2 0 pwl(0n 0 1n 0 1.1n 1.6 4n 1.6 4.1n 0)" in deck
-    assert "vSCE_c2 SCE_c2 0 1.6" in deck
-    assert "vSCE_c0 SCE_c0 0 0" in deck
+    # Read back each copy's ramped pin and its side levels at the ss supply
+    copies = re.findall(r"^\* pin (\S+) ramped with (.*)\n((?:v.*\n)+)(xc\d+ .*)$", deck, re.M)
+    print(f"{len(copies)} copies")
+    assert len(copies) == 32
+    seen = set()
+    for index, (pin, side, sources, instance) in enumerate(copies):
+        levels = capacitance.read_side(side)
+        assert f"v{pin}_c{index} {pin}_c{index} 0 pwl(0n 0 1n 0 1.1n 1.6 4n 1.6 4.1n 0)" in sources
+        for other, level in levels.items():
+            assert f"v{other}_c{index} {other}_c{index} 0 {1.6 * level:g}\n" in sources
+        assert len(sources.splitlines()) == 4
+        assert instance.startswith(f"xc{index} CLK_c{index} D_c{index} SCD_c{index} SCE_c{index} VGND")
+        seen.add((pin, side))
+    assert len(seen) == 32
+    assert ("SCD", "CLK=0 D=0 SCE=1") in seen and ("SCE", "CLK=1 D=1 SCD=1") in seen
 
 
-# One real run
+# Real runs
 
 @pytest.fixture(scope="module")
 def measured(flat, tmp_path_factory):
@@ -299,16 +463,51 @@ def measured(flat, tmp_path_factory):
     records = capacitance.measure("dlxtn_1", "tt", flat / "dlxtn_1.sp", build / "run" / "capacitance.dlxtn_1.tt",
                                   build / "cache", temps=(25.0,), pins=["D"])
     for record in records:
-        print(f"dlxtn_1 D at {record['temp']:g} C: rise {record['rise'] * 1e15:.4f} fF, "
+        print(f"dlxtn_1 D with {record['side']} at {record['temp']:g} C: rise {record['rise'] * 1e15:.4f} fF, "
               f"fall {record['fall'] * 1e15:.4f} fF")
     return records
 
 
-def test_real_run_of_one_pin(measured):
-    assert [(record["pin"], record["temp"]) for record in measured] == [("D", 25.0)]
-    record = measured[0]
-    assert 0.5e-15 < record["rise"] < 3e-15
-    assert record["fall"] == pytest.approx(record["rise"], rel=0.05)
+def test_real_run_of_one_pin_over_its_side_states(measured):
+    assert [(record["pin"], record["side"], record["temp"]) for record in measured] == [
+        ("D", "GATE_N=0", 25.0), ("D", "GATE_N=1", 25.0)]
+    for record in measured:
+        assert 0.5e-15 < record["rise"] < 3e-15
+        assert 0.5e-15 < record["fall"] < 3e-15
+
+    # Write the largest of the two side states
+    row = capacitance.largest(measured)[0]
+    print(row)
+    for edge in ("rise", "fall"):
+        assert row[edge] == max(record[edge] for record in measured)
+        assert row[f"least_{edge}"] == min(record[edge] for record in measured)
+        assert row[f"{edge}_side"] in ("GATE_N=0", "GATE_N=1")
+
+
+@pytest.fixture(scope="module")
+def scan_enable(flat, tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    records = capacitance.measure("sdfxtp_2", "tt", flat / "sdfxtp_2.sp", build / "run" / "capacitance.sdfxtp_2.tt",
+                                  build / "cache", temps=(25.0,), pins=["SCE"])
+    for record in records:
+        print(f"sdfxtp_2 SCE with {record['side']}: rise {record['rise'] * 1e15:.4f} fF, "
+              f"fall {record['fall'] * 1e15:.4f} fF")
+    return records
+
+
+def test_scan_enable_written_at_least_its_scan_data_high_value(scan_enable):
+    assert len(scan_enable) == 8
+    row = capacitance.largest(scan_enable)[0]
+    by_side = {record["side"]: record for record in scan_enable}
+    print(f"written rise {row['rise'] * 1e15:.4f} fF ({row['rise_side']}), "
+          f"fall {row['fall'] * 1e15:.4f} fF ({row['fall_side']})")
+
+    # Compare with SCD high and with every other input low
+    for edge in ("rise", "fall"):
+        assert row[edge] >= by_side["CLK=0 D=0 SCD=1"][edge]
+        assert row[edge] >= max(record[edge] for record in scan_enable if "SCD=1" in record["side"].split())
+        assert row[edge] > 1.1 * by_side["CLK=0 D=0 SCD=0"][edge]
+        assert "SCD=1" in row[f"{edge}_side"].split()
 
 
 def model_bin(device: str, width: float, length: float) -> dict[str, str]:
@@ -342,6 +541,8 @@ def test_hand_calculation_of_dlxtn_1_d(flat, measured):
     channel spends part of the swing in depletion, so the measured value is
     expected below the total (about 0.84 of it). The band 0.7 to 1.3 spans
     less than a factor of 2, so a doubled or halved measurement cannot pass.
+    The copy compared is the one with GATE_N high, because the latch is then
+    opaque and D drives nothing past those two gates.
     """
     devices = {device.name: device for device in capacitance.load_cell(flat / "dlxtn_1.sp", "dlxtn_1").devices}
     gates = sorted(name for name, device in devices.items() if device.nodes[1] == "D")
@@ -370,7 +571,10 @@ def test_hand_calculation_of_dlxtn_1_d(flat, measured):
         hand += part
 
     assert hand == pytest.approx(1.590e-15, rel=1e-3)
+    opaque = [record for record in measured if record["side"] == "GATE_N=1"]
+    assert len(opaque) == 1
     for edge in ("rise", "fall"):
-        ratio = measured[0][edge] / hand
-        print(f"D {edge}: measured {measured[0][edge] * 1e15:.4f} fF, hand {hand * 1e15:.4f} fF, ratio {ratio:.3f}")
+        ratio = opaque[0][edge] / hand
+        print(f"D {edge} with GATE_N=1: measured {opaque[0][edge] * 1e15:.4f} fF, hand {hand * 1e15:.4f} fF, "
+              f"ratio {ratio:.3f}")
         assert 0.7 <= ratio <= 1.3

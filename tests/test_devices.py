@@ -248,6 +248,49 @@ def test_rails_need_every_rail():
         devices.check_rails(rows, records)
 
 
+# Current balance at inner nodes
+
+def stack(drawn=2e-12, returned=2e-12, order=list):
+    """A pfet from VPWR and an nfet to VGND in series through the inner node mid."""
+    def device(name, model, drain, source, into_drain, into_source):
+        return {"cell": "sky130_fd_sc_hd__dlclkp_2", "corner": "tt", "when": "!CLK&!GATE&!GCLK", "temp": 25.0,
+                "choice": "lowest", "device": name, "model": model, "w": 0.42, "l": 0.15,
+                "nodes": {"drain": drain, "gate": "CLK", "source": source, "bulk": "VNB" if "nfet" in model else "VPB"},
+                "currents": {"drain": into_drain, "gate": 0.0, "source": into_source, "bulk": 0.0}}
+
+    rows = [device("XP", "sky130_fd_pr__pfet_01v8_hvt", "mid", "VPWR", -drawn, drawn),
+            device("XN", "sky130_fd_pr__nfet_01v8", "mid", "VGND", returned, -returned)]
+    return order(rows)
+
+
+PINS = ("VPWR", "VGND", "VPB", "VNB", "CLK", "GATE")
+
+
+@pytest.mark.parametrize("order", [list, lambda rows: rows[::-1]], ids=["listed", "reversed"])
+@pytest.mark.parametrize("returned, passes", [
+    # 1% of the larger current at mid plus 1 fA, either side of the bound
+    (2e-12, True),
+    (2e-12 * 1.0105, True),
+    (2e-12 * 1.0111, False),
+    (2e-12 * 0.9897, True),
+    (2e-12 * 0.9885, False),
+    (1e-12, False),
+])
+def test_inner_node_balance(order, returned, passes):
+    rows = stack(returned=returned, order=order)
+    if passes:
+        assert devices.check_nodes(rows, PINS) == 1
+    else:
+        with pytest.raises(SimulationError, match="into mid sum to"):
+            devices.check_nodes(rows, PINS)
+
+
+def test_dropped_device_fails():
+    rows = [row for row in stack() if row["device"] != "XN"]
+    with pytest.raises(SimulationError, match="into mid sum to -2.0000e-12 A"):
+        devices.check_nodes(rows, PINS)
+
+
 # Real run of dlclkp_2
 
 @pytest.fixture(scope="module")

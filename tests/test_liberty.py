@@ -35,9 +35,12 @@ def records(temp=25.0):
 def load_table(tmp_path, cell, temp=25.0):
     """Pin capacitances of 1.0, 1.1, ... fF on the rise and 0.1 fF less on the fall."""
     full = states.function(cell).full_name
-    rows = [{"cell": full, "corner": "tt", "temp": temp, "pin": pin, "rise": (1.0 + 0.1 * index) * 1e-15,
-             "fall": (0.9 + 0.1 * index) * 1e-15}
-            for index, pin in enumerate(states.function(cell).inputs)]
+    rows = []
+    for index, pin in enumerate(states.function(cell).inputs):
+        rise, fall = (1.0 + 0.1 * index) * 1e-15, (0.9 + 0.1 * index) * 1e-15
+        side = capacitance.side_name(capacitance.side_states(cell, pin)[0])
+        rows.append({"cell": full, "corner": "tt", "temp": temp, "pin": pin, "rise": rise, "fall": fall,
+                     "rise_side": side, "fall_side": side, "least_rise": rise, "least_fall": fall})
     path = tmp_path / f"{cell}.capacitance.csv"
     capacitance.write_csv(rows, path)
     return path

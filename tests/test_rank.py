@@ -67,6 +67,21 @@ def test_tie_at_bound(first, second, expected):
     assert rank.tied(second * PICO, first * PICO, VDD) is expected
 
 
+# Exactly on the bound in decimal: 2% of 100 pW, and 1 pA at 1.8 V, and 1e-7 of the bound past it
+@pytest.mark.parametrize("first, second, expected", [
+    (100.0, 98.0, True),
+    (1000.0, 980.0, True),
+    (10.0, 11.8, True),
+    (3.0, 4.8, True),
+    (100.0, 97.9999998, False),
+    (10.0, 11.80000018, False),
+], ids=["share_100", "share_1000", "floor_10", "floor_3", "share_past", "floor_past"])
+def test_tie_exactly_at_bound(first, second, expected):
+    print(f"{first} pW against {second} pW: tied {expected}")
+    assert rank.tied(first * PICO, second * PICO, VDD) is expected
+    assert rank.tied(second * PICO, first * PICO, VDD) is expected
+
+
 def test_floor_follows_supply():
     assert rank.tied(10.0 * PICO, 11.59 * PICO, 1.6)
     assert not rank.tied(10.0 * PICO, 11.61 * PICO, 1.6)
@@ -153,6 +168,16 @@ def test_flip_against_tie(second, flipped):
     print(f"cold lowest {rank.lowest(cold, VDD)}, hot lowest {rank.lowest(hot, VDD)}")
     assert rank.flips(cold, hot, VDD)["lowest"] is flipped
     assert rank.flips(hot, cold, VDD)["lowest"] is flipped
+
+
+def test_chained_tie_is_no_flip():
+    # B ties the lowest at both temperatures, so one state serves a cold and a hot sleep
+    # although A and C trade places
+    cold = pico({"A": 100.0, "B": 101.9, "C": 103.8})
+    hot = pico({"A": 103.8, "B": 101.9, "C": 100.0})
+    print(f"cold lowest {rank.lowest(cold, VDD)}, hot lowest {rank.lowest(hot, VDD)}")
+    assert rank.lowest(cold, VDD) == ["A", "B"] and rank.lowest(hot, VDD) == ["C", "B"]
+    assert rank.flips(cold, hot, VDD) == {"lowest": False, "highest": False}
 
 
 # Refused inputs

@@ -73,7 +73,7 @@ def test_opening(tmp_path):
 
 def test_flip_case(tmp_path):
     _, lines = written(tmp_path, [FLIP])
-    assert f"| {CELL} | tt | yes | yes |" in lines
+    assert f"| {CELL} | tt | yes | yes | resolved |" in lines
     start = lines.index(RANKING)
     assert len(table_rows(lines, RANKING)) == 2
     assert lines[start + 2:start + 4] == [
@@ -86,7 +86,7 @@ def test_tie_case(tmp_path):
     _, lines = written(tmp_path, [TIE])
 
     # 10.98 pW is within 1 pA at 1.8 V of 10.8 pW, and 275.4 pW within 2% of 279 pW
-    assert f"| {CELL} | tt | no | no |" in lines
+    assert f"| {CELL} | tt | no | no | resolved |" in lines
     start = lines.index(RANKING)
     assert len(table_rows(lines, RANKING)) == 2
     assert lines[start + 2:start + 4] == [
@@ -95,9 +95,16 @@ def test_tie_case(tmp_path):
     ]
 
 
+def test_order_within_a_tie_is_not_resolved(tmp_path):
+    # 12.0 pW is within 1.8 pW of 10.8 pW, so at 25 C every state ties the lowest and the highest
+    table = edited(tmp_path, TIE, "1.314000e-11", "1.200000e-11")
+    _, lines = written(tmp_path, [table])
+    assert f"| {CELL} | tt | no | no | 25 C |" in lines
+
+
 def test_lowest_flip_only(tmp_path):
     _, lines = written(tmp_path, [LOWEST_FLIP])
-    assert f"| {CELL} | tt | yes | no |" in lines
+    assert f"| {CELL} | tt | yes | no | resolved |" in lines
     start = lines.index(RANKING)
     assert lines[start + 2:start + 4] == [
         f"| 25 | `{LOW}` | 10.800 | `{HIGH}` | 21.600 | 15.600 |",
@@ -175,7 +182,7 @@ def test_one_plot_for_two_corners(tmp_path):
     ff_table = edited(tmp_path, FLIP, ",tt,", ",ff,", name="ff_dlclkp_2.csv")
     out, lines = written(tmp_path, [FLIP, ff_table])
     assert f"## {CELL} at tt" in lines and f"## {CELL} at ff" in lines
-    assert f"| {CELL} | ff | yes | yes |" in lines
+    assert f"| {CELL} | ff | yes | yes | resolved |" in lines
     assert lines.count("![Leakage power of dlclkp_2 by state at 25 and 125 C](dlclkp_2.png)") == 2
     png_size(out.parent / "dlclkp_2.png")
     assert sorted(path.name for path in out.parent.iterdir()) == ["dlclkp_2.png", "leakage.md"]

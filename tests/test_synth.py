@@ -81,27 +81,38 @@ def test_design_maps_onto_its_own_cell(mapped, design):
     assert mapped(design).counts.get(cell, 0) == BITS
 
 
-def test_scan_flops_take_scan_in_when_enabled(tmp_path):
-    map_design("reg_scan", SAMPLES / "jolk__tt_125C_1v80.lib", tmp_path)
-    module = json.loads((tmp_path / "netlist.json").read_text())["modules"]["reg_scan"]
+# Pins of each written cell, by bit, as the design's nets
+CONNECTIONS = {
+    "reg_reset": lambda bit: {"CLK": "clk", "D": f"d[{bit}]", "RESET_B": "reset_n"},
+    "reg_enable": lambda bit: {"CLK": "clk", "D": f"d[{bit}]", "DE": "enable"},
+    "reg_scan": lambda bit: {"CLK": "clk", "D": f"d[{bit}]", "SCD": "scan_in" if bit == 0 else f"q[{bit - 1}]",
+                             "SCE": "scan_enable"},
+    "latch_low": lambda bit: {"D": f"d[{bit}]", "GATE_N": "gate_n"},
+}
+
+
+@pytest.mark.parametrize("design", DESIGNS)
+def test_storage_pins_keep_their_sense(tmp_path, design):
+    corner, cell = DESIGNS[design]
+    map_design(design, SAMPLES / f"jolk__{corner}.lib", tmp_path)
+    module = json.loads((tmp_path / "netlist.json").read_text())["modules"][design]
     names = {}
     for name, net in module["netnames"].items():
         for index, bit in enumerate(net["bits"]):
             names.setdefault(bit, name if len(net["bits"]) == 1 else f"{name}[{index}]")
 
-    # Check that each flop loads d on its D pin and the previous bit on SCD, so the mux sense is kept
+    # Check that each bit's data, clock, enable, reset and scan pins reach the design's own nets
+    # with no inverter between, so that a swapped mux input or an inverted enable is seen
     flops = {}
-    for cell in module["cells"].values():
-        if cell["type"] == SDFXTP:
-            pins = {pin: names[bits[0]] for pin, bits in cell["connections"].items()}
+    for instance in module["cells"].values():
+        if instance["type"] == cell:
+            pins = {pin: names[bits[0]] for pin, bits in instance["connections"].items()}
             print(pins)
             flops[pins["Q"]] = pins
     assert sorted(flops) == [f"q[{bit}]" for bit in range(BITS)]
     for bit in range(BITS):
-        pins = flops[f"q[{bit}]"]
-        assert pins["D"] == f"d[{bit}]"
-        assert pins["SCD"] == ("scan_in" if bit == 0 else f"q[{bit - 1}]")
-        assert pins["SCE"] == "scan_enable" and pins["CLK"] == "clk"
+        wanted = CONNECTIONS[design](bit)
+        assert {pin: flops[f"q[{bit}]"][pin] for pin in wanted} == wanted
 
 
 # Checker on a mapped netlist

@@ -18,7 +18,7 @@ make test    # runs the tests
 | file | contents |
 |---|---|
 | `build/leakage/tt/CELL.csv` | rail and input currents and total power of every state at every temperature |
-| `build/capacitance/tt/CELL.csv` | rise and fall capacitance of every input at -40, 25 and 125 C |
+| `build/capacitance/tt/CELL.csv` | largest and least rise and fall capacitance of every input over its side states at -40, 25 and 125 C |
 | `build/devices/tt/CELL.csv` | terminal currents of every transistor in the lowest and highest state at 25 and 125 C |
 | `build/lib/jolk__tt_n40C_1v80.lib` and the 25 C and 125 C libraries | Liberty, merged from one fragment per cell and corner |
 | `build/report/leakage.md` and `build/report/CELL.png` | every state by rail, the lowest and highest state at each temperature with ties, the flip flag, the dominant devices, and a plot of every state at 25 and 125 C |
@@ -52,11 +52,11 @@ An operating point is accepted only when Newton converged without gmin or source
 
 The value written under `related_pg_pin : "VPWR"` is the power of all sources, the nwell (VPB) current included, because OpenSTA leaves out leakage booked to a pin of `pg_type` nwell. `cell_leakage_power` is the mean of the written states.
 
-Input pin capacitance is measured by charge over swing. A transient ramps each input from rail to rail and back in 0.1 ns, with the other inputs held at fixed levels (clock low, data and enables low, active-low reset and gate inactive, and a mux input with its own branch selected). The charge delivered by the pin's source over each edge and its settling, divided by the supply, gives the rise and fall capacitance. The Liberty carries both, and their mean as `capacitance`.
+Input pin capacitance is measured by charge over swing. A transient ramps each input from rail to rail and back in 0.1 ns under every combination of levels on the other inputs of its cell, each combination in its own copy of the cell within one ngspice session. The charge delivered by the pin's source over each edge and its settling, divided by the supply, gives the rise and fall capacitance. The Liberty carries the largest rise and the largest fall over those side states, and their mean as `capacitance`. The capacitance table names the side state that gave each value and gives the least value, so that you can see the spread.
 
-The device currents of each cell's lowest and highest state at 25 and 125 C come from ngspice's BSIM4 values, from the same nodesets as the leakage loop. The currents of all devices are summed onto the rails and must agree with the loop's rail currents of the same state within 1% plus 1 fA, so that a device table cannot drift from the leakage it explains.
+The device currents of each cell's lowest and highest state at 25 and 125 C come from ngspice's BSIM4 values, from the same nodesets as the leakage loop. The currents of all devices are summed onto the rails and must agree with the loop's rail currents of the same state within 1% plus 1 fA, and they must balance at every inner node within 1% of the largest device current there plus 1 fA. With a single device removed from the tables of this build, these checks stopped every removal except those of devices carrying at most 0.17% of the state's power.
 
-Two states whose powers differ by no more than 2% of the larger, or by 1 pA times the supply, are a tie. The report names tied states together, and flags a cell whose set of tied lowest (or highest) states at 25 C shares no state with that at 125 C.
+Two states whose powers differ by no more than 2% of the larger, or by 1 pA times the supply, are a tie. The report names tied states together, and flags a cell whose set of tied lowest (or highest) states at 25 C shares no state with that at 125 C. A cell whose order reverses while one state stays within a tie of the lowest at both temperatures is therefore not flagged, because that one state serves a cold and a hot sleep alike. At tt the 1 pA floor is 1.8 pW, more than the whole spread of dlclkp_2 at 25 C, so every state of that cell ties there.
 
 Results are cached in `build/cache/` by the SHA-256 of the rendered deck, the ngspice version and every file that the deck reads through `.lib` and `.include`. Only the ngspice log is cached, so every check and sum runs again on a cached result. A cache file that cannot be read is an error.
 
@@ -67,7 +67,7 @@ Results are cached in `build/cache/` by the SHA-256 of the rendered deck, the ng
 | `when` consistency (`make check-when`) | every written cell and corner | every written `when` string is reachable under the cell's function and carries the loop's measurement |
 | kit comparison (`jolk compare`) | tt_025C_1v80 | median error of the written states at most 50% |
 | `when` replay (`scripts/replay.py`, a `signoff` bench) | every state of the six cells at tt 25 and 125 C | each state within 2% or 1 pA of a direct run, whichever is larger |
-| device sums (`jolk devices`) | lowest and highest state of every cell at tt 25 and 125 C | the devices' currents summed onto each rail within 1% plus 1 fA of the loop |
+| device sums (`jolk devices`) | lowest and highest state of every cell at tt 25 and 125 C | the devices' currents summed onto each rail within 1% plus 1 fA of the loop, and balanced at every inner node |
 | Yosys mapping (`make map`, `tests/test_synth.py`) | flops at tt_n40C_1v80 and tt_125C_1v80, the latch at tt_025C_1v80 | every flop and latch maps to a written cell: reset register to dfrtp_4, enable register to edfxtp_1, scan register to sdfxtp_2, latch to dlxtn_1 |
 | corner coverage (`make corners`) | every corner of `signoff/jolk.limits.toml` | a lib, or a `plan:corner` row on `signoff/pending` |
 

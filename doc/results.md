@@ -79,18 +79,29 @@ In every lowest and highest state of the six cells at 25 C, the nwell (VPB) carr
 
 ## Pin capacitance
 
-Rise and fall capacitance by charge over swing at tt, 25 C, in fF. The Liberty's `capacitance` is their mean.
+Rise and fall capacitance by charge over swing at tt, 25 C, in fF, each the largest over every combination of the other inputs (side state in parentheses where the spread shows at three digits), with the least over those side states. The Liberty's `capacitance` is the mean of the largest rise and fall. These values come from `jolk capacitance` runs of the six cells on 2026-12-20 in the working tree of issue 3, after the review of commit dc1a089, and were written again by the later CI run named at the top of this page.
 
-| cell | pin: rise/fall |
-|---|---|
-| dfrtp_4 | CLK 1.331/1.331, D 1.090/1.090, RESET_B 1.913/1.875 |
-| dlclkp_2 | CLK 2.512/2.494, GATE 1.292/1.275 |
-| sdfxtp_2 | CLK 1.331/1.331, D 1.331/1.331, SCD 1.293/1.276, SCE 2.246/2.283 |
-| edfxtp_1 | CLK 1.331/1.331, D 1.331/1.331, DE 2.499/2.489 |
-| dlxtn_1 | D 1.329/1.331, GATE_N 1.332/1.331 |
-| sdlclkp_1 | CLK 2.512/2.494, GATE 1.331/1.331, SCE 1.313/1.313 |
+| cell | pin | rise | fall | least rise / fall |
+|---|---|---|---|---|
+| dfrtp_4 | CLK | 1.331 | 1.331 | 1.330 / 1.331 |
+| dfrtp_4 | D | 1.090 | 1.090 | 1.090 / 1.090 |
+| dfrtp_4 | RESET_B | 1.914 (CLK=1 D=0) | 1.877 (CLK=0 D=1) | 1.904 / 1.875 |
+| dlclkp_2 | CLK | 2.644 (GATE=1) | 2.626 (GATE=1) | 2.512 / 2.494 |
+| dlclkp_2 | GATE | 1.292 (CLK=0) | 1.275 (CLK=0) | 1.165 / 1.146 |
+| sdfxtp_2 | CLK | 1.331 | 1.331 | 1.331 / 1.331 |
+| sdfxtp_2 | D | 1.331 (CLK=0 SCD=0 SCE=0) | 1.331 (CLK=1 SCD=1 SCE=0) | 0.827 / 0.806 |
+| sdfxtp_2 | SCD | 1.293 (CLK=0 D=0 SCE=1) | 1.276 (CLK=1 D=0 SCE=1) | 1.166 / 1.147 |
+| sdfxtp_2 | SCE | 2.641 (CLK=1 D=0 SCD=1) | 2.645 (CLK=1 D=0 SCD=1) | 2.126 / 2.163 |
+| edfxtp_1 | CLK | 1.331 | 1.331 | 1.331 / 1.331 |
+| edfxtp_1 | D | 1.331 (CLK=1 DE=1) | 1.331 (CLK=0 DE=1) | 0.901 / 0.793 |
+| edfxtp_1 | DE | 2.622 (CLK=0 D=1) | 2.607 (CLK=0 D=1) | 2.494 / 2.489 |
+| dlxtn_1 | D | 1.329 | 1.331 | 1.329 / 1.331 |
+| dlxtn_1 | GATE_N | 1.332 | 1.331 | 1.331 / 1.331 |
+| sdlclkp_1 | CLK | 2.644 (GATE=1 SCE=1) | 2.626 (GATE=1 SCE=0) | 2.512 / 2.494 |
+| sdlclkp_1 | GATE | 1.331 (CLK=1 SCE=0) | 1.331 (CLK=0 SCE=0) | 0.828 / 0.825 |
+| sdlclkp_1 | SCE | 1.313 (CLK=0 GATE=0) | 1.313 (CLK=1 GATE=0) | 1.166 / 1.165 |
 
-The hand calculation in `tests/test_capacitance.py` gives 1.590 fF for dlxtn_1 D, from the gate area and oxide thickness of X7 and X15 and the kit's overlap capacitances, against 1.329 fF measured (ratio 0.84). `signoff` re-simulated every pin of the six cells within its factor of 1.35 (98 of 98 arcs items).
+The least values are those of a mux input whose branch is not selected (sdfxtp_2 D with SCE high, edfxtp_1 D with DE low, sdlclkp_1 GATE with SCE high). The hand calculation in `tests/test_capacitance.py` gives 1.590 fF for dlxtn_1 D, from the gate area and oxide thickness of X7 and X15 and the kit's overlap capacitances, against 1.329 fF measured with GATE_N high (ratio 0.84). `signoff` re-simulated every pin of the six cells within its factor of 1.35 (98 of 98 arcs items).
 
 ## Yosys mapping
 
