@@ -1,6 +1,6 @@
 # Results
 
-The figures of the two first cells on this page come from one run of `.ci/run` on a clean clone of commit 7312e74, on 2026-12-19, on this machine (8 cores, ngspice 45, sky130A models from `libs.tech/combined/sky130.lib.spice`, section `tt`), unless their row names another run. The figures of the four later cells (sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1), and the pin capacitances, device shares, ranking and mapping of all six, come from `.ci/run` on a clean clone of commit dc1a089 on 2026-12-20 (the CI run of issue 3). The leakage tables are copied from `build/report/leakage.md`, which `make` wrote in those runs (generator: `jolk report`). An earlier run of commit af76813 wrote the same tables of the first two cells to the last digit, and the run of dc1a089 wrote them again unchanged.
+The figures of the two first cells on this page come from one run of `.ci/run` on a clean clone of commit 7312e74, on 2026-12-19, on this machine (8 cores, ngspice 45, sky130A models from `libs.tech/combined/sky130.lib.spice`, section `tt`), unless their row names another run. The figures of the four later cells (sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1), and the pin capacitances, device shares, ranking and mapping of all six, come from `.ci/run` on a clean clone of commit 0b02295 on 2026-12-20. The leakage tables are copied from `build/report/leakage.md`, which `make` wrote in those runs (generator: `jolk report`). An earlier run of commit af76813 wrote the same tables of the first two cells to the last digit, and the runs of dc1a089 and 0b02295 wrote them again unchanged.
 
 ## Run times
 
@@ -14,10 +14,11 @@ The figures of the two first cells on this page come from one run of `.ci/run` o
 | whole `.ci/run`, limited to 2 cores with `taskset -c 0,1` | 216 s | a clean clone of commit 89632de, run while other jobs used the remaining cores |
 | whole `.ci/run`, seven faults | 340 s | a clean clone of commit 1e76796 on 2026-12-20, 8 cores: `make test` 399 tests in 49 s, `make` 66 s, `signoff run` 174 s of which 171 s for the seven faults side by side |
 | whole `.ci/run`, seven faults, limited to 2 cores with `taskset -c 0,1` | 450 s | a clean clone of commit 1e76796 on 2026-12-20: `make test` 399 tests in 61 s, `make` 89 s, `signoff run` 259 s of which 230 s for the faults |
+| whole `.ci/run`, six cells, eight faults | 700 s | a clean clone of commit 0b02295 on 2026-12-20, 8 cores: `make test` 760 tests in 198 s (246 s with the virtual environment), `make -j8` 161 s, `signoff run` 293 s of which 79 s for the six replay rows and 213 s for the eight faults side by side |
+| whole `.ci/run`, six cells, eight faults, limited to 2 cores with `taskset -c 0,1` | 1462 s | a clean clone of commit 0b02295 on 2026-12-20: `make test` 760 tests in 184 s (240 s with the virtual environment), `make -j2` 425 s, `signoff run` 798 s of which 186 s for the replay rows and 603 s for the eight faults |
+| whole `.ci/run`, six cells, eight faults, serial `make` | 1562 s | a clean clone of commit dc1a089 on 2026-12-20, 8 cores shared with a review build running `make` at the same time: `make test` 699 tests in 188 s, `make` (serial) 712 s, `signoff run` 606 s of which 105 s for the six replay rows and 499 s for the eight faults side by side |
 
-| whole `.ci/run`, six cells, eight faults | 1562 s | a clean clone of commit dc1a089 on 2026-12-20, 8 cores shared with a review build running `make` at the same time: `make test` 699 tests in 188 s, `make` (serial) 712 s, `signoff run` 606 s of which 105 s for the six replay rows and 499 s for the eight faults side by side |
-
-The design review of the per-state preparation measured 106 s for the preparation transients of all six cells at tt (sdfxtp_2 alone 53 s and 0.95 GB), of which four cells are not built yet.
+The design review of the per-state preparation measured 106 s for the preparation transients of all six cells at tt (sdfxtp_2 alone 53 s and 0.95 GB). Run alone on 2026-12-20, the preparation and leakage loop of sdfxtp_2 took 105 s together, edfxtp_1 47 s, sdlclkp_1 23 s and dlxtn_1 15 s.
 
 The runs of 2026-12-20 were slower per simulation than those of 2026-12-19 on a host of the same kind. The preparation test of dfrtp_4 (`test_prepare_holds_a_stored_one`) alone took 39 s in a separate `make test` that day, with no other job running. The three faults added that day run only a test file each and ended within 25 s of the start of the faults check. The longest fault at 8 cores, `pulldown_length_doubled`, took 166 s to rebuild the netlists and leakage tables and run its replay row.
 
@@ -40,7 +41,7 @@ Power is the power of all sources, VPB included, in pW.
 
 dfrtp_4's lowest state changes from `RESET_B&CLK&!D&Q` at 25 C to `RESET_B&!CLK&D&Q` at 125 C. dlclkp_2 is lowest with CLK low and GATE low at every temperature. At 25 C the nwell (VPB) source carries 91 to 99% of each state's power, and at 125 C only 3.5 to 6.2%, the rest flowing from VPWR to VGND.
 
-The four later cells, from the run of commit dc1a089. Tied states are listed together (within 2% or 1.8 pW, whichever is larger), least or greatest first, and the report gives each one's power. A flip means that the tied lowest (or highest) states at 25 C share no state with those at 125 C.
+The four later cells, from the run of commit 0b02295. Tied states are listed together (within 2% or 1.8 pW, whichever is larger), least or greatest first, and the report gives each one's power. A flip means that the tied lowest (or highest) states at 25 C share no state with those at 125 C.
 
 | cell | T (C) | lowest state | power | highest state | power |
 |---|---|---|---|---|---|
@@ -53,16 +54,16 @@ The four later cells, from the run of commit dc1a089. Tied states are listed tog
 | sdlclkp_1 | 25 | `!CLK&!GATE&!GCLK&!SCE` and two tied | 8.416 | `CLK&GATE&GCLK&!SCE`, `CLK&GATE&GCLK&SCE` | 19.276, 19.273 |
 | sdlclkp_1 | 125 | `!CLK&GATE&!GCLK&SCE` | 214.750 | `CLK&!GATE&GCLK&!SCE` | 362.589 |
 
-| cell | lowest state flips | highest state flips |
-|---|---|---|
-| dfrtp_4 | yes | no |
-| dlclkp_2 | no | no |
-| sdfxtp_2 | no | yes |
-| edfxtp_1 | yes | yes |
-| dlxtn_1 | yes | no |
-| sdlclkp_1 | yes | yes |
+| cell | lowest state flips | highest state flips | not resolved at |
+|---|---|---|---|
+| dfrtp_4 | yes | no | |
+| dlclkp_2 | no | no | 25 C |
+| sdfxtp_2 | no | yes | |
+| edfxtp_1 | yes | yes | |
+| dlxtn_1 | yes | no | |
+| sdlclkp_1 | yes | yes | |
 
-Under the tie rule every state of dlclkp_2 ties at 25 C, so it cannot flip. dlxtn_1 is cheapest holding Q high at 25 C and holding Q low at 125 C, with GATE_N high and D low in both.
+Under the tie rule every state of dlclkp_2 ties at 25 C, so its order there is not resolved and it cannot flip. dlxtn_1 is cheapest holding Q high at 25 C and holding Q low at 125 C, with GATE_N high and D low in both.
 
 ## Dominant devices
 
@@ -79,7 +80,7 @@ In every lowest and highest state of the six cells at 25 C, the nwell (VPB) carr
 
 ## Pin capacitance
 
-Rise and fall capacitance by charge over swing at tt, 25 C, in fF, each the largest over every combination of the other inputs (side state in parentheses where the spread shows at three digits), with the least over those side states. The Liberty's `capacitance` is the mean of the largest rise and fall. These values come from `jolk capacitance` runs of the six cells on 2026-12-20 in the working tree of issue 3, after the review of commit dc1a089, and were written again by the later CI run named at the top of this page.
+Rise and fall capacitance by charge over swing at tt, 25 C, in fF, each the largest over every combination of the other inputs (side state in parentheses where the spread shows at three digits), with the least over those side states. The Liberty's `capacitance` is the mean of the largest rise and fall. These values come from the run of commit 0b02295.
 
 | cell | pin | rise | fall | least rise / fall |
 |---|---|---|---|---|
@@ -117,12 +118,12 @@ The least values are those of a mux input whose branch is not selected (sdfxtp_2
 | check | result |
 |---|---|
 | `when` consistency | passed at tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80 |
-| kit comparison at tt_025C_1v80 | left out of that corner: dfrtp_4 (median 115.1%), sdfxtp_2 (85.8%) and edfxtp_1 (57.1%); written: dlclkp_2 (27.3%), dlxtn_1 (26.4%) and sdlclkp_1 (43.0%); gate median over the written states 35.6% (run of dc1a089) |
-| kit comparison at tt_100C_1v80 (report only) | medians 96.5 to 97.8% for all six cells (run of dc1a089); the kit's 100 C values are a median of 44 times the models' for the first two cells (19 to 58) |
-| `when` replay, tt 25 and 125 C, every state (run of dc1a089) | largest distance as a share of the bound: dlclkp_2 0.0003, dfrtp_4 0.0007, sdfxtp_2 0.0019, edfxtp_1 0.0009, dlxtn_1 0.0003, sdlclkp_1 0.0008 |
-| device sums against the loop (run of dc1a089) | every lowest and highest state of the six cells at 25 and 125 C within 1% plus 1 fA per pin |
+| kit comparison at tt_025C_1v80 | left out of that corner: dfrtp_4 (median 115.1%), sdfxtp_2 (85.8%) and edfxtp_1 (57.1%); written: dlclkp_2 (27.3%), dlxtn_1 (26.4%) and sdlclkp_1 (43.0%); gate median over the written states 35.6% (runs of dc1a089 and 0b02295) |
+| kit comparison at tt_100C_1v80 (report only) | medians 96.5 to 97.8% for all six cells (runs of dc1a089 and 0b02295); the kit's 100 C values are a median of 44 times the models' for the first two cells (19 to 58) |
+| `when` replay, tt 25 and 125 C, every state (runs of dc1a089 and 0b02295) | largest distance as a share of the bound: dlclkp_2 0.0003, dfrtp_4 0.0007, sdfxtp_2 0.0019, edfxtp_1 0.0009, dlxtn_1 0.0003, sdlclkp_1 0.0008 |
+| device sums against the loop (run of 0b02295) | every lowest and highest state of the six cells at 25 and 125 C within 1% plus 1 fA per pin, and balanced at every inner node |
 | `signoff` leakage re-simulation | 18 of 18 items within its factor of 1.35; every state it ran agreed within 0.1% at gmin 1e-15 |
-| faults | 4 of 4 caught (table below); 7 of 7 in the runs of commit 1e76796; 8 of 8 in the run of dc1a089 |
+| faults | 4 of 4 caught (table below); 7 of 7 in the runs of commit 1e76796; 8 of 8 in the runs of dc1a089 and 0b02295 |
 
 | fault | caught by | figure |
 |---|---|---|
@@ -133,7 +134,7 @@ The least values are those of a mux input whose branch is not selected (sdfxtp_2
 | replay table drives RESET_B at level 2 in `RESET_B&!CLK&D&!Q` (commit 1e76796) | `tests/test_replay.py` | the table check stops the bench before it simulates |
 | preparation clock starts its pulses from 1.0 V (commit 1e76796) | `tests/test_prepare.py` | the preparation refuses the write wave, whose points lie off the rails |
 | a state exactly 50% from the kit counted as a miss (commit 1e76796) | `tests/test_compare.py` | `test_state_exactly_at_limit_is_no_miss` fails |
-| the state chooser returns the maximum (commit dc1a089) | `tests/test_rank.py` | `test_lowest_of_unequal_powers[reversed]` and 18 more fail |
+| the state chooser returns the maximum (commit 0b02295) | `tests/test_rank.py` | `test_lowest_of_unequal_powers[reversed]` and 19 more of its 72 cases fail |
 
 ## Leakage of every state
 
