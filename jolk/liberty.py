@@ -118,6 +118,11 @@ def write_fragment(cell: str, corner: str, table: Path, loads: Path, out: Path, 
                        f"shipped leakage is {dropped[full]:.1f}% */\n")
         return
     records = leakage.read_csv(table)
-    temp = kit.parse_liberty_corner(corner)[1]
+    process, temp, _ = kit.parse_liberty_corner(corner)
+
+    # Refuse a capacitance table of another cell or process corner
+    for row in capacitance.read_csv(loads):
+        if row["cell"] != full or row["corner"] != process:
+            raise ngspice.SimulationError(f"{loads}: holds {row['cell']} at {row['corner']}, not {full} at {process}")
     capacitances = capacitance.pin_values(loads, temp)
     out.write_text(fragment(cell, corner, records, f"{table.as_posix()} and {loads.as_posix()}", capacitances))

@@ -123,6 +123,20 @@ def test_pin_capacitance_in_picofarads(tmp_path):
     assert pins["GCLK"]["capacitance"] is None and pins["M0"]["capacitance"] is None
 
 
+@pytest.mark.parametrize("cell, corner, problem", [
+    ("dlxtn_1", "tt", "holds sky130_fd_sc_hd__dlxtn_1 at tt, not sky130_fd_sc_hd__dlclkp_2 at tt"),
+    ("dlclkp_2", "ff", "holds sky130_fd_sc_hd__dlclkp_2 at ff, not sky130_fd_sc_hd__dlclkp_2 at tt"),
+], ids=["other_cell", "other_corner"])
+def test_capacitance_of_another_cell_or_corner_raises(tmp_path, cell, corner, problem):
+    print(f"a capacitance table of {cell} at {corner} for dlclkp_2 at tt")
+    table = tmp_path / "dlclkp_2.csv"
+    leakage.write_csv(records(), table)
+    loads = load_table(tmp_path, cell)
+    loads.write_text(loads.read_text().replace(",tt,", f",{corner},"))
+    with pytest.raises(SimulationError, match=problem):
+        liberty.write_fragment("dlclkp_2", CORNER, table, loads, tmp_path / "out.lib", {})
+
+
 def test_missing_pin_capacitance_raises(tmp_path):
     print("a capacitance table without the 25 C rows")
     table = tmp_path / "dlclkp_2.csv"
