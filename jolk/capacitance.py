@@ -6,28 +6,9 @@ import math
 import re
 from pathlib import Path
 
-from jolk import kit, netlist, ngspice
+from jolk import kit, netlist, ngspice, states
+from jolk.leakage import RAILS
 from jolk.ngspice import SimulationError
-
-RAILS = ("VPWR", "VGND", "VPB", "VNB")
-
-# Inputs in the kit's port order
-INPUTS = {
-    "sky130_fd_sc_hd__dfrtp_4": ("CLK", "D", "RESET_B"),
-    "sky130_fd_sc_hd__dlclkp_2": ("CLK", "GATE"),
-    "sky130_fd_sc_hd__sdfxtp_2": ("CLK", "D", "SCD", "SCE"),
-    "sky130_fd_sc_hd__edfxtp_1": ("CLK", "D", "DE"),
-    "sky130_fd_sc_hd__dlxtn_1": ("D", "GATE_N"),
-    "sky130_fd_sc_hd__sdlclkp_1": ("CLK", "GATE", "SCE"),
-}
-OUTPUTS = {
-    "sky130_fd_sc_hd__dfrtp_4": ("Q",),
-    "sky130_fd_sc_hd__dlclkp_2": ("GCLK",),
-    "sky130_fd_sc_hd__sdfxtp_2": ("Q",),
-    "sky130_fd_sc_hd__edfxtp_1": ("Q",),
-    "sky130_fd_sc_hd__dlxtn_1": ("Q",),
-    "sky130_fd_sc_hd__sdlclkp_1": ("GCLK",),
-}
 
 # Ramp of the pin under test, and the windows integrated after each edge
 EDGE_NS = 0.1
@@ -55,11 +36,16 @@ class CapacitanceError(SimulationError):
     pass
 
 
+def function(cell: str) -> states.CellFunction:
+    try:
+        return states.function(cell)
+    except states.StateError:
+        raise CapacitanceError(f"no input list for {netlist.full_name(cell)}") from None
+
+
 def inputs(cell: str) -> list[str]:
-    full = netlist.full_name(cell)
-    if full not in INPUTS:
-        raise CapacitanceError(f"no input list for {full}")
-    return list(INPUTS[full])
+    """The cell's inputs in the kit's port order, which lists them alphabetically."""
+    return sorted(function(cell).inputs)
 
 
 def side_states(cell: str, pin: str) -> list[dict[str, int]]:
@@ -67,7 +53,7 @@ def side_states(cell: str, pin: str) -> list[dict[str, int]]:
     full = netlist.full_name(cell)
     if pin not in inputs(full):
         raise CapacitanceError(f"{full} has no input {pin}")
-    others = [other for other in INPUTS[full] if other != pin]
+    others = [other for other in inputs(full) if other != pin]
     return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
 
 
@@ -101,7 +87,7 @@ def load_cell(path: Path, cell: str) -> netlist.Subckt:
     if full not in library:
         raise CapacitanceError(f"{path} holds no subcircuit {full}")
     subckt = library[full]
-    expected = set(RAILS) | set(wanted) | set(OUTPUTS[full])
+    expected = set(RAILS) | set(wanted) | set(function(full).outputs)
     if set(subckt.ports) != expected or len(subckt.ports) != len(expected):
         raise CapacitanceError(f"{full}: ports {' '.join(subckt.ports)} are not {' '.join(sorted(expected))}")
     return subckt

@@ -29,13 +29,6 @@ COLUMNS = (["cell", "corner", "when", "temp_C", "choice", "device", "model", "W_
            + [f"I_{name}_A" for name in CURRENTS])
 
 
-def finite(text: str) -> float:
-    value = float(text)
-    if not math.isfinite(value):
-        raise ValueError(text)
-    return value
-
-
 def polarity(model: str) -> int:
     if "nfet" in model:
         return 1
@@ -111,34 +104,21 @@ def measure(job: leakage.Job, nodesets: dict, runs: list[dict]) -> list[dict]:
     """Terminal currents of every transistor in each run, one operating point per run."""
     function = job.function
     subckt = leakage.load_cell(job.netlist, job.cell)
-    nodes = leakage.inner_nodes(subckt)
     table = {state.when: state for state in states.states(job.cell)}
-
-    parameters = {node: f"n{index}" for index, node in enumerate(nodes + list(function.outputs))}
-    probe_of = {node: f"xdut.{node}" for node in nodes}
-    probe_of.update({pin: pin for pin in function.outputs})
-    node_rows = [{"param": parameters[node], "probe": probe_of[node]} for node in parameters]
+    parameters, probe_of, node_rows = leakage.nodeset_parameters(subckt, function)
 
     # Group the runs by state, temperatures rising as in the loop
     order = []
     for run in runs:
         if run["when"] not in table:
             raise SimulationError(f"{job.cell}: {run['when']} is not a state of the cell")
-        if run["when"] not in nodesets:
-            raise SimulationError(f"{job.cell} {job.corner}: no nodeset table for {run['when']}")
         if run["when"] not in order:
             order.append(run["when"])
     groups = []
     for index, when in enumerate(order):
-        state = table[when]
-        groups.append({
-            "index": index,
-            "label": when,
-            "nodeset": [{"param": parameters[node], "value": f"{nodesets[when][node]:.9g}"}
-                        for node in parameters],
-            "sources": [(pin, f"{job.vdd * level:g}") for pin, level in state.inputs.items()],
-            "temps": [f"{temp:g}" for temp in sorted({run["temp"] for run in runs if run["when"] == when})],
-        })
+        group = leakage.state_group(job, index, table[when], nodesets, parameters)
+        group["temps"] = [f"{temp:g}" for temp in sorted({run["temp"] for run in runs if run["when"] == when})]
+        groups.append(group)
 
     # Refuse any device that is not a four-terminal transistor
     devices = subckt.devices
@@ -237,15 +217,15 @@ def read_csv(path: Path) -> list[dict]:
                     "cell": row["cell"],
                     "corner": row["corner"],
                     "when": row["when"],
-                    "temp": finite(row["temp_C"]),
+                    "temp": leakage.finite(row["temp_C"]),
                     "choice": row["choice"],
                     "device": row["device"],
                     "model": row["model"],
-                    "w": finite(row["W_um"]),
-                    "l": finite(row["L_um"]),
+                    "w": leakage.finite(row["W_um"]),
+                    "l": leakage.finite(row["L_um"]),
                     "nodes": {name: row[name] for name in TERMINALS},
-                    "volts": {name: finite(row[f"V_{name}_V"]) for name in TERMINALS},
-                    "currents": {name: finite(row[f"I_{name}_A"]) for name in CURRENTS},
+                    "volts": {name: leakage.finite(row[f"V_{name}_V"]) for name in TERMINALS},
+                    "currents": {name: leakage.finite(row[f"I_{name}_A"]) for name in CURRENTS},
                 })
             except ValueError:
                 raise SimulationError(f"{path}:{number}: cannot read the row") from None

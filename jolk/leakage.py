@@ -191,30 +191,38 @@ def source_power(currents: dict, voltages: dict) -> float:
     return sum(voltages[name] * currents[name] for name in currents)
 
 
-def measure(job: Job, nodesets: dict, temps=kit.TEMPS) -> list[dict]:
-    """Rail and input currents of every state at every temperature, in one session."""
-    function = job.function
-    subckt = load_cell(job.netlist, job.cell)
+def nodeset_parameters(subckt: netlist.Subckt, function: states.CellFunction) -> tuple[dict, dict, list[dict]]:
+    """A deck parameter and a probe for every inner node and output, and the deck's nodeset rows."""
     nodes = inner_nodes(subckt)
-    sources = list(RAILS) + list(function.inputs)
-
     parameters = {node: f"n{index}" for index, node in enumerate(nodes + list(function.outputs))}
     probe_of = {node: f"xdut.{node}" for node in nodes}
     probe_of.update({pin: pin for pin in function.outputs})
     node_rows = [{"param": parameters[node], "probe": probe_of[node]} for node in parameters]
+    return parameters, probe_of, node_rows
+
+
+def state_group(job: Job, index: int, state: states.State, nodesets: dict, parameters: dict) -> dict:
+    """One state's nodeset values and input levels, as the deck's control loop sets them."""
+    if state.when not in nodesets:
+        raise SimulationError(f"{job.cell} {job.corner}: no nodeset table for {state.when}")
+    return {
+        "index": index,
+        "label": state.when,
+        "nodeset": [{"param": parameters[node], "value": f"{nodesets[state.when][node]:.9g}"}
+                    for node in parameters],
+        "sources": [(pin, f"{job.vdd * level:g}") for pin, level in state.inputs.items()],
+    }
+
+
+def measure(job: Job, nodesets: dict, temps=kit.TEMPS) -> list[dict]:
+    """Rail and input currents of every state at every temperature, in one session."""
+    function = job.function
+    subckt = load_cell(job.netlist, job.cell)
+    sources = list(RAILS) + list(function.inputs)
+    parameters, probe_of, node_rows = nodeset_parameters(subckt, function)
 
     table = states.states(job.cell)
-    groups = []
-    for index, state in enumerate(table):
-        if state.when not in nodesets:
-            raise SimulationError(f"{job.cell} {job.corner}: no nodeset table for {state.when}")
-        groups.append({
-            "index": index,
-            "label": state.when,
-            "nodeset": [{"param": parameters[node], "value": f"{nodesets[state.when][node]:.9g}"}
-                        for node in parameters],
-            "sources": [(pin, f"{job.vdd * level:g}") for pin, level in state.inputs.items()],
-        })
+    groups = [state_group(job, index, state, nodesets, parameters) for index, state in enumerate(table)]
 
     stored_nodes = list(function.stored_nodes)
     current_names = [f"i(v{name})" for name in sources]

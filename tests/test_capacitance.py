@@ -457,15 +457,19 @@ def test_deck_loops_temperatures_inside_the_session(flat):
 
 # Real runs
 
-@pytest.fixture(scope="module")
-def measured(flat, tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
-    records = capacitance.measure("dlxtn_1", "tt", flat / "dlxtn_1.sp", build / "run" / "capacitance.dlxtn_1.tt",
-                                  build / "cache", temps=(25.0,), pins=["D"])
+def measure_pin(flat, build, cell, pin):
+    """One pin of one cell at tt and 25 C over every side state."""
+    records = capacitance.measure(cell, "tt", flat / f"{cell}.sp", build / "run" / f"capacitance.{cell}.tt",
+                                  build / "cache", temps=(25.0,), pins=[pin])
     for record in records:
-        print(f"dlxtn_1 D with {record['side']} at {record['temp']:g} C: rise {record['rise'] * 1e15:.4f} fF, "
+        print(f"{cell} {pin} with {record['side']} at {record['temp']:g} C: rise {record['rise'] * 1e15:.4f} fF, "
               f"fall {record['fall'] * 1e15:.4f} fF")
     return records
+
+
+@pytest.fixture(scope="module")
+def measured(flat, tmp_path_factory):
+    return measure_pin(flat, tmp_path_factory.mktemp("build"), "dlxtn_1", "D")
 
 
 def test_real_run_of_one_pin_over_its_side_states(measured):
@@ -486,13 +490,7 @@ def test_real_run_of_one_pin_over_its_side_states(measured):
 
 @pytest.fixture(scope="module")
 def scan_enable(flat, tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
-    records = capacitance.measure("sdfxtp_2", "tt", flat / "sdfxtp_2.sp", build / "run" / "capacitance.sdfxtp_2.tt",
-                                  build / "cache", temps=(25.0,), pins=["SCE"])
-    for record in records:
-        print(f"sdfxtp_2 SCE with {record['side']}: rise {record['rise'] * 1e15:.4f} fF, "
-              f"fall {record['fall'] * 1e15:.4f} fF")
-    return records
+    return measure_pin(flat, tmp_path_factory.mktemp("build"), "sdfxtp_2", "SCE")
 
 
 def test_scan_enable_written_at_least_its_scan_data_high_value(scan_enable):
