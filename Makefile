@@ -13,9 +13,14 @@ CORNERS ?= tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80
 GATED := $(filter tt_025C_1v80 ff_n40C_1v95 ss_n40C_1v60,$(CORNERS))
 REPORTED := $(foreach process,$(PROCESSES),$(filter $(process)_%,tt_100C_1v80 ff_100C_1v95 ss_100C_1v60))
 
+# The register bank macro, characterised after its two cells
+MACRO := jolk_regbank8
+BANK_CELLS := dlclkp_2 dfrtp_4
+
 process = $(firstword $(subst _, ,$(1)))
 LIBS := $(CORNERS:%=$(BUILD)/lib/jolk__%.lib)
 TABLES := $(foreach process,$(PROCESSES),$(CELLS:%=$(BUILD)/leakage/$(process)/%.csv))
+BANK_TABLES := $(foreach process,$(PROCESSES),$(BUILD)/leakage/$(process)/$(MACRO).csv)
 DEVICE_TABLES := $(foreach process,$(PROCESSES),$(CELLS:%=$(BUILD)/devices/$(process)/%.csv))
 LEAKAGE_SOURCES := jolk/leakage.py jolk/ngspice.py jolk/states.py templates/prepare.sp.j2 templates/leakage.sp.j2
 LIBERTY_SOURCES := jolk/liberty.py jolk/kitlib.py jolk/states.py jolk/capacitance.py templates/cell.lib.j2
@@ -30,7 +35,7 @@ all: libs report check-when corners map
 
 libs: $(LIBS)
 
-tables: $(TABLES)
+tables: $(TABLES) $(BANK_TABLES)
 
 # Python environment
 $(PYTHON): pyproject.toml
@@ -49,6 +54,17 @@ $(BUILD)/leakage/$(1)/%.csv: $(BUILD)/netlist/%.sp $(LEAKAGE_SOURCES)
 	$(JOLK) characterise $$* --corner $(1) --build $(BUILD)
 endef
 $(foreach process,$(PROCESSES),$(eval $(call process_rules,$(process))))
+
+# Bank netlist and its measurement variant
+$(BUILD)/netlist/$(MACRO).sp $(BUILD)/netlist/$(MACRO)_meter.sp &: jolk/bank.py jolk/netlist.py | $(PYTHON)
+	$(JOLK) bank-netlist --out $(BUILD)/netlist
+
+# Bank loop, one ngspice session per process corner, with nodesets from its cells' tables
+define bank_rules
+$(BUILD)/leakage/$(1)/$(MACRO).csv $(BUILD)/leakage/$(1)/$(MACRO).instances.csv &: $(BUILD)/netlist/$(MACRO)_meter.sp $(BANK_CELLS:%=$(BUILD)/leakage/$(1)/%.csv) jolk/bank.py $(LEAKAGE_SOURCES)
+	$(JOLK) bank --corner $(1) --build $(BUILD)
+endef
+$(foreach process,$(PROCESSES),$(eval $(call bank_rules,$(process))))
 
 # Input pin capacitance, one ngspice session per cell and process corner
 define capacitance_rules
@@ -69,7 +85,11 @@ $(BUILD)/lib/$(1)/header.lib: jolk/kitlib.py | $(PYTHON)
 $(BUILD)/lib/$(1)/%.lib: $(BUILD)/leakage/$(call process,$(1))/%.csv $(BUILD)/capacitance/$(call process,$(1))/%.csv $(LIBERTY_SOURCES) $(if $(filter $(1),$(GATED)),$(BUILD)/report/kit_$(1).json)
 	$(JOLK) fragment $$* --corner $(1) --table $$< --capacitance $(BUILD)/capacitance/$(call process,$(1))/$$*.csv --out $$@ --report-dir $(BUILD)/report
 
-$(BUILD)/lib/jolk__$(1).lib: $(BUILD)/lib/$(1)/header.lib $(CELLS:%=$(BUILD)/lib/$(1)/%.lib)
+$(BUILD)/lib/$(1)/$(MACRO).lib: $(BUILD)/leakage/$(call process,$(1))/$(MACRO).csv $(BANK_CELLS:%=$(BUILD)/capacitance/$(call process,$(1))/%.csv) $(LIBERTY_SOURCES) jolk/bank.py
+	$(JOLK) bank-fragment --corner $(1) --table $$< --gate-capacitance $(BUILD)/capacitance/$(call process,$(1))/dlclkp_2.csv \
+		--bit-capacitance $(BUILD)/capacitance/$(call process,$(1))/dfrtp_4.csv --out $$@
+
+$(BUILD)/lib/jolk__$(1).lib: $(BUILD)/lib/$(1)/header.lib $(CELLS:%=$(BUILD)/lib/$(1)/%.lib) $(BUILD)/lib/$(1)/$(MACRO).lib
 	cat $$^ > $$@.tmp
 	echo "}" >> $$@.tmp
 	mv $$@.tmp $$@
@@ -80,16 +100,16 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 $(BUILD)/report/kit_%.json: $(TABLES) jolk/compare.py
 	$(JOLK) compare --corner $* $(filter $(BUILD)/leakage/$(call process,$*)/%,$(TABLES)) --out-dir $(BUILD)/report
 
-check-when: $(LIBS) $(TABLES)
-	$(JOLK) check-when $(LIBS) --table $(TABLES)
+check-when: $(LIBS) $(TABLES) $(BANK_TABLES)
+	$(JOLK) check-when $(LIBS) --table $(TABLES) $(BANK_TABLES)
 
 corners: $(LIBS)
 	$(JOLK) corners --config signoff/jolk.toml --pending signoff/pending
 
 report: $(BUILD)/report/leakage.md $(REPORTED:%=$(BUILD)/report/kit_%.json)
 
-$(BUILD)/report/leakage.md: $(TABLES) $(DEVICE_TABLES) jolk/report.py jolk/rank.py jolk/devices.py
-	$(JOLK) report $(TABLES) --devices $(DEVICE_TABLES) --out $@
+$(BUILD)/report/leakage.md: $(TABLES) $(BANK_TABLES) $(DEVICE_TABLES) jolk/report.py jolk/rank.py jolk/devices.py jolk/bank.py
+	$(JOLK) report $(BANK_TABLES) $(TABLES) --devices $(DEVICE_TABLES) --out $@
 
 # Yosys mapping: flops where the kit comparison keeps them written, the latch at 25 C
 FLOP_DESIGNS := reg_reset reg_enable reg_scan

@@ -5,10 +5,11 @@ import sys
 import time
 from pathlib import Path
 
-from jolk import capacitance, compare, consistency, coverage, devices, kit, kitlib, leakage, liberty, netlist, report
+from jolk import (bank, capacitance, compare, consistency, coverage, devices, kit, kitlib, leakage, liberty, netlist,
+                  report, states)
 from jolk.ngspice import SimulationError
 
-ERRORS = (kit.KitError, kitlib.LibertyError, kitlib.LefError, netlist.NetlistError, SimulationError,
+ERRORS = (bank.BankError, kit.KitError, kitlib.LibertyError, kitlib.LefError, netlist.NetlistError, SimulationError,
           consistency.ConsistencyError, compare.ComparisonError, coverage.CoverageError,
           ValueError)
 
@@ -17,6 +18,41 @@ def characterise(args) -> int:
     netlist_path = args.build / "netlist" / f"{netlist.short_name(args.cell)}.sp"
     records = leakage.characterise(args.cell, args.corner, netlist_path, args.build)
     print(f"jolk: {args.cell} at {args.corner}: {len(records)} operating points accepted")
+    return 0
+
+
+def bank_netlist(args) -> int:
+    for path in bank.write_netlists(args.out):
+        print(f"jolk: {bank.NAME} -> {path}")
+    return 0
+
+
+def bank_leakage(args) -> int:
+    started = time.monotonic()
+    records, rows = bank.characterise(args.corner, args.build)
+    print(f"jolk: {bank.NAME} at {args.corner}: {len(records)} operating points and {len(rows)} instance rows "
+          f"accepted in {time.monotonic() - started:.1f} s")
+    return 0
+
+
+def bank_fragment(args) -> int:
+    liberty.write_bank_fragment(args.corner, args.table, args.gate_capacitance, args.bit_capacitance, args.out)
+    print(f"jolk: {bank.NAME} at {args.corner} -> {args.out}")
+    return 0
+
+
+def bank_compose(args) -> int:
+    shared = states.parse_when(args.state, ("CLK", "EN", "M0", "RESET_B"))
+    levels = []
+    for name, text in (("data", args.data), ("stored", args.stored)):
+        if len(text) != bank.BITS or set(text) - {"0", "1"}:
+            raise bank.BankError(f"--{name} takes {bank.BITS} digits 0 or 1, bit 0 first, not {text!r}")
+        levels.append(tuple(int(digit) for digit in text))
+    pattern = bank.Pattern(shared["CLK"], shared["EN"], shared["M0"], shared["RESET_B"], *levels)
+    result = bank.compose(bank.read_instances(args.instances), pattern, args.temp)
+    print(f"jolk: gate {result['gate'] * 1e12:.3f} pW, bits "
+          + " ".join(f"{power * 1e12:.3f}" for power in result["bits"])
+          + f" pW, bank {result['power'] * 1e12:.3f} pW at {args.temp:g} C")
     return 0
 
 
@@ -122,6 +158,32 @@ def main(argv=None) -> int:
     command.add_argument("--corner", choices=sorted(kit.CORNERS), required=True)
     command.add_argument("--build", type=Path, default=Path("build"))
     command.set_defaults(run=characterise)
+
+    command = commands.add_parser("bank-netlist", help=f"write the {bank.NAME} netlist and its measurement variant")
+    command.add_argument("--out", type=Path, required=True)
+    command.set_defaults(run=bank_netlist)
+
+    command = commands.add_parser("bank", help=f"run the leakage loop of {bank.NAME}")
+    command.add_argument("--corner", choices=sorted(kit.CORNERS), required=True)
+    command.add_argument("--build", type=Path, default=Path("build"))
+    command.set_defaults(run=bank_leakage)
+
+    command = commands.add_parser("bank-fragment", help=f"write the Liberty of {bank.NAME} at one corner")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--table", type=Path, required=True)
+    command.add_argument("--gate-capacitance", type=Path, required=True)
+    command.add_argument("--bit-capacitance", type=Path, required=True)
+    command.add_argument("--out", type=Path, required=True)
+    command.set_defaults(run=bank_fragment)
+
+    command = commands.add_parser("compose", help=f"leakage of a {bank.NAME} data pattern from its instances")
+    command.add_argument("instances", type=Path)
+    command.add_argument("--temp", type=float, required=True)
+    command.add_argument("--state", required=True, help="levels of CLK, EN, M0 (the gate latch) and RESET_B, "
+                         "such as CLK&EN&M0&RESET_B")
+    command.add_argument("--data", required=True, help="D0 to D7, such as 10110000")
+    command.add_argument("--stored", required=True, help="Q0 to Q7, such as 10010000")
+    command.set_defaults(run=bank_compose)
 
     command = commands.add_parser("capacitance", help="measure input pin capacitance by charge over swing")
     command.add_argument("cell")

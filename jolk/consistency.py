@@ -5,7 +5,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from jolk import kit, kitlib, leakage, states
+from jolk import bank, kit, kitlib, leakage, states
 
 # Written values carry seven digits
 RELATIVE = 1e-6
@@ -78,16 +78,24 @@ def check(path: Path, tables: dict[str, Path]) -> list[str]:
         if not measured:
             raise ConsistencyError(f"{tables[cell]}: no records at {process} and {temp:g} C")
 
+        # The macro's table names states by label, with the gate latch
+        expected = set(measured)
+        if cell == bank.NAME:
+            expected = {label for label in measured if bank.state_of_label(label).written}
+
+        found = set()
         for when, value in written.items():
-            if not states.reachable(cell, when):
+            reachable = bank.reachable(when) if cell == bank.NAME else states.reachable(cell, when)
+            if not reachable:
                 faults.append(f"{cell}: {when} is not reachable under the cell's function")
                 continue
-            if when not in measured:
+            key = bank.state_of_when(when).label if cell == bank.NAME else when
+            found.add(key)
+            if key not in measured:
                 faults.append(f"{cell}: {when} was not measured at {temp:g} C")
                 continue
-            if abs(value - measured[when]) > RELATIVE * abs(measured[when]):
-                faults.append(f"{cell}: {when} is written as {value:.6e} W but measured {measured[when]:.6e} W")
-        for when in measured:
-            if when not in written:
-                faults.append(f"{cell}: state {when} is not written")
+            if abs(value - measured[key]) > RELATIVE * abs(measured[key]):
+                faults.append(f"{cell}: {when} is written as {value:.6e} W but measured {measured[key]:.6e} W")
+        for key in sorted(expected - found):
+            faults.append(f"{cell}: state {key} is not written")
     return faults

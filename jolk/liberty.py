@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from jolk import capacitance, kit, kitlib, leakage, ngspice, states
+from jolk import bank, capacitance, kit, kitlib, leakage, netlist, ngspice, states
 
 CAPACITANCE_UNITS = {"1pf": 1e-12, "1ff": 1e-15}
 FLAGS = ("clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin", "clock_gate_test_pin")
@@ -87,11 +87,11 @@ def fragment(cell: str, corner: str, records: list[dict], source: str,
     if "statetable" in function.liberty:
         inputs, internal, table = function.liberty["statetable"]
         statetable = {"inputs": inputs, "internal": internal, "table": table}
-    storage = None
+    storages = []
     if function.group in ("ff", "latch"):
         keys = ("clear", "clocked_on", "next_state") if function.group == "ff" else ("data_in", "enable")
-        storage = {"group": function.group,
-                   "attributes": [(key, function.liberty[key]) for key in keys if key in function.liberty]}
+        storages.append({"group": function.group, "names": ("IQ", "IQ_N"),
+                         "attributes": [(key, function.liberty[key]) for key in keys if key in function.liberty]})
 
     return ngspice.render(
         "cell.lib.j2",
@@ -103,7 +103,7 @@ def fragment(cell: str, corner: str, records: list[dict], source: str,
         gating=function.liberty.get("clock_gating_integrated_cell"),
         pg_pins=pg_pins,
         leakage=groups,
-        storage=storage,
+        storages=storages,
         statetable=statetable,
         pins=pins,
     )
@@ -126,3 +126,99 @@ def write_fragment(cell: str, corner: str, table: Path, loads: Path, out: Path, 
             raise ngspice.SimulationError(f"{loads}: holds {row['cell']} at {row['corner']}, not {full} at {process}")
     capacitances = capacitance.pin_values(loads, temp)
     out.write_text(fragment(cell, corner, records, f"{table.as_posix()} and {loads.as_posix()}", capacitances))
+
+
+# Register bank macro
+
+def bank_capacitances(gate: dict[str, tuple[float, float]],
+                      bit: dict[str, tuple[float, float]]) -> dict[str, tuple[float, float]]:
+    """Macro pin capacitance as the sum of the cell inputs that each pin drives."""
+    values = {"CLK": gate["CLK"], "EN": gate["GATE"],
+              "RESET_B": tuple(bank.BITS * value for value in bit["RESET_B"])}
+    values.update({pin: bit["D"] for pin in bank.DATA})
+    return values
+
+
+def bank_pins(capacitances: dict, unit: float) -> list[dict]:
+    supplies = [("related_power_pin", quoted("VPWR")), ("related_ground_pin", quoted("VGND"))]
+    pins = []
+    for pin in bank.INPUTS:
+        rise, fall = capacitances[pin]
+        attributes = [("direction", "input"), ("capacitance", f"{(rise + fall) / 2 / unit:.6f}"),
+                      ("rise_capacitance", f"{rise / unit:.6f}"), ("fall_capacitance", f"{fall / unit:.6f}")]
+        if pin == "CLK":
+            attributes.append(("clock", quoted("true")))
+        pins.append({"name": pin, "attributes": attributes + supplies})
+    for index, pin in enumerate(bank.OUTPUTS):
+        pins.append({"name": pin, "attributes": [("direction", "output"), ("function", quoted(f"IQ{index}"))]
+                     + supplies})
+    return pins
+
+
+def bank_fragment(corner: str, records: list[dict], capacitances: dict, source: str) -> str:
+    """The macro's group at one Liberty corner: the states whose gate latch holds EN, one ff group a bit."""
+    process, temp, vdd = kit.parse_liberty_corner(corner)
+    kit_library = kitlib.kit_source(process, vdd)
+    header = kitlib.read_header(kit_library)
+    unit = capacitance_unit(header)
+
+    groups = []
+    for record in records:
+        if record["cell"] != bank.NAME or record["corner"] != process:
+            raise ngspice.SimulationError(f"{source}: holds {record['cell']} at {record['corner']}, "
+                                          f"not {bank.NAME} at {process}")
+        state = bank.state_of_label(record["when"])
+        if record["temp"] == temp and state.written:
+            groups.append({"when": state.when, "value": f"{record['power'] / header.leakage_unit:.6e}"})
+    expected = sum(state.written for state in bank.bank_states())
+    if len(groups) != expected:
+        raise ngspice.SimulationError(f"{source}: {len(groups)} of the {expected} written states of {bank.NAME} "
+                                      f"at {temp:g} C")
+    mean = sum(float(group["value"]) for group in groups) / len(groups)
+
+    # Take the rails as both kit cells declare them
+    pg_sets = [kitlib.kit_pg_pins(kit_library, netlist.full_name(cell)) for cell in (bank.GATE_CELL, bank.BIT_CELL)]
+    if pg_sets[0] != pg_sets[1]:
+        raise kitlib.LibertyError(f"{kit_library}: {bank.GATE_CELL} and {bank.BIT_CELL} declare different pg pins")
+    pg_pins = [{"name": pg["name"],
+                "attributes": [(key, pg[key]) for key in ("pg_type", "voltage_name", "related_bias_pin",
+                                                          "physical_connection") if key in pg]}
+               for pg in pg_sets[0]]
+
+    area = kitlib.lef_area(kit.lef(), netlist.full_name(bank.GATE_CELL))
+    area += bank.BITS * kitlib.lef_area(kit.lef(), netlist.full_name(bank.BIT_CELL))
+    storages = [{"group": "ff", "names": (f"IQ{index}", f"IQ_N{index}"),
+                 "attributes": [("clear", "!RESET_B"), ("clocked_on", "CLK"),
+                                ("next_state", f"(D{index}&EN) | (IQ{index}&!EN)")]}
+                for index in range(bank.BITS)]
+
+    return ngspice.render(
+        "cell.lib.j2",
+        cell=bank.NAME,
+        corner=corner,
+        source=source,
+        area=f"{area:.6f}",
+        cell_leakage=f"{mean:.6e}",
+        gating=None,
+        pg_pins=pg_pins,
+        leakage=groups,
+        storages=storages,
+        statetable=None,
+        pins=bank_pins(capacitances, unit),
+    )
+
+
+def write_bank_fragment(corner: str, table: Path, gate_loads: Path, bit_loads: Path, out: Path) -> None:
+    process, temp, _ = kit.parse_liberty_corner(corner)
+    loads = {}
+    for cell, path in ((bank.GATE_CELL, gate_loads), (bank.BIT_CELL, bit_loads)):
+        full = netlist.full_name(cell)
+        for row in capacitance.read_csv(path):
+            if row["cell"] != full or row["corner"] != process:
+                raise ngspice.SimulationError(f"{path}: holds {row['cell']} at {row['corner']}, not {full} at {process}")
+        loads[cell] = capacitance.pin_values(path, temp)
+    capacitances = bank_capacitances(loads[bank.GATE_CELL], loads[bank.BIT_CELL])
+    records = leakage.read_csv(table)
+    source = f"{table.as_posix()}, {gate_loads.as_posix()} and {bit_loads.as_posix()}"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(bank_fragment(corner, records, capacitances, source))

@@ -313,18 +313,22 @@ def wrap(tokens: list[str]) -> list[str]:
     return lines
 
 
+def subckt_lines(subckt: Subckt) -> list[str]:
+    params = [f"{key}={value}" for key, value in subckt.params.items()]
+    lines = wrap([".subckt", subckt.name, *subckt.ports, *params])
+    for device in subckt.devices:
+        params = [f"{key}={value}" for key, value in device.params.items()]
+        lines += wrap([device.name, *device.nodes, *device.model.split(), *params])
+    lines.append(f".ends {subckt.name}")
+    return lines
+
+
 def write_flat(subckt: Subckt, path, title: str) -> Path:
     """Write one .subckt block whose first line is the comment title."""
     if "\n" in title:
         raise NetlistError("title must be one line")
     path = Path(path)
-    params = [f"{key}={value}" for key, value in subckt.params.items()]
-    lines = [title if title.startswith("*") else f"* {title}"]
-    lines += wrap([".subckt", subckt.name, *subckt.ports, *params])
-    for device in subckt.devices:
-        params = [f"{key}={value}" for key, value in device.params.items()]
-        lines += wrap([device.name, *device.nodes, *device.model.split(), *params])
-    lines.append(f".ends {subckt.name}")
+    lines = [title if title.startswith("*") else f"* {title}"] + subckt_lines(subckt)
     path.write_text("\n".join(lines) + "\n")
     return path
 

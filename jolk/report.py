@@ -6,7 +6,7 @@ from pathlib import Path
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from jolk import devices, kit, leakage, netlist, rank
+from jolk import bank, devices, kit, leakage, netlist, rank
 
 PAPER_NOTE = ("The 65 nm and 45 nm figures of the paper on dual-Vt footed domino leakage are not "
               "reproduced here and are not used as pass marks.")
@@ -149,6 +149,44 @@ def cell_section(table: Table, plot: str, devices_lines: list[str]) -> list[str]
     return lines + devices_lines
 
 
+def parking_section(table: Table) -> list[str]:
+    """Where to park the macro: its lowest and highest state at each Liberty temperature."""
+    shown = [temp for temp in kit.LIBERTY_TEMPS if temp in table.temps]
+    missing = [f"{temp:g} C" for temp in kit.LIBERTY_TEMPS if temp not in table.temps]
+    if missing:
+        raise ReportError(f"{table.path}: no rows at {', '.join(missing)}, so the parking answer cannot be given")
+    currents = {(record["when"], record["temp"]): record["currents"] for record in table.records}
+
+    def rails(state: str, temp: float) -> str:
+        return " / ".join(pico(currents[(state, temp)][rail]) for rail in leakage.RAILS)
+
+    def marked(names: list[str]) -> str:
+        return ", ".join(f"`{name}`" + ("" if bank.state_of_label(name).written else " *") for name in names)
+
+    cold, hot = FLIP_TEMPS
+    flags = rank.flips(table.powers(cold), table.powers(hot), table.vdd)
+    lines = [f"## Parking {bank.NAME} at {table.corner}", "",
+             f"The bank was run in all {len(table.states)} states with uniform data, where D and Q stand for every "
+             f"bit's D and Q and M0 is the gate latch. A state marked * holds a gate latch that differs from EN. "
+             f"It is reached by changing EN after the last rising edge of CLK, and it is not in the Liberty, "
+             f"whose pins cannot tell it from the state with M0 equal to EN.", "",
+             f"Rail currents into the bank are given in pA as {' / '.join(leakage.RAILS)}, power in pW.", "",
+             "| T (C) | lowest state | power | rails | highest state | power | rails | highest / lowest |",
+             "|---|---|---|---|---|---|---|---|"]
+    for temp in shown:
+        powers = table.powers(temp)
+        low, high = rank.lowest(powers, table.vdd), rank.highest(powers, table.vdd)
+        lines.append(f"| {temp:g} | {marked(low)} | {pico(powers[low[0]])} | {rails(low[0], temp)} | "
+                     f"{marked(high)} | {pico(powers[high[0]])} | {rails(high[0], temp)} | "
+                     f"{powers[high[0]] / powers[low[0]]:.2f} |")
+    lines.append("")
+    lines.append(f"The lowest state {'changes' if flags['lowest'] else 'does not change'} between {cold:g} and "
+                 f"{hot:g} C, and the highest state {'changes' if flags['highest'] else 'does not change'}. "
+                 f"Where several states are tied, the rails and the ratio are those of the first named.")
+    lines.append("")
+    return lines
+
+
 def draw(tables: list[Table], path: Path) -> Figure:
     widths = [max(4.0, 0.3 * len(table.states) + 1.5) for table in tables]
     figure = Figure(figsize=(sum(widths), 4.5))
@@ -203,6 +241,8 @@ def write(tables: list[Path], out: Path, device_paths: list[Path] = ()) -> None:
         devices_lines = []
         if key in device_tables:
             devices_lines = devices.report_section(device_tables[key])
+        if table.cell == bank.NAME:
+            lines += parking_section(table)
         lines += cell_section(table, f"{table.short}.png", devices_lines)
 
     # Draw one figure per cell, then write the markdown last

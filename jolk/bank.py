@@ -1,0 +1,419 @@
+# Register bank macro
+
+import csv
+import itertools
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from jolk import kit, leakage, netlist, ngspice, states
+from jolk.leakage import (BALANCE_FLOOR_A, BALANCE_SHARE, RAILS, check_level, finite, pattern_label,
+                          rail_level, source_power)
+from jolk.ngspice import SimulationError
+
+NAME = "jolk_regbank8"
+METER = f"{NAME}_meter"
+BITS = 8
+GATE_CELL = "dlclkp_2"
+BIT_CELL = "dfrtp_4"
+INSTANCES = ("gate",) + tuple(f"bit{index}" for index in range(BITS))
+
+DATA = tuple(f"D{index}" for index in range(BITS))
+OUTPUTS = tuple(f"Q{index}" for index in range(BITS))
+INPUTS = ("CLK", "EN", "RESET_B") + DATA
+PORTS = INPUTS + ("VGND", "VNB", "VPB", "VPWR") + OUTPUTS
+
+# Labels name the bank's own levels; M0 is the gate latch, D and Q every bit's
+LABEL_ORDER = ("CLK", "EN", "M0", "RESET_B", "D", "Q")
+
+
+class BankError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class BankState:
+    clock: int
+    enable: int
+    latch: int
+    reset_b: int
+    data: int
+    stored: int
+
+    @property
+    def levels(self) -> dict:
+        return dict(zip(LABEL_ORDER, (self.clock, self.enable, self.latch, self.reset_b, self.data, self.stored)))
+
+    @property
+    def label(self) -> str:
+        return states.when_string(self.levels)
+
+    @property
+    def gated_clock(self) -> int:
+        return self.clock & self.latch
+
+    @property
+    def written(self) -> bool:
+        """Whether the pins tell the state apart: the gate latch holds EN."""
+        return self.latch == self.enable
+
+    @property
+    def pins(self) -> dict:
+        levels = {"CLK": self.clock, "EN": self.enable, "RESET_B": self.reset_b}
+        levels.update({pin: self.data for pin in DATA})
+        levels.update({pin: self.stored for pin in OUTPUTS})
+        return levels
+
+    @property
+    def when(self) -> str:
+        if not self.written:
+            raise BankError(f"{self.label}: the gate latch differs from EN, so no when string tells it")
+        return states.when_string(self.pins)
+
+    def gate_state(self) -> states.State:
+        return cell_state(GATE_CELL, {"CLK": self.clock, "GATE": self.enable}, {"M0": self.latch})
+
+    def bit_state(self, data: int | None = None, stored: int | None = None) -> states.State:
+        data = self.data if data is None else data
+        stored = self.stored if stored is None else stored
+        return cell_state(BIT_CELL, {"RESET_B": self.reset_b, "CLK": self.gated_clock, "D": data}, {"IQ": stored})
+
+
+def cell_state(cell: str, inputs: dict, stored: dict) -> states.State:
+    for state in states.states(cell):
+        if state.inputs == inputs and state.stored == stored:
+            return state
+    raise BankError(f"{cell} has no state with inputs {inputs} and stored {stored}")
+
+
+def bank_states() -> list[BankState]:
+    """Uniform-data states: the gate latch follows EN while CLK is low, and a cleared bit holds 0."""
+    table = []
+    for clock, enable, latch, reset_b, data, stored in itertools.product((0, 1), repeat=6):
+        if clock == 0 and latch != enable:
+            continue
+        if reset_b == 0 and stored == 1:
+            continue
+        table.append(BankState(clock, enable, latch, reset_b, data, stored))
+    return table
+
+
+def state_of_label(label: str) -> BankState:
+    levels = states.parse_when(label, LABEL_ORDER)
+    state = BankState(*(levels[name] for name in LABEL_ORDER))
+    if state not in bank_states():
+        raise BankError(f"{label} is not a state of {NAME}")
+    return state
+
+
+def state_of_when(when: str) -> BankState:
+    """The written state that a Liberty when string of the macro names."""
+    levels = states.parse_when(when, tuple(BankState(0, 0, 0, 1, 0, 0).pins))
+    for group in (DATA, OUTPUTS):
+        if len({levels[pin] for pin in group}) != 1:
+            raise BankError(f"when {when!r}: {group[0]} to {group[-1]} are not uniform")
+    state = BankState(levels["CLK"], levels["EN"], levels["EN"], levels["RESET_B"], levels["D0"], levels["Q0"])
+    if state not in bank_states():
+        raise BankError(f"when {when!r} is not reachable in {NAME}")
+    return state
+
+
+def reachable(when: str) -> bool:
+    try:
+        state_of_when(when)
+    except (BankError, states.StateError):
+        return False
+    return True
+
+
+# Netlists
+
+def inner_name(cell: str) -> str:
+    # Renamed so that a deck may also load the kit's own subcircuits
+    return f"{NAME}_{cell}"
+
+
+def bank_subckt(name: str, library: dict, meter: bool) -> list[str]:
+    """The macro's subcircuit; the measurement variant feeds each instance's rails through its own 0 V source."""
+    gate_ports = list(library[netlist.full_name(GATE_CELL)].ports)
+    bit_ports = list(library[netlist.full_name(BIT_CELL)].ports)
+    lines = netlist.wrap([".subckt", name, *PORTS])
+    for instance in INSTANCES:
+        rails = {rail: f"{rail}_{instance}" if meter else rail for rail in RAILS}
+        if instance == "gate":
+            connections = {"CLK": "CLK", "GATE": "EN", "GCLK": "GCLK", **rails}
+            lines += netlist.wrap([f"x{instance}", *(connections[port] for port in gate_ports), inner_name(GATE_CELL)])
+        else:
+            index = int(instance.removeprefix("bit"))
+            connections = {"CLK": "GCLK", "D": f"D{index}", "RESET_B": "RESET_B", "Q": f"Q{index}", **rails}
+            lines += netlist.wrap([f"x{instance}", *(connections[port] for port in bit_ports), inner_name(BIT_CELL)])
+        if meter:
+            lines += [f"vm_{instance}_{rail.lower()} {rail} {rail}_{instance} 0" for rail in RAILS]
+    lines.append(f".ends {name}")
+    return lines
+
+
+def write_netlists(out: Path) -> tuple[Path, Path]:
+    """The plain macro and its measurement variant, each with the flat cells it instantiates."""
+    source = kit.cell_spice()
+    library = netlist.read_library(source)
+    cells = []
+    for cell in (GATE_CELL, BIT_CELL):
+        flat = netlist.flatten(netlist.full_name(cell), library)
+        flat.name = inner_name(cell)
+        cells.append(flat)
+
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, meter in ((NAME, False), (METER, True)):
+        path = out / f"{name}.sp"
+        lines = [f"* {name}, generated by jolk.bank from {source.name}; do not edit"]
+        for flat in cells:
+            lines += netlist.subckt_lines(flat)
+        lines += bank_subckt(name, library, meter)
+        path.write_text("\n".join(lines) + "\n")
+        written.append(path)
+    return written[0], written[1]
+
+
+# Leakage loop
+
+def read_nodesets(path: Path, cell: str) -> dict:
+    if not path.is_file():
+        raise SimulationError(f"missing nodeset tables {path} of {cell}")
+    try:
+        tables = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SimulationError(f"{path}: cannot be read ({error})") from None
+    whens = {state.when for state in states.states(cell)}
+    if not isinstance(tables, dict) or set(tables) != whens:
+        raise SimulationError(f"{path}: does not hold one table for every state of {cell}")
+    return tables
+
+
+def instance_probe(instance: str, node: str) -> str:
+    """The bank-level name of a cell table's node."""
+    if node == "GCLK":
+        return "xdut.GCLK"
+    if node == "Q":
+        return f"Q{instance.removeprefix('bit')}"
+    return f"xdut.x{instance}.{node}"
+
+
+def composed_nodesets(state: BankState, gate_tables: dict, bit_tables: dict) -> dict[str, float]:
+    """A bank state's nodesets, from the cell tables of its gate state and bit state."""
+    values = {}
+    gate = gate_tables[state.gate_state().when]
+    values.update({instance_probe("gate", node): level for node, level in gate.items()})
+    bit = bit_tables[state.bit_state().when]
+    for instance in INSTANCES[1:]:
+        values.update({instance_probe(instance, node): level for node, level in bit.items()})
+    return values
+
+
+def expected_levels(state: BankState) -> dict[str, int]:
+    """Outputs and stored nodes that every accepted operating point must show."""
+    levels = {"xdut.GCLK": state.gated_clock}
+    gate = state.gate_state()
+    levels.update({instance_probe("gate", node): level for node, level in states.node_levels(GATE_CELL, gate).items()})
+    bit = state.bit_state()
+    for instance in INSTANCES[1:]:
+        levels[instance_probe(instance, "Q")] = state.stored
+        levels.update({instance_probe(instance, node): level
+                       for node, level in states.node_levels(BIT_CELL, bit).items()})
+    return levels
+
+
+def meter(instance: str, rail: str) -> str:
+    return f"i(v.xdut.vm_{instance}_{rail.lower()})"
+
+
+def deck(corner: str, netlist_text: str, table: list[BankState], gate_tables: dict, bit_tables: dict,
+         temps) -> tuple[str, list[str], list[str]]:
+    vdd = kit.CORNERS[corner].vdd
+    composed = [composed_nodesets(state, gate_tables, bit_tables) for state in table]
+    probes = list(composed[0])
+    parameters = {probe: f"n{index}" for index, probe in enumerate(probes)}
+    groups = []
+    for index, (state, values) in enumerate(zip(table, composed)):
+        groups.append({
+            "index": index,
+            "label": state.label,
+            "nodeset": [{"param": parameters[probe], "value": f"{values[probe]:.9g}"} for probe in probes],
+            "sources": [(pin, f"{vdd * level:g}") for pin, level in state.pins.items() if pin in INPUTS],
+        })
+
+    current_names = [f"i(v{name})" for name in RAILS + INPUTS]
+    current_names += [meter(instance, rail) for instance in INSTANCES for rail in RAILS]
+    level_names = [f"v({probe})" for probe in expected_levels(table[0])]
+    text = ngspice.render(
+        "leakage.sp.j2",
+        cell=NAME,
+        corner=corner,
+        model_lib=kit.model_lib(),
+        section=corner,
+        netlist=netlist_text,
+        vdd=vdd,
+        inputs=INPUTS,
+        instance="xdut " + " ".join(PORTS) + f" {METER}",
+        nodes=[{"param": parameters[probe], "probe": probe} for probe in probes],
+        states=groups,
+        temps=[f"{temp:g}" for temp in temps],
+        probes=ngspice.chunks(current_names + level_names),
+    )
+    return text, current_names, level_names
+
+
+def instance_power(currents: dict, vdd: float) -> float:
+    return sum(rail_level(rail, vdd) * currents[rail] for rail in RAILS)
+
+
+def measure(corner: str, meter_netlist: Path, prepare_dir: Path, run_dir: Path, cache_dir: Path,
+            temps=kit.TEMPS) -> tuple[list[dict], list[dict]]:
+    """Rail currents of the bank and of each instance, for every state at every temperature."""
+    vdd = kit.CORNERS[corner].vdd
+    gate_tables = read_nodesets(prepare_dir / f"{GATE_CELL}.json", GATE_CELL)
+    bit_tables = read_nodesets(prepare_dir / f"{BIT_CELL}.json", BIT_CELL)
+    table = bank_states()
+    text, current_names, level_names = deck(corner, meter_netlist.read_text(), table, gate_tables, bit_tables, temps)
+    log = ngspice.simulate(text, run_dir, cache_dir)
+    found = ngspice.sections(log)
+
+    records, instance_rows = [], []
+    for index, state in enumerate(table):
+        voltages = {name: rail_level(name, vdd) for name in RAILS}
+        voltages.update({pin: vdd * level for pin, level in state.pins.items() if pin in INPUTS})
+        for temp in temps:
+            label = f"{NAME} {corner} state {state.label} at {temp:g} C"
+            marker = f"{index} {temp:g}"
+            if marker not in found:
+                raise SimulationError(f"{label}: no values in the log")
+            values = ngspice.printed_values(found[marker], current_names + level_names, label)
+
+            # Current into the bank at each pin, and into each instance at each rail
+            currents = {name: -values[f"i(v{name})"] for name in RAILS + INPUTS}
+            rail_largest = max(abs(currents[name]) for name in RAILS)
+            balance = sum(currents.values())
+            if abs(balance) > BALANCE_FLOOR_A + BALANCE_SHARE * rail_largest:
+                raise SimulationError(f"{label}: currents sum to {balance:.3e} A")
+            for rail in RAILS:
+                metered = sum(values[meter(instance, rail)] for instance in INSTANCES)
+                if abs(metered - currents[rail]) > BALANCE_FLOOR_A + BALANCE_SHARE * rail_largest:
+                    raise SimulationError(f"{label}: the instances draw {metered:.3e} A from {rail}, "
+                                          f"the rail delivers {currents[rail]:.3e} A")
+
+            for probe, wanted in expected_levels(state).items():
+                check_level(label, probe, values[f"v({probe})"], wanted, vdd)
+
+            records.append({
+                "cell": NAME,
+                "corner": corner,
+                "when": state.label,
+                "pattern": pattern_label((("IQ", state.stored), ("M0", state.latch))),
+                "temp": temp,
+                "currents": currents,
+                "power": source_power(currents, voltages),
+            })
+            for instance in INSTANCES:
+                own = {rail: values[meter(instance, rail)] for rail in RAILS}
+                instance_rows.append({"state": state.label, "temp": temp, "instance": instance,
+                                      "currents": own, "power": instance_power(own, vdd)})
+
+    return records, instance_rows
+
+
+# Instance table
+
+INSTANCE_COLUMNS = ("state", "temp_C", "instance") + tuple(f"I_{rail}_A" for rail in RAILS) + ("power_W",)
+
+
+def write_instances(rows: list[dict], path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(INSTANCE_COLUMNS)
+        for row in rows:
+            writer.writerow([row["state"], f"{row['temp']:g}", row["instance"]]
+                            + [f"{row['currents'][rail]:.6e}" for rail in RAILS] + [f"{row['power']:.6e}"])
+
+
+def read_instances(path: Path) -> list[dict]:
+    if not path.is_file():
+        raise SimulationError(f"missing instance table {path}")
+    rows = []
+    seen = set()
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or tuple(reader.fieldnames) != INSTANCE_COLUMNS:
+            raise SimulationError(f"{path}: header is not {','.join(INSTANCE_COLUMNS)}")
+        for number, row in enumerate(reader, start=2):
+            try:
+                if None in row or None in row.values():
+                    raise ValueError(row)
+                state = state_of_label(row["state"])
+                if row["instance"] not in INSTANCES:
+                    raise ValueError(row["instance"])
+                entry = {"state": state.label, "temp": finite(row["temp_C"]), "instance": row["instance"],
+                         "currents": {rail: finite(row[f"I_{rail}_A"]) for rail in RAILS},
+                         "power": finite(row["power_W"])}
+            except (ValueError, states.StateError):
+                raise SimulationError(f"{path}:{number}: cannot read the row") from None
+            key = (entry["state"], entry["temp"], entry["instance"])
+            if key in seen:
+                raise SimulationError(f"{path}:{number}: {entry['instance']} in {entry['state']} at "
+                                      f"{entry['temp']:g} C is listed twice")
+            seen.add(key)
+            rows.append(entry)
+    if not rows:
+        raise SimulationError(f"{path}: no rows")
+    return rows
+
+
+# Composition
+
+@dataclass(frozen=True)
+class Pattern:
+    """A bank state with its own data and stored value on every bit."""
+    clock: int
+    enable: int
+    latch: int
+    reset_b: int
+    data: tuple[int, ...]
+    stored: tuple[int, ...]
+
+    def uniform(self, bit: int) -> BankState:
+        return BankState(self.clock, self.enable, self.latch, self.reset_b, self.data[bit], self.stored[bit])
+
+
+def compose(rows: list[dict], pattern: Pattern, temp: float) -> dict:
+    """Power of a data pattern as the gate's power plus each bit's own power in the uniform state of its levels.
+
+    The gate's power is taken from the uniform state with D and Q low, because the bits load GCLK with
+    gates only and its power does not move with their data.
+    """
+    if len(pattern.data) != BITS or len(pattern.stored) != BITS:
+        raise BankError(f"a pattern sets {BITS} data and stored levels")
+    index = {(row["state"], row["temp"], row["instance"]): row for row in rows}
+    known = set(bank_states())
+
+    def power(state: BankState, instance: str) -> float:
+        if state not in known:
+            raise BankError(f"{state.label} is not a state of {NAME}")
+        key = (state.label, temp, instance)
+        if key not in index:
+            raise BankError(f"no measurement of {instance} in {state.label} at {temp:g} C")
+        return index[key]["power"]
+
+    gate = power(BankState(pattern.clock, pattern.enable, pattern.latch, pattern.reset_b, 0, 0), "gate")
+    bits = [power(pattern.uniform(bit), f"bit{bit}") for bit in range(BITS)]
+    return {"gate": gate, "bits": bits, "power": gate + sum(bits)}
+
+
+# Command
+
+def characterise(corner: str, build: Path) -> tuple[list[dict], list[dict]]:
+    records, rows = measure(corner, build / "netlist" / f"{METER}.sp", build / "prepare" / corner,
+                            build / "run" / f"leakage.{NAME}.{corner}", build / "cache")
+    leakage.write_csv(records, build / "leakage" / corner / f"{NAME}.csv")
+    write_instances(rows, build / "leakage" / corner / f"{NAME}.instances.csv")
+    return records, rows
