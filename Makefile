@@ -25,13 +25,13 @@ DEVICE_TABLES := $(foreach process,$(PROCESSES),$(CELLS:%=$(BUILD)/devices/$(pro
 LEAKAGE_SOURCES := jolk/leakage.py jolk/ngspice.py jolk/states.py templates/prepare.sp.j2 templates/leakage.sp.j2
 LIBERTY_SOURCES := jolk/liberty.py jolk/kitlib.py jolk/states.py jolk/capacitance.py templates/cell.lib.j2
 
-.PHONY: all libs tables check-when corners report map sample test clean
+.PHONY: all libs tables check-when corners report map sta-power sample test clean
 .DELETE_ON_ERROR:
 
 # Keep the netlists and capacitance tables that make would treat as intermediate
 .SECONDARY:
 
-all: libs report check-when corners map
+all: libs report check-when corners map sta-power
 
 libs: $(LIBS)
 
@@ -123,6 +123,11 @@ $(BUILD)/map/%.txt: $(LIBS) jolk/mapping.py synth/map.ys
 	$(PYTHON) -m jolk.mapping tests/cases/synth/$(notdir $*).v --top $(notdir $*) \
 		--liberty $(BUILD)/lib/jolk__$(patsubst %/,%,$(dir $*)).lib --out $(BUILD)/run/map.$(subst /,.,$*) > $@.tmp; \
 		status=$$?; cat $@.tmp; [ $$status -eq 0 ] && mv $@.tmp $@
+
+# OpenSTA leakage of the macro parked in two states at 25 C, against the Liberty
+sta-power: $(BUILD)/lib/jolk__tt_025C_1v80.lib jolk/sta.py sta/sleep_power.tcl
+	$(PYTHON) -m jolk.sta --liberty $< --state 'CLK&EN&M0&RESET_B&!D&Q' --state 'CLK&EN&M0&RESET_B&D&!Q' \
+		--out $(BUILD)/run/sta
 
 # Committed Liberty samples; run after a change that moves them
 sample: $(BUILD)/lib/jolk__tt_025C_1v80.lib $(BUILD)/lib/jolk__tt_125C_1v80.lib

@@ -90,6 +90,9 @@ def check(path: Path, tables: dict[str, Path]) -> list[str]:
                 faults.append(f"{cell}: {when} is not reachable under the cell's function")
                 continue
             key = bank.state_of_when(when).label if cell == bank.NAME else when
+            if key in found:
+                faults.append(f"{cell}: {when} writes state {key} a second time")
+                continue
             found.add(key)
             if key not in measured:
                 faults.append(f"{cell}: {when} was not measured at {temp:g} C")

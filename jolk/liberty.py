@@ -162,18 +162,24 @@ def bank_fragment(corner: str, records: list[dict], capacitances: dict, source: 
     header = kitlib.read_header(kit_library)
     unit = capacitance_unit(header)
 
-    groups = []
+    powers = {}
     for record in records:
         if record["cell"] != bank.NAME or record["corner"] != process:
             raise ngspice.SimulationError(f"{source}: holds {record['cell']} at {record['corner']}, "
                                           f"not {bank.NAME} at {process}")
         state = bank.state_of_label(record["when"])
-        if record["temp"] == temp and state.written:
-            groups.append({"when": state.when, "value": f"{record['power'] / header.leakage_unit:.6e}"})
-    expected = sum(state.written for state in bank.bank_states())
-    if len(groups) != expected:
-        raise ngspice.SimulationError(f"{source}: {len(groups)} of the {expected} written states of {bank.NAME} "
-                                      f"at {temp:g} C")
+        if record["temp"] != temp or not state.written:
+            continue
+        if state in powers:
+            raise ngspice.SimulationError(f"{source}: {state.label} appears twice at {temp:g} C")
+        powers[state] = record["power"]
+
+    # Require every written state once, in the order of the state table
+    written = [state for state in bank.bank_states() if state.written]
+    missing = [state.label for state in written if state not in powers]
+    if missing:
+        raise ngspice.SimulationError(f"{source}: no row at {temp:g} C for {', '.join(missing)}")
+    groups = [{"when": state.when, "value": f"{powers[state] / header.leakage_unit:.6e}"} for state in written]
     mean = sum(float(group["value"]) for group in groups) / len(groups)
 
     # Take the rails as both kit cells declare them

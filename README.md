@@ -18,6 +18,7 @@ make test    # runs the tests
 | file | contents |
 |---|---|
 | `build/leakage/tt/CELL.csv` | rail and input currents and total power of every state at every temperature |
+| `build/leakage/tt/jolk_regbank8.instances.csv` | rail currents and power of every instance of the macro in every state |
 | `build/capacitance/tt/CELL.csv` | largest and least rise and fall capacitance of every input over its side states at -40, 25 and 125 C |
 | `build/devices/tt/CELL.csv` | terminal currents of every transistor in the lowest and highest state at 25 and 125 C |
 | `build/lib/jolk__tt_n40C_1v80.lib` and the 25 C and 125 C libraries | Liberty, merged from one fragment per cell and corner |
@@ -25,7 +26,7 @@ make test    # runs the tests
 | `build/report/kit_tt_025C_1v80.md` | comparison with the kit's shipped leakage, with its histogram and misses |
 | `build/map/CORNER/DESIGN.txt` | the cells that each small design maps onto |
 
-The default cells are sky130_fd_sc_hd__dfrtp_4, dlclkp_2, sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1. Set `CELLS` to change them, for example `make CELLS=dlclkp_2`. Small samples of the written Liberty at tt, 25 and 125 C, are kept in `lib/`. Renew them with `make sample` after a change that moves them.
+The default cells are sky130_fd_sc_hd__dfrtp_4, dlclkp_2, sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1, and the macro jolk_regbank8, which needs dlclkp_2 and dfrtp_4. Set `CELLS` to change the cells, for example `make CELLS='dlclkp_2 dfrtp_4'`. Small samples of the written Liberty at tt, 25 and 125 C, are kept in `lib/`. Renew them with `make sample` after a change that moves them.
 
 ## Tools
 
@@ -59,6 +60,34 @@ The device currents of each cell's lowest and highest state at 25 and 125 C come
 Two states whose powers differ by no more than 2% of the larger, or by 1 pA times the supply, are a tie. The report names tied states together, and flags a cell whose set of tied lowest (or highest) states at 25 C shares no state with that at 125 C. A cell whose order reverses while one state stays within a tie of the lowest at both temperatures is therefore not flagged, because that one state serves a cold and a hot sleep alike. At tt the 1 pA floor is 1.8 pW, more than the whole spread of dlclkp_2 at 25 C, so every state of that cell ties there.
 
 Results are cached in `build/cache/` by the SHA-256 of the rendered deck, the ngspice version and every file that the deck reads through `.lib` and `.include`. Only the ngspice log is cached, so every check and sum runs again on a cached result. A cache file that cannot be read is an error.
+
+## The register bank macro
+
+`jolk_regbank8` is one sky130_fd_sc_hd__dlclkp_2 whose GCLK clocks eight sky130_fd_sc_hd__dfrtp_4. Its pins are scalar.
+
+| pin | direction | drives or is driven by |
+|---|---|---|
+| CLK | input | the gate's CLK |
+| EN | input | the gate's GATE |
+| RESET_B | input | every bit's RESET_B |
+| D0 to D7 | input | bit i's D |
+| Q0 to Q7 | output | bit i's Q |
+| VPWR, VGND, VPB, VNB | supply | every instance |
+
+`make` writes two netlists from the flat cells: `build/netlist/jolk_regbank8.sp`, which `signoff` simulates, and a measurement variant, `jolk_regbank8_meter.sp`, with a 0 V source in every rail of every instance. The flat cells inside are renamed `jolk_regbank8_dlclkp_2` and `jolk_regbank8_dfrtp_4`, so that a deck can also load the kit's own subcircuits.
+
+The loop runs the bank in its 36 states with uniform data (all D equal and all Q equal). With CLK low the gate latch (M0) follows EN, which gives 12 states. With CLK high the latch holds whatever EN was at the last rising edge, so EN and M0 differ in 12 of the 24 states. The macro's table names its states by the levels of CLK, EN, M0, RESET_B, D and Q, such as `CLK&EN&M0&RESET_B&!D&Q`. Every state has its own nodesets, composed from the dlclkp_2 table of its gate state and the dfrtp_4 table of its bit state, and its own `alterparam` and `reset`, because one table for a whole stored pattern sent a dfrtp_4 state at -40 C to the wrong stored value. Each operating point must also have the instance currents sum to each rail's current within the balance limit, and GCLK, every Q and every stored node within 10% of its rail.
+
+The Liberty cell holds the 24 states in which M0 equals EN, with `when` strings over all 19 signal pins. The other 12 cannot be told apart at the pins and go to the report only. The eight bits are written as eight `ff` groups, IQ0 to IQ7, each cleared by `!RESET_B`, clocked on CLK, with `next_state` `(Di&EN) | (IQi&!EN)`. An `ff_bank` would need bus or bundle pins, and Yosys 0.69 reads no bundle members. The area is the sum of the nine cells' LEF areas. The pin capacitances are those of the cell pins that each macro pin drives, from the cells' own tables (RESET_B is eight times dfrtp_4's).
+
+The leakage of any data pattern is composed from the instances' own currents: the gate's power in the uniform state with the same CLK, EN, M0 and RESET_B, plus each bit's own power in the uniform state of its own D and Q. This holds because the instances share only ideal rails at DC and the bits load GCLK with transistor gates only. Run it with
+
+```
+.venv/bin/python -m jolk compose build/leakage/tt/jolk_regbank8.instances.csv --temp 125 \
+    --state 'CLK&EN&M0&RESET_B' --data 10110000 --stored 11110000
+```
+
+The report's parking section gives, at -40, 25 and 125 C, the lowest and highest of the 36 states with ties, the rail currents of each, the ratio of highest to lowest, and whether the lowest state changes between 25 and 125 C.
 
 ## Checks
 
