@@ -184,6 +184,15 @@ def parking_section(table: Table) -> list[str]:
                  f"{hot:g} C, and the highest state {'changes' if flags['highest'] else 'does not change'}. "
                  f"Where several states are tied, the rails and the ratio are those of the first named.")
     lines.append("")
+
+    # Cost of parking in one temperature's lowest state at the other
+    cold_powers, hot_powers = table.powers(cold), table.powers(hot)
+    cold_best, hot_best = rank.lowest(cold_powers, table.vdd)[0], rank.lowest(hot_powers, table.vdd)[0]
+    lines.append(f"Parked at {hot:g} C in `{cold_best}`, the first lowest state at {cold:g} C, the bank draws "
+                 f"{pico(hot_powers[cold_best])} pW, {hot_powers[cold_best] / hot_powers[hot_best] - 1:.1%} more than "
+                 f"in `{hot_best}`. Parked at {cold:g} C in `{hot_best}`, it draws {pico(cold_powers[hot_best])} pW, "
+                 f"{cold_powers[hot_best] / cold_powers[cold_best] - 1:.1%} more than in `{cold_best}`.")
+    lines.append("")
     return lines
 
 

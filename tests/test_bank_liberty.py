@@ -480,6 +480,19 @@ def test_change_between_25_and_125(tmp_path, picks, lowest, highest):
     assert (rows["25"][3] != rows["125"][3]) == (highest == "changes")
 
 
+def test_cost_of_the_other_lowest_state_by_hand(tmp_path):
+    print("parking in the 25 C lowest state at 125 C and the reverse")
+    picks = {**STEADY, 25.0: {W_LOW: 36.0, U_LOW: 48.0, HIGH: 7200.0},
+             125.0: {W_LOW: 500.0, U_LOW: 300.0, HIGH: 9000.0}}
+    (line,) = [line for line in parking(park_table(tmp_path, picks)) if line.startswith("Parked at")]
+
+    # At 125 C the 25 C lowest draws 500 pW against 300 pW, 500 / 300 - 1 = 66.7% more
+    # At 25 C the 125 C lowest draws 48 pW against 36 pW, 48 / 36 - 1 = 33.3% more
+    assert line == (f"Parked at 125 C in `{W_LOW}`, the first lowest state at 25 C, the bank draws 500.000 pW, "
+                    f"66.7% more than in `{U_LOW}`. Parked at 25 C in `{U_LOW}`, it draws 48.000 pW, "
+                    f"33.3% more than in `{W_LOW}`.")
+
+
 def test_unwritten_highest_is_marked(tmp_path):
     print("an unwritten highest state at 125 C")
     picks = {**STEADY, 125.0: {U_LOW: 400.0, HIGH: 8000.0, U_HIGH: 9000.0}}

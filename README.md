@@ -33,7 +33,7 @@ The default cells are sky130_fd_sc_hd__dfrtp_4, dlclkp_2, sdfxtp_2, edfxtp_1, dl
 | tool | used for |
 |---|---|
 | ngspice 45 | every simulation, in batch mode with one thread per run |
-| OpenSTA (`sta`) | reading the written Liberty, through `signoff` |
+| OpenSTA (`sta`) | reading the written Liberty, through `signoff`, and the macro's sleep power with `sta/sleep_power.tcl` |
 | Yosys | reading the written Liberty, through `signoff`, and mapping the designs of `tests/cases/synth` with `synth/map.ys` |
 | `signoff` | the project's sign-off, configured in `signoff/jolk.toml` |
 | Python 3.11 with venv | the package (numpy, jinja2, liberty-parser, matplotlib; pytest for the tests) |
@@ -87,7 +87,13 @@ The leakage of any data pattern is composed from the instances' own currents: th
     --state 'CLK&EN&M0&RESET_B' --data 10110000 --stored 11110000
 ```
 
-The report's parking section gives, at -40, 25 and 125 C, the lowest and highest of the 36 states with ties, the rail currents of each, the ratio of highest to lowest, and whether the lowest state changes between 25 and 125 C.
+`sta/sleep_power.tcl` parks one instance of the macro in OpenSTA. It sets every input port with `set_power_activity -input_ports P -density 0 -duty 0` or `1` and every Q pin of the instance with `-pins`, then reports the instance's leakage. CLK is not declared a clock, because a clock port takes no duty. The script stops when the parked levels match no `leakage_power` group, or more than one, because OpenSTA then falls back to `cell_leakage_power` without a warning. Run it on the built library with
+
+```
+.venv/bin/python -m jolk.sta --liberty build/lib/jolk__tt_025C_1v80.lib --state 'CLK&EN&M0&RESET_B&!D&Q'
+```
+
+The report's parking section gives, at -40, 25 and 125 C, the lowest and highest of the 36 states with ties, the rail currents of each, the ratio of highest to lowest, whether the lowest state changes between 25 and 125 C, and how much more the bank draws at 125 C in the lowest state of 25 C, and the reverse.
 
 ## Checks
 
@@ -98,6 +104,7 @@ The report's parking section gives, at -40, 25 and 125 C, the lowest and highest
 | `when` replay (`scripts/replay.py`, a `signoff` bench) | every state of the six cells at tt 25 and 125 C | each state within 2% or 1 pA of a direct run, whichever is larger |
 | device sums (`jolk devices`) | lowest and highest state of every cell at tt 25 and 125 C | the devices' currents summed onto each rail within 1% plus 1 fA of the loop, and balanced at every inner node |
 | Yosys mapping (`make map`, `tests/test_synth.py`) | flops at tt_n40C_1v80 and tt_125C_1v80, the latch at tt_025C_1v80 | every flop and latch maps to a written cell: reset register to dfrtp_4, enable register to edfxtp_1, scan register to sdfxtp_2, latch to dlxtn_1 |
+| OpenSTA power (`make sta-power`, `tests/test_sta.py`) | the macro at tt_025C_1v80, in two states | OpenSTA's leakage of the parked macro within 0.1% of the Liberty value of that state |
 | corner coverage (`make corners`) | every corner of `signoff/jolk.limits.toml` | a lib, or a `plan:corner` row on `signoff/pending` |
 
 The flops are mapped at -40 and 125 C because the kit comparison leaves dfrtp_4, sdfxtp_2 and edfxtp_1 out of tt_025C_1v80. Yosys 0.69's `dfflibmap` does not read a scan flop's two-input `next_state`, so `synth/map.ys` first takes each mux in front of a plain flop to sdfxtp_2 with `extract`, and only when the written library holds that cell.
