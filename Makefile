@@ -13,9 +13,11 @@ CORNERS ?= tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80
 GATED := $(filter tt_025C_1v80 ff_n40C_1v95 ss_n40C_1v60,$(CORNERS))
 REPORTED := $(foreach process,$(PROCESSES),$(filter $(process)_%,tt_100C_1v80 ff_100C_1v95 ss_100C_1v60))
 
-# The register bank macro, characterised after its two cells
+# The register bank macro, characterised after its two cells, and two of its playback states for OpenSTA
 MACRO := jolk_regbank8
 BANK_CELLS := dlclkp_2 dfrtp_4
+MIXED_STATES := held_idle mixed_enabled
+MIXED := $(filter tt_025C_1v80 tt_125C_1v80,$(CORNERS))
 
 process = $(firstword $(subst _, ,$(1)))
 LIBS := $(CORNERS:%=$(BUILD)/lib/jolk__%.lib)
@@ -108,8 +110,8 @@ corners: $(LIBS)
 
 report: $(BUILD)/report/leakage.md $(REPORTED:%=$(BUILD)/report/kit_%.json)
 
-$(BUILD)/report/leakage.md: $(TABLES) $(BANK_TABLES) $(DEVICE_TABLES) jolk/report.py jolk/rank.py jolk/devices.py jolk/bank.py
-	$(JOLK) report $(BANK_TABLES) $(TABLES) --devices $(DEVICE_TABLES) --out $@
+$(BUILD)/report/leakage.md: $(TABLES) $(BANK_TABLES) $(DEVICE_TABLES) $(MIXED:%=$(BUILD)/report/opensta_mixed_%.csv) jolk/report.py jolk/rank.py jolk/devices.py jolk/bank.py
+	$(JOLK) report $(BANK_TABLES) $(TABLES) --devices $(DEVICE_TABLES) --opensta $(MIXED:%=$(BUILD)/report/opensta_mixed_%.csv) --out $@
 
 # Yosys mapping: flops where the kit comparison keeps them written, the latch at 25 C
 FLOP_DESIGNS := reg_reset reg_enable reg_scan
@@ -128,6 +130,11 @@ $(BUILD)/map/%.txt: $(LIBS) jolk/mapping.py synth/map.ys
 sta-power: $(BUILD)/lib/jolk__tt_025C_1v80.lib jolk/sta.py sta/sleep_power.tcl
 	$(PYTHON) -m jolk.sta --liberty $< --state 'CLK&EN&M0&RESET_B&!D&Q' --state 'CLK&EN&M0&RESET_B&D&!Q' \
 		--out $(BUILD)/run/sta
+
+# OpenSTA leakage of the macro in two states with mixed data, which no when group matches
+$(BUILD)/report/opensta_mixed_%.csv: $(BUILD)/lib/jolk__%.lib $(BUILD)/leakage/tt/$(MACRO).instances.csv jolk/sta.py sta/sleep_power.tcl tests/cases/playback/states.csv
+	$(PYTHON) -m jolk.sta --liberty $< $(MIXED_STATES:%=--mixed %) --instances $(BUILD)/leakage/tt/$(MACRO).instances.csv \
+		--csv $@ --out $(BUILD)/run/sta.$*
 
 # Committed Liberty samples; run after a change that moves them
 sample: $(BUILD)/lib/jolk__tt_025C_1v80.lib $(BUILD)/lib/jolk__tt_125C_1v80.lib

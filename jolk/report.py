@@ -1,5 +1,7 @@
 # Leakage report
 
+import csv
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -196,6 +198,47 @@ def parking_section(table: Table) -> list[str]:
     return lines
 
 
+FALLBACK_MATCH = 1e-6
+OPENSTA_COLUMNS = ["name", "when", "temp_C", "opensta_W", "composed_W", "cell_leakage_W"]
+
+
+def opensta_section(paths: list[Path]) -> list[str]:
+    """What OpenSTA reports for the macro in states with mixed data, against their composed leakage."""
+    rows = []
+    for path in paths:
+        if not path.is_file():
+            raise ReportError(f"missing OpenSTA table {path}")
+        with path.open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != OPENSTA_COLUMNS:
+                raise ReportError(f"{path}: header is not {','.join(OPENSTA_COLUMNS)}")
+            for number, row in enumerate(reader, start=2):
+                try:
+                    values = [float(row[name]) for name in OPENSTA_COLUMNS[2:]]
+                    if not all(math.isfinite(value) for value in values) or min(values[1:]) <= 0:
+                        raise ValueError(row)
+                except (TypeError, ValueError):
+                    raise ReportError(f"{path}:{number}: cannot read the row") from None
+                rows.append((row["name"], *values))
+    if not rows:
+        raise ReportError("no OpenSTA rows for states with mixed data")
+
+    fallback = all(abs(reported - mean) <= FALLBACK_MATCH * mean for _, _, reported, _, mean in rows)
+    seen = ("OpenSTA reported the cell's `cell_leakage_power`, the mean of its written states, for each of them"
+            if fallback else "OpenSTA's figures are not all the cell's `cell_leakage_power`")
+    lines = [f"## {bank.NAME} in OpenSTA with mixed data", "",
+             f"The Liberty writes only states with uniform data, so no `when` group matches a state whose bits "
+             f"differ. The table gives what OpenSTA reported for such states against the leakage composed from "
+             f"the bank's instances. {seen}, and printed no warning. Use the composition for such a state.", "",
+             "| state | T (C) | OpenSTA (pW) | composed (pW) | OpenSTA against composed | cell_leakage_power (pW) |",
+             "|---|---|---|---|---|---|"]
+    for name, temp, reported, composed, mean in rows:
+        lines.append(f"| {name} | {temp:g} | {pico(reported)} | {pico(composed)} | {reported / composed - 1:+.1%} | "
+                     f"{pico(mean)} |")
+    lines.append("")
+    return lines
+
+
 def draw(tables: list[Table], path: Path) -> Figure:
     widths = [max(4.0, 0.3 * len(table.states) + 1.5) for table in tables]
     figure = Figure(figsize=(sum(widths), 4.5))
@@ -221,7 +264,7 @@ def draw(tables: list[Table], path: Path) -> Figure:
     return figure
 
 
-def write(tables: list[Path], out: Path, device_paths: list[Path] = ()) -> None:
+def write(tables: list[Path], out: Path, device_paths: list[Path] = (), opensta_paths: list[Path] = ()) -> None:
     loaded = [load(path) for path in tables]
 
     # Refuse a cell and corner given twice
@@ -252,6 +295,8 @@ def write(tables: list[Path], out: Path, device_paths: list[Path] = ()) -> None:
             devices_lines = devices.report_section(device_tables[key])
         if table.cell == bank.NAME:
             lines += parking_section(table)
+            if opensta_paths:
+                lines += opensta_section(list(opensta_paths))
         lines += cell_section(table, f"{table.short}.png", devices_lines)
 
     # Draw one figure per cell, then write the markdown last

@@ -1,7 +1,8 @@
 # Sleep power of a parked macro
 #
 # Inputs come from the environment: JOLK_LIBERTY, JOLK_NETLIST, JOLK_TOP and JOLK_WHEN, the state as a
-# when string over every signal pin. Run with `sta -no_init -exit`.
+# when string over every signal pin, and JOLK_MATCH, the number of leakage_power groups that must match
+# it (1 unless set). Run with `sta -no_init -exit`.
 
 # Check the inputs
 foreach name {JOLK_LIBERTY JOLK_NETLIST JOLK_TOP JOLK_WHEN} {
@@ -103,8 +104,15 @@ foreach name [dict keys $levels] {
   }
 }
 
-# Match exactly one when group
+# Match exactly one when group, or none where JOLK_MATCH is 0
 # With no match OpenSTA falls back to cell_leakage_power, which must never be printed as the state's figure.
+set wanted 1
+if { [info exists env(JOLK_MATCH)] } {
+  set wanted $env(JOLK_MATCH)
+  if { $wanted ne "0" && $wanted ne "1" } {
+    error "JOLK_MATCH is \"$wanted\", not 0 or 1"
+  }
+}
 set matches 0
 foreach when [leakage_whens $env(JOLK_LIBERTY) $cell] {
   set match 1
@@ -118,8 +126,8 @@ foreach when [leakage_whens $env(JOLK_LIBERTY) $cell] {
   }
   incr matches $match
 }
-if { $matches != 1 } {
-  error "$cell: $matches leakage_power groups match \"$env(JOLK_WHEN)\", not one"
+if { $matches != $wanted } {
+  error "$cell: $matches leakage_power groups match \"$env(JOLK_WHEN)\", not $wanted"
 }
 
 # Report and read back the instance's power
