@@ -128,6 +128,8 @@ def read_patterns(path: Path) -> dict[str, bank.Pattern]:
             raise StaError(f"{path}: header is not name,CLK,EN,M0,RESET_B,D,Q")
         for number, row in enumerate(reader, start=2):
             try:
+                if None in row or None in row.values():
+                    raise ValueError(row)
                 shared = [int(row[pin]) for pin in ("CLK", "EN", "M0", "RESET_B")]
                 bits = [tuple(int(digit) for digit in row[pin]) for pin in ("D", "Q")]
                 if any(level not in (0, 1) for level in shared + list(bits[0] + bits[1])):
