@@ -111,7 +111,8 @@ corners: $(LIBS)
 report: $(BUILD)/report/leakage.md $(REPORTED:%=$(BUILD)/report/kit_%.json)
 
 $(BUILD)/report/leakage.md: $(TABLES) $(BANK_TABLES) $(DEVICE_TABLES) $(MIXED:%=$(BUILD)/report/opensta_mixed_%.csv) jolk/report.py jolk/rank.py jolk/devices.py jolk/bank.py
-	$(JOLK) report $(BANK_TABLES) $(TABLES) --devices $(DEVICE_TABLES) --opensta $(MIXED:%=$(BUILD)/report/opensta_mixed_%.csv) --out $@
+	$(JOLK) report $(BANK_TABLES) $(TABLES) --devices $(DEVICE_TABLES) --opensta $(MIXED:%=$(BUILD)/report/opensta_mixed_%.csv) \
+		$(if $(BANK_TABLES),--instances $(BANK_TABLES:%.csv=%.instances.csv)) --out $@
 
 # Yosys mapping: flops where the kit comparison keeps them written, the latch at 25 C
 FLOP_DESIGNS := reg_reset reg_enable reg_scan

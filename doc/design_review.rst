@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the build by reviewers who got only the specification and the plan. Their findings are listed first, each with the test or run of this project that covers it, or the row of ``signoff/pending`` that waits for it. Findings made while building the first two cells follow, then the review of the changed state preparation, then the cases of the second review of the plan.
+The plan was reviewed before the build by reviewers who got only the specification and the plan. Their findings are listed first, each with the test or run of this project that covers it, or the row of ``signoff/pending`` that waits for it. Findings made while building the first two cells follow, then the review of the changed state preparation, the cases of the second review of the plan, and the findings and reviews of the later cells and of the register bank macro.
 
 Findings on the plan
 --------------------
@@ -23,8 +23,8 @@ Findings on the plan
    * - 2
      - The doubled pull-down length is caught by nothing when only one finger is doubled.
      - high
-     - The fault doubles all four fingers (X8, X14, X23, X29) and is caught by the ``when`` replay of dfrtp_4 at 125 C.
-     - fault ``pulldown_length_doubled``, row ``replay_dfrtp_4``
+     - The fault doubles all four fingers (X8, X14, X23, X29) and is caught by the ``when`` replay of dfrtp_4 at 125 C, and by the playback, whose four states with every Q high see it at 125 C.
+     - faults ``pulldown_length_doubled`` (row ``replay_dfrtp_4``) and ``pulldown_length_doubled_playback`` (row ``playback``)
    * - 3
      - The CK swap on dlclkp_2 is invisible at 25 C (0.02 and 0.08 pA).
      - high
@@ -53,8 +53,8 @@ Findings on the plan
    * - 8
      - Direct runs built from ``signoff``'s header inherit gmin 1e-12.
      - high
-     - The replay decks set gmin, abstol, reltol and vntol after the header.
-     - row ``replay_dlclkp_2`` and ``replay_dfrtp_4`` at tt_025C_1v80 (agreement within 0.01%)
+     - The replay and playback decks set gmin, abstol, reltol and vntol after the header.
+     - rows ``replay_dlclkp_2`` and ``replay_dfrtp_4`` at tt_025C_1v80 (agreement within 0.01%); row ``playback`` at tt_025C_1v80 (ten bank states within 0.10%)
    * - 9
      - CI did not fit 60 minutes on 2 cores.
      - high
@@ -319,3 +319,85 @@ The landing of the four later cells, pin capacitance, device currents, ranking a
      - ``tests/test_synth.py`` (``test_storage_pins_keep_their_sense``)
 
 The reviewer found these sound: every stored node of the four cells has the right node and polarity; each state run from every other state's nodeset at 125 C (and at -40 C for three cells) either failed the acceptance rules or landed within 0.5% of the state's own power; the device currents of a reversed nfet, pfet and special nfet matched ngspice's ammeters to four digits; the capacitance hand calculation; Yosys equivalence of every mapped design and of six more of the reviewer's own (inverted scan select, active-low enable, latch transparent while its gate is high, negative-edge flop, asynchronous set, a mux with fanout); and the replay's write sequences.
+
+Findings of the register bank macro
+-----------------------------------
+
+These were found while the macro ``jolk_regbank8``, its Liberty, the OpenSTA power check and the playback were built at tt. Each was shown by a run or a test on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Case
+     - Severity
+     - Resolution
+     - Covered by
+   * - An ``ff_bank`` needs bus or bundle pins. With the scalar pins grouped as bundles D and Q, Yosys 0.69 ``read_liberty -lib`` gave a module with CLK, EN and RESET_B only, and OpenSTA 3.1 warned "port Q0 function size does not match port size" where the member pins carried their own function.
+     - medium
+     - The eight bits are written as eight ``ff`` groups, IQ0 to IQ7, with scalar pins. This replaces the issue's ``ff_bank``. No ``statetable`` is written for the gate latch, because the pins' function is that of eight enabled flops with clear.
+     - ``signoff`` liberty (Yosys read the files, pins agree) and logic (39 of 39); ``tests/test_bank_liberty.py`` (19 ports in Yosys, no OpenSTA message)
+   * - OpenSTA 3.1 falls back to ``cell_leakage_power`` without a message when no ``when`` group matches the parked pins. A probe parked with CLK high against two groups that both need CLK low reported the fallback.
+     - high
+     - ``sta/sleep_power.tcl`` counts the groups that match the parked levels and stops unless exactly one matches (or none, where it is asked to record a state with mixed data).
+     - ``tests/test_sta.py`` (a library with the state's group removed, or written twice, fails)
+   * - The issue sets four stored patterns with ``alterparam`` and ``reset`` and changes inputs with ``alter``. One nodeset table per stored pattern had sent a dfrtp_4 state at -40 C to the wrong stored value.
+     - medium
+     - Each of the 36 states gets its own nodesets, composed from the cells' own tables, and its own ``reset``. The tt session took 206 s on one thread (3.6 s a state, 24 s for the first).
+     - every ``jolk bank`` run (all 144 operating points accepted, every Q, GCLK and stored node within 10% of its rail)
+   * - ``bank_fragment`` counted the written groups only, so a table with one written state twice and another missing still gave 24 groups.
+     - medium
+     - The fragment takes each written state once and names every missing one.
+     - ``tests/test_bank_liberty.py`` (``test_written_state_twice_and_one_missing_raises``)
+   * - The ``when`` consistency check compared strings as text, so the same macro state written a second time with its pins in another order passed.
+     - low
+     - Each written ``when`` string is mapped to its state, and a state written twice is a fault.
+     - ``tests/test_bank_liberty.py`` (``test_state_written_twice_in_another_order_fails``)
+   * - The playback's state list reader ignored a field past Q.
+     - low
+     - A row with more fields than the header fails.
+     - ``tests/test_sta_mixed.py`` (``test_row_with_an_extra_field_fails``)
+
+Review of the register bank macro
+---------------------------------
+
+The macro's first commit (8391121) was reviewed by a reviewer who had no part in it and got the specification, the plan, the issue, the design decisions and the change. Its cases were run with ngspice 45, OpenSTA 3.1 and Yosys 0.69 on this machine, in a clone of that commit with its build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Case
+     - Severity
+     - Resolution
+     - Covered by
+   * - OpenSTA takes Q from the ``ff`` groups unless every Q pin has a duty. Parked through its inputs only (CLK, EN and RESET_B high, D low), the lowest state at 25 C read as its Q-low twin, 178.2101 pW against 145.6246 pW (+22.4%), and 175.3113 against 133.3151 pW at -40 C (+31.5%).
+     - medium
+     - ``sta/sleep_power.tcl`` parks every Q pin of the instance with ``set_power_activity -pins`` and stops when any pin of the macro is left unparked. The README says so.
+     - ``tests/test_sta.py`` (a pin left unparked fails; Q parked low gives its own state's value)
+   * - Any state with mixed data falls back to ``cell_leakage_power``: with CLK and EN high, D low and Q 11111110, OpenSTA gave 200.1823 pW against 149.698 pW composed (+33.7%). Over patterns with one bit unlike the other seven the worst errors were +40.4% at -40 C, +33.7% at 25 C and +13.2% at 125 C.
+     - medium
+     - The report has a section on OpenSTA with mixed data, which gives two playback states against their composed leakage at 25 and 125 C and says what OpenSTA does. The README points to ``jolk compose`` for such states.
+     - ``tests/test_sta_mixed.py``; the section in ``build/report/leakage.md``
+   * - The parking answer ranked uniform data only. At 125 C with Q 11110000 and CLK and EN low, the best uniform D gave 3643.78 pW, and D equal to each bit's Q gave 3546.31 pW, 2.7% less and outside the tie.
+     - low
+     - The report has a section on parking with held data: for 0, 4 and 8 bits at 1 at each temperature, the cheapest CLK, EN and D with a D of its own for each stored level, composed from the instances, beside the best with one D for all bits. It gives 3546.314 pW against 3643.777 pW in that case.
+     - ``tests/test_bank_liberty.py`` (``test_held_data_by_hand``)
+   * - The report did not say what OpenSTA gives for a state marked *. ``CLK&EN&!M0&RESET_B&D&Q`` draws 173.338 pW at 25 C, and its pins read as the written state at 209.363 pW (+20.8%).
+     - low
+     - The parking section gives, for each marked state that it names, the state OpenSTA reads it as and that state's Liberty value.
+     - ``tests/test_bank_liberty.py`` (``test_marked_state_read_as_its_twin``)
+   * - Two fault builds rerun the 204 s bank session although their checks do not read the macro (``pulldown_length_doubled`` and ``temperature_outside_loop``), about 400 CPU seconds.
+     - low
+     - None for ``temperature_outside_loop``, whose ``signoff`` arcs check reads the macro too. The VPB fault now builds only the kit comparison. The measured 2-core time of ``.ci/run`` is in ``doc/results.md``.
+     - ``.ci/run`` on 2 cores
+   * - The plain bank netlist that ``signoff`` simulates does not balance its rails within the loop's own rule: in ``CLK&EN&M0&RESET_B&!D&Q`` its four rails sum to 91 fA at -40 C (limit 74 fA) and 92 fA at 25 C (limit 81 fA), while the measurement variant balances to 1.2 fA and reads VPB 0.093 pA higher. The results were the same at reltol 1e-6, and the cause was not found.
+     - low
+     - None yet. The loop runs the measurement variant, which meets the rule, and the plain netlist serves ``signoff`` alone, whose factor of 1.35 is far above 0.1%. The playback builds its banks from the kit's hierarchical cells and meets its limit by a factor of 19 or more. The cause stays open.
+     - ``signoff`` arcs (leakage items of the macro); row ``playback``
+   * - The first commit lacked the composition's hand calculation, the OpenSTA script, and a narrowed pending list.
+     - low
+     - All three were added in the same issue.
+     - ``tests/test_bank.py``; ``tests/test_sta.py``; ``signoff/pending``
+
+The reviewer found these sound: two mixed patterns composed against direct runs of the plain bank netlist at -40, 25 and 125 C agreed within 0.12%, one of them a state marked *; the session with composed nodesets, rerun with an empty cache, accepted all 144 operating points and wrote byte-identical tables in 203.7 s and 258 MB; every input source carried 0 A; the bank's power equals the sum of its instances within 6.4e-7; the pin capacitances measured on the bank netlist agree with the composed Liberty values within 0.11% (RESET_B 15.31/15.00 fF against 15.309/15.019 fF); OpenSTA and Yosys read the three libraries, and Yosys gives eight flops clocked on CLK and cleared by ``!RESET_B``; the area, 248.9888 um2, is 18.768 plus 8 times 28.7776; the 12 report-only states are exactly those with CLK high and M0 unlike EN, and all 36 are reachable; the ratios 1.80, 1.67 and 1.29 and the flip recompute from the table.

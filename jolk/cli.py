@@ -128,7 +128,7 @@ def check_when(args) -> int:
 
 
 def write_report(args) -> int:
-    report.write(args.table, args.out, args.devices, args.opensta)
+    report.write(args.table, args.out, args.devices, args.opensta, args.instances)
     print(f"jolk: report -> {args.out}")
     return 0
 
@@ -226,6 +226,7 @@ def main(argv=None) -> int:
     command.add_argument("table", type=Path, nargs="+")
     command.add_argument("--out", type=Path, required=True)
     command.add_argument("--devices", type=Path, nargs="+", default=[])
+    command.add_argument("--instances", type=Path, help="the macro's instance table, for the parking with held data")
     command.add_argument("--opensta", type=Path, nargs="+", default=[],
                          help="OpenSTA's leakage of the macro in states with mixed data (jolk.sta --mixed --csv)")
     command.set_defaults(run=write_report)

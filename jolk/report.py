@@ -1,6 +1,7 @@
 # Leakage report
 
 import csv
+import itertools
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +9,7 @@ from pathlib import Path
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from jolk import bank, devices, kit, leakage, netlist, rank
+from jolk import bank, devices, kit, leakage, netlist, rank, states
 
 PAPER_NOTE = ("The 65 nm and 45 nm figures of the paper on dual-Vt footed domino leakage are not "
               "reproduced here and are not used as pass marks.")
@@ -187,6 +188,23 @@ def parking_section(table: Table) -> list[str]:
                  f"Where several states are tied, the rails and the ratio are those of the first named.")
     lines.append("")
 
+    # Give the Liberty's reading of every marked state named above
+    readings = []
+    for temp in shown:
+        powers = table.powers(temp)
+        for name in rank.lowest(powers, table.vdd) + rank.highest(powers, table.vdd):
+            state = bank.state_of_label(name)
+            if state.written:
+                continue
+            twin = bank.BankState(state.clock, state.enable, state.enable, state.reset_b, state.data, state.stored)
+            readings.append(f"| {temp:g} | `{name}` | {pico(powers[name])} | `{twin.label}` | "
+                            f"{pico(powers[twin.label])} |")
+    if readings:
+        lines += ["OpenSTA reads a state marked * as the state with M0 equal to EN, whose value the Liberty "
+                  "gives. These are the marked states named above.", "",
+                  "| T (C) | state | power (pW) | read as | Liberty value (pW) |", "|---|---|---|---|---|"]
+        lines += readings + [""]
+
     # Cost of parking in one temperature's lowest state at the other
     cold_powers, hot_powers = table.powers(cold), table.powers(hot)
     cold_best, hot_best = rank.lowest(cold_powers, table.vdd)[0], rank.lowest(hot_powers, table.vdd)[0]
@@ -199,6 +217,54 @@ def parking_section(table: Table) -> list[str]:
 
 
 FALLBACK_MATCH = 1e-6
+HELD_ONES = (0, 4, 8)
+
+
+def held_best(rows: list[dict], temp: float, ones: int, vdd: float, uniform: bool) -> tuple[list[str], dict]:
+    """The cheapest clock, enable and data for a bank holding `ones` bits high, from composed patterns.
+
+    Bits that hold the same value get the same D, and with `uniform` every bit gets the same D.
+    """
+    candidates = {}
+    for state in bank.bank_states():
+        if state.data or state.stored or (ones and not state.reset_b):
+            continue
+        for high_data, low_data in itertools.product((0, 1), repeat=2):
+            if uniform and ones not in (0, bank.BITS) and high_data != low_data:
+                continue
+            data = (high_data,) * ones + (low_data,) * (bank.BITS - ones)
+            stored = (1,) * ones + (0,) * (bank.BITS - ones)
+            pattern = bank.Pattern(state.clock, state.enable, state.latch, state.reset_b, data, stored)
+            levels = {"CLK": state.clock, "EN": state.enable, "M0": state.latch, "RESET_B": state.reset_b}
+            name = states.when_string(levels)
+            name += f" D={''.join(map(str, data))}"
+            candidates[name] = bank.compose(rows, pattern, temp)["power"]
+    best = rank.lowest(candidates, vdd)
+    return best, candidates
+
+
+def held_section(table: Table, instances: Path) -> list[str]:
+    """The cheapest inputs for data that the bank must keep, with a D of its own for each stored level."""
+    rows = bank.read_instances(instances)
+    lines = [f"## Parking {bank.NAME} with held data at {table.corner}", "",
+             "In a sleep that keeps the register contents, Q is given and you choose CLK, EN and every D. "
+             "The bits are alike, so only the number of bits holding 1 matters, and the bits that hold the same "
+             "value take the same D. The powers are composed from the instances' own currents, with Q high on "
+             "the first bits (D lists D0 first). The last column is the best with one D for every bit, as in "
+             "the states above.", "",
+             "| T (C) | bits at 1 | cheapest inputs | power (pW) | one D for all bits (pW) |",
+             "|---|---|---|---|---|"]
+    for temp in [temp for temp in kit.LIBERTY_TEMPS if temp in table.temps]:
+        for ones in HELD_ONES:
+            best, candidates = held_best(rows, temp, ones, table.vdd, uniform=False)
+            best_uniform, uniform_candidates = held_best(rows, temp, ones, table.vdd, uniform=True)
+            named = ", ".join(f"`{name}`" for name in best)
+            lines.append(f"| {temp:g} | {ones} | {named} | {pico(candidates[best[0]])} | "
+                         f"{pico(uniform_candidates[best_uniform[0]])} |")
+    lines.append("")
+    return lines
+
+
 OPENSTA_COLUMNS = ["name", "when", "temp_C", "opensta_W", "composed_W", "cell_leakage_W"]
 
 
@@ -264,7 +330,8 @@ def draw(tables: list[Table], path: Path) -> Figure:
     return figure
 
 
-def write(tables: list[Path], out: Path, device_paths: list[Path] = (), opensta_paths: list[Path] = ()) -> None:
+def write(tables: list[Path], out: Path, device_paths: list[Path] = (), opensta_paths: list[Path] = (),
+          instances: Path | None = None) -> None:
     loaded = [load(path) for path in tables]
 
     # Refuse a cell and corner given twice
@@ -295,6 +362,8 @@ def write(tables: list[Path], out: Path, device_paths: list[Path] = (), opensta_
             devices_lines = devices.report_section(device_tables[key])
         if table.cell == bank.NAME:
             lines += parking_section(table)
+            if instances is not None:
+                lines += held_section(table, instances)
             if opensta_paths:
                 lines += opensta_section(list(opensta_paths))
         lines += cell_section(table, f"{table.short}.png", devices_lines)

@@ -7,7 +7,7 @@ import subprocess
 import pytest
 from liberty.parser import parse_liberty
 
-from jolk import bank, capacitance, consistency, kit, kitlib, leakage, liberty, netlist, report
+from jolk import bank, capacitance, consistency, kit, kitlib, leakage, liberty, netlist, report, states
 from jolk.consistency import ConsistencyError
 from jolk.ngspice import SimulationError
 from jolk.report import ReportError
@@ -556,3 +556,63 @@ def test_no_rows_at_minus_40_raises(tmp_path):
     with pytest.raises(ReportError, match="no rows at -40 C"):
         report.write([path], out)
     assert not out.exists()
+
+
+# Marked states and held data
+
+def test_marked_state_read_as_its_twin(tmp_path):
+    print("the Liberty reading of a marked lowest state")
+    lines = parking(park_table(tmp_path, STEADY))
+
+    # U_LOW holds M0 low with EN high, so OpenSTA reads it as HIGH, which draws 7200 pW at 25 C
+    assert f"| 25 | `{U_LOW}` | 36.000 | `{HIGH}` | 7200.000 |" in lines
+    assert not any(line.startswith(f"| 25 | `{HIGH}`") for line in lines)
+
+
+HELD = "!CLK&!EN&!M0&RESET_B"
+
+
+def held_rows(path):
+    """Gate 10 pW everywhere; a bit draws 20 pW in HELD with D equal to Q, 25 pW with D not Q, and
+    30 pW in every other state."""
+    rows = []
+    for temp in kit.TEMPS:
+        for state in STATES:
+            shared = states.when_string({"CLK": state.clock, "EN": state.enable, "M0": state.latch,
+                                         "RESET_B": state.reset_b})
+            for instance in bank.INSTANCES:
+                if instance == "gate":
+                    power = 10.0
+                elif shared == HELD:
+                    power = 20.0 if state.data == state.stored else 25.0
+                else:
+                    power = 30.0
+                rows.append({"state": state.label, "temp": temp, "instance": instance,
+                             "currents": {"VPWR": power * 1e-12 / 1.8, "VGND": -power * 1e-12 / 1.8,
+                                          "VPB": 0.0, "VNB": 0.0},
+                             "power": power * 1e-12})
+    bank.write_instances(rows, path)
+    return path
+
+
+def test_held_data_by_hand(tmp_path):
+    print("cheapest inputs for four bits at 1, with a D of their own")
+    table = report.load(park_table(tmp_path, STEADY))
+    lines = report.held_section(table, held_rows(tmp_path / "instances.csv"))
+    rows = {(cells[0], cells[1]): cells[2:] for cells in
+            ([cell.strip() for cell in line.strip("|").split("|")] for line in lines if line.startswith("| 125"))}
+
+    # Four bits at 1 take D high and four at 0 take D low: 10 + 8 x 20 = 170 pW.
+    # One D for all: 10 + 4 x 20 + 4 x 25 = 190 pW
+    assert rows[("125", "4")] == [f"`{HELD} D=11110000`", "170.000", "190.000"]
+
+    # All bits alike: 10 + 8 x 20 = 170 pW both ways, every other shared state 10 + 8 x 30 = 250 pW
+    assert rows[("125", "8")] == [f"`{HELD} D=11111111`", "170.000", "170.000"]
+    assert rows[("125", "0")] == [f"`{HELD} D=00000000`", "170.000", "170.000"]
+
+
+def test_held_data_needs_its_table(tmp_path):
+    print("a missing instance table")
+    table = report.load(park_table(tmp_path, STEADY))
+    with pytest.raises(SimulationError, match="missing instance table"):
+        report.held_section(table, tmp_path / "none.csv")

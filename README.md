@@ -93,6 +93,10 @@ The leakage of any data pattern is composed from the instances' own currents: th
 .venv/bin/python -m jolk.sta --liberty build/lib/jolk__tt_025C_1v80.lib --state 'CLK&EN&M0&RESET_B&!D&Q'
 ```
 
+The playback proves the composition on states that the loop never runs. For each of the ten listed states it builds the bank from the kit's own hierarchical subcircuits, writes the stored values with a transient, and solves the operating point from the transient's final node voltages, in its own pair of ngspice sessions. Four of the states hold every Q high, where the Q pull-down of dfrtp_4 carries about half of the power at 125 C.
+
+OpenSTA reports the `cell_leakage_power` of the macro, the mean of its written states, for a state with mixed data, because no `when` group matches it, and it prints no warning. The report's section on OpenSTA with mixed data gives two such states against their composed leakage at 25 and 125 C. Use `jolk compose` for such a state.
+
 The report's parking section gives, at -40, 25 and 125 C, the lowest and highest of the 36 states with ties, the rail currents of each, the ratio of highest to lowest, whether the lowest state changes between 25 and 125 C, and how much more the bank draws at 125 C in the lowest state of 25 C, and the reverse.
 
 ## Checks
@@ -104,6 +108,7 @@ The report's parking section gives, at -40, 25 and 125 C, the lowest and highest
 | `when` replay (`scripts/replay.py`, a `signoff` bench) | every state of the six cells at tt 25 and 125 C | each state within 2% or 1 pA of a direct run, whichever is larger |
 | device sums (`jolk devices`) | lowest and highest state of every cell at tt 25 and 125 C | the devices' currents summed onto each rail within 1% plus 1 fA of the loop, and balanced at every inner node |
 | Yosys mapping (`make map`, `tests/test_synth.py`) | flops at tt_n40C_1v80 and tt_125C_1v80, the latch at tt_025C_1v80 | every flop and latch maps to a written cell: reset register to dfrtp_4, enable register to edfxtp_1, scan register to sdfxtp_2, latch to dlxtn_1 |
+| playback (`scripts/playback.py`, a `signoff` bench) | ten states of the macro with mixed data at tt 25 and 125 C, listed in `tests/cases/playback/states.csv` | each state's composed leakage within 2% or 1 pA of a direct run, whichever is larger |
 | OpenSTA power (`make sta-power`, `tests/test_sta.py`) | the macro at tt_025C_1v80, in two states | OpenSTA's leakage of the parked macro within 0.1% of the Liberty value of that state |
 | corner coverage (`make corners`) | every corner of `signoff/jolk.limits.toml` | a lib, or a `plan:corner` row on `signoff/pending` |
 
