@@ -97,7 +97,9 @@ The playback proves the composition on states that the loop never runs. For each
 
 OpenSTA reports the `cell_leakage_power` of the macro, the mean of its written states, for a state with mixed data, because no `when` group matches it, and it prints no warning. The report's section on OpenSTA with mixed data gives two such states against their composed leakage at 25 and 125 C. Use `jolk compose` for such a state.
 
-The report's parking section gives, at -40, 25 and 125 C, the lowest and highest of the 36 states with ties, the rail currents of each, the ratio of highest to lowest, whether the lowest state changes between 25 and 125 C, and how much more the bank draws at 125 C in the lowest state of 25 C, and the reverse.
+The report's parking section gives, at -40, 25 and 125 C, the lowest and highest of the 36 states with ties, the rail currents of each, the ratio of highest to lowest, whether the lowest state changes between 25 and 125 C, and how much more the bank draws at 125 C in the lowest state of 25 C, and the reverse. For each state marked * that it names, it gives the state that OpenSTA reads it as and that state's Liberty value.
+
+A sleep that keeps the register contents fixes Q, and you choose CLK, EN and every D. The report's section on parking with held data gives the cheapest inputs for 0, 4 and 8 bits holding 1, composed from the instances, with a D of its own for the bits at 1 and for those at 0, beside the best with one D for all bits.
 
 ## Checks
 
