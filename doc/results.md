@@ -136,6 +136,62 @@ The least values are those of a mux input whose branch is not selected (sdfxtp_2
 | a state exactly 50% from the kit counted as a miss (commit 1e76796) | `tests/test_compare.py` | `test_state_exactly_at_limit_is_no_miss` fails |
 | the state chooser returns the maximum (commit 0b02295) | `tests/test_rank.py` | `test_lowest_of_unequal_powers[reversed]` and 19 more of its 72 cases fail |
 
+## The register bank macro
+
+The figures of `jolk_regbank8` come from `.ci/run` on a clean clone of commit 21f0930 on 2026-12-20 (8 cores, shared with a fault probe), unless a row names another run. Its leakage table was the same to the last digit as that of the working build of commit 8391121, and the held-data rows come from that table through the report of commit e584eb5.
+
+The bank's 36 states were measured in one ngspice session, with a `reset` per state, in 224.1 s, and in 203.7 s when the design review ran it again alone with an empty cache. All 144 operating points were accepted.
+
+### Parking
+
+Power in pW. A state marked * holds a gate latch (M0) that differs from EN and is not in the Liberty. Tied states are named together.
+
+| T (C) | lowest state | power | highest state | power | highest / lowest |
+|---|---|---|---|---|---|
+| -40 | `CLK&EN&M0&RESET_B&!D&Q`, `CLK&!EN&M0&RESET_B&!D&Q` * | 133.315 | `CLK&EN&M0&RESET_B&D&!Q` and three tied, two of them * | 240.070 | 1.80 |
+| 25 | `CLK&EN&M0&RESET_B&!D&Q`, `CLK&!EN&M0&RESET_B&!D&Q` * | 145.625 | `CLK&!EN&M0&RESET_B&D&!Q` * and three tied | 243.187 | 1.67 |
+| 125 | `!CLK&!EN&!M0&RESET_B&D&Q` and three tied, one of them * | 3277.290 | `CLK&!EN&M0&RESET_B&D&!Q` *, `CLK&EN&M0&RESET_B&D&!Q` | 4218.594 | 1.29 |
+
+The lowest state changes between 25 and 125 C, as dfrtp_4's does. For a cold sleep, park the bank with CLK high, the gate open (M0 high), D low and every Q high. For a hot sleep, park it with CLK low (or the gate closed), D high and every Q high. Parked at 125 C in the cold state, the bank draws 3688.561 pW, 12.5% more than in the hot one. Parked at 25 C in the hot state, it draws 173.276 pW, 19.0% more than in the cold one. At 25 C the nwell (VPB) carries 73.880 of the 79.714 pA that the lowest state draws from VGND, and at 125 C 90.146 of 1818.843 pA.
+
+For a bank that must keep its data, Q is fixed. The cheapest inputs with four bits holding 1 are those with D low at -40 and 25 C (154.315 and 161.920 pW), but at 125 C every bit takes a D equal to its own Q, with CLK low or the gate closed (3546.314 pW against 3643.777 pW with one D for all bits).
+
+### Playback
+
+Ten states with mixed data, each a direct run of a bank built from the kit's hierarchical cells, against the leakage composed from the loop's instance table. Power in pW, error as (composed - direct) / direct. The limit is 2% or 1 pA at 1.8 V, whichever is larger.
+
+| state | CLK EN M0 RESET_B | D | Q | 25 C direct | composed | error | 125 C direct | composed | error |
+|---|---|---|---|---|---|---|---|---|---|
+| held_idle | 0 0 0 1 | 10110010 | 11111111 | 167.3128 | 167.4858 | +0.10% | 3479.6814 | 3479.8677 | +0.01% |
+| held_enabled | 0 1 1 1 | 01001101 | 11111111 | 168.9928 | 169.1257 | +0.08% | 3507.7491 | 3507.9067 | +0.00% |
+| held_clock_gated | 1 0 0 1 | 11100001 | 11111111 | 167.3655 | 167.5152 | +0.09% | 3495.3239 | 3495.5001 | +0.01% |
+| held_clock_passed | 1 1 1 1 | 00011110 | 11111111 | 177.3323 | 177.4932 | +0.09% | 3558.5211 | 3558.6904 | +0.00% |
+| cleared_enabled | 0 1 1 0 | 10011001 | 00000000 | 217.4274 | 217.5554 | +0.06% | 3846.8143 | 3846.9681 | +0.00% |
+| cleared_clock_high | 1 0 0 0 | 01100110 | 00000000 | 215.8035 | 215.9449 | +0.07% | 3834.3917 | 3834.5598 | +0.00% |
+| mixed_idle | 0 0 0 1 | 00000000 | 10100101 | 185.5438 | 185.7295 | +0.10% | 3748.6877 | 3748.8877 | +0.01% |
+| mixed_enabled | 0 1 1 1 | 11001010 | 01010011 | 193.3521 | 193.4695 | +0.06% | 3724.2209 | 3724.3693 | +0.00% |
+| mixed_clock_passed | 1 1 1 1 | 11111111 | 00110110 | 226.1541 | 226.2740 | +0.05% | 3819.7553 | 3819.8848 | +0.00% |
+| latch_open_enable_low | 1 0 1 1 | 01110100 | 10001011 | 194.2684 | 194.4055 | +0.07% | 3957.2546 | 3957.3963 | +0.00% |
+
+The largest distance is 0.0517 of the bound at 25 C (held_idle) and 0.0027 at 125 C. Each state is a pair of ngspice sessions. Under `signoff sim`, the ten states took 55.6 s at 25 C and 68.7 s at 125 C (runs in the working tree of commit 21f0930), and the `spec` check with all seven rows took 125 s in CI. With the Q pull-down of dfrtp_4 doubled (fault `pulldown_length_doubled_playback`, built by hand in a copy of the working tree that followed commit 21f0930), eight of the ten states missed at 125 C, the worst by 3.98 times the bound.
+
+### OpenSTA
+
+Parked in two written states at tt_025C_1v80 (`make sta-power`), OpenSTA gave the Liberty's value: 1.456246e-10 W for `CLK&EN&M0&RESET_B&!D&Q` and 2.431869e-10 W for `CLK&EN&M0&RESET_B&D&!Q`, a difference of 0.0000%.
+
+For states with mixed data no `when` group matches, and OpenSTA reported `cell_leakage_power` for each.
+
+| state | T (C) | OpenSTA (pW) | composed (pW) | OpenSTA against composed |
+|---|---|---|---|---|
+| held_idle | 25 | 200.182 | 167.486 | +19.5% |
+| mixed_enabled | 25 | 200.182 | 193.470 | +3.5% |
+| held_idle | 125 | 3765.560 | 3479.868 | +8.2% |
+| mixed_enabled | 125 | 3765.560 | 3724.369 | +1.1% |
+
+### Sign-off of the macro
+
+`signoff` re-simulated the macro's leakage in three states at each corner and every pin capacitance, within its factor of 1.35 (143 of 143 arcs items for the seven cells), and its logic on a sample of input vectors (39 of 39). Two of the states it ran landed on the twin with the other gate latch, because the pins cannot set the latch: `CLK&EN&RESET_B&D0..D7&!Q0..!Q7` read 217.9 pW at -40 C against 240.1 pW written, and the loop's `CLK&EN&!M0&RESET_B&D&!Q` is 218.018 pW; `CLK&!EN&!RESET_B&D0..D7&!Q0..!Q7` read 3999 pW at 125 C against 3970 pW written, and the loop's `CLK&!EN&M0&!RESET_B&D&!Q` is 3999.275 pW. The pin capacitances it measured on the bank at -40 C were CLK 2.441 to 2.561 fF (written 2.56), EN 1.125 to 1.241 fF (1.24), RESET_B 14.64 to 15.17 fF (14.81) and each D 1.067 to 1.068 fF (1.068).
+
 ## Leakage of every state
 
 ### sky130_fd_sc_hd__dfrtp_4 at tt
