@@ -353,6 +353,10 @@ These were found while the macro ``jolk_regbank8``, its Liberty, the OpenSTA pow
      - low
      - Each written ``when`` string is mapped to its state, and a state written twice is a fault.
      - ``tests/test_bank_liberty.py`` (``test_state_written_twice_in_another_order_fails``)
+   * - ``signoff``'s leakage re-simulation sets the macro's pins, which cannot set the gate latch. In the run of commit 21f0930 it read ``CLK&EN&RESET_B&D0..D7&!Q0..!Q7`` at -40 C as 217.9 pW against 240.1 pW written, which is the loop's value of the twin with the latch low (218.018 pW), and a state at 125 C as 3999 pW against 3970 pW, the twin's 3999.275 pW.
+     - low
+     - None. Both are within ``signoff``'s factor of 1.35, and the written value is that of the state with the latch equal to EN, as the Liberty assumes. The report names the Liberty reading of every marked state it ranks.
+     - ``signoff`` arcs (leakage items of the macro); the table of marked states in ``build/report/leakage.md``
    * - The playback's state list reader ignored a field past Q.
      - low
      - A row with more fields than the header fails.
