@@ -4,10 +4,12 @@
 import csv
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+import direct
+from direct import OPTIONS, excess
 
 from jolk import bank, kit
 from jolk.ngspice import SimulationError
@@ -18,7 +20,6 @@ COLUMNS = ("name", "CLK", "EN", "M0", "RESET_B", "D", "Q")
 COUNT = 10
 STORED_HIGH = 4
 
-OPTIONS = ".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9"
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
 GATE_CELL = "sky130_fd_sc_hd__dlclkp_2"
 BIT_CELL = "sky130_fd_sc_hd__dfrtp_4"
@@ -29,20 +30,11 @@ INPUTS = ("CLK", "EN", "RESET_B") + DATA
 EDGE_NS = 0.05
 STOP_NS = 20.0
 STEP_NS = 0.05
-SHARE = 0.02
-FLOOR_A = 1e-12
-REFUSED = ("gmin stepping", "source stepping", "transient op", "iteration limit", "singular",
-           "timestep too small", "no convergence", "error")
 
 
 def fail(message: str) -> None:
     print(f"playback: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def excess(predicted: float, direct: float, vdd: float) -> float:
-    """Distance of the prediction from the direct run, as a share of max(2%, 1 pA at vdd)."""
-    return abs(predicted - direct) / max(SHARE * abs(direct), FLOOR_A * vdd)
 
 
 # State list
@@ -280,31 +272,17 @@ def check_macro(path: Path, ports: dict[str, list[str]]) -> None:
 # Sessions
 
 def ngspice(deck: str, folder: Path, name: str, strict: bool) -> str:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log_path = folder / f"{name}.log"
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    if result.returncode != 0 or not log:
-        fail(f"ngspice {folder.name}/{name} exited {result.returncode}")
-    lowered = log.lower()
-    for word in REFUSED if strict else ():
-        if word in lowered:
-            fail(f"ngspice {folder.name}/{name} reported '{word}'")
-    return log
+    try:
+        return direct.ngspice(deck, folder, name, strict)
+    except direct.DirectError as error:
+        fail(str(error))
 
 
 def printed(log: str) -> dict[str, float]:
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                fail(f"cannot read the value in {line.strip()!r}")
-    return values
+    try:
+        return direct.printed(log)
+    except direct.DirectError as error:
+        fail(str(error))
 
 
 def decks(state: State, header: str, cells: Path, ports: dict, nodes: list[str], vdd: float,

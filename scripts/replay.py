@@ -5,20 +5,17 @@ import csv
 import itertools
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+import direct
+from direct import OPTIONS, excess
+
 from liberty.parser import parse_liberty
 
-OPTIONS = ".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9"
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
 EDGE_NS = 0.05
 STOP_NS = 12.0
-SHARE = 0.02
-FLOOR_A = 1e-12
-REFUSED = ("gmin stepping", "source stepping", "transient op", "iteration limit", "singular",
-           "timestep too small", "no convergence", "error")
 
 # Output pins, which a state holds and never drives
 OUTPUTS = {
@@ -124,11 +121,6 @@ STATES = {
     "sky130_fd_sc_hd__dlxtn_1": dlxtn_states(),
     "sky130_fd_sc_hd__sdlclkp_1": sdlclkp_states(),
 }
-
-
-def excess(model: float, direct: float, vdd: float) -> float:
-    """Distance of the model from the direct run, as a share of max(2%, 1 pA at vdd)."""
-    return abs(model - direct) / max(SHARE * abs(direct), FLOOR_A * vdd)
 
 
 def fail(message: str) -> None:
@@ -263,27 +255,17 @@ def check_sources(cell: str, lines: list[str], vdd: float) -> None:
 
 
 def ngspice(deck: str, folder: Path, name: str, strict: bool) -> str:
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log_path = folder / f"{name}.log"
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    if result.returncode != 0 or not log:
-        fail(f"ngspice {name} exited {result.returncode}")
-    lowered = log.lower()
-    for word in REFUSED if strict else ():
-        if word in lowered:
-            fail(f"ngspice {name} reported '{word}'")
-    return log
+    try:
+        return direct.ngspice(deck, folder, name, strict)
+    except direct.DirectError as error:
+        fail(str(error))
 
 
 def printed(log: str) -> dict[str, float]:
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return values
+    try:
+        return direct.printed(log)
+    except direct.DirectError as error:
+        fail(str(error))
 
 
 def written_states(cell: str, corner: str, temp: float, process: str) -> tuple[dict[str, float], str]:

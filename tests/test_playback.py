@@ -11,7 +11,8 @@ import pytest
 REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "playback"
 
-# Load the bench script from its path, since scripts/ is not a package
+# Load the bench script from its path, since scripts/ is not a package, with the module it imports
+sys.path.insert(0, str(REPO / "scripts"))
 spec = importlib.util.spec_from_file_location("playback", REPO / "scripts" / "playback.py")
 playback = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(playback)

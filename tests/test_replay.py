@@ -21,7 +21,8 @@ ADDED = [SDFXTP, EDFXTP, DLXTN, SDLCLKP]
 CELLS = [DLCLKP, DFRTP] + ADDED
 CORNER = "tt_025C_1v80"
 
-# Load the bench script from its path, since scripts/ is not a package
+# Load the bench script from its path, since scripts/ is not a package, with the module it imports
+sys.path.insert(0, str(REPO / "scripts"))
 spec = importlib.util.spec_from_file_location("replay", REPO / "scripts" / "replay.py")
 replay = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(replay)

@@ -1,0 +1,53 @@
+# Direct ngspice runs of the replay and playback benches
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+# Set after signoff's header, whose defaults would add about 1.8 pA per reverse-biased drain
+OPTIONS = ".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9"
+SHARE = 0.02
+FLOOR_A = 1e-12
+REFUSED = ("gmin stepping", "source stepping", "transient op", "iteration limit", "singular",
+           "timestep too small", "no convergence", "error")
+PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class DirectError(RuntimeError):
+    pass
+
+
+def excess(model: float, direct: float, vdd: float) -> float:
+    """Distance of a model value from the direct run, as a share of max(2%, 1 pA at vdd)."""
+    return abs(model - direct) / max(SHARE * abs(direct), FLOOR_A * vdd)
+
+
+def ngspice(deck: str, folder: Path, name: str, strict: bool) -> str:
+    """Run one batch session with one thread, and return its log; with strict, refuse solver notes."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder,
+                            capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    log_path = folder / f"{name}.log"
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    if result.returncode != 0 or not log:
+        raise DirectError(f"ngspice {folder.name}/{name} exited {result.returncode}")
+    lowered = log.lower()
+    for word in REFUSED if strict else ():
+        if word in lowered:
+            raise DirectError(f"ngspice {folder.name}/{name} reported '{word}'")
+    return log
+
+
+def printed(log: str) -> dict[str, float]:
+    """Values printed as 'name = number', by lower-case name."""
+    values = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise DirectError(f"cannot read the value in {line.strip()!r}") from None
+    return values
