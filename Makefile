@@ -13,16 +13,17 @@ CORNERS ?= tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80
 GATED := $(filter tt_025C_1v80 ff_n40C_1v95 ss_n40C_1v60,$(CORNERS))
 REPORTED := $(foreach process,$(PROCESSES),$(filter $(process)_%,tt_100C_1v80 ff_100C_1v95 ss_100C_1v60))
 
-# The register bank macro, characterised after its two cells, and two of its playback states for OpenSTA
+# The register bank macro, characterised after its two cells, and two of its playback states for OpenSTA.
+# Set MACRO= to leave the macro out.
 MACRO := jolk_regbank8
 BANK_CELLS := dlclkp_2 dfrtp_4
 MIXED_STATES := held_idle mixed_enabled
-MIXED := $(filter tt_025C_1v80 tt_125C_1v80,$(CORNERS))
+MIXED := $(if $(MACRO),$(filter tt_025C_1v80 tt_125C_1v80,$(CORNERS)))
 
 process = $(firstword $(subst _, ,$(1)))
 LIBS := $(CORNERS:%=$(BUILD)/lib/jolk__%.lib)
 TABLES := $(foreach process,$(PROCESSES),$(CELLS:%=$(BUILD)/leakage/$(process)/%.csv))
-BANK_TABLES := $(foreach process,$(PROCESSES),$(BUILD)/leakage/$(process)/$(MACRO).csv)
+BANK_TABLES := $(if $(MACRO),$(foreach process,$(PROCESSES),$(BUILD)/leakage/$(process)/$(MACRO).csv))
 DEVICE_TABLES := $(foreach process,$(PROCESSES),$(CELLS:%=$(BUILD)/devices/$(process)/%.csv))
 LEAKAGE_SOURCES := jolk/leakage.py jolk/ngspice.py jolk/states.py templates/prepare.sp.j2 templates/leakage.sp.j2
 LIBERTY_SOURCES := jolk/liberty.py jolk/kitlib.py jolk/states.py jolk/capacitance.py templates/cell.lib.j2
@@ -33,7 +34,7 @@ LIBERTY_SOURCES := jolk/liberty.py jolk/kitlib.py jolk/states.py jolk/capacitanc
 # Keep the netlists and capacitance tables that make would treat as intermediate
 .SECONDARY:
 
-all: libs report check-when corners map sta-power
+all: libs report check-when corners map $(if $(MACRO),sta-power)
 
 libs: $(LIBS)
 
@@ -91,7 +92,7 @@ $(BUILD)/lib/$(1)/$(MACRO).lib: $(BUILD)/leakage/$(call process,$(1))/$(MACRO).c
 	$(JOLK) bank-fragment --corner $(1) --table $$< --gate-capacitance $(BUILD)/capacitance/$(call process,$(1))/dlclkp_2.csv \
 		--bit-capacitance $(BUILD)/capacitance/$(call process,$(1))/dfrtp_4.csv --out $$@
 
-$(BUILD)/lib/jolk__$(1).lib: $(BUILD)/lib/$(1)/header.lib $(CELLS:%=$(BUILD)/lib/$(1)/%.lib) $(BUILD)/lib/$(1)/$(MACRO).lib
+$(BUILD)/lib/jolk__$(1).lib: $(BUILD)/lib/$(1)/header.lib $(CELLS:%=$(BUILD)/lib/$(1)/%.lib) $(if $(MACRO),$(BUILD)/lib/$(1)/$(MACRO).lib)
 	cat $$^ > $$@.tmp
 	echo "}" >> $$@.tmp
 	mv $$@.tmp $$@

@@ -23,7 +23,7 @@ OUTPUTS = tuple(f"Q{index}" for index in range(BITS))
 INPUTS = ("CLK", "EN", "RESET_B") + DATA
 PORTS = INPUTS + ("VGND", "VNB", "VPB", "VPWR") + OUTPUTS
 
-# Labels name the bank's own levels; M0 is the gate latch, D and Q every bit's
+# Labels name the bank's own levels. M0 is the gate latch, and D and Q stand for every bit's
 LABEL_ORDER = ("CLK", "EN", "M0", "RESET_B", "D", "Q")
 
 

@@ -26,7 +26,7 @@ make test    # runs the tests
 | `build/report/kit_tt_025C_1v80.md` | comparison with the kit's shipped leakage, with its histogram and misses |
 | `build/map/CORNER/DESIGN.txt` | the cells that each small design maps onto |
 
-The default cells are sky130_fd_sc_hd__dfrtp_4, dlclkp_2, sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1, and the macro jolk_regbank8, which needs dlclkp_2 and dfrtp_4. Set `CELLS` to change the cells, for example `make CELLS='dlclkp_2 dfrtp_4'`. Small samples of the written Liberty at tt, 25 and 125 C, are kept in `lib/`. Renew them with `make sample` after a change that moves them.
+The default cells are sky130_fd_sc_hd__dfrtp_4, dlclkp_2, sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1, and the macro jolk_regbank8, which needs dlclkp_2 and dfrtp_4. Set `CELLS` to change the cells, for example `make CELLS='dlclkp_2 dfrtp_4'`, and `MACRO=` to leave the macro out of the libraries (`make libs MACRO=`). Small samples of the written Liberty at tt, 25 and 125 C, are kept in `lib/`. Renew them with `make sample` after a change that moves them.
 
 ## Tools
 

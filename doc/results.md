@@ -16,7 +16,12 @@ The figures of the two first cells on this page come from one run of `.ci/run` o
 | whole `.ci/run`, seven faults, limited to 2 cores with `taskset -c 0,1` | 450 s | a clean clone of commit 1e76796 on 2026-12-20: `make test` 399 tests in 61 s, `make` 89 s, `signoff run` 259 s of which 230 s for the faults |
 | whole `.ci/run`, six cells, eight faults | 700 s | a clean clone of commit 0b02295 on 2026-12-20, 8 cores: `make test` 760 tests in 198 s (246 s with the virtual environment), `make -j8` 161 s, `signoff run` 293 s of which 79 s for the six replay rows and 213 s for the eight faults side by side |
 | whole `.ci/run`, six cells, eight faults, limited to 2 cores with `taskset -c 0,1` | 1462 s | a clean clone of commit 0b02295 on 2026-12-20: `make test` 760 tests in 184 s (240 s with the virtual environment), `make -j2` 425 s, `signoff run` 798 s of which 186 s for the replay rows and 603 s for the eight faults |
+| whole `.ci/run`, six cells and the macro, nine faults | 1374 s | a clean clone of commit 21f0930 on 2026-12-20, 8 cores shared with a fault probe: `make test` 1058 tests in 289 s, `make -j8` 333 s (the bank session 224 s), `signoff run` 706 s of which 410 s for the nine faults side by side |
+| whole `.ci/run`, six cells and the macro, ten faults, limited to cores 2 to 7 with `taskset` | 1653 s | a clean clone of commit c8753d3 on 2026-12-20, run beside the 2-core run below: `make test` 1061 tests in 235 s, `make -j6` 306 s, `signoff run` 1057 s of which 680 s for the ten faults, 376 s for logic, 260 s for arcs and 201 s for the seven spec rows |
+| whole `.ci/run`, six cells and the macro, ten faults, limited to 2 cores with `taskset -c 0,1` | 2930 s | a clean clone of commit c8753d3 on 2026-12-20: `make test` 1061 tests in 246 s, `make -j2` 567 s, `signoff run` 2073 s of which 1228 s for the ten faults, 842 s for logic, 778 s for arcs and 604 s for the seven spec rows |
 | whole `.ci/run`, six cells, eight faults, serial `make` | 1562 s | a clean clone of commit dc1a089 on 2026-12-20, 8 cores shared with a review build running `make` at the same time: `make test` 699 tests in 188 s, `make` (serial) 712 s, `signoff run` 606 s of which 105 s for the six replay rows and 499 s for the eight faults side by side |
+
+The 2-core run of commit c8753d3 ended 11 minutes inside the 60 minutes that CI may take. After it, the fault `pulldown_length_doubled` builds its libraries without the macro (`make libs MACRO=`), which took 67 s instead of a rebuild with the 204 s bank session, because its replay row does not read the macro.
 
 The design review of the per-state preparation measured 106 s for the preparation transients of all six cells at tt (sdfxtp_2 alone 53 s and 0.95 GB). Run alone on 2026-12-20, the preparation and leakage loop of sdfxtp_2 took 105 s together, edfxtp_1 47 s, sdlclkp_1 23 s and dlxtn_1 15 s.
 
