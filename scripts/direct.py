@@ -27,8 +27,11 @@ def ngspice(deck: str, folder: Path, name: str, strict: bool) -> str:
     """Run one batch session with one thread, and return its log; with strict, refuse solver notes."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder,
+                                capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        raise DirectError("ngspice is not on PATH") from None
     log_path = folder / f"{name}.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     if result.returncode != 0 or not log:
@@ -51,3 +54,19 @@ def printed(log: str) -> dict[str, float]:
             except ValueError:
                 raise DirectError(f"cannot read the value in {line.strip()!r}") from None
     return values
+
+
+def subcircuit(path: Path, cell: str) -> tuple[list[str], list[str]]:
+    """Ports and inner nodes of a cell in a SPICE file."""
+    # Join continuation lines first, since a long port list can wrap
+    text = re.sub(r"\n[ \t]*\+", " ", path.read_text())
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if match is None:
+        raise DirectError(f"{path} holds no subcircuit {cell}")
+    ports = match.group(1).split()
+    nodes = set()
+    for line in match.group(2).splitlines():
+        words = line.split()
+        if words and words[0][0].upper() == "X":
+            nodes.update(word for word in words[1:5] if "=" not in word)
+    return ports, sorted(nodes - set(ports))

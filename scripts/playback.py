@@ -8,8 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import direct
-from direct import OPTIONS, excess
+from direct import OPTIONS, DirectError, excess, ngspice, printed, subcircuit
 
 from jolk import bank, kit
 from jolk.ngspice import SimulationError
@@ -192,22 +191,6 @@ def source_levels(state: State, vdd: float) -> dict[str, float]:
 
 # Bank from the kit's cells
 
-def subcircuit(path: Path, cell: str) -> tuple[list[str], list[str]]:
-    """Ports and inner nodes of a cell."""
-    # Join continuation lines first, since a long port list can wrap
-    text = re.sub(r"\n[ \t]*\+", " ", path.read_text())
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if match is None:
-        fail(f"{path} holds no subcircuit {cell}")
-    ports = match.group(1).split()
-    nodes = set()
-    for line in match.group(2).splitlines():
-        words = line.split()
-        if words and words[0][0].upper() == "X":
-            nodes.update(word for word in words[1:5] if "=" not in word)
-    return ports, sorted(nodes - set(ports))
-
-
 def connections() -> dict[str, dict[str, str]]:
     rails = {rail: rail for rail in RAILS}
     wiring = {"gate": {"CLK": "CLK", "GATE": "EN", "GCLK": "GCLK", **rails}}
@@ -270,20 +253,6 @@ def check_macro(path: Path, ports: dict[str, list[str]]) -> None:
 
 
 # Sessions
-
-def ngspice(deck: str, folder: Path, name: str, strict: bool) -> str:
-    try:
-        return direct.ngspice(deck, folder, name, strict)
-    except direct.DirectError as error:
-        fail(str(error))
-
-
-def printed(log: str) -> dict[str, float]:
-    try:
-        return direct.printed(log)
-    except direct.DirectError as error:
-        fail(str(error))
-
 
 def decks(state: State, header: str, cells: Path, ports: dict, nodes: list[str], vdd: float,
           finals: dict[str, float] | None) -> str:
@@ -403,4 +372,7 @@ def main() -> None:
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except DirectError as error:
+        fail(str(error))

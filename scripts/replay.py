@@ -8,8 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-import direct
-from direct import OPTIONS, excess
+from direct import OPTIONS, DirectError, excess, ngspice, printed, subcircuit
 
 from liberty.parser import parse_liberty
 
@@ -128,22 +127,6 @@ def fail(message: str) -> None:
     sys.exit(1)
 
 
-def subcircuit(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
-    """Ports and inner nodes of the cell in the netlist that signoff supplies."""
-    # Join continuation lines first, since a long port list can wrap
-    text = re.sub(r"\n[ \t]*\+", " ", netlist.read_text())
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if match is None:
-        fail(f"{netlist} holds no subcircuit {cell}")
-    ports = match.group(1).split()
-    nodes = set()
-    for line in match.group(2).splitlines():
-        words = line.split()
-        if words and words[0][0].upper() == "X":
-            nodes.update(word for word in words[1:5] if "=" not in word)
-    return ports, sorted(nodes - set(ports))
-
-
 def pwl(steps: list[tuple[float, int]], vdd: float) -> str:
     points = [f"0 {vdd * steps[0][1]:g}"]
     level = steps[0][1]
@@ -254,20 +237,6 @@ def check_sources(cell: str, lines: list[str], vdd: float) -> None:
         fail(f"sources of no state: {sorted(sources)}")
 
 
-def ngspice(deck: str, folder: Path, name: str, strict: bool) -> str:
-    try:
-        return direct.ngspice(deck, folder, name, strict)
-    except direct.DirectError as error:
-        fail(str(error))
-
-
-def printed(log: str) -> dict[str, float]:
-    try:
-        return direct.printed(log)
-    except direct.DirectError as error:
-        fail(str(error))
-
-
 def written_states(cell: str, corner: str, temp: float, process: str) -> tuple[dict[str, float], str]:
     """The model's leakage of every state in watts: the written Liberty, or the loop's table where the
     kit comparison left the cell out of this corner."""
@@ -373,4 +342,7 @@ def main() -> None:
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except DirectError as error:
+        fail(str(error))

@@ -473,7 +473,8 @@ def test_refused_words_in_a_log_fail(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PATH", f"{tool.parent}:{Path(sys.executable).parent}:/usr/bin:/bin")
     log = playback.ngspice("* deck\n", tmp_path / "run", "transient", strict=False)
     assert "source stepping" in log.lower()
-    assert "reported 'source stepping'" in fails(capsys, playback.ngspice, "* deck\n", tmp_path / "run", "point", True)
+    with pytest.raises(playback.DirectError, match="reported 'source stepping'"):
+        playback.ngspice("* deck\n", tmp_path / "run", "point", True)
 
 
 def test_bench_refuses_missing_table_before_simulating(tmp_path, monkeypatch, capsys):

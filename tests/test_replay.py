@@ -2,8 +2,10 @@
 
 import importlib.util
 import itertools
+import os
 import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -108,9 +110,31 @@ def test_subcircuit_with_continued_lines():
 
 
 @pytest.mark.parametrize("cell", ["latch_absent", "latch_sm"])
-def test_missing_subcircuit_fails(capsys, cell):
-    message = fails(capsys, replay.subcircuit, CASES / "cells.sp", cell)
-    assert f"holds no subcircuit {cell}" in message
+def test_missing_subcircuit_fails(cell):
+    print(f"looking for {cell} in cells.sp")
+    with pytest.raises(replay.DirectError, match=f"holds no subcircuit {cell}$"):
+        replay.subcircuit(CASES / "cells.sp", cell)
+
+
+def test_script_turns_a_direct_run_error_into_a_failure(tmp_path):
+    print("running the replay script on a netlist without its cell")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_NETLIST": str(CASES / "cells.sp"), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25",
+                   "SIGNOFF_CORNER": CORNER, "SIGNOFF_PROCESS": "tt"}
+    done = subprocess.run([sys.executable, str(REPO / "scripts" / "replay.py"), DLCLKP], cwd=REPO,
+                          env=environment, capture_output=True, text=True)
+    print(done.stderr.strip())
+    assert done.returncode == 1
+    assert done.stderr.strip() == f"replay: {CASES / 'cells.sp'} holds no subcircuit {DLCLKP}"
+
+
+def test_missing_ngspice_is_a_direct_run_error(tmp_path, monkeypatch):
+    print("a direct run with no ngspice on PATH")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(replay.DirectError, match="ngspice is not on PATH"):
+        replay.ngspice("* deck\n", tmp_path / "run", "point", True)
 
 
 # Written value of a state
