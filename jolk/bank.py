@@ -2,13 +2,11 @@
 
 import csv
 import itertools
-import json
 from dataclasses import dataclass
 from pathlib import Path
 
 from jolk import kit, leakage, netlist, ngspice, states
-from jolk.leakage import (BALANCE_FLOOR_A, BALANCE_SHARE, RAILS, check_level, finite, pattern_label,
-                          rail_level, source_power)
+from jolk.leakage import RAILS, check_balance, check_level, finite, pattern_label, rail_level, source_power
 from jolk.ngspice import SimulationError
 
 NAME = "jolk_regbank8"
@@ -73,10 +71,9 @@ class BankState:
     def gate_state(self) -> states.State:
         return cell_state(GATE_CELL, {"CLK": self.clock, "GATE": self.enable}, {"M0": self.latch})
 
-    def bit_state(self, data: int | None = None, stored: int | None = None) -> states.State:
-        data = self.data if data is None else data
-        stored = self.stored if stored is None else stored
-        return cell_state(BIT_CELL, {"RESET_B": self.reset_b, "CLK": self.gated_clock, "D": data}, {"IQ": stored})
+    def bit_state(self) -> states.State:
+        return cell_state(BIT_CELL, {"RESET_B": self.reset_b, "CLK": self.gated_clock, "D": self.data},
+                          {"IQ": self.stored})
 
 
 def cell_state(cell: str, inputs: dict, stored: dict) -> states.State:
@@ -178,19 +175,6 @@ def write_netlists(out: Path) -> tuple[Path, Path]:
 
 # Leakage loop
 
-def read_nodesets(path: Path, cell: str) -> dict:
-    if not path.is_file():
-        raise SimulationError(f"missing nodeset tables {path} of {cell}")
-    try:
-        tables = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SimulationError(f"{path}: cannot be read ({error})") from None
-    whens = {state.when for state in states.states(cell)}
-    if not isinstance(tables, dict) or set(tables) != whens:
-        raise SimulationError(f"{path}: does not hold one table for every state of {cell}")
-    return tables
-
-
 def instance_probe(instance: str, node: str) -> str:
     """The bank-level name of a cell table's node."""
     if node == "GCLK":
@@ -272,8 +256,8 @@ def measure(corner: str, meter_netlist: Path, prepare_dir: Path, run_dir: Path, 
             temps=kit.TEMPS) -> tuple[list[dict], list[dict]]:
     """Rail currents of the bank and of each instance, for every state at every temperature."""
     vdd = kit.CORNERS[corner].vdd
-    gate_tables = read_nodesets(prepare_dir / f"{GATE_CELL}.json", GATE_CELL)
-    bit_tables = read_nodesets(prepare_dir / f"{BIT_CELL}.json", BIT_CELL)
+    gate_tables = leakage.read_nodesets(prepare_dir / f"{GATE_CELL}.json", GATE_CELL)
+    bit_tables = leakage.read_nodesets(prepare_dir / f"{BIT_CELL}.json", BIT_CELL)
     table = bank_states()
     text, current_names, level_names = deck(corner, meter_netlist.read_text(), table, gate_tables, bit_tables, temps)
     log = ngspice.simulate(text, run_dir, cache_dir)
@@ -292,13 +276,10 @@ def measure(corner: str, meter_netlist: Path, prepare_dir: Path, run_dir: Path, 
 
             # Current into the bank at each pin, and into each instance at each rail
             currents = {name: -values[f"i(v{name})"] for name in RAILS + INPUTS}
-            rail_largest = max(abs(currents[name]) for name in RAILS)
-            balance = sum(currents.values())
-            if abs(balance) > BALANCE_FLOOR_A + BALANCE_SHARE * rail_largest:
-                raise SimulationError(f"{label}: currents sum to {balance:.3e} A")
+            limit = check_balance(label, currents)
             for rail in RAILS:
                 metered = sum(values[meter(instance, rail)] for instance in INSTANCES)
-                if abs(metered - currents[rail]) > BALANCE_FLOOR_A + BALANCE_SHARE * rail_largest:
+                if abs(metered - currents[rail]) > limit:
                     raise SimulationError(f"{label}: the instances draw {metered:.3e} A from {rail}, "
                                           f"the rail delivers {currents[rail]:.3e} A")
 

@@ -1,8 +1,6 @@
 # Per-device leakage
 
 import csv
-import json
-import math
 from pathlib import Path
 
 from jolk import kit, leakage, ngspice, rank, states
@@ -73,24 +71,6 @@ def chosen_runs(records: list[dict], vdd: float, temps=TEMPS) -> list[dict]:
         runs.append({"when": rank.lowest(powers, vdd)[0], "temp": temp, "choice": "lowest"})
         runs.append({"when": rank.highest(powers, vdd)[0], "temp": temp, "choice": "highest"})
     return runs
-
-
-def read_nodesets(path: Path) -> dict:
-    if not path.is_file():
-        raise SimulationError(f"missing nodeset table {path}")
-    try:
-        table = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SimulationError(f"{path}: cannot read the nodeset table ({error})") from None
-    if not isinstance(table, dict) or not table:
-        raise SimulationError(f"{path}: no states")
-    for when, levels in table.items():
-        if not isinstance(levels, dict) or not levels:
-            raise SimulationError(f"{path}: {when} has no node voltages")
-        for node, value in levels.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise SimulationError(f"{path}: {when} gives {node} the voltage {value!r}")
-    return table
 
 
 # Device deck
@@ -387,7 +367,7 @@ def characterise(cell: str, corner: str, build: Path) -> list[dict]:
     records = leakage.read_csv(build / "leakage" / corner / f"{short}.csv")
     if {record["cell"] for record in records} != {function.full_name}:
         raise SimulationError(f"the leakage table of {short} at {corner} holds other cells")
-    nodesets = read_nodesets(build / "prepare" / corner / f"{short}.json")
+    nodesets = leakage.read_nodesets(build / "prepare" / corner / f"{short}.json")
 
     # Choose the states and run them
     runs = chosen_runs(records, vdd)

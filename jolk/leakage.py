@@ -112,6 +112,16 @@ def check_level(label: str, name: str, value: float, wanted: int, vdd: float) ->
         raise SimulationError(f"{label}: {name} is {value:.4g} V, not within 10% of {target:g} V")
 
 
+def check_balance(label: str, currents: dict) -> float:
+    """Refuse currents that do not sum to zero within 1 fA plus 0.1% of the largest rail current,
+    and return that limit."""
+    limit = BALANCE_FLOOR_A + BALANCE_SHARE * max(abs(currents[name]) for name in RAILS)
+    balance = sum(currents.values())
+    if abs(balance) > limit:
+        raise SimulationError(f"{label}: currents sum to {balance:.3e} A")
+    return limit
+
+
 # State preparation
 
 def settle_wave(kind, pattern: dict, level: int, vdd: float) -> list[tuple[float, float]]:
@@ -252,10 +262,7 @@ def measure(job: Job, nodesets: dict, temps=kit.TEMPS) -> list[dict]:
 
             # Current into the cell at each pin
             currents = {name: -values[f"i(v{name})"] for name in sources}
-            rail_largest = max(abs(currents[name]) for name in RAILS)
-            balance = sum(currents.values())
-            if abs(balance) > BALANCE_FLOOR_A + BALANCE_SHARE * rail_largest:
-                raise SimulationError(f"{label}: currents sum to {balance:.3e} A")
+            check_balance(label, currents)
 
             for pin, wanted in state.outputs.items():
                 check_level(label, pin, values[f"v({pin})"], wanted, job.vdd)
@@ -323,6 +330,27 @@ def read_csv(path: Path) -> list[dict]:
     if not records:
         raise SimulationError(f"{path}: no rows")
     return records
+
+
+def read_nodesets(path: Path, cell: str | None = None) -> dict:
+    """Nodeset tables by when string, each a finite voltage per node; with a cell, one for each of its states."""
+    if not path.is_file():
+        raise SimulationError(f"missing nodeset table {path}")
+    try:
+        table = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SimulationError(f"{path}: cannot read the nodeset table ({error})") from None
+    if not isinstance(table, dict) or not table:
+        raise SimulationError(f"{path}: no states")
+    for when, levels in table.items():
+        if not isinstance(levels, dict) or not levels:
+            raise SimulationError(f"{path}: {when} has no node voltages")
+        for node, value in levels.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SimulationError(f"{path}: {when} gives {node} the voltage {value!r}")
+    if cell is not None and set(table) != {state.when for state in states.states(cell)}:
+        raise SimulationError(f"{path}: does not hold one table for every state of {cell}")
+    return table
 
 
 def characterise(cell: str, corner: str, netlist_path: Path, build: Path) -> list[dict]:

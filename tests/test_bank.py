@@ -496,6 +496,18 @@ def test_missing_nodeset_table_fails(tmp_path, monkeypatch):
         bank.measure("tt", tmp_path / "meter.sp", tmp_path / "prepare", tmp_path / "run", tmp_path / "cache")
 
 
+def test_non_finite_nodeset_fails(tmp_path, monkeypatch):
+    print("a bit nodeset table with a voltage that is not a number fails")
+    _, bit = write_tables(tmp_path / "prepare")
+    when = next(iter(bit))
+    node = next(iter(bit[when]))
+    bit[when][node] = float("nan")
+    (tmp_path / "prepare" / "dfrtp_4.json").write_text(json.dumps(bit))
+    monkeypatch.setattr(ngspice, "simulate", lambda *args: "")
+    with pytest.raises(SimulationError, match=f"{re.escape(when)} gives {re.escape(node)} the voltage nan"):
+        bank.measure("tt", tmp_path / "meter.sp", tmp_path / "prepare", tmp_path / "run", tmp_path / "cache")
+
+
 # Instance table
 
 def instance_rows():

@@ -122,7 +122,7 @@ def test_device_listed_twice_is_refused():
 ])
 def test_nodesets_refused(name, message):
     with pytest.raises(SimulationError, match=message):
-        devices.read_nodesets(CASES / name)
+        leakage.read_nodesets(CASES / name)
 
 
 # State choice
