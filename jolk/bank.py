@@ -2,6 +2,7 @@
 
 import csv
 import itertools
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -364,6 +365,37 @@ class Pattern:
 
     def uniform(self, bit: int) -> BankState:
         return BankState(self.clock, self.enable, self.latch, self.reset_b, self.data[bit], self.stored[bit])
+
+
+PATTERN_COLUMNS = ("name", "CLK", "EN", "M0", "RESET_B", "D", "Q")
+
+
+def read_patterns(path: Path) -> list[tuple[str, Pattern]]:
+    """Named states with a level of its own on every bit, D and Q each given bit 0 first."""
+    path = Path(path)
+    if not path.is_file():
+        raise BankError(f"missing state list {path}")
+    patterns = []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or tuple(reader.fieldnames) != PATTERN_COLUMNS:
+            raise BankError(f"{path}: header is not {','.join(PATTERN_COLUMNS)}")
+        for number, row in enumerate(reader, start=2):
+            where = f"{path}:{number}: cannot read the row"
+            if None in row or None in row.values():
+                raise BankError(f"{where}: wrong number of fields")
+            if not re.fullmatch(r"\w+", row["name"]):
+                raise BankError(f"{where}: name {row['name']!r} is not a word")
+            for column in PATTERN_COLUMNS[1:5]:
+                if row[column] not in ("0", "1"):
+                    raise BankError(f"{where}: {column} is {row[column]!r}, not 0 or 1")
+            for column in PATTERN_COLUMNS[5:]:
+                if not re.fullmatch(rf"[01]{{{BITS}}}", row[column]):
+                    raise BankError(f"{where}: {column} is {row[column]!r}, not {BITS} digits of 0 or 1")
+            shared = [int(row[column]) for column in PATTERN_COLUMNS[1:5]]
+            bits = [tuple(int(digit) for digit in row[column]) for column in PATTERN_COLUMNS[5:]]
+            patterns.append((row["name"], Pattern(*shared, *bits)))
+    return patterns
 
 
 def compose(rows: list[dict], pattern: Pattern, temp: float) -> dict:

@@ -28,6 +28,12 @@ def capacitance_unit(header: kitlib.Header) -> float:
     return CAPACITANCE_UNITS[unit]
 
 
+def pg_groups(pg_pins: list[dict]) -> list[dict]:
+    """The template's pg_pin groups from the kit's pg pins."""
+    keys = ("pg_type", "voltage_name", "related_bias_pin", "physical_connection")
+    return [{"name": pg["name"], "attributes": [(key, pg[key]) for key in keys if key in pg]} for pg in pg_pins]
+
+
 def pin_attributes(pin: dict, function: states.CellFunction, loads: dict | None = None) -> list[tuple[str, str]]:
     attributes = [("direction", pin["direction"])]
     if loads is not None:
@@ -65,11 +71,7 @@ def fragment(cell: str, corner: str, records: list[dict], source: str,
         raise ngspice.SimulationError(f"{cell}: no leakage records at {temp:g} C for {corner}")
     mean = sum(float(group["value"]) for group in groups) / len(groups)
 
-    pg_pins = []
-    for pg in kitlib.kit_pg_pins(kit_library, function.full_name):
-        attributes = [(key, pg[key]) for key in ("pg_type", "voltage_name", "related_bias_pin",
-                                                  "physical_connection") if key in pg]
-        pg_pins.append({"name": pg["name"], "attributes": attributes})
+    pg_pins = pg_groups(kitlib.kit_pg_pins(kit_library, function.full_name))
 
     # Write the mean of rise and fall as the pin's capacitance, as the kit does
     pins = []
@@ -186,10 +188,7 @@ def bank_fragment(corner: str, records: list[dict], capacitances: dict, source: 
     pg_sets = [kitlib.kit_pg_pins(kit_library, netlist.full_name(cell)) for cell in (bank.GATE_CELL, bank.BIT_CELL)]
     if pg_sets[0] != pg_sets[1]:
         raise kitlib.LibertyError(f"{kit_library}: {bank.GATE_CELL} and {bank.BIT_CELL} declare different pg pins")
-    pg_pins = [{"name": pg["name"],
-                "attributes": [(key, pg[key]) for key in ("pg_type", "voltage_name", "related_bias_pin",
-                                                          "physical_connection") if key in pg]}
-               for pg in pg_sets[0]]
+    pg_pins = pg_groups(pg_sets[0])
 
     area = kitlib.lef_area(kit.lef(), netlist.full_name(bank.GATE_CELL))
     area += bank.BITS * kitlib.lef_area(kit.lef(), netlist.full_name(bank.BIT_CELL))

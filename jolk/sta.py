@@ -118,27 +118,15 @@ def pattern_when(pattern: bank.Pattern) -> str:
 
 def read_patterns(path: Path) -> dict[str, bank.Pattern]:
     """Named bank states with mixed data, as the playback lists them."""
-    path = Path(path)
-    if not path.is_file():
-        raise StaError(f"missing state list {path}")
+    try:
+        listed = bank.read_patterns(path)
+    except BankError as error:
+        raise StaError(str(error)) from None
     patterns = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != ["name", "CLK", "EN", "M0", "RESET_B", "D", "Q"]:
-            raise StaError(f"{path}: header is not name,CLK,EN,M0,RESET_B,D,Q")
-        for number, row in enumerate(reader, start=2):
-            try:
-                if None in row or None in row.values():
-                    raise ValueError(row)
-                shared = [int(row[pin]) for pin in ("CLK", "EN", "M0", "RESET_B")]
-                bits = [tuple(int(digit) for digit in row[pin]) for pin in ("D", "Q")]
-                if any(level not in (0, 1) for level in shared + list(bits[0] + bits[1])):
-                    raise ValueError(row)
-                if any(len(levels) != bank.BITS for levels in bits) or row["name"] in patterns:
-                    raise ValueError(row)
-            except (TypeError, ValueError):
-                raise StaError(f"{path}:{number}: cannot read the row") from None
-            patterns[row["name"]] = bank.Pattern(*shared, *bits)
+    for name, pattern in listed:
+        if name in patterns:
+            raise StaError(f"{path}: cannot read the row of {name}, which is listed twice")
+        patterns[name] = pattern
     if not patterns:
         raise StaError(f"{path}: no states")
     return patterns

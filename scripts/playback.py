@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Playback of mixed bank states
 
-import csv
 import os
 import re
 import sys
@@ -15,7 +14,6 @@ from jolk.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 STATES_PATH = ROOT / "tests" / "cases" / "playback" / "states.csv"
-COLUMNS = ("name", "CLK", "EN", "M0", "RESET_B", "D", "Q")
 COUNT = 10
 STORED_HIGH = 4
 
@@ -69,27 +67,12 @@ class State:
 
 
 def read_states(path: Path) -> list[State]:
-    if not path.is_file():
-        fail(f"missing state list {path}")
-    table = []
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or tuple(reader.fieldnames) != COLUMNS:
-            fail(f"{path}: header is not {','.join(COLUMNS)}")
-        for number, row in enumerate(reader, start=2):
-            if None in row or None in row.values():
-                fail(f"{path}:{number}: wrong number of fields")
-            if not re.fullmatch(r"\w+", row["name"]):
-                fail(f"{path}:{number}: name {row['name']!r} is not a word")
-            for column in ("CLK", "EN", "M0", "RESET_B"):
-                if row[column] not in ("0", "1"):
-                    fail(f"{path}:{number}: {column} is {row[column]!r}, not 0 or 1")
-            for column in ("D", "Q"):
-                if not re.fullmatch(rf"[01]{{{BITS}}}", row[column]):
-                    fail(f"{path}:{number}: {column} is {row[column]!r}, not {BITS} digits of 0 or 1")
-            table.append(State(row["name"], int(row["CLK"]), int(row["EN"]), int(row["M0"]), int(row["RESET_B"]),
-                               tuple(map(int, row["D"])), tuple(map(int, row["Q"]))))
-    return table
+    try:
+        listed = bank.read_patterns(path)
+    except bank.BankError as error:
+        fail(str(error))
+    return [State(name, pattern.clock, pattern.enable, pattern.latch, pattern.reset_b, pattern.data, pattern.stored)
+            for name, pattern in listed]
 
 
 def check_states(table: list[State]) -> None:

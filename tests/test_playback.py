@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from jolk import bank
+
 REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "playback"
 
@@ -32,7 +34,7 @@ def listed_rows():
         return list(csv.DictReader(handle))
 
 
-def write_rows(path, rows, columns=playback.COLUMNS):
+def write_rows(path, rows, columns=bank.PATTERN_COLUMNS):
     with path.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=columns)
         writer.writeheader()
@@ -130,7 +132,7 @@ def test_short_row_fails(tmp_path, capsys):
     path = tmp_path / "states.csv"
     lines = (CASES / "states.csv").read_text().splitlines()
     path.write_text("\n".join(lines[:2] + [lines[2].rsplit(",", 1)[0]] + lines[3:]) + "\n")
-    assert "states.csv:3: wrong number of fields" in fails(capsys, playback.read_states, path)
+    assert "states.csv:3: cannot read the row: wrong number of fields" in fails(capsys, playback.read_states, path)
 
 
 def test_wrong_header_fails(tmp_path, capsys):
@@ -395,7 +397,6 @@ def test_garbled_instance_table_fails(tmp_path, monkeypatch, capsys):
 
 def uniform_table(folder, power_pw):
     """Every instance of every bank state at 25 C draws the same power."""
-    from jolk import bank
     rows = [COLUMNS] + [table_row(entry.label, instance, power_pw)
                         for entry in bank.bank_states() for instance in bank.INSTANCES]
     path = folder / "build" / "leakage" / "tt" / "jolk_regbank8.instances.csv"
