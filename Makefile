@@ -107,7 +107,7 @@ check-when: $(LIBS) $(TABLES) $(BANK_TABLES)
 	$(JOLK) check-when $(LIBS) --table $(TABLES) $(BANK_TABLES)
 
 corners: $(LIBS)
-	$(JOLK) corners --config signoff/jolk.toml --pending signoff/pending
+	$(JOLK) corners --config signoff/jolk.toml --config signoff/jolk_corners.toml --pending signoff/pending --built $(CORNERS)
 
 report: $(BUILD)/report/leakage.md $(REPORTED:%=$(BUILD)/report/kit_%.json)
 

@@ -24,12 +24,12 @@ Findings on the plan
      - The doubled pull-down length is caught by nothing when only one finger is doubled.
      - high
      - The fault doubles all four fingers (X8, X14, X23, X29) and is caught by the ``when`` replay of dfrtp_4 at 125 C, and by the playback, whose four states with every Q high see it at 125 C.
-     - faults ``pulldown_length_doubled`` (row ``replay_dfrtp_4``) and ``pulldown_length_doubled_playback`` (row ``playback``)
+     - faults ``pulldown_length_doubled`` (row ``replay_dfrtp_4``) and ``pulldown_length_doubled_playback`` (row ``playback_125C``)
    * - 3
      - The CK swap on dlclkp_2 is invisible at 25 C (0.02 and 0.08 pA).
      - high
      - The ``when`` consistency check rejects the unreachable strings that the swap writes.
-     - fault ``dlclkp_clock_swapped`` (caught by ``make check-when``); ``tests/test_consistency.py``
+     - fault ``dlclkp_clock_swapped`` (caught by ``tests/test_liberty.py``, which merges the written fragment under the kit's header and runs the consistency check); ``tests/test_consistency.py``
    * - 4
      - A cache keyed on the deck text alone misses a changed netlist.
      - medium
@@ -54,7 +54,7 @@ Findings on the plan
      - Direct runs built from ``signoff``'s header inherit gmin 1e-12.
      - high
      - The replay and playback decks set gmin, abstol, reltol and vntol after the header.
-     - rows ``replay_dlclkp_2`` and ``replay_dfrtp_4`` at tt_025C_1v80 (agreement within 0.01%); row ``playback`` at tt_025C_1v80 (ten bank states within 0.10%)
+     - rows ``replay_dlclkp_2`` and ``replay_dfrtp_4`` at tt_025C_1v80 (agreement within 0.01%); row ``playback_25C`` (ten bank states within 0.10%)
    * - 9
      - CI did not fit 60 minutes on 2 cores.
      - high
@@ -99,16 +99,16 @@ Findings of the build
      - ``tests/test_leakage.py``, ``tests/test_consistency.py``, ``tests/test_ngspice.py``, ``tests/test_states.py``
    * - With the VPB current dropped, the kit comparison leaves both cells out of tt_025C_1v80 and stops the build, which ``signoff`` counts as no catch.
      - low
-     - The fault names ``make libs`` as its command, which must print the gate's failure.
+     - The fault was first caught by the gate's failure. It is now caught by the replay row ``replay_dlxtn_1`` at tt_025C_1v80, whose direct runs do not use the power sum, and it remakes dlxtn_1's table only.
      - fault ``vpb_dropped``
    * - ``signoff`` 1.6c fails a corner that has no lib only when the configuration has no ``[[spec]]`` row at all. With the replay rows, with or without their ``corners`` keys, it only notes the six ff and ss corners, so they are judged by nothing (runs of ``signoff run --only liberty`` on 2026-12-20 on ``signoff/jolk.toml``, on a copy without the ``corners`` keys and on a copy without ``[[spec]]`` rows).
      - medium
-     - A ``tool:`` row on the pending list, and ``jolk corners``, which fails unless every locked corner has a lib or a ``plan:corner`` row.
-     - ``make corners``; ``tests/test_coverage.py``
+     - A ``tool:`` row on the pending list, and ``jolk corners``, which fails unless every locked corner has a lib or a ``plan:corner`` row. After the lock was split, ``signoff/jolk.toml`` has no corner without a lib, and ``signoff/jolk_corners.toml`` has no ``[[spec]]`` row, so ``signoff`` fails its six ff and ss corners (whole run of 2026-12-20 named in ``doc/results.md``). They stand as ``jolk_corners:liberty:ff_*/present`` and ``ss_*/present``, and the ``tool:`` row was removed because it is true of neither configuration. The behaviour will matter again only if a configuration with ``[[spec]]`` rows names a corner without a lib.
+     - ``make corners``; ``tests/test_coverage.py``; ``signoff run signoff/jolk_corners.toml``
    * - The corner gate of the kit comparison, the median over the states of the cells still written, cannot exceed 50% while any cell is written, because every such cell has at least half of its states within 50%. It fails only when every cell is left out.
      - medium
-     - None in this issue. The gate and the 50% limit stay as the plan gives them. The per-cell rule is what removes a cell, and the gate catches a corner left with nothing (the VPB fault does this).
-     - ``tests/test_compare.py``; fault ``vpb_dropped``
+     - None in this issue. The gate and the 50% limit stay as the plan gives them. The per-cell rule is what removes a cell, and the gate catches a corner left with nothing.
+     - ``tests/test_compare.py``
 
 Review of the per-state preparation
 -----------------------------------
@@ -393,12 +393,12 @@ The macro's first commit (8391121) was reviewed by a reviewer who had no part in
      - ``tests/test_bank_liberty.py`` (``test_marked_state_read_as_its_twin``)
    * - Two fault builds rerun the 204 s bank session although their checks do not read the macro (``pulldown_length_doubled`` and ``temperature_outside_loop``), about 400 CPU seconds.
      - low
-     - None for ``temperature_outside_loop``, whose ``signoff`` arcs check reads the macro too. The VPB fault now builds only the kit comparison. The measured 2-core time of ``.ci/run`` is in ``doc/results.md``.
+     - Every fault now remakes one cell's table at tt and runs one ``[[spec]]`` row or one test file. ``temperature_outside_loop`` and ``vpb_dropped`` remake dlxtn_1 alone and are caught by ``replay_dlxtn_1``, and only ``pulldown_length_doubled_playback`` reruns the bank session. The measured 2-core time of ``.ci/run`` is in ``doc/results.md``.
      - ``.ci/run`` on 2 cores
-   * - The plain bank netlist that ``signoff`` simulates does not balance its rails within the loop's own rule: in ``CLK&EN&M0&RESET_B&!D&Q`` its four rails sum to 91 fA at -40 C (limit 74 fA) and 92 fA at 25 C (limit 81 fA), while the measurement variant balances to 1.2 fA and reads VPB 0.093 pA higher. The results were the same at reltol 1e-6, and the cause was not found.
+   * - The plain bank netlist that ``signoff`` simulates does not balance its rails within the loop's own rule: in ``CLK&EN&M0&RESET_B&!D&Q`` its four rails sum to 91 fA at -40 C (limit 74 fA) and 92 fA at 25 C (limit 81 fA), while the measurement variant balances to 1.2 fA and reads VPB 0.093 pA higher. The results were the same at reltol 1e-6. The cause is rounding in the linear solve at the VPB node. Every fet model of the kit sets ``rbodymod = 1`` with 50 ohm body resistors, and in the plain netlist the bulks of all 147 PMOS share one VPB node at 1.8 V, so the 73 pA of VPB is a small difference of conductance-times-voltage terms that add up to amps. Diagnostic runs of 2026-12-20 on this state, with decks cut from the bank loop's deck, showed it: the whole circuit shifted down by 1.8 V (VPB at 0 V) gives VPB its exact value (-72.963074 pA) and moves the error to VNB, now at -1.8 V (sum -73.80 fA at -40 C); a copy of the models with ``rbodymod = 0`` sums to 0.21 fA; KLU instead of the sparse solver gives 65.63 fA; a 0 V source in every instance's VPB alone balances (-1.56 fA), one in bit 0's VPB alone does not (87.81 fA); reltol 1e-6, abstol 1e-18, vntol 1e-12, a second ``op`` and ``noopiter`` leave the sums unchanged to six digits. The decks were not kept in the repository.
      - low
-     - None yet. The loop runs the measurement variant, which meets the rule, and the plain netlist serves ``signoff`` alone, whose factor of 1.35 is far above 0.1%. The playback builds its banks from the kit's hierarchical cells and meets its limit by a factor of 19 or more. The cause stays open.
-     - ``signoff`` arcs (leakage items of the macro); row ``playback``
+     - None needed. The loop runs the measurement variant, whose rails split the bulks by instance and balance within 1.2 fA, and the plain netlist serves ``signoff`` alone, whose factor of 1.35 is far above 0.1%. The playback builds its banks from the kit's hierarchical cells and meets its limit by a factor of 19 or more.
+     - ``signoff`` arcs (leakage items of the macro); rows ``playback_25C`` and ``playback_125C``; the diagnostic runs above
    * - The first commit lacked the composition's hand calculation, the OpenSTA script, and a narrowed pending list.
      - low
      - All three were added in the same issue.

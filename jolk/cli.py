@@ -134,10 +134,14 @@ def write_report(args) -> int:
 
 
 def corner_coverage(args) -> int:
-    status = coverage.corners(args.config, args.pending, Path("."))
-    for name, state in status.items():
-        print(f"jolk: corner {name}: {state}")
-    missing = [name for name, state in status.items() if state == "missing"]
+    built = set(args.built) if args.built is not None else None
+    found = coverage.every_corner(args.config or [Path("signoff/jolk.toml")], args.pending, Path("."), built)
+    missing = []
+    for config, status in found.items():
+        for name, state in status.items():
+            print(f"jolk: {config}: corner {name}: {state}")
+            if state == "missing":
+                missing.append(name)
     if missing:
         print(f"jolk: corners with neither a lib nor a pending row: {', '.join(missing)}")
         return 1
@@ -232,8 +236,11 @@ def main(argv=None) -> int:
     command.set_defaults(run=write_report)
 
     command = commands.add_parser("corners", help="check that every locked corner has a lib or a pending row")
-    command.add_argument("--config", type=Path, default=Path("signoff/jolk.toml"))
+    command.add_argument("--config", type=Path, action="append",
+                         help="a sign-off configuration; give each once (default: signoff/jolk.toml)")
     command.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    command.add_argument("--built", nargs="*", help="the corners that this build wrote; the libs of other "
+                         "configured corners are not looked for")
     command.set_defaults(run=corner_coverage)
 
     args = parser.parse_args(argv)

@@ -25,7 +25,7 @@ REFUSED = (
     "error",
 )
 
-CACHE_VERSION = 1
+CACHE_VERSION = 2
 
 
 class SimulationError(RuntimeError):
@@ -59,23 +59,31 @@ def version() -> str:
     return match.group(0)
 
 
+def include_target(line: str, folder: Path) -> tuple[list[str], Path] | None:
+    """The words of a .lib or .include line and the file it names, or None for any other line."""
+    words = line.strip().split()
+    if not words:
+        return None
+    keyword = words[0].lower()
+    if keyword in (".include", ".inc") and len(words) >= 2:
+        pass
+    elif keyword == ".lib" and len(words) >= 3:
+        pass
+    else:
+        return None
+    return words, (folder / words[1].strip("\"'")).resolve()
+
+
 def included_files(deck: str, base: Path) -> list[Path]:
     """Every file reached from a deck through .lib and .include, followed recursively."""
     found: dict[Path, None] = {}
 
     def visit(text: str, folder: Path) -> None:
         for line in text.splitlines():
-            words = line.strip().split()
-            if not words:
+            target = include_target(line, folder)
+            if target is None:
                 continue
-            keyword = words[0].lower()
-            if keyword in (".include", ".inc") and len(words) >= 2:
-                name = words[1]
-            elif keyword == ".lib" and len(words) >= 3:
-                name = words[1]
-            else:
-                continue
-            path = (folder / name.strip("\"'")).resolve()
+            path = target[1]
             if path in found:
                 continue
             if not path.is_file():
@@ -92,13 +100,29 @@ def _file_digest(path: Path, size: int, mtime: float) -> str:
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
+def file_digest(path: Path) -> str:
+    stat = path.stat()
+    return _file_digest(path, stat.st_size, stat.st_mtime)
+
+
 def cache_key(deck: str, base: Path) -> str:
+    """Key of a deck by content only, so that a kit or project installed elsewhere keeps its cache."""
+    files = included_files(deck, base)
+
+    # Name each included file in the deck by its digest instead of its path
+    lines = []
+    for line in deck.splitlines():
+        target = include_target(line, base)
+        if target is not None:
+            words, path = target
+            line = " ".join([words[0], f"sha256:{file_digest(path)}", *words[2:]])
+        lines.append(line)
+
     digest = hashlib.sha256()
     digest.update(f"jolk-cache-{CACHE_VERSION}\n{version()}\n".encode())
-    digest.update(deck.encode())
-    for path in included_files(deck, base):
-        stat = path.stat()
-        digest.update(f"\n{path}\n{_file_digest(path, stat.st_size, stat.st_mtime)}".encode())
+    digest.update("\n".join(lines).encode())
+    for path in files:
+        digest.update(f"\n{file_digest(path)}".encode())
     return digest.hexdigest()
 
 

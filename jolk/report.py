@@ -217,7 +217,7 @@ def parking_section(table: Table) -> list[str]:
 
 
 FALLBACK_MATCH = 1e-6
-HELD_ONES = (0, 4, 8)
+HELD_ONES = tuple(range(bank.BITS + 1))
 
 
 def held_best(rows: list[dict], temp: float, ones: int, vdd: float, uniform: bool) -> tuple[list[str], dict]:

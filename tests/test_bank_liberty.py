@@ -610,6 +610,12 @@ def test_held_data_by_hand(tmp_path):
     assert rows[("125", "8")] == [f"`{HELD} D=11111111`", "170.000", "170.000"]
     assert rows[("125", "0")] == [f"`{HELD} D=00000000`", "170.000", "170.000"]
 
+    # Every count from 0 to 8, each once per temperature: one at 1 is 10 + 20 + 7 x 20 = 170 pW, or
+    # 10 + 25 + 7 x 20 = 175 pW with one D for all
+    assert sorted(rows, key=lambda key: int(key[1])) == [("125", str(ones)) for ones in range(9)]
+    assert rows[("125", "1")] == [f"`{HELD} D=10000000`", "170.000", "175.000"]
+    assert rows[("125", "7")] == [f"`{HELD} D=11111110`", "170.000", "175.000"]
+
 
 def test_held_data_needs_its_table(tmp_path):
     print("a missing instance table")

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from jolk import capacitance, leakage, liberty, states
+from jolk import capacitance, consistency, kitlib, leakage, liberty, states
 from jolk.ngspice import SimulationError
 
 DLCLKP = "sky130_fd_sc_hd__dlclkp_2"
@@ -95,6 +95,18 @@ def test_left_out_cell_writes_a_note_only(tmp_path):
     text = out.read_text()
     assert "cell (" not in text
     assert "61.2%" in text
+
+
+def test_written_dlclkp_2_states_are_reachable(tmp_path):
+    print("merging the dlclkp_2 fragment under the kit's header and checking its when strings")
+    fragment = written_cell(tmp_path, records())
+    header = kitlib.render_header(kitlib.read_header(kitlib.kit_source("tt", 1.8)), "jolk__tt_025C_1v80", 25.0)
+    library = tmp_path / "jolk__tt_025C_1v80.lib"
+    library.write_text(header + fragment.read_text() + "}\n")
+    faults = consistency.check(library, {DLCLKP: tmp_path / "dlclkp_2.csv"})
+    for fault in faults:
+        print(fault)
+    assert faults == []
 
 
 def test_no_record_at_the_corner_temperature_raises(tmp_path):

@@ -173,6 +173,43 @@ def test_cache_key_follows_included_files(tmp_path):
     assert ngspice.cache_key(deck, folder) not in (first, second)
 
 
+def absolute_deck(folder: Path, includes=("cell.sp", "cell.sp")) -> str:
+    lines = ["* deck", f'.lib "{folder}/models.lib" tt'] + [f".include {folder}/{name}" for name in includes]
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def test_cache_key_is_the_same_for_the_same_files_elsewhere(tmp_path):
+    print("copying the model files to two folders and keying the same deck in each")
+    for name in ("kit_a", "deeper/kit_b"):
+        shutil.copytree(CASES, tmp_path / name)
+    first = ngspice.cache_key(absolute_deck(tmp_path / "kit_a"), tmp_path)
+    second = ngspice.cache_key(absolute_deck(tmp_path / "deeper/kit_b"), tmp_path / "deeper")
+    assert first == second
+
+    # a relative path to the same content keys alike too
+    relative = absolute_deck(tmp_path / "kit_a").replace(f"{tmp_path}/", "")
+    assert ngspice.cache_key(relative, tmp_path) == first
+
+
+def test_cache_key_differs_for_other_content_elsewhere(tmp_path):
+    for name in ("kit_a", "kit_b"):
+        shutil.copytree(CASES, tmp_path / name)
+    inner = tmp_path / "kit_b" / "sub" / "inner.sp"
+    inner.write_text(inner.read_text().replace("is=1e-15", "is=2e-15"))
+    assert ngspice.cache_key(absolute_deck(tmp_path / "kit_a"), tmp_path) != \
+        ngspice.cache_key(absolute_deck(tmp_path / "kit_b"), tmp_path)
+
+
+def test_cache_key_tells_which_file_a_line_includes(tmp_path):
+    print("two decks that reach the same files in the same order, one naming cell.sp again, one other.sp")
+    shutil.copytree(CASES, tmp_path / "kit")
+    (tmp_path / "kit" / "other.sp").write_text("* another netlist\n.subckt other a b\nr1 a b 3k\n.ends\n")
+    again = absolute_deck(tmp_path / "kit", ("cell.sp", "other.sp", "cell.sp"))
+    other = absolute_deck(tmp_path / "kit", ("cell.sp", "other.sp", "other.sp"))
+    assert ngspice.included_files(again, tmp_path) == ngspice.included_files(other, tmp_path)
+    assert ngspice.cache_key(again, tmp_path) != ngspice.cache_key(other, tmp_path)
+
+
 def test_cache_round_trip(tmp_path):
     cache = tmp_path / "cache"
     assert ngspice.cache_read(cache, "abc") is None

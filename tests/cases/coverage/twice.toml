@@ -1,0 +1,2 @@
+include = "twice_limits.toml"
+name = "coverage_twice"

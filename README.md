@@ -35,7 +35,7 @@ The default cells are sky130_fd_sc_hd__dfrtp_4, dlclkp_2, sdfxtp_2, edfxtp_1, dl
 | ngspice 45 | every simulation, in batch mode with one thread per run |
 | OpenSTA (`sta`) | reading the written Liberty, through `signoff`, and the macro's sleep power with `sta/sleep_power.tcl` |
 | Yosys | reading the written Liberty, through `signoff`, and mapping the designs of `tests/cases/synth` with `synth/map.ys` |
-| `signoff` | the project's sign-off, configured in `signoff/jolk.toml` |
+| `signoff` | the project's sign-off, configured in `signoff/jolk.toml` and `signoff/jolk_corners.toml` |
 | Python 3.11 with venv | the package (numpy, jinja2, liberty-parser, matplotlib; pytest for the tests) |
 | the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) | cell netlists, device models, the kit's Liberty and LEF |
 
@@ -43,7 +43,16 @@ Every package that Jolk names is served by PyPI, so none was replaced.
 
 ## Sign-off
 
-Run `signoff run signoff/jolk.toml` from the project's root after `make`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of figures not yet met and parts not yet built. `.ci/run` runs the tests, the main job and the whole sign-off, and prints that list.
+The sign-off is split in two configurations, because the whole library does not fit the 60 minutes that CI may take on 2 cores.
+
+| configuration | corners | run by |
+|---|---|---|
+| `signoff/jolk.toml` | tt_025C_1v80, tt_125C_1v80 | CI, on every landing, with the planted faults |
+| `signoff/jolk_corners.toml` | tt_n40C_1v80, and the ff and ss corners once they are built | you, after `make`, and a release |
+
+Run `signoff run signoff/jolk.toml` and `signoff run signoff/jolk_corners.toml` from the project's root after `make`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of figures not yet met and parts not yet built. Keys under `jolk:` belong to the first configuration and keys under `jolk_corners:` to the second.
+
+`.ci/run` runs the tests beside the main job, which it limits to the two corners that CI signs off (`make CORNERS='tt_025C_1v80 tt_125C_1v80'`), then runs `signoff run signoff/jolk.toml` whole and prints the pending list. Each planted fault remakes the table of one cell at tt and runs one `[[spec]]` row or one test file.
 
 ## How a state is measured
 
@@ -59,7 +68,7 @@ The device currents of each cell's lowest and highest state at 25 and 125 C come
 
 Two states whose powers differ by no more than 2% of the larger, or by 1 pA times the supply, are a tie. The report names tied states together, and flags a cell whose set of tied lowest (or highest) states at 25 C shares no state with that at 125 C. A cell whose order reverses while one state stays within a tie of the lowest at both temperatures is therefore not flagged, because that one state serves a cold and a hot sleep alike. At tt the 1 pA floor is 1.8 pW, more than the whole spread of dlclkp_2 at 25 C, so every state of that cell ties there.
 
-Results are cached in `build/cache/` by the SHA-256 of the rendered deck, the ngspice version and every file that the deck reads through `.lib` and `.include`. Only the ngspice log is cached, so every check and sum runs again on a cached result. A cache file that cannot be read is an error.
+Results are cached in `build/cache/` by the SHA-256 of the rendered deck, the ngspice version and the contents of every file that the deck reads through `.lib` and `.include`. The deck's own paths to those files are replaced by their digests before hashing, so a kit or project installed at another path keeps its cache. Only the ngspice log is cached, so every check and sum runs again on a cached result. A cache file that cannot be read is an error.
 
 ## The register bank macro
 
@@ -99,7 +108,7 @@ OpenSTA reports the `cell_leakage_power` of the macro, the mean of its written s
 
 The report's parking section gives, at -40, 25 and 125 C, the lowest and highest of the 36 states with ties, the rail currents of each, the ratio of highest to lowest, whether the lowest state changes between 25 and 125 C, and how much more the bank draws at 125 C in the lowest state of 25 C, and the reverse. For each state marked * that it names, it gives the state that OpenSTA reads it as and that state's Liberty value.
 
-A sleep that keeps the register contents fixes Q, and you choose CLK, EN and every D. The report's section on parking with held data gives the cheapest inputs for 0, 4 and 8 bits holding 1, composed from the instances, with a D of its own for the bits at 1 and for those at 0, beside the best with one D for all bits.
+A sleep that keeps the register contents fixes Q, and you choose CLK, EN and every D. The report's section on parking with held data gives the cheapest inputs for every count of bits holding 1, from 0 to 8, composed from the instances, with a D of its own for the bits at 1 and for those at 0, beside the best with one D for all bits.
 
 ## Checks
 
@@ -110,11 +119,11 @@ A sleep that keeps the register contents fixes Q, and you choose CLK, EN and eve
 | `when` replay (`scripts/replay.py`, a `signoff` bench) | every state of the six cells at tt 25 and 125 C | each state within 2% or 1 pA of a direct run, whichever is larger |
 | device sums (`jolk devices`) | lowest and highest state of every cell at tt 25 and 125 C | the devices' currents summed onto each rail within 1% plus 1 fA of the loop, and balanced at every inner node |
 | Yosys mapping (`make map`, `tests/test_synth.py`) | flops at tt_n40C_1v80 and tt_125C_1v80, the latch at tt_025C_1v80 | every flop and latch maps to a written cell: reset register to dfrtp_4, enable register to edfxtp_1, scan register to sdfxtp_2, latch to dlxtn_1 |
-| playback (`scripts/playback.py`, a `signoff` bench) | ten states of the macro with mixed data at tt 25 and 125 C, listed in `tests/cases/playback/states.csv` | each state's composed leakage within 2% or 1 pA of a direct run, whichever is larger |
+| playback (`scripts/playback.py`, a `signoff` bench, rows `playback_25C` and `playback_125C`) | ten states of the macro with mixed data at tt 25 and 125 C, listed in `tests/cases/playback/states.csv` | each state's composed leakage within 2% or 1 pA of a direct run, whichever is larger |
 | OpenSTA power (`make sta-power`, `tests/test_sta.py`) | the macro at tt_025C_1v80, in two states | OpenSTA's leakage of the parked macro within 0.1% of the Liberty value of that state |
-| corner coverage (`make corners`) | every corner of `signoff/jolk.limits.toml` | a lib, or a `plan:corner` row on `signoff/pending` |
+| corner coverage (`make corners`) | every corner of `signoff/jolk.limits.toml` and `signoff/jolk_corners.limits.toml` | a lib in its own configuration, or a `plan:corner` row on `signoff/pending`; a configured lib of a corner that the build wrote must exist |
 
-The flops are mapped at -40 and 125 C because the kit comparison leaves dfrtp_4, sdfxtp_2 and edfxtp_1 out of tt_025C_1v80. Yosys 0.69's `dfflibmap` does not read a scan flop's two-input `next_state`, so `synth/map.ys` first takes each mux in front of a plain flop to sdfxtp_2 with `extract`, and only when the written library holds that cell.
+The flops are mapped at -40 and 125 C because the kit comparison leaves dfrtp_4, sdfxtp_2 and edfxtp_1 out of tt_025C_1v80. CI writes no -40 C library, so it maps them at 125 C only. Yosys 0.69's `dfflibmap` does not read a scan flop's two-input `next_state`, so `synth/map.ys` first takes each mux in front of a plain flop to sdfxtp_2 with `extract`, and only when the written library holds that cell.
 
 The replay bench stops before it simulates when its own state table drives a pin to a level other than 0 or VDD, when a state's final input levels or held outputs differ from its `when` string, or when a written state is missing from the table or listed twice.
 
