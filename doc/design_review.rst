@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the build by reviewers who got only the specification and the plan. Their findings are listed first, each with the test or run of this project that covers it, or the row of ``signoff/pending`` that waits for it. Findings made while building the first two cells follow, then the review of the changed state preparation, the cases of the second review of the plan, and the findings and reviews of the later cells and of the register bank macro.
+The plan was reviewed before the build by reviewers who got only the specification and the plan. Their findings are listed first, each with the test or run of this project that covers it, or the row of ``signoff/pending`` that waits for it. Findings made while building the first two cells follow, then the review of the changed state preparation, the cases of the second review of the plan, the findings and reviews of the later cells and of the register bank macro, and the review of the split between CI and a release.
 
 Findings on the plan
 --------------------
@@ -405,3 +405,48 @@ The macro's first commit (8391121) was reviewed by a reviewer who had no part in
      - ``tests/test_bank.py``; ``tests/test_sta.py``; ``signoff/pending``
 
 The reviewer found these sound: two mixed patterns composed against direct runs of the plain bank netlist at -40, 25 and 125 C agreed within 0.12%, one of them a state marked *; the session with composed nodesets, rerun with an empty cache, accepted all 144 operating points and wrote byte-identical tables in 203.7 s and 258 MB; every input source carried 0 A; the bank's power equals the sum of its instances within 6.4e-7; the pin capacitances measured on the bank netlist agree with the composed Liberty values within 0.11% (RESET_B 15.31/15.00 fF against 15.309/15.019 fF); OpenSTA and Yosys read the three libraries, and Yosys gives eight flops clocked on CLK and cleared by ``!RESET_B``; the area, 248.9888 um2, is 18.768 plus 8 times 28.7776; the 12 report-only states are exactly those with CLK high and M0 unlike EN, and all 36 are reachable; the ratios 1.80, 1.67 and 1.29 and the flip recompute from the table.
+
+Review of CI and release
+------------------------
+
+The 2-core CI of commit c8753d3 took 48.8 of its 60 minutes with the three tt corners alone, so the plan was changed to sign off tt_025C_1v80 and tt_125C_1v80 in CI and every other corner at a release. A reviewer who had no part in the change worked its cases with ngspice and ``signoff`` runs. The first finding is the budget itself and the other five are the reviewer's. Findings 21, 22 and 25 concern the ff and ss corners and the kit's ``mc`` section, which are not built yet, so their covering test or run is named with the part that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - ``signoff`` costs about 12 CPU minutes a corner for the seven cells, and the fault ``temperature_outside_loop`` rebuilt all seven tt tables with the bank and reran the whole ``arcs`` check.
+     - high
+     - ``signoff/jolk.toml`` signs off tt_025C_1v80 and tt_125C_1v80 in CI, and ``signoff/jolk_corners.toml`` takes tt_n40C_1v80 now and the ff and ss corners when they are built. CI writes Liberty at the two corners it signs off. Every fault remakes one cell's table at tt (the bank only for ``pulldown_length_doubled_playback``) and runs one ``[[spec]]`` row or one test file.
+     - ``.ci/run`` on 2 cores and on 8, and the faults check with the margin of each fault, in ``doc/results.md``; ``signoff run signoff/jolk_corners.toml`` whole, named there
+   * - 21
+     - The kit gate at ff_n40C_1v95 cannot fail for one cell: with four of six cells left out, a dlclkp_2 whose ff leakage was doubled was left out too, and the gate passed at 37.4% on dlxtn_1 alone.
+     - high
+     - CI fails when the set of cells left out at a gated point differs, in either direction, from that corner's rows on ``signoff/pending``.
+     - not built yet: the ff and ss corners (``plan:corner:ff``, ``plan:corner:ss``), with a test for each direction
+   * - 22
+     - A miss at ff or ss keyed ``jolk:liberty:CELL/CORNER/present`` fails every CI run, because ``signoff run signoff/jolk.toml`` finds nothing under the row.
+     - medium
+     - Misses at the corners of ``signoff/jolk_corners.toml`` are keyed ``jolk_corners:``. The corners without a lib stand so already (``jolk_corners:liberty:ff_*/present`` and ``ss_*/present``).
+     - ``.ci/run`` (``signoff run signoff/jolk.toml`` leaves the ``jolk_corners:`` rows alone); ``signoff run signoff/jolk_corners.toml`` whole, which ends OPEN on those rows
+   * - 23
+     - A recomputation of U from a raw CSV of rail currents alone cannot equal a report that books hold currents: the holds carried 2.3 to 25.7% of dfrtp_4's power at 125 C over 40 seeds.
+     - high
+     - The raw CSV carries every source's current and voltage, and ``scripts/recompute_u.py`` sums them all and refuses a CSV without a hold column.
+     - not built yet: the Monte Carlo (``plan:montecarlo:tt``, ``plan:check:recompute_u``)
+   * - 24
+     - The tt Monte Carlo costs about 27 CPU minutes, which with three tt corners in CI put the 2-core run near 57 minutes.
+     - medium
+     - CI signs off two tt corners, not three, and tt_n40C_1v80 is in ``signoff/jolk_corners.toml``. The bank session under one ``reset`` with holds stays the first lever past 55 minutes.
+     - ``.ci/run`` on 2 cores in ``doc/results.md`` (now); again when the Monte Carlo lands
+   * - 25
+     - The kit's ``mc`` section includes no ``corners/*.spice`` file, so dfrtp_4 stops with "unknown subckt" for ``sky130_fd_pr__special_nfet_01v8``, and a release would be the first run to find it.
+     - medium
+     - The ``mc`` row loads the section with the tt model of special_nfet_01v8, unvaried, and lists its share. CI runs one sample.
+     - not built yet: the Monte Carlo (``plan:montecarlo:tt``)

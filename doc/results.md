@@ -19,9 +19,14 @@ The figures of the two first cells on this page come from one run of `.ci/run` o
 | whole `.ci/run`, six cells and the macro, nine faults | 1374 s | a clean clone of commit 21f0930 on 2026-12-20, 8 cores shared with a fault probe: `make test` 1058 tests in 289 s, `make -j8` 333 s (the bank session 224 s), `signoff run` 706 s of which 410 s for the nine faults side by side |
 | whole `.ci/run`, six cells and the macro, ten faults, limited to cores 2 to 7 with `taskset` | 1653 s | a clean clone of commit c8753d3 on 2026-12-20, run beside the 2-core run below: `make test` 1061 tests in 235 s, `make -j6` 306 s, `signoff run` 1057 s of which 680 s for the ten faults, 376 s for logic, 260 s for arcs and 201 s for the seven spec rows |
 | whole `.ci/run`, six cells and the macro, ten faults, limited to 2 cores with `taskset -c 0,1` | 2930 s | a clean clone of commit c8753d3 on 2026-12-20: `make test` 1061 tests in 246 s, `make -j2` 567 s, `signoff run` 2073 s of which 1228 s for the ten faults, 842 s for logic, 778 s for arcs and 604 s for the seven spec rows |
+| whole `.ci/run`, CI corners tt_025C_1v80 and tt_125C_1v80, ten faults, limited to 2 cores with `taskset -c 0,1` | 809 s | a clean clone of commit 88d3ae4 on 2026-12-20 with an empty HOME, other cores idle but for light work: the virtual environment 21 s; `make test` (1077 tests, 174 s) beside `make -j2 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 344 s together, with the bank session 105 s; `signoff run` 444 s, in which logic took 179 s, arcs 194 s, the eight spec rows 226 s and the ten faults 216 s side by side |
 | whole `.ci/run`, six cells, eight faults, serial `make` | 1562 s | a clean clone of commit dc1a089 on 2026-12-20, 8 cores shared with a review build running `make` at the same time: `make test` 699 tests in 188 s, `make` (serial) 712 s, `signoff run` 606 s of which 105 s for the six replay rows and 499 s for the eight faults side by side |
 
-The 2-core run of commit c8753d3 ended 11 minutes inside the 60 minutes that CI may take. After it, the fault `pulldown_length_doubled` builds its libraries without the macro (`make libs MACRO=`), which took 67 s instead of a rebuild with the 204 s bank session, because its replay row does not read the macro.
+The 2-core run of commit c8753d3 ended 11 minutes inside the 60 minutes that CI may take.
+
+The 2-core run of commit 88d3ae4 ended 46.5 minutes inside the 60 minutes, and 16.5 minutes inside the 30 that the split of the sign-off aimed at. CI now signs off tt_025C_1v80 and tt_125C_1v80 and writes Liberty only there, and the tests run beside the main job, which leaves a core idle while its long single sessions (the bank, the sdfxtp_2 capacitance) run. Each fault remakes one cell's table at tt. Run alone with `signoff run signoff/jolk.toml --only faults` on cores 0 and 1 of the working tree before that commit, the ten faults took 409 s, because that run first simulates the rows that the faults name on the clean build (176 s), which a whole run takes from its `spec` check. In that run the playback fault took 196 s from its patch to its verdict: 135 s to remake dfrtp_4's table and the bank session, and 61 s for the playback, then still one row at 25 and 125 C. The row was split by temperature before commit 88d3ae4, so that the fault runs the playback at 125 C only.
+
+`signoff run signoff/jolk_corners.toml`, run whole once on a clean clone of commit 88d3ae4 after `make` on cores 2 to 7, ended SIGNOFF OPEN in about 90 s: logic (14 of 14 items) and arcs (56 of 56) passed at tt_n40C_1v80, and the only failures were the six ff and ss corners without a lib, which stand on `signoff/pending` as `jolk_corners:liberty:ff_*/present` and `ss_*/present`. The lock was not compared in the clone, which has no shared lock beside it, and passed in a run of the same configuration in the working tree. After it, the fault `pulldown_length_doubled` builds its libraries without the macro (`make libs MACRO=`), which took 67 s instead of a rebuild with the 204 s bank session, because its replay row does not read the macro.
 
 The design review of the per-state preparation measured 106 s for the preparation transients of all six cells at tt (sdfxtp_2 alone 53 s and 0.95 GB). Run alone on 2026-12-20, the preparation and leakage loop of sdfxtp_2 took 105 s together, edfxtp_1 47 s, sdlclkp_1 23 s and dlxtn_1 15 s.
 
@@ -128,18 +133,22 @@ The least values are those of a mux input whose branch is not selected (sdfxtp_2
 | `when` replay, tt 25 and 125 C, every state (runs of dc1a089 and 0b02295) | largest distance as a share of the bound: dlclkp_2 0.0003, dfrtp_4 0.0007, sdfxtp_2 0.0019, edfxtp_1 0.0009, dlxtn_1 0.0003, sdlclkp_1 0.0008 |
 | device sums against the loop (run of 0b02295) | every lowest and highest state of the six cells at 25 and 125 C within 1% plus 1 fA per pin, and balanced at every inner node |
 | `signoff` leakage re-simulation | 18 of 18 items within its factor of 1.35; every state it ran agreed within 0.1% at gmin 1e-15 |
-| faults | 4 of 4 caught (table below); 7 of 7 in the runs of commit 1e76796; 8 of 8 in the runs of dc1a089 and 0b02295 |
+| faults | 10 of 10 caught in `.ci/run` on a clean clone of commit 88d3ae4 (table below); 4 of 4 in the runs of commit 7312e74, 7 of 7 in those of 1e76796, 8 of 8 in those of dc1a089 and 0b02295, 10 of 10 in those of c8753d3 |
 
-| fault | caught by | figure |
-|---|---|---|
-| temperature set once outside the loop | `signoff` arcs at tt_125C_1v80 | Liberty 16.8 pW against 418.4 pW for `RESET_B&CLK&!D&Q` |
-| VPB current dropped from the sum | kit comparison at tt_025C_1v80 | both cells left out, so the corner fails |
-| CK=1 and CK=0 `when` strings swapped on dlclkp_2 | `make check-when` | unreachable strings such as `!CLK&GATE&GCLK` |
-| length doubled on dfrtp_4's Q pull-down | row `replay_dfrtp_4` at tt_125C_1v80 | 4.62 times the bound (about 9%) |
-| replay table drives RESET_B at level 2 in `RESET_B&!CLK&D&!Q` (commit 1e76796) | `tests/test_replay.py` | the table check stops the bench before it simulates |
-| preparation clock starts its pulses from 1.0 V (commit 1e76796) | `tests/test_prepare.py` | the preparation refuses the write wave, whose points lie off the rails |
-| a state exactly 50% from the kit counted as a miss (commit 1e76796) | `tests/test_compare.py` | `test_state_exactly_at_limit_is_no_miss` fails |
-| the state chooser returns the maximum (commit 0b02295) | `tests/test_rank.py` | `test_lowest_of_unequal_powers[reversed]` and 19 more of its 72 cases fail |
+Every fault remakes one cell's table at tt (the bank only for the playback fault) and is caught by one `[[spec]]` row or one test file. The margin is how far past its limit the caught figure lands, from the run of commit 88d3ae4 or, for the test files, from the same patches applied by hand to a copy of that commit's tree.
+
+| fault | caught by | limit | caught figure (margin) |
+|---|---|---|---|
+| temperature set once outside the loop (`temperature_outside_loop`) | row `replay_dlxtn_1` at tt_125C_1v80 | 1 (share of max(2%, 1 pA)) | 48.73, in 5 of the 6 states (the 125 C column holds the 25 C values) |
+| VPB current dropped from the sum (`vpb_dropped`) | row `replay_dlxtn_1` at tt_025C_1v80 | 1 | 6.76, in every state |
+| CK=1 and CK=0 `when` strings swapped on dlclkp_2 (`dlclkp_clock_swapped`) | `tests/test_liberty.py` (`test_written_dlclkp_2_states_are_reachable`) | no fault from the `when` consistency check | 8 faults: `!CLK&!GATE&GCLK` and `!CLK&GATE&GCLK` unreachable, two states not written, and four values 4 to 10% off their measurement |
+| length doubled on dfrtp_4's Q pull-down (`pulldown_length_doubled`) | row `replay_dfrtp_4` at tt_125C_1v80 | 1 | 4.62, in the 4 states with Q high |
+| the same, seen by the playback (`pulldown_length_doubled_playback`) | row `playback_125C` | 1 | 3.98, in 8 of the 10 states |
+| replay table drives RESET_B at level 2 (`replay_reset_twice_supply`) | `tests/test_replay.py` | levels 0 and 1 only | level 2, refused before the bench simulates |
+| preparation clock starts its pulses from 1.0 V (`prepare_clock_offset`) | `tests/test_prepare.py` | every point of a write wave at 0 or VDD | a point at 1.0 V, refused before the deck runs |
+| a state exactly 50% from the kit counted as a miss (`kit_miss_inclusive`) | `tests/test_compare.py` | a miss only past 50% | a state at exactly 50.0% listed as a miss; 2 of 59 cases fail |
+| the state chooser returns the maximum (`chooser_maximum`) | `tests/test_rank.py` | the least power | the greatest returned; 20 of 72 cases fail, among them both orders of two unequal powers |
+| OpenSTA parks every Q at the opposite level (`sta_outputs_inverted`) | `tests/test_sta.py` | 0.1% from the Liberty value | 22.4% (`CLK&EN&M0&RESET_B&!D&Q`) and 13.9% (`CLK&EN&M0&RESET_B&D&!Q`); 4 cases fail |
 
 ## The register bank macro
 
