@@ -65,11 +65,9 @@ def include_target(line: str, folder: Path) -> tuple[list[str], Path] | None:
     if not words:
         return None
     keyword = words[0].lower()
-    if keyword in (".include", ".inc") and len(words) >= 2:
-        pass
-    elif keyword == ".lib" and len(words) >= 3:
-        pass
-    else:
+    included = keyword in (".include", ".inc") and len(words) >= 2
+    library = keyword == ".lib" and len(words) >= 3
+    if not (included or library):
         return None
     return words, (folder / words[1].strip("\"'")).resolve()
 
