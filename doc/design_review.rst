@@ -393,7 +393,7 @@ The macro's first commit (8391121) was reviewed by a reviewer who had no part in
      - ``tests/test_bank_liberty.py`` (``test_marked_state_read_as_its_twin``)
    * - Two fault builds rerun the 204 s bank session although their checks do not read the macro (``pulldown_length_doubled`` and ``temperature_outside_loop``), about 400 CPU seconds.
      - low
-     - Every fault now remakes one cell's table at tt and runs one ``[[spec]]`` row or one test file. ``temperature_outside_loop`` and ``vpb_dropped`` remake dlxtn_1 alone and are caught by ``replay_dlxtn_1``, and only ``pulldown_length_doubled_playback`` reruns the bank session. The measured 2-core time of ``.ci/run`` is in ``doc/results.md``.
+     - Every fault now remakes at most one cell's table at tt and runs one ``[[spec]]`` row or one test file. ``temperature_outside_loop`` and ``vpb_dropped`` remake dlxtn_1 alone and are caught by ``replay_dlxtn_1``, and only ``pulldown_length_doubled_playback`` reruns the bank session. The measured 2-core time of ``.ci/run`` is in ``doc/results.md``.
      - ``.ci/run`` on 2 cores
    * - The plain bank netlist that ``signoff`` simulates does not balance its rails within the loop's own rule: in ``CLK&EN&M0&RESET_B&!D&Q`` its four rails sum to 91 fA at -40 C (limit 74 fA) and 92 fA at 25 C (limit 81 fA), while the measurement variant balances to 1.2 fA and reads VPB 0.093 pA higher. The results were the same at reltol 1e-6. The cause is rounding in the linear solve at the VPB node. Every fet model of the kit sets ``rbodymod = 1`` with 50 ohm body resistors, and in the plain netlist the bulks of all 147 PMOS share one VPB node at 1.8 V, so the 73 pA of VPB is a small difference of conductance-times-voltage terms that add up to amps. Diagnostic runs of 2026-12-20 on this state, with decks cut from the bank loop's deck, showed it: the whole circuit shifted down by 1.8 V (VPB at 0 V) gives VPB its exact value (-72.963074 pA) and moves the error to VNB, now at -1.8 V (sum -73.80 fA at -40 C); a copy of the models with ``rbodymod = 0`` sums to 0.21 fA; KLU instead of the sparse solver gives 65.63 fA; a 0 V source in every instance's VPB alone balances (-1.56 fA), one in bit 0's VPB alone does not (87.81 fA); reltol 1e-6, abstol 1e-18, vntol 1e-12, a second ``op`` and ``noopiter`` leave the sums unchanged to six digits. The decks were not kept in the repository.
      - low
@@ -423,7 +423,7 @@ The 2-core CI of commit c8753d3 took 48.8 of its 60 minutes with the three tt co
    * - 20
      - ``signoff`` costs about 12 CPU minutes a corner for the seven cells, and the fault ``temperature_outside_loop`` rebuilt all seven tt tables with the bank and reran the whole ``arcs`` check.
      - high
-     - ``signoff/jolk.toml`` signs off tt_025C_1v80 and tt_125C_1v80 in CI, and ``signoff/jolk_corners.toml`` takes tt_n40C_1v80 now and the ff and ss corners when they are built. CI writes Liberty at the two corners it signs off. Every fault remakes one cell's table at tt (the bank only for ``pulldown_length_doubled_playback``) and runs one ``[[spec]]`` row or one test file.
+     - ``signoff/jolk.toml`` signs off tt_025C_1v80 and tt_125C_1v80 in CI, and ``signoff/jolk_corners.toml`` takes tt_n40C_1v80 now and the ff and ss corners when they are built. CI writes Liberty at the two corners it signs off. Every fault remakes at most one cell's table at tt (the bank only for ``pulldown_length_doubled_playback``) and runs one ``[[spec]]`` row or one test file.
      - ``.ci/run`` on 2 cores and on 8, and the faults check with the margin of each fault, in ``doc/results.md``; ``signoff run signoff/jolk_corners.toml`` whole, named there
    * - 21
      - The kit gate at ff_n40C_1v95 cannot fail for one cell: with four of six cells left out, a dlclkp_2 whose ff leakage was doubled was left out too, and the gate passed at 37.4% on dlxtn_1 alone.

@@ -52,7 +52,7 @@ The sign-off is split in two configurations, because the whole library does not 
 
 Run `signoff run signoff/jolk.toml` and `signoff run signoff/jolk_corners.toml` from the project's root after `make`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of figures not yet met and parts not yet built. Keys under `jolk:` belong to the first configuration and keys under `jolk_corners:` to the second.
 
-`.ci/run` runs the tests beside the main job, which it limits to the two corners that CI signs off (`make CORNERS='tt_025C_1v80 tt_125C_1v80'`), then runs `signoff run signoff/jolk.toml` whole and prints the pending list. Each planted fault remakes the table of one cell at tt and runs one `[[spec]]` row or one test file.
+`.ci/run` runs the tests beside the main job, which it limits to the two corners that CI signs off (`make CORNERS='tt_025C_1v80 tt_125C_1v80'`), then runs `signoff run signoff/jolk.toml` whole and prints the pending list. Each planted fault runs one `[[spec]]` row or one test file and remakes at most one cell's table at tt, and the bank only for the playback's fault.
 
 ## How a state is measured
 

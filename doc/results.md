@@ -20,11 +20,12 @@ The figures of the two first cells on this page come from one run of `.ci/run` o
 | whole `.ci/run`, six cells and the macro, ten faults, limited to cores 2 to 7 with `taskset` | 1653 s | a clean clone of commit c8753d3 on 2026-12-20, run beside the 2-core run below: `make test` 1061 tests in 235 s, `make -j6` 306 s, `signoff run` 1057 s of which 680 s for the ten faults, 376 s for logic, 260 s for arcs and 201 s for the seven spec rows |
 | whole `.ci/run`, six cells and the macro, ten faults, limited to 2 cores with `taskset -c 0,1` | 2930 s | a clean clone of commit c8753d3 on 2026-12-20: `make test` 1061 tests in 246 s, `make -j2` 567 s, `signoff run` 2073 s of which 1228 s for the ten faults, 842 s for logic, 778 s for arcs and 604 s for the seven spec rows |
 | whole `.ci/run`, CI corners tt_025C_1v80 and tt_125C_1v80, ten faults, limited to 2 cores with `taskset -c 0,1` | 809 s | a clean clone of commit 88d3ae4 on 2026-12-20 with an empty HOME, other cores idle but for light work: the virtual environment 21 s; `make test` (1077 tests, 174 s) beside `make -j2 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 344 s together, with the bank session 105 s; `signoff run` 444 s, in which logic took 179 s, arcs 194 s, the eight spec rows 226 s and the ten faults 216 s side by side |
+| whole `.ci/run`, CI corners tt_025C_1v80 and tt_125C_1v80, ten faults, 8 cores | 444 s | a clean clone of commit 783c277 beside the project (so that the lock is compared) on 2026-12-20 with an empty HOME: the virtual environment 25 s; `make test` (1077 tests, 141 s) beside `make -j8 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 142 s together; `signoff run` 277 s, in which logic took 110 s, arcs 46 s, the eight spec rows 59 s and the ten faults 166 s side by side. Commit 783c277 differs from 88d3ae4 in documents, the wording of pending rows and one refactored function of the cache key |
 | whole `.ci/run`, six cells, eight faults, serial `make` | 1562 s | a clean clone of commit dc1a089 on 2026-12-20, 8 cores shared with a review build running `make` at the same time: `make test` 699 tests in 188 s, `make` (serial) 712 s, `signoff run` 606 s of which 105 s for the six replay rows and 499 s for the eight faults side by side |
 
 The 2-core run of commit c8753d3 ended 11 minutes inside the 60 minutes that CI may take.
 
-The 2-core run of commit 88d3ae4 ended 46.5 minutes inside the 60 minutes, and 16.5 minutes inside the 30 that the split of the sign-off aimed at. CI now signs off tt_025C_1v80 and tt_125C_1v80 and writes Liberty only there, and the tests run beside the main job, which leaves a core idle while its long single sessions (the bank, the sdfxtp_2 capacitance) run. Each fault remakes one cell's table at tt. Run alone with `signoff run signoff/jolk.toml --only faults` on cores 0 and 1 of the working tree before that commit, the ten faults took 409 s, because that run first simulates the rows that the faults name on the clean build (176 s), which a whole run takes from its `spec` check. In that run the playback fault took 196 s from its patch to its verdict: 135 s to remake dfrtp_4's table and the bank session, and 61 s for the playback, then still one row at 25 and 125 C. The row was split by temperature before commit 88d3ae4, so that the fault runs the playback at 125 C only.
+The 2-core run of commit 88d3ae4 ended 46.5 minutes inside the 60 minutes, and 16.5 minutes inside the 30 that the split of the sign-off aimed at. CI now signs off tt_025C_1v80 and tt_125C_1v80 and writes Liberty only there, and the tests run beside the main job, which leaves a core idle while its long single sessions (the bank, the sdfxtp_2 capacitance) run. Each fault remakes at most one cell's table at tt. Run alone with `signoff run signoff/jolk.toml --only faults` on cores 0 and 1 of the working tree before that commit, the ten faults took 409 s, because that run first simulates the rows that the faults name on the clean build (176 s), which a whole run takes from its `spec` check. In that run the playback fault took 196 s from its patch to its verdict: 135 s to remake dfrtp_4's table and the bank session, and 61 s for the playback, then still one row at 25 and 125 C. The row was split by temperature before commit 88d3ae4, so that the fault runs the playback at 125 C only.
 
 `signoff run signoff/jolk_corners.toml`, run whole once on a clean clone of commit 88d3ae4 after `make` on cores 2 to 7, ended SIGNOFF OPEN in about 90 s: logic (14 of 14 items) and arcs (56 of 56) passed at tt_n40C_1v80, and the only failures were the six ff and ss corners without a lib, which stand on `signoff/pending` as `jolk_corners:liberty:ff_*/present` and `ss_*/present`. The lock was not compared in the clone, which has no shared lock beside it, and passed in a run of the same configuration in the working tree. After it, the fault `pulldown_length_doubled` builds its libraries without the macro (`make libs MACRO=`), which took 67 s instead of a rebuild with the 204 s bank session, because its replay row does not read the macro.
 
@@ -135,7 +136,7 @@ The least values are those of a mux input whose branch is not selected (sdfxtp_2
 | `signoff` leakage re-simulation | 18 of 18 items within its factor of 1.35; every state it ran agreed within 0.1% at gmin 1e-15 |
 | faults | 10 of 10 caught in `.ci/run` on a clean clone of commit 88d3ae4 (table below); 4 of 4 in the runs of commit 7312e74, 7 of 7 in those of 1e76796, 8 of 8 in those of dc1a089 and 0b02295, 10 of 10 in those of c8753d3 |
 
-Every fault remakes one cell's table at tt (the bank only for the playback fault) and is caught by one `[[spec]]` row or one test file. The margin is how far past its limit the caught figure lands, from the run of commit 88d3ae4 or, for the test files, from the same patches applied by hand to a copy of that commit's tree.
+Every fault remakes at most one cell's table at tt (the bank only for the playback fault) and is caught by one `[[spec]]` row or one test file. The margin is how far past its limit the caught figure lands, from the run of commit 88d3ae4 or, for the test files, from the same patches applied by hand to a copy of that commit's tree.
 
 | fault | caught by | limit | caught figure (margin) |
 |---|---|---|---|
