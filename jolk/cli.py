@@ -79,9 +79,7 @@ def device_leakage(args) -> int:
 
 
 def header(args) -> int:
-    process, temp, vdd = kit.parse_liberty_corner(args.corner)
-    source = kitlib.kit_source(process, vdd)
-    text = kitlib.render_header(kitlib.read_header(source), f"jolk__{args.corner}", temp)
+    text, source = kitlib.corner_header(args.corner)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(text)
     print(f"jolk: header of jolk__{args.corner} from {source.name}")

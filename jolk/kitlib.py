@@ -318,6 +318,13 @@ def render_header(header: Header, library_name: str, temp: float) -> str:
     return "\n".join(lines) + "\n"
 
 
+def corner_header(corner: str) -> tuple[str, Path]:
+    """The header of library jolk__CORNER from the kit's file of the same process and voltage, and that file."""
+    process, temp, vdd = kit.parse_liberty_corner(corner)
+    source = kit_source(process, vdd)
+    return render_header(read_header(source), f"jolk__{corner}", temp), source
+
+
 # Cell declarations
 
 def cell_name(path: Path, group: Group, kind: str, cell: str) -> str:
@@ -446,9 +453,7 @@ def main(argv: list[str] | None = None) -> int:
 
     library_name = f"jolk__{args.corner}"
     try:
-        process, temp, vdd = kit.parse_liberty_corner(args.corner)
-        source = kit_source(process, vdd)
-        text = render_header(read_header(source), library_name, temp)
+        text, source = corner_header(args.corner)
     except (kit.KitError, LibertyError, ValueError) as error:
         print(f"kitlib: {error}", file=sys.stderr)
         return 1

@@ -71,7 +71,7 @@ def written_library(tmp_path, records=None):
     fragment = tmp_path / f"{bank.NAME}.lib"
     liberty.write_bank_fragment(CORNER, table, load_table(tmp_path, "dlclkp_2"), load_table(tmp_path, "dfrtp_4"),
                                 fragment)
-    header = kitlib.render_header(kitlib.read_header(kitlib.kit_source("tt", 1.8)), LIBRARY, 25.0)
+    header, _ = kitlib.corner_header(CORNER)
     path = tmp_path / f"{LIBRARY}.lib"
     path.write_text(header + fragment.read_text() + "}\n")
     return path, table

@@ -100,8 +100,8 @@ def test_left_out_cell_writes_a_note_only(tmp_path):
 def test_written_dlclkp_2_states_are_reachable(tmp_path):
     print("merging the dlclkp_2 fragment under the kit's header and checking its when strings")
     fragment = written_cell(tmp_path, records())
-    header = kitlib.render_header(kitlib.read_header(kitlib.kit_source("tt", 1.8)), "jolk__tt_025C_1v80", 25.0)
-    library = tmp_path / "jolk__tt_025C_1v80.lib"
+    header, _ = kitlib.corner_header(CORNER)
+    library = tmp_path / f"jolk__{CORNER}.lib"
     library.write_text(header + fragment.read_text() + "}\n")
     faults = consistency.check(library, {DLCLKP: tmp_path / "dlclkp_2.csv"})
     for fault in faults:
