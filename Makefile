@@ -28,13 +28,13 @@ DEVICE_TABLES := $(foreach process,$(PROCESSES),$(CELLS:%=$(BUILD)/devices/$(pro
 LEAKAGE_SOURCES := jolk/leakage.py jolk/ngspice.py jolk/states.py templates/prepare.sp.j2 templates/leakage.sp.j2
 LIBERTY_SOURCES := jolk/liberty.py jolk/kitlib.py jolk/states.py jolk/capacitance.py templates/cell.lib.j2
 
-.PHONY: all libs tables check-when corners report map sta-power sample test clean
+.PHONY: all libs tables check-when corners report map sta-power montecarlo release sample test clean
 .DELETE_ON_ERROR:
 
 # Keep the netlists and capacitance tables that make would treat as intermediate
 .SECONDARY:
 
-all: libs report check-when corners map $(if $(MACRO),sta-power)
+all: libs report check-when corners map $(if $(MACRO),sta-power montecarlo)
 
 libs: $(LIBS)
 
@@ -59,7 +59,7 @@ endef
 $(foreach process,$(PROCESSES),$(eval $(call process_rules,$(process))))
 
 # Bank netlist and its measurement variant
-$(BUILD)/netlist/$(MACRO).sp $(BUILD)/netlist/$(MACRO)_meter.sp &: jolk/bank.py jolk/netlist.py | $(PYTHON)
+$(BUILD)/netlist/$(MACRO).sp $(BUILD)/netlist/$(MACRO)_meter.sp $(BUILD)/netlist/$(MACRO)_mc.sp &: jolk/bank.py jolk/netlist.py | $(PYTHON)
 	$(JOLK) bank-netlist --out $(BUILD)/netlist
 
 # Bank loop, one ngspice session per process corner, with nodesets from its cells' tables
@@ -137,6 +137,60 @@ sta-power: $(BUILD)/lib/jolk__tt_025C_1v80.lib jolk/sta.py sta/sleep_power.tcl
 $(BUILD)/report/opensta_mixed_%.csv: $(BUILD)/lib/jolk__%.lib $(BUILD)/leakage/tt/$(MACRO).instances.csv jolk/sta.py sta/sleep_power.tcl tests/cases/playback/states.csv
 	$(PYTHON) -m jolk.sta --liberty $< $(MIXED_STATES:%=--mixed %) --instances $(BUILD)/leakage/tt/$(MACRO).instances.csv \
 		--csv $@ --out $(BUILD)/run/sta.$*
+
+# Monte Carlo of the macro at tt, one ngspice session a worker over a contiguous range of samples.
+# The kit's mc section runs one sample, which has no statistics, unless a release asks for more.
+MC_SAMPLES ?= 100
+MC_KIT_SAMPLES ?= 1
+MC_CHUNK ?= 25
+MC_VARIANTS ?= tt tt_kitmc
+MC_STATISTICS ?= tt
+MC_SOURCES := jolk/montecarlo.py jolk/bank.py jolk/leakage.py jolk/ngspice.py jolk/states.py templates/montecarlo.sp.j2
+
+mc_samples = $(if $(filter tt_kitmc,$(1)),$(MC_KIT_SAMPLES),$(MC_SAMPLES))
+mc_parts = $(foreach first,$(shell seq 0 $(MC_CHUNK) $$(($(call mc_samples,$(1)) - 1))),\
+	$(BUILD)/mc/parts/$(1).$(first).$(shell n=$$(($(call mc_samples,$(1)) - $(first))); echo $$((n < $(MC_CHUNK) ? n : $(MC_CHUNK)))).csv)
+part = $(word $(2),$(subst ., ,$(1)))
+
+$(BUILD)/mc/models/sky130_montecarlo.lib.spice: jolk/montecarlo.py | $(PYTHON)
+	$(JOLK) mc-models --out $(@D)
+
+$(BUILD)/mc/parts/%.csv: $(BUILD)/mc/models/sky130_montecarlo.lib.spice $(BUILD)/netlist/$(MACRO)_mc.sp $(MC_SOURCES)
+	$(JOLK) mc-run --variant $(call part,$*,1) --first $(call part,$*,2) --count $(call part,$*,3) --build $(BUILD) --out $@
+
+define mc_rules
+$(BUILD)/mc/$(1).csv: $(call mc_parts,$(1)) jolk/montecarlo.py
+	$(JOLK) mc-merge $$(filter $(BUILD)/mc/parts/%,$$^) --out $$@
+
+$(BUILD)/mc/$(1)_statistics.csv: $(BUILD)/mc/$(1).csv jolk/mcreport.py jolk/statistics.py jolk/montecarlo.py
+	$(JOLK) mc-statistics $$< --out $$@
+endef
+$(foreach variant,tt tt_die tt_mismatch tt_kitmc,$(eval $(call mc_rules,$(variant))))
+
+$(BUILD)/mc/tt_draws.csv: jolk/montecarlo.py | $(PYTHON)
+	$(JOLK) mc-draws --variant tt --samples $(MC_SAMPLES) --out $@
+
+$(BUILD)/report/montecarlo.md: $(MC_STATISTICS:%=$(BUILD)/mc/%_statistics.csv) $(MC_VARIANTS:%=$(BUILD)/mc/%.csv) \
+		$(BANK_CELLS:%=$(BUILD)/devices/tt/%.csv) jolk/mcreport.py
+	$(JOLK) mc-report --statistics $(MC_STATISTICS:%=$(BUILD)/mc/%_statistics.csv) --raw $(MC_VARIANTS:%=$(BUILD)/mc/%.csv) \
+		--devices $(BANK_CELLS:%=$(BUILD)/devices/tt/%.csv) --out $@
+
+montecarlo: $(BUILD)/report/montecarlo.md $(BUILD)/mc/tt_draws.csv
+
+# Release: every Monte Carlo draw at full count, U recomputed for each, and both sign-offs with the release bars.
+# The merged samples and statistics are removed and the statistics named as goals, because make does not remake a missing
+# secondary file whose dependents are up to date, and the count of the kit's mc samples changes here.
+RELEASE_VARIANTS := tt tt_die tt_mismatch tt_kitmc
+
+release:
+	rm -f $(RELEASE_VARIANTS:%=$(BUILD)/mc/%.csv) $(RELEASE_VARIANTS:%=$(BUILD)/mc/%_statistics.csv)
+	$(MAKE) MC_VARIANTS="$(RELEASE_VARIANTS)" MC_STATISTICS="$(RELEASE_VARIANTS)" MC_KIT_SAMPLES=$(MC_SAMPLES) \
+		$(RELEASE_VARIANTS:%=$(BUILD)/mc/%_statistics.csv) all
+	for variant in $(RELEASE_VARIANTS); do \
+		$(PYTHON) scripts/recompute_u.py $(BUILD)/mc/$$variant.csv $(BUILD)/mc/$${variant}_statistics.csv || exit 1; \
+	done
+	signoff run signoff/jolk.toml --release
+	signoff run signoff/jolk_corners.toml --release
 
 # Committed Liberty samples; run after a change that moves them
 sample: $(BUILD)/lib/jolk__tt_025C_1v80.lib $(BUILD)/lib/jolk__tt_125C_1v80.lib

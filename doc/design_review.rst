@@ -44,12 +44,12 @@ Findings on the plan
      - ``.option seed`` in the deck overrides ``setseed``.
      - high
      - No ``.option seed``; ``setseed`` before every ``reset``.
-     - not built yet: ``plan:montecarlo:tt``
+     - ``tests/test_montecarlo.py`` (one sample run second in a session and alone gives identical rows; two seeds differ); row ``mc_direct``, whose direct runs with the same ``setseed`` agree with the loop within 0.01% and differ by 7.9% with the next seed
    * - 7
      - The crossing rule on empirical CDFs always has a root.
      - high
-     - Crossing of the two density curves between the medians, with "no overlap" when apart.
-     - not built yet: ``plan:montecarlo:statistics``
+     - Crossing of the two density curves, searched over the whole overlap (finding 19), with "no overlap" when apart.
+     - ``tests/test_statistics.py`` (two overlapping and two separated sets, the analytic crossing of two log-normals, a hand calculation of U); the crossing section of ``build/report/montecarlo.md``
    * - 8
      - Direct runs built from ``signoff``'s header inherit gmin 1e-12.
      - high
@@ -64,7 +64,7 @@ Findings on the plan
      - At 30 samples U differences below about 36% are noise.
      - medium
      - Sample counts and bootstrap intervals with every figure.
-     - not built yet: ``plan:montecarlo:statistics``
+     - ``build/report/montecarlo.md`` (every U with its 95% interval and count); ``tests/test_statistics.py``
 
 Findings of the build
 ---------------------
@@ -125,8 +125,8 @@ The change to one preparation copy and one ``reset`` per state was reviewed by a
      - Covered by
    * - A ``reset`` per state makes the Monte Carlo far too slow: 100 samples of 36 bank states is 3600 resets, about 180 CPU minutes at tt against 32 in the budget. The bank under ``mc`` took 1.48 s per state with a reset.
      - high
-     - Not built yet. The Monte Carlo row now asks for one ``reset`` per sample and for holds in place of nodesets (a B source per held node pulling it to a target changed by ``alter``, released by a short DC sweep), which the reviewer measured at 0.18 s per bank state and within 2.3e-4 of the largest rail current of the reset design on 216 cell points.
-     - ``plan:montecarlo:tt``
+     - One ``reset`` per sample, and voltage sources on the stored nodes, moved by ``alter``, whose power is booked with the rails. 100 samples of 24 operating points took 392 s of CPU in four sessions.
+     - ``tests/test_montecarlo.py`` (held bits against the nodeset runs of dfrtp_4 within 4.7e-6 at 125 C; a hold just past the largest rail current fails)
    * - One preparation copy per state does not scale to the bank: 36 copies of 294 devices took 2558 s and 9.0 GB for one corner, growing with the square of the copy count.
      - high
      - Not built yet. The bank row now asks for each bank state's nodesets to be composed from the cells' own tables (the dlclkp_2 state for CLK, EN and its latch, the dfrtp_4 state with CLK equal to GCLK for every bit). The reviewer ran all 36 states at four temperatures at tt and ss this way with no stepping and every stored node within 6e-8 of VDD of its level.
@@ -165,8 +165,8 @@ These cases were raised by reading the plan, without simulation. Each was checke
      - Covered by
    * - Under the kit's ``mc`` section every device draws its own process parameters, so the bank's U comes out too small. Two identical dfrtp_4 in one deck at tt, 125 C (CLK high, D low, Q high) drew 237.7 and 241.3 pA with seed 1001 and 240.4 and 226.9 pA with seed 1002.
      - high
-     - Still open. The Monte Carlo is not built yet, and its row now carries the rule: one draw per sample for every device of a type, with a test that two identical cells agree within a sample and differ between seeds.
-     - ``plan:montecarlo:tt``
+     - The process parameters are drawn once a die with NumPy and applied to every device. Mismatch stays per device. The kit's ``mc`` section runs beside it (one sample in CI, 100 at a release), and its eight bits spread by 7.0% at 25 C and 34% at 125 C within one sample.
+     - ``tests/test_montecarlo.py`` (with mismatch off the bits agree within 1.2e-5 in a sample, the solver's floor, and two seeds differ); the bit spread table of ``build/report/montecarlo.md``
    * - Three cells and the ff and ss libraries have no accurate independent check.
      - high
      - Fixed for the two cells built here: the ``when`` replay now runs every written state of dfrtp_4 and dlclkp_2 at tt, 25 and 125 C (largest distance 0.01%). The rows of the other four cells and of the ff and ss corners now carry the rule.
@@ -409,7 +409,7 @@ The reviewer found these sound: two mixed patterns composed against direct runs 
 Review of CI and release
 ------------------------
 
-The 2-core CI of commit c8753d3 took 48.8 of its 60 minutes with the three tt corners alone, so the plan was changed to sign off tt_025C_1v80 and tt_125C_1v80 in CI and every other corner at a release. A reviewer who had no part in the change worked its cases with ngspice and ``signoff`` runs. The first finding is the budget itself and the other five are the reviewer's. Findings 21, 22 and 25 concern the ff and ss corners and the kit's ``mc`` section, which are not built yet, so their covering test or run is named with the part that will build it.
+The 2-core CI of commit c8753d3 took 48.8 of its 60 minutes with the three tt corners alone, so the plan was changed to sign off tt_025C_1v80 and tt_125C_1v80 in CI and every other corner at a release. A reviewer who had no part in the change worked its cases with ngspice and ``signoff`` runs. The first finding is the budget itself and the other five are the reviewer's. Findings 21 and 22 concern the ff and ss corners, which are not built yet, so their covering test or run is named with the part that will build it.
 
 .. list-table::
    :header-rows: 1
@@ -439,14 +439,14 @@ The 2-core CI of commit c8753d3 took 48.8 of its 60 minutes with the three tt co
      - A recomputation of U from a raw CSV of rail currents alone cannot equal a report that books hold currents: the holds carried 2.3 to 25.7% of dfrtp_4's power at 125 C over 40 seeds.
      - high
      - The raw CSV carries every source's current and voltage, and ``scripts/recompute_u.py`` sums them all and refuses a CSV without a hold column.
-     - not built yet: the Monte Carlo (``plan:montecarlo:tt``, ``plan:check:recompute_u``)
+     - row ``recompute_u`` and fault ``sd_population``; ``tests/test_recompute_u.py`` (with and without holds, a CSV without hold columns); ``tests/test_montecarlo.py`` (held power against nodeset runs; rails alone are up to 17.7% off)
    * - 24
      - The tt Monte Carlo costs about 27 CPU minutes, which with three tt corners in CI put the 2-core run near 57 minutes.
      - medium
      - CI signs off two tt corners, not three, and tt_n40C_1v80 is in ``signoff/jolk_corners.toml``. The bank session under one ``reset`` with holds stays the first lever past 55 minutes.
-     - ``.ci/run`` on 2 cores in ``doc/results.md`` (now); again when the Monte Carlo lands
+     - ``.ci/run`` on 2 cores in ``doc/results.md``, with the Monte Carlo (100 samples cost 392 s of CPU, 6.5 minutes, not 27, because each operating point's plot is freed)
    * - 25
      - The kit's ``mc`` section includes no ``corners/*.spice`` file, so dfrtp_4 stops with "unknown subckt" for ``sky130_fd_pr__special_nfet_01v8``, and a release would be the first run to find it.
      - medium
      - The ``mc`` row loads the section with the tt model of special_nfet_01v8, unvaried, and lists its share. CI runs one sample.
-     - not built yet: the Monte Carlo (``plan:montecarlo:tt``)
+     - the one-sample ``tt_kitmc`` run of ``make`` in CI; the pass gate section of ``build/report/montecarlo.md`` (0 to 5.2% of the device power of the lowest and highest states of dlclkp_2 and dfrtp_4)

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from jolk import (bank, capacitance, compare, consistency, coverage, devices, kit, kitlib, leakage, liberty, netlist,
+from jolk import (bank, capacitance, compare, consistency, coverage, devices, kit, kitlib, leakage, liberty, mcreport, montecarlo, netlist,
                   report, states)
 from jolk.ngspice import SimulationError
 
@@ -146,6 +146,52 @@ def corner_coverage(args) -> int:
     return 0
 
 
+def mc_models(args) -> int:
+    path = montecarlo.write_models(args.out)
+    print(f"jolk: Monte Carlo models -> {path}")
+    return 0
+
+
+def mc_draws(args) -> int:
+    montecarlo.write_draws(args.variant, args.samples, args.out)
+    print(f"jolk: {args.samples} die draws of {args.variant} -> {args.out}")
+    return 0
+
+
+def mc_run(args) -> int:
+    started = time.monotonic()
+    count = montecarlo.characterise(args.variant, args.first, args.count, args.build, args.out)
+    print(f"jolk: {bank.NAME} {args.variant} samples {args.first} to {args.first + args.count - 1}: {count} raw rows "
+          f"accepted in {time.monotonic() - started:.1f} s")
+    return 0
+
+
+def mc_merge(args) -> int:
+    count = montecarlo.merge(args.parts, args.out)
+    print(f"jolk: {count} samples -> {args.out}")
+    return 0
+
+
+def mc_statistics(args) -> int:
+    count = mcreport.write_statistics(args.raw, args.out)
+    print(f"jolk: mean, SD and U of {count} states and temperatures -> {args.out}")
+    return 0
+
+
+def mc_report(args) -> int:
+    statistics_paths, raw_paths = {}, {}
+    for path in args.statistics:
+        statistics_paths[path.name.removesuffix("_statistics.csv")] = path
+    for path in args.raw:
+        raw_paths[path.stem] = path
+    unknown = sorted((set(statistics_paths) | set(raw_paths)) - set(montecarlo.VARIANTS))
+    if unknown:
+        raise mcreport.ReportError(f"no Monte Carlo variant named {', '.join(unknown)}")
+    mcreport.write(statistics_paths, raw_paths, args.devices, args.out)
+    print(f"jolk: Monte Carlo report -> {args.out}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="jolk", description="Standby leakage of sky130_fd_sc_hd cells.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -240,6 +286,41 @@ def main(argv=None) -> int:
     command.add_argument("--built", nargs="*", help="the corners that this build wrote; the libs of other "
                          "configured corners are not looked for")
     command.set_defaults(run=corner_coverage)
+
+    command = commands.add_parser("mc-models", help="write the Monte Carlo model library")
+    command.add_argument("--out", type=Path, required=True)
+    command.set_defaults(run=mc_models)
+
+    command = commands.add_parser("mc-draws", help="write the die draws of a Monte Carlo variant")
+    command.add_argument("--variant", choices=sorted(montecarlo.VARIANTS), required=True)
+    command.add_argument("--samples", type=int, required=True)
+    command.add_argument("--out", type=Path, required=True)
+    command.set_defaults(run=mc_draws)
+
+    command = commands.add_parser("mc-run", help=f"run a range of Monte Carlo samples of {bank.NAME}")
+    command.add_argument("--variant", choices=sorted(montecarlo.VARIANTS), required=True)
+    command.add_argument("--first", type=int, required=True)
+    command.add_argument("--count", type=int, required=True)
+    command.add_argument("--build", type=Path, default=Path("build"))
+    command.add_argument("--out", type=Path, required=True)
+    command.set_defaults(run=mc_run)
+
+    command = commands.add_parser("mc-merge", help="merge the workers' raw samples")
+    command.add_argument("parts", type=Path, nargs="+")
+    command.add_argument("--out", type=Path, required=True)
+    command.set_defaults(run=mc_merge)
+
+    command = commands.add_parser("mc-statistics", help="mean, SD and U of every bank state from raw samples")
+    command.add_argument("raw", type=Path)
+    command.add_argument("--out", type=Path, required=True)
+    command.set_defaults(run=mc_statistics)
+
+    command = commands.add_parser("mc-report", help="write the Monte Carlo report")
+    command.add_argument("--statistics", type=Path, nargs="+", required=True, help="VARIANT_statistics.csv files")
+    command.add_argument("--raw", type=Path, nargs="+", required=True, help="VARIANT.csv raw samples")
+    command.add_argument("--devices", type=Path, nargs="*", default=[])
+    command.add_argument("--out", type=Path, required=True)
+    command.set_defaults(run=mc_report)
 
     args = parser.parse_args(argv)
     try:

@@ -105,7 +105,7 @@ def test_unwritten_state_has_no_when():
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
-    plain, meter = bank.write_netlists(folder)
+    plain, meter, _ = bank.write_netlists(folder)
     return plain, meter
 
 

@@ -1,0 +1,278 @@
+# Monte Carlo statistics table and report
+
+import csv
+import math
+from pathlib import Path
+
+import numpy
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from jolk import bank, devices, kit, montecarlo, rank, statistics
+from jolk.report import PAPER_NOTE
+
+STATISTICS_COLUMNS = ("state", "temp_C", "samples", "mean_W", "sd_W", "u", "u_low", "u_high",
+                      "mean_low_W", "mean_high_W", "sd_low_W", "sd_high_W")
+PERCENTILE = 90
+
+
+class ReportError(ValueError):
+    pass
+
+
+# Statistics table
+
+def summaries(powers: dict) -> dict:
+    return {key: statistics.summarise(values) for key, values in powers.items()}
+
+
+def write_statistics(raw: Path, out: Path) -> int:
+    powers = montecarlo.compose(montecarlo.read_raw(raw))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with out.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(STATISTICS_COLUMNS)
+        for (state, temp), summary in summaries(powers).items():
+            writer.writerow([state, f"{temp:g}", summary.samples] + [repr(float(value)) for value in (
+                summary.mean, summary.sd, summary.u, *summary.u_interval, *summary.mean_interval, *summary.sd_interval)])
+    return len(powers)
+
+
+def read_statistics(path: Path) -> dict[tuple[str, float], dict]:
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"missing statistics table {path}")
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if tuple(reader.fieldnames or ()) != STATISTICS_COLUMNS:
+            raise ReportError(f"{path}: header is not {','.join(STATISTICS_COLUMNS)}")
+        for number, row in enumerate(reader, start=2):
+            try:
+                if None in row or None in row.values():
+                    raise ValueError("wrong number of fields")
+                bank.state_of_label(row["state"])
+                entry = {"samples": int(row["samples"])}
+                entry.update({name: montecarlo.finite_number(row[name]) for name in STATISTICS_COLUMNS[3:]})
+                key = (row["state"], montecarlo.finite_number(row["temp_C"]))
+            except (ValueError, bank.BankError) as error:
+                raise ReportError(f"{path}:{number}: cannot read the row ({error})") from None
+            if key in found:
+                raise ReportError(f"{path}:{number}: {key[0]} at {key[1]:g} C is listed twice")
+            found[key] = entry
+    if not found:
+        raise ReportError(f"{path}: no rows")
+    return found
+
+
+# Choices
+
+def best_two(powers: dict, temp: float) -> list[str]:
+    """The two states with the lowest mean power at a temperature, lowest first."""
+    means = {state: float(numpy.mean(values)) for (state, at), values in powers.items() if at == temp}
+    if len(means) < 2:
+        raise ReportError(f"fewer than two states at {temp:g} C")
+    return sorted(means, key=lambda state: (means[state], state))[:2]
+
+
+def percentile_die(powers: dict, state: str, temp: float, percentile: int = PERCENTILE) -> int:
+    """Index of the sample whose power in the state is at the percentile, counted from the lowest."""
+    values = powers[(state, temp)]
+    order = numpy.argsort(values, kind="stable")
+    rank_index = max(0, math.ceil(percentile / 100 * len(values)) - 1)
+    return int(order[rank_index])
+
+
+def die_lowest(powers: dict, sample: int, temp: float, vdd: float) -> list[str]:
+    die = {state: float(values[sample]) for (state, at), values in powers.items() if at == temp}
+    return rank.lowest(die, vdd)
+
+
+def bit_spread(rows: list[dict], temp: float) -> float:
+    """Median over samples and bit states of the spread of the eight bits, as a share of their mean."""
+    groups: dict[tuple, list[float]] = {}
+    for row in rows:
+        if row["instance"] != "gate" and row["temp"] == temp:
+            groups.setdefault((row["sample"], row["state"]), []).append(montecarlo.row_power(row))
+    spreads = [(max(values) - min(values)) / abs(numpy.mean(values)) for values in groups.values()
+               if len(values) == bank.BITS]
+    if not spreads:
+        raise ReportError(f"no sample holds all {bank.BITS} bits at {temp:g} C")
+    return float(numpy.median(spreads))
+
+
+def special_share(paths: list[Path]) -> list[tuple[str, str, float, float]]:
+    """Share of each run's device power carried by the pass gates."""
+    shares = []
+    for path in paths:
+        for (when, temp, choice), members in devices.runs_of(devices.read_csv(path)).items():
+            total = sum(devices.power(row) for row in members)
+            carried = sum(devices.power(row) for row in members if row["model"] == montecarlo.SPECIAL_NFET)
+            shares.append((members[0]["cell"], when, temp, carried / total))
+    return shares
+
+
+# Report
+
+def pico(value: float) -> str:
+    return f"{value * 1e12:.3f}"
+
+
+def parameter_table() -> list[str]:
+    lines = ["| parameter | sigma | drawn as | moves | enters an operating point |", "|---|---|---|---|---|"]
+    for parameter in montecarlo.PARAMETERS:
+        sigma = f"{parameter.sigma * 100:g}% of nominal" if parameter.relative else f"{parameter.sigma:g}"
+        moved = ", ".join(name.removeprefix("sky130_fd_pr__") for name in parameter.moves) or "nothing in this bank"
+        lines.append(f"| `{parameter.name}` | {sigma} | Gaussian, once a die | {moved} | "
+                     f"{'yes' if parameter.direct_current else 'no'} |")
+    return lines
+
+
+def crossing_lines(powers: dict, temp: float, vdd: float) -> tuple[list[str], statistics.Crossing, list[str]]:
+    first, second = best_two(powers, temp)
+    found = statistics.crossing(powers[(first, temp)], powers[(second, temp)])
+    if not found.overlap:
+        words = f"{first} and {second} do not overlap: no sample of one lies within the range of the other."
+    elif found.count == 0:
+        words = f"The densities of {first} and {second} overlap but do not cross."
+    else:
+        low, high = (first, second) if found.first_is_low else (second, first)
+        words = (f"The densities of {first} and {second} cross at {pico(found.value)} pW "
+                 f"({found.count} crossing{'s' if found.count > 1 else ''} in the overlap). "
+                 f"{found.fraction_low:.0%} of the samples of {low} lie below it and "
+                 f"{found.fraction_high:.0%} of those of {high} above it.")
+
+    # Compare the two in each die, which the densities alone do not
+    below = int(numpy.sum(powers[(first, temp)] < powers[(second, temp)]))
+    words += f" {first} is the lower of the two in {below} of {len(powers[(first, temp)])} samples."
+
+    # Best state for the percentile die
+    die = percentile_die(powers, first, temp)
+    lowest = die_lowest(powers, die, temp, vdd)
+    if first in lowest:
+        words += f" In the {PERCENTILE}th-percentile die of {first} (sample {die}), it is still the lowest state."
+    else:
+        named = ", ".join(lowest)
+        words += (f" In the {PERCENTILE}th-percentile die of {first} (sample {die}), it is not the lowest state: "
+                  f"{named} {'is' if len(lowest) == 1 else 'are'}, within a tie.")
+    return [f"At {temp:g} C: {words}"], found, [first, second]
+
+
+def draw(powers: dict, temps, crossings: dict, path: Path) -> None:
+    figure = Figure(figsize=(10, 4))
+    FigureCanvasAgg(figure)
+    for position, temp in enumerate(temps, start=1):
+        axes = figure.add_subplot(1, len(temps), position)
+        pair, found = crossings[temp]
+        values = [powers[(state, temp)] * 1e12 for state in pair]
+        bins = numpy.geomspace(min(v.min() for v in values), max(v.max() for v in values), 30)
+        for state, sample in zip(pair, values):
+            axes.hist(sample, bins=bins, alpha=0.5, label=state)
+        if found.value is not None:
+            axes.axvline(found.value * 1e12, color="black", linestyle="--", label="crossing")
+        axes.set_xscale("log")
+        axes.set_xlabel("leakage power (pW)")
+        axes.set_ylabel("samples")
+        axes.set_title(f"{bank.NAME}, tt, {temp:g} C")
+        axes.legend(fontsize=7)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+
+
+def write(statistics_paths: dict[str, Path], raw_paths: dict[str, Path], device_paths: list[Path], out: Path) -> None:
+    if "tt" not in statistics_paths or "tt" not in raw_paths:
+        raise ReportError("the report needs the tt statistics and raw samples")
+    vdd = kit.CORNERS["tt"].vdd
+    tables = {name: read_statistics(path) for name, path in statistics_paths.items()}
+    rows = {name: montecarlo.read_raw(path) for name, path in raw_paths.items()}
+    powers = montecarlo.compose(rows["tt"])
+    temps = sorted({temp for _, temp in powers})
+    count = len(next(iter(powers.values())))
+
+    # Refuse a table that does not match its raw samples
+    for name, table in tables.items():
+        if name in rows:
+            composed = montecarlo.compose(rows[name])
+            if set(table) != set(composed) or any(table[key]["samples"] != len(composed[key]) for key in table):
+                raise ReportError(f"the statistics of {name} do not match its raw samples")
+
+    lines = [f"# Monte Carlo of {bank.NAME} at tt", "",
+             f"Each of the {count} samples is one die. The process parameters below are drawn once a die with NumPy "
+             f"(seed {montecarlo.SEED_BASE} + k for sample k) and applied to every device of the bank, and mismatch "
+             f"is drawn for each device by the kit's `tt_mm` section after `setseed {montecarlo.SEED_BASE}+k`. "
+             "Stored values are set by hold sources, whose power is booked with the rails. Every bank state is "
+             "composed from the gate's and each bit's own currents in that sample.", "",
+             "## Varied parameters", "", *parameter_table(), "",
+             "The last three are read by the model cards of nfet_01v8 and pfet_01v8_hvt but move nothing in this "
+             "bank: a device deck at +3 sigma showed no change in cgg, cbd or cbs, because the kit's cell netlists "
+             "give no drain or source areas. They are drawn all the same.", "",
+             f"`{montecarlo.SPECIAL_NFET}` has no process parameter of its own in the kit's tt model. The draw reaches "
+             "it through a generated copy of that model, whose threshold takes the drawn nfet_01v8 offset with "
+             "nfet_01v8's own scaling by length and width, and whose `wint` and `lint` take the drawn critical "
+             "dimensions.", ""]
+
+    # Uncertainty by state
+    others = [name for name in ("tt_die", "tt_mismatch", "tt_kitmc") if name in tables]
+    lines += ["## Uncertainty by state", "",
+              f"U = SD/mean with its bootstrap 95% interval ({statistics.RESAMPLES} resamples, seed "
+              f"{statistics.BOOTSTRAP_SEED}). The states whose gate latch differs from EN are not written to Liberty.",
+              ""]
+    for temp in temps:
+        header = "| state | written | mean (pW) | SD (pW) | U | U interval | samples |"
+        rule = "|---|---|---|---|---|---|---|"
+        for name in others:
+            header += f" U, {montecarlo.VARIANTS[name].about} (samples) |"
+            rule += "---|"
+        lines += [f"### {temp:g} C", "", header, rule]
+        for state in bank.bank_states():
+            entry = tables["tt"][(state.label, temp)]
+            line = (f"| {state.label} | {'yes' if state.written else 'no'} | {pico(entry['mean_W'])} | "
+                    f"{pico(entry['sd_W'])} | {entry['u']:.4f} | {entry['u_low']:.4f} to {entry['u_high']:.4f} | "
+                    f"{entry['samples']} |")
+            for name in others:
+                other = tables[name].get((state.label, temp))
+                line += f" {other['u']:.4f} ({other['samples']}) |" if other else " not run |"
+            lines.append(line)
+        lines.append("")
+
+    # Crossing of the two best states
+    lines += ["## Crossing of the two best states", "",
+              "The two states with the lowest mean are compared by their densities (Gaussian kernels on the "
+              "logarithm of the leakage, Scott's bandwidth), searched over the whole range where the samples "
+              "overlap.", ""]
+    crossings = {}
+    for temp in temps:
+        words, found, pair = crossing_lines(powers, temp, vdd)
+        crossings[temp] = (pair, found)
+        lines += words + [""]
+    plot = out.with_name("montecarlo_tt.png")
+    draw(powers, temps, crossings, plot)
+    lines += [f"![The two best states at each temperature]({plot.name})", ""]
+
+    # One die or not
+    lines += ["## The eight bits of one sample", "",
+              "The spread of the eight bits in the same state within one sample, as a share of their mean "
+              "(median over samples and bit states), shows whether a sample is one die. With mismatch off the "
+              "bits must be equal.", "", "| draw | samples | spread at 25 C | spread at 125 C |", "|---|---|---|---|"]
+    for name in ["tt", "tt_die", "tt_mismatch", "tt_kitmc"]:
+        if name in rows:
+            spread = [f"{bit_spread(rows[name], temp):.2%}" for temp in temps]
+            samples = len({row['sample'] for row in rows[name]})
+            lines.append(f"| {montecarlo.VARIANTS[name].about} | {samples} | {' | '.join(spread)} |")
+    lines.append("")
+
+    # Pass gate share
+    if device_paths:
+        lines += ["## Pass gates", "",
+                  f"The kit's `mc` section does not define `{montecarlo.SPECIAL_NFET}`, so its row loads the tt model "
+                  "of it unvaried. These are the pass gates' shares of the device power of each cell's lowest and "
+                  "highest state at tt, from the device tables.", "",
+                  "| cell | state | temperature (C) | pass gate share |", "|---|---|---|---|"]
+        for cell, when, temp, share in special_share(device_paths):
+            lines.append(f"| {cell.removeprefix('sky130_fd_sc_hd__')} | {when} | {temp:g} | {share:.1%} |")
+        lines.append("")
+
+    lines += ["## Caveat", "", PAPER_NOTE, ""]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))

@@ -1,0 +1,557 @@
+# Monte Carlo report tests
+
+import csv
+import math
+import random
+
+import numpy
+import pytest
+
+from jolk import bank, devices, kit, montecarlo, statistics
+from jolk.bank import BankState
+from jolk.mcreport import ReportError
+from jolk.ngspice import SimulationError
+from jolk.report import PAPER_NOTE
+import jolk.mcreport as mcreport
+
+VDD = kit.CORNERS["tt"].vdd
+TEMPS = (25.0, 125.0)
+PICO = 1e-12
+
+# The two cheapest states of the synthetic bank share the bit state of RESET_B high with D and Q low
+FIRST = BankState(0, 0, 0, 1, 0, 0)
+SECOND = BankState(1, 0, 0, 1, 0, 0)
+LOW_BITS = FIRST.bit_state().when
+
+
+# Synthetic raw samples
+
+def cell_states(instance):
+    return sorted({montecarlo.instance_state(instance, state) for state in bank.bank_states()})
+
+
+def raw_row(sample, instance, when, temp, watts):
+    # Book the whole power on VPWR and leave the other sources at zero current
+    sources = {source: (0.0, 0.0) for source in montecarlo.instance_sources(instance)}
+    sources["VPWR"] = (watts / VDD, VDD)
+    return {"sample": sample, "seed": montecarlo.seed(sample), "instance": instance, "state": when, "temp": temp,
+            "sources": sources}
+
+
+def raw_rows(samples, temps, power):
+    """A row of every instance in every cell state that the bank states use, with power(sample, instance, when, temp)."""
+    rows = []
+    for sample in samples:
+        for temp in temps:
+            for instance in bank.INSTANCES:
+                for when in cell_states(instance):
+                    rows.append(raw_row(sample, instance, when, temp, power(sample, instance, when, temp)))
+    return rows
+
+
+def write_raw(tmp_path, name, samples, temps, power):
+    path = tmp_path / f"{name}.csv"
+    montecarlo.write_raw(raw_rows(samples, temps, power), path)
+    return path
+
+
+def pair_power(first_gate, second_gate):
+    """Gate powers by sample for FIRST and SECOND (pW at 25 C), every other gate and bit state far above."""
+    def power(sample, instance, when, temp):
+        scale = PICO * (1.0 if temp == 25.0 else 3.0)
+        if instance != "gate":
+            return scale * (10.0 if when == LOW_BITS else 100.0)
+        if when == FIRST.gate_state().when:
+            return scale * first_gate[sample]
+        if when == SECOND.gate_state().when:
+            return scale * second_gate[sample]
+        return scale * 500.0
+    return power
+
+
+def hand_power(sample, instance, when, temp):
+    # FIRST takes gate 20, 40, 60 pW and bits 10, 20, 30 pW, so the bank 100, 200, 300 pW
+    if instance == "gate":
+        base = 20.0 if when == FIRST.gate_state().when else 200.0 + 10.0 * len(when)
+    else:
+        base = 10.0 if when == LOW_BITS else 50.0 + len(when)
+    return PICO * base * (sample + 1) * (1.0 if temp == 25.0 else 4.0)
+
+
+# Statistics table
+
+def test_statistics_round_trip(tmp_path):
+    print("write_statistics then read_statistics gives back every summary")
+    raw = write_raw(tmp_path, "tt", range(3), TEMPS, hand_power)
+    out = tmp_path / "stats" / "tt_statistics.csv"
+    assert mcreport.write_statistics(raw, out) == 36 * 2
+
+    table = mcreport.read_statistics(out)
+    expected = mcreport.summaries(montecarlo.compose(montecarlo.read_raw(raw)))
+    assert set(table) == set(expected)
+    for key, summary in expected.items():
+        entry = table[key]
+        assert entry["samples"] == 3
+        assert entry["mean_W"] == summary.mean
+        assert entry["sd_W"] == summary.sd
+        assert entry["u"] == summary.u
+        assert (entry["u_low"], entry["u_high"]) == summary.u_interval
+        assert (entry["mean_low_W"], entry["mean_high_W"]) == summary.mean_interval
+        assert (entry["sd_low_W"], entry["sd_high_W"]) == summary.sd_interval
+
+
+def test_statistics_hand_calculation(tmp_path):
+    print(f"{FIRST.label} at 25 C: mean 200 pW, SD 100 pW, U 0.5")
+    raw = write_raw(tmp_path, "tt", range(3), TEMPS, hand_power)
+    out = tmp_path / "tt_statistics.csv"
+    mcreport.write_statistics(raw, out)
+    entry = mcreport.read_statistics(out)[(FIRST.label, 25.0)]
+
+    # Bank = gate + 8 bits = 20 + 80, 40 + 160, 60 + 240 = 100, 200, 300 pW
+    # mean = 600 / 3 = 200 pW
+    # SD = sqrt(((100 - 200)^2 + 0 + (300 - 200)^2) / (3 - 1)) = sqrt(20000 / 2) = 100 pW
+    # U = 100 / 200 = 0.5
+    assert entry["samples"] == 3
+    assert entry["mean_W"] == pytest.approx(200.0 * PICO, rel=1e-12)
+    assert entry["sd_W"] == pytest.approx(100.0 * PICO, rel=1e-12)
+    assert entry["u"] == pytest.approx(0.5, rel=1e-12)
+
+    # Scale by 4 at 125 C, which leaves U alone
+    hot = mcreport.read_statistics(out)[(FIRST.label, 125.0)]
+    assert hot["mean_W"] == pytest.approx(800.0 * PICO, rel=1e-12)
+    assert hot["u"] == pytest.approx(0.5, rel=1e-12)
+
+
+@pytest.fixture
+def statistics_text(tmp_path):
+    raw = write_raw(tmp_path, "tt", range(3), TEMPS, hand_power)
+    out = tmp_path / "good.csv"
+    mcreport.write_statistics(raw, out)
+    return out.read_text().splitlines()
+
+
+def garble(lines):
+    fields = lines[1].split(",")
+    fields[3] = "2.0e-1O"
+    return [lines[0], ",".join(fields)] + lines[2:]
+
+
+def short_row(lines):
+    return [lines[0], lines[1].rsplit(",", 1)[0]] + lines[2:]
+
+
+def long_row(lines):
+    return [lines[0], lines[1] + ",1.0"] + lines[2:]
+
+
+def duplicate(lines):
+    return lines + [lines[1]]
+
+
+def same_key_other_spelling(lines):
+    fields = lines[1].split(",")
+    fields[1] = f"{float(fields[1]):.1f}"
+    return lines + [",".join(fields)]
+
+
+def unknown_state(lines):
+    # CLK low with the latch against EN is not a bank state
+    fields = lines[1].split(",")
+    fields[0] = "!CLK&!EN&M0&RESET_B&D&!Q"
+    return [lines[0], ",".join(fields)] + lines[2:]
+
+
+def not_a_label(lines):
+    fields = lines[1].split(",")
+    fields[0] = "CLK&EN&M0&RESET_B&D&Q&GCLK"
+    return [lines[0], ",".join(fields)] + lines[2:]
+
+
+def wrong_header(lines):
+    return [lines[0].replace("sd_W", "stdev_W")] + lines[1:]
+
+
+def not_finite(lines):
+    fields = lines[1].split(",")
+    fields[5] = "nan"
+    return [lines[0], ",".join(fields)] + lines[2:]
+
+
+def whole_samples(lines):
+    fields = lines[1].split(",")
+    fields[2] = "3.5"
+    return [lines[0], ",".join(fields)] + lines[2:]
+
+
+def header_only(lines):
+    return lines[:1]
+
+
+@pytest.mark.parametrize("change", [garble, short_row, long_row, duplicate, same_key_other_spelling, unknown_state,
+                                    not_a_label, wrong_header, not_finite, whole_samples, header_only])
+def test_read_statistics_refuses(tmp_path, statistics_text, change):
+    print(f"read_statistics refuses a table with {change.__name__.replace('_', ' ')}")
+    path = tmp_path / "bad.csv"
+    path.write_text("\n".join(change(statistics_text)) + "\n")
+    with pytest.raises(ReportError):
+        mcreport.read_statistics(path)
+
+
+def test_read_statistics_refuses_missing_file(tmp_path):
+    print("read_statistics refuses a missing table")
+    with pytest.raises(ReportError, match="missing"):
+        mcreport.read_statistics(tmp_path / "absent.csv")
+
+
+# Best two
+
+def sample_table(means, temp=25.0):
+    # Three samples around each mean, so the mean is exactly the value given
+    return {(state, temp): numpy.array([mean - 1.0, mean, mean + 1.0]) * PICO for state, mean in means.items()}
+
+
+def test_best_two_lowest_first_in_dict():
+    print("best_two with the lowest state first in the table")
+    powers = sample_table({"A": 100.0, "B": 300.0, "C": 200.0, "D": 400.0})
+    assert mcreport.best_two(powers, 25.0) == ["A", "C"]
+
+
+def test_best_two_lowest_last_in_dict():
+    print("best_two with the lowest state last in the table")
+    powers = sample_table({"D": 400.0, "C": 200.0, "B": 300.0, "A": 100.0})
+    assert mcreport.best_two(powers, 25.0) == ["A", "C"]
+
+
+def test_best_two_second_before_first():
+    print("best_two puts the lower of the two first whatever the table order")
+    powers = sample_table({"C": 200.0, "A": 100.0, "B": 300.0})
+    assert mcreport.best_two(powers, 25.0) == ["A", "C"]
+
+
+def test_best_two_reads_one_temperature():
+    print("best_two ignores the other temperature")
+    powers = {**sample_table({"A": 100.0, "B": 300.0, "C": 200.0}),
+              **sample_table({"A": 900.0, "B": 50.0, "C": 800.0}, 125.0)}
+    assert mcreport.best_two(powers, 25.0) == ["A", "C"]
+    assert mcreport.best_two(powers, 125.0) == ["B", "C"]
+
+
+def test_best_two_refuses_fewer_than_two():
+    print("best_two refuses one state at the temperature, and none")
+    powers = {**sample_table({"A": 100.0}), **sample_table({"B": 50.0, "C": 60.0}, 125.0)}
+    with pytest.raises(ReportError):
+        mcreport.best_two(powers, 25.0)
+    with pytest.raises(ReportError):
+        mcreport.best_two(powers, 75.0)
+
+
+# Percentile die
+
+def shuffled(count, seed):
+    values = [float(10 + index) * PICO for index in range(count)]
+    random.Random(seed).shuffle(values)
+    return numpy.array(values)
+
+
+def nth_lowest(values, rank):
+    return int(numpy.flatnonzero(values == sorted(values)[rank - 1])[0])
+
+
+def test_percentile_die_ten_samples():
+    print("90th percentile of 10 samples is the 9th lowest")
+    values = shuffled(10, 1)
+    die = mcreport.percentile_die({("A", 25.0): values}, "A", 25.0)
+    assert die == nth_lowest(values, 9)
+    assert die != int(numpy.argmax(values))
+
+
+def test_percentile_die_hundred_samples():
+    print("90th percentile of 100 samples is the 90th lowest")
+    values = shuffled(100, 2)
+    die = mcreport.percentile_die({("A", 25.0): values}, "A", 25.0)
+    assert die == nth_lowest(values, 90)
+
+
+def test_percentile_die_at_the_limits():
+    print("percentile 100 gives the highest, and one sample gives that sample")
+    values = shuffled(10, 3)
+    assert mcreport.percentile_die({("A", 25.0): values}, "A", 25.0, 100) == int(numpy.argmax(values))
+    assert mcreport.percentile_die({("A", 25.0): numpy.array([5.0 * PICO])}, "A", 25.0) == 0
+
+
+@pytest.mark.xfail(strict=True, reason="percentile_die takes ceil(percentile / 100 * count) in floating point, and "
+                                       "55 / 100 * 100 is 55.000000000000007, so the 56th lowest die is returned")
+def test_percentile_die_rank_is_exact():
+    print("55th percentile of 100 samples is the 55th lowest")
+    values = shuffled(100, 4)
+    assert mcreport.percentile_die({("A", 25.0): values}, "A", 25.0, 55) == nth_lowest(values, 55)
+
+
+@pytest.mark.xfail(strict=True, reason="percentile_die does not check its percentile: 101 raises IndexError and 0 "
+                                       "returns the lowest die")
+@pytest.mark.parametrize("percentile", [0, 101])
+def test_percentile_die_refuses_percentile_out_of_range(percentile):
+    print(f"percentile {percentile} is refused")
+    with pytest.raises(ReportError):
+        mcreport.percentile_die({("A", 25.0): shuffled(10, 5)}, "A", 25.0, percentile)
+
+
+# Lowest state of one die
+
+def die_table(order):
+    values = {"A": [300.0, 100.0], "B": [200.0, 300.0], "C": [400.0, 500.0]}
+    table = {(state, 25.0): numpy.array(values[state]) * PICO for state in order}
+
+    # Put a lower value at 125 C, which must not count
+    table[("C", 125.0)] = numpy.array([1.0, 1.0]) * PICO
+    return table
+
+
+def test_die_lowest_lowest_first_and_last():
+    print("die_lowest finds the lowest of one die in either order")
+    for order in ("ABC", "CBA"):
+        powers = die_table(order)
+        assert mcreport.die_lowest(powers, 0, 25.0, VDD) == ["B"]
+        assert mcreport.die_lowest(powers, 1, 25.0, VDD) == ["A"]
+
+
+def test_die_lowest_ties():
+    print("die_lowest names states within 2% of the lowest, and not those just past it")
+    tied = {("A", 25.0): numpy.array([102.0]) * PICO, ("B", 25.0): numpy.array([100.0]) * PICO,
+            ("C", 25.0): numpy.array([102.1]) * PICO}
+    assert mcreport.die_lowest(tied, 0, 25.0, VDD) == ["B", "A"]
+    tied[("A", 25.0)], tied[("B", 25.0)] = tied[("B", 25.0)], tied[("A", 25.0)]
+    assert mcreport.die_lowest(tied, 0, 25.0, VDD) == ["A", "B"]
+
+
+# Spread of the eight bits
+
+def bit_rows(powers, sample=0, when=LOW_BITS, temp=25.0):
+    return [raw_row(sample, f"bit{index}", when, temp, power * PICO) for index, power in enumerate(powers)]
+
+
+def test_bit_spread_equal_bits():
+    print("equal bits spread by 0")
+    rows = bit_rows([50.0] * 8) + [raw_row(0, "gate", FIRST.gate_state().when, 25.0, 900.0 * PICO)]
+    assert mcreport.bit_spread(rows, 25.0) == 0.0
+
+
+def test_bit_spread_hand_case():
+    print("bits of 1 to 8 pW spread by 7 / 4.5")
+
+    # max - min = 8 - 1 = 7 pW, mean = 36 / 8 = 4.5 pW, spread = 1.5556
+    for powers in ([1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0], [8.0, 7.0, 6.0, 5.0, 4.0, 3.0, 2.0, 1.0]):
+        rows = bit_rows(powers) + bit_rows([9.0] * 8, temp=125.0)
+        assert mcreport.bit_spread(rows, 25.0) == pytest.approx(7.0 / 4.5, rel=1e-12)
+
+
+def test_bit_spread_median_of_groups():
+    print("three groups spread by 0, 0.2 and 1: median 0.2")
+
+    # 9 and 11 around 10 give 0.2, and 5 and 15 around 10 give 1
+    rows = bit_rows([10.0] * 8, sample=0)
+    rows += bit_rows([9.0, 11.0] * 4, sample=1)
+    rows += bit_rows([5.0, 15.0] * 4, sample=2)
+    assert mcreport.bit_spread(rows, 25.0) == pytest.approx(0.2, rel=1e-12)
+
+
+def test_bit_spread_refuses_without_eight_bits():
+    print("bit_spread refuses seven bits, a gate alone and another temperature")
+    with pytest.raises(ReportError):
+        mcreport.bit_spread(bit_rows([10.0] * 7), 25.0)
+    with pytest.raises(ReportError):
+        mcreport.bit_spread([raw_row(0, "gate", FIRST.gate_state().when, 25.0, PICO)], 25.0)
+    with pytest.raises(ReportError):
+        mcreport.bit_spread(bit_rows([10.0] * 8, temp=125.0), 25.0)
+
+
+# Pass gate share
+
+def device_row(when, temp, choice, device, model, volts, currents):
+    full = {name: 0.0 for name in devices.CURRENTS}
+    full.update(currents)
+    return {"cell": "sky130_fd_sc_hd__dfrtp_4", "corner": "tt", "when": when, "temp": temp, "choice": choice,
+            "device": device, "model": model, "w": 0.42, "l": 0.15,
+            "nodes": {"drain": "a_1_1#", "gate": "a_2_2#", "source": "VGND", "bulk": "VNB"},
+            "volts": dict(zip(devices.TERMINALS, volts)), "currents": full}
+
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+LOW_WHEN = "RESET_B&!CLK&!D&!Q"
+HIGH_WHEN = "RESET_B&CLK&D&Q"
+
+
+@pytest.fixture
+def device_table(tmp_path):
+    rows = [
+        # Lowest at 25 C: 3.6 + 1.8 + (1.8 - 0.45) + 2.25 = 9.0 pW, pass gates 1.35 + 2.25 = 3.6 pW
+        device_row(LOW_WHEN, 25.0, "lowest", "X0", PFET, (1.8, 0.0, 0.0, 0.0), {"drain": 2e-12}),
+        device_row(LOW_WHEN, 25.0, "lowest", "X1", NFET, (1.8, 0.0, 0.0, 0.0), {"drain": 1e-12}),
+        device_row(LOW_WHEN, 25.0, "lowest", "X2", montecarlo.SPECIAL_NFET, (1.8, 0.0, 0.9, 0.0),
+                   {"drain": 1e-12, "source": -0.5e-12}),
+        device_row(LOW_WHEN, 25.0, "lowest", "X3", montecarlo.SPECIAL_NFET, (1.8, 1.8, 0.0, 0.0),
+                   {"drain": 1e-12, "gate": 0.25e-12}),
+
+        # Highest at 125 C: 9 + 27 = 36 pW, pass gate 9 pW
+        device_row(HIGH_WHEN, 125.0, "highest", "X0", montecarlo.SPECIAL_NFET, (1.8, 0.0, 0.0, 0.0),
+                   {"drain": 5e-12}),
+        device_row(HIGH_WHEN, 125.0, "highest", "X1", PFET, (1.8, 0.0, 0.0, 0.0), {"drain": 15e-12}),
+
+        # Lowest at 125 C without a pass gate
+        device_row(LOW_WHEN, 125.0, "lowest", "X1", NFET, (1.8, 0.0, 0.0, 0.0), {"drain": 4e-12}),
+    ]
+    path = tmp_path / "devices" / "dfrtp_4.csv"
+    devices.write_csv(rows, path)
+    return path
+
+
+def test_special_share_hand_sum(device_table):
+    print("pass gate shares 3.6 / 9.0, 9 / 36 and 0")
+    shares = {(when, temp): (cell, share) for cell, when, temp, share in mcreport.special_share([device_table])}
+    assert set(shares) == {(LOW_WHEN, 25.0), (HIGH_WHEN, 125.0), (LOW_WHEN, 125.0)}
+    assert shares[(LOW_WHEN, 25.0)] == ("sky130_fd_sc_hd__dfrtp_4", pytest.approx(3.6 / 9.0, rel=1e-9))
+    assert shares[(HIGH_WHEN, 125.0)][1] == pytest.approx(9.0 / 36.0, rel=1e-9)
+    assert shares[(LOW_WHEN, 125.0)][1] == 0.0
+
+
+def test_special_share_refuses_missing_and_garbled(tmp_path, device_table):
+    print("special_share refuses a missing and a garbled device table")
+    with pytest.raises(SimulationError):
+        mcreport.special_share([tmp_path / "absent.csv"])
+    lines = device_table.read_text().splitlines()
+    lines[1] = lines[1].replace("e-12", "e-1x", 1)
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError):
+        mcreport.special_share([garbled])
+
+
+# Crossing of the two best states
+
+def composed(tmp_path, first_gate, second_gate, samples=3):
+    raw = write_raw(tmp_path, "pair", range(samples), (25.0,), pair_power(first_gate, second_gate))
+    return montecarlo.compose(montecarlo.read_raw(raw))
+
+
+def test_crossing_apart(tmp_path):
+    print("best two 100 to 120 and 150 to 170 pW: no crossing named")
+
+    # Bits add 80 pW to each gate
+    powers = composed(tmp_path, [20.0, 30.0, 40.0], [70.0, 80.0, 90.0])
+    lines, found, pair = mcreport.crossing_lines(powers, 25.0, VDD)
+    text = lines[0]
+    print(text)
+    assert pair == [FIRST.label, SECOND.label]
+    assert not found.overlap
+    assert text.startswith("At 25 C: ")
+    assert f"{FIRST.label} and {SECOND.label} do not overlap" in text
+    assert "cross at" not in text
+    assert f"{FIRST.label} is the lower of the two in 3 of 3 samples" in text
+    assert f"(sample 2), it is still the lowest state" in text
+
+
+@pytest.mark.xfail(strict=True, reason="the README promises \"no overlap\" when the ranges are disjoint, but "
+                                       "crossing_lines writes \"... do not overlap: no sample of one lies within "
+                                       "the range of the other\"")
+def test_crossing_apart_says_no_overlap(tmp_path):
+    print("the sentence for disjoint ranges says no overlap")
+    powers = composed(tmp_path, [20.0, 30.0, 40.0], [70.0, 80.0, 90.0])
+    lines, _, _ = mcreport.crossing_lines(powers, 25.0, VDD)
+    assert "no overlap" in lines[0]
+
+
+def test_crossing_overlap(tmp_path):
+    print("best two 100, 120, 140 and 150, 130, 110 pW: a crossing in the overlap")
+    powers = composed(tmp_path, [20.0, 40.0, 60.0], [70.0, 50.0, 30.0])
+    lines, found, pair = mcreport.crossing_lines(powers, 25.0, VDD)
+    text = lines[0]
+    print(text)
+    assert pair == [FIRST.label, SECOND.label]
+    assert found.overlap and found.count >= 1
+    assert 110.0 * PICO < found.value < 140.0 * PICO
+    assert f"cross at {mcreport.pico(found.value)} pW" in text
+    assert "do not overlap" not in text
+    assert f"{FIRST.label} is the lower of the two in 2 of 3 samples" in text
+
+    # The 90th-percentile die of the first is sample 2, where the second draws 110 pW against 140
+    assert f"(sample 2), it is not the lowest state: {SECOND.label} is, within a tie." in text
+
+
+def test_crossing_values_match_powers(tmp_path):
+    print("compose books gate plus eight bits for the best two")
+    powers = composed(tmp_path, [20.0, 40.0, 60.0], [70.0, 50.0, 30.0])
+    assert powers[(FIRST.label, 25.0)] == pytest.approx(numpy.array([100.0, 120.0, 140.0]) * PICO, rel=1e-12)
+    assert powers[(SECOND.label, 25.0)] == pytest.approx(numpy.array([150.0, 130.0, 110.0]) * PICO, rel=1e-12)
+
+
+# Report
+
+HEADINGS = ("## Varied parameters", "## Uncertainty by state", "## Crossing of the two best states",
+            "## The eight bits of one sample", "## Caveat")
+
+
+@pytest.fixture
+def report_inputs(tmp_path):
+    # Give a fourth sample for the raw set that must not match
+    power = pair_power([20.0, 30.0, 40.0, 35.0], [70.0, 80.0, 90.0, 85.0])
+    raw = write_raw(tmp_path / "mc", "tt", range(3), TEMPS, power)
+    table = tmp_path / "mc" / "tt_statistics.csv"
+    mcreport.write_statistics(raw, table)
+    return {"raw": raw, "statistics": table, "power": power}
+
+
+def test_write_report(tmp_path, report_inputs, device_table):
+    print("report of 3 samples at 25 and 125 C with every section, the plot and the caveat")
+    out = tmp_path / "report" / "montecarlo.md"
+    mcreport.write({"tt": report_inputs["statistics"]}, {"tt": report_inputs["raw"]}, [device_table], out)
+    text = out.read_text()
+    for heading in HEADINGS + ("## Pass gates",):
+        print(f"  {heading}")
+        assert f"\n{heading}\n" in text
+    assert [text.index(heading) for heading in HEADINGS] == sorted(text.index(heading) for heading in HEADINGS)
+    assert text.rstrip().endswith(PAPER_NOTE)
+    assert text.count("### 25 C") == 1 and text.count("### 125 C") == 1
+
+    # Plot beside the report
+    plot = out.with_name("montecarlo_tt.png")
+    assert plot.is_file()
+    assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert f"]({plot.name})" in text
+
+    # One line a state and temperature, and both crossing sentences
+    for state in bank.bank_states():
+        assert text.count(f"| {state.label} | {'yes' if state.written else 'no'} |") == 2
+    assert f"At 25 C: {FIRST.label} and {SECOND.label} do not overlap" in text
+    assert f"At 125 C: {FIRST.label} and {SECOND.label} do not overlap" in text
+    assert f"Each of the 3 samples is one die." in text
+    assert f"| {montecarlo.VARIANTS['tt'].about} | 3 | 0.00% | 0.00% |" in text
+
+
+def test_write_refuses_mismatched_statistics(tmp_path, report_inputs):
+    print("report refuses statistics of 3 samples against raw samples of 4")
+    raw = write_raw(tmp_path / "other", "tt", range(4), TEMPS, report_inputs["power"])
+    with pytest.raises(ReportError, match="do not match"):
+        mcreport.write({"tt": report_inputs["statistics"]}, {"tt": raw}, [], tmp_path / "report.md")
+    assert not (tmp_path / "report.md").exists()
+
+
+def test_write_refuses_statistics_without_a_state(tmp_path, report_inputs):
+    print("report refuses statistics that lack one state")
+    lines = report_inputs["statistics"].read_text().splitlines()
+    short = tmp_path / "short.csv"
+    short.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(ReportError, match="do not match"):
+        mcreport.write({"tt": short}, {"tt": report_inputs["raw"]}, [], tmp_path / "report.md")
+
+
+def test_write_refuses_without_tt(tmp_path, report_inputs):
+    print("report refuses a call without the tt statistics or raw samples")
+    with pytest.raises(ReportError, match="tt"):
+        mcreport.write({}, {"tt": report_inputs["raw"]}, [], tmp_path / "report.md")
+    with pytest.raises(ReportError, match="tt"):
+        mcreport.write({"tt_die": report_inputs["statistics"]}, {"tt": report_inputs["raw"]}, [],
+                       tmp_path / "report.md")
+    with pytest.raises(ReportError, match="tt"):
+        mcreport.write({"tt": report_inputs["statistics"]}, {}, [], tmp_path / "report.md")
+    assert not (tmp_path / "report.md").exists()

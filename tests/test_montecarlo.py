@@ -1,0 +1,603 @@
+# Monte Carlo loop tests
+
+import csv
+import re
+import string
+import time
+from collections import defaultdict
+from pathlib import Path
+
+import pytest
+
+from jolk import bank, kit, leakage, montecarlo, netlist, ngspice, states
+from jolk.montecarlo import MonteCarloError
+from jolk.ngspice import SimulationError
+
+CASES = Path(__file__).parent / "cases" / "montecarlo"
+VDD = 1.8
+HOT = (125.0,)
+NOMINAL = montecarlo.Variant("nominal", "die", False, "nominal")
+
+# Limits of the die and mismatch checks (relative)
+EQUAL = 1e-9
+SOLVER_FLOOR = 1e-4
+SEED_SPREAD = 1e-3
+MISMATCH_SPREAD = 1e-3
+HELD_AGREEMENT = 1e-3
+
+
+# Sessions
+
+@pytest.fixture(scope="module")
+def setup(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("montecarlo")
+    models = montecarlo.write_models(folder / "models")
+    _, _, mc_netlist = bank.write_netlists(folder / "netlist")
+    return {"models": models, "netlist": mc_netlist, "folder": folder}
+
+
+def run(setup, tmp_path_factory, variant, samples, temps=HOT):
+    folder = tmp_path_factory.mktemp(f"run_{variant.name}")
+    start = time.perf_counter()
+    rows = montecarlo.measure(variant, setup["models"], setup["netlist"], samples, folder / "run", folder / "cache",
+                              temps)
+    print(f"\n{variant.name} samples {samples.start} to {samples.stop - 1}: {len(rows)} rows "
+          f"in {time.perf_counter() - start:.1f} s")
+    return {"rows": rows, "folder": folder, "variant": variant, "samples": samples, "temps": temps}
+
+
+@pytest.fixture(scope="module")
+def die_run(setup, tmp_path_factory):
+    return run(setup, tmp_path_factory, montecarlo.VARIANTS["tt_die"], range(0, 2))
+
+
+@pytest.fixture(scope="module")
+def pair_run(setup, tmp_path_factory):
+    return run(setup, tmp_path_factory, montecarlo.VARIANTS["tt"], range(0, 2))
+
+
+@pytest.fixture(scope="module")
+def single_run(setup, tmp_path_factory):
+    return run(setup, tmp_path_factory, montecarlo.VARIANTS["tt"], range(1, 2))
+
+
+@pytest.fixture(scope="module")
+def kitmc_run(setup, tmp_path_factory):
+    return run(setup, tmp_path_factory, montecarlo.VARIANTS["tt_kitmc"], range(0, 1))
+
+
+@pytest.fixture(scope="module")
+def nominal_run(setup, tmp_path_factory):
+    return run(setup, tmp_path_factory, NOMINAL, range(0, 1), (25.0, 125.0))
+
+
+def bit_powers(rows):
+    """Power of bit0 to bit7 by sample, bit state and temperature."""
+    found = defaultdict(dict)
+    for row in rows:
+        if row["instance"] != "gate":
+            found[(row["sample"], row["state"], row["temp"])][row["instance"]] = montecarlo.row_power(row)
+    return {key: [powers[f"bit{index}"] for index in range(bank.BITS)] for key, powers in found.items()}
+
+
+def spread(values):
+    return (max(values) - min(values)) / max(abs(value) for value in values)
+
+
+def worst_spread(rows, sample):
+    spreads = {key[1]: spread(values) for key, values in bit_powers(rows).items() if key[0] == sample}
+    state = max(spreads, key=spreads.get)
+    return state, spreads[state]
+
+
+# Die draw without mismatch
+
+@pytest.mark.xfail(strict=True, reason="ngspice leaves about 2e-15 A of floating-point noise on each bit's VPB meter "
+                                       "(up to 1.2e-5 of a bit's power); the kit's own tt section shows it too, and "
+                                       "a tighter reltol, abstol or vntol does not move it")
+def test_die_draw_gives_equal_bits(die_run):
+    for sample in die_run["samples"]:
+        state, worst = worst_spread(die_run["rows"], sample)
+        print(f"tt_die sample {sample}: bits differ by up to {worst:.2e} ({state})")
+        assert worst <= EQUAL, (sample, state)
+
+
+def test_die_draw_bits_agree_to_the_solver_floor(die_run):
+    for sample in die_run["samples"]:
+        state, worst = worst_spread(die_run["rows"], sample)
+        print(f"tt_die sample {sample}: bits differ by up to {worst:.2e} ({state})")
+        assert worst <= SOLVER_FLOOR, (sample, state)
+
+
+def test_die_draw_differs_between_seeds(die_run):
+    powers = bit_powers(die_run["rows"])
+    changes = {}
+    for (sample, state, temp), values in powers.items():
+        if sample == 0:
+            other = powers[(1, state, temp)]
+            changes[state] = abs(other[0] / values[0] - 1.0)
+    state = max(changes, key=changes.get)
+    print(f"tt_die samples 0 and 1 differ by up to {changes[state]:.2%} ({state}), "
+          f"least {min(changes.values()):.2%}")
+    assert changes[state] > SEED_SPREAD
+
+
+# Seed
+
+def test_seed_repeats_across_sessions(pair_run, single_run):
+    second = [row for row in pair_run["rows"] if row["sample"] == 1]
+    first = [row for row in pair_run["rows"] if row["sample"] == 0]
+    print(f"sample 1 as second of two: {len(second)} rows, alone: {len(single_run['rows'])} rows")
+    assert len(second) == len(single_run["rows"]) == 102
+    assert {row["seed"] for row in single_run["rows"]} == {1001}
+    assert second == single_run["rows"]
+
+    # Check that the repeat is not trivial
+    assert [row["sources"] for row in first] != [row["sources"] for row in second]
+
+
+# Mismatch
+
+def test_mismatch_separates_identical_bits(pair_run):
+    for sample in pair_run["samples"]:
+        state, worst = worst_spread(pair_run["rows"], sample)
+        print(f"tt sample {sample}: bits differ by up to {worst:.1%} ({state})")
+        assert worst > MISMATCH_SPREAD
+
+
+def test_kit_mc_separates_identical_bits(kitmc_run):
+    state, worst = worst_spread(kitmc_run["rows"], 0)
+    print(f"tt_kitmc sample 0: bits differ by up to {worst:.1%} ({state})")
+    assert worst > MISMATCH_SPREAD
+
+
+# Device sensitivities
+
+DEVICE_CURRENTS = {
+    "sky130_fd_pr__nfet_01v8": "i(vdn)",
+    montecarlo.SPECIAL_NFET: "i(vdpass)",
+    "sky130_fd_pr__pfet_01v8_hvt": "i(vdp)",
+}
+DEVICE_CAPACITANCES = {
+    "sky130_fd_pr__nfet_01v8": [f"@m.xn.msky130_fd_pr__nfet_01v8[{name}]" for name in ("cgg", "cbd", "cbs")],
+    "sky130_fd_pr__pfet_01v8_hvt": [f"@m.xp.msky130_fd_pr__pfet_01v8_hvt[{name}]" for name in ("cgg", "cbd", "cbs")],
+}
+PRINTED = list(DEVICE_CURRENTS.values()) + [name for names in DEVICE_CAPACITANCES.values() for name in names]
+
+
+def device_step(label, lines):
+    # Set the temperature after reset, which drops an earlier option temp and runs the point at 27 C
+    return lines + ["reset", "option temp=125", f'echo "JOLK-BEGIN {label}"', "op",
+                    "print " + " ".join(DEVICE_CURRENTS.values()),
+                    *("print " + " ".join(names) for names in DEVICE_CAPACITANCES.values()),
+                    f'echo "JOLK-END {label}"']
+
+
+@pytest.fixture(scope="module")
+def devices(setup, tmp_path_factory):
+    """Leakage and capacitance of one off device of each type, at nominal and at 3 sigma of each parameter."""
+    nominals = montecarlo.nominal_values()
+    steps = device_step("nominal", [])
+    for parameter in montecarlo.PARAMETERS:
+        moved = nominals[parameter.name] + 3.0 * parameter.sigma * (nominals[parameter.name] if parameter.relative
+                                                                      else 1.0)
+        steps += device_step(parameter.name, [f"alterparam {parameter.name}={moved!r}"])
+        steps.append(f"alterparam {parameter.name}={nominals[parameter.name]!r}")
+    steps += device_step("restored", [])
+
+    deck = string.Template((CASES / "devices_off.sp").read_text()).substitute(
+        model_lib=setup["models"], steps="\n".join(steps))
+    folder = tmp_path_factory.mktemp("devices")
+    start = time.perf_counter()
+    found = ngspice.sections(ngspice.simulate(deck, folder / "run", folder / "cache"))
+    print(f"\ndevice deck in {time.perf_counter() - start:.1f} s")
+    return {label: ngspice.printed_values(lines, PRINTED, label) for label, lines in found.items()}
+
+
+def relative_change(devices, label, name):
+    return abs(devices[label][name] / devices["nominal"][name] - 1.0)
+
+
+def test_devices_restored(devices):
+    print("nominal leakage at 125 C: " + ", ".join(f"{device} {abs(devices['nominal'][name]):.3e} A"
+                                                    for device, name in DEVICE_CURRENTS.items()))
+    assert devices["restored"] == devices["nominal"]
+
+
+@pytest.mark.parametrize("parameter", [parameter for parameter in montecarlo.PARAMETERS if parameter.direct_current],
+                         ids=lambda parameter: parameter.name)
+def test_parameter_moves_its_devices(devices, parameter):
+    for device, name in DEVICE_CURRENTS.items():
+        change = relative_change(devices, parameter.name, name)
+        ratio = devices[parameter.name][name] / devices["nominal"][name]
+        print(f"{parameter.name} +3 sigma: {device} leakage {ratio - 1.0:+.2%}")
+        if device in parameter.moves:
+            assert change > 0.01, device
+        else:
+            assert change < 1e-6, device
+
+
+@pytest.mark.parametrize("parameter", [parameter for parameter in montecarlo.PARAMETERS
+                                       if not parameter.direct_current], ids=lambda parameter: parameter.name)
+def test_capacitance_parameter_leaves_leakage(devices, parameter):
+    # These parameters do not enter an operating point
+    for device, name in DEVICE_CURRENTS.items():
+        change = relative_change(devices, parameter.name, name)
+        print(f"{parameter.name} +3 sigma: {device} leakage moves by {change:.1e}")
+        assert change < EQUAL, device
+
+
+@pytest.mark.parametrize("parameter", [parameter for parameter in montecarlo.PARAMETERS
+                                       if not parameter.direct_current], ids=lambda parameter: parameter.name)
+def test_capacitance_parameter_moves_nothing_in_the_bank(devices, parameter):
+    # The cells' devices carry no ad, as, pd or ps, and no live model line reads sw_tox_lv_mc
+    assert parameter.moves == ()
+    for device, names in DEVICE_CAPACITANCES.items():
+        changes = {name: relative_change(devices, parameter.name, name) for name in names}
+        print(f"{parameter.name} +3 sigma: {device} capacitances move by "
+              + ", ".join(f"{name.rsplit('[', 1)[1][:-1]} {change:.1e}" for name, change in changes.items()))
+        assert max(changes.values()) < EQUAL, device
+
+
+# Held state against nodesets
+
+@pytest.fixture(scope="module")
+def nodeset_records(tmp_path_factory):
+    """dfrtp_4 at tt from the leakage loop, with the nodeset table that leakage.prepare writes for this kit."""
+    folder = tmp_path_factory.mktemp("nodeset")
+    library = netlist.read_library(kit.cell_spice())
+    flat = netlist.flatten(netlist.full_name(bank.BIT_CELL), library)
+    netlist.write_flat(flat, folder / "dfrtp_4.sp", "flat dfrtp_4 for test_montecarlo")
+    nodesets = leakage.read_nodesets(CASES / "dfrtp_4_tt_nodesets.json", bank.BIT_CELL)
+    job = leakage.Job(bank.BIT_CELL, "tt", folder / "dfrtp_4.sp", folder / "run", folder / "cache")
+    start = time.perf_counter()
+    records = leakage.measure(job, nodesets, HOT)
+    print(f"\ndfrtp_4 nodeset run in {time.perf_counter() - start:.1f} s")
+    return {record["when"]: record for record in records}
+
+
+def test_held_bits_agree_with_nodesets(nominal_run, nodeset_records):
+    rows = [row for row in nominal_run["rows"] if row["temp"] == 125.0 and row["instance"] != "gate"]
+    assert len(rows) == 12 * bank.BITS
+    held, rails = {}, {}
+    for row in rows:
+        reference = nodeset_records[row["state"]]["power"]
+        without = sum(current * voltage for source, (current, voltage) in row["sources"].items()
+                      if not source.startswith("hold_"))
+        held.setdefault(row["state"], []).append(montecarlo.row_power(row) / reference - 1.0)
+        rails.setdefault(row["state"], []).append(without / reference - 1.0)
+
+    for state in sorted(held):
+        print(f"{state}: held {max(held[state], key=abs):+.1e}, without holds {max(rails[state], key=abs):+.2%}")
+    assert any(state.endswith("&Q") for state in held) and any(state.endswith("&!Q") for state in held)
+    assert max(abs(value) for values in held.values() for value in values) <= HELD_AGREEMENT
+    assert max(abs(value) for values in rails.values() for value in values) > HELD_AGREEMENT
+
+
+# Hold limit
+
+@pytest.fixture(scope="module")
+def real_point(setup, nominal_run):
+    """Printed values of one point of the nominal run at 125 C, read back from the session's cache."""
+    index = 7
+    variant, samples, temps = nominal_run["variant"], nominal_run["samples"], nominal_run["temps"]
+    text, current_names, level_names = montecarlo.deck(variant, setup["models"], setup["netlist"].read_text(),
+                                                       samples, montecarlo.nominal_values(), temps)
+    log = ngspice.simulate(text, nominal_run["folder"] / "run", nominal_run["folder"] / "cache")
+    lines = ngspice.sections(log)[f"0 {index} 125"]
+    return montecarlo.points()[index], ngspice.printed_values(lines, current_names + level_names, "point")
+
+
+def moved_point(values, instance, role, rail, factor):
+    """A balanced point in which one rail of the instance carries L and its hold carries factor times L."""
+    values = dict(values)
+    source = f"i(vhold_{instance}_{role})"
+    own = [abs(values[bank.meter(instance, name)]) for name in leakage.RAILS] + [abs(values[source])]
+    largest = 100.0 * max(own)
+    sign = 1.0 if rail == "VPWR" else -1.0
+
+    # Move the rail, then the hold against it, and rebalance through VGND
+    rail_step = sign * largest - values[bank.meter(instance, rail)]
+    hold_step = -sign * factor * largest + values[source]
+    values[bank.meter(instance, rail)] += rail_step
+    values[f"i(v{rail})"] -= rail_step
+    values[source] -= hold_step
+    values[bank.meter(instance, "VGND")] -= rail_step + hold_step
+    values["i(vVGND)"] += rail_step + hold_step
+    return values, largest
+
+
+def test_real_point_passes(real_point):
+    state, values = real_point
+    rows = montecarlo.point_rows("point", state, values, montecarlo.holds(), VDD)
+    print(f"{state.label}: {len(rows)} instance rows")
+    assert [row["instance"] for row in rows] == list(bank.INSTANCES)
+
+
+@pytest.mark.parametrize("instance, role", [("bit3", "master"), ("gate", "M0")])
+@pytest.mark.parametrize("rail", ["VPWR", "VNB"])
+@pytest.mark.parametrize("factor, passes", [(0.9999, True), (1.0001, False)])
+def test_hold_limit(real_point, instance, role, rail, factor, passes):
+    state, values = real_point
+    moved, largest = moved_point(values, instance, role, rail, factor)
+    print(f"{instance} {role}: {rail} carries {largest:.3e} A, hold {factor} of it "
+          f"{'passes' if passes else 'fails'}")
+    assert max(leakage.RAILS, key=lambda name: abs(moved[bank.meter(instance, name)])) == rail
+    if passes:
+        rows = montecarlo.point_rows("point", state, moved, montecarlo.holds(), VDD)
+        sources = next(row["sources"] for row in rows if row["instance"] == instance)
+        assert abs(sources[f"hold_{role}"][0]) == pytest.approx(factor * largest, rel=1e-9)
+    else:
+        with pytest.raises(SimulationError, match=rf"point: hold {role} of {instance} carries .* more than "
+                                                  rf"the instance's largest rail current"):
+            montecarlo.point_rows("point", state, moved, montecarlo.holds(), VDD)
+
+
+# Raw CSV
+
+def test_raw_round_trip(nominal_run, tmp_path):
+    path = tmp_path / "raw" / "tt.csv"
+    montecarlo.write_raw(nominal_run["rows"], path)
+    read = montecarlo.read_raw(path)
+    print(f"wrote and read {len(read)} rows")
+    assert len(read) == 204
+    assert read == nominal_run["rows"]
+
+
+def edit_raw(path, number, column, value):
+    """Set one field of the file, counting lines from 1 at the header."""
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    lines[number - 1][montecarlo.RAW_COLUMNS.index(column)] = value
+    with path.open("w", newline="") as handle:
+        csv.writer(handle).writerows(lines)
+
+
+def first_line(path, instance):
+    with path.open(newline="") as handle:
+        for number, fields in enumerate(csv.reader(handle), start=1):
+            if fields[2] == instance:
+                return number
+    raise AssertionError(instance)
+
+
+def garble(case, path):
+    if case == "garbled number":
+        edit_raw(path, 3, "I_VPWR_A", "1.2.3e-12")
+    elif case == "not finite":
+        edit_raw(path, 3, "I_VPB_A", "nan")
+    elif case == "short row":
+        text = path.read_text().splitlines()
+        text[4] = text[4].rsplit(",", 1)[0]
+        path.write_text("\n".join(text) + "\n")
+    elif case == "duplicated row":
+        text = path.read_text().splitlines()
+        path.write_text("\n".join(text + [text[5]]) + "\n")
+    elif case == "current without voltage":
+        edit_raw(path, first_line(path, "bit2"), "V_hold_slave_V", "")
+    elif case == "wrong seed":
+        edit_raw(path, 2, "seed", "1001")
+    elif case == "source of another cell":
+        edit_raw(path, first_line(path, "gate"), "I_D_A", "1e-12")
+    elif case == "unknown instance":
+        edit_raw(path, first_line(path, "bit7"), "instance", "bit8")
+    elif case == "state of another cell":
+        edit_raw(path, first_line(path, "gate"), "state", "RESET_B&CLK&D&Q")
+    elif case == "unreachable state":
+        edit_raw(path, first_line(path, "gate"), "state", "!CLK&!GATE&GCLK")
+
+
+@pytest.mark.parametrize("case, problem", [
+    ("garbled number", r"tt.csv:3: cannot read the row"),
+    ("not finite", r"tt.csv:3: cannot read the row \(nan is not finite\)"),
+    ("short row", r"tt.csv:5: 26 fields, not 27"),
+    ("duplicated row", r"tt.csv:\d+: sample 0, \w+ in .* is listed twice"),
+    ("current without voltage", r"no current or voltage for hold_slave"),
+    ("wrong seed", r"tt.csv:2: cannot read the row \(sample 0 with seed 1001\)"),
+    ("source of another cell", r"gate has no source D"),
+    ("unknown instance", r"unknown instance 'bit8'"),
+    ("state of another cell", r"tt.csv:2: cannot read the row"),
+    ("unreachable state", r"'!CLK&!GATE&GCLK' is not a state of dlclkp_2"),
+])
+def test_garbled_raw_fails(nominal_run, tmp_path, case, problem):
+    print(f"raw file with {case} fails")
+    path = tmp_path / "tt.csv"
+    montecarlo.write_raw(nominal_run["rows"][:30], path)
+    garble(case, path)
+    with pytest.raises(MonteCarloError, match=problem):
+        montecarlo.read_raw(path)
+
+
+def test_raw_without_hold_columns_fails(nominal_run, tmp_path):
+    print("a raw file written before the holds fails")
+    path = tmp_path / "tt.csv"
+    montecarlo.write_raw(nominal_run["rows"][:30], path)
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    kept = [index for index, column in enumerate(lines[0]) if "_hold_" not in column]
+    with path.open("w", newline="") as handle:
+        csv.writer(handle).writerows([[fields[index] for index in kept] for fields in lines])
+    with pytest.raises(MonteCarloError, match="lacks the hold columns I_hold_M0_A, I_hold_master_A, I_hold_slave_A"):
+        montecarlo.read_raw(path)
+
+
+@pytest.mark.parametrize("case, text, problem", [
+    ("empty", "", r"tt.csv: no header"),
+    ("header only", ",".join(montecarlo.RAW_COLUMNS) + "\n", "no rows"),
+])
+def test_empty_raw_fails(tmp_path, case, text, problem):
+    print(f"{case} raw file fails")
+    path = tmp_path / "tt.csv"
+    path.write_text(text)
+    with pytest.raises(MonteCarloError, match=problem):
+        montecarlo.read_raw(path)
+
+
+def test_missing_raw_fails(tmp_path):
+    print("a missing raw file fails")
+    with pytest.raises(MonteCarloError, match="missing raw samples"):
+        montecarlo.read_raw(tmp_path / "tt.csv")
+
+
+def as_sample(rows, sample):
+    return [{**row, "sample": sample, "seed": montecarlo.seed(sample)} for row in rows]
+
+
+def write_part(rows, path, samples):
+    montecarlo.write_raw([row for sample in samples for row in as_sample(rows, sample)], path)
+    return path
+
+
+def test_merge_runs_on(nominal_run, tmp_path):
+    rows = nominal_run["rows"]
+    parts = [write_part(rows, tmp_path / "part.2.csv", [2]), write_part(rows, tmp_path / "part.0.csv", [0, 1])]
+    count = montecarlo.merge(parts, tmp_path / "tt.csv")
+    merged = montecarlo.read_raw(tmp_path / "tt.csv")
+    print(f"merged {count} samples, {len(merged)} rows")
+    assert count == 3
+    assert sorted({row["sample"] for row in merged}) == [0, 1, 2]
+    assert len(merged) == 3 * len(rows)
+
+
+@pytest.mark.parametrize("case, samples, problem", [
+    ("gap", ([0, 1], [3]), "the parts hold samples 0 to 3 with gaps or repeats"),
+    ("no sample 0", ([1], [2]), "the parts hold samples 1 to 2 with gaps or repeats"),
+    ("same sample twice", ([0, 1], [1, 2]), "two parts hold the same sample"),
+])
+def test_merge_refused(nominal_run, tmp_path, case, samples, problem):
+    print(f"merge refuses parts with a {case}")
+    parts = [write_part(nominal_run["rows"], tmp_path / f"part.{index}.csv", group)
+             for index, group in enumerate(samples)]
+    with pytest.raises(MonteCarloError, match=problem):
+        montecarlo.merge(parts, tmp_path / "tt.csv")
+    assert not (tmp_path / "tt.csv").exists()
+
+
+def test_compose_states(nominal_run):
+    rows = nominal_run["rows"] + as_sample(nominal_run["rows"], 1)
+    powers = montecarlo.compose(rows)
+    for temp in (25.0, 125.0):
+        labels = [label for label, at in powers if at == temp]
+        print(f"{temp:g} C: {len(labels)} states")
+        assert sorted(labels) == sorted(state.label for state in bank.bank_states())
+    assert len(powers) == 72
+
+    # Sum one state by hand
+    state = bank.state_of_label("CLK&!EN&M0&RESET_B&D&!Q")
+    own = [row for row in nominal_run["rows"] if row["temp"] == 125.0 and row["state"] in
+           (state.gate_state().when, state.bit_state().when)]
+    assert len(own) == 1 + bank.BITS
+    total = sum(montecarlo.row_power(row) for row in own)
+    assert powers[(state.label, 125.0)].tolist() == pytest.approx([total, total], rel=1e-12)
+
+
+def test_compose_missing_instance_fails(nominal_run):
+    print("compose refuses a sample without bit5 in one bit state")
+    rows = [row for row in nominal_run["rows"]
+            if not (row["instance"] == "bit5" and row["state"] == "RESET_B&CLK&D&!Q" and row["temp"] == 25.0)]
+    with pytest.raises(MonteCarloError, match=r"sample 0 has no row of bit5 in RESET_B&CLK&D&!Q at 25 C"):
+        montecarlo.compose(rows)
+
+
+# Operating points
+
+def test_points_cover_the_cells():
+    table = montecarlo.points()
+    bit_states = [state.bit_state().when for state in table]
+    gate_states = {state.gate_state().when for state in table}
+    print(f"{len(table)} points, {len(set(bit_states))} bit states, {len(gate_states)} gate states")
+    assert len(table) == 12
+    assert sorted(bit_states) == sorted(state.when for state in states.states(bank.BIT_CELL))
+    assert gate_states == {state.when for state in states.states(bank.GATE_CELL)}
+    assert all(state in bank.bank_states() for state in table)
+
+
+# Draws
+
+def test_draw_repeats_and_moves():
+    nominals = montecarlo.nominal_values()
+    variant = montecarlo.VARIANTS["tt"]
+    first = montecarlo.draw(3, variant, nominals)
+    print("sample 3: " + ", ".join(f"{name} {value:.4g}" for name, value in first.items()))
+    assert montecarlo.draw(3, variant, nominals) == first
+    assert list(first) == [parameter.name for parameter in montecarlo.PARAMETERS]
+    other = montecarlo.draw(4, variant, nominals)
+    assert all(other[name] != first[name] for name in first)
+
+
+@pytest.mark.parametrize("name", ["tt_mismatch", "tt_kitmc"])
+def test_draw_without_die_gives_nominals(name):
+    print(f"{name} draws the nominals")
+    nominals = montecarlo.nominal_values()
+    for sample in (0, 7):
+        assert montecarlo.draw(sample, montecarlo.VARIANTS[name], nominals) == \
+            {parameter.name: nominals[parameter.name] for parameter in montecarlo.PARAMETERS}
+
+
+def test_relative_spread_follows_nominal():
+    nominals = montecarlo.nominal_values()
+    doubled = {name: 2.0 * value + (1e-9 if value == 0.0 else 0.0) for name, value in nominals.items()}
+    variant = montecarlo.VARIANTS["tt_die"]
+    base, moved = montecarlo.draw(5, variant, nominals), montecarlo.draw(5, variant, doubled)
+    for parameter in montecarlo.PARAMETERS:
+        offset = base[parameter.name] - nominals[parameter.name]
+        moved_offset = moved[parameter.name] - doubled[parameter.name]
+        print(f"{parameter.name}: offset {offset:.4g} at nominal, {moved_offset:.4g} at twice it")
+        if parameter.relative:
+            assert moved_offset == pytest.approx(2.0 * offset, rel=1e-9)
+        else:
+            assert moved_offset == pytest.approx(offset, rel=1e-9)
+    assert any(parameter.relative for parameter in montecarlo.PARAMETERS)
+
+
+def test_draws_round_trip(tmp_path):
+    path = tmp_path / "tt_draws.csv"
+    montecarlo.write_draws("tt", 3, path)
+    read = montecarlo.read_draws(path)
+    print(f"wrote and read the draws of {len(read)} samples")
+    nominals = montecarlo.nominal_values()
+    assert read == {sample: montecarlo.draw(sample, montecarlo.VARIANTS["tt"], nominals) for sample in range(3)}
+
+    # Refuse a row whose seed is not its sample's
+    text = path.read_text().replace("\n1,1001,", "\n1,1002,")
+    path.write_text(text)
+    with pytest.raises(MonteCarloError, match=r"tt_draws.csv:3: cannot read the row"):
+        montecarlo.read_draws(path)
+
+
+# Pass-gate model copy
+
+def special_source():
+    return kit.root() / "libs.ref" / "sky130_fd_pr" / "spice" / f"{montecarlo.SPECIAL_NFET}__tt.pm3.spice"
+
+
+def test_special_nfet_copy():
+    text = montecarlo.special_nfet_file(special_source())
+    wint = re.findall(r"^\+ wint = \{[-+0-9.eE]+\+sw_activecd\}$", text, re.M)
+    lint = re.findall(r"^\+ lint = \{[-+0-9.eE]+-sw_polycd\}$", text, re.M)
+    delvto = re.findall(r"delvto = \{sw_vth0_sky130_fd_pr__nfet_01v8_mc\*", text)
+    print(f"pass-gate copy: {len(wint)} wint, {len(lint)} lint, {len(delvto)} delvto")
+    assert (len(wint), len(lint), len(delvto)) == (2, 2, 1)
+
+
+def drop_first(pattern):
+    def edit(text):
+        return re.sub(pattern, "", text, count=1, flags=re.M)
+    return edit
+
+
+@pytest.mark.parametrize("case, edit, problem", [
+    ("one wint line missing", drop_first(r"^\+\s*wint\s*=.*\n"), "2 model bins, 1 wint and 2 lint lines"),
+    ("one lint line missing", drop_first(r"^\+\s*lint\s*=.*\n"), "2 model bins, 2 wint and 1 lint lines"),
+    ("wint garbled", lambda text: text.replace("wint = 2.1859e-8", "wint = 2,1859e-8"),
+     "2 model bins, 0 wint and 2 lint lines"),
+    ("wint with two points", lambda text: text.replace("wint = 2.1859e-8", "wint = 2.18.59e-8"),
+     "2 model bins, 0 wint and 2 lint lines"),
+    ("no device line", drop_first(r"^msky130_fd_pr__special_nfet_01v8\s.*\n"), "expected one"),
+])
+def test_special_nfet_garbled_fails(tmp_path, case, edit, problem):
+    print(f"pass-gate model with {case} fails")
+    path = tmp_path / "special.spice"
+    path.write_text(edit(special_source().read_text()))
+    with pytest.raises(MonteCarloError, match=problem):
+        montecarlo.special_nfet_file(path)

@@ -13,7 +13,7 @@ make         # characterises the default cells at tt and writes Liberty and a sh
 make test    # runs the tests
 ```
 
-`make` creates a Python virtual environment in `.venv` and installs Jolk with its dependencies into it. It then flattens the kit's cells, prepares every sleep state with a transient, runs the leakage loop at -40, 25, 100 and 125 C, measures the input pin capacitances, compares the 25 C and 100 C figures with the kit's shipped leakage, runs the device currents of each cell's lowest and highest state, maps small designs onto the written cells with Yosys, and writes these files:
+`make` creates a Python virtual environment in `.venv` and installs Jolk with its dependencies into it. It then flattens the kit's cells, prepares every sleep state with a transient, runs the leakage loop at -40, 25, 100 and 125 C, measures the input pin capacitances, compares the 25 C and 100 C figures with the kit's shipped leakage, runs the device currents of each cell's lowest and highest state, maps small designs onto the written cells with Yosys, runs the Monte Carlo of the macro, and writes these files:
 
 | file | contents |
 |---|---|
@@ -23,6 +23,7 @@ make test    # runs the tests
 | `build/devices/tt/CELL.csv` | terminal currents of every transistor in the lowest and highest state at 25 and 125 C |
 | `build/lib/jolk__tt_n40C_1v80.lib` and the 25 C and 125 C libraries | Liberty, merged from one fragment per cell and corner |
 | `build/report/leakage.md` and `build/report/CELL.png` | every state by rail, the lowest and highest state at each temperature with ties, the flip flag, the dominant devices, and a plot of every state at 25 and 125 C |
+| `build/mc/tt.csv` and `build/report/montecarlo.md` | raw Monte Carlo samples of the macro at tt, and their mean, SD, U and crossing (see Monte Carlo) |
 | `build/report/kit_tt_025C_1v80.md` | comparison with the kit's shipped leakage, with its histogram and misses |
 | `build/map/CORNER/DESIGN.txt` | the cells that each small design maps onto |
 
@@ -52,7 +53,7 @@ The sign-off is split in two configurations, because the whole library does not 
 
 Run `signoff run signoff/jolk.toml` and `signoff run signoff/jolk_corners.toml` from the project's root after `make`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of figures not yet met and parts not yet built. Keys under `jolk:` belong to the first configuration and keys under `jolk_corners:` to the second.
 
-`.ci/run` runs the tests beside the main job, which it limits to the two corners that CI signs off (`make CORNERS='tt_025C_1v80 tt_125C_1v80'`), then runs `signoff run signoff/jolk.toml` whole and prints the pending list. Each planted fault runs one `[[spec]]` row or one test file and remakes at most one cell's table at tt, and the bank only for the playback's fault.
+`.ci/run` runs the tests beside the main job, which it limits to the two corners that CI signs off (`make CORNERS='tt_025C_1v80 tt_125C_1v80'`), then runs `signoff run signoff/jolk.toml` whole and prints the pending list. Each planted fault runs one `[[spec]]` row or one test file and remakes at most one cell's table at tt, the bank only for the playback's fault, and the Monte Carlo statistics table, never its samples, for the fault on the SD.
 
 ## How a state is measured
 
@@ -110,6 +111,36 @@ The report's parking section gives, at -40, 25 and 125 C, the lowest and highest
 
 A sleep that keeps the register contents fixes Q, and you choose CLK, EN and every D. The report's section on parking with held data gives the cheapest inputs for every count of bits holding 1, from 0 to 8, composed from the instances, with a D of its own for the bits at 1 and for those at 0, beside the best with one D for all bits.
 
+## Monte Carlo
+
+`make` runs 100 Monte Carlo samples of the macro at tt, at 25 and 125 C, and writes `build/report/montecarlo.md` with `build/report/montecarlo_tt.png`. Each sample is one die. The process parameters that the bank's three device types read are drawn once a die with NumPy, seeded with 1000 + k for sample k, and applied to every device through `alterparam` and `reset`. Mismatch is drawn for every device by the kit's `tt_mm` section after `setseed 1000+k`, and the deck has no `.option seed`, which `reset` would read again in place of the seed set.
+
+| parameter | sigma | device types |
+|---|---|---|
+| `sw_vth0_sky130_fd_pr__nfet_01v8_mc` | 6 mV | nfet_01v8, special_nfet_01v8 |
+| `sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc` | 9 mV | pfet_01v8_hvt |
+| `sw_polycd` | 1.5 nm | all three |
+| `sw_activecd` | 5 nm | all three |
+| `sw_tox_lv_mc` | 0.0375 nm | nfet_01v8, pfet_01v8_hvt (overlap capacitance only) |
+| `sw_nsd_pw_cj`, `sw_psd_nw_cj` | 2.5% | nfet_01v8, pfet_01v8_hvt (junction capacitance only) |
+
+The sigmas are those of the kit's commented statistics block. `make` writes the model library that the draws need into `build/mc/models/`. It is a copy of the kit's `tt_mm`, `tt` and `mc` sections in which the drawn lines of `parameters_fet_tt.spice` are plain, because `alterparam` cannot set a line that ends in an `AGAUSS` term. The kit's tt model of `sky130_fd_pr__special_nfet_01v8`, the pass gate of every flop and latch here, has no process parameter at all, so its copy takes the nfet_01v8 threshold draw with nfet_01v8's own scaling by length and width, and the two critical dimensions in `wint` and `lint`.
+
+One ngspice session runs 25 samples. Each sample has one `reset`, then 12 operating points at each temperature, each a uniform bank state. The stored values are set by hold sources on the storage nodes (the gate latch and each bit's master and slave), which `alter` moves between points, because nodesets act only at a `reset`. A hold carries the current that the latch's own transistors would otherwise carry, so its power (voltage times current) is booked with the rails. A point fails when a hold carries more than its instance's largest rail current, and under the same acceptance conditions as the leakage loop. Each instance has its own rail ammeters, and every bit its own RESET_B ammeter, so the 12 points give every gate state and every bit state, and each of the 36 bank states is composed from the gate's and each bit's own measurement in that sample.
+
+| file | contents |
+|---|---|
+| `build/mc/tt.csv` | one row per sample, instance, instance state and temperature, with the current and voltage of every source: the four rails, the inputs and each hold |
+| `build/mc/tt_draws.csv` | the drawn parameter values of every sample |
+| `build/mc/tt_statistics.csv` | mean, SD and U = SD/mean of every bank state at 25 and 125 C, each with its bootstrap 95% interval (1000 resamples, seed 1) |
+| `build/report/montecarlo.md` | the varied parameters, U of every state, the crossing of the two best states, the spread of the eight bits within a sample, and the pass gates' share |
+
+The crossing of the two states with the lowest mean is where their densities meet, Gaussian kernels on the logarithm of the leakage with Scott's bandwidth, searched over the whole range where the two samples overlap. The report gives the crossing nearest the midpoint of the two medians, the number of crossings, and each state's share of samples on its side, or "no overlap" when the ranges are disjoint. It also counts the samples in which each of the two is the lower, and says whether the best state is still the lowest in the die at the 90th percentile of its leakage.
+
+CI also runs one sample of the kit's `mc` section as it stands. It draws every parameter again for every device, so the eight bits of one sample differ as if they were on eight dies, and it does not define `sky130_fd_pr__special_nfet_01v8`, whose unvaried tt model it therefore loads. `make release` runs 100 samples of it, of the die-level draw alone and of mismatch alone, and reports each one's U beside the combined one.
+
+`scripts/recompute_u.py` reads only the raw samples, sums every source's power with the holds, and recomputes U with NumPy. It shares no code with the package, and CI requires it to equal the report within 1e-9 relative. `scripts/mc_direct.py` runs samples 17 and 62 again, each in two states, as direct ngspice runs of the kit's hierarchical cells with the drawn values written into the deck, the same seed and no holds, and requires them to agree with the loop within 2% or 1 pA.
+
 ## Checks
 
 | check | where | limit |
@@ -121,6 +152,8 @@ A sleep that keeps the register contents fixes Q, and you choose CLK, EN and eve
 | Yosys mapping (`make map`, `tests/test_synth.py`) | flops at tt_n40C_1v80 and tt_125C_1v80, the latch at tt_025C_1v80 | every flop and latch maps to a written cell: reset register to dfrtp_4, enable register to edfxtp_1, scan register to sdfxtp_2, latch to dlxtn_1 |
 | playback (`scripts/playback.py`, a `signoff` bench, rows `playback_25C` and `playback_125C`) | ten states of the macro with mixed data at tt 25 and 125 C, listed in `tests/cases/playback/states.csv` | each state's composed leakage within 2% or 1 pA of a direct run, whichever is larger |
 | OpenSTA power (`make sta-power`, `tests/test_sta.py`) | the macro at tt_025C_1v80, in two states | OpenSTA's leakage of the parked macro within 0.1% of the Liberty value of that state |
+| U recomputation (`scripts/recompute_u.py`, a `signoff` bench, row `recompute_u`) | the tt Monte Carlo, every bank state at 25 and 125 C | equal to the report within 1e-9 relative |
+| Monte Carlo second simulation (`scripts/mc_direct.py`, a `signoff` bench, row `mc_direct`) | samples 17 and 62 in two states each, at tt 25 and 125 C | each within 2% or 1 pA of a direct run, whichever is larger |
 | corner coverage (`make corners`) | every corner of `signoff/jolk.limits.toml` and `signoff/jolk_corners.limits.toml` | a lib in its own configuration, or a `plan:corner` row on `signoff/pending`; a configured lib of a corner that the build wrote must exist |
 
 The flops are mapped at -40 and 125 C because the kit comparison leaves dfrtp_4, sdfxtp_2 and edfxtp_1 out of tt_025C_1v80. CI writes no -40 C library, so it maps them at 125 C only. Yosys 0.69's `dfflibmap` does not read a scan flop's two-input `next_state`, so `synth/map.ys` first takes each mux in front of a plain flop to sdfxtp_2 with `extract`, and only when the written library holds that cell.
