@@ -145,37 +145,38 @@ MC_KIT_SAMPLES ?= 1
 MC_CHUNK ?= 25
 MC_VARIANTS ?= tt tt_kitmc
 MC_STATISTICS ?= tt
-MC_SOURCES := jolk/montecarlo.py jolk/bank.py jolk/leakage.py jolk/ngspice.py jolk/states.py templates/montecarlo.sp.j2
+MC_SOURCES := jolk/montecarlo.py jolk/bank.py jolk/kit.py jolk/leakage.py jolk/ngspice.py jolk/states.py \
+	templates/montecarlo.sp.j2
 
 mc_samples = $(if $(filter tt_kitmc,$(1)),$(MC_KIT_SAMPLES),$(MC_SAMPLES))
 mc_parts = $(foreach first,$(shell seq 0 $(MC_CHUNK) $$(($(call mc_samples,$(1)) - 1))),\
 	$(BUILD)/mc/parts/$(1).$(first).$(shell n=$$(($(call mc_samples,$(1)) - $(first))); echo $$((n < $(MC_CHUNK) ? n : $(MC_CHUNK)))).csv)
 part = $(word $(2),$(subst ., ,$(1)))
 
-$(BUILD)/mc/models/sky130_montecarlo.lib.spice: jolk/montecarlo.py | $(PYTHON)
+$(BUILD)/mc/models/sky130_montecarlo.lib.spice: jolk/montecarlo.py jolk/kit.py | $(PYTHON)
 	$(JOLK) mc-models --out $(@D)
 
-$(BUILD)/mc/parts/%.csv: $(BUILD)/mc/models/sky130_montecarlo.lib.spice $(BUILD)/netlist/$(MACRO)_mc.sp $(MC_SOURCES)
+# Every op starts from the first point's nodesets, composed from the cells' preparation tables
+$(BUILD)/mc/parts/%.csv: $(BUILD)/mc/models/sky130_montecarlo.lib.spice $(BUILD)/netlist/$(MACRO)_mc.sp \
+		$(BANK_CELLS:%=$(BUILD)/leakage/tt/%.csv) $(MC_SOURCES)
 	$(JOLK) mc-run --variant $(call part,$*,1) --first $(call part,$*,2) --count $(call part,$*,3) --build $(BUILD) --out $@
 
 define mc_rules
-$(BUILD)/mc/$(1).csv: $(call mc_parts,$(1)) jolk/montecarlo.py
-	$(JOLK) mc-merge $$(filter $(BUILD)/mc/parts/%,$$^) --out $$@
+$(BUILD)/mc/$(1).csv $(BUILD)/mc/$(1)_draws.csv &: $(call mc_parts,$(1)) jolk/montecarlo.py
+	$(JOLK) mc-merge $$(filter $(BUILD)/mc/parts/%,$$^) --variant $(1) --out $(BUILD)/mc/$(1).csv \
+		--draws $(BUILD)/mc/$(1)_draws.csv
 
 $(BUILD)/mc/$(1)_statistics.csv: $(BUILD)/mc/$(1).csv jolk/mcreport.py jolk/statistics.py jolk/montecarlo.py
 	$(JOLK) mc-statistics $$< --out $$@
 endef
 $(foreach variant,tt tt_die tt_mismatch tt_kitmc,$(eval $(call mc_rules,$(variant))))
 
-$(BUILD)/mc/tt_draws.csv: jolk/montecarlo.py | $(PYTHON)
-	$(JOLK) mc-draws --variant tt --samples $(MC_SAMPLES) --out $@
-
 $(BUILD)/report/montecarlo.md: $(MC_STATISTICS:%=$(BUILD)/mc/%_statistics.csv) $(MC_VARIANTS:%=$(BUILD)/mc/%.csv) \
-		$(BANK_CELLS:%=$(BUILD)/devices/tt/%.csv) jolk/mcreport.py
+		$(BANK_CELLS:%=$(BUILD)/devices/tt/%.csv) jolk/mcreport.py jolk/report.py jolk/rank.py jolk/statistics.py
 	$(JOLK) mc-report --statistics $(MC_STATISTICS:%=$(BUILD)/mc/%_statistics.csv) --raw $(MC_VARIANTS:%=$(BUILD)/mc/%.csv) \
 		--devices $(BANK_CELLS:%=$(BUILD)/devices/tt/%.csv) --out $@
 
-montecarlo: $(BUILD)/report/montecarlo.md $(BUILD)/mc/tt_draws.csv
+montecarlo: $(BUILD)/report/montecarlo.md
 
 # Release: every Monte Carlo draw at full count, U recomputed for each, and both sign-offs with the release bars.
 # The merged samples and statistics are removed and the statistics named as goals, because make does not remake a missing
@@ -187,7 +188,7 @@ release:
 	$(MAKE) MC_VARIANTS="$(RELEASE_VARIANTS)" MC_STATISTICS="$(RELEASE_VARIANTS)" MC_KIT_SAMPLES=$(MC_SAMPLES) \
 		$(RELEASE_VARIANTS:%=$(BUILD)/mc/%_statistics.csv) all
 	for variant in $(RELEASE_VARIANTS); do \
-		$(PYTHON) scripts/recompute_u.py $(BUILD)/mc/$$variant.csv $(BUILD)/mc/$${variant}_statistics.csv || exit 1; \
+		$(PYTHON) scripts/recompute_u.py --limit $(BUILD)/mc/$$variant.csv $(BUILD)/mc/$${variant}_statistics.csv || exit 1; \
 	done
 	signoff run signoff/jolk.toml --release
 	signoff run signoff/jolk_corners.toml --release

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the build by reviewers who got only the specification and the plan. Their findings are listed first, each with the test or run of this project that covers it, or the row of ``signoff/pending`` that waits for it. Findings made while building the first two cells follow, then the review of the changed state preparation, the cases of the second review of the plan, the findings and reviews of the later cells and of the register bank macro, and the review of the split between CI and a release.
+The plan was reviewed before the build by reviewers who got only the specification and the plan. Their findings are listed first, each with the test or run of this project that covers it, or the row of ``signoff/pending`` that waits for it. Findings made while building the first two cells follow, then the review of the changed state preparation, the cases of the second review of the plan, the findings and reviews of the later cells and of the register bank macro, the review of the Monte Carlo plan with the findings of its build, and the review of the split between CI and a release.
 
 Findings on the plan
 --------------------
@@ -405,6 +405,136 @@ The macro's first commit (8391121) was reviewed by a reviewer who had no part in
      - ``tests/test_bank.py``; ``tests/test_sta.py``; ``signoff/pending``
 
 The reviewer found these sound: two mixed patterns composed against direct runs of the plain bank netlist at -40, 25 and 125 C agreed within 0.12%, one of them a state marked *; the session with composed nodesets, rerun with an empty cache, accepted all 144 operating points and wrote byte-identical tables in 203.7 s and 258 MB; every input source carried 0 A; the bank's power equals the sum of its instances within 6.4e-7; the pin capacitances measured on the bank netlist agree with the composed Liberty values within 0.11% (RESET_B 15.31/15.00 fF against 15.309/15.019 fF); OpenSTA and Yosys read the three libraries, and Yosys gives eight flops clocked on CLK and cleared by ``!RESET_B``; the area, 248.9888 um2, is 18.768 plus 8 times 28.7776; the 12 report-only states are exactly those with CLK high and M0 unlike EN, and all 36 are reachable; the ratios 1.80, 1.67 and 1.29 and the flip recompute from the table.
+
+Review of the Monte Carlo plan
+------------------------------
+
+After the plan's Monte Carlo was changed to one die per sample, a reviewer who had no part in it worked its cases with short ngspice runs. These are its five findings (15 to 19 of the plan's review), each with the test or run of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Nodesets act only at a ``reset``, so a state set by ``alter`` after it keeps the old stored value: dfrtp_4 at 125 C read 241 pA of VGND instead of 324 pA.
+     - high
+     - Stored values are set by voltage sources on the storage nodes (the gate latch, and each bit's master and slave), moved by ``alter``, and each hold's power is booked with the rails. A point whose hold carries more than its instance's largest rail current fails.
+     - ``tests/test_montecarlo.py`` (held bits against nodeset runs within 4.7e-6 at 125 C, rails alone up to 17.7% off; a hold 1.0001 times the largest rail current fails and 0.9999 times passes)
+   * - 16
+     - The die draw never reaches ``sky130_fd_pr__special_nfet_01v8``, whose tt model has no ``sw_`` parameter.
+     - medium
+     - A generated copy of its tt model adds ``delvto`` from the nfet_01v8 threshold draw, with nfet_01v8's own scaling by length and width, and the drawn critical dimensions in ``wint`` and ``lint``.
+     - ``tests/test_montecarlo.py`` (at +3 sigma and 125 C the nfet threshold moves the pass gate by -83.8%, ``sw_polycd`` by -59.3% and ``sw_activecd`` by -25.6%; the pfet threshold leaves it unchanged)
+   * - 17
+     - The budget divided CPU minutes by the core count and assumed more operating points than needed.
+     - high
+     - 12 operating points per temperature and sample, composed from each instance's own currents.
+     - ``.ci/run`` on 2 cores in ``doc/results.md``
+   * - 18
+     - Composing a uniform state from bits measured twice counts their mismatch wrongly.
+     - high
+     - Every bank state is composed only from each instance's own row of that sample, and the raw CSV holds one row per sample, instance, instance state and temperature, so a gate state that two points repeat is kept once.
+     - row ``mc_direct`` (samples 17 and 62, two states each composed from two points, against direct runs of the whole bank within 0.01%); ``tests/test_montecarlo.py`` (``compose`` refuses a missing instance row)
+   * - 19
+     - Density curves can meet only outside the medians (medians 99.7 and 100.1 pA, log sigmas 0.03 and 0.10 meet at 94.8 and 104.4 pA).
+     - medium
+     - The crossing is searched over the whole overlap, and the one nearest the midpoint of the medians is reported with the number of crossings.
+     - ``tests/test_statistics.py`` (two crossings, both outside the medians). This project's kernels give 94.80 and 104.77 pA, so the case against the quoted 104.4 pA stands as a listed miss (xfail)
+
+Findings of the Monte Carlo build
+---------------------------------
+
+These were found while the tt Monte Carlo was built. Each was shown by a run or a test on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - One session of 25 samples slowed from about 3 s to about 20 s a sample, because ngspice keeps every operating point's plot and each ``op`` grows slower with their count.
+     - high
+     - The deck frees the plots after each point's prints (``destroy all``). 2 samples then took 7.0 s and 8 samples 26.6 s in one session.
+     - the sample times of ``doc/results.md``
+   * - Each ``op`` starts again from the nodesets, not from the last point, and from all nodes at 0 V a few dies fell into gmin stepping, which the acceptance rules refuse (samples 49 of tt, 83 of tt_mismatch and 36 of tt_kitmc). A higher ``itl1`` (400, 1000 and 3000) did not help. Nodesets from the first point cured these three and broke the fourth point of tt sample 0.
+     - high
+     - Every op starts from the first point's nodesets, on the nodes that no hold sets. A point that still steps (its own nodesets did not help sample 8 of tt) is refined in a second session: solved once with stepping, whose solution becomes the nodesets of a solve by Newton alone under a ``reset`` with the sample's seed, which draws the same mismatch. Only that solve is read.
+     - ``make`` (each retried point is printed with its sample); ``tests/test_montecarlo.py``
+   * - Under ``signoff``, the second simulation of sample 17 read 18% apart from the loop at 125 C, because ``signoff``'s start-up file sets ``ngbehavior=hsa``, under which the kit's mismatch draws differ for the same seed. The same decks run without it agreed within 0.01%.
+     - high
+     - ``scripts/mc_direct.py`` runs ngspice without ``signoff``'s start-up file, as the loop does, and the loop's sessions point ngspice's user start-up at their run folder, so that a ``.spiceinit`` in HOME cannot change the draws.
+     - row ``mc_direct`` in ``.ci/run``
+   * - A hold limit on the rail currents as measured fails a sound point: in tt_mismatch sample 88 at 125 C, bit 5 in ``!CLK&EN&M0&RESET_B&!D&Q``, the master hold at 0 V carried 192.7 pA against 184.9 pA of the largest rail, because the hold takes over the current of the inverter's pull-down, which leaves VGND with less than the hold.
+     - medium
+     - Each hold's current is given back to the rail that it relieves (VPWR for a hold at VDD, VGND for one at 0 V) before the largest rail current is taken. Its power is booked as before. A hold that fights its latch is caught by the level of the latch's other node, which this limit never caught.
+     - ``tests/test_montecarlo.py`` (a hold just past and just inside the limit)
+   * - ``alterparam`` cannot set the kit's ``sw_polycd`` and ``sw_activecd`` ("parameter not found"), whose lines end in an ``AGAUSS`` term.
+     - high
+     - The generated model library copies ``parameters_fet_tt.spice`` with those lines plain. A later ``.param`` also overrides them there, which the second simulation uses.
+     - ``tests/test_montecarlo.py`` (every drawn parameter moves its device types)
+   * - ``sw_tox_lv_mc``, ``sw_nsd_pw_cj`` and ``sw_psd_nw_cj`` move no leakage. An operating point's capacitances did not show them, and a first reading that they move nothing was false: AC probes at +3 sigma moved the gate-drain capacitance by -2.5% (nfet_01v8) and -1.8% (pfet_01v8_hvt) for the oxide term, and the drain capacitance by +2.2% (nfet_01v8) and +4.9% (pfet_01v8_hvt) for the junction terms, which scale the gate-edge sidewall junction and need no drain or source area.
+     - low
+     - They are drawn as the kit's models define them, and the report says what each moves.
+     - ``tests/test_montecarlo.py`` (the capacitance test with an AC probe)
+   * - With mismatch off, the eight bits of one sample agree only within 1.2e-5 of their power, not 1e-9, because each bit's VPB meter carries about 2e-15 A of rounding (the kit's own tt section shows it too, and tighter tolerances do not move it).
+     - low
+     - The test that requires agreement within 1e-9 stands as a listed miss (xfail), beside one that requires 1e-4.
+     - ``tests/test_montecarlo.py``
+   * - Some die draws give a binned ``eta0`` below zero in the kit's models, on which ngspice prints a warning, for example 1704 warnings in the 24 points of sample 0.
+     - low
+     - The models are used as the kit defines them, and the warning is not among the notes that void a point.
+     - the Monte Carlo logs in ``build/run/mc.*``
+
+Review of the Monte Carlo landing
+---------------------------------
+
+The first commit of the Monte Carlo (d81b40a) was reviewed by a reviewer who had no part in it and got the specification, the plan, its review, the issue and the change. Its cases were run with ngspice 45 on this machine, in copies of the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - A hold at a wrong level passes the loop's checks: with the master hold rule of dfrtp_4 planted wrong, all 12 points of tt sample 0 at 125 C were accepted, the bits drawing 206.8 uW each, with hold currents at 0.99999922 of the largest rail current. A fight's current returns through a rail, so no ratio below 1 separates it from a normal hold (up to 0.939 over 100 samples).
+     - medium
+     - The other node of each held latch, which no hold sets, is checked against the opposite rail at every point.
+     - ``tests/test_montecarlo.py`` (the planted master rule, applied to a copy of the package, fails a level check)
+   * - Errors outside the marked sections were ignored: the one-sample run of the kit's ``mc`` section logged "parameter 'sw_polycd' not found" for four ``alterparam`` lines and was accepted.
+     - low
+     - A variant without a die draw sets no parameter, and any line with "error" in a session's log fails it.
+     - ``tests/test_montecarlo.py`` (an ``alterparam`` of an unknown name fails)
+   * - No check would catch a wrong bootstrap interval: with the percentiles changed to 25 and 75, every statistics test passed.
+     - medium
+     - A test compares the 95% interval of the mean of a large normal set with mean plus or minus 1.96 standard errors.
+     - ``tests/test_statistics.py``
+   * - The raw CSV readers accepted any source voltage: 200 rows with VPWR at 0.9 V and a Q-high slave hold at 0 V moved a mean by 5% and passed both readers.
+     - low
+     - Both readers require every rail, input and hold at the level that the row's instance state gives it.
+     - ``tests/test_montecarlo.py``, ``tests/test_recompute_u.py``
+   * - The two best states at 25 C share their bit states and differ only in EN, so their crossing (3 crossings, 33% and 67%) shows the gate's leakage alone.
+     - low
+     - The report says so and adds the comparison with the best state that has other bit levels.
+     - ``tests/test_mcreport.py``
+   * - Make missed rebuilds: the Monte Carlo did not depend on ``jolk/kit.py``, the report on ``jolk/report.py`` and ``jolk/rank.py``, and the draws table on the sample count.
+     - low
+     - The rules name them, and the draws are written with the merged samples.
+     - ``make -n -W`` of each file
+   * - The claim that ``sw_tox_lv_mc`` moves nothing in the bank was false: an AC probe moved nfet_01v8's gate-drain capacitance by -2.6% at +3 sigma.
+     - low
+     - The code, the report and the README say that it moves the overlap capacitance only, and that the junction terms move the gate-edge sidewall junction.
+     - ``tests/test_montecarlo.py`` (the capacitance test with an AC probe)
+
+The reviewer found these sound: a ``.param`` written after the library gives the same devices as ``alterparam`` with ``reset``; the draw reaches the pass gate (``sw_polycd`` at -3 nm moved it by +83%); the seven drawn parameters are every statistical ``sw_`` term that the bank's device subcircuits read; the 12 points cover every bit state and gate state; direct runs of three more samples and states agreed with the loop within 0.072%; a missing die draw moves sample 17 by -44% at 125 C, which the second simulation would see; ``scripts/recompute_u.py`` equals the package on the 100 samples and sees U moved by 2e-9.
 
 Review of CI and release
 ------------------------

@@ -152,23 +152,19 @@ def mc_models(args) -> int:
     return 0
 
 
-def mc_draws(args) -> int:
-    montecarlo.write_draws(args.variant, args.samples, args.out)
-    print(f"jolk: {args.samples} die draws of {args.variant} -> {args.out}")
-    return 0
-
-
 def mc_run(args) -> int:
     started = time.monotonic()
-    count = montecarlo.characterise(args.variant, args.first, args.count, args.build, args.out)
+    count, retried = montecarlo.characterise(args.variant, args.first, args.count, args.build, args.out)
+    again = "".join(f", sample {sample} point {index} refined" for sample, index in retried)
     print(f"jolk: {bank.NAME} {args.variant} samples {args.first} to {args.first + args.count - 1}: {count} raw rows "
-          f"accepted in {time.monotonic() - started:.1f} s")
+          f"accepted in {time.monotonic() - started:.1f} s{again}")
     return 0
 
 
 def mc_merge(args) -> int:
     count = montecarlo.merge(args.parts, args.out)
-    print(f"jolk: {count} samples -> {args.out}")
+    montecarlo.write_draws(args.variant, count, args.draws)
+    print(f"jolk: {count} samples -> {args.out}, their draws -> {args.draws}")
     return 0
 
 
@@ -291,12 +287,6 @@ def main(argv=None) -> int:
     command.add_argument("--out", type=Path, required=True)
     command.set_defaults(run=mc_models)
 
-    command = commands.add_parser("mc-draws", help="write the die draws of a Monte Carlo variant")
-    command.add_argument("--variant", choices=sorted(montecarlo.VARIANTS), required=True)
-    command.add_argument("--samples", type=int, required=True)
-    command.add_argument("--out", type=Path, required=True)
-    command.set_defaults(run=mc_draws)
-
     command = commands.add_parser("mc-run", help=f"run a range of Monte Carlo samples of {bank.NAME}")
     command.add_argument("--variant", choices=sorted(montecarlo.VARIANTS), required=True)
     command.add_argument("--first", type=int, required=True)
@@ -305,9 +295,11 @@ def main(argv=None) -> int:
     command.add_argument("--out", type=Path, required=True)
     command.set_defaults(run=mc_run)
 
-    command = commands.add_parser("mc-merge", help="merge the workers' raw samples")
+    command = commands.add_parser("mc-merge", help="merge the workers' raw samples and write their draws")
     command.add_argument("parts", type=Path, nargs="+")
+    command.add_argument("--variant", choices=sorted(montecarlo.VARIANTS), required=True)
     command.add_argument("--out", type=Path, required=True)
+    command.add_argument("--draws", type=Path, required=True)
     command.set_defaults(run=mc_merge)
 
     command = commands.add_parser("mc-statistics", help="mean, SD and U of every bank state from raw samples")

@@ -1,7 +1,6 @@
 # Monte Carlo statistics table and report
 
 import csv
-import math
 from pathlib import Path
 
 import numpy
@@ -77,9 +76,13 @@ def best_two(powers: dict, temp: float) -> list[str]:
 
 def percentile_die(powers: dict, state: str, temp: float, percentile: int = PERCENTILE) -> int:
     """Index of the sample whose power in the state is at the percentile, counted from the lowest."""
+    if isinstance(percentile, bool) or not isinstance(percentile, int) or not 0 < percentile <= 100:
+        raise ReportError(f"percentile {percentile!r} is not a whole number from 1 to 100")
     values = powers[(state, temp)]
     order = numpy.argsort(values, kind="stable")
-    rank_index = max(0, math.ceil(percentile / 100 * len(values)) - 1)
+
+    # Take the rank in integers, because 55 / 100 * 100 rounds up past 55 in floating point
+    rank_index = max(0, -(-percentile * len(values) // 100) - 1)
     return int(order[rank_index])
 
 
@@ -107,6 +110,8 @@ def special_share(paths: list[Path]) -> list[tuple[str, str, float, float]]:
     for path in paths:
         for (when, temp, choice), members in devices.runs_of(devices.read_csv(path)).items():
             total = sum(devices.power(row) for row in members)
+            if not total > 0.0:
+                raise ReportError(f"{path}: the devices of {when} at {temp:g} C draw {total:.3e} W in total")
             carried = sum(devices.power(row) for row in members if row["model"] == montecarlo.SPECIAL_NFET)
             shares.append((members[0]["cell"], when, temp, carried / total))
     return shares
@@ -122,17 +127,28 @@ def parameter_table() -> list[str]:
     lines = ["| parameter | sigma | drawn as | moves | enters an operating point |", "|---|---|---|---|---|"]
     for parameter in montecarlo.PARAMETERS:
         sigma = f"{parameter.sigma * 100:g}% of nominal" if parameter.relative else f"{parameter.sigma:g}"
-        moved = ", ".join(name.removeprefix("sky130_fd_pr__") for name in parameter.moves) or "nothing in this bank"
+        moved = ", ".join(name.removeprefix("sky130_fd_pr__") for name in parameter.moves)
         lines.append(f"| `{parameter.name}` | {sigma} | Gaussian, once a die | {moved} | "
                      f"{'yes' if parameter.direct_current else 'no'} |")
     return lines
 
 
-def crossing_lines(powers: dict, temp: float, vdd: float) -> tuple[list[str], statistics.Crossing, list[str]]:
-    first, second = best_two(powers, temp)
+def bit_state(label: str) -> tuple:
+    state = bank.state_of_label(label)
+    return state.reset_b, state.gated_clock, state.data, state.stored
+
+
+def best_other_bits(powers: dict, temp: float, state: str) -> str | None:
+    """The state with the lowest mean whose bits sit in another state than the given one's."""
+    means = {label: float(numpy.mean(values)) for (label, at), values in powers.items()
+             if at == temp and bit_state(label) != bit_state(state)}
+    return min(means, key=lambda label: (means[label], label)) if means else None
+
+
+def pair_words(powers: dict, temp: float, first: str, second: str) -> tuple[str, statistics.Crossing]:
     found = statistics.crossing(powers[(first, temp)], powers[(second, temp)])
     if not found.overlap:
-        words = f"{first} and {second} do not overlap: no sample of one lies within the range of the other."
+        words = f"{first} and {second} show no overlap: no sample of one lies within the range of the other."
     elif found.count == 0:
         words = f"The densities of {first} and {second} overlap but do not cross."
     else:
@@ -145,17 +161,33 @@ def crossing_lines(powers: dict, temp: float, vdd: float) -> tuple[list[str], st
     # Compare the two in each die, which the densities alone do not
     below = int(numpy.sum(powers[(first, temp)] < powers[(second, temp)]))
     words += f" {first} is the lower of the two in {below} of {len(powers[(first, temp)])} samples."
+    return words, found
+
+
+def crossing_lines(powers: dict, temp: float, vdd: float) -> tuple[list[str], statistics.Crossing, list[str]]:
+    first, second = best_two(powers, temp)
+    words, found = pair_words(powers, temp, first, second)
+    lines = [f"At {temp:g} C: {words}"]
+
+    # Name the pair's twin bits, whose densities differ only by the gate
+    if bit_state(first) == bit_state(second):
+        other = best_other_bits(powers, temp, first)
+        if other is not None:
+            other_words, _ = pair_words(powers, temp, first, other)
+            lines.append(f"The two share their bit states and differ only in the clock gate. Against the best "
+                         f"state with other bit levels: {other_words}")
 
     # Best state for the percentile die
     die = percentile_die(powers, first, temp)
     lowest = die_lowest(powers, die, temp, vdd)
     if first in lowest:
-        words += f" In the {PERCENTILE}th-percentile die of {first} (sample {die}), it is still the lowest state."
+        words = f"In the {PERCENTILE}th-percentile die of {first} (sample {die}), it is still the lowest state."
     else:
         named = ", ".join(lowest)
-        words += (f" In the {PERCENTILE}th-percentile die of {first} (sample {die}), it is not the lowest state: "
-                  f"{named} {'is' if len(lowest) == 1 else 'are'}, within a tie.")
-    return [f"At {temp:g} C: {words}"], found, [first, second]
+        words = (f"In the {PERCENTILE}th-percentile die of {first} (sample {die}), it is not the lowest state: "
+                 f"{named} {'is' if len(lowest) == 1 else 'are'}, within a tie.")
+    lines.append(words)
+    return [" ".join(lines)], found, [first, second]
 
 
 def draw(powers: dict, temps, crossings: dict, path: Path) -> None:
@@ -196,6 +228,11 @@ def write(statistics_paths: dict[str, Path], raw_paths: dict[str, Path], device_
             composed = montecarlo.compose(rows[name])
             if set(table) != set(composed) or any(table[key]["samples"] != len(composed[key]) for key in table):
                 raise ReportError(f"the statistics of {name} do not match its raw samples")
+            for key, entry in table.items():
+                mean = float(numpy.mean(composed[key]))
+                if abs(entry["mean_W"] - mean) > 1e-9 * abs(mean):
+                    raise ReportError(f"the statistics of {name} give {key[0]} at {key[1]:g} C a mean of "
+                                      f"{entry['mean_W']:.6e} W, its raw samples {mean:.6e} W")
 
     lines = [f"# Monte Carlo of {bank.NAME} at tt", "",
              f"Each of the {count} samples is one die. The process parameters below are drawn once a die with NumPy "
@@ -204,9 +241,8 @@ def write(statistics_paths: dict[str, Path], raw_paths: dict[str, Path], device_
              "Stored values are set by hold sources, whose power is booked with the rails. Every bank state is "
              "composed from the gate's and each bit's own currents in that sample.", "",
              "## Varied parameters", "", *parameter_table(), "",
-             "The last three are read by the model cards of nfet_01v8 and pfet_01v8_hvt but move nothing in this "
-             "bank: a device deck at +3 sigma showed no change in cgg, cbd or cbs, because the kit's cell netlists "
-             "give no drain or source areas. They are drawn all the same.", "",
+             "The last three move capacitance only: `sw_tox_lv_mc` the overlap capacitance, and the junction terms "
+             "the gate-edge sidewall junction, which needs no drain or source area.", "",
              f"`{montecarlo.SPECIAL_NFET}` has no process parameter of its own in the kit's tt model. The draw reaches "
              "it through a generated copy of that model, whose threshold takes the drawn nfet_01v8 offset with "
              "nfet_01v8's own scaling by length and width, and whose `wint` and `lint` take the drawn critical "
@@ -254,7 +290,9 @@ def write(statistics_paths: dict[str, Path], raw_paths: dict[str, Path], device_
     lines += ["## The eight bits of one sample", "",
               "The spread of the eight bits in the same state within one sample, as a share of their mean "
               "(median over samples and bit states), shows whether a sample is one die. With mismatch off the "
-              "bits must be equal.", "", "| draw | samples | spread at 25 C | spread at 125 C |", "|---|---|---|---|"]
+              "bits must be equal.", "",
+              "| draw | samples | " + " | ".join(f"spread at {temp:g} C" for temp in temps) + " |",
+              "|---|---|" + "---|" * len(temps)]
     for name in ["tt", "tt_die", "tt_mismatch", "tt_kitmc"]:
         if name in rows:
             spread = [f"{bit_spread(rows[name], temp):.2%}" for temp in temps]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from jolk import bank, kit, ngspice, states
+from jolk import bank, kit, leakage, ngspice, states
 from jolk.leakage import RAILS, check_balance, check_level, rail_level
 from jolk.ngspice import SimulationError
 
@@ -34,10 +34,9 @@ class Parameter:
     direct_current: bool
 
 
-# The parameters that the bank's device types read, with the sigma of the kit's statistics block.
-# The last three move nothing in this bank: a device deck at +3 sigma showed no change in cgg, cbd or cbs,
-# because the kit's cell netlists give no drain or source areas and the oxide term reaches no live line.
-# They are drawn all the same, as the kit's models define them.
+# The parameters that the bank's device types read, with the sigma of the kit's statistics block. The last
+# three move capacitance only: the oxide term the overlap capacitance, and the junction terms the gate-edge
+# sidewall junction (cjswgs), which needs no drain or source area.
 PARAMETERS = (
     Parameter("sw_vth0_sky130_fd_pr__nfet_01v8_mc", 0.006, False,
               ("sky130_fd_pr__nfet_01v8", SPECIAL_NFET), True),
@@ -46,9 +45,9 @@ PARAMETERS = (
               ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt", SPECIAL_NFET), True),
     Parameter("sw_activecd", 5.0e-9, False,
               ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt", SPECIAL_NFET), True),
-    Parameter("sw_tox_lv_mc", 0.375e-10, False, (), False),
-    Parameter("sw_nsd_pw_cj", 0.025, True, (), False),
-    Parameter("sw_psd_nw_cj", 0.025, True, (), False),
+    Parameter("sw_tox_lv_mc", 0.375e-10, False, ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"), False),
+    Parameter("sw_nsd_pw_cj", 0.025, True, ("sky130_fd_pr__nfet_01v8",), False),
+    Parameter("sw_psd_nw_cj", 0.025, True, ("sky130_fd_pr__pfet_01v8_hvt",), False),
 )
 
 
@@ -242,6 +241,25 @@ HOLD_NODES = {
 }
 
 
+# The other node of each held latch, which no hold sets. Its level shows a hold that fights the latch,
+# whose current returns through a rail and so stays under the hold limit.
+FREE_NODES = {
+    bank.GATE_CELL: (("M0", "a_477_413#"),),
+    bank.BIT_CELL: (("master", "a_543_47#"), ("slave", "a_1283_21#")),
+}
+
+
+def expected_levels(state: bank.BankState) -> dict[str, int]:
+    """The bank's own level checks, and the held latches' other nodes at the opposite level."""
+    levels = bank.expected_levels(state)
+    for hold in holds():
+        cell = bank.GATE_CELL if hold.instance == "gate" else bank.BIT_CELL
+        for role, node in FREE_NODES[cell]:
+            if role == hold.role:
+                levels[bank.instance_probe(hold.instance, node)] = 1 - hold_level(hold, state)
+    return levels
+
+
 def holds() -> list[Hold]:
     found = []
     for instance in bank.INSTANCES:
@@ -279,38 +297,56 @@ def input_name(pin: str) -> str:
     return f"v{pin}"
 
 
-def deck(variant: Variant, models: Path, netlist_text: str, samples: range, nominals: dict[str, float],
-         temps=TEMPS) -> tuple[str, list[str], list[str]]:
+def point_nodesets(state: bank.BankState, gate_tables: dict, bit_tables: dict) -> dict[str, float]:
+    """A point's own nodesets on every node that no hold sets."""
+    held = {hold.probe for hold in holds()}
+    values = bank.composed_nodesets(state, gate_tables, bit_tables)
+    return {probe: value for probe, value in values.items() if probe not in held}
+
+
+def deck(variant: Variant, models: Path, netlist_text: str, runs: list[tuple[int, list[int], bool]],
+         nominals: dict[str, float], start: dict[str, float], temps=TEMPS) -> tuple[str, list[str], list[str]]:
+    """A session of runs, each a sample's reset and some of its points. A refined run solves each point and
+    temperature once by any means, takes that solution as nodesets, and solves it again by Newton alone under
+    a reset with the same seed, which draws the same mismatch."""
     vdd = kit.CORNERS["tt"].vdd
     table = points()
     held = holds()
+    probes = list(start)
+    parameters = {probe: f"n{index}" for index, probe in enumerate(probes)}
     groups = []
     for index, state in enumerate(table):
         sources = [(input_name(pin), f"{vdd * level:g}") for pin, level in state.pins.items() if pin in bank.INPUTS]
         sources += [(hold.source, f"{vdd * hold_level(hold, state):g}") for hold in held]
         groups.append({"index": index, "label": state.label, "sources": sources})
-    drawn = [{"index": sample, "seed": seed(sample),
-              "parameters": [(name, f"{value!r}") for name, value in draw(sample, variant, nominals).items()]}
-             for sample in samples]
+
+    # Set no parameter without a die draw, because the kit's mc section cannot take alterparam of them
+    sessions = []
+    for sample, indices, refine in runs:
+        settings = [(name, f"{value!r}") for name, value in draw(sample, variant, nominals).items()] if variant.die \
+            else []
+        sessions.append({"sample": sample, "seed": seed(sample), "parameters": settings, "refine": refine,
+                         "points": [groups[index] for index in indices]})
 
     current_names = [f"i({input_name(name)})" for name in RAILS + bank.INPUTS] + [f"i({hold.source})" for hold in held]
     current_names += [bank.meter(instance, rail) for instance in bank.INSTANCES for rail in RAILS]
     current_names += [reset_meter(instance) for instance in bank.INSTANCES[1:]]
-    level_names = [f"v({probe})" for probe in bank.expected_levels(table[0])]
+    level_names = [f"v({probe})" for probe in expected_levels(table[0])]
+    samples = sorted({sample for sample, _, _ in runs})
     text = ngspice.render(
         "montecarlo.sp.j2",
         variant=variant.name,
-        first=samples.start,
-        last=samples.stop - 1,
+        first=samples[0],
+        last=samples[-1],
         model_lib=models,
         section=variant.section,
         netlist=netlist_text,
         vdd=vdd,
         inputs=bank.INPUTS,
         holds=[{"source": hold.source, "probe": hold.probe} for hold in held],
+        nodes=[{"param": parameters[probe], "probe": probe, "value": f"{start[probe]:.9g}"} for probe in probes],
         instance="xdut " + " ".join(bank.PORTS) + f" {bank.MONTE_CARLO}",
-        points=groups,
-        samples=drawn,
+        runs=sessions,
         temps=[f"{temp:g}" for temp in temps],
         probes=ngspice.chunks(current_names + level_names),
     )
@@ -323,20 +359,56 @@ def reset_meter(instance: str) -> str:
 
 # Measurement
 
-def measure(variant: Variant, models: Path, netlist_path: Path, samples: range, run_dir: Path, cache_dir: Path,
-            temps=TEMPS) -> list[dict]:
-    """Raw rows of every instance in every sample, point and temperature, after the loop's acceptance checks."""
+def session(variant: Variant, models: Path, netlist_text: str, runs: list, nominals: dict, start: dict,
+            run_dir: Path, cache_dir: Path, temps) -> tuple[dict, list[str], list[str]]:
+    """The log sections of one ngspice session, refusing an error anywhere in its log."""
+    text, current_names, level_names = deck(variant, models, netlist_text, runs, nominals, start, temps)
+    log = ngspice.simulate(text, run_dir, cache_dir)
+    for line in log.splitlines():
+        if "error" in line.lower():
+            raise SimulationError(f"{bank.NAME} {variant.name} in {run_dir}: ngspice reported '{line.strip()}'")
+    return ngspice.sections(log), current_names, level_names
+
+
+def solver_note(lines: list[str]) -> bool:
+    return any(word in line.lower() for line in lines for word in ngspice.STEPPING)
+
+
+def measure(variant: Variant, models: Path, netlist_path: Path, prepare_dir: Path, samples: range, run_dir: Path,
+            cache_dir: Path, temps=TEMPS) -> tuple[list[dict], list[tuple[int, int]]]:
+    """Raw rows of every instance in every sample, point and temperature, after the loop's acceptance checks,
+    and the points that were refined.
+
+    Each sample takes one reset, and every op starts from the first point's nodesets. A point that Newton
+    cannot solve from there without stepping is refined in a second session: solved once with stepping, and
+    then by Newton alone from that solution, under resets with the sample's seed.
+    """
     vdd = kit.CORNERS["tt"].vdd
     nominals = nominal_values()
-    text, current_names, level_names = deck(variant, models, netlist_path.read_text(), samples, nominals, temps)
-    log = ngspice.simulate(text, run_dir, cache_dir)
-    found = ngspice.sections(log)
+    netlist_text = netlist_path.read_text()
+    gate_tables = leakage.read_nodesets(prepare_dir / f"{bank.GATE_CELL}.json", bank.GATE_CELL)
+    bit_tables = leakage.read_nodesets(prepare_dir / f"{bank.BIT_CELL}.json", bank.BIT_CELL)
+    table = points()
+    start = point_nodesets(table[0], gate_tables, bit_tables)
+    every = list(range(len(table)))
+    found, current_names, level_names = session(variant, models, netlist_text,
+                                                [(sample, every, False) for sample in samples], nominals, start,
+                                                run_dir, cache_dir, temps)
+
+    # Refine the points that stepped
+    retried = [(sample, index) for sample in samples for index in every
+               if any(solver_note(found.get(f"{sample} {index} {temp:g}", [])) for temp in temps)]
+    if retried:
+        runs = [(sample, [index], True) for sample, index in retried]
+        again, _, _ = session(variant, models, netlist_text, runs, nominals, start, run_dir / "refine", cache_dir,
+                              temps)
+        found.update(again)
     held = holds()
 
     rows = []
     for sample in samples:
         seen = set()
-        for index, state in enumerate(points()):
+        for index, state in enumerate(table):
             for temp in temps:
                 label = f"{bank.NAME} {variant.name} sample {sample} state {state.label} at {temp:g} C"
                 marker = f"{sample} {index} {temp:g}"
@@ -350,7 +422,7 @@ def measure(variant: Variant, models: Path, netlist_path: Path, samples: range, 
                     if key not in seen:
                         seen.add(key)
                         rows.append({"sample": sample, "seed": seed(sample), "temp": temp, **row})
-    return rows
+    return rows, retried
 
 
 def point_rows(label: str, state: bank.BankState, values: dict, held: list[Hold], vdd: float) -> list[dict]:
@@ -370,7 +442,7 @@ def point_rows(label: str, state: bank.BankState, values: dict, held: list[Hold]
     if abs(metered - delivered["RESET_B"]) > limit:
         raise SimulationError(f"{label}: the bits draw {metered:.3e} A from RESET_B, "
                               f"the pin delivers {delivered['RESET_B']:.3e} A")
-    for probe, wanted in bank.expected_levels(state).items():
+    for probe, wanted in expected_levels(state).items():
         check_level(label, probe, values[f"v({probe})"], wanted, vdd)
 
     rows = []
@@ -383,14 +455,20 @@ def point_rows(label: str, state: bank.BankState, values: dict, held: list[Hold]
             data = f"D{instance.removeprefix('bit')}"
             sources["D"] = (delivered[data], vdd * levels[data])
             sources["RESET_B"] = (values[reset_meter(instance)], vdd * levels["RESET_B"])
-        largest = max(abs(sources[rail][0]) for rail in RAILS)
-        for hold in held:
-            if hold.instance != instance:
-                continue
+        # Give each hold's current back to the rail whose transistors it relieves, VPWR for a hold at VDD and VGND
+        # for one at 0 V, before taking the largest rail current, because a hold that takes over a pull-down's
+        # current leaves VGND with less than the hold itself (tt_mismatch sample 88 at 125 C)
+        own = [hold for hold in held if hold.instance == instance]
+        unheld = {rail: sources[rail][0] for rail in RAILS}
+        for hold in own:
+            unheld["VPWR" if hold_level(hold, state) else "VGND"] += delivered[hold.source]
+        largest = max(abs(current) for current in unheld.values())
+        for hold in own:
             current = delivered[hold.source]
             if abs(current) > largest:
                 raise SimulationError(f"{label}: hold {hold.role} of {instance} carries {current:.3e} A, more than "
-                                      f"the instance's largest rail current {largest:.3e} A")
+                                      f"the instance's largest rail current {largest:.3e} A with its holds given "
+                                      f"back to the rails")
             sources[f"hold_{hold.role}"] = (current, vdd * hold_level(hold, state))
         rows.append({"instance": instance, "state": instance_state(instance, state), "sources": sources})
 
@@ -484,8 +562,22 @@ def raw_row(fields: dict) -> dict:
             if not current or not voltage:
                 raise ValueError(f"no current or voltage for {source}")
             sources[source] = (finite_number(current), finite_number(voltage))
+    check_voltages(cell, fields["state"], sources)
     return {"sample": sample, "seed": seed(sample), "instance": instance, "state": fields["state"],
             "temp": finite_number(fields["temp_C"]), "sources": sources}
+
+
+def check_voltages(cell: str, when: str, sources: dict) -> None:
+    """Every source at the level that the rail or the instance's state gives it."""
+    vdd = kit.CORNERS["tt"].vdd
+    state = next(state for state in states.states(cell) if state.when == when)
+    nodes = states.node_levels(cell, state)
+    wanted = {rail: rail_level(rail, vdd) for rail in RAILS}
+    wanted.update({pin: vdd * level for pin, level in state.inputs.items() if pin in sources})
+    wanted.update({f"hold_{role}": vdd * nodes[node] for role, node in HOLD_NODES[cell]})
+    for source, (_, voltage) in sources.items():
+        if abs(voltage - wanted[source]) > 1e-9:
+            raise ValueError(f"{source} is at {voltage!r} V, not {wanted[source]:g} V in {when}")
 
 
 def merge(parts: list[Path], out: Path) -> int:
@@ -540,15 +632,16 @@ def characterise(variant_name: str, first: int, count: int, build: Path, out: Pa
     if not models.is_file():
         raise MonteCarloError(f"missing model library {models}")
     samples = range(first, first + count)
-    rows = measure(variant, models, build / "netlist" / f"{bank.MONTE_CARLO}.sp", samples,
-                   build / "run" / f"mc.{variant.name}.{first}", build / "cache")
+    rows, retried = measure(variant, models, build / "netlist" / f"{bank.MONTE_CARLO}.sp", build / "prepare" / "tt",
+                            samples, build / "run" / f"mc.{variant.name}.{first}", build / "cache")
     write_raw(rows, out)
-    return len(rows)
+    return len(rows), retried
 
 
 # Draws table
 
 def write_draws(variant_name: str, count: int, path: Path) -> None:
+    """The parameter values of samples 0 to count - 1, nominal where the variant draws no die."""
     variant = VARIANTS[variant_name]
     nominals = nominal_values()
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -14,10 +14,9 @@ import jinja2
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
 # Log lines that void an operating point
+STEPPING = ("gmin stepping", "source stepping", "transient op")
 REFUSED = (
-    "gmin stepping",
-    "source stepping",
-    "transient op",
+    *STEPPING,
     "iteration limit",
     "singular",
     "timestep too small",
@@ -154,8 +153,10 @@ def run(deck: str, run_dir: Path) -> str:
     log_path = run_dir / "ngspice.log"
     log_path.unlink(missing_ok=True)
 
-    # Log through -o, which keeps solver notes in order with the echoed markers
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    # Log through -o, which keeps solver notes in order with the echoed markers. Point ngspice's user
+    # start-up at the run folder, which holds none, because a .spiceinit that sets ngbehavior=hsa changes
+    # the kit's mismatch draws for one seed.
+    environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(run_dir.resolve())}
     result = subprocess.run(
         [executable(), "-b", "-o", "ngspice.log", "deck.sp"],
         cwd=run_dir,

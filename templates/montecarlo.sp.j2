@@ -1,9 +1,6 @@
 * jolk montecarlo {{ variant }} samples {{ first }} to {{ last }}
 .lib "{{ model_lib }}" {{ section }}
 .option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9
-* An op after a reset starts with no nodesets, and one die of the first hundred needed more than the
-* default 100 Newton iterations, so the limit is raised rather than let gmin stepping in
-.option itl1=400
 
 {{ netlist }}
 
@@ -22,33 +19,76 @@ v{{ pin }} {{ pin }} 0 0
 {{ hold.source }} {{ hold.probe }} 0 0
 {% endfor %}
 
+* nodesets, set by alterparam; every op starts from them
+{% for node in nodes %}
+.param {{ node.param }}={{ node.value }}
+{% endfor %}
+{% for node in nodes %}
+.nodeset v({{ node.probe }})={ {{- node.param -}} }
+{% endfor %}
+
 .control
 set num_threads=1
 set numdgt=12
-{% for sample in samples %}
+{% for run in runs %}
 
-* sample {{ sample.index }}
-{% for name, value in sample.parameters %}
+* sample {{ run.sample }}
+{% for name, value in run.parameters %}
 alterparam {{ name }}={{ value }}
 {% endfor %}
-setseed {{ sample.seed }}
+{% if not run.refine %}
+setseed {{ run.seed }}
 reset
-{% for point in points %}
+{% for point in run.points %}
 {% for source, level in point.sources %}
 alter {{ source }} dc={{ level }}
 {% endfor %}
 {% for temp in temps %}
 option temp={{ temp }}
-echo "JOLK-BEGIN {{ sample.index }} {{ point.index }} {{ temp }}"
+echo "JOLK-BEGIN {{ run.sample }} {{ point.index }} {{ temp }}"
 op
 {% for chunk in probes %}
 print {{ chunk }}
 {% endfor %}
-echo "JOLK-END {{ sample.index }} {{ point.index }} {{ temp }}"
+echo "JOLK-END {{ run.sample }} {{ point.index }} {{ temp }}"
 {# Free each operating point's plot, because an op slows as the plots kept grow #}
 destroy all
 {% endfor %}
 {% endfor %}
+{% else %}
+{# Solve once by any means, then again by Newton alone from that solution as nodesets #}
+{% for point in run.points %}
+{% for temp in temps %}
+setseed {{ run.seed }}
+reset
+{% for source, level in point.sources %}
+alter {{ source }} dc={{ level }}
+{% endfor %}
+option temp={{ temp }}
+op
+{% for node in nodes %}
+let j{{ node.param }} = v({{ node.probe }})
+{% endfor %}
+{% for node in nodes %}
+alterparam {{ node.param }} = $&j{{ node.param }}
+{% endfor %}
+destroy all
+setseed {{ run.seed }}
+reset
+{% for source, level in point.sources %}
+alter {{ source }} dc={{ level }}
+{% endfor %}
+option temp={{ temp }}
+echo "JOLK-BEGIN {{ run.sample }} {{ point.index }} {{ temp }}"
+op
+{% for chunk in probes %}
+print {{ chunk }}
+{% endfor %}
+echo "JOLK-END {{ run.sample }} {{ point.index }} {{ temp }}"
+destroy all
+{% endfor %}
+{% endfor %}
+{% endif %}
 {% endfor %}
 .endc
 .end

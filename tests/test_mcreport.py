@@ -1,18 +1,15 @@
 # Monte Carlo report tests
 
-import csv
-import math
 import random
 
 import numpy
 import pytest
 
-from jolk import bank, devices, kit, montecarlo, statistics
+from jolk import bank, devices, kit, leakage, mcreport, montecarlo, states
 from jolk.bank import BankState
 from jolk.mcreport import ReportError
 from jolk.ngspice import SimulationError
 from jolk.report import PAPER_NOTE
-import jolk.mcreport as mcreport
 
 VDD = kit.CORNERS["tt"].vdd
 TEMPS = (25.0, 125.0)
@@ -30,9 +27,20 @@ def cell_states(instance):
     return sorted({montecarlo.instance_state(instance, state) for state in bank.bank_states()})
 
 
+def source_voltages(instance, when):
+    """Every source of the instance at the level of its rail, pin or held node in the cell state."""
+    cell = bank.GATE_CELL if instance == "gate" else bank.BIT_CELL
+    state = next(state for state in states.states(cell) if state.when == when)
+    nodes = states.node_levels(cell, state)
+    levels = {rail: leakage.rail_level(rail, VDD) for rail in leakage.RAILS}
+    levels.update({pin: VDD * level for pin, level in state.inputs.items()})
+    levels.update({f"hold_{role}": VDD * nodes[node] for role, node in montecarlo.HOLD_NODES[cell]})
+    return {source: levels[source] for source in montecarlo.instance_sources(instance)}
+
+
 def raw_row(sample, instance, when, temp, watts):
     # Book the whole power on VPWR and leave the other sources at zero current
-    sources = {source: (0.0, 0.0) for source in montecarlo.instance_sources(instance)}
+    sources = {source: (0.0, voltage) for source, voltage in source_voltages(instance, when).items()}
     sources["VPWR"] = (watts / VDD, VDD)
     return {"sample": sample, "seed": montecarlo.seed(sample), "instance": instance, "state": when, "temp": temp,
             "sources": sources}
@@ -245,6 +253,47 @@ def test_best_two_refuses_fewer_than_two():
         mcreport.best_two(powers, 75.0)
 
 
+# Best state with other bit levels
+
+# FIRST's gate state over bits with D high, and over bits with Q high
+D_HIGH = BankState(0, 0, 0, 1, 1, 0).label
+Q_HIGH = BankState(0, 0, 0, 1, 0, 1).label
+
+
+def test_best_other_bits_either_order():
+    print("best_other_bits picks the lower of two other-bit states in either order")
+    for lower, higher in ((D_HIGH, Q_HIGH), (Q_HIGH, D_HIGH)):
+        means = {FIRST.label: 100.0, SECOND.label: 110.0, lower: 150.0, higher: 200.0}
+        for order in (list(means), list(reversed(means))):
+            powers = sample_table({state: means[state] for state in order})
+            assert mcreport.best_other_bits(powers, 25.0, FIRST.label) == lower
+            assert mcreport.best_other_bits(powers, 25.0, SECOND.label) == lower
+
+
+def test_best_other_bits_skips_the_same_bits():
+    print("best_other_bits passes over a lower state whose bits are the given one's")
+    powers = sample_table({SECOND.label: 90.0, FIRST.label: 100.0, D_HIGH: 150.0})
+    assert mcreport.best_other_bits(powers, 25.0, FIRST.label) == D_HIGH
+    assert mcreport.best_other_bits(powers, 25.0, D_HIGH) == SECOND.label
+
+
+def test_best_other_bits_reads_one_temperature():
+    print("best_other_bits ignores the other temperature, and finds none when every state shares the bits")
+    powers = {**sample_table({FIRST.label: 100.0, D_HIGH: 150.0, Q_HIGH: 200.0}),
+              **sample_table({FIRST.label: 100.0, D_HIGH: 300.0, Q_HIGH: 120.0}, 125.0)}
+    assert mcreport.best_other_bits(powers, 25.0, FIRST.label) == D_HIGH
+    assert mcreport.best_other_bits(powers, 125.0, FIRST.label) == Q_HIGH
+    assert mcreport.best_other_bits(sample_table({FIRST.label: 100.0, SECOND.label: 110.0}), 25.0,
+                                    FIRST.label) is None
+
+
+def test_best_other_bits_tie_takes_the_first_label():
+    print("best_other_bits breaks a tie of means on the label")
+    for order in ((D_HIGH, Q_HIGH), (Q_HIGH, D_HIGH)):
+        powers = sample_table({FIRST.label: 100.0, **{state: 150.0 for state in order}})
+        assert mcreport.best_other_bits(powers, 25.0, FIRST.label) == min(D_HIGH, Q_HIGH)
+
+
 # Percentile die
 
 def shuffled(count, seed):
@@ -279,21 +328,30 @@ def test_percentile_die_at_the_limits():
     assert mcreport.percentile_die({("A", 25.0): numpy.array([5.0 * PICO])}, "A", 25.0) == 0
 
 
-@pytest.mark.xfail(strict=True, reason="percentile_die takes ceil(percentile / 100 * count) in floating point, and "
-                                       "55 / 100 * 100 is 55.000000000000007, so the 56th lowest die is returned")
 def test_percentile_die_rank_is_exact():
     print("55th percentile of 100 samples is the 55th lowest")
     values = shuffled(100, 4)
     assert mcreport.percentile_die({("A", 25.0): values}, "A", 25.0, 55) == nth_lowest(values, 55)
 
 
-@pytest.mark.xfail(strict=True, reason="percentile_die does not check its percentile: 101 raises IndexError and 0 "
-                                       "returns the lowest die")
 @pytest.mark.parametrize("percentile", [0, 101])
 def test_percentile_die_refuses_percentile_out_of_range(percentile):
     print(f"percentile {percentile} is refused")
     with pytest.raises(ReportError):
         mcreport.percentile_die({("A", 25.0): shuffled(10, 5)}, "A", 25.0, percentile)
+
+
+def test_percentile_die_first_percentile():
+    print("percentile 1 of 10 samples is the lowest")
+    values = shuffled(10, 6)
+    assert mcreport.percentile_die({("A", 25.0): values}, "A", 25.0, 1) == int(numpy.argmin(values))
+
+
+@pytest.mark.parametrize("percentile", [90.0, 50.5, True, "90", None])
+def test_percentile_die_refuses_other_types(percentile):
+    print(f"percentile {percentile!r} is refused")
+    with pytest.raises(ReportError, match="not a whole number from 1 to 100"):
+        mcreport.percentile_die({("A", 25.0): shuffled(10, 7)}, "A", 25.0, percentile)
 
 
 # Lowest state of one die
@@ -427,6 +485,15 @@ def test_special_share_refuses_missing_and_garbled(tmp_path, device_table):
         mcreport.special_share([garbled])
 
 
+def test_special_share_refuses_zero_total(tmp_path):
+    print("special_share refuses a run whose devices draw nothing")
+    path = tmp_path / "devices" / "dfrtp_4.csv"
+    devices.write_csv([device_row(LOW_WHEN, 25.0, "lowest", "X0", montecarlo.SPECIAL_NFET, (1.8, 0.0, 0.0, 0.0), {}),
+                       device_row(LOW_WHEN, 25.0, "lowest", "X1", NFET, (1.8, 0.0, 0.0, 0.0), {})], path)
+    with pytest.raises(ReportError, match=f"the devices of {LOW_WHEN} at 25 C draw 0.000e\\+00 W in total"):
+        mcreport.special_share([path])
+
+
 # Crossing of the two best states
 
 def composed(tmp_path, first_gate, second_gate, samples=3):
@@ -445,15 +512,12 @@ def test_crossing_apart(tmp_path):
     assert pair == [FIRST.label, SECOND.label]
     assert not found.overlap
     assert text.startswith("At 25 C: ")
-    assert f"{FIRST.label} and {SECOND.label} do not overlap" in text
+    assert f"{FIRST.label} and {SECOND.label} show no overlap" in text
     assert "cross at" not in text
     assert f"{FIRST.label} is the lower of the two in 3 of 3 samples" in text
-    assert f"(sample 2), it is still the lowest state" in text
+    assert "(sample 2), it is still the lowest state" in text
 
 
-@pytest.mark.xfail(strict=True, reason="the README promises \"no overlap\" when the ranges are disjoint, but "
-                                       "crossing_lines writes \"... do not overlap: no sample of one lies within "
-                                       "the range of the other\"")
 def test_crossing_apart_says_no_overlap(tmp_path):
     print("the sentence for disjoint ranges says no overlap")
     powers = composed(tmp_path, [20.0, 30.0, 40.0], [70.0, 80.0, 90.0])
@@ -483,6 +547,51 @@ def test_crossing_values_match_powers(tmp_path):
     powers = composed(tmp_path, [20.0, 40.0, 60.0], [70.0, 50.0, 30.0])
     assert powers[(FIRST.label, 25.0)] == pytest.approx(numpy.array([100.0, 120.0, 140.0]) * PICO, rel=1e-12)
     assert powers[(SECOND.label, 25.0)] == pytest.approx(numpy.array([150.0, 130.0, 110.0]) * PICO, rel=1e-12)
+
+
+def twin_power(other_bits):
+    """FIRST and SECOND over bits of 10 pW, the bit state D_HIGH of FIRST over other_bits, the rest far above."""
+    d_high = bank.state_of_label(D_HIGH).bit_state().when
+
+    def power(sample, instance, when, temp):
+        if instance != "gate":
+            return PICO * {LOW_BITS: 10.0, d_high: other_bits}.get(when, 100.0)
+        if when == FIRST.gate_state().when:
+            return PICO * (20.0 + 10.0 * sample)
+        if when == SECOND.gate_state().when:
+            return PICO * (70.0 + 10.0 * sample)
+        return PICO * 500.0
+    return power
+
+
+def test_crossing_names_other_bits_for_twins(tmp_path):
+    print("best two share their bits: the sentence adds the best state with other bit levels")
+
+    # FIRST 100 to 120 pW, SECOND 150 to 170 pW, D_HIGH 260 to 280 pW
+    raw = write_raw(tmp_path, "twins", range(3), (25.0,), twin_power(30.0))
+    powers = montecarlo.compose(montecarlo.read_raw(raw))
+    lines, _, pair = mcreport.crossing_lines(powers, 25.0, VDD)
+    text = lines[0]
+    print(text)
+    assert pair == [FIRST.label, SECOND.label]
+    assert mcreport.best_other_bits(powers, 25.0, FIRST.label) == D_HIGH
+    assert (f"The two share their bit states and differ only in the clock gate. Against the best state with other "
+            f"bit levels: {FIRST.label} and {D_HIGH} show no overlap") in text
+    assert f"{FIRST.label} is the lower of the two in 3 of 3 samples." in text
+    assert text.index("The two share") < text.index("th-percentile die")
+
+
+def test_crossing_without_twins_names_no_other_bits(tmp_path):
+    print("best two differ in their bits: no twin sentence")
+
+    # D_HIGH at 20 + 8 x 11 = 108 pW and up is second, ahead of SECOND
+    raw = write_raw(tmp_path, "pair", range(3), (25.0,), twin_power(11.0))
+    powers = montecarlo.compose(montecarlo.read_raw(raw))
+    lines, _, pair = mcreport.crossing_lines(powers, 25.0, VDD)
+    print(lines[0])
+    assert pair == [FIRST.label, D_HIGH]
+    assert "share their bit states" not in lines[0]
+    assert "other bit levels" not in lines[0]
 
 
 # Report
@@ -522,9 +631,9 @@ def test_write_report(tmp_path, report_inputs, device_table):
     # One line a state and temperature, and both crossing sentences
     for state in bank.bank_states():
         assert text.count(f"| {state.label} | {'yes' if state.written else 'no'} |") == 2
-    assert f"At 25 C: {FIRST.label} and {SECOND.label} do not overlap" in text
-    assert f"At 125 C: {FIRST.label} and {SECOND.label} do not overlap" in text
-    assert f"Each of the 3 samples is one die." in text
+    assert f"At 25 C: {FIRST.label} and {SECOND.label} show no overlap" in text
+    assert f"At 125 C: {FIRST.label} and {SECOND.label} show no overlap" in text
+    assert "Each of the 3 samples is one die." in text
     assert f"| {montecarlo.VARIANTS['tt'].about} | 3 | 0.00% | 0.00% |" in text
 
 
@@ -543,6 +652,41 @@ def test_write_refuses_statistics_without_a_state(tmp_path, report_inputs):
     short.write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(ReportError, match="do not match"):
         mcreport.write({"tt": short}, {"tt": report_inputs["raw"]}, [], tmp_path / "report.md")
+
+
+def shifted_mean(lines, share):
+    """The statistics with the mean of the first row moved by share of itself."""
+    fields = lines[1].split(",")
+    fields[3] = repr(float(fields[3]) * (1.0 + share))
+    return [lines[0], ",".join(fields)] + lines[2:]
+
+
+@pytest.mark.parametrize("share, passes", [(2e-9, False), (-2e-9, False), (0.5e-9, True), (-0.5e-9, True)])
+def test_write_checks_means_against_raw(tmp_path, report_inputs, share, passes):
+    print(f"report with one mean off by {share:+.1e} {'passes' if passes else 'is refused'}")
+    moved = tmp_path / "moved.csv"
+    moved.write_text("\n".join(shifted_mean(report_inputs["statistics"].read_text().splitlines(), share)) + "\n")
+    out = tmp_path / "report.md"
+    if passes:
+        mcreport.write({"tt": moved}, {"tt": report_inputs["raw"]}, [], out)
+        assert out.is_file()
+    else:
+        with pytest.raises(ReportError, match=r"give .* a mean of .* W, its raw samples .* W"):
+            mcreport.write({"tt": moved}, {"tt": report_inputs["raw"]}, [], out)
+        assert not out.exists()
+
+
+def test_write_bit_spread_follows_temperatures(tmp_path):
+    print("a report at 25 C alone has one spread column")
+    power = pair_power([20.0, 30.0, 40.0], [70.0, 80.0, 90.0])
+    raw = write_raw(tmp_path / "mc", "tt", range(3), (25.0,), power)
+    table = tmp_path / "mc" / "tt_statistics.csv"
+    mcreport.write_statistics(raw, table)
+    out = tmp_path / "report.md"
+    mcreport.write({"tt": table}, {"tt": raw}, [], out)
+    text = out.read_text()
+    assert "| draw | samples | spread at 25 C |\n|---|---|---|\n" in text
+    assert "spread at 125 C" not in text
 
 
 def test_write_refuses_without_tt(tmp_path, report_inputs):

@@ -1,8 +1,13 @@
 # Monte Carlo loop tests
 
 import csv
+import math
+import os
 import re
+import shutil
 import string
+import subprocess
+import sys
 import time
 from collections import defaultdict
 from pathlib import Path
@@ -13,7 +18,9 @@ from jolk import bank, kit, leakage, montecarlo, netlist, ngspice, states
 from jolk.montecarlo import MonteCarloError
 from jolk.ngspice import SimulationError
 
-CASES = Path(__file__).parent / "cases" / "montecarlo"
+TESTS = Path(__file__).resolve().parent
+REPO = TESTS.parent
+CASES = TESTS / "cases" / "montecarlo"
 VDD = 1.8
 HOT = (125.0,)
 NOMINAL = montecarlo.Variant("nominal", "die", False, "nominal")
@@ -33,17 +40,34 @@ def setup(tmp_path_factory):
     folder = tmp_path_factory.mktemp("montecarlo")
     models = montecarlo.write_models(folder / "models")
     _, _, mc_netlist = bank.write_netlists(folder / "netlist")
-    return {"models": models, "netlist": mc_netlist, "folder": folder}
+
+    # Place the cells' nodeset tables as the preparation writes them
+    prepare = folder / "prepare"
+    prepare.mkdir()
+    for cell in (bank.GATE_CELL, bank.BIT_CELL):
+        shutil.copyfile(CASES / f"{cell}_tt_nodesets.json", prepare / f"{cell}.json")
+    return {"models": models, "netlist": mc_netlist, "prepare": prepare, "folder": folder}
+
+
+def cell_tables(setup):
+    prepare = setup["prepare"]
+    return (leakage.read_nodesets(prepare / f"{bank.GATE_CELL}.json", bank.GATE_CELL),
+            leakage.read_nodesets(prepare / f"{bank.BIT_CELL}.json", bank.BIT_CELL))
+
+
+def start_nodesets(setup):
+    return montecarlo.point_nodesets(montecarlo.points()[0], *cell_tables(setup))
 
 
 def run(setup, tmp_path_factory, variant, samples, temps=HOT):
     folder = tmp_path_factory.mktemp(f"run_{variant.name}")
     start = time.perf_counter()
-    rows = montecarlo.measure(variant, setup["models"], setup["netlist"], samples, folder / "run", folder / "cache",
-                              temps)
+    rows, retried = montecarlo.measure(variant, setup["models"], setup["netlist"], setup["prepare"], samples,
+                                       folder / "run", folder / "cache", temps)
     print(f"\n{variant.name} samples {samples.start} to {samples.stop - 1}: {len(rows)} rows "
-          f"in {time.perf_counter() - start:.1f} s")
-    return {"rows": rows, "folder": folder, "variant": variant, "samples": samples, "temps": temps}
+          f"in {time.perf_counter() - start:.1f} s, points run again {retried}")
+    return {"rows": rows, "retried": retried, "folder": folder, "variant": variant, "samples": samples,
+            "temps": temps}
 
 
 @pytest.fixture(scope="module")
@@ -158,24 +182,29 @@ DEVICE_CURRENTS = {
     montecarlo.SPECIAL_NFET: "i(vdpass)",
     "sky130_fd_pr__pfet_01v8_hvt": "i(vdp)",
 }
+AC_HZ = 1e6
+
+# Imaginary currents at AC_HZ: the drain source of a device whose gate carries the AC (gate-drain overlap),
+# and the AC drain source of a device with every other terminal still (drain junction and overlap)
 DEVICE_CAPACITANCES = {
-    "sky130_fd_pr__nfet_01v8": [f"@m.xn.msky130_fd_pr__nfet_01v8[{name}]" for name in ("cgg", "cbd", "cbs")],
-    "sky130_fd_pr__pfet_01v8_hvt": [f"@m.xp.msky130_fd_pr__pfet_01v8_hvt[{name}]" for name in ("cgg", "cbd", "cbs")],
+    "sky130_fd_pr__nfet_01v8": {"gate-drain": "imag(i(vdgn))", "drain": "imag(i(vjn))"},
+    "sky130_fd_pr__pfet_01v8_hvt": {"gate-drain": "imag(i(vdgp))", "drain": "imag(i(vjp))"},
 }
-PRINTED = list(DEVICE_CURRENTS.values()) + [name for names in DEVICE_CAPACITANCES.values() for name in names]
+PRINTED = list(DEVICE_CURRENTS.values()) + [name for names in DEVICE_CAPACITANCES.values() for name in names.values()]
 
 
 def device_step(label, lines):
     # Set the temperature after reset, which drops an earlier option temp and runs the point at 27 C
     return lines + ["reset", "option temp=125", f'echo "JOLK-BEGIN {label}"', "op",
                     "print " + " ".join(DEVICE_CURRENTS.values()),
-                    *("print " + " ".join(names) for names in DEVICE_CAPACITANCES.values()),
+                    f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+                    *("print " + " ".join(names.values()) for names in DEVICE_CAPACITANCES.values()),
                     f'echo "JOLK-END {label}"']
 
 
 @pytest.fixture(scope="module")
 def devices(setup, tmp_path_factory):
-    """Leakage and capacitance of one off device of each type, at nominal and at 3 sigma of each parameter."""
+    """Leakage and AC capacitance of off devices of each type, at nominal and at 3 sigma of each parameter."""
     nominals = montecarlo.nominal_values()
     steps = device_step("nominal", [])
     for parameter in montecarlo.PARAMETERS:
@@ -196,6 +225,10 @@ def devices(setup, tmp_path_factory):
 
 def relative_change(devices, label, name):
     return abs(devices[label][name] / devices["nominal"][name] - 1.0)
+
+
+def capacitance(devices, label, name):
+    return abs(devices[label][name]) / (2.0 * math.pi * AC_HZ)
 
 
 def test_devices_restored(devices):
@@ -227,16 +260,29 @@ def test_capacitance_parameter_leaves_leakage(devices, parameter):
         assert change < EQUAL, device
 
 
+def test_capacitance_probe_reads_overlap(devices):
+    print("nominal capacitance at 125 C: " + ", ".join(
+        f"{device.removeprefix('sky130_fd_pr__')} {probe} {capacitance(devices, 'nominal', name) * 1e15:.4f} fF"
+        for device, names in DEVICE_CAPACITANCES.items() for probe, name in names.items()))
+
+    # Check that the probe reads tenths of a femtofarad, the overlap of a 0.42 um wide device
+    for names in DEVICE_CAPACITANCES.values():
+        assert 1e-17 < capacitance(devices, "nominal", names["gate-drain"]) < 1e-15
+
+
 @pytest.mark.parametrize("parameter", [parameter for parameter in montecarlo.PARAMETERS
                                        if not parameter.direct_current], ids=lambda parameter: parameter.name)
-def test_capacitance_parameter_moves_nothing_in_the_bank(devices, parameter):
-    # The cells' devices carry no ad, as, pd or ps, and no live model line reads sw_tox_lv_mc
-    assert parameter.moves == ()
+def test_capacitance_parameter_moves_its_devices(devices, parameter):
+    # The oxide term moves the overlap and the junction terms the gate-edge sidewall, so any probe may move
     for device, names in DEVICE_CAPACITANCES.items():
-        changes = {name: relative_change(devices, parameter.name, name) for name in names}
-        print(f"{parameter.name} +3 sigma: {device} capacitances move by "
-              + ", ".join(f"{name.rsplit('[', 1)[1][:-1]} {change:.1e}" for name, change in changes.items()))
-        assert max(changes.values()) < EQUAL, device
+        changes = {probe: capacitance(devices, parameter.name, name) / capacitance(devices, "nominal", name) - 1.0
+                   for probe, name in names.items()}
+        print(f"{parameter.name} +3 sigma: {device} capacitance "
+              + ", ".join(f"{probe} {change:+.2%}" for probe, change in changes.items()))
+        if device in parameter.moves:
+            assert max(abs(change) for change in changes.values()) > 0.01, device
+        else:
+            assert max(abs(change) for change in changes.values()) < EQUAL, device
 
 
 # Held state against nodesets
@@ -281,29 +327,53 @@ def real_point(setup, nominal_run):
     """Printed values of one point of the nominal run at 125 C, read back from the session's cache."""
     index = 7
     variant, samples, temps = nominal_run["variant"], nominal_run["samples"], nominal_run["temps"]
-    text, current_names, level_names = montecarlo.deck(variant, setup["models"], setup["netlist"].read_text(),
-                                                       samples, montecarlo.nominal_values(), temps)
-    log = ngspice.simulate(text, nominal_run["folder"] / "run", nominal_run["folder"] / "cache")
-    lines = ngspice.sections(log)[f"0 {index} 125"]
+    assert (0, index) not in nominal_run["retried"]
+    runs = [(sample, list(range(len(montecarlo.points()))), False) for sample in samples]
+    found, current_names, level_names = montecarlo.session(
+        variant, setup["models"], setup["netlist"].read_text(), runs, montecarlo.nominal_values(),
+        start_nodesets(setup), nominal_run["folder"] / "run", nominal_run["folder"] / "cache", temps)
+    lines = found[f"0 {index} 125"]
     return montecarlo.points()[index], ngspice.printed_values(lines, current_names + level_names, "point")
 
 
-def moved_point(values, instance, role, rail, factor):
-    """A balanced point in which one rail of the instance carries L and its hold carries factor times L."""
+def given_back(hold, state):
+    return "VPWR" if montecarlo.hold_level(hold, state) else "VGND"
+
+
+def unheld(values, state, instance):
+    """The instance's rail currents with each hold's current given back to its rail."""
+    currents = {name: values[bank.meter(instance, name)] for name in leakage.RAILS}
+    for hold in montecarlo.holds():
+        if hold.instance == instance:
+            currents[given_back(hold, state)] -= values[f"i({hold.source})"]
+    return currents
+
+
+def moved_point(values, state, instance, role, rail, factor):
+    """A balanced point in which one rail of the instance carries L with the holds given back, and the hold
+    carries factor times L."""
     values = dict(values)
-    source = f"i(vhold_{instance}_{role})"
+    hold = next(hold for hold in montecarlo.holds() if (hold.instance, hold.role) == (instance, role))
+    source = f"i({hold.source})"
+    back = given_back(hold, state)
+    other = next(name for name in leakage.RAILS if name not in (rail, back))
     own = [abs(values[bank.meter(instance, name)]) for name in leakage.RAILS] + [abs(values[source])]
-    largest = 100.0 * max(own)
+    largest = 1e6 * max(own)
     sign = 1.0 if rail == "VPWR" else -1.0
 
-    # Move the rail, then the hold against it, and rebalance through VGND
-    rail_step = sign * largest - values[bank.meter(instance, rail)]
+    def move(name, step):
+        values[bank.meter(instance, name)] += step
+        values[f"i(v{name})"] -= step
+
+    # Set the hold and take its change from the rail it is given back to, which keeps that rail's share small
     hold_step = -sign * factor * largest + values[source]
-    values[bank.meter(instance, rail)] += rail_step
-    values[f"i(v{rail})"] -= rail_step
     values[source] -= hold_step
-    values[bank.meter(instance, "VGND")] -= rail_step + hold_step
-    values["i(vVGND)"] += rail_step + hold_step
+    move(back, -hold_step)
+
+    # Move the rail to L and rebalance through a third rail
+    rail_step = sign * largest - unheld(values, state, instance)[rail]
+    move(rail, rail_step)
+    move(other, -rail_step)
     return values, largest
 
 
@@ -319,10 +389,12 @@ def test_real_point_passes(real_point):
 @pytest.mark.parametrize("factor, passes", [(0.9999, True), (1.0001, False)])
 def test_hold_limit(real_point, instance, role, rail, factor, passes):
     state, values = real_point
-    moved, largest = moved_point(values, instance, role, rail, factor)
-    print(f"{instance} {role}: {rail} carries {largest:.3e} A, hold {factor} of it "
+    moved, largest = moved_point(values, state, instance, role, rail, factor)
+    print(f"{instance} {role}: {rail} carries {largest:.3e} A with the holds given back, hold {factor} of it "
           f"{'passes' if passes else 'fails'}")
-    assert max(leakage.RAILS, key=lambda name: abs(moved[bank.meter(instance, name)])) == rail
+    currents = unheld(moved, state, instance)
+    assert currents[rail] == pytest.approx((1.0 if rail == "VPWR" else -1.0) * largest, rel=1e-12)
+    assert max(abs(current) for current in currents.values()) == pytest.approx(largest, rel=1e-5)
     if passes:
         rows = montecarlo.point_rows("point", state, moved, montecarlo.holds(), VDD)
         sources = next(row["sources"] for row in rows if row["instance"] == instance)
@@ -331,6 +403,116 @@ def test_hold_limit(real_point, instance, role, rail, factor, passes):
         with pytest.raises(SimulationError, match=rf"point: hold {role} of {instance} carries .* more than "
                                                   rf"the instance's largest rail current"):
             montecarlo.point_rows("point", state, moved, montecarlo.holds(), VDD)
+
+
+# Hold fighting its latch
+
+FIGHT_PATCH = TESTS / "faults" / "master_hold_fight.patch"
+FIGHT_RUN = """
+import sys
+from pathlib import Path
+
+import jolk
+from jolk import montecarlo
+from jolk.ngspice import SimulationError
+
+copy, models, netlist, prepare, folder = map(Path, sys.argv[1:])
+if Path(jolk.__file__).resolve().parent != copy / "jolk":
+    sys.exit(f"jolk was imported from {jolk.__file__}, not from the patched copy")
+print("one tt sample at 125 C through the patched copy", flush=True)
+try:
+    rows, _ = montecarlo.measure(montecarlo.VARIANTS["tt"], models, netlist, prepare, range(0, 1), folder / "run",
+                              folder / "cache", (125.0,))
+except SimulationError as error:
+    print(f"refused: {error}")
+    sys.exit(3)
+print(f"accepted {len(rows)} rows")
+"""
+
+
+def test_hold_fighting_its_latch_fails(setup, tmp_path):
+    print(f"applying {FIGHT_PATCH.name} to a copy of jolk")
+    copy = (tmp_path / "copy").resolve()
+    shutil.copytree(REPO / "jolk", copy / "jolk", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(REPO / "templates", copy / "templates")
+    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FIGHT_PATCH)], check=True)
+    assert (copy / "jolk" / "states.py").read_text() != (REPO / "jolk" / "states.py").read_text()
+
+    start = time.perf_counter()
+    done = subprocess.run([sys.executable, "-c", FIGHT_RUN, str(copy), str(setup["models"]), str(setup["netlist"]),
+                           str(setup["prepare"]), str(tmp_path / "fight")],
+                          capture_output=True, text=True, cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)})
+    print(done.stdout.strip())
+    if done.stderr:
+        print(done.stderr.strip()[-2000:])
+    print(f"patched run in {time.perf_counter() - start:.1f} s, exit {done.returncode}")
+    assert done.returncode == 3
+    assert re.search(rf"^refused: {bank.NAME} tt sample 0 state \S+ at 125 C: \S+ is \S+ V, "
+                     rf"not within 10% of \S+ V$", done.stdout, re.M)
+
+
+# Errors outside the sections
+
+def test_error_in_log_fails(setup, tmp_path, monkeypatch):
+    print("an alterparam of an unknown name fails the run")
+    unknown = montecarlo.Parameter("sw_no_such_parameter", 1e-3, False, (), False)
+    monkeypatch.setattr(montecarlo, "PARAMETERS", montecarlo.PARAMETERS + (unknown,))
+
+    # Keep the session to one point, because the log is scanned before any section is read
+    first = montecarlo.points()[:1]
+    monkeypatch.setattr(montecarlo, "points", lambda: first)
+    text, _, _ = montecarlo.deck(montecarlo.VARIANTS["tt"], setup["models"], setup["netlist"].read_text(),
+                                 [(0, [0], False)], montecarlo.nominal_values(), start_nodesets(setup), HOT)
+    assert "alterparam sw_no_such_parameter=" in text
+    with pytest.raises(SimulationError) as caught:
+        montecarlo.measure(montecarlo.VARIANTS["tt"], setup["models"], setup["netlist"], setup["prepare"],
+                           range(0, 1), tmp_path / "run", tmp_path / "cache", HOT)
+    print(caught.value)
+    assert str(caught.value) == (f"{bank.NAME} tt in {tmp_path / 'run'}: ngspice reported "
+                                 "'Error: parameter 'sw_no_such_parameter' not found,'")
+
+
+# Refined runs
+
+def alterparam_lines(text):
+    return re.findall(r"^alterparam (\w+)\s*=", text, re.M)
+
+
+@pytest.mark.parametrize("name", ["tt_mismatch", "tt_kitmc"])
+def test_deck_without_die_sets_no_parameter(setup, name):
+    print(f"{name} deck of plain runs has no alterparam line")
+    text, _, _ = montecarlo.deck(montecarlo.VARIANTS[name], setup["models"], setup["netlist"].read_text(),
+                                 [(0, [0, 1], False), (1, [0], False)], montecarlo.nominal_values(),
+                                 start_nodesets(setup), HOT)
+    assert alterparam_lines(text) == []
+    assert text.count("\nreset\n") == 2
+
+
+def test_deck_refined_run(setup):
+    print("a refined run solves twice under the sample's seed and prints the second solution")
+    start = start_nodesets(setup)
+    text, _, _ = montecarlo.deck(montecarlo.VARIANTS["tt"], setup["models"], setup["netlist"].read_text(),
+                                 [(3, [5], True)], montecarlo.nominal_values(), start, HOT)
+    names = [parameter.name for parameter in montecarlo.PARAMETERS]
+    assert alterparam_lines(text) == names + [f"n{index}" for index in range(len(start))]
+    assert text.count("setseed 1003\nreset\n") == 2
+    assert text.index("alterparam n0 =") < text.index('"JOLK-BEGIN 3 5 125"')
+    assert text.count("JOLK-BEGIN") == 1
+
+
+@pytest.mark.parametrize("name", ["tt_mismatch", "tt_kitmc"])
+def test_refined_run_without_die(setup, tmp_path, name):
+    # A refined run sets the nodeset parameters by alterparam, also where no die is drawn
+    print(f"{name}: one point refined at 125 C")
+    table = montecarlo.points()
+    found, current_names, level_names = montecarlo.session(
+        montecarlo.VARIANTS[name], setup["models"], setup["netlist"].read_text(), [(0, [6], True)],
+        montecarlo.nominal_values(), start_nodesets(setup), tmp_path / "run", tmp_path / "cache", HOT)
+    assert list(found) == ["0 6 125"]
+    values = ngspice.printed_values(found["0 6 125"], current_names + level_names, name)
+    rows = montecarlo.point_rows(name, table[6], values, montecarlo.holds(), VDD)
+    print(f"{len(rows)} instance rows")
+    assert len(rows) == len(bank.INSTANCES)
 
 
 # Raw CSV
@@ -406,6 +588,46 @@ def test_garbled_raw_fails(nominal_run, tmp_path, case, problem):
     garble(case, path)
     with pytest.raises(MonteCarloError, match=problem):
         montecarlo.read_raw(path)
+
+
+def raw_line(path, instance, state_test):
+    with path.open(newline="") as handle:
+        for number, fields in enumerate(csv.reader(handle), start=1):
+            if fields[2] == instance and state_test(fields[3]):
+                return number, fields[3]
+    raise AssertionError(instance)
+
+
+@pytest.mark.parametrize("case, instance, state_test, column, value, problem", [
+    ("supply at half", "gate", lambda when: True, "V_VPWR_V", "0.9", r"VPWR is at 0.9 V, not 1.8 V in "),
+    ("slave hold low under Q", "bit4", lambda when: when.endswith("&Q"), "V_hold_slave_V", "0.0",
+     r"hold_slave is at 0.0 V, not 1.8 V in RESET_B&\S+&Q\)"),
+    ("master hold at D while clocked", "bit6", lambda when: "&CLK&!D&Q" in when, "V_hold_master_V", "0.0",
+     r"hold_master is at 0.0 V, not 1.8 V in RESET_B&CLK&!D&Q\)"),
+    ("gate hold low under enable", "gate", lambda when: when == "!CLK&GATE&!GCLK", "V_hold_M0_V", "0.0",
+     r"hold_M0 is at 0.0 V, not 1.8 V in !CLK&GATE&!GCLK\)"),
+    ("ground just past the limit", "bit1", lambda when: True, "V_VGND_V", "2e-09", r"VGND is at 2e-09 V, not 0 V"),
+    ("body just past the limit", "bit1", lambda when: True, "V_VPB_V", repr(1.8 - 2e-9),
+     r"VPB is at 1.799999998 V, not 1.8 V"),
+])
+def test_raw_source_off_level_fails(nominal_run, tmp_path, case, instance, state_test, column, value, problem):
+    path = tmp_path / "tt.csv"
+    montecarlo.write_raw(nominal_run["rows"], path)
+    number, state = raw_line(path, instance, state_test)
+    print(f"raw file with {case} ({instance} in {state}, line {number}) fails")
+    edit_raw(path, number, column, value)
+    with pytest.raises(MonteCarloError, match=rf"tt.csv:{number}: cannot read the row \({problem}"):
+        montecarlo.read_raw(path)
+
+
+@pytest.mark.parametrize("column, value", [("V_VGND_V", "5e-10"), ("V_VPB_V", repr(1.8 - 5e-10))])
+def test_raw_source_within_limit_passes(nominal_run, tmp_path, column, value):
+    path = tmp_path / "tt.csv"
+    montecarlo.write_raw(nominal_run["rows"], path)
+    number, _ = raw_line(path, "bit1", lambda when: True)
+    print(f"{column} at {value} V on line {number} passes")
+    edit_raw(path, number, column, value)
+    assert len(montecarlo.read_raw(path)) == len(nominal_run["rows"])
 
 
 def test_raw_without_hold_columns_fails(nominal_run, tmp_path):

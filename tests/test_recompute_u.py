@@ -63,9 +63,9 @@ def source_levels(instance, levels):
         clock, gate, gated = levels
         latch = gated if clock else gate
         return {"VPWR": 1, "VGND": 0, "VPB": 1, "VNB": 0, "CLK": clock, "GATE": gate, "hold_M0": latch}
-    reset_b, _, data, stored = levels
+    reset_b, clock, data, stored = levels
     return {"VPWR": 1, "VGND": 0, "VPB": 1, "VNB": 0, "D": data, "RESET_B": reset_b,
-            "hold_master": data, "hold_slave": stored}
+            "hold_master": stored if clock else data, "hold_slave": stored}
 
 
 def raw_rows(holds=True):
@@ -144,8 +144,8 @@ def write(path, lines):
     return path
 
 
-def run(raw, statistics):
-    done = subprocess.run([sys.executable, str(SCRIPT), str(raw), str(statistics)],
+def run(raw, statistics, limit=True):
+    done = subprocess.run([sys.executable, str(SCRIPT), *(["--limit"] if limit else []), str(raw), str(statistics)],
                           capture_output=True, text=True, cwd=REPO)
     print(f"exit {done.returncode}")
     if done.stderr:
@@ -207,6 +207,18 @@ def test_limit(tmp_path, files, offset, code):
     done = run(raw, write(tmp_path / "off.csv", statistics_lines(table)))
     assert done.returncode == code
     assert figure(done) == pytest.approx(abs(offset) / 1e-9, abs=2e-4)
+
+
+def test_past_limit_without_flag_prints_and_exits_zero(tmp_path, files):
+    rows, raw, _ = files
+    table = expected_statistics(rows)
+    samples, mean, sd, u = table[(HAND, 125)]
+    table[(HAND, 125)] = (samples, mean, sd, u * (1 + 2e-9))
+    print("U 2e-9 off without --limit: the figure is printed for signoff, the exit is 0")
+    done = run(raw, write(tmp_path / "off.csv", statistics_lines(table)), limit=False)
+    assert done.returncode == 0
+    assert figure(done) == pytest.approx(2.0, abs=2e-4)
+    assert "times the limit" in done.stderr
 
 
 # Worst row wins in either order
@@ -342,6 +354,78 @@ def test_refused_raw(tmp_path, files, edit):
         assert f"{raw}: no row for bit7 in RESET_B&!CLK&D&Q at 125 C in sample 1" in done.stderr
     else:
         assert f"{raw}:{number}:" in done.stderr
+
+
+# Sources away from their levels
+
+def supply_half(lines):
+    set_field(lines, 10, "V_VPWR_V", "0.9")
+    return lines, 10, "V_VPWR_V is 0.9 V, but 1.8 V on the first row"
+
+
+def first_supply_half(lines):
+    set_field(lines, 1, "V_VPWR_V", "0.9")
+    return lines, 1, "V_VPB_V is 1.8 V, not 0.9 V in gate"
+
+
+def slave_low_under_q(lines):
+    number = line_of(lines, "bit3", "RESET_B&!CLK&D&Q", 25, 0)
+    set_field(lines, number, "V_hold_slave_V", "0.0")
+    return lines, number, "V_hold_slave_V is 0.0 V, not 1.8 V in bit3 RESET_B&!CLK&D&Q"
+
+
+def master_at_data_while_clocked(lines):
+    # With CLK high the master holds Q, not D
+    number = line_of(lines, "bit5", "RESET_B&CLK&!D&Q", 125, 2)
+    set_field(lines, number, "V_hold_master_V", "0.0")
+    return lines, number, "V_hold_master_V is 0.0 V, not 1.8 V in bit5 RESET_B&CLK&!D&Q"
+
+
+def gate_hold_low_under_enable(lines):
+    number = line_of(lines, "gate", "!CLK&GATE&!GCLK", 25, 1)
+    set_field(lines, number, "V_hold_M0_V", "0.0")
+    return lines, number, "V_hold_M0_V is 0.0 V, not 1.8 V in gate !CLK&GATE&!GCLK"
+
+
+def clock_high_in_low_state(lines):
+    number = line_of(lines, "gate", "!CLK&!GATE&!GCLK", 125, 0)
+    set_field(lines, number, "V_CLK_V", "1.8")
+    return lines, number, "V_CLK_V is 1.8 V, not 0 V in gate !CLK&!GATE&!GCLK"
+
+
+def ground_just_past(lines):
+    set_field(lines, 12, "V_VGND_V", "2e-09")
+    return lines, 12, "V_VGND_V is 2e-09 V, not 0 V"
+
+
+def body_just_past(lines):
+    set_field(lines, 14, "V_VPB_V", repr(1.8 + 2e-9))
+    return lines, 14, "V_VPB_V is 1.800000002 V, not 1.8 V"
+
+
+@pytest.mark.parametrize("edit", [supply_half, first_supply_half, slave_low_under_q, master_at_data_while_clocked,
+                                  gate_hold_low_under_enable, clock_high_in_low_state, ground_just_past,
+                                  body_just_past])
+def test_refused_voltage(tmp_path, files, edit):
+    rows, _, statistics = files
+    lines, number, problem = edit(raw_lines(rows))
+    raw = write(tmp_path / "bad.csv", lines)
+    print(f"raw file with {edit.__name__.replace('_', ' ')}")
+    done = run(raw, statistics)
+    assert done.returncode == 2
+    assert "excess" not in done.stdout
+    assert f"{raw}:{number + 1}: {problem}" in done.stderr
+
+
+@pytest.mark.parametrize("column, value", [("V_VGND_V", "5e-10"), ("V_VPB_V", repr(1.8 - 5e-10))])
+def test_voltage_within_limit(tmp_path, files, column, value):
+    rows, _, statistics = files
+    lines = raw_lines(rows)
+    set_field(lines, 12, column, value)
+    print(f"{column} at {value} V on one row passes")
+    done = run(write(tmp_path / "near.csv", lines), statistics)
+    assert done.returncode == 0
+    assert figure(done) <= 1.0
 
 
 def test_raw_without_holds(tmp_path, files):

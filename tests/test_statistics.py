@@ -81,6 +81,18 @@ def test_bootstrap_intervals():
     assert other.mean_interval != summary.mean_interval
 
 
+
+def test_mean_interval_is_ninety_five_percent():
+    # A 50% interval would be about 2.9 times narrower (1.96 / 0.674), and a 90% one 1.19 times
+    values = numpy.random.default_rng(7).normal(100.0, 10.0, 400) * PICO
+    summary = summarise(values)
+    low, high = summary.mean_interval
+    expected = 2.0 * 1.96 * summary.sd / math.sqrt(values.size)
+    print(f"mean interval {(high - low) / PICO:.4f} pW wide, normal theory {expected / PICO:.4f} pW")
+    assert (high - low) / expected == pytest.approx(1.0, abs=0.10)
+    assert low < summary.mean < high
+    assert (summary.mean - low) / (high - summary.mean) == pytest.approx(1.0, abs=0.25)
+
 # One crossing between the medians
 
 def test_one_crossing_between_medians():

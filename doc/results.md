@@ -207,6 +207,30 @@ For states with mixed data no `when` group matches, and OpenSTA reported `cell_l
 
 `signoff` re-simulated the macro's leakage in three states at each corner and every pin capacitance, within its factor of 1.35 (143 of 143 arcs items for the seven cells), and its logic on a sample of input vectors (39 of 39). Two of the states it ran landed on the twin with the other gate latch, because the pins cannot set the latch: `CLK&EN&RESET_B&D0..D7&!Q0..!Q7` read 217.9 pW at -40 C against 240.1 pW written, and the loop's `CLK&EN&!M0&RESET_B&D&!Q` is 218.018 pW; `CLK&!EN&!RESET_B&D0..D7&!Q0..!Q7` read 3999 pW at 125 C against 3970 pW written, and the loop's `CLK&!EN&M0&!RESET_B&D&!Q` is 3999.275 pW. The pin capacitances it measured on the bank at -40 C were CLK 2.441 to 2.561 fF (written 2.56), EN 1.125 to 1.241 fF (1.24), RESET_B 14.64 to 15.17 fF (14.81) and each D 1.067 to 1.068 fF (1.068).
 
+## Monte Carlo at tt
+
+The figures of this section come from `make` in the working tree of commit RUNCOMMIT on 2026-12-20 (8 cores, shared with other jobs), with the release's four draws at 100 samples each (`MC_VARIANTS` and `MC_STATISTICS` set to all four and `MC_KIT_SAMPLES=100`, as `make release` sets them). The tt draw and the one-sample run of the kit's `mc` section are what CI builds.
+
+| draw | samples | U at 25 C (least, median, largest over the 36 states) | U at 125 C | bits of one sample apart, 25 C | 125 C | points refined |
+|---|---|---|---|---|---|---|
+| die-level draw and mismatch (`tt`, the reported answer) | 100 | 0.056, 0.068, 0.075 | 0.375, 0.675, 0.730 | 5.31% | 49.16% | 3 |
+| die-level draw alone (`tt_die`) | 100 | 0.050, 0.065, 0.070 | 0.385, 0.713, 0.779 | 0.01% | 0.00% | 0 |
+| mismatch alone (`tt_mismatch`) | 100 | 0.005, 0.013, 0.020 | 0.050, 0.070, 0.083 | 5.70% | 47.72% | 4 |
+| the kit's `mc` section as it stands (`tt_kitmc`) | 100 | 0.008, 0.009, 0.010 | 0.017, 0.050, 0.055 | 7.05% | 27.81% | 0 |
+
+The die-level draw sets U. Mismatch moves single bits by half their leakage at 125 C, but the eight bits average it, and the kit's `mc` section, which draws every parameter again for every device, gives a U 7 to 14 times smaller than the die-level draw. At 25 C the bank's leakage is mostly the nwell current of the off hvt PMOS, which the threshold draws move little, so U is about 0.07. At 125 C subthreshold current dominates and U is about 0.7, with 95% intervals about 0.3 wide at 100 samples.
+
+The two states with the lowest mean share their bit states at both temperatures and differ only in EN, so their crossing shows the gate alone. Against the best state with other bit levels, `CLK&EN&M0&RESET_B&!D&Q` is lower than `!CLK&!EN&!M0&RESET_B&!D&Q` in 99 of 100 dies at 25 C, and `!CLK&!EN&!M0&RESET_B&D&Q` is lower than `CLK&EN&M0&RESET_B&D&Q` in 66 of 100 at 125 C, with two density crossings. The best state at 25 C is still the lowest in its 90th-percentile die (sample 77). The best state at 125 C is not: in its 90th-percentile die (sample 25) the states with RESET_B low are lower.
+
+Each worker ran 25 samples in one session. In CI's draw one session took 97 to 101 s on a machine shared with three other sessions, about 4 s of CPU a sample with 24 operating points, and the kit's `mc` section 137 s, because its `reset` draws every parameter of every device again. Seven of the 400 samples had one point refined (solved once with stepping, then by Newton alone from that solution). Every hold stayed within 0.94 of its instance's largest rail current as measured.
+
+| check | result |
+|---|---|
+| U recomputed by `scripts/recompute_u.py` (row `recompute_u`) | equal to the report for all four draws (`excess = 0.0000`, the figure rounded up at the fourth decimal) |
+| second simulation (row `mc_direct`) | samples 17 and 62 in `CLK&!EN&M0&RESET_B&D&Q` and `!CLK&!EN&!M0&RESET_B&!D&Q`: within 0.009% at 125 C and 0.076 to 0.137% at 25 C (worst 0.069 of the bound). The loop is higher in all four at 25 C, by 0.16 to 0.23 pW, which this work did not explain |
+| second simulation with the next seed (run by hand) | 7.9% apart at 125 C, so the agreement above needs the sample's own mismatch |
+| planted SD fault (`sd_population`) | see the fault table |
+
 ## Leakage of every state
 
 ### sky130_fd_sc_hd__dfrtp_4 at tt
