@@ -471,10 +471,10 @@ These were found while the tt Monte Carlo was built. Each was shown by a run or 
      - high
      - ``scripts/mc_direct.py`` runs ngspice without ``signoff``'s start-up file, as the loop does, and the loop's sessions point ngspice's user start-up at their run folder, so that a ``.spiceinit`` in HOME cannot change the draws.
      - row ``mc_direct`` in ``.ci/run``
-   * - A hold limit on the rail currents as measured fails a sound point: in tt_mismatch sample 88 at 125 C, bit 5 in ``!CLK&EN&M0&RESET_B&!D&Q``, the master hold at 0 V carried 192.7 pA against 184.9 pA of the largest rail, because the hold takes over the current of the inverter's pull-down, which leaves VGND with less than the hold.
+   * - The hold limit of the plan fails a sound point: in tt_mismatch sample 88 at 125 C, bit 5 in ``!CLK&EN&M0&RESET_B&!D&Q``, the master hold at 0 V carried 192.7 pA against 184.9 pA of the instance's largest rail current, because the hold takes over the current of the inverter's pull-down, which leaves VGND with less than the hold. A direct run of tt sample 88's bit 5 in the same state agreed with the loop within 0.004%.
      - medium
-     - Each hold's current is given back to the rail that it relieves (VPWR for a hold at VDD, VGND for one at 0 V) before the largest rail current is taken. Its power is booked as before. A hold that fights its latch is caught by the level of the latch's other node, which this limit never caught.
-     - ``tests/test_montecarlo.py`` (a hold just past and just inside the limit)
+     - Open. Giving each hold's current back to its rail was tried and withdrawn, because it made the limit unable to fail a fight (see the next review). The plan's rule stands, so the release's mismatch-alone draw stops at this sample, which ``signoff/pending`` lists. In CI's draw the largest hold is 0.939 of its rail.
+     - pending row ``plan:montecarlo:hold_limit``
    * - ``alterparam`` cannot set the kit's ``sw_polycd`` and ``sw_activecd`` ("parameter not found"), whose lines end in an ``AGAUSS`` term.
      - high
      - The generated model library copies ``parameters_fet_tt.spice`` with those lines plain. A later ``.param`` also overrides them there, which the second simulation uses.
@@ -535,6 +535,26 @@ The first commit of the Monte Carlo (d81b40a) was reviewed by a reviewer who had
      - ``tests/test_montecarlo.py`` (the capacitance test with an AC probe)
 
 The reviewer found these sound: a ``.param`` written after the library gives the same devices as ``alterparam`` with ``reset``; the draw reaches the pass gate (``sw_polycd`` at -3 nm moved it by +83%); the seven drawn parameters are every statistical ``sw_`` term that the bank's device subcircuits read; the 12 points cover every bit state and gate state; direct runs of three more samples and states agreed with the loop within 0.072%; a missing die draw moves sample 17 by -44% at 125 C, which the second simulation would see; ``scripts/recompute_u.py`` equals the package on the 100 samples and sees U moved by 2e-9.
+
+Review of the refinement and the hold limit
+-------------------------------------------
+
+The refinement of stepped points and a hold limit that gave each hold's current back to its rail were reviewed by a reviewer who had no part in them and got the specification, the plan and the code. Its cases were run with ngspice 45 on this machine, in copies of the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - With each hold's current given back to its rail, the limit cannot fail a fight: a master hold rule planted wrong only with CLK and RESET_B high made the master and slave holds fight through the open pass gate, 206.3 uA each against rails of 0.17 nA, and tt sample 0 was accepted at 371 uW a bit, because the given-back rail equals the hold. The other node of the master follows the held node through the closed master loop, so the level checks pass too.
+     - high
+     - The limit on the measured rails is restored, which fails this fight (hold 3.6e4 times the largest rail).
+     - ``tests/test_montecarlo.py`` (``master_clocked_fight.patch`` applied to a copy fails the hold limit; ``master_hold_fight.patch`` fails the other node's level)
+
+The reviewer found these sound: every refined point was read from an op with no stepping note; refined points match the stepped ops of the first session within 6e-5 of every current and 1e-12 V; the refined 125 C ops match the first session's unstepped ones within 3.4e-5, and a refined point's gate currents match an unrefined point of the same gate state and sample within 4e-5, so the second ``reset`` draws the same die and mismatch; direct runs of two refined points agreed with the loop within 0.096%; a hold takes its current from VGND (at 0 V) or VPWR (at VDD), never from VNB; a wrong gate latch hold is caught by its other node or by GCLK.
 
 Review of CI and release
 ------------------------

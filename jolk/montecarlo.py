@@ -455,20 +455,13 @@ def point_rows(label: str, state: bank.BankState, values: dict, held: list[Hold]
             data = f"D{instance.removeprefix('bit')}"
             sources["D"] = (delivered[data], vdd * levels[data])
             sources["RESET_B"] = (values[reset_meter(instance)], vdd * levels["RESET_B"])
-        # Give each hold's current back to the rail whose transistors it relieves, VPWR for a hold at VDD and VGND
-        # for one at 0 V, before taking the largest rail current, because a hold that takes over a pull-down's
-        # current leaves VGND with less than the hold itself (tt_mismatch sample 88 at 125 C)
+        largest = max(abs(sources[rail][0]) for rail in RAILS)
         own = [hold for hold in held if hold.instance == instance]
-        unheld = {rail: sources[rail][0] for rail in RAILS}
-        for hold in own:
-            unheld["VPWR" if hold_level(hold, state) else "VGND"] += delivered[hold.source]
-        largest = max(abs(current) for current in unheld.values())
         for hold in own:
             current = delivered[hold.source]
             if abs(current) > largest:
                 raise SimulationError(f"{label}: hold {hold.role} of {instance} carries {current:.3e} A, more than "
-                                      f"the instance's largest rail current {largest:.3e} A with its holds given "
-                                      f"back to the rails")
+                                      f"the instance's largest rail current {largest:.3e} A")
             sources[f"hold_{hold.role}"] = (current, vdd * hold_level(hold, state))
         rows.append({"instance": instance, "state": instance_state(instance, state), "sources": sources})
 

@@ -5,9 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-from direct import OPTIONS, DirectError, excess, ngspice, printed, subcircuit
-from playback import (BIT_CELL, BITS, GATE_CELL, STEP_NS, STOP_NS, State, bank_nodes, check_macro, check_outputs,
-                      check_waves, direct_power, instances, sources, waves)
+from direct import OPTIONS, DirectError, excess, ngspice, printed
+from playback import (BITS, STEP_NS, STOP_NS, State, check_outputs, check_waves, direct_power, instances, kit_bank,
+                      sources, waves)
 
 from jolk import bank, kit, montecarlo
 
@@ -115,16 +115,7 @@ def main() -> None:
         table.append(State(label.replace("&", "_").replace("!", "n"), level.clock, level.enable, level.latch,
                            level.reset_b, (level.data,) * BITS, (level.stored,) * BITS))
 
-    # Bank from the kit's cells, checked against the judged macro
-    try:
-        cells = kit.cell_spice()
-    except kit.KitError as error:
-        fail(str(error))
-    ports, nodes = {}, {}
-    for cell in (GATE_CELL, BIT_CELL):
-        ports[cell], nodes[cell] = subcircuit(cells, cell)
-    check_macro(netlist, ports)
-    probes = bank_nodes(nodes)
+    cells, ports, probes = kit_bank(netlist)
 
     # Run each sample and state in its own session pair
     print(f"mc_direct: samples {', '.join(map(str, SAMPLES))} of {bank.NAME} at {corner}, {temp:g} C", flush=True)

@@ -235,6 +235,20 @@ def check_macro(path: Path, ports: dict[str, list[str]]) -> None:
         fail(f"{bank.NAME} in {path} is wired {found}, not {wanted}")
 
 
+def kit_bank(netlist: Path) -> tuple[Path, dict, list[str]]:
+    """The kit's cell file, the gate's and the bit's ports, and the bank's free nodes, after checking that the
+    judged macro is wired as the bank built from the kit's cells."""
+    try:
+        cells = kit.cell_spice()
+    except kit.KitError as error:
+        fail(str(error))
+    ports, nodes = {}, {}
+    for cell in (GATE_CELL, BIT_CELL):
+        ports[cell], nodes[cell] = subcircuit(cells, cell)
+    check_macro(netlist, ports)
+    return cells, ports, bank_nodes(nodes)
+
+
 # Sessions
 
 def decks(state: State, header: str, cells: Path, ports: dict, nodes: list[str], vdd: float,
@@ -329,16 +343,7 @@ def main() -> None:
     rows = instance_rows(process)
     predictions = {state.name: predicted(rows, state, temp) for state in table}
 
-    # Build the bank from the kit's cells and check it against the judged macro
-    try:
-        cells = kit.cell_spice()
-    except kit.KitError as error:
-        fail(str(error))
-    ports, nodes = {}, {}
-    for cell in (GATE_CELL, BIT_CELL):
-        ports[cell], nodes[cell] = subcircuit(cells, cell)
-    check_macro(netlist, ports)
-    probes = bank_nodes(nodes)
+    cells, ports, probes = kit_bank(netlist)
 
     # Run every state in its own session pair
     print(f"playback: {len(table)} states of {bank.NAME} at {corner}, {temp:g} C", flush=True)

@@ -336,27 +336,13 @@ def real_point(setup, nominal_run):
     return montecarlo.points()[index], ngspice.printed_values(lines, current_names + level_names, "point")
 
 
-def given_back(hold, state):
-    return "VPWR" if montecarlo.hold_level(hold, state) else "VGND"
-
-
-def unheld(values, state, instance):
-    """The instance's rail currents with each hold's current given back to its rail."""
-    currents = {name: values[bank.meter(instance, name)] for name in leakage.RAILS}
-    for hold in montecarlo.holds():
-        if hold.instance == instance:
-            currents[given_back(hold, state)] -= values[f"i({hold.source})"]
-    return currents
-
-
 def moved_point(values, state, instance, role, rail, factor):
-    """A balanced point in which one rail of the instance carries L with the holds given back, and the hold
-    carries factor times L."""
+    """A balanced point in which one rail of the instance carries L, far above the others, and the hold carries
+    factor times L the other way."""
     values = dict(values)
     hold = next(hold for hold in montecarlo.holds() if (hold.instance, hold.role) == (instance, role))
     source = f"i({hold.source})"
-    back = given_back(hold, state)
-    other = next(name for name in leakage.RAILS if name not in (rail, back))
+    other = next(name for name in leakage.RAILS if name != rail)
     own = [abs(values[bank.meter(instance, name)]) for name in leakage.RAILS] + [abs(values[source])]
     largest = 1e6 * max(own)
     sign = 1.0 if rail == "VPWR" else -1.0
@@ -365,15 +351,12 @@ def moved_point(values, state, instance, role, rail, factor):
         values[bank.meter(instance, name)] += step
         values[f"i(v{name})"] -= step
 
-    # Set the hold and take its change from the rail it is given back to, which keeps that rail's share small
+    # Set the rail to L and the hold to factor times L, and rebalance through another rail
+    rail_step = sign * largest - values[bank.meter(instance, rail)]
     hold_step = -sign * factor * largest + values[source]
-    values[source] -= hold_step
-    move(back, -hold_step)
-
-    # Move the rail to L and rebalance through a third rail
-    rail_step = sign * largest - unheld(values, state, instance)[rail]
     move(rail, rail_step)
-    move(other, -rail_step)
+    values[source] -= hold_step
+    move(other, -(rail_step + hold_step))
     return values, largest
 
 
@@ -390,11 +373,10 @@ def test_real_point_passes(real_point):
 def test_hold_limit(real_point, instance, role, rail, factor, passes):
     state, values = real_point
     moved, largest = moved_point(values, state, instance, role, rail, factor)
-    print(f"{instance} {role}: {rail} carries {largest:.3e} A with the holds given back, hold {factor} of it "
-          f"{'passes' if passes else 'fails'}")
-    currents = unheld(moved, state, instance)
+    print(f"{instance} {role}: {rail} carries {largest:.3e} A, hold {factor} of it {'passes' if passes else 'fails'}")
+    currents = {name: moved[bank.meter(instance, name)] for name in leakage.RAILS}
     assert currents[rail] == pytest.approx((1.0 if rail == "VPWR" else -1.0) * largest, rel=1e-12)
-    assert max(abs(current) for current in currents.values()) == pytest.approx(largest, rel=1e-5)
+    assert max(abs(current) for current in currents.values()) == pytest.approx(largest, rel=1e-12)
     if passes:
         rows = montecarlo.point_rows("point", state, moved, montecarlo.holds(), VDD)
         sources = next(row["sources"] for row in rows if row["instance"] == instance)
@@ -407,7 +389,13 @@ def test_hold_limit(real_point, instance, role, rail, factor, passes):
 
 # Hold fighting its latch
 
-FIGHT_PATCH = TESTS / "faults" / "master_hold_fight.patch"
+# A fight through the master's own inverter moves the latch's other node; one between the master and slave
+# holds through the open pass gate leaves every level right and is seen by the hold limit only
+FIGHTS = [
+    ("master_hold_fight.patch", r"\S+ is \S+ V, not within 10% of \S+ V"),
+    ("master_clocked_fight.patch", r"hold master of bit\d carries \S+ A, more than the instance's largest rail "
+                                   r"current \S+ A"),
+]
 FIGHT_RUN = """
 import sys
 from pathlib import Path
@@ -430,12 +418,14 @@ print(f"accepted {len(rows)} rows")
 """
 
 
-def test_hold_fighting_its_latch_fails(setup, tmp_path):
-    print(f"applying {FIGHT_PATCH.name} to a copy of jolk")
+@pytest.mark.parametrize("patch_name, refusal", FIGHTS, ids=[name for name, _ in FIGHTS])
+def test_hold_fighting_its_latch_fails(setup, tmp_path, patch_name, refusal):
+    patch_path = TESTS / "faults" / patch_name
+    print(f"applying {patch_path.name} to a copy of jolk")
     copy = (tmp_path / "copy").resolve()
     shutil.copytree(REPO / "jolk", copy / "jolk", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(REPO / "templates", copy / "templates")
-    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FIGHT_PATCH)], check=True)
+    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch_path)], check=True)
     assert (copy / "jolk" / "states.py").read_text() != (REPO / "jolk" / "states.py").read_text()
 
     start = time.perf_counter()
@@ -447,8 +437,7 @@ def test_hold_fighting_its_latch_fails(setup, tmp_path):
         print(done.stderr.strip()[-2000:])
     print(f"patched run in {time.perf_counter() - start:.1f} s, exit {done.returncode}")
     assert done.returncode == 3
-    assert re.search(rf"^refused: {bank.NAME} tt sample 0 state \S+ at 125 C: \S+ is \S+ V, "
-                     rf"not within 10% of \S+ V$", done.stdout, re.M)
+    assert re.search(rf"^refused: {bank.NAME} tt sample 0 state \S+ at 125 C: {refusal}$", done.stdout, re.M)
 
 
 # Errors outside the sections

@@ -126,7 +126,7 @@ A sleep that keeps the register contents fixes Q, and you choose CLK, EN and eve
 
 The sigmas are those of the kit's commented statistics block. `make` writes the model library that the draws need into `build/mc/models/`. It is a copy of the kit's `tt_mm`, `tt` and `mc` sections in which the drawn lines of `parameters_fet_tt.spice` are plain, because `alterparam` cannot set a line that ends in an `AGAUSS` term. The kit's tt model of `sky130_fd_pr__special_nfet_01v8`, the pass gate of every flop and latch here, has no process parameter at all, so its copy takes the nfet_01v8 threshold draw with nfet_01v8's own scaling by length and width, and the two critical dimensions in `wint` and `lint`.
 
-One ngspice session runs 25 samples. Each sample has one `reset`, then 12 operating points at each temperature, each a uniform bank state. The stored values are set by hold sources on the storage nodes (the gate latch and each bit's master and slave), which `alter` moves between points, because nodesets act only at a `reset`. Every operating point starts from the nodesets of the first point on the nodes that no hold sets, because a start from 0 V fell into gmin stepping for a few dies. A point that still needs gmin or source stepping from there is refined in a second session: it is solved once with stepping, and that solution becomes the nodesets of a second solve under a `reset` with the sample's seed, which draws the same mismatch. Only the second solve is read, and it must converge by Newton alone. A hold carries the current that the latch's own transistors would otherwise carry, so its power (voltage times current) is booked with the rails. A point fails under the acceptance conditions of the leakage loop, when a hold carries more than its instance's largest rail current (each hold's current given back to the rail that it relieves, VPWR for a hold at VDD and VGND for one at 0 V), and when the other node of a held latch is not within 10% of the opposite rail, which shows a hold that fights its latch. Any error in the log fails the whole session. Each instance has its own rail ammeters, and every bit its own RESET_B ammeter, so the 12 points give every gate state and every bit state, and each of the 36 bank states is composed from the gate's and each bit's own measurement in that sample.
+One ngspice session runs 25 samples. Each sample has one `reset`, then 12 operating points at each temperature, each a uniform bank state. The stored values are set by hold sources on the storage nodes (the gate latch and each bit's master and slave), which `alter` moves between points, because nodesets act only at a `reset`. Every operating point starts from the nodesets of the first point on the nodes that no hold sets, because a start from 0 V fell into gmin stepping for a few dies. A point that still needs gmin or source stepping from there is refined in a second session: it is solved once with stepping, and that solution becomes the nodesets of a second solve under a `reset` with the sample's seed, which draws the same mismatch. Only the second solve is read, and it must converge by Newton alone. A hold carries the current that the latch's own transistors would otherwise carry, so its power (voltage times current) is booked with the rails. A point fails under the acceptance conditions of the leakage loop, when a hold carries more than its instance's largest rail current, and when the other node of a held latch is not within 10% of the opposite rail. A hold that fights its latch through the latch's own inverter moves that other node, and one that fights another hold through an open pass gate carries far more than any rail. Any error in the log fails the whole session. Each instance has its own rail ammeters, and every bit its own RESET_B ammeter, so the 12 points give every gate state and every bit state, and each of the 36 bank states is composed from the gate's and each bit's own measurement in that sample.
 
 | file | contents |
 |---|---|

@@ -209,7 +209,7 @@ For states with mixed data no `when` group matches, and OpenSTA reported `cell_l
 
 ## Monte Carlo at tt
 
-The figures of this section come from `make` in the working tree of commit ec2601c on 2026-12-20 (8 cores, shared with other jobs), with the release's four draws at 100 samples each (`MC_VARIANTS` and `MC_STATISTICS` set to all four and `MC_KIT_SAMPLES=100`, as `make release` sets them). The tt draw and the one-sample run of the kit's `mc` section are what CI builds.
+The figures of this section come from `make` in the working tree of commit ec2601c on 2026-12-20 (8 cores, shared with other jobs), with the release's four draws at 100 samples each (`MC_VARIANTS` and `MC_STATISTICS` set to all four and `MC_KIT_SAMPLES=100`, as `make release` sets them). The tt draw and the one-sample run of the kit's `mc` section are what CI builds. That run took each hold's current back to its rail before the hold limit, a rule since withdrawn. Under the plan's limit, which the project now applies, the same samples pass in the tt, tt_die and tt_kitmc draws (largest hold 0.94, 0.53 and 0.56 of its instance's largest rail current), and the tt_mismatch draw stops at sample 88 (1.042), which `signoff/pending` lists as `plan:montecarlo:hold_limit`. The tt_mismatch figures below are from the earlier rule.
 
 | draw | samples | U at 25 C (least, median, largest over the 36 states) | U at 125 C | bits of one sample apart, 25 C | 125 C | points refined |
 |---|---|---|---|---|---|---|
