@@ -125,7 +125,7 @@ The change to one preparation copy and one ``reset`` per state was reviewed by a
      - Covered by
    * - A ``reset`` per state makes the Monte Carlo far too slow: 100 samples of 36 bank states is 3600 resets, about 180 CPU minutes at tt against 32 in the budget. The bank under ``mc`` took 1.48 s per state with a reset.
      - high
-     - One ``reset`` per sample, and voltage sources on the stored nodes, moved by ``alter``, whose power is booked with the rails. 100 samples of 24 operating points took 392 s of CPU in four sessions.
+     - One ``reset`` per sample, and voltage sources on the stored nodes, moved by ``alter``, whose power is booked with the rails. A sample of 24 operating points costs about 4.2 s of CPU.
      - ``tests/test_montecarlo.py`` (held bits against the nodeset runs of dfrtp_4 within 4.7e-6 at 125 C; a hold just past the largest rail current fails)
    * - One preparation copy per state does not scale to the bank: 36 copies of 294 devices took 2558 s and 9.0 GB for one corner, growing with the square of the copy count.
      - high
@@ -594,7 +594,7 @@ The 2-core CI of commit c8753d3 took 48.8 of its 60 minutes with the three tt co
      - The tt Monte Carlo costs about 27 CPU minutes, which with three tt corners in CI put the 2-core run near 57 minutes.
      - medium
      - CI signs off two tt corners, not three, and tt_n40C_1v80 is in ``signoff/jolk_corners.toml``. The bank session under one ``reset`` with holds stays the first lever past 55 minutes.
-     - ``.ci/run`` on 2 cores in ``doc/results.md``, with the Monte Carlo (100 samples cost 392 s of CPU, 6.5 minutes, not 27, because each operating point's plot is freed)
+     - ``.ci/run`` on 2 cores in ``doc/results.md`` with the Monte Carlo: 1369 s for commit 35de89f. 100 samples cost about 7 CPU minutes (4.2 s a sample), not 27, because each operating point's plot is freed
    * - 25
      - The kit's ``mc`` section includes no ``corners/*.spice`` file, so dfrtp_4 stops with "unknown subckt" for ``sky130_fd_pr__special_nfet_01v8``, and a release would be the first run to find it.
      - medium

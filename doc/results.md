@@ -21,9 +21,13 @@ The figures of the two first cells on this page come from one run of `.ci/run` o
 | whole `.ci/run`, six cells and the macro, ten faults, limited to 2 cores with `taskset -c 0,1` | 2930 s | a clean clone of commit c8753d3 on 2026-12-20: `make test` 1061 tests in 246 s, `make -j2` 567 s, `signoff run` 2073 s of which 1228 s for the ten faults, 842 s for logic, 778 s for arcs and 604 s for the seven spec rows |
 | whole `.ci/run`, CI corners tt_025C_1v80 and tt_125C_1v80, ten faults, limited to 2 cores with `taskset -c 0,1` | 809 s | a clean clone of commit 88d3ae4 on 2026-12-20 with an empty HOME, other cores idle but for light work: the virtual environment 21 s; `make test` (1077 tests, 174 s) beside `make -j2 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 344 s together, with the bank session 105 s; `signoff run` 444 s, in which logic took 179 s, arcs 194 s, the eight spec rows 226 s and the ten faults 216 s side by side |
 | whole `.ci/run`, CI corners tt_025C_1v80 and tt_125C_1v80, ten faults, 8 cores | 444 s | a clean clone of commit 783c277 beside the project (so that the lock is compared) on 2026-12-20 with an empty HOME: the virtual environment 25 s; `make test` (1077 tests, 141 s) beside `make -j8 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 142 s together; `signoff run` 277 s, in which logic took 110 s, arcs 46 s, the eight spec rows 59 s and the ten faults 166 s side by side. Commit 783c277 differs from 88d3ae4 in documents, the wording of pending rows and one refactored function of the cache key |
+| whole `.ci/run`, with the tt Monte Carlo (100 samples and one of the kit's `mc` section), eleven faults, limited to 2 cores with `taskset -c 0,1` | 1369 s | a clean clone of commit 35de89f on 2026-12-20 with an empty HOME, run beside the run below on cores 2 to 7: the virtual environment 31 s; `make test` (1290 tests and 2 listed misses, 419 s) beside `make -j2 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 772 s together, with the bank session 172 s and the four Monte Carlo sessions 105 to 180 s each; `signoff run` 566 s, in which logic took 171 s, arcs 249 s, the ten spec rows 290 s and the eleven faults 275 s side by side |
+| whole `.ci/run`, with the tt Monte Carlo, eleven faults, limited to cores 2 to 7 with `taskset` | 677 s | a clean clone of commit 35de89f on 2026-12-20 with an empty HOME, beside the 2-core run above: the virtual environment 33 s; `make test` (1290 tests, 280 s) beside `make -j6`, 292 s together, with the four Monte Carlo sessions 140 to 163 s each; `signoff run` 352 s, in which logic took 122 s, arcs 110 s, the ten spec rows 115 s and the eleven faults 229 s side by side |
 | whole `.ci/run`, six cells, eight faults, serial `make` | 1562 s | a clean clone of commit dc1a089 on 2026-12-20, 8 cores shared with a review build running `make` at the same time: `make test` 699 tests in 188 s, `make` (serial) 712 s, `signoff run` 606 s of which 105 s for the six replay rows and 499 s for the eight faults side by side |
 
 The 2-core run of commit c8753d3 ended 11 minutes inside the 60 minutes that CI may take.
+
+The 2-core run of commit 35de89f, the first with the Monte Carlo, ended 37 minutes inside the 60 minutes. A sample of the bank costs about 4.2 s of CPU (24 operating points) and a session 2.3 s to load, measured alone on one core with 1 and 6 samples of the tt draw, so the 100 samples of CI cost about 7 CPU minutes, not the 28 that the plan allowed. The kit's `mc` section costs about 5.5 s a sample, because its `reset` draws every parameter of every device again. The plan's first lever, holds under one `reset` in the bank's own session, was not needed.
 
 The 2-core run of commit 88d3ae4 ended 46.5 minutes inside the 60 minutes, and 16.5 minutes inside the 30 that the split of the sign-off aimed at. CI now signs off tt_025C_1v80 and tt_125C_1v80 and writes Liberty only there, and the tests run beside the main job, which leaves a core idle while its long single sessions (the bank, the sdfxtp_2 capacitance) run. Each fault remakes at most one cell's table at tt. Run alone with `signoff run signoff/jolk.toml --only faults` on cores 0 and 1 of the working tree before that commit, the ten faults took 409 s, because that run first simulates the rows that the faults name on the clean build (176 s), which a whole run takes from its `spec` check. In that run the playback fault took 196 s from its patch to its verdict: 135 s to remake dfrtp_4's table and the bank session, and 61 s for the playback, then still one row at 25 and 125 C. The row was split by temperature before commit 88d3ae4, so that the fault runs the playback at 125 C only.
 
@@ -134,9 +138,9 @@ The least values are those of a mux input whose branch is not selected (sdfxtp_2
 | `when` replay, tt 25 and 125 C, every state (runs of dc1a089 and 0b02295) | largest distance as a share of the bound: dlclkp_2 0.0003, dfrtp_4 0.0007, sdfxtp_2 0.0019, edfxtp_1 0.0009, dlxtn_1 0.0003, sdlclkp_1 0.0008 |
 | device sums against the loop (run of 0b02295) | every lowest and highest state of the six cells at 25 and 125 C within 1% plus 1 fA per pin, and balanced at every inner node |
 | `signoff` leakage re-simulation | 18 of 18 items within its factor of 1.35; every state it ran agreed within 0.1% at gmin 1e-15 |
-| faults | 10 of 10 caught in `.ci/run` on a clean clone of commit 88d3ae4 (table below); 4 of 4 in the runs of commit 7312e74, 7 of 7 in those of 1e76796, 8 of 8 in those of dc1a089 and 0b02295, 10 of 10 in those of c8753d3 |
+| faults | 11 of 11 caught in `.ci/run` on clean clones of commit 35de89f; 10 of 10 in `.ci/run` on a clean clone of commit 88d3ae4 (table below); 4 of 4 in the runs of commit 7312e74, 7 of 7 in those of 1e76796, 8 of 8 in those of dc1a089 and 0b02295, 10 of 10 in those of c8753d3 |
 
-Every fault remakes at most one cell's table at tt (the bank only for the playback fault) and is caught by one `[[spec]]` row or one test file. The margin is how far past its limit the caught figure lands, from the run of commit 88d3ae4 or, for the test files, from the same patches applied by hand to a copy of that commit's tree.
+Every fault remakes at most one cell's table at tt (the bank only for the playback fault) and is caught by one `[[spec]]` row or one test file. The margin is how far past its limit the caught figure lands, from the run of commit 88d3ae4 or, for the test files, from the same patches applied with `patch` to a copy of that commit's tree and the test file run there.
 
 | fault | caught by | limit | caught figure (margin) |
 |---|---|---|---|
@@ -150,6 +154,7 @@ Every fault remakes at most one cell's table at tt (the bank only for the playba
 | a state exactly 50% from the kit counted as a miss (`kit_miss_inclusive`) | `tests/test_compare.py` | a miss only past 50% | a state at exactly 50.0% listed as a miss; 2 of 59 cases fail |
 | the state chooser returns the maximum (`chooser_maximum`) | `tests/test_rank.py` | the least power | the greatest returned; 20 of 72 cases fail, among them both orders of two unequal powers |
 | OpenSTA parks every Q at the opposite level (`sta_outputs_inverted`) | `tests/test_sta.py` | 0.1% from the Liberty value | 22.4% (`CLK&EN&M0&RESET_B&!D&Q`) and 13.9% (`CLK&EN&M0&RESET_B&D&!Q`); 4 cases fail |
+| the Monte Carlo SD divides by the count, not the count less one (`sd_population`) | row `recompute_u` | 1 (share of 1e-9 relative) | 5.04e6 (run of 35de89f), every U 0.5% low |
 
 ## The register bank macro
 
@@ -188,7 +193,7 @@ Ten states with mixed data, each a direct run of a bank built from the kit's hie
 | mixed_clock_passed | 1 1 1 1 | 11111111 | 00110110 | 226.1541 | 226.2740 | +0.05% | 3819.7553 | 3819.8848 | +0.00% |
 | latch_open_enable_low | 1 0 1 1 | 01110100 | 10001011 | 194.2684 | 194.4055 | +0.07% | 3957.2546 | 3957.3963 | +0.00% |
 
-The largest distance is 0.0517 of the bound at 25 C (held_idle) and 0.0027 at 125 C. Each state is a pair of ngspice sessions. Under `signoff sim`, the ten states took 55.6 s at 25 C and 68.7 s at 125 C (runs in the working tree of commit 21f0930), and the `spec` check with all seven rows took 125 s in CI. With the Q pull-down of dfrtp_4 doubled (fault `pulldown_length_doubled_playback`, built by hand in a copy of the working tree that followed commit 21f0930), eight of the ten states missed at 125 C, the worst by 3.98 times the bound.
+The largest distance is 0.0517 of the bound at 25 C (held_idle) and 0.0027 at 125 C. Each state is a pair of ngspice sessions. Under `signoff sim`, the ten states took 55.6 s at 25 C and 68.7 s at 125 C (runs in the working tree of commit 21f0930), and the `spec` check with all seven rows took 125 s in CI. With the Q pull-down of dfrtp_4 doubled (fault `pulldown_length_doubled_playback`, built with `patch` and `make` in a copy of the working tree that followed commit 21f0930), eight of the ten states missed at 125 C, the worst by 3.98 times the bound.
 
 ### OpenSTA
 
@@ -228,7 +233,7 @@ Each worker ran 25 samples in one session. In CI's draw one session took 97 to 1
 |---|---|
 | U recomputed by `scripts/recompute_u.py` (row `recompute_u`) | equal to the report for all four draws (`excess = 0.0000`, the figure rounded up at the fourth decimal) |
 | second simulation (row `mc_direct`) | samples 17 and 62 in `CLK&!EN&M0&RESET_B&D&Q` and `!CLK&!EN&!M0&RESET_B&!D&Q`: within 0.009% at 125 C and 0.076 to 0.137% at 25 C (worst 0.069 of the bound). The loop is higher in all four at 25 C, by 0.16 to 0.23 pW, which this work did not explain |
-| second simulation with the next seed (run by hand) | 7.9% apart at 125 C, so the agreement above needs the sample's own mismatch |
+| second simulation with the next seed (a one-off copy of the script with the seed moved by one, not kept) | 7.9% apart at 125 C, so the agreement above needs the sample's own mismatch |
 | planted SD fault (`sd_population`) | see the fault table |
 
 ## Leakage of every state
