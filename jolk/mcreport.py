@@ -38,27 +38,18 @@ def write_statistics(raw: Path, out: Path) -> int:
 
 
 def read_statistics(path: Path) -> dict[tuple[str, float], dict]:
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"missing statistics table {path}")
     found = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if tuple(reader.fieldnames or ()) != STATISTICS_COLUMNS:
-            raise ReportError(f"{path}: header is not {','.join(STATISTICS_COLUMNS)}")
-        for number, row in enumerate(reader, start=2):
-            try:
-                if None in row or None in row.values():
-                    raise ValueError("wrong number of fields")
-                bank.state_of_label(row["state"])
-                entry = {"samples": int(row["samples"])}
-                entry.update({name: montecarlo.finite_number(row[name]) for name in STATISTICS_COLUMNS[3:]})
-                key = (row["state"], montecarlo.finite_number(row["temp_C"]))
-            except (ValueError, bank.BankError) as error:
-                raise ReportError(f"{path}:{number}: cannot read the row ({error})") from None
-            if key in found:
-                raise ReportError(f"{path}:{number}: {key[0]} at {key[1]:g} C is listed twice")
-            found[key] = entry
+    for where, row in montecarlo.table_rows(path, STATISTICS_COLUMNS, "statistics table", ReportError):
+        try:
+            bank.state_of_label(row["state"])
+            entry = {"samples": int(row["samples"])}
+            entry.update({name: montecarlo.finite_number(row[name]) for name in STATISTICS_COLUMNS[3:]})
+            key = (row["state"], montecarlo.finite_number(row["temp_C"]))
+        except (ValueError, bank.BankError) as error:
+            raise ReportError(f"{where}: cannot read the row ({error})") from None
+        if key in found:
+            raise ReportError(f"{where}: {key[0]} at {key[1]:g} C is listed twice")
+        found[key] = entry
     if not found:
         raise ReportError(f"{path}: no rows")
     return found

@@ -646,24 +646,31 @@ def write_draws(variant_name: str, count: int, path: Path) -> None:
             writer.writerow([sample, seed(sample)] + [repr(values[parameter.name]) for parameter in PARAMETERS])
 
 
-def read_draws(path: Path) -> dict[int, dict[str, float]]:
+def table_rows(path: Path, columns: tuple[str, ...], what: str, error: type[Exception]):
+    """The rows of a CSV table by their place in the file, refusing a missing file, another header and a row
+    with the wrong number of fields."""
     path = Path(path)
     if not path.is_file():
-        raise MonteCarloError(f"missing draws table {path}")
-    wanted = ("sample", "seed") + tuple(parameter.name for parameter in PARAMETERS)
-    found = {}
+        raise error(f"missing {what} {path}")
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        if tuple(reader.fieldnames or ()) != wanted:
-            raise MonteCarloError(f"{path}: header is not {','.join(wanted)}")
+        if tuple(reader.fieldnames or ()) != columns:
+            raise error(f"{path}: header is not {','.join(columns)}")
         for number, row in enumerate(reader, start=2):
-            try:
-                if None in row or None in row.values():
-                    raise ValueError("wrong number of fields")
-                sample = int(row["sample"])
-                if int(row["seed"]) != seed(sample) or sample in found:
-                    raise ValueError(f"sample {sample} with seed {row['seed']}")
-                found[sample] = {parameter.name: finite_number(row[parameter.name]) for parameter in PARAMETERS}
-            except ValueError as error:
-                raise MonteCarloError(f"{path}:{number}: cannot read the row ({error})") from None
+            if None in row or None in row.values():
+                raise error(f"{path}:{number}: cannot read the row (wrong number of fields)")
+            yield f"{path}:{number}", row
+
+
+def read_draws(path: Path) -> dict[int, dict[str, float]]:
+    wanted = ("sample", "seed") + tuple(parameter.name for parameter in PARAMETERS)
+    found = {}
+    for where, row in table_rows(path, wanted, "draws table", MonteCarloError):
+        try:
+            sample = int(row["sample"])
+            if int(row["seed"]) != seed(sample) or sample in found:
+                raise ValueError(f"sample {sample} with seed {row['seed']}")
+            found[sample] = {parameter.name: finite_number(row[parameter.name]) for parameter in PARAMETERS}
+        except ValueError as error:
+            raise MonteCarloError(f"{where}: cannot read the row ({error})") from None
     return found
