@@ -6,11 +6,18 @@ JOLK := $(PYTHON) -m jolk
 BUILD := build
 
 CELLS ?= dfrtp_4 dlclkp_2 sdfxtp_2 edfxtp_1 dlxtn_1 sdlclkp_1
-PROCESSES ?= tt
 CORNERS ?= tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80
+ALL_CORNERS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 ff_n40C_1v95 ff_025C_1v95 ff_125C_1v95 \
+	ss_n40C_1v60 ss_025C_1v60 ss_125C_1v60
 
-# Points that the kit ships: gated where Liberty is written, printed at 100 C
-GATED := $(filter tt_025C_1v80 ff_n40C_1v95 ss_n40C_1v60,$(CORNERS))
+# Leakage tables at every process, for the kit gates; the macro, capacitance and devices where Liberty is written
+process = $(firstword $(subst _, ,$(1)))
+PROCESSES ?= tt ff ss
+LIB_PROCESSES := $(sort $(foreach corner,$(CORNERS),$(call process,$(corner))))
+
+# Points that the kit ships: gated at every process built, printed at 100 C
+KIT_GATED := $(foreach process,$(PROCESSES),$(filter $(process)_%,tt_025C_1v80 ff_n40C_1v95 ss_n40C_1v60))
+GATED := $(filter $(KIT_GATED),$(CORNERS))
 REPORTED := $(foreach process,$(PROCESSES),$(filter $(process)_%,tt_100C_1v80 ff_100C_1v95 ss_100C_1v60))
 
 # The register bank macro, characterised after its two cells, and two of its playback states for OpenSTA.
@@ -20,12 +27,12 @@ BANK_CELLS := dlclkp_2 dfrtp_4
 MIXED_STATES := held_idle mixed_enabled
 MIXED := $(if $(MACRO),$(filter tt_025C_1v80 tt_125C_1v80,$(CORNERS)))
 
-process = $(firstword $(subst _, ,$(1)))
 LIBS := $(CORNERS:%=$(BUILD)/lib/jolk__%.lib)
 TABLES := $(foreach process,$(PROCESSES),$(CELLS:%=$(BUILD)/leakage/$(process)/%.csv))
-BANK_TABLES := $(if $(MACRO),$(foreach process,$(PROCESSES),$(BUILD)/leakage/$(process)/$(MACRO).csv))
-DEVICE_TABLES := $(foreach process,$(PROCESSES),$(CELLS:%=$(BUILD)/devices/$(process)/%.csv))
+BANK_TABLES := $(if $(MACRO),$(foreach process,$(LIB_PROCESSES),$(BUILD)/leakage/$(process)/$(MACRO).csv))
+DEVICE_TABLES := $(foreach process,$(LIB_PROCESSES),$(CELLS:%=$(BUILD)/devices/$(process)/%.csv))
 LEAKAGE_SOURCES := jolk/leakage.py jolk/ngspice.py jolk/states.py templates/prepare.sp.j2 templates/leakage.sp.j2
+DEVICE_SOURCES := jolk/devices.py jolk/rank.py jolk/leakage.py templates/devices.sp.j2
 LIBERTY_SOURCES := jolk/liberty.py jolk/kitlib.py jolk/states.py jolk/capacitance.py templates/cell.lib.j2
 
 .PHONY: all libs tables check-when corners report map sta-power montecarlo release sample test clean
@@ -69,15 +76,16 @@ $(BUILD)/leakage/$(1)/$(MACRO).csv $(BUILD)/leakage/$(1)/$(MACRO).instances.csv 
 endef
 $(foreach process,$(PROCESSES),$(eval $(call bank_rules,$(process))))
 
-# Input pin capacitance, one ngspice session per cell and process corner
+# Input pin capacitance, one ngspice session per cell and process corner, from the preparation's nodesets
 define capacitance_rules
-$(BUILD)/capacitance/$(1)/%.csv: $(BUILD)/netlist/%.sp jolk/capacitance.py jolk/ngspice.py templates/capacitance.sp.j2
+$(BUILD)/capacitance/$(1)/%.csv: $(BUILD)/netlist/%.sp $(BUILD)/leakage/$(1)/%.csv jolk/capacitance.py jolk/ngspice.py \
+		templates/capacitance.sp.j2
 	$(JOLK) capacitance $$* --corner $(1) --build $(BUILD)
 endef
 $(foreach process,$(PROCESSES),$(eval $(call capacitance_rules,$(process))))
 
 # Device currents of the lowest and highest states
-$(BUILD)/devices/%.csv: $(BUILD)/leakage/%.csv jolk/devices.py jolk/rank.py templates/devices.sp.j2
+$(BUILD)/devices/%.csv: $(BUILD)/leakage/%.csv $(DEVICE_SOURCES)
 	$(JOLK) devices $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --build $(BUILD)
 
 # Liberty fragments and merged libraries
@@ -99,9 +107,40 @@ $(BUILD)/lib/jolk__$(1).lib: $(BUILD)/lib/$(1)/header.lib $(CELLS:%=$(BUILD)/lib
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
-# Kit comparison
-$(BUILD)/report/kit_%.json: $(TABLES) jolk/compare.py
-	$(JOLK) compare --corner $* $(filter $(BUILD)/leakage/$(call process,$*)/%,$(TABLES)) --out-dir $(BUILD)/report
+# Kit comparison; at ff_n40C_1v95 and ss_n40C_1v60 the cells left out must be those that the pending list names
+$(BUILD)/report/kit_%.json: $(TABLES) jolk/compare.py jolk/coverage.py signoff/pending
+	$(JOLK) compare --corner $* $(filter $(BUILD)/leakage/$(call process,$*)/%,$(TABLES)) --out-dir $(BUILD)/report \
+		--pending signoff/pending
+
+# Plain cells for the kit report only, in a build folder of their own so that no library rule reads their tables
+PLAIN_CELLS := inv_1 nand2_1 buf_1
+PLAIN_BUILD := $(BUILD)/plain
+PLAIN_TABLES := $(foreach process,$(PROCESSES),$(PLAIN_CELLS:%=$(PLAIN_BUILD)/leakage/$(process)/%.csv))
+
+$(PLAIN_BUILD)/netlist/%.sp: jolk/netlist.py | $(PYTHON)
+	$(JOLK) netlist --out $(PLAIN_BUILD)/netlist $*
+
+define plain_rules
+$(PLAIN_BUILD)/leakage/$(1)/%.csv: $(PLAIN_BUILD)/netlist/%.sp $(LEAKAGE_SOURCES)
+	$(JOLK) characterise $$* --corner $(1) --build $(PLAIN_BUILD)
+endef
+$(foreach process,$(PROCESSES),$(eval $(call plain_rules,$(process))))
+
+# Device currents of every state at the temperature of each gated point, for the causes of the kit's misses
+CAUSE_DEVICES := $(foreach point,$(KIT_GATED),\
+	$(CELLS:%=$(BUILD)/devices/$(call process,$(point))/%.$(word 2,$(subst _, ,$(point))).csv))
+$(BUILD)/devices/tt/%.025C.csv: $(BUILD)/leakage/tt/%.csv $(DEVICE_SOURCES)
+	$(JOLK) devices $* --corner tt --temp 25 --build $(BUILD)
+
+$(BUILD)/devices/ff/%.n40C.csv: $(BUILD)/leakage/ff/%.csv $(DEVICE_SOURCES)
+	$(JOLK) devices $* --corner ff --temp -40 --build $(BUILD)
+
+$(BUILD)/devices/ss/%.n40C.csv: $(BUILD)/leakage/ss/%.csv $(DEVICE_SOURCES)
+	$(JOLK) devices $* --corner ss --temp -40 --build $(BUILD)
+
+$(BUILD)/report/kit_causes.md: $(KIT_GATED:%=$(BUILD)/report/kit_%.json) $(TABLES) $(PLAIN_TABLES) $(CAUSE_DEVICES) \
+		jolk/causes.py jolk/kitlib.py jolk/compare.py
+	$(JOLK) causes --build $(BUILD) --plain-build $(PLAIN_BUILD) $(KIT_GATED:%=--point %) --out $@
 
 check-when: $(LIBS) $(TABLES) $(BANK_TABLES)
 	$(JOLK) check-when $(LIBS) --table $(TABLES) $(BANK_TABLES)
@@ -109,7 +148,8 @@ check-when: $(LIBS) $(TABLES) $(BANK_TABLES)
 corners: $(LIBS)
 	$(JOLK) corners --config signoff/jolk.toml --config signoff/jolk_corners.toml --pending signoff/pending --built $(CORNERS)
 
-report: $(BUILD)/report/leakage.md $(REPORTED:%=$(BUILD)/report/kit_%.json)
+report: $(BUILD)/report/leakage.md $(KIT_GATED:%=$(BUILD)/report/kit_%.json) $(REPORTED:%=$(BUILD)/report/kit_%.json) \
+	$(BUILD)/report/kit_causes.md
 
 $(BUILD)/report/leakage.md: $(TABLES) $(BANK_TABLES) $(DEVICE_TABLES) $(MIXED:%=$(BUILD)/report/opensta_mixed_%.csv) jolk/report.py jolk/rank.py jolk/devices.py jolk/bank.py
 	$(JOLK) report $(BANK_TABLES) $(TABLES) --devices $(DEVICE_TABLES) --opensta $(MIXED:%=$(BUILD)/report/opensta_mixed_%.csv) \
@@ -178,15 +218,16 @@ $(BUILD)/report/montecarlo.md: $(MC_STATISTICS:%=$(BUILD)/mc/%_statistics.csv) $
 
 montecarlo: $(BUILD)/report/montecarlo.md
 
-# Release: every Monte Carlo draw at full count, U recomputed for each, and both sign-offs with the release bars.
+# Release: Liberty at all nine corners, every Monte Carlo draw at full count, U recomputed for each, and both
+# sign-offs with the release bars.
 # The merged samples and statistics are removed and the statistics named as goals, because make does not remake a missing
 # secondary file whose dependents are up to date, and the count of the kit's mc samples changes here.
 RELEASE_VARIANTS := tt tt_die tt_mismatch tt_kitmc
 
 release:
 	rm -f $(RELEASE_VARIANTS:%=$(BUILD)/mc/%.csv) $(RELEASE_VARIANTS:%=$(BUILD)/mc/%_statistics.csv)
-	$(MAKE) MC_VARIANTS="$(RELEASE_VARIANTS)" MC_STATISTICS="$(RELEASE_VARIANTS)" MC_KIT_SAMPLES=$(MC_SAMPLES) \
-		$(RELEASE_VARIANTS:%=$(BUILD)/mc/%_statistics.csv) all
+	$(MAKE) CORNERS="$(ALL_CORNERS)" MC_VARIANTS="$(RELEASE_VARIANTS)" MC_STATISTICS="$(RELEASE_VARIANTS)" \
+		MC_KIT_SAMPLES=$(MC_SAMPLES) $(RELEASE_VARIANTS:%=$(BUILD)/mc/%_statistics.csv) all
 	for variant in $(RELEASE_VARIANTS); do \
 		$(PYTHON) scripts/recompute_u.py --limit $(BUILD)/mc/$$variant.csv $(BUILD)/mc/$${variant}_statistics.csv || exit 1; \
 	done
@@ -194,8 +235,9 @@ release:
 	signoff run signoff/jolk_corners.toml --release
 
 # Committed Liberty samples; run after a change that moves them
-sample: $(BUILD)/lib/jolk__tt_025C_1v80.lib $(BUILD)/lib/jolk__tt_125C_1v80.lib
-	cp $^ lib/
+sample:
+	$(MAKE) CORNERS="tt_025C_1v80 tt_125C_1v80 ff_125C_1v95" libs
+	cp $(BUILD)/lib/jolk__tt_025C_1v80.lib $(BUILD)/lib/jolk__tt_125C_1v80.lib $(BUILD)/lib/jolk__ff_125C_1v95.lib lib/
 
 test: | $(PYTHON)
 	$(PYTHON) -m pytest -v tests

@@ -6,7 +6,7 @@ import math
 import re
 from pathlib import Path
 
-from jolk import kit, netlist, ngspice, states
+from jolk import kit, leakage, netlist, ngspice, states
 from jolk.leakage import RAILS
 from jolk.ngspice import SimulationError
 
@@ -38,7 +38,7 @@ class CapacitanceError(SimulationError):
 
 def function(cell: str) -> states.CellFunction:
     try:
-        return states.function(cell)
+        return states.written_function(cell)
     except states.StateError:
         raise CapacitanceError(f"no input list for {netlist.full_name(cell)}") from None
 
@@ -105,20 +105,40 @@ def probe(pin: str, index: int) -> str:
     return f"i(v{pin}_c{index})".lower()
 
 
+def start_state(cell: str, pin: str, levels: dict[str, int], nodesets: dict) -> tuple[str, dict]:
+    """The state that a copy starts in, with the ramped pin low and the least stored value that the function
+    allows there, and its nodeset table."""
+    wanted = {**levels, pin: 0}
+    for state in states.states(cell):
+        if state.inputs == wanted:
+            if state.when not in nodesets:
+                raise CapacitanceError(f"{netlist.full_name(cell)}: no nodeset table for {state.when}")
+            return state.when, nodesets[state.when]
+    raise CapacitanceError(f"{netlist.full_name(cell)}: no state has the inputs {side_name(wanted)}")
+
+
 def deck(cell: str, corner: str, subckt: netlist.Subckt, netlist_text: str, pins: list[str],
-         temps) -> str:
+         temps, nodesets: dict) -> str:
     full = netlist.full_name(cell)
     vdd = kit.CORNERS[corner].vdd
+    outputs = function(full).outputs
     blocks = []
     for index, (pin, levels) in enumerate(copies(full, pins)):
         nets = {port: port if port in RAILS else f"{port}_c{index}" for port in subckt.ports}
         sources = [f"v{pin}_c{index} {nets[pin]} 0 {ramp(vdd)}"]
         for other, level in levels.items():
             sources.append(f"v{other}_c{index} {nets[other]} 0 {vdd * level:g}")
+
+        # Start from a prepared state, since the initial point of a latch loop can need gmin stepping
+        when, start = start_state(full, pin, levels, nodesets)
+        starts = [f".nodeset v({nets[node] if node in outputs else f'xc{index}.{node}'})={value:.9g}"
+                  for node, value in start.items()]
         blocks.append({
             "pin": pin,
             "side": side_name(levels),
+            "start": when,
             "sources": sources,
+            "nodesets": starts,
             "instance": f"xc{index} " + " ".join(nets[port] for port in subckt.ports) + f" {subckt.name}",
             "probe": probe(pin, index),
         })
@@ -290,7 +310,7 @@ def largest(records: list[dict]) -> list[dict]:
 
 # Runs
 
-def measure(cell: str, corner: str, netlist_path: Path, run_dir: Path, cache_dir: Path,
+def measure(cell: str, corner: str, netlist_path: Path, run_dir: Path, cache_dir: Path, nodesets: dict,
             temps=kit.LIBERTY_TEMPS, pins=None) -> list[dict]:
     """Rise and fall capacitance of the cell's inputs under every side state, one copy each, in one session."""
     if corner not in kit.CORNERS:
@@ -300,15 +320,17 @@ def measure(cell: str, corner: str, netlist_path: Path, run_dir: Path, cache_dir
     unknown = [pin for pin in chosen if pin not in inputs(cell)]
     if unknown or not chosen:
         raise CapacitanceError(f"{netlist.full_name(cell)} has no input {', '.join(unknown) or '(none given)'}")
-    text = deck(cell, corner, subckt, netlist_path.read_text(), chosen, temps)
+    text = deck(cell, corner, subckt, netlist_path.read_text(), chosen, temps, nodesets)
     log = ngspice.simulate(text, run_dir, cache_dir)
     return parse(log, cell, corner, chosen, temps)
 
 
 def characterise(cell: str, corner: str, netlist_path: Path, build: Path) -> list[dict]:
-    short = netlist.short_name(netlist.full_name(cell))
+    full = netlist.full_name(cell)
+    short = netlist.short_name(full)
     run_dir = build / "run" / f"capacitance.{short}.{corner}"
-    rows = largest(measure(cell, corner, netlist_path, run_dir, build / "cache"))
+    nodesets = leakage.read_nodesets(build / "prepare" / corner / f"{short}.json", full)
+    rows = largest(measure(cell, corner, netlist_path, run_dir, build / "cache", nodesets))
     write_csv(rows, build / "capacitance" / corner / f"{short}.csv")
     return rows
 

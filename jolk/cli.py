@@ -5,12 +5,12 @@ import sys
 import time
 from pathlib import Path
 
-from jolk import (bank, capacitance, compare, consistency, coverage, devices, kit, kitlib, leakage, liberty, mcreport, montecarlo, netlist,
-                  report, states)
+from jolk import (bank, capacitance, causes, compare, consistency, coverage, devices, kit, kitlib, leakage, liberty, mcreport,
+                  montecarlo, netlist, report, states)
 from jolk.ngspice import SimulationError
 
 ERRORS = (bank.BankError, kit.KitError, kitlib.LibertyError, kitlib.LefError, netlist.NetlistError, SimulationError,
-          consistency.ConsistencyError, compare.ComparisonError, coverage.CoverageError,
+          consistency.ConsistencyError, compare.ComparisonError, coverage.CoverageError, causes.CauseError,
           ValueError)
 
 
@@ -71,7 +71,7 @@ def pin_capacitance(args) -> int:
 
 def device_leakage(args) -> int:
     started = time.monotonic()
-    rows = devices.characterise(args.cell, args.corner, args.build)
+    rows = devices.characterise(args.cell, args.corner, args.build, args.temp)
     runs = len(devices.runs_of(rows))
     print(f"jolk: {args.cell} at {args.corner}: {len(rows)} device rows from {runs} runs "
           f"in {time.monotonic() - started:.1f} s")
@@ -106,6 +106,30 @@ def kit_compare(args) -> int:
     if failure:
         print(f"jolk: kit comparison at {args.corner} failed: {failure}")
         return 1
+
+    # Compare the cells left out with the pending rows of the release configuration
+    if args.corner in compare.LISTED:
+        if args.pending is None:
+            raise compare.ComparisonError(f"{args.corner} needs the pending list (--pending) to check the cells left out")
+        found = compare.pending_mismatch(args.corner, rows, args.pending)
+        for message in found:
+            print(f"jolk: kit comparison at {args.corner}: {message}")
+        if found:
+            return 1
+        print(f"jolk: the cells left out of {args.corner} are those that {args.pending} lists")
+    return 0
+
+
+def kit_causes(args) -> int:
+    report_dir = args.report_dir or args.build / "report"
+    corners = tuple(args.point or compare.GATED)
+    if args.needed:
+        print(" ".join(path.as_posix() for path in causes.needed(args.build, report_dir, corners)))
+        return 0
+    if args.out is None:
+        raise causes.CauseError("--out is needed to write the report")
+    count = causes.write(args.build, args.plain_build, report_dir, args.out, corners)
+    print(f"jolk: causes of {count} cells left out at {', '.join(corners)} -> {args.out}")
     return 0
 
 
@@ -239,6 +263,8 @@ def main(argv=None) -> int:
     command.add_argument("cell")
     command.add_argument("--corner", choices=sorted(kit.CORNERS), required=True)
     command.add_argument("--build", type=Path, default=Path("build"))
+    command.add_argument("--temp", type=float, help="run every state at this loop temperature instead, "
+                         "into build/devices/PROCESS/CELL.TEMP.csv (such as dfrtp_4.n40C.csv)")
     command.set_defaults(run=device_leakage)
 
     command = commands.add_parser("header", help="write a library header from the kit's")
@@ -259,7 +285,21 @@ def main(argv=None) -> int:
     command.add_argument("table", type=Path, nargs="+")
     command.add_argument("--corner", required=True)
     command.add_argument("--out-dir", type=Path, default=Path("build/report"))
+    command.add_argument("--pending", type=Path, help="the pending list, whose rows must name exactly the cells "
+                         "left out of ff_n40C_1v95 and ss_n40C_1v60")
     command.set_defaults(run=kit_compare)
+
+    command = commands.add_parser("causes", help="split the cells that the kit comparison leaves out by rail, "
+                                  "device and mechanism, beside the plain cells")
+    command.add_argument("--build", type=Path, default=Path("build"))
+    command.add_argument("--plain-build", type=Path, default=Path("build/plain"),
+                         help="the build folder of the plain cells inv_1, nand2_1 and buf_1")
+    command.add_argument("--report-dir", type=Path, help="where the kit comparison's decisions are (default BUILD/report)")
+    command.add_argument("--point", action="append", choices=compare.GATED,
+                         help="a gated point to explain; give each once (default: all three)")
+    command.add_argument("--out", type=Path)
+    command.add_argument("--needed", action="store_true", help="print the device tables that the report reads and stop")
+    command.set_defaults(run=kit_causes)
 
     command = commands.add_parser("check-when", help="check written when strings against the loop")
     command.add_argument("library", type=Path, nargs="+")
@@ -270,7 +310,8 @@ def main(argv=None) -> int:
     command.add_argument("table", type=Path, nargs="+")
     command.add_argument("--out", type=Path, required=True)
     command.add_argument("--devices", type=Path, nargs="+", default=[])
-    command.add_argument("--instances", type=Path, help="the macro's instance table, for the parking with held data")
+    command.add_argument("--instances", type=Path, nargs="+", default=[],
+                         help="the macro's instance tables, one a process, for the parking with held data")
     command.add_argument("--opensta", type=Path, nargs="+", default=[],
                          help="OpenSTA's leakage of the macro in states with mixed data (jolk.sta --mixed --csv)")
     command.set_defaults(run=write_report)

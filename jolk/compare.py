@@ -1,12 +1,14 @@
 # Comparison with the kit's shipped leakage
 
 import csv
+import fnmatch
 import json
+import re
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from jolk import kit, kitlib, leakage
+from jolk import coverage, kit, kitlib, leakage, states
 
 LIMIT_PCT = 50.0
 BIN_PCT = 25.0
@@ -14,6 +16,11 @@ BIN_PCT = 25.0
 # Written points that the kit ships, and the 100 C points it ships for the report only
 GATED = ("tt_025C_1v80", "ff_n40C_1v95", "ss_n40C_1v60")
 REPORTED = ("tt_100C_1v80", "ff_100C_1v95", "ss_100C_1v60")
+
+# Gated points whose left-out cells stand on the pending list under the release configuration. Signoff
+# checks the rows of tt_025C_1v80 itself, because CI signs that corner off.
+LISTED = {"ff_n40C_1v95": "jolk_corners", "ss_n40C_1v60": "jolk_corners"}
+LEFT_OUT_ROW = re.compile(r"(?P<name>[^:]+):liberty:(?P<item>.+)")
 
 
 class ComparisonError(RuntimeError):
@@ -43,6 +50,8 @@ def error_rows(corner: str, tables: list[Path]) -> list[Row]:
         if not records:
             raise ComparisonError(f"{table}: no records at {process} and {temp:g} C")
         cell = records[0]["cell"]
+        if states.plain(cell):
+            raise ComparisonError(f"{table}: {cell} is run for the kit report only, not gated")
         shipped = kitlib.kit_leakage(source, cell)
         ours = {}
         for record in records:
@@ -144,6 +153,59 @@ def write(corner: str, rows: list[Row], out_dir: Path, gated: bool) -> None:
     decision = {"corner": corner, "gated": gated, "limit_pct": LIMIT_PCT,
                 "left_out": left_out(rows) if gated else {}}
     (out_dir / f"kit_{corner}.json").write_text(json.dumps(decision, indent=1))
+
+
+def listed_left_out(corner: str, pending: Path) -> dict[str, str]:
+    """The cells that the pending list leaves out of a gated corner, with each row's reason.
+
+    A row that leaves out the whole corner, or that reaches this corner through a wildcard, is refused,
+    because the set of cells left out could then not be compared.
+    """
+    name = LISTED[corner]
+    try:
+        rows = coverage.pending_rows(pending)
+    except coverage.CoverageError as error:
+        raise ComparisonError(str(error)) from None
+    listed = {}
+    for key, reason in rows.items():
+        match = LEFT_OUT_ROW.fullmatch(key)
+        if match is None or not fnmatch.fnmatchcase(name, match["name"]):
+            continue
+        parts = match["item"].split("/")
+        if parts[-1] != "present" or not fnmatch.fnmatchcase(corner, parts[-2] if len(parts) > 1 else ""):
+            continue
+        if len(parts) != 3:
+            raise ComparisonError(f"{pending}: {key} leaves out the whole of {corner}, so the cells that the "
+                                  f"kit comparison leaves out cannot be checked")
+        if "*" in key or "?" in key or "[" in key:
+            raise ComparisonError(f"{pending}: {key} reaches {corner} through a wildcard; list every cell "
+                                  f"left out there by its own row")
+        listed[parts[0]] = reason
+    return listed
+
+
+def pending_mismatch(corner: str, rows: list[Row], pending: Path) -> list[str]:
+    """Why the cells left out of a gated corner differ from that corner's rows on the pending list."""
+    name = LISTED[corner]
+    measured = left_out(rows)
+    medians = cell_medians(rows)
+    listed = listed_left_out(corner, pending)
+    found = []
+    for cell in sorted(set(measured) - set(listed)):
+        found.append(f"{cell} is left out of {corner} (median {measured[cell]:.2f}%), but {pending} has no row "
+                     f"{name}:liberty:{cell}/{corner}/present")
+    for cell in sorted(set(listed) - set(measured)):
+        if cell in medians:
+            found.append(f"{pending} lists {cell} as left out of {corner}, but its median error there is "
+                         f"{medians[cell]:.2f}%, within the {LIMIT_PCT:g}% limit, so it is written")
+        else:
+            found.append(f"{pending} lists {cell} as left out of {corner}, but this comparison has no table of it")
+    for cell in sorted(set(listed) & set(measured)):
+        stated = (f"{measured[cell]:.1f}%", f"{measured[cell]:.2f}%")
+        if not any(text in listed[cell] for text in stated):
+            found.append(f"the row of {cell} at {corner} in {pending} does not give its measured median "
+                         f"{stated[0]} (or {stated[1]})")
+    return found
 
 
 def cells_left_out(corner: str, report_dir: Path) -> dict[str, float]:

@@ -71,6 +71,9 @@ def check(path: Path, tables: dict[str, Path]) -> list[str]:
     process, temp, unit, cells = library_cells(path)
     faults = []
     for cell, written in cells.items():
+        if states.plain(cell):
+            faults.append(f"{cell}: is run for the kit report only and must not be written")
+            continue
         if cell not in tables:
             raise ConsistencyError(f"{path}: no leakage table for {cell}")
         measured = {record["when"]: record["power"] for record in leakage.read_csv(tables[cell])

@@ -17,10 +17,11 @@ def read_toml(path: Path) -> dict:
         raise CoverageError(f"{path}: {error}") from None
 
 
-def pending_keys(path: Path) -> set[str]:
+def pending_rows(path: Path) -> dict[str, str]:
+    """The reason of every row of the pending list, by key."""
     if not path.is_file():
         raise CoverageError(f"missing {path}")
-    keys = set()
+    rows = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         stripped = line.strip()
         if not stripped or stripped.startswith("#"):
@@ -28,8 +29,14 @@ def pending_keys(path: Path) -> set[str]:
         words = stripped.split(None, 1)
         if len(words) < 2:
             raise CoverageError(f"{path}:{number}: a row needs a key and a reason")
-        keys.add(words[0])
-    return keys
+        if words[0] in rows:
+            raise CoverageError(f"{path}:{number}: {words[0]} is listed twice")
+        rows[words[0]] = words[1]
+    return rows
+
+
+def pending_keys(path: Path) -> set[str]:
+    return set(pending_rows(path))
 
 
 def corners(config_path: Path, pending_path: Path, root: Path, built: set[str] | None = None) -> dict[str, str]:

@@ -7,9 +7,10 @@ from jolk import kit, leakage, ngspice, rank, states
 from jolk.ngspice import SimulationError
 
 TEMPS = (25.0, 125.0)
-CHOICES = ("lowest", "highest")
+CHOICES = ("lowest", "highest", "every")
 TERMINALS = ("drain", "gate", "source", "bulk")
 CURRENTS = TERMINALS + ("channel", "gidl", "gisl")
+MECHANISMS = ("channel", "gidl", "gisl", "junction", "gate", "impact")
 
 # BSIM4 operating-point values read for every transistor
 VALUES = ("vds", "id", "isub", "ibd", "ibs", "igidl", "igisl", "igs", "igd", "igcs", "igcd", "igb")
@@ -25,6 +26,7 @@ COLUMNS = (["cell", "corner", "when", "temp_C", "choice", "device", "model", "W_
            + list(TERMINALS)
            + [f"V_{name}_V" for name in TERMINALS]
            + [f"I_{name}_A" for name in CURRENTS])
+MECHANISM_COLUMNS = [f"P_{name}_W" for name in MECHANISMS]
 
 
 def polarity(model: str) -> int:
@@ -57,6 +59,30 @@ def terminal_currents(values: dict, sign: int) -> dict:
     frame = {"drain": drain, "gate": gate, "source": source, "bulk": bulk, "channel": channel,
              "gidl": values["igidl"], "gisl": values["igisl"]}
     return {name: sign * value for name, value in frame.items()}
+
+
+def mechanism_powers(values: dict, volts: dict, sign: int) -> dict:
+    """Power of each leakage mechanism of one transistor, from its BSIM4 values and terminal voltages.
+
+    Each part of the current flows from one terminal to another, so its power is the part
+    times the voltage between them. The parts sum to the currents of terminal_currents,
+    and the powers to the device's power.
+    """
+    forward = values["vds"] >= 0.0
+    channel = (1 if forward else -1) * values["id"]
+
+    # Each flow as (current in the n-channel frame, from, to)
+    flows = {
+        "channel": [(channel, "drain", "source")],
+        "gidl": [(values["igidl"], "drain", "bulk")],
+        "gisl": [(values["igisl"], "source", "bulk")],
+        "junction": [(values["ibd"], "bulk", "drain"), (values["ibs"], "bulk", "source")],
+        "gate": [(values["igd"] + values["igcd"], "gate", "drain"), (values["igs"] + values["igcs"], "gate", "source"),
+                 (values["igb"], "gate", "bulk")],
+        "impact": [(values["isub"], "drain" if forward else "source", "bulk")],
+    }
+    return {name: sum(sign * current * (volts[start] - volts[end]) for current, start, end in parts)
+            for name, parts in flows.items()}
 
 
 # State choice
@@ -143,6 +169,7 @@ def measure(job: leakage.Job, nodesets: dict, runs: list[dict]) -> list[dict]:
         for device in devices:
             path = device_path(device)
             values = {value: printed[f"@{path}[{value}]"] for value in VALUES}
+            terminal_volts = {name: volts[node] for name, node in zip(TERMINALS, device.nodes)}
             rows.append({
                 "cell": function.full_name,
                 "corner": job.corner,
@@ -154,8 +181,9 @@ def measure(job: leakage.Job, nodesets: dict, runs: list[dict]) -> list[dict]:
                 "w": device.size("w"),
                 "l": device.size("l"),
                 "nodes": dict(zip(TERMINALS, device.nodes)),
-                "volts": {name: volts[node] for name, node in zip(TERMINALS, device.nodes)},
+                "volts": terminal_volts,
                 "currents": terminal_currents(values, polarity(device.model)),
+                "mechanisms": mechanism_powers(values, terminal_volts, polarity(device.model)),
             })
     return rows
 
@@ -163,16 +191,22 @@ def measure(job: leakage.Job, nodesets: dict, runs: list[dict]) -> list[dict]:
 # Device table
 
 def write_csv(rows: list[dict], path: Path) -> None:
+    """Write the device table, with the mechanism powers when every row carries them."""
+    carried = {"mechanisms" in row for row in rows}
+    if len(carried) > 1:
+        raise SimulationError(f"{path}: only some rows carry mechanism powers")
+    mechanisms = carried == {True}
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
+        writer.writerow(COLUMNS + (MECHANISM_COLUMNS if mechanisms else []))
         for row in rows:
             writer.writerow([row["cell"], row["corner"], row["when"], f"{row['temp']:g}", row["choice"],
                              row["device"], row["model"], f"{row['w']:g}", f"{row['l']:g}"]
                             + [row["nodes"][name] for name in TERMINALS]
                             + [f"{row['volts'][name]:.9e}" for name in TERMINALS]
-                            + [f"{row['currents'][name]:.9e}" for name in CURRENTS])
+                            + [f"{row['currents'][name]:.9e}" for name in CURRENTS]
+                            + ([f"{row['mechanisms'][name]:.9e}" for name in MECHANISMS] if mechanisms else []))
 
 
 def read_csv(path: Path) -> list[dict]:
@@ -182,12 +216,13 @@ def read_csv(path: Path) -> list[dict]:
     with path.open(newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
-        if header != COLUMNS:
+        if header not in (COLUMNS, COLUMNS + MECHANISM_COLUMNS):
             raise SimulationError(f"{path}: the header is not the device table's")
+        mechanisms = len(header) > len(COLUMNS)
         for number, fields in enumerate(reader, start=2):
-            if len(fields) != len(COLUMNS):
-                raise SimulationError(f"{path}:{number}: {len(fields)} fields, not {len(COLUMNS)}")
-            row = dict(zip(COLUMNS, fields))
+            if len(fields) != len(header):
+                raise SimulationError(f"{path}:{number}: {len(fields)} fields, not {len(header)}")
+            row = dict(zip(header, fields))
             try:
                 if row["choice"] not in CHOICES:
                     raise ValueError(row["choice"])
@@ -207,6 +242,8 @@ def read_csv(path: Path) -> list[dict]:
                     "volts": {name: leakage.finite(row[f"V_{name}_V"]) for name in TERMINALS},
                     "currents": {name: leakage.finite(row[f"I_{name}_A"]) for name in CURRENTS},
                 })
+                if mechanisms:
+                    rows[-1]["mechanisms"] = {name: leakage.finite(row[f"P_{name}_W"]) for name in MECHANISMS}
             except ValueError:
                 raise SimulationError(f"{path}:{number}: cannot read the row") from None
     if not rows:
@@ -360,7 +397,21 @@ def report_section(path: Path) -> list[str]:
 
 # Whole job
 
-def characterise(cell: str, corner: str, build: Path) -> list[dict]:
+def every_run(records: list[dict], temp: float) -> list[dict]:
+    """Every state of the leakage table at one temperature, in table order."""
+    runs = [{"when": record["when"], "temp": temp, "choice": "every"} for record in records if record["temp"] == temp]
+    if not runs:
+        raise SimulationError(f"{records[0]['cell']}: the leakage table has no {temp:g} C rows")
+    return runs
+
+
+def table_name(short: str, temp: float | None = None) -> str:
+    """CELL for the lowest and highest states, CELL.TEMP (such as dfrtp_4.n40C) for every state at one temperature."""
+    return short if temp is None else f"{short}.{kit.temp_tag(temp)}"
+
+
+def characterise(cell: str, corner: str, build: Path, temp: float | None = None) -> list[dict]:
+    """Device currents of the lowest and highest state at 25 and 125 C, or of every state at one temperature."""
     function = states.function(cell)
     short = function.name
     vdd = kit.CORNERS[corner].vdd
@@ -370,16 +421,21 @@ def characterise(cell: str, corner: str, build: Path) -> list[dict]:
     nodesets = leakage.read_nodesets(build / "prepare" / corner / f"{short}.json")
 
     # Choose the states and run them
-    runs = chosen_runs(records, vdd)
-    for run in runs:
-        print(f"jolk: {short} {corner} {run['choice']} at {run['temp']:g} C: {run['when']}")
+    if temp is None:
+        runs = chosen_runs(records, vdd)
+        for run in runs:
+            print(f"jolk: {short} {corner} {run['choice']} at {run['temp']:g} C: {run['when']}")
+    else:
+        runs = every_run(records, temp)
+        print(f"jolk: {short} {corner}: every state at {temp:g} C, {len(runs)} in all")
 
-    job = leakage.Job(cell, corner, build / "netlist" / f"{short}.sp", build / "run" / f"devices.{short}.{corner}",
+    name = table_name(short, temp)
+    job = leakage.Job(cell, corner, build / "netlist" / f"{short}.sp", build / "run" / f"devices.{name}.{corner}",
                       build / "cache")
     rows = measure(job, nodesets, runs)
     compared = check_rails(rows, records)
     print(f"jolk: {short} {corner}: {compared} pin currents agree with the leakage loop")
     balanced = check_nodes(rows, records[0]["currents"])
     print(f"jolk: {short} {corner}: the device currents balance at {balanced} inner nodes")
-    write_csv(rows, build / "devices" / corner / f"{short}.csv")
+    write_csv(rows, build / "devices" / corner / f"{name}.csv")
     return rows

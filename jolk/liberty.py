@@ -60,7 +60,7 @@ def fragment(cell: str, corner: str, records: list[dict], source: str,
              capacitances: dict[str, tuple[float, float]]) -> str:
     """One cell's group at one Liberty corner, from the loop's records and the pin capacitances
     at its temperature."""
-    function = states.function(cell)
+    function = states.written_function(cell)
     process, temp, vdd = kit.parse_liberty_corner(corner)
     kit_library = kitlib.kit_source(process, vdd)
     header = kitlib.read_header(kit_library)
@@ -113,7 +113,7 @@ def fragment(cell: str, corner: str, records: list[dict], source: str,
 
 def write_fragment(cell: str, corner: str, table: Path, loads: Path, out: Path, dropped: dict[str, float]) -> None:
     """Write a cell's fragment, or only a note where the kit comparison leaves the cell out."""
-    full = states.function(cell).full_name
+    full = states.written_function(cell).full_name
     out.parent.mkdir(parents=True, exist_ok=True)
     if full in dropped:
         out.write_text(f"/* {full} is left out at {corner}: its median error against the kit's "

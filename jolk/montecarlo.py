@@ -363,7 +363,9 @@ def session(variant: Variant, models: Path, netlist_text: str, runs: list, nomin
             run_dir: Path, cache_dir: Path, temps) -> tuple[dict, list[str], list[str]]:
     """The log sections of one ngspice session, refusing an error anywhere in its log."""
     text, current_names, level_names = deck(variant, models, netlist_text, runs, nominals, start, temps)
-    log = ngspice.simulate(text, run_dir, cache_dir)
+    # Run without start-up lines, because the kit's ngbehavior=hsa draws other mismatch for a seed, and at tt the
+    # two modes give the same nominal models
+    log = ngspice.simulate(text, run_dir, cache_dir, start="")
     for line in log.splitlines():
         if "error" in line.lower():
             raise SimulationError(f"{bank.NAME} {variant.name} in {run_dir}: ngspice reported '{line.strip()}'")

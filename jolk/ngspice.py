@@ -11,6 +11,8 @@ from pathlib import Path
 
 import jinja2
 
+from jolk import kit
+
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
 # Log lines that void an operating point
@@ -24,7 +26,7 @@ REFUSED = (
     "error",
 )
 
-CACHE_VERSION = 2
+CACHE_VERSION = 3
 
 
 class SimulationError(RuntimeError):
@@ -47,6 +49,17 @@ def executable() -> str:
     if path is None:
         raise SimulationError("ngspice is not on PATH")
     return path
+
+
+def startup() -> str:
+    """The kit's own ngspice start-up lines, which every session runs."""
+    return kit.need(kit.root() / "libs.tech" / "ngspice" / "spinit").read_text()
+
+
+def starting_lines(start: str | None) -> str:
+    # Take the kit's own start-up lines unless told otherwise, because their ngbehavior=hsa picks the upper
+    # model bin of a device exactly on a bin edge (an off pfet_01v8_hvt of W 1 um read 28% apart at ff 125 C)
+    return startup() if start is None else start
 
 
 @lru_cache(maxsize=None)
@@ -102,7 +115,7 @@ def file_digest(path: Path) -> str:
     return _file_digest(path, stat.st_size, stat.st_mtime)
 
 
-def cache_key(deck: str, base: Path) -> str:
+def cache_key(deck: str, base: Path, start: str = "") -> str:
     """Key of a deck by content only, so that a kit or project installed elsewhere keeps its cache."""
     files = included_files(deck, base)
 
@@ -117,6 +130,7 @@ def cache_key(deck: str, base: Path) -> str:
 
     digest = hashlib.sha256()
     digest.update(f"jolk-cache-{CACHE_VERSION}\n{version()}\n".encode())
+    digest.update(f"{start}\n".encode())
     digest.update("\n".join(lines).encode())
     for path in files:
         digest.update(f"\n{file_digest(path)}".encode())
@@ -146,16 +160,17 @@ def cache_write(cache_dir: Path, key: str, log: str) -> None:
     temporary.replace(path)
 
 
-def run(deck: str, run_dir: Path) -> str:
+def run(deck: str, run_dir: Path, start: str | None = None) -> str:
     """Run one batch session in its own folder with one thread, and return its log."""
+    start = starting_lines(start)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "deck.sp").write_text(deck)
     log_path = run_dir / "ngspice.log"
     log_path.unlink(missing_ok=True)
 
-    # Log through -o, which keeps solver notes in order with the echoed markers. Point ngspice's user
-    # start-up at the run folder, which holds none, because a .spiceinit that sets ngbehavior=hsa changes
-    # the kit's mismatch draws for one seed.
+    # Log through -o, which keeps solver notes in order with the echoed markers. Give the session the start-up
+    # lines asked for and no one else's.
+    (run_dir / ".spiceinit").write_text(start)
     environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(run_dir.resolve())}
     result = subprocess.run(
         [executable(), "-b", "-o", "ngspice.log", "deck.sp"],
@@ -172,15 +187,16 @@ def run(deck: str, run_dir: Path) -> str:
     return log
 
 
-def simulate(deck: str, run_dir: Path, cache_dir: Path) -> str:
+def simulate(deck: str, run_dir: Path, cache_dir: Path, start: str | None = None) -> str:
     """The log of a deck, from the cache when the deck and every file it reads are unchanged.
 
     Only the log is kept, so that every check and sum runs again on a cached result.
     """
-    key = cache_key(deck, run_dir)
+    start = starting_lines(start)
+    key = cache_key(deck, run_dir, start)
     log = cache_read(cache_dir, key)
     if log is None:
-        log = run(deck, run_dir)
+        log = run(deck, run_dir, start)
         cache_write(cache_dir, key, log)
     return log
 

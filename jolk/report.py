@@ -58,6 +58,8 @@ def load(path: Path) -> Table:
         raise ReportError(f"{path}: one cell at one corner expected, found {cells} at {corners}")
     if corners[0] not in kit.CORNERS:
         raise ReportError(f"{path}: unknown process corner {corners[0]!r}")
+    if states.plain(cells[0]):
+        raise ReportError(f"{path}: {cells[0]} is run for the kit report only, not for the leakage report")
     table = Table(path, cells[0], corners[0], kit.CORNERS[corners[0]].vdd, records)
 
     # Require every state once at every temperature
@@ -153,9 +155,9 @@ def cell_section(table: Table, plot: str, devices_lines: list[str]) -> list[str]
 
 
 def parking_section(table: Table) -> list[str]:
-    """Where to park the macro: its lowest and highest state at each Liberty temperature."""
-    shown = [temp for temp in kit.LIBERTY_TEMPS if temp in table.temps]
-    missing = [f"{temp:g} C" for temp in kit.LIBERTY_TEMPS if temp not in table.temps]
+    """Where to park the macro: its lowest and highest state at each temperature of the loop."""
+    shown = [temp for temp in kit.TEMPS if temp in table.temps]
+    missing = [f"{temp:g} C" for temp in kit.TEMPS if temp not in table.temps]
     if missing:
         raise ReportError(f"{table.path}: no rows at {', '.join(missing)}, so the parking answer cannot be given")
     currents = {(record["when"], record["temp"]): record["currents"] for record in table.records}
@@ -330,9 +332,34 @@ def draw(tables: list[Table], path: Path) -> Figure:
     return figure
 
 
+def by_process(paths, process_of, kind: str) -> dict[str, list[Path]]:
+    """Paths grouped by the process that each belongs to."""
+    found: dict[str, list[Path]] = {}
+    for path in paths:
+        process = process_of(Path(path))
+        if process not in kit.CORNERS:
+            raise ReportError(f"cannot tell the process of the {kind} {path}")
+        found.setdefault(process, []).append(Path(path))
+    return found
+
+
+def opensta_process(path: Path) -> str:
+    try:
+        return kit.parse_liberty_corner(path.stem.removeprefix("opensta_mixed_"))[0]
+    except kit.KitError:
+        return ""
+
+
 def write(tables: list[Path], out: Path, device_paths: list[Path] = (), opensta_paths: list[Path] = (),
-          instances: Path | None = None) -> None:
+          instances: list[Path] = ()) -> None:
     loaded = [load(path) for path in tables]
+
+    # Match instance tables (build/leakage/PROCESS/) and OpenSTA tables (opensta_mixed_CORNER.csv) to the macro
+    instance_tables = by_process(instances, lambda path: path.parent.name, "instance table")
+    for process, paths in instance_tables.items():
+        if len(paths) > 1:
+            raise ReportError(f"instance tables {', '.join(map(str, paths))} are for the same process")
+    opensta_tables = by_process(opensta_paths, opensta_process, "OpenSTA table")
 
     # Refuse a cell and corner given twice
     keys = [(table.corner, table.short) for table in loaded]
@@ -362,10 +389,10 @@ def write(tables: list[Path], out: Path, device_paths: list[Path] = (), opensta_
             devices_lines = devices.report_section(device_tables[key])
         if table.cell == bank.NAME:
             lines += parking_section(table)
-            if instances is not None:
-                lines += held_section(table, instances)
-            if opensta_paths:
-                lines += opensta_section(list(opensta_paths))
+            if table.corner in instance_tables:
+                lines += held_section(table, instance_tables[table.corner][0])
+            if table.corner in opensta_tables:
+                lines += opensta_section(opensta_tables[table.corner])
         lines += cell_section(table, f"{table.short}.png", devices_lines)
 
     # Draw one figure per cell, then write the markdown last

@@ -23,7 +23,8 @@ class CellFunction:
     pattern: a number is a fixed level, "clock" pulses and ends high, "release"
     is low for the first pulse and then high, and a stored name follows it.
     `order` lists the signal pins as the kit's when strings do, where outputs
-    are not last.
+    are not last. A cell that is not `written` is run for the kit report only
+    and never goes into a Liberty file.
     """
 
     name: str
@@ -37,6 +38,7 @@ class CellFunction:
     group: str
     liberty: dict = field(default_factory=dict)
     order: tuple[str, ...] = ()
+    written: bool = True
 
     @property
     def full_name(self) -> str:
@@ -187,11 +189,70 @@ FUNCTIONS = {
 }
 
 
+# Plain cells for the kit report only. They store nothing, and the kit's when strings name their inputs alone.
+PLAIN = {
+    "inv_1": CellFunction(
+        name="inv_1",
+        inputs=("A",),
+        stored=(),
+        outputs=("Y",),
+        stable=lambda v: True,
+        output_levels=lambda v: {"Y": 1 - v["A"]},
+        stored_nodes={},
+        write={"A": 0},
+        group="plain",
+        order=("A",),
+        written=False,
+    ),
+    "nand2_1": CellFunction(
+        name="nand2_1",
+        inputs=("A", "B"),
+        stored=(),
+        outputs=("Y",),
+        stable=lambda v: True,
+        output_levels=lambda v: {"Y": 1 - (v["A"] & v["B"])},
+        stored_nodes={},
+        write={"A": 0, "B": 0},
+        group="plain",
+        order=("A", "B"),
+        written=False,
+    ),
+    "buf_1": CellFunction(
+        name="buf_1",
+        inputs=("A",),
+        stored=(),
+        outputs=("X",),
+        stable=lambda v: True,
+        output_levels=lambda v: {"X": v["A"]},
+        stored_nodes={"a_27_47#": lambda v: 1 - v["A"]},
+        write={"A": 0},
+        group="plain",
+        order=("A",),
+        written=False,
+    ),
+}
+FUNCTIONS.update(PLAIN)
+
+
 def function(cell: str) -> CellFunction:
     short = cell.removeprefix(PREFIX)
     if short not in FUNCTIONS:
         raise StateError(f"no function for cell {cell!r}")
     return FUNCTIONS[short]
+
+
+def written_function(cell: str) -> CellFunction:
+    """The function of a cell that Liberty may carry; a plain cell of the kit report is refused."""
+    spec = function(cell)
+    if not spec.written:
+        raise StateError(f"{spec.full_name} is run for the kit report only and is not a library cell")
+    return spec
+
+
+def plain(cell: str) -> bool:
+    """Whether a cell is known and run for the kit report only."""
+    short = cell.removeprefix(PREFIX)
+    return short in FUNCTIONS and not FUNCTIONS[short].written
 
 
 def states(cell: str) -> list[State]:

@@ -90,8 +90,8 @@ def main() -> None:
     if not MODELS.is_file():
         fail(f"missing Monte Carlo models {MODELS}")
 
-    # Run without signoff's start-up file, as the loop does, because its ngbehavior=hsa draws other mismatch
-    # for the same seed (sample 17 read 18% apart at 125 C)
+    # Run without signoff's start-up file, as the Monte Carlo loop does, because its ngbehavior=hsa draws other
+    # mismatch for the same seed (sample 17 read 18% apart at 125 C)
     os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
     if (folder / ".spiceinit").exists():
         fail(f"{folder} holds a .spiceinit")

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 # Direct replay of written leakage states
 
+import argparse
 import csv
 import itertools
+import math
 import os
 import re
 import sys
@@ -11,6 +13,8 @@ from pathlib import Path
 from direct import OPTIONS, DirectError, excess, ngspice, printed, subcircuit
 
 from liberty.parser import parse_liberty
+
+from jolk import rank
 
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
 EDGE_NS = 0.05
@@ -136,9 +140,9 @@ def pwl(steps: list[tuple[float, int]], vdd: float) -> str:
     return "pwl(" + " ".join(points) + ")"
 
 
-def copies(cell: str, ports: list[str], vdd: float, dc: bool) -> list[str]:
+def copies(cell: str, ports: list[str], vdd: float, dc: bool, rows: list | None = None) -> list[str]:
     lines = []
-    for index, (when, inputs, _) in enumerate(STATES[cell]):
+    for index, (when, inputs, _) in enumerate(STATES[cell] if rows is None else rows):
         nets = [f"{port}_{index}" for port in ports]
         for rail in RAILS:
             level = vdd if rail in ("VPWR", "VPB") else 0.0
@@ -199,7 +203,7 @@ def check_states(cell: str, ports: list[str], states: list, whens: set[str]) -> 
                 fail(f"{when}: {pin} is held at {level}, but the state has {levels[pin]}")
 
 
-def check_sources(cell: str, lines: list[str], vdd: float) -> None:
+def check_sources(cell: str, lines: list[str], vdd: float, rows: list | None = None) -> None:
     """Every source of a deck ends at the level of its state's when string, and every point of a
     transient source lies on a rail."""
     sources = {}
@@ -222,7 +226,7 @@ def check_sources(cell: str, lines: list[str], vdd: float) -> None:
             fail(f"source v{key[0]}_{key[1]} is written twice")
         sources[key] = volts
 
-    for index, (when, inputs, _) in enumerate(STATES[cell]):
+    for index, (when, inputs, _) in enumerate(STATES[cell] if rows is None else rows):
         wanted = {rail: (vdd if rail in ("VPWR", "VPB") else 0.0) for rail in RAILS}
         wanted.update({pin: vdd * level for pin, level in when_levels(when).items() if pin in inputs})
         for pin, level in wanted.items():
@@ -237,28 +241,51 @@ def check_sources(cell: str, lines: list[str], vdd: float) -> None:
         fail(f"sources of no state: {sorted(sources)}")
 
 
-def written_states(cell: str, corner: str, temp: float, process: str) -> tuple[dict[str, float], str]:
-    """The model's leakage of every state in watts: the written Liberty, or the loop's table where the
-    kit comparison left the cell out of this corner."""
+def number(value, where: str) -> float:
+    try:
+        found = float(str(value))
+    except ValueError:
+        found = math.nan
+    if not math.isfinite(found):
+        fail(f"{where}: value {str(value)!r} is not a finite number")
+    return found
+
+
+def library_states(cell: str, corner: str) -> tuple[dict[str, float] | None, Path]:
+    """Written leakage of every state of a cell in watts, or None where the corner's library leaves it out."""
     library_path = Path(f"build/lib/jolk__{corner}.lib")
     if not library_path.is_file():
         fail(f"missing {library_path}")
-    library = parse_liberty(library_path.read_text())
+    try:
+        library = parse_liberty(library_path.read_text())
+    except Exception as error:
+        first = str(error).strip().splitlines() or [type(error).__name__]
+        fail(f"{library_path}: cannot read the library ({first[0]})")
     unit = str(library["leakage_power_unit"]).strip('"')
     scale = {"1nW": 1e-9, "1pW": 1e-12, "1uW": 1e-6, "1mW": 1e-3}.get(unit)
     if scale is None:
         fail(f"{library_path}: unknown leakage_power_unit {unit}")
-    models = {}
     for group in library.get_groups("cell"):
         if str(group.args[0]).strip('"') != cell:
             continue
+        models = {}
         for state in group.get_groups("leakage_power"):
             when = str(state["when"]).strip('"')
             if when in models:
                 fail(f"{library_path}: {cell} has {when} twice")
-            models[when] = float(state["value"]) * scale
+            models[when] = number(state["value"], f"{library_path}: {cell} {when}") * scale
+        return models, library_path
+    return None, library_path
+
+
+def written_states(cell: str, corner: str, temp: float, process: str) -> tuple[dict[str, float], str]:
+    """The model's leakage of every state in watts: the written Liberty, or the loop's table where the
+    kit comparison left the cell out of this corner."""
+    models, library_path = library_states(cell, corner)
+    if models is not None:
         return models, library_path.name
 
+    models = {}
     table = Path(f"build/leakage/{process}/{cell.split('__')[-1]}.csv")
     if not table.is_file():
         fail(f"{cell} is not in {library_path} and {table} is missing")
@@ -268,12 +295,42 @@ def written_states(cell: str, corner: str, temp: float, process: str) -> tuple[d
                 continue
             if row["when"] in models:
                 fail(f"{table}: {row['when']} twice at {temp:g} C")
-            models[row["when"]] = float(row["power_W"])
+            models[row["when"]] = number(row["power_W"], f"{table}: {row['when']} at {temp:g} C")
     return models, table.as_posix()
 
 
+def extremes(models: dict[str, float], vdd: float) -> list[tuple[str, str, list[str]]]:
+    """The lowest and the highest written state by the project's ranking, each with its rank and the states
+    tied with it. Where a tie names several states the first named is taken, and a state that is both
+    lowest and highest is run once."""
+    try:
+        ranked = {"lowest": rank.lowest(models, vdd), "highest": rank.highest(models, vdd)}
+    except rank.RankError as error:
+        fail(str(error))
+    chosen = {}
+    for label, names in ranked.items():
+        if names[0] in chosen:
+            chosen[names[0]] = (f"{chosen[names[0]][0]} and {label}", chosen[names[0]][1])
+        else:
+            chosen[names[0]] = (label, names[1:])
+    return [(label, when, tied) for when, (label, tied) in chosen.items()]
+
+
+def print_choice(label: str, when: str, tied: list[str], models: dict[str, float], where: str) -> None:
+    ties = f", tied with {', '.join(tied)}" if tied else ""
+    print(f"replay: {label} written state {where}: {when}, {models[when] * 1e12:.4f} pW{ties}", flush=True)
+
+
+def arguments(argv: list[str]) -> argparse.Namespace:
+    parser = argparse.ArgumentParser(prog="replay.py", allow_abbrev=False)
+    parser.add_argument("cell")
+    parser.add_argument("--extremes", action="store_true", help="run only the lowest and highest written state")
+    return parser.parse_args(argv)
+
+
 def main() -> None:
-    cell = sys.argv[1]
+    options = arguments(sys.argv[1:])
+    cell = options.cell
     if cell not in STATES or cell not in OUTPUTS:
         fail(f"no replay states for {cell}")
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -291,12 +348,21 @@ def main() -> None:
         fail(f"{source}: no written state of {cell} at {temp:g} C")
     check_states(cell, ports, STATES[cell], set(models))
 
+    # Pick the lowest and highest written state
+    rows, ranks = STATES[cell], {}
+    if options.extremes:
+        chosen = extremes(models, vdd)
+        for label, when, tied in chosen:
+            print_choice(label, when, tied, models, f"of {cell} at {corner} ({source})")
+        ranks = {when: f"{label} " for label, when, _ in chosen}
+        rows = [next(entry for entry in STATES[cell] if entry[0] == when) for _, when, _ in chosen]
+
     # Write each state with a transient
-    print(f"replay: writing {len(STATES[cell])} states of {cell} at {corner}", flush=True)
-    sources = copies(cell, ports, vdd, dc=False)
-    check_sources(cell, sources, vdd)
+    print(f"replay: writing {len(rows)} states of {cell} at {corner}", flush=True)
+    sources = copies(cell, ports, vdd, dc=False, rows=rows)
+    check_sources(cell, sources, vdd, rows=rows)
     transient = [f"* replay transient {cell}", header, netlist.read_text(), OPTIONS] + sources
-    probes = [f"v(x{index}.{node})[last]" for index in range(len(STATES[cell])) for node in nodes]
+    probes = [f"v(x{index}.{node})[last]" for index in range(len(rows)) for node in nodes]
     transient += [".control", "set numdgt=12", f"tran 10p {STOP_NS:g}n", "let last = length(time) - 1"]
     transient += [f"print {probe}" for probe in probes]
     transient += [".endc", ".end"]
@@ -306,21 +372,21 @@ def main() -> None:
         fail(f"transient printed no value for {missing[0]}")
 
     # Solve every state from its final voltages
-    print(f"replay: solving {len(STATES[cell])} states from the transient's final voltages", flush=True)
-    sources = copies(cell, ports, vdd, dc=True)
-    check_sources(cell, sources, vdd)
+    print(f"replay: solving {len(rows)} states from the transient's final voltages", flush=True)
+    sources = copies(cell, ports, vdd, dc=True, rows=rows)
+    check_sources(cell, sources, vdd, rows=rows)
     point = [f"* replay operating point {cell}", header, netlist.read_text(), OPTIONS] + sources
     point += [f".nodeset v({probe[2:-7]})={finals[probe.lower()]:.9g}" for probe in probes]
-    currents = [f"i(v{name}_{index})" for index, (when, inputs, _) in enumerate(STATES[cell])
+    currents = [f"i(v{name}_{index})" for index, (when, inputs, _) in enumerate(rows)
                 for name in RAILS + tuple(inputs)]
-    outputs = [f"v({pin}_{index})" for index, (when, _, held) in enumerate(STATES[cell])
+    outputs = [f"v({pin}_{index})" for index, (when, _, held) in enumerate(rows)
                for pin in held]
     point += [".control", "set numdgt=12", "op"] + [f"print {name}" for name in currents + outputs]
     point += [".endc", ".end"]
     values = printed(ngspice("\n".join(point) + "\n", folder, "point", strict=True))
 
     worst = 0.0
-    for index, (when, inputs, held) in enumerate(STATES[cell]):
+    for index, (when, inputs, held) in enumerate(rows):
         for pin, level in held.items():
             voltage = values.get(f"v({pin.lower()}_{index})")
             if voltage is None or abs(voltage - vdd * level) > 0.1 * vdd:
@@ -335,8 +401,8 @@ def main() -> None:
         model = models[when]
         share = excess(model, power, vdd)
         worst = max(worst, share)
-        print(f"replay: {when} at {corner}: direct {power * 1e12:.4f} pW, written {model * 1e12:.4f} pW "
-              f"({source}), {100 * (model - power) / power:+.2f}%")
+        print(f"replay: {ranks.get(when, '')}{when} at {corner}: direct {power * 1e12:.4f} pW, "
+              f"written {model * 1e12:.4f} pW ({source}), {100 * (model - power) / power:+.2f}%")
         print(f"excess = {share:.4f}")
     print(f"worst_excess = {worst:.4f}")
 

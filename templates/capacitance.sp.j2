@@ -16,6 +16,10 @@ vVNB VNB 0 0
 {{ source }}
 {% endfor %}
 {{ copy.instance }}
+* starts in {{ copy.start }}
+{% for line in copy.nodesets %}
+{{ line }}
+{% endfor %}
 {% endfor %}
 
 .control

@@ -1,6 +1,8 @@
 * jolk device currents {{ cell }} {{ corner }}
 .lib "{{ model_lib }}" {{ section }}
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9
+* A node between two off devices sits microvolts from a rail at ff 125 C, so the device values need a tighter
+* reltol than the loop to balance there
+.option gmin=1e-15 abstol=1e-15 reltol=1e-6 vntol=1e-9
 
 {{ netlist }}
 

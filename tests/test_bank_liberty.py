@@ -450,7 +450,7 @@ def test_parking_rows_by_hand(tmp_path):
     lines = parking(park_table(tmp_path, STEADY))
     assert lines[0] == f"## Parking {bank.NAME} at tt"
     rows = parking_rows(lines)
-    assert list(rows) == ["-40", "25", "125"]
+    assert list(rows) == ["-40", "25", "100", "125"]
 
     # 36 pW is 20 pA at 1.8 V: VPWR 0.6 x 20 = 12, VGND -0.9 x 20 = -18, VPB 0.4 x 20 = 8, VNB -0.1 x 20 = -2
     # 7200 pW is 4000 pA: 2400, -3600, 1600, -400; the ratio is 7200 / 36 = 200
@@ -547,6 +547,12 @@ def test_section_in_the_report(tmp_path):
     assert lines.index(f"## Parking {bank.NAME} at tt") < lines.index(f"## {bank.NAME} at tt")
 
 
+def test_no_rows_at_100_raises(tmp_path):
+    path = park_table(tmp_path, STEADY, temps=(-40.0, 25.0, 125.0))
+    with pytest.raises(ReportError, match="no rows at 100 C, so the parking answer cannot be given"):
+        report.parking_section(report.load(path))
+
+
 def test_no_rows_at_minus_40_raises(tmp_path):
     print("a macro table without -40 C rows")
     path = park_table(tmp_path, STEADY, temps=(25.0, 100.0, 125.0))
@@ -622,3 +628,58 @@ def test_held_data_needs_its_table(tmp_path):
     table = report.load(park_table(tmp_path, STEADY))
     with pytest.raises(SimulationError, match="missing instance table"):
         report.held_section(table, tmp_path / "none.csv")
+
+
+# Sections of the macro at every process
+
+def ff_copy(path, folder):
+    """The tt macro table moved to the ff process."""
+    folder.mkdir(parents=True, exist_ok=True)
+    moved = folder / path.name
+    moved.write_text(path.read_text().replace(",tt,", ",ff,"))
+    return moved
+
+
+def test_each_process_takes_its_own_instance_table(tmp_path):
+    print("a report of the macro at tt and ff, each with its instance table")
+    tt_table = park_table(tmp_path, STEADY)
+    ff_table = ff_copy(tt_table, tmp_path / "ff")
+    instances = [held_rows(tmp_path / "leakage" / "tt" / "instances.csv"),
+                 held_rows(tmp_path / "leakage" / "ff" / "instances.csv")]
+    out = tmp_path / "report" / "leakage.md"
+    report.write([tt_table, ff_table], out, instances=instances[::-1])
+    lines = out.read_text().splitlines()
+    for process in ("tt", "ff"):
+        assert lines.count(f"## Parking {bank.NAME} at {process}") == 1
+        assert lines.count(f"## Parking {bank.NAME} with held data at {process}") == 1
+
+
+def test_macro_without_an_instance_table_has_no_held_section(tmp_path):
+    tt_table = park_table(tmp_path, STEADY)
+    ff_table = ff_copy(tt_table, tmp_path / "ff")
+    out = tmp_path / "report" / "leakage.md"
+    report.write([tt_table, ff_table], out, instances=[held_rows(tmp_path / "leakage" / "tt" / "instances.csv")])
+    lines = out.read_text().splitlines()
+    assert lines.count(f"## Parking {bank.NAME} with held data at tt") == 1
+    assert lines.count(f"## Parking {bank.NAME} with held data at ff") == 0
+
+
+@pytest.mark.parametrize("folder", ["nokit", "build"])
+def test_instance_table_of_no_process_fails(tmp_path, folder):
+    path = held_rows(tmp_path / folder / "instances.csv")
+    with pytest.raises(ReportError, match="cannot tell the process of the instance table"):
+        report.write([park_table(tmp_path, STEADY)], tmp_path / "report" / "leakage.md", instances=[path])
+
+
+def test_two_instance_tables_of_one_process_fail(tmp_path):
+    paths = [held_rows(tmp_path / "a" / "tt" / "instances.csv"), held_rows(tmp_path / "b" / "tt" / "instances.csv")]
+    with pytest.raises(ReportError, match="are for the same process"):
+        report.write([park_table(tmp_path, STEADY)], tmp_path / "report" / "leakage.md", instances=paths)
+
+
+@pytest.mark.parametrize("name", ["opensta_mixed_nokit.csv", "opensta_mixed_tt_025C.csv", "mixed.csv"])
+def test_opensta_table_of_no_corner_fails(tmp_path, name):
+    path = tmp_path / name
+    path.write_text("")
+    with pytest.raises(ReportError, match="cannot tell the process of the OpenSTA table"):
+        report.write([park_table(tmp_path, STEADY)], tmp_path / "report" / "leakage.md", opensta_paths=[path])

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from jolk import capacitance, kit, netlist
+from jolk import capacitance, kit, leakage, netlist, states
 from jolk.capacitance import CapacitanceError
 
 CASES = Path(__file__).parent / "cases" / "capacitance"
@@ -425,11 +425,15 @@ def flat(tmp_path_factory, kit_library):
     return folder
 
 
+def nodesets(cell):
+    return leakage.read_nodesets(CASES / f"{cell}_tt_nodesets.json", netlist.full_name(cell))
+
+
 def test_deck_loops_temperatures_inside_the_session(flat):
     path = flat / "sdfxtp_2.sp"
     subckt = capacitance.load_cell(path, "sdfxtp_2")
     deck = capacitance.deck("sdfxtp_2", "ss", subckt, path.read_text(), capacitance.inputs("sdfxtp_2"),
-                            kit.LIBERTY_TEMPS)
+                            kit.LIBERTY_TEMPS, nodesets("sdfxtp_2"))
     control = deck[deck.index(".control"):]
     print(control[:400])
     assert deck.count(".lib ") == 1 and re.search(r"^\.lib \S+ ss$", deck, re.M)
@@ -455,12 +459,51 @@ def test_deck_loops_temperatures_inside_the_session(flat):
     assert ("SCD", "CLK=0 D=0 SCE=1") in seen and ("SCE", "CLK=1 D=1 SCD=1") in seen
 
 
+
+def test_every_copy_starts_in_its_prepared_state(flat):
+    path = flat / "sdfxtp_2.sp"
+    subckt = capacitance.load_cell(path, "sdfxtp_2")
+    tables = nodesets("sdfxtp_2")
+    deck = capacitance.deck("sdfxtp_2", "tt", subckt, path.read_text(), capacitance.inputs("sdfxtp_2"),
+                            (25.0,), tables)
+    blocks = re.findall(r"^\* pin (\S+) ramped with (.*)\n(?:v.*\n)+xc(\d+) .*\n\* starts in (\S+)\n((?:\.nodeset .*\n)+)",
+                        deck, re.M)
+    print(f"{len(blocks)} copies with nodesets")
+    assert len(blocks) == 32
+    for pin, side, index, when, lines in blocks:
+        # The ramped pin starts low, the others at their side levels, with the stored value low
+        wanted = {**capacitance.read_side(side), pin: 0}
+        levels = states.parse_when(when, states.function("sdfxtp_2").pins)
+        assert {name: levels[name] for name in wanted} == wanted and levels["Q"] == 0
+        values = dict(re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", lines, re.M))
+        assert len(values) == len(tables[when])
+        for node, value in tables[when].items():
+            name = f"Q_c{index}" if node == "Q" else f"xc{index}.{node}"
+            assert float(values[name]) == pytest.approx(value, rel=1e-8, abs=1e-12)
+
+
+@pytest.mark.parametrize("gate, stored", [(0, 0), (1, 1)])
+def test_latch_copy_starts_in_the_least_stored_value_it_allows(gate, stored):
+    # With CLK low the gate latch follows GATE, so GATE high leaves M0 high as the only state
+    tables = {state.when: {"node": float(state.stored["M0"])} for state in states.states("dlclkp_2")}
+    when, start = capacitance.start_state("dlclkp_2", "CLK", {"GATE": gate}, tables)
+    print(f"CLK ramped with GATE={gate}: starts in {when}")
+    assert when == f"!CLK&{'' if gate else '!'}GATE&!GCLK" and start == {"node": float(stored)}
+
+
+def test_copy_without_a_nodeset_table_fails():
+    tables = nodesets("dlxtn_1")
+    del tables["!D&GATE_N&!Q"]
+    with pytest.raises(CapacitanceError, match="no nodeset table for !D&GATE_N&!Q"):
+        capacitance.start_state("dlxtn_1", "D", {"GATE_N": 1}, tables)
+
+
 # Real runs
 
 def measure_pin(flat, build, cell, pin):
     """One pin of one cell at tt and 25 C over every side state."""
     records = capacitance.measure(cell, "tt", flat / f"{cell}.sp", build / "run" / f"capacitance.{cell}.tt",
-                                  build / "cache", temps=(25.0,), pins=[pin])
+                                  build / "cache", nodesets(cell), temps=(25.0,), pins=[pin])
     for record in records:
         print(f"{cell} {pin} with {record['side']} at {record['temp']:g} C: rise {record['rise'] * 1e15:.4f} fF, "
               f"fall {record['fall'] * 1e15:.4f} fF")

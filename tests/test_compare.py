@@ -347,3 +347,163 @@ def test_command_reports_every_100C_point(tmp_path, capsys, corner, process):
     print(f"decision at {corner}: {decision}")
     assert decision["gated"] is False
     assert decision["left_out"] == {}
+
+
+# Cells left out of ff_n40C_1v95 against the pending list. The two tables hold the -40 C rows of this
+# project's ff loop for dlclkp_2 (median 33.6% from the kit) and dlxtn_1 (35.0%).
+
+FF = "ff_n40C_1v95"
+DLXTN = "sky130_fd_sc_hd__dlxtn_1"
+FF_TABLES = [CASES / "dlclkp_2_ff_n40C.csv", CASES / "dlxtn_1_ff_n40C.csv"]
+
+
+def doubled_dlclkp(tmp_path):
+    """The dlclkp_2 table with every power doubled, as in the case of a cell whose leakage doubled at ff."""
+    lines = (CASES / "dlclkp_2_ff_n40C.csv").read_text().splitlines()
+    rows = [",".join(line.split(",")[:-1] + [f"{2 * float(line.split(',')[-1]):.6e}"]) for line in lines[1:]]
+    path = tmp_path / "dlclkp_2.csv"
+    path.write_text("\n".join([lines[0], *rows]) + "\n")
+    return [path, CASES / "dlxtn_1_ff_n40C.csv"]
+
+
+def pending_list(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("# Open items\n\n" + "".join(f"{key}   {reason}\n" for key, reason in rows))
+    return path
+
+
+def ff_rows(tables):
+    rows = compare.error_rows(FF, tables)
+    print({cell: f"{median:.2f}%" for cell, median in compare.cell_medians(rows).items()})
+    return rows
+
+
+def test_listed_cells_equal_to_those_left_out_pass(tmp_path, capsys):
+    tables = doubled_dlclkp(tmp_path)
+    median = compare.left_out(ff_rows(tables))[DLCLKP]
+    pending = pending_list(tmp_path, (f"jolk_corners:liberty:{DLCLKP}/{FF}/present",
+                                      f"left out of {FF}: its median error is {median:.1f}%"))
+    assert compare.pending_mismatch(FF, ff_rows(tables), pending) == []
+    code, output = run([*map(str, tables), "--corner", FF, "--out-dir", str(tmp_path / "report"),
+                        "--pending", str(pending)], capsys)
+    assert code == 0
+    assert f"the cells left out of {FF} are those that {pending} lists" in output
+
+
+def test_cell_newly_left_out_fails(tmp_path, capsys):
+    # dlclkp_2 doubled is left out and the corner passes on dlxtn_1 alone, so only the list can fail it
+    tables = doubled_dlclkp(tmp_path)
+    rows = ff_rows(tables)
+    assert compare.corner_failure(rows) is None
+    pending = pending_list(tmp_path, ("plan:corner:nokit", "a row of another kind"))
+    found = compare.pending_mismatch(FF, rows, pending)
+    print(found)
+    assert len(found) == 1 and f"{DLCLKP} is left out of {FF}" in found[0]
+    code, output = run([*map(str, tables), "--corner", FF, "--out-dir", str(tmp_path / "report"),
+                        "--pending", str(pending)], capsys)
+    assert code == 1
+    assert f"has no row jolk_corners:liberty:{DLCLKP}/{FF}/present" in output
+
+
+def test_listed_cell_now_written_fails(tmp_path, capsys):
+    pending = pending_list(tmp_path, (f"jolk_corners:liberty:{DLCLKP}/{FF}/present", "left out: 131.7%"))
+    found = compare.pending_mismatch(FF, ff_rows(FF_TABLES), pending)
+    print(found)
+    assert len(found) == 1 and "its median error there is 33.59%, within the 50% limit" in found[0]
+    code, output = run([*map(str, FF_TABLES), "--corner", FF, "--out-dir", str(tmp_path / "report"),
+                        "--pending", str(pending)], capsys)
+    assert code == 1
+    assert f"lists {DLCLKP} as left out of {FF}" in output
+
+
+def test_listed_cell_without_table_fails(tmp_path):
+    pending = pending_list(tmp_path, (f"jolk_corners:liberty:sky130_fd_sc_hd__dfrtp_4/{FF}/present", "131.7%"))
+    found = compare.pending_mismatch(FF, ff_rows(FF_TABLES), pending)
+    assert found == [f"{pending} lists sky130_fd_sc_hd__dfrtp_4 as left out of {FF}, but this comparison has "
+                     f"no table of it"]
+
+
+@pytest.mark.parametrize("key", [
+    f"jolk:liberty:{DLCLKP}/{FF}/present",
+    f"jolk_corners:liberty:{DLCLKP}/ss_n40C_1v60/present",
+    f"jolk_corners:liberty:{DLCLKP}/ff_025C_1v95/present",
+    f"jolk_corners:logic:{DLCLKP}/{FF}/present",
+])
+def test_rows_of_another_configuration_corner_or_check_do_not_list(tmp_path, key):
+    tables = doubled_dlclkp(tmp_path)
+    pending = pending_list(tmp_path, (key, "left out: 181.2%"))
+    assert compare.listed_left_out(FF, pending) == {}
+    found = compare.pending_mismatch(FF, ff_rows(tables), pending)
+    assert len(found) == 1 and "has no row" in found[0]
+
+
+@pytest.mark.parametrize("key", [
+    f"jolk_corners:liberty:*/{FF}/present",
+    f"jolk_corners:liberty:{DLCLKP}/ff_*/present",
+    f"jolk_*:liberty:{DLCLKP}/{FF}/present",
+])
+def test_wildcard_row_fails(tmp_path, key):
+    pending = pending_list(tmp_path, (key, "left out"))
+    with pytest.raises(ComparisonError, match="through a wildcard"):
+        compare.pending_mismatch(FF, ff_rows(doubled_dlclkp(tmp_path)), pending)
+
+
+@pytest.mark.parametrize("key", ["jolk_corners:liberty:ff_*/present", f"jolk_corners:liberty:{FF}/present"])
+def test_whole_corner_row_fails(tmp_path, key):
+    pending = pending_list(tmp_path, (key, "no lib"))
+    with pytest.raises(ComparisonError, match=f"leaves out the whole of {FF}"):
+        compare.pending_mismatch(FF, ff_rows(FF_TABLES), pending)
+
+
+def test_row_with_a_stale_median_fails(tmp_path):
+    tables = doubled_dlclkp(tmp_path)
+    median = compare.left_out(ff_rows(tables))[DLCLKP]
+    pending = pending_list(tmp_path, (f"jolk_corners:liberty:{DLCLKP}/{FF}/present",
+                                      f"left out: its median error is {median + 0.1:.1f}%"))
+    found = compare.pending_mismatch(FF, ff_rows(tables), pending)
+    print(found)
+    assert len(found) == 1 and f"does not give its measured median {median:.1f}%" in found[0]
+
+
+def test_row_with_two_decimals_passes(tmp_path):
+    tables = doubled_dlclkp(tmp_path)
+    median = compare.left_out(ff_rows(tables))[DLCLKP]
+    pending = pending_list(tmp_path, (f"jolk_corners:liberty:{DLCLKP}/{FF}/present", f"median {median:.2f}%"))
+    assert compare.pending_mismatch(FF, ff_rows(tables), pending) == []
+
+
+def test_missing_pending_list_fails(tmp_path, capsys):
+    with pytest.raises(ComparisonError, match="missing"):
+        compare.pending_mismatch(FF, ff_rows(FF_TABLES), tmp_path / "pending")
+    code, output = run([*map(str, FF_TABLES), "--corner", FF, "--out-dir", str(tmp_path / "report"),
+                        "--pending", str(tmp_path / "pending")], capsys)
+    assert code == 1
+
+
+@pytest.mark.parametrize("text", [f"jolk_corners:liberty:{DLCLKP}/{FF}/present\n",
+                                  f"{'k a'}\nk b\n"])
+def test_garbled_pending_list_fails(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(ComparisonError):
+        compare.pending_mismatch(FF, ff_rows(FF_TABLES), path)
+
+
+def test_gated_ff_point_needs_the_pending_list(tmp_path, capsys):
+    code, output = run([*map(str, FF_TABLES), "--corner", FF, "--out-dir", str(tmp_path / "report")], capsys)
+    assert code == 1
+    assert "needs the pending list" in output
+
+
+def test_tt_point_is_left_to_signoff(tmp_path, capsys):
+    # signoff itself fails a cell missing from tt_025C_1v80 unless a jolk: row lists it
+    assert CORNER not in compare.LISTED
+    code, output = run([str(CASES / "dlclkp_2_12pW.csv"), "--corner", CORNER, "--out-dir", str(tmp_path)], capsys)
+    assert code == 0
+
+
+def test_plain_cell_table_is_refused_by_the_gate():
+    # inv_1 is run for the kit report only, so no gate may count it among the written cells
+    plain = CASES.parent / "causes" / "plain" / "leakage" / "ff" / "inv_1.csv"
+    with pytest.raises(ComparisonError, match="run for the kit report only"):
+        compare.error_rows(FF, [plain, *FF_TABLES])

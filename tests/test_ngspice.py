@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from jolk import ngspice
+from jolk import kit, ngspice
 from jolk.ngspice import SimulationError
 
 CASES = Path(__file__).parent / "cases" / "ngspice"
@@ -249,9 +249,9 @@ def test_simulate_uses_and_refreshes_the_cache(tmp_path, monkeypatch):
     real_run = ngspice.run
     calls = []
 
-    def counted(deck, folder):
+    def counted(deck, folder, start):
         calls.append(folder)
-        return real_run(deck, folder)
+        return real_run(deck, folder, start)
 
     monkeypatch.setattr(ngspice, "run", counted)
     assert ngspice.simulate(DIVIDER, run_dir, cache_dir) == log
@@ -269,11 +269,11 @@ def test_simulate_refuses_garbled_cache(tmp_path, monkeypatch):
     run_dir, cache_dir = tmp_path / "run", tmp_path / "cache"
     run_dir.mkdir()
     (run_dir / "load.sp").write_text("r2 out 0 1k\n")
-    key = ngspice.cache_key(DIVIDER, run_dir)
+    key = ngspice.cache_key(DIVIDER, run_dir, ngspice.startup())
     cache_dir.mkdir()
     (cache_dir / f"{key}.json").write_text(json.dumps({"key": key})[:-3])
 
-    def refuse(deck, folder):
+    def refuse(deck, folder, start):
         raise AssertionError("a garbled cache file was taken as a miss")
 
     monkeypatch.setattr(ngspice, "run", refuse)
@@ -292,3 +292,50 @@ def test_missing_ngspice_raises(tmp_path, monkeypatch):
         ngspice.executable()
     with pytest.raises(SimulationError, match="ngspice is not on PATH"):
         ngspice.run(DIVIDER, tmp_path / "run")
+
+
+# Start-up lines
+
+BIN_EDGE = """* off pfet_01v8_hvt on both sides of the W 1 um bin edge of the ff models
+.lib "{model_lib}" ff
+.option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9
+.temp 125
+vdd vdd 0 1.95
+xbelow 0 vdd d1 d1 sky130_fd_pr__pfet_01v8_hvt w=0.99 l=0.15
+vbelow vdd d1 0
+xedge 0 vdd d2 d2 sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+vedge vdd d2 0
+xabove 0 vdd d3 d3 sky130_fd_pr__pfet_01v8_hvt w=1.01 l=0.15
+vabove vdd d3 0
+.control
+op
+echo "JOLK-BEGIN edge"
+print i(vbelow) i(vedge) i(vabove)
+echo "JOLK-END edge"
+.endc
+.end
+"""
+
+
+def test_session_starts_with_the_kit_start_up_lines(tmp_path):
+    ngspice.run(DIVIDER.replace(".include load.sp\n", "r2 out 0 1k\n"), tmp_path / "run")
+    written = (tmp_path / "run" / ".spiceinit").read_text()
+    print(written)
+    assert written == ngspice.startup() and "set ngbehavior=hsa" in written.splitlines()
+
+
+def test_cache_key_follows_the_start_up_lines(tmp_path):
+    (tmp_path / "load.sp").write_text("r2 out 0 1k\n")
+    assert ngspice.cache_key(DIVIDER, tmp_path, "") != ngspice.cache_key(DIVIDER, tmp_path, ngspice.startup())
+
+
+@pytest.mark.parametrize("start, side", [(None, "above"), ("", "below")])
+def test_device_on_a_bin_edge_takes_the_bin_of_its_mode(tmp_path, start, side):
+    # At ff 125 C the bins below and above W 1 um give 1.14 and 0.88 nA; the kit's start-up lines take the
+    # device on the edge into the upper bin
+    deck = BIN_EDGE.format(model_lib=kit.model_lib())
+    log = ngspice.simulate(deck, tmp_path / "run", tmp_path / "cache", start)
+    values = ngspice.printed_values(ngspice.sections(log)["edge"], ["i(vbelow)", "i(vedge)", "i(vabove)"], "edge")
+    print(f"start-up {'kit' if start is None else 'none'}: {values}")
+    assert values["i(vbelow)"] > 1.2 * values["i(vabove)"]
+    assert values["i(vedge)"] == pytest.approx(values[f"i(v{side})"], rel=0.04)

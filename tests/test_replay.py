@@ -533,8 +533,8 @@ def nwell_grounded(monkeypatch, in_dc_deck):
     """Tie the first copy's nwell to ground in the transient or the operating-point deck."""
     original = replay.copies
 
-    def copies(cell, ports, vdd, dc):
-        lines = original(cell, ports, vdd, dc=dc)
+    def copies(cell, ports, vdd, dc, rows=None):
+        lines = original(cell, ports, vdd, dc=dc, rows=rows)
         if dc != in_dc_deck:
             return lines
         return [line.replace("vVPB_0 VPB_0 0 1.8", "vVPB_0 VPB_0 0 0") for line in lines]
@@ -738,10 +738,14 @@ def test_bench_refuses_added_cell_with_a_state_short(build, tmp_path, monkeypatc
 
 # Bench verdict from answered runs
 
-def answered(monkeypatch, cell, direct, outputs=None):
+def answered(monkeypatch, cell, direct, outputs=None, rows=None, vdd=1.8):
     """Answer the transient with 0 V on every probe and the operating point with each state's direct power
     on VPWR and its held outputs at their levels, or at the volts given by state index."""
+    rows = replay.STATES[cell] if rows is None else rows
+    decks = []
+
     def ngspice(deck, folder, name, strict):
+        decks.append((name, deck))
         lines = []
         for line in deck.splitlines():
             if not line.startswith("print "):
@@ -751,15 +755,16 @@ def answered(monkeypatch, cell, direct, outputs=None):
             current = re.fullmatch(r"i\(vVPWR_(\d+)\)", probe)
             voltage = re.fullmatch(r"v\((\w+)_(\d+)\)", probe)
             if name == "point" and current:
-                value = -direct[int(current.group(1))] / 1.8
+                value = -direct[int(current.group(1))] / vdd
             elif name == "point" and voltage:
                 index = int(voltage.group(2))
-                level = replay.STATES[cell][index][2][voltage.group(1)]
-                value = (outputs or {}).get(index, 1.8 * level)
+                level = rows[index][2][voltage.group(1)]
+                value = (outputs or {}).get(index, vdd * level)
             lines.append(f"{probe} = {value:.9e}")
         return "\n".join(lines) + "\n"
 
     monkeypatch.setattr(replay, "ngspice", ngspice)
+    return decks
 
 
 def dlxtn_power(first, last):
@@ -797,3 +802,332 @@ def test_held_output_just_inside_and_past_the_limit(build, tmp_path, monkeypatch
     else:
         error = fails(capsys, replay.main)
         assert "D&GATE_N&Q: Q is" in error and "not the state's level" in error
+
+
+# Lowest and highest written state
+
+FF_CORNER = "ff_025C_1v95"
+
+
+@pytest.mark.parametrize("powers, lowest, highest", [
+    ({"A": 10e-12, "B": 20e-12}, "A", "B"),
+    ({"B": 20e-12, "A": 10e-12}, "A", "B"),
+    ({"A": 20e-12, "B": 10e-12}, "B", "A"),
+    ({"B": 10e-12, "A": 20e-12}, "B", "A"),
+], ids=["ordered", "reversed", "swapped", "swapped-reversed"])
+def test_extremes_of_unequal_powers(powers, lowest, highest):
+    chosen = replay.extremes(powers, 1.95)
+    print(f"{powers}: {chosen}")
+    assert chosen == [("lowest", lowest, []), ("highest", highest, [])]
+
+
+@pytest.mark.parametrize("powers, lowest, highest", [
+    # equal powers: the tie names the states by name
+    ({"B": 100e-12, "A": 100e-12, "C": 300e-12}, ("A", ["B"]), ("C", [])),
+    # unequal within 2%: the tie names the least first, whatever its name
+    ({"X": 101.5e-12, "Y": 100e-12, "Z": 300e-12}, ("Y", ["X"]), ("Z", [])),
+    ({"X": 100e-12, "Y": 101.5e-12, "Z": 300e-12}, ("X", ["Y"]), ("Z", [])),
+    ({"A": 10e-12, "X": 298.5e-12, "Y": 300e-12}, ("A", []), ("Y", ["X"])),
+    ({"A": 10e-12, "X": 300e-12, "Y": 298.5e-12}, ("A", []), ("X", ["Y"])),
+])
+def test_extremes_of_a_tie_take_the_first_named(powers, lowest, highest):
+    chosen = replay.extremes(powers, 1.95)
+    print(f"{powers}: {chosen}")
+    assert chosen == [("lowest", *lowest), ("highest", *highest)]
+
+
+@pytest.mark.parametrize("second_pw, vdd, tied", [
+    # 2% of 102 pW is 2.04 pW, above the 1.95 pW floor
+    (102.0, 1.95, True), (102.05, 1.95, False),
+    # 2% of about 11.6 pW is below the floor of 1 pA at 1.6 V
+    (11.59, 1.6, True), (11.61, 1.6, False),
+])
+def test_extremes_tie_limit(second_pw, vdd, tied):
+    least = 100.0 if second_pw > 50 else 10.0
+    powers = {"B": second_pw * 1e-12, "A": least * 1e-12, "C": 900e-12}
+    chosen = replay.extremes(powers, vdd)
+    print(f"{least} pW and {second_pw} pW at {vdd} V: {chosen}")
+    assert chosen[0] == ("lowest", "A", ["B"] if tied else [])
+
+
+@pytest.mark.parametrize("powers", [{"A": 50e-12}, {"B": 50e-12, "A": 50e-12}])
+def test_one_state_both_lowest_and_highest_runs_once(powers):
+    chosen = replay.extremes(powers, 1.95)
+    print(f"{powers}: {chosen}")
+    assert [(label, when) for label, when, _ in chosen] == [("lowest and highest", "A")]
+
+
+@pytest.mark.parametrize("powers, message", [
+    ({"A": -1e-12, "B": 20e-12}, "not a finite value of zero or more"),
+    ({"A": float("nan"), "B": 20e-12}, "not a finite value of zero or more"),
+    ({}, "holds no states"),
+])
+def test_extremes_of_a_garbled_table_fail(capsys, powers, message):
+    assert message in fails(capsys, replay.extremes, powers, 1.95)
+
+
+def written_library(folder, corner, cells):
+    """A small library at a corner, cells giving each cell's power in watts by when string."""
+    lines = [f'library ("jolk__{corner}") {{', '    leakage_power_unit : "1nW";']
+    for cell, powers in cells.items():
+        lines.append(f'    cell ("{cell}") {{')
+        for when, watts in powers.items():
+            lines += ["        leakage_power () {", f'            when : "{when}";', f"            value : {watts * 1e9:.6e};",
+                      '            related_pg_pin : "VPWR";', "        }"]
+        lines.append("    }")
+    path = folder / "build" / "lib" / f"jolk__{corner}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines + ["}"]) + "\n")
+    return path
+
+
+def extremes_environment(tmp_path, monkeypatch, cell, powers):
+    from jolk import kit
+    written_library(tmp_path, FF_CORNER, {cell: powers})
+    (tmp_path / "header.sp").write_text("* header\n")
+    for name, value in {"DIR": tmp_path, "HEADER": tmp_path / "header.sp", "NETLIST": kit.cell_spice(),
+                        "VDD": "1.95", "TEMP": "25", "CORNER": FF_CORNER, "PROCESS": "ff"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.setattr(sys, "argv", ["replay.py", cell, "--extremes"])
+    monkeypatch.chdir(tmp_path)
+
+
+@pytest.mark.parametrize("low_at, high_at", [(1, 4), (4, 1)])
+def test_bench_runs_only_the_extremes(tmp_path, monkeypatch, capsys, low_at, high_at):
+    whens = [entry[0] for entry in replay.STATES[DLXTN]]
+    powers = {when: 100e-12 for when in whens}
+    powers[whens[low_at]], powers[whens[high_at]] = 50e-12, 150e-12
+    extremes_environment(tmp_path, monkeypatch, DLXTN, powers)
+    rows = [replay.STATES[DLXTN][low_at], replay.STATES[DLXTN][high_at]]
+    decks = answered(monkeypatch, DLXTN, [51e-12, 145e-12], rows=rows, vdd=1.95)
+    replay.main()
+    out = capsys.readouterr().out
+    print(out)
+
+    # 1 pW from 51 pW is within max(1.02, 1.95) pW; 5 pW from 145 pW is 5 / 2.9 = 1.7241 of the bound
+    assert f"replay: lowest written state of {DLXTN} at {FF_CORNER} (jolk__{FF_CORNER}.lib): " \
+           f"{whens[low_at]}, 50.0000 pW" in out
+    assert f"replay: highest written state of {DLXTN} at {FF_CORNER} (jolk__{FF_CORNER}.lib): " \
+           f"{whens[high_at]}, 150.0000 pW" in out
+    assert f"replay: lowest {whens[low_at]} at {FF_CORNER}: direct 51.0000 pW, written 50.0000 pW" in out
+    assert f"replay: highest {whens[high_at]} at {FF_CORNER}: direct 145.0000 pW, written 150.0000 pW" in out
+    assert re.findall(r"^excess = (\S+)$", out, re.M) == [f"{1 / 1.95:.4f}", f"{5 / 2.9:.4f}"]
+    assert out.splitlines()[-1] == f"worst_excess = {5 / 2.9:.4f}"
+
+    # Two copies in each deck, the lowest state first
+    assert [name for name, _ in decks] == ["transient", "point"]
+    for _, deck in decks:
+        assert re.findall(r"^x(\d+) ", deck, re.M) == ["0", "1"]
+    point = decks[1][1]
+    for index, row in enumerate(rows):
+        for pin, steps in row[1].items():
+            assert f"v{pin}_{index} {pin}_{index} 0 {1.95 * steps[-1][1]:g}" in point
+
+
+def test_bench_extremes_keep_the_whole_list_check(tmp_path, monkeypatch, capsys):
+    whens = [entry[0] for entry in replay.STATES[DLXTN]]
+    extremes_environment(tmp_path, monkeypatch, DLXTN, {when: 100e-12 for when in whens[1:]})
+    decks = answered(monkeypatch, DLXTN, [])
+    error = fails(capsys, replay.main)
+    assert f"listed states not written: ['{whens[0]}']" in error
+    assert decks == []
+
+
+def test_bench_extremes_missing_library_fails(tmp_path, monkeypatch, capsys):
+    extremes_environment(tmp_path, monkeypatch, DLXTN, {})
+    (tmp_path / "build" / "lib" / f"jolk__{FF_CORNER}.lib").unlink()
+    decks = answered(monkeypatch, DLXTN, [])
+    assert f"missing build/lib/jolk__{FF_CORNER}.lib" in fails(capsys, replay.main)
+    assert decks == []
+
+
+@pytest.mark.parametrize("garbled", ["1.0x-01", "1.0.0e-01", "nan", "inf", '"1.0e-01"', "abc"])
+def test_bench_extremes_garbled_value_fails(tmp_path, monkeypatch, capsys, garbled):
+    whens = [entry[0] for entry in replay.STATES[DLXTN]]
+    extremes_environment(tmp_path, monkeypatch, DLXTN, {when: 100e-12 for when in whens})
+    path = tmp_path / "build" / "lib" / f"jolk__{FF_CORNER}.lib"
+    path.write_text(path.read_text().replace("1.000000e-01", garbled, 1))
+    decks = answered(monkeypatch, DLXTN, [])
+    error = fails(capsys, replay.main)
+    assert f"{DLXTN} {whens[0]}: value" in error and "is not a finite number" in error
+    assert decks == []
+
+
+def test_garbled_table_value_fails(build, capsys):
+    path = build / "build" / "leakage" / "tt" / "dfrtp_4.csv"
+    path.write_text(path.read_text().replace("2.500000e-11\n", "2.5e-1x\n", 1))
+    message = fails(capsys, replay.written_states, DFRTP, CORNER, 25.0, "tt")
+    assert "dfrtp_4.csv: RESET_B&CLK&D&Q at 25 C: value '2.5e-1x' is not a finite number" in message
+
+
+def test_unreadable_library_fails(build, capsys):
+    edit_library(build, "    cell (", "    cell ((")
+    assert "cannot read the library" in fails(capsys, replay.written_states, DLCLKP, CORNER, 25.0, "tt")
+
+
+@pytest.mark.parametrize("option", ["--extreme", "--extremus", "--lowest"])
+def test_unknown_option_fails(tmp_path, monkeypatch, capsys, option):
+    # an abbreviation is refused too, so that a mistyped row cannot run every state
+    extremes_environment(tmp_path, monkeypatch, DLXTN, {})
+    monkeypatch.setattr(sys, "argv", ["replay.py", DLXTN, option])
+    assert f"unrecognized arguments: {option}" in fails(capsys, replay.main)
+
+
+# Lowest and highest written state of the macro
+
+bank_spec = importlib.util.spec_from_file_location("replay_bank", REPO / "scripts" / "replay_bank.py")
+replay_bank = importlib.util.module_from_spec(bank_spec)
+bank_spec.loader.exec_module(replay_bank)
+PLAYBACK_CASES = Path(__file__).resolve().parent / "cases" / "playback"
+
+
+def bank_powers(changes=None):
+    """Written power of the macro's 24 states, 200 pW and up, with the changes given in watts by when string."""
+    from jolk import bank
+    whens = [state.when for state in bank.bank_states() if state.written]
+    powers = {when: (200 + index) * 1e-12 for index, when in enumerate(whens)}
+    powers.update(changes or {})
+    return powers
+
+
+def bank_environment(tmp_path, monkeypatch, powers):
+    written_library(tmp_path, FF_CORNER, {"jolk_regbank8": powers} if powers is not None else {})
+    (tmp_path / "header.sp").write_text("* header\n")
+    for name, value in {"DIR": tmp_path, "HEADER": tmp_path / "header.sp",
+                        "NETLIST": PLAYBACK_CASES / "cells.spice", "VDD": "1.95", "TEMP": "25",
+                        "CORNER": FF_CORNER, "PROCESS": "ff"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.setattr(sys, "argv", ["replay_bank.py"])
+    monkeypatch.chdir(tmp_path)
+    runs = []
+
+    # Answer each run with the direct power given by the state's name, or else its written power
+    def run_state(state, folder, header, cells, ports, nodes, vdd):
+        runs.append(state)
+        return {"lowest": 101e-12, "highest": 290e-12}.get(state.name, 0.0)
+
+    monkeypatch.setattr(replay_bank, "run_state", run_state)
+    return runs
+
+
+def bank_when(clock, enable, reset_b, data, stored):
+    from jolk import bank
+    return bank.BankState(clock, enable, enable, reset_b, data, stored).when
+
+
+LOW_WHEN = bank_when(1, 1, 1, 0, 1)
+HIGH_WHEN = bank_when(0, 0, 0, 1, 0)
+
+
+def test_bank_written_states_read():
+    from jolk import bank
+    assert LOW_WHEN == "CLK&EN&RESET_B&" + "&".join(f"!D{bit}" for bit in range(8)) + "&" \
+        + "&".join(f"Q{bit}" for bit in range(8))
+    assert len(bank_powers()) == 24 == sum(state.written for state in bank.bank_states())
+
+
+@pytest.mark.parametrize("low, high", [(LOW_WHEN, HIGH_WHEN), (HIGH_WHEN, LOW_WHEN)])
+def test_bank_bench_runs_the_extremes(tmp_path, monkeypatch, capsys, low, high):
+    from jolk import bank
+    runs = bank_environment(tmp_path, monkeypatch, bank_powers({low: 100e-12, high: 300e-12}))
+    replay_bank.main()
+    out = capsys.readouterr().out
+    print(out)
+
+    # Each chosen state is the uniform bank state of its when string, the lowest first
+    assert [state.name for state in runs] == ["lowest", "highest"]
+    for state, when in zip(runs, (low, high)):
+        wanted = bank.state_of_when(when)
+        assert (state.clock, state.enable, state.latch, state.reset_b) == \
+            (wanted.clock, wanted.enable, wanted.latch, wanted.reset_b)
+        assert state.data == (wanted.data,) * 8 and state.stored == (wanted.stored,) * 8
+
+    # 1 pW from 101 pW is within max(2.02, 1.95) pW; 10 pW from 290 pW is 10 / 5.8 = 1.7241 of the bound
+    assert f"replay: lowest written state of jolk_regbank8 at {FF_CORNER}, 25 C (jolk__{FF_CORNER}.lib): " \
+           f"{low}, 100.0000 pW" in out
+    assert f"replay: highest {bank.state_of_when(high).label} (" in out
+    assert re.findall(r"^excess = (\S+)$", out, re.M) == [f"{1 / 2.02:.4f}", f"{10 / 5.8:.4f}"]
+    assert out.splitlines()[-1] == f"worst_excess = {10 / 5.8:.4f}"
+
+
+def test_bank_bench_tie_takes_the_least(tmp_path, monkeypatch, capsys):
+    # 100 and 101.5 pW tie within 2%, and the least is named first although its string sorts later
+    runs = bank_environment(tmp_path, monkeypatch, bank_powers({HIGH_WHEN: 101.5e-12, LOW_WHEN: 100e-12}))
+    replay_bank.main()
+    out = capsys.readouterr().out
+    assert sorted([LOW_WHEN, HIGH_WHEN])[0] == HIGH_WHEN
+    assert f"replay: lowest written state of jolk_regbank8 at {FF_CORNER}, 25 C (jolk__{FF_CORNER}.lib): " \
+           f"{LOW_WHEN}, 100.0000 pW, tied with {HIGH_WHEN}" in out
+    assert runs[0].stored == (1,) * 8
+
+
+def test_bank_written_states_pass_the_playback_wave_check():
+    import playback
+    from jolk import bank
+    for when in bank_powers():
+        state = replay_bank.playback_state("state", bank.state_of_when(when))
+        print(f"{when}: {state.pins}")
+        playback.check_waves(state, playback.waves(state))
+
+
+def edited_bank(tmp_path, old, new):
+    path = tmp_path / "build" / "lib" / f"jolk__{FF_CORNER}.lib"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("&D3&", "&!D3&", "D0 to D7 are not uniform"),
+    (f'"{LOW_WHEN}"', f'"{LOW_WHEN.replace("CLK&EN&", "CLK&EN&M0&")}"', "unknown pin 'M0'"),
+    (f'"{LOW_WHEN}"', f'"{LOW_WHEN.replace("CLK&EN&RESET_B&", "CLK&EN&!RESET_B&")}"', "is not reachable"),
+    (f'"{LOW_WHEN}"', f'"{LOW_WHEN.replace("CLK&EN&", "EN&CLK&")}"', "listed states not written"),
+    (f'"{LOW_WHEN}"', f'"{HIGH_WHEN}"', f"jolk_regbank8 has {HIGH_WHEN} twice"),
+    ("2.000000e-01", "2.0e-0l", "is not a finite number"),
+])
+def test_bank_garbled_library_fails(tmp_path, monkeypatch, capsys, old, new, message):
+    runs = bank_environment(tmp_path, monkeypatch, bank_powers())
+    edited_bank(tmp_path, old, new)
+    assert message in fails(capsys, replay_bank.main)
+    assert runs == []
+
+
+def test_bank_state_missing_from_library_fails(tmp_path, monkeypatch, capsys):
+    powers = bank_powers()
+    del powers[LOW_WHEN]
+    runs = bank_environment(tmp_path, monkeypatch, powers)
+    assert f"listed states not written: ['{LOW_WHEN}']" in fails(capsys, replay_bank.main)
+    assert runs == []
+
+
+def test_bank_missing_library_fails(tmp_path, monkeypatch, capsys):
+    runs = bank_environment(tmp_path, monkeypatch, bank_powers())
+    (tmp_path / "build" / "lib" / f"jolk__{FF_CORNER}.lib").unlink()
+    assert f"missing build/lib/jolk__{FF_CORNER}.lib" in fails(capsys, replay_bank.main)
+    assert runs == []
+
+
+def test_bank_left_out_of_library_fails(tmp_path, monkeypatch, capsys):
+    runs = bank_environment(tmp_path, monkeypatch, None)
+    assert f"jolk_regbank8 is not in build/lib/jolk__{FF_CORNER}.lib" in fails(capsys, replay_bank.main)
+    assert runs == []
+
+
+def test_bank_bench_refuses_arguments(tmp_path, monkeypatch, capsys):
+    bank_environment(tmp_path, monkeypatch, bank_powers())
+    monkeypatch.setattr(sys, "argv", ["replay_bank.py", "--extremes"])
+    assert "takes no arguments" in fails(capsys, replay_bank.main)
+
+
+def test_bank_bench_script_fails_on_a_missing_library(tmp_path):
+    print("running the macro's replay script where no library was built")
+    header = tmp_path / "header.sp"
+    header.write_text("* header\n")
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_NETLIST": str(PLAYBACK_CASES / "cells.spice"), "SIGNOFF_VDD": "1.95",
+                   "SIGNOFF_TEMP": "25", "SIGNOFF_CORNER": FF_CORNER, "SIGNOFF_PROCESS": "ff"}
+    done = subprocess.run([sys.executable, str(REPO / "scripts" / "replay_bank.py")], cwd=tmp_path,
+                          env=environment, capture_output=True, text=True)
+    print(done.stderr.strip())
+    assert done.returncode == 1
+    assert done.stderr.strip() == f"replay: missing build/lib/jolk__{FF_CORNER}.lib"

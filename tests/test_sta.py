@@ -17,12 +17,12 @@ HIGHEST = "CLK&EN&M0&RESET_B&D&!Q"
 LOWEST_Q_LOW = "CLK&EN&M0&RESET_B&!D&!Q"
 
 # Values of lib/jolk__tt_025C_1v80.lib, leakage_power_unit 1nW:
-#   LOWEST        CLK&EN&RESET_B&!D0..!D7&Q0..Q7    1.456246e-01 nW * 1e-9 W/nW = 1.456246e-10 W
+#   LOWEST        CLK&EN&RESET_B&!D0..!D7&Q0..Q7    1.456248e-01 nW * 1e-9 W/nW = 1.456248e-10 W
 #   HIGHEST       CLK&EN&RESET_B&D0..D7&!Q0..!Q7    2.431869e-01 nW * 1e-9 W/nW = 2.431869e-10 W
 #   LOWEST_Q_LOW  CLK&EN&RESET_B&!D0..!D7&!Q0..!Q7  1.782101e-01 nW * 1e-9 W/nW = 1.782101e-10 W
-# cell_leakage_power is 2.001823e-01 nW, the figure OpenSTA gives when no when group matches.
-WRITTEN_W = {LOWEST: 1.456246e-10, HIGHEST: 2.431869e-10, LOWEST_Q_LOW: 1.782101e-10}
-FALLBACK_W = 2.001823e-10
+# cell_leakage_power is 2.001824e-01 nW, the figure OpenSTA gives when no when group matches.
+WRITTEN_W = {LOWEST: 1.456248e-10, HIGHEST: 2.431869e-10, LOWEST_Q_LOW: 1.782101e-10}
+FALLBACK_W = 2.001824e-10
 
 
 @pytest.fixture(scope="module")
@@ -42,7 +42,7 @@ def reported(tmp_path_factory):
 def sample_with(tmp_path, old_when, copies):
     """The sample with the macro's group for old_when written the given number of times."""
     text = SAMPLE.read_text()
-    group = (f'    leakage_power () {{\n        when : "{old_when}";\n        value : 1.456246e-01;\n'
+    group = (f'    leakage_power () {{\n        when : "{old_when}";\n        value : 1.456248e-01;\n'
              f'        related_pg_pin : "VPWR";\n    }}\n')
     assert text.count(group) == 1
     path = tmp_path / f"copies_{copies}.lib"

@@ -26,9 +26,9 @@ UNIFORM = Pattern(0, 1, 1, 1, (0,) * 8, (1,) * 8)
 HEADER = "name,CLK,EN,M0,RESET_B,D,Q\n"
 GOOD_ROW = "mixed_enabled,0,1,1,1,11001010,01010011\n"
 
-# cell_leakage_power of jolk_regbank8 in the sample is 2.001823e-01 in leakage_power_unit 1nW:
-#   2.001823e-01 nW * 1e-9 W/nW = 2.001823e-10 W
-CELL_LEAKAGE_W = 2.001823e-10
+# cell_leakage_power of jolk_regbank8 in the sample is 2.001824e-01 in leakage_power_unit 1nW:
+#   2.001824e-01 nW * 1e-9 W/nW = 2.001824e-10 W
+CELL_LEAKAGE_W = 2.001824e-10
 
 # Made-up instance powers, power = (10 * code + index + 1) pW, where
 #   code = 32 CLK + 16 EN + 8 M0 + 4 RESET_B + 2 D + Q of the uniform state (0 to 63)
@@ -184,7 +184,7 @@ def test_match_count_of_two_is_refused(tmp_path):
 # Cell leakage of the macro
 
 def sample_edited(tmp_path, new_line):
-    old_line = "    cell_leakage_power : 2.001823e-01;\n"
+    old_line = "    cell_leakage_power : 2.001824e-01;\n"
     header = 'cell ("jolk_regbank8") {\n    area : 248.988800;\n'
     text = SAMPLE.read_text()
     assert text.count(header + old_line) == 1
@@ -225,7 +225,7 @@ def test_command_writes_the_table(instances, tmp_path):
     with out.open(newline="") as handle:
         rows = list(csv.reader(handle))
     assert rows == [["name", "when", "temp_C", "opensta_W", "composed_W", "cell_leakage_W"],
-                    ["mixed_enabled", MIXED_ENABLED_WHEN, "25", "2.001823e-10", "2.685000e-09", "2.001823e-10"]]
+                    ["mixed_enabled", MIXED_ENABLED_WHEN, "25", "2.001824e-10", "2.685000e-09", "2.001824e-10"]]
 
 
 def test_command_fails_on_an_unknown_name(instances, tmp_path):

@@ -9,25 +9,33 @@ The question comes from the paper on dual-Vt footed domino leakage, which found 
 Two commands do all set-up on a fresh machine that has the tools below:
 
 ```
-make         # characterises the default cells at tt and writes Liberty and a short report
+make         # characterises the default cells and writes Liberty at tt and a short report
 make test    # runs the tests
 ```
 
-`make` creates a Python virtual environment in `.venv` and installs Jolk with its dependencies into it. It then flattens the kit's cells, prepares every sleep state with a transient, runs the leakage loop at -40, 25, 100 and 125 C, measures the input pin capacitances, compares the 25 C and 100 C figures with the kit's shipped leakage, runs the device currents of each cell's lowest and highest state, maps small designs onto the written cells with Yosys, runs the Monte Carlo of the macro, and writes these files:
+`make` creates a Python virtual environment in `.venv` and installs Jolk with its dependencies into it. It then flattens the kit's cells, prepares every sleep state with a transient, runs the leakage loop at -40, 25, 100 and 125 C at the tt, ff and ss process corners, measures the input pin capacitances at tt, compares the figures with the kit's shipped leakage at the points that the kit ships, runs the device currents of each cell's lowest and highest state, maps small designs onto the written cells with Yosys, runs the Monte Carlo of the macro, and writes these files:
 
 | file | contents |
 |---|---|
-| `build/leakage/tt/CELL.csv` | rail and input currents and total power of every state at every temperature |
+| `build/leakage/PROCESS/CELL.csv` | rail and input currents and total power of every state at every temperature, at tt, ff and ss |
 | `build/leakage/tt/jolk_regbank8.instances.csv` | rail currents and power of every instance of the macro in every state |
 | `build/capacitance/tt/CELL.csv` | largest and least rise and fall capacitance of every input over its side states at -40, 25 and 125 C |
 | `build/devices/tt/CELL.csv` | terminal currents of every transistor in the lowest and highest state at 25 and 125 C |
 | `build/lib/jolk__tt_n40C_1v80.lib` and the 25 C and 125 C libraries | Liberty, merged from one fragment per cell and corner |
 | `build/report/leakage.md` and `build/report/CELL.png` | every state by rail, the lowest and highest state at each temperature with ties, the flip flag, the dominant devices, and a plot of every state at 25 and 125 C |
 | `build/mc/tt.csv` and `build/report/montecarlo.md` | raw Monte Carlo samples of the macro at tt, and their mean, SD, U and crossing (see Monte Carlo) |
-| `build/report/kit_tt_025C_1v80.md` | comparison with the kit's shipped leakage, with its histogram and misses |
+| `build/report/kit_CORNER.md` | comparison with the kit's shipped leakage at tt_025C_1v80, ff_n40C_1v95 and ss_n40C_1v60 (gated) and at the three 100 C points (printed), with its histogram and misses |
 | `build/map/CORNER/DESIGN.txt` | the cells that each small design maps onto |
 
-The default cells are sky130_fd_sc_hd__dfrtp_4, dlclkp_2, sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1, and the macro jolk_regbank8, which needs dlclkp_2 and dfrtp_4. Set `CELLS` to change the cells, for example `make CELLS='dlclkp_2 dfrtp_4'`, and `MACRO=` to leave the macro out of the libraries (`make libs MACRO=`). Small samples of the written Liberty at tt, 25 and 125 C, are kept in `lib/`. Renew them with `make sample` after a change that moves them.
+The default cells are sky130_fd_sc_hd__dfrtp_4, dlclkp_2, sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1, and the macro jolk_regbank8, which needs dlclkp_2 and dfrtp_4. Set `CELLS` to change the cells, for example `make CELLS='dlclkp_2 dfrtp_4'`, and `MACRO=` to leave the macro out of the libraries (`make libs MACRO=`). `CORNERS` names the libraries to write, tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80 by default. The macro, the capacitances and the device runs are made at every process that `CORNERS` names, and the leakage tables at every process of `PROCESSES` (tt, ff and ss by default). `make release` writes all nine libraries:
+
+| process | model section | VPWR and VPB | libraries |
+|---|---|---|---|
+| tt | `tt` | 1.80 V | `jolk__tt_n40C_1v80`, `jolk__tt_025C_1v80`, `jolk__tt_125C_1v80` |
+| ff | `ff` | 1.95 V | `jolk__ff_n40C_1v95`, `jolk__ff_025C_1v95`, `jolk__ff_125C_1v95` |
+| ss | `ss` | 1.60 V | `jolk__ss_n40C_1v60`, `jolk__ss_025C_1v60`, `jolk__ss_125C_1v60` |
+
+Each library's header is read from the kit's Liberty file of the same process and voltage, and only its names and temperature are changed. Small samples of the written Liberty at tt 25 and 125 C and at ff 125 C are kept in `lib/`. Renew them with `make sample` after a change that moves them.
 
 ## Tools
 
@@ -49,11 +57,11 @@ The sign-off is split in two configurations, because the whole library does not 
 | configuration | corners | run by |
 |---|---|---|
 | `signoff/jolk.toml` | tt_025C_1v80, tt_125C_1v80 | CI, on every landing, with the planted faults |
-| `signoff/jolk_corners.toml` | tt_n40C_1v80, and the ff and ss corners once they are built | you, after `make`, and a release |
+| `signoff/jolk_corners.toml` | tt_n40C_1v80, ff_n40C_1v95, ff_025C_1v95, ff_125C_1v95, ss_n40C_1v60, ss_025C_1v60, ss_125C_1v60 | you, after `make CORNERS=...` with these corners, and a release |
 
 Run `signoff run signoff/jolk.toml` and `signoff run signoff/jolk_corners.toml` from the project's root after `make`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of figures not yet met and parts not yet built. Keys under `jolk:` belong to the first configuration and keys under `jolk_corners:` to the second.
 
-`.ci/run` runs the tests beside the main job, which it limits to the two corners that CI signs off (`make CORNERS='tt_025C_1v80 tt_125C_1v80'`), then runs `signoff run signoff/jolk.toml` whole and prints the pending list. Each planted fault runs one `[[spec]]` row or one test file and remakes at most one cell's table at tt, the bank only for the playback's fault, and the Monte Carlo statistics table, never its samples, for the fault on the SD.
+`.ci/run` runs the tests beside the main job, which it limits to the two corners that CI signs off (`make CORNERS='tt_025C_1v80 tt_125C_1v80'`) and the leakage tables of the six cells at ff and ss for the kit gates, then runs `signoff run signoff/jolk.toml` whole and prints the pending list. Each planted fault runs one `[[spec]]` row or one test file and remakes at most one cell's table at tt, the bank only for the playback's fault, and the Monte Carlo statistics table, never its samples, for the fault on the SD.
 
 ## How a state is measured
 
@@ -61,9 +69,11 @@ Each state of a cell is a combination of input levels and stored values that the
 
 An operating point is accepted only when Newton converged without gmin or source stepping, when the currents of all sources sum to zero within 1 fA plus 0.1% of the largest rail current, and when every output and stored node is within 10% of the rail that the state requires. A point that fails any of these stops the build with the cell, state and temperature named.
 
+Every ngspice session of the loop, the preparation and the capacitance, bank and device runs starts with the kit's own start-up file (`libs.tech/ngspice/spinit`, which sets `ngbehavior=hsa`) and no other, as the `signoff` benches do. The mode matters for a device whose width lies exactly on the edge of two model bins: at ff 125 C an off pfet_01v8_hvt of W 1 um and L 0.15 um reads 908 pA with it and 1163 pA without, because the two bins of the ff models do not meet there. At tt the two modes agree within 3e-5 in every state of the six cells. The Monte Carlo runs without a start-up file (see Monte Carlo).
+
 The value written under `related_pg_pin : "VPWR"` is the power of all sources, the nwell (VPB) current included, because OpenSTA leaves out leakage booked to a pin of `pg_type` nwell. `cell_leakage_power` is the mean of the written states.
 
-Input pin capacitance is measured by charge over swing. A transient ramps each input from rail to rail and back in 0.1 ns under every combination of levels on the other inputs of its cell, each combination in its own copy of the cell within one ngspice session. The charge delivered by the pin's source over each edge and its settling, divided by the supply, gives the rise and fall capacitance. The Liberty carries the largest rise and the largest fall over those side states, and their mean as `capacitance`. The capacitance table names the side state that gave each value and gives the least value, so that you can see the spread.
+Input pin capacitance is measured by charge over swing. A transient ramps each input from rail to rail and back in 0.1 ns under every combination of levels on the other inputs of its cell, each combination in its own copy of the cell within one ngspice session. Each copy starts from the nodesets of the prepared state with the ramped pin low, the other inputs at their side levels and the least stored value that the cell allows there, because at ff and -40 C the initial point of sdfxtp_2 and sdlclkp_1 needed gmin stepping without them. The charge delivered by the pin's source over each edge and its settling, divided by the supply, gives the rise and fall capacitance. The Liberty carries the largest rise and the largest fall over those side states, and their mean as `capacitance`. The capacitance table names the side state that gave each value and gives the least value, so that you can see the spread.
 
 The device currents of each cell's lowest and highest state at 25 and 125 C come from ngspice's BSIM4 values, from the same nodesets as the leakage loop. The currents of all devices are summed onto the rails and must agree with the loop's rail currents of the same state within 1% plus 1 fA, and they must balance at every inner node within 1% of the largest device current there plus 1 fA. With a single device removed from the tables of this build, these checks stopped every removal except those of devices carrying at most 0.17% of the state's power.
 
@@ -107,7 +117,7 @@ The playback proves the composition on states that the loop never runs. For each
 
 OpenSTA reports the `cell_leakage_power` of the macro, the mean of its written states, for a state with mixed data, because no `when` group matches it, and it prints no warning. The report's section on OpenSTA with mixed data gives two such states against their composed leakage at 25 and 125 C. Use `jolk compose` for such a state.
 
-The report's parking section gives, at -40, 25 and 125 C, the lowest and highest of the 36 states with ties, the rail currents of each, the ratio of highest to lowest, whether the lowest state changes between 25 and 125 C, and how much more the bank draws at 125 C in the lowest state of 25 C, and the reverse. For each state marked * that it names, it gives the state that OpenSTA reads it as and that state's Liberty value.
+The report's parking section gives, at -40, 25, 100 and 125 C and at every process that the build runs the macro at, the lowest and highest of the 36 states with ties, the rail currents of each, the ratio of highest to lowest, whether the lowest state changes between 25 and 125 C, and how much more the bank draws at 125 C in the lowest state of 25 C, and the reverse. For each state marked * that it names, it gives the state that OpenSTA reads it as and that state's Liberty value.
 
 A sleep that keeps the register contents fixes Q, and you choose CLK, EN and every D. The report's section on parking with held data gives the cheapest inputs for every count of bits holding 1, from 0 to 8, composed from the instances, with a D of its own for the bits at 1 and for those at 0, beside the best with one D for all bits.
 
@@ -126,7 +136,7 @@ A sleep that keeps the register contents fixes Q, and you choose CLK, EN and eve
 
 The sigmas are those of the kit's commented statistics block. `make` writes the model library that the draws need into `build/mc/models/`. It is a copy of the kit's `tt_mm`, `tt` and `mc` sections in which the drawn lines of `parameters_fet_tt.spice` are plain, because `alterparam` cannot set a line that ends in an `AGAUSS` term. The kit's tt model of `sky130_fd_pr__special_nfet_01v8`, the pass gate of every flop and latch here, has no process parameter at all, so its copy takes the nfet_01v8 threshold draw with nfet_01v8's own scaling by length and width, and the two critical dimensions in `wint` and `lint`.
 
-One ngspice session runs 25 samples. Each sample has one `reset`, then 12 operating points at each temperature, each a uniform bank state. The stored values are set by hold sources on the storage nodes (the gate latch and each bit's master and slave), which `alter` moves between points, because nodesets act only at a `reset`. Every operating point starts from the nodesets of the first point on the nodes that no hold sets, because a start from 0 V fell into gmin stepping for a few dies. A point that still needs gmin or source stepping from there is refined in a second session: it is solved once with stepping, and that solution becomes the nodesets of a second solve under a `reset` with the sample's seed, which draws the same mismatch. Only the second solve is read, and it must converge by Newton alone. A hold carries the current that the latch's own transistors would otherwise carry, so its power (voltage times current) is booked with the rails. A point fails under the acceptance conditions of the leakage loop, when a hold carries more than its instance's largest rail current, and when the other node of a held latch is not within 10% of the opposite rail. A hold that fights its latch through the latch's own inverter moves that other node, and one that fights another hold through an open pass gate carries far more than any rail. Any error in the log fails the whole session. Each instance has its own rail ammeters, and every bit its own RESET_B ammeter, so the 12 points give every gate state and every bit state, and each of the 36 bank states is composed from the gate's and each bit's own measurement in that sample.
+One ngspice session runs 25 samples, with no start-up file, because the kit's `ngbehavior=hsa` draws other mismatch for the same seed, and at tt the two modes give the same nominal models. Under the kit's start-up file, sample 45 of the tt draw fails the hold limit below (the bit 6 master hold carries 144.2 pA against its bit's largest rail current of 128.9 pA at 125 C in `!CLK&EN&M0&!RESET_B&D&!Q`), which stands with the open review of that limit. Each sample has one `reset`, then 12 operating points at each temperature, each a uniform bank state. The stored values are set by hold sources on the storage nodes (the gate latch and each bit's master and slave), which `alter` moves between points, because nodesets act only at a `reset`. Every operating point starts from the nodesets of the first point on the nodes that no hold sets, because a start from 0 V fell into gmin stepping for a few dies. A point that still needs gmin or source stepping from there is refined in a second session: it is solved once with stepping, and that solution becomes the nodesets of a second solve under a `reset` with the sample's seed, which draws the same mismatch. Only the second solve is read, and it must converge by Newton alone. A hold carries the current that the latch's own transistors would otherwise carry, so its power (voltage times current) is booked with the rails. A point fails under the acceptance conditions of the leakage loop, when a hold carries more than its instance's largest rail current, and when the other node of a held latch is not within 10% of the opposite rail. A hold that fights its latch through the latch's own inverter moves that other node, and one that fights another hold through an open pass gate carries far more than any rail. Any error in the log fails the whole session. Each instance has its own rail ammeters, and every bit its own RESET_B ammeter, so the 12 points give every gate state and every bit state, and each of the 36 bank states is composed from the gate's and each bit's own measurement in that sample.
 
 | file | contents |
 |---|---|
@@ -146,9 +156,9 @@ CI also runs one sample of the kit's `mc` section as it stands. It draws every p
 | check | where | limit |
 |---|---|---|
 | `when` consistency (`make check-when`) | every written cell and corner | every written `when` string is reachable under the cell's function and carries the loop's measurement |
-| kit comparison (`jolk compare`) | tt_025C_1v80 | median error of the written states at most 50% |
+| kit comparison (`jolk compare`) | tt_025C_1v80, ff_n40C_1v95 and ss_n40C_1v60 | median error of the written states at most 50%; at ff_n40C_1v95 and ss_n40C_1v60 the cells left out are exactly those that `signoff/pending` lists for that corner |
 | `when` replay (`scripts/replay.py`, a `signoff` bench) | every state of the six cells at tt 25 and 125 C | each state within 2% or 1 pA of a direct run, whichever is larger |
-| device sums (`jolk devices`) | lowest and highest state of every cell at tt 25 and 125 C | the devices' currents summed onto each rail within 1% plus 1 fA of the loop, and balanced at every inner node |
+| device sums (`jolk devices`) | lowest and highest state of every cell at 25 and 125 C, at every process with a library | the devices' currents summed onto each rail within 1% plus 1 fA of the loop, and balanced at every inner node |
 | Yosys mapping (`make map`, `tests/test_synth.py`) | flops at tt_n40C_1v80 and tt_125C_1v80, the latch at tt_025C_1v80 | every flop and latch maps to a written cell: reset register to dfrtp_4, enable register to edfxtp_1, scan register to sdfxtp_2, latch to dlxtn_1 |
 | playback (`scripts/playback.py`, a `signoff` bench, rows `playback_25C` and `playback_125C`) | ten states of the macro with mixed data at tt 25 and 125 C, listed in `tests/cases/playback/states.csv` | each state's composed leakage within 2% or 1 pA of a direct run, whichever is larger |
 | OpenSTA power (`make sta-power`, `tests/test_sta.py`) | the macro at tt_025C_1v80, in two states | OpenSTA's leakage of the parked macro within 0.1% of the Liberty value of that state |
@@ -160,4 +170,6 @@ The flops are mapped at -40 and 125 C because the kit comparison leaves dfrtp_4,
 
 The replay bench stops before it simulates when its own state table drives a pin to a level other than 0 or VDD, when a state's final input levels or held outputs differ from its `when` string, or when a written state is missing from the table or listed twice.
 
-A cell whose own median error against the kit exceeds 50% at a compared point is left out of that corner's library and stands on `signoff/pending` with its measured median. The kit's 100 C files are compared in the report only, because no Liberty is written at 100 C.
+A cell whose own median error against the kit exceeds 50% at a compared point is left out of that corner's library and stands on `signoff/pending` with its measured median, as `jolk:liberty:CELL/tt_025C_1v80/present` or `jolk_corners:liberty:CELL/CORNER/present`. It is left out of that corner only, not of the other temperatures of its process. The kit's 100 C files are compared in the report only, because no Liberty is written at 100 C.
+
+At tt_025C_1v80 `signoff` fails a cell missing from the library unless a row lists it. The ff and ss libraries are signed off only at a release, so at ff_n40C_1v95 and ss_n40C_1v60 `jolk compare` itself fails when the set of cells that it leaves out differs from that corner's `jolk_corners:` rows, in either direction, or when a row does not give the cell's measured median (to one or two decimals). A row that reaches such a corner through a wildcard, or that leaves out the whole corner, is refused. Without this the gate could not fail for one cell: a dlclkp_2 whose ff leakage doubles is left out, and the corner still passes on the other cells.
