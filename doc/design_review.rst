@@ -579,11 +579,11 @@ The 2-core CI of commit c8753d3 took 48.8 of its 60 minutes with the three tt co
      - The kit gate at ff_n40C_1v95 cannot fail for one cell: with four of six cells left out, a dlclkp_2 whose ff leakage was doubled was left out too, and the gate passed at 37.4% on dlxtn_1 alone.
      - high
      - CI fails when the set of cells left out at a gated point differs, in either direction, from that corner's rows on ``signoff/pending``.
-     - not built yet: the ff and ss corners (``plan:corner:ff``, ``plan:corner:ss``), with a test for each direction
+     - ``jolk compare --pending`` at ff_n40C_1v95 and ss_n40C_1v60 in every ``make``; ``tests/test_compare.py`` (``test_cell_newly_left_out_fails``, the doubled dlclkp_2 of this finding, and ``test_listed_cell_now_written_fails``); fault ``nwell_booked_twice``, which doubles dlclkp_2's ff table in a copy and is caught by the pending check
    * - 22
      - A miss at ff or ss keyed ``jolk:liberty:CELL/CORNER/present`` fails every CI run, because ``signoff run signoff/jolk.toml`` finds nothing under the row.
      - medium
-     - Misses at the corners of ``signoff/jolk_corners.toml`` are keyed ``jolk_corners:``. The corners without a lib stand so already (``jolk_corners:liberty:ff_*/present`` and ``ss_*/present``).
+     - Misses at the corners of ``signoff/jolk_corners.toml`` are keyed ``jolk_corners:``, and the pending check of finding 21 reads only those rows.
      - ``.ci/run`` (``signoff run signoff/jolk.toml`` leaves the ``jolk_corners:`` rows alone); ``signoff run signoff/jolk_corners.toml`` whole, which ends OPEN on those rows
    * - 23
      - A recomputation of U from a raw CSV of rail currents alone cannot equal a report that books hold currents: the holds carried 2.3 to 25.7% of dfrtp_4's power at 125 C over 40 seeds.
@@ -600,3 +600,90 @@ The 2-core CI of commit c8753d3 took 48.8 of its 60 minutes with the three tt co
      - medium
      - The ``mc`` row loads the section with the tt model of special_nfet_01v8, unvaried, and lists its share. CI runs one sample.
      - the one-sample ``tt_kitmc`` run of ``make`` in CI; the pass gate section of ``build/report/montecarlo.md`` (0 to 5.2% of the device power of the lowest and highest states of dlclkp_2 and dfrtp_4)
+
+Findings of the ff and ss build
+-------------------------------
+
+Building the ff and ss corners in full for the first time found these. Each was fixed before the landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - The loop ran ngspice with no start-up file and ``signoff``'s benches with the kit's (``ngbehavior=hsa``). An off pfet_01v8_hvt of W 1 um and L 0.15 um, exactly on a bin edge of the ff models, read 1163 pA without the mode and 908 pA with it at ff 125 C (W 0.99 um 1142 pA, W 1.01 um 878 pA), so the ff libraries missed the extremes replay by up to 10.9 times the bound (dlclkp_2 at ff_125C_1v95) and the ss libraries read 0.3 to 2.4% high. At tt the two modes agree within 3e-5.
+     - high
+     - Every session of the loop, preparation, capacitance, bank and device runs writes the kit's own ``libs.tech/ngspice/spinit`` as its start-up file, and the cache key covers it. The kit comparison at ff_n40C_1v95 then keeps edfxtp_1 (49.5%, 50.02% before).
+     - ``tests/test_ngspice.py`` (the start-up file written, the cache key, the device on the bin edge in each mode); the seven ``replay_extremes_*`` rows of ``signoff/jolk_corners.toml``
+   * - Under the kit's start-up file the Monte Carlo draws other mismatch for a seed, and sample 45 of CI's tt draw fails the plan's hold limit (bit 6 master hold 144.2 pA against 128.9 pA at 125 C in ``!CLK&EN&M0&!RESET_B&D&!Q``).
+     - medium
+     - The Monte Carlo and ``scripts/mc_direct.py`` still run without a start-up file, because the tt nominal models are the same in both modes. The case joins ``plan:montecarlo:hold_limit``, whose review stops a release.
+     - ``signoff/pending`` (``plan:montecarlo:hold_limit``)
+   * - The capacitance transient of sdfxtp_2 and sdlclkp_1 at ff needed gmin stepping for its initial point at -40 C, which the project refuses, so the ff libraries could not be written.
+     - high
+     - Each copy starts from the nodesets of the prepared state with the ramped pin low, its side levels and the least stored value allowed there. The tt capacitances moved by at most 0.1%.
+     - ``tests/test_capacitance.py`` (every copy's nodesets, the latch that allows only one stored value, a missing nodeset table)
+   * - The device run of dlclkp_2 at ff 125 C did not balance at a node between two off pfet_01v8_hvt (2.1e-14 A against a bound of 1.1e-15 A). The node sat 6.8 uV above both neighbours because reltol 1e-4 of 1.95 V lets it move 195 uV between the last iterations, and each device's current was read at a different iterate.
+     - medium
+     - The device deck uses reltol 1e-6. The node then lies between its neighbours and balances, and the device sums still agree with the loop within 1% plus 1 fA on every rail.
+     - ``jolk devices`` at every process with a library, in the release build
+   * - The ignore rule ``build/`` hid ``tests/cases/causes/build/``, so a clean clone lacked the test tables of the causes report.
+     - medium
+     - The rule names the project's own build folder, ``/build/``.
+     - ``.ci/run`` on a clean clone
+
+
+Review of the ff and ss landing
+-------------------------------
+
+A reviewer who had no part in the ff and ss work got the specification, the plan and the change of commits eeb4227 and 4c9dbea, and worked its cases in clones with ``pytest``, ``make``, ngspice and ``signoff`` runs. Nine findings, each taken in before the landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - With ``ss_n40C_1v60`` removed from the pending check's points in a copy, every test still passed, because each test of the check used the ff tables.
+     - medium
+     - The tests of the check run at both points, on -40 C rows of this project's ss loop for dlclkp_2 and dlxtn_1 as well as ff, and one test names both points.
+     - ``tests/test_compare.py`` (``test_both_release_points_are_listed`` and the tests parametrised over both points)
+   * - The Monte Carlo still runs without the kit's start-up file, and under it sample 45 of CI's draw fails the hold limit, so the mode looks chosen because it passes. At ff the modes differ on dfrtp_4's Q pull-up, which lies on the W 1 um bin edge, so a future ff or ss Monte Carlo without the start-up file would not simulate the models of the ff libraries.
+     - medium
+     - The Monte Carlo keeps the mode that it had before this change, in which its figures and reviews were made, and the case under the kit's start-up file stays as a listed miss beside ``plan:montecarlo:hold_limit``, whose review stops a release. A Monte Carlo variant at any process but tt is refused before it simulates.
+     - ``tests/test_montecarlo.py`` (``test_variant_at_another_process_is_refused``; ``test_sample_45_under_the_kit_start_up_file_passes_the_hold_limit``, strict xfail on the hold limit); ``signoff/pending``
+   * - ``doc/results.md`` and this file had no record of the change: no 2-core CI, no named run of ``signoff/jolk_corners.toml``, and findings 21 and 22 still read "not built yet".
+     - medium
+     - Both files are written, with the CI runs on 2 and 6 cores, the whole run of ``signoff/jolk_corners.toml`` and the cost of each new stage.
+     - ``doc/results.md`` (The ff and ss corners, Run times); findings 21 and 22 above
+   * - ``tests/faults/nwell_booked_twice.patch`` began with its diff, because the header was lost when the patch was written again.
+     - low
+     - The header is back. Every patch must open with "Deliberate test bug: " and apply to the tree without fuzz; nine older patches that applied with offsets or fuzz were written again from the same change.
+     - ``tests/test_faults.py``
+   * - The rows ``jolk_corners:liberty:*`` and ``jolk_corners:liberty:*present`` reach ff_n40C_1v95 but were not refused, because the check looked for a literal ``present`` item.
+     - low
+     - A row with a wildcard is refused when its item matches the whole gated corner or any library cell or the macro at it.
+     - ``tests/test_compare.py`` (``test_wildcard_row_fails``, six patterns at both points)
+   * - README's example ``make CELLS='dlclkp_2 dfrtp_4'`` failed at the ff gate, because the pending list names cells that such a build does not compare.
+     - low
+     - The example sets ``PROCESSES=tt``, and README says that the ff and ss gates need the default cells.
+     - ``make -n CELLS='dlclkp_2 dfrtp_4' PROCESSES=tt`` names no ff or ss target
+   * - A measured median of 51.3% was accepted by a row that said "151.3%", because the median was matched as a substring.
+     - low
+     - The median must stand as a whole number, to one or two decimals. README says that no check compares the medians of the ``jolk:`` rows.
+     - ``tests/test_compare.py`` (``test_row_with_a_stale_median_fails``: 0.1 over, a leading digit, a trailing zero, no decimals)
+   * - The fault ``nwell_booked_twice`` leaves the ff corner median at 49.47% (edfxtp_1's own median). Past 50%, ``jolk compare`` would have stopped at the median and never printed the pending message that the fault's ``says`` waits for.
+     - low
+     - ``jolk compare`` prints the corner median's failure and every pending mismatch before it exits 1.
+     - ``tests/test_compare.py`` (``test_every_reason_is_printed``)
+   * - The report dropped the held-data section of a macro without an instance table, and ignored an instance table of a process without a macro table, without a message.
+     - low
+     - When instance tables are given, their processes must be exactly those of the macro's tables.
+     - ``tests/test_bank_liberty.py`` (``test_instance_tables_unlike_the_macro_tables_fail`` in three ways)
+
+The reviewer found these sound: the two bins of the ff models do not meet at W 1 um (0.999 um 1161.1 pA, 1.001 um 904.6 pA at 125 C), and tt reads the same in both modes; the committed tt values moved by at most 1.7e-5 and the tt pin capacitances not at all; the loop's ff tables at reltol 1e-6 differ from those at 1e-4 by at most 1.0e-4 of fA-level currents at -40 C and 1.5e-5 at 125 C; the whole run of ``signoff/jolk_corners.toml`` ends OPEN only on the five rows; ``signoff``'s ff header reads the same model files as the loop's ``ff`` section and starts with ``ngbehavior=hsa``; the medians on the pending rows match the build; the device rules of the Makefile pick the right recipe; and the plain cells are refused by the gate, the consistency check and the report.

@@ -105,19 +105,18 @@ def kit_compare(args) -> int:
     failure = compare.corner_failure(rows)
     if failure:
         print(f"jolk: kit comparison at {args.corner} failed: {failure}")
-        return 1
 
-    # Compare the cells left out with the pending rows of the release configuration
+    # Compare the cells left out with the pending rows of the release configuration, and give every reason
+    found = []
     if args.corner in compare.LISTED:
         if args.pending is None:
             raise compare.ComparisonError(f"{args.corner} needs the pending list (--pending) to check the cells left out")
         found = compare.pending_mismatch(args.corner, rows, args.pending)
         for message in found:
             print(f"jolk: kit comparison at {args.corner}: {message}")
-        if found:
-            return 1
-        print(f"jolk: the cells left out of {args.corner} are those that {args.pending} lists")
-    return 0
+        if not found:
+            print(f"jolk: the cells left out of {args.corner} are those that {args.pending} lists")
+    return 1 if failure or found else 0
 
 
 def kit_causes(args) -> int:

@@ -8,7 +8,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from jolk import coverage, kit, kitlib, leakage, states
+from jolk import bank, coverage, kit, kitlib, leakage, states
 
 LIMIT_PCT = 50.0
 BIN_PCT = 25.0
@@ -21,6 +21,7 @@ REPORTED = ("tt_100C_1v80", "ff_100C_1v95", "ss_100C_1v60")
 # checks the rows of tt_025C_1v80 itself, because CI signs that corner off.
 LISTED = {"ff_n40C_1v95": "jolk_corners", "ss_n40C_1v60": "jolk_corners"}
 LEFT_OUT_ROW = re.compile(r"(?P<name>[^:]+):liberty:(?P<item>.+)")
+WILDCARD = re.compile(r"[*?\[]")
 
 
 class ComparisonError(RuntimeError):
@@ -155,33 +156,41 @@ def write(corner: str, rows: list[Row], out_dir: Path, gated: bool) -> None:
     (out_dir / f"kit_{corner}.json").write_text(json.dumps(decision, indent=1))
 
 
-def listed_left_out(corner: str, pending: Path) -> dict[str, str]:
+def listed_left_out(corner: str, pending: Path, cells=()) -> dict[str, str]:
     """The cells that the pending list leaves out of a gated corner, with each row's reason.
 
-    A row that leaves out the whole corner, or that reaches this corner through a wildcard, is refused,
-    because the set of cells left out could then not be compared.
+    A row that leaves out the whole corner, or that reaches this corner through a wildcard for any of the
+    given cells or any library cell, is refused, because the set of cells left out could then not be compared.
     """
     name = LISTED[corner]
     try:
         rows = coverage.pending_rows(pending)
     except coverage.CoverageError as error:
         raise ComparisonError(str(error)) from None
+    known = set(cells) | {spec.full_name for spec in states.FUNCTIONS.values() if spec.written} | {bank.NAME}
     listed = {}
     for key, reason in rows.items():
         match = LEFT_OUT_ROW.fullmatch(key)
         if match is None or not fnmatch.fnmatchcase(name, match["name"]):
             continue
-        parts = match["item"].split("/")
-        if parts[-1] != "present" or not fnmatch.fnmatchcase(corner, parts[-2] if len(parts) > 1 else ""):
-            continue
-        if len(parts) != 3:
+        item = match["item"]
+        if fnmatch.fnmatchcase(f"{corner}/present", item):
             raise ComparisonError(f"{pending}: {key} leaves out the whole of {corner}, so the cells that the "
                                   f"kit comparison leaves out cannot be checked")
-        if "*" in key or "?" in key or "[" in key:
-            raise ComparisonError(f"{pending}: {key} reaches {corner} through a wildcard; list every cell "
-                                  f"left out there by its own row")
-        listed[parts[0]] = reason
+        if WILDCARD.search(key):
+            if any(fnmatch.fnmatchcase(f"{cell}/{corner}/present", item) for cell in sorted(known)):
+                raise ComparisonError(f"{pending}: {key} reaches {corner} through a wildcard; list every cell "
+                                      f"left out there by its own row")
+            continue
+        parts = item.split("/")
+        if len(parts) == 3 and parts[1:] == [corner, "present"]:
+            listed[parts[0]] = reason
     return listed
+
+
+def states_median(reason: str, median: float) -> bool:
+    """Whether a row's reason gives a median to one or two decimals, as a whole number."""
+    return any(re.search(rf"(?<![\d.]){re.escape(f'{median:.{places}f}%')}", reason) for places in (1, 2))
 
 
 def pending_mismatch(corner: str, rows: list[Row], pending: Path) -> list[str]:
@@ -189,7 +198,7 @@ def pending_mismatch(corner: str, rows: list[Row], pending: Path) -> list[str]:
     name = LISTED[corner]
     measured = left_out(rows)
     medians = cell_medians(rows)
-    listed = listed_left_out(corner, pending)
+    listed = listed_left_out(corner, pending, medians)
     found = []
     for cell in sorted(set(measured) - set(listed)):
         found.append(f"{cell} is left out of {corner} (median {measured[cell]:.2f}%), but {pending} has no row "
@@ -201,10 +210,9 @@ def pending_mismatch(corner: str, rows: list[Row], pending: Path) -> list[str]:
         else:
             found.append(f"{pending} lists {cell} as left out of {corner}, but this comparison has no table of it")
     for cell in sorted(set(listed) & set(measured)):
-        stated = (f"{measured[cell]:.1f}%", f"{measured[cell]:.2f}%")
-        if not any(text in listed[cell] for text in stated):
+        if not states_median(listed[cell], measured[cell]):
             found.append(f"the row of {cell} at {corner} in {pending} does not give its measured median "
-                         f"{stated[0]} (or {stated[1]})")
+                         f"{measured[cell]:.1f}% (or {measured[cell]:.2f}%)")
     return found
 
 

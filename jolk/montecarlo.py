@@ -60,6 +60,9 @@ class Variant:
     about: str
 
 
+# Sections of the generated model library, every one from the kit's tt models
+TT_SECTIONS = ("die_mm", "die", "kit_mc")
+
 VARIANTS = {
     "tt": Variant("tt", "die_mm", True, "die-level draw and mismatch"),
     "tt_die": Variant("tt_die", "die", True, "die-level draw alone"),
@@ -362,6 +365,9 @@ def reset_meter(instance: str) -> str:
 def session(variant: Variant, models: Path, netlist_text: str, runs: list, nominals: dict, start: dict,
             run_dir: Path, cache_dir: Path, temps) -> tuple[dict, list[str], list[str]]:
     """The log sections of one ngspice session, refusing an error anywhere in its log."""
+    if variant.section not in TT_SECTIONS:
+        raise SimulationError(f"{bank.NAME} {variant.name}: the Monte Carlo runs without the kit's start-up file, "
+                              f"which only the tt models allow, and section {variant.section} is not one of them")
     text, current_names, level_names = deck(variant, models, netlist_text, runs, nominals, start, temps)
     # Run without start-up lines, because the kit's ngbehavior=hsa draws other mismatch for a seed, and at tt the
     # two modes give the same nominal models

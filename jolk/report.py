@@ -361,6 +361,12 @@ def write(tables: list[Path], out: Path, device_paths: list[Path] = (), opensta_
             raise ReportError(f"instance tables {', '.join(map(str, paths))} are for the same process")
     opensta_tables = by_process(opensta_paths, opensta_process, "OpenSTA table")
 
+    # Pair every macro table with an instance table when any is given
+    macros = {table.corner for table in loaded if table.cell == bank.NAME}
+    if instance_tables and set(instance_tables) != macros:
+        raise ReportError(f"the instance tables are for {', '.join(sorted(instance_tables))}, but the macro's "
+                          f"tables for {', '.join(sorted(macros)) or 'none'}")
+
     # Refuse a cell and corner given twice
     keys = [(table.corner, table.short) for table in loaded]
     for key in set(keys):

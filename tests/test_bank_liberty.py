@@ -654,14 +654,20 @@ def test_each_process_takes_its_own_instance_table(tmp_path):
         assert lines.count(f"## Parking {bank.NAME} with held data at {process}") == 1
 
 
-def test_macro_without_an_instance_table_has_no_held_section(tmp_path):
+@pytest.mark.parametrize("given", ["tt", "ff", "tt ff ss"])
+def test_instance_tables_unlike_the_macro_tables_fail(tmp_path, given):
+    # Macro tables at tt and ff: an instance table missing or with no macro table is refused
     tt_table = park_table(tmp_path, STEADY)
     ff_table = ff_copy(tt_table, tmp_path / "ff")
+    paths = [held_rows(tmp_path / "leakage" / process / "instances.csv") for process in given.split()]
+    with pytest.raises(ReportError, match="the instance tables are for"):
+        report.write([tt_table, ff_table], tmp_path / "report" / "leakage.md", instances=paths)
+
+
+def test_report_without_instance_tables_has_no_held_section(tmp_path):
     out = tmp_path / "report" / "leakage.md"
-    report.write([tt_table, ff_table], out, instances=[held_rows(tmp_path / "leakage" / "tt" / "instances.csv")])
-    lines = out.read_text().splitlines()
-    assert lines.count(f"## Parking {bank.NAME} with held data at tt") == 1
-    assert lines.count(f"## Parking {bank.NAME} with held data at ff") == 0
+    report.write([park_table(tmp_path, STEADY)], out)
+    assert not any(line.startswith("## Parking jolk_regbank8 with held data") for line in out.read_text().splitlines())
 
 
 @pytest.mark.parametrize("folder", ["nokit", "build"])

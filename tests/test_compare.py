@@ -349,21 +349,30 @@ def test_command_reports_every_100C_point(tmp_path, capsys, corner, process):
     assert decision["left_out"] == {}
 
 
-# Cells left out of ff_n40C_1v95 against the pending list. The two tables hold the -40 C rows of this
-# project's ff loop for dlclkp_2 (median 33.6% from the kit) and dlxtn_1 (35.0%).
+# Cells left out of ff_n40C_1v95 and ss_n40C_1v60 against the pending list. The tables hold the -40 C rows
+# of this project's ff and ss loops for dlclkp_2 (median 33.6% from the kit at ff, 28.3% at ss) and dlxtn_1
+# (35.0% and 29.3%).
 
 FF = "ff_n40C_1v95"
+SS = "ss_n40C_1v60"
 DLXTN = "sky130_fd_sc_hd__dlxtn_1"
-FF_TABLES = [CASES / "dlclkp_2_ff_n40C.csv", CASES / "dlxtn_1_ff_n40C.csv"]
+CORNER_TABLES = {FF: [CASES / "dlclkp_2_ff_n40C.csv", CASES / "dlxtn_1_ff_n40C.csv"],
+                 SS: [CASES / "dlclkp_2_ss_n40C.csv", CASES / "dlxtn_1_ss_n40C.csv"]}
+FF_TABLES = CORNER_TABLES[FF]
+LISTED = sorted(compare.LISTED)
 
 
-def doubled_dlclkp(tmp_path):
+def test_both_release_points_are_listed():
+    assert LISTED == [FF, SS]
+
+
+def doubled_dlclkp(tmp_path, corner=FF):
     """The dlclkp_2 table with every power doubled, as in the case of a cell whose leakage doubled at ff."""
-    lines = (CASES / "dlclkp_2_ff_n40C.csv").read_text().splitlines()
+    lines = CORNER_TABLES[corner][0].read_text().splitlines()
     rows = [",".join(line.split(",")[:-1] + [f"{2 * float(line.split(',')[-1]):.6e}"]) for line in lines[1:]]
     path = tmp_path / "dlclkp_2.csv"
     path.write_text("\n".join([lines[0], *rows]) + "\n")
-    return [path, CASES / "dlxtn_1_ff_n40C.csv"]
+    return [path, CORNER_TABLES[corner][1]]
 
 
 def pending_list(tmp_path, *rows):
@@ -372,48 +381,55 @@ def pending_list(tmp_path, *rows):
     return path
 
 
-def ff_rows(tables):
-    rows = compare.error_rows(FF, tables)
+def corner_rows(tables, corner=FF):
+    rows = compare.error_rows(corner, tables)
     print({cell: f"{median:.2f}%" for cell, median in compare.cell_medians(rows).items()})
     return rows
 
 
-def test_listed_cells_equal_to_those_left_out_pass(tmp_path, capsys):
-    tables = doubled_dlclkp(tmp_path)
-    median = compare.left_out(ff_rows(tables))[DLCLKP]
-    pending = pending_list(tmp_path, (f"jolk_corners:liberty:{DLCLKP}/{FF}/present",
-                                      f"left out of {FF}: its median error is {median:.1f}%"))
-    assert compare.pending_mismatch(FF, ff_rows(tables), pending) == []
-    code, output = run([*map(str, tables), "--corner", FF, "--out-dir", str(tmp_path / "report"),
+def ff_rows(tables):
+    return corner_rows(tables, FF)
+
+
+@pytest.mark.parametrize("corner", LISTED)
+def test_listed_cells_equal_to_those_left_out_pass(tmp_path, capsys, corner):
+    tables = doubled_dlclkp(tmp_path, corner)
+    median = compare.left_out(corner_rows(tables, corner))[DLCLKP]
+    pending = pending_list(tmp_path, (f"jolk_corners:liberty:{DLCLKP}/{corner}/present",
+                                      f"left out of {corner}: its median error is {median:.1f}%"))
+    assert compare.pending_mismatch(corner, corner_rows(tables, corner), pending) == []
+    code, output = run([*map(str, tables), "--corner", corner, "--out-dir", str(tmp_path / "report"),
                         "--pending", str(pending)], capsys)
     assert code == 0
-    assert f"the cells left out of {FF} are those that {pending} lists" in output
+    assert f"the cells left out of {corner} are those that {pending} lists" in output
 
 
-def test_cell_newly_left_out_fails(tmp_path, capsys):
+@pytest.mark.parametrize("corner", LISTED)
+def test_cell_newly_left_out_fails(tmp_path, capsys, corner):
     # dlclkp_2 doubled is left out and the corner passes on dlxtn_1 alone, so only the list can fail it
-    tables = doubled_dlclkp(tmp_path)
-    rows = ff_rows(tables)
+    tables = doubled_dlclkp(tmp_path, corner)
+    rows = corner_rows(tables, corner)
     assert compare.corner_failure(rows) is None
     pending = pending_list(tmp_path, ("plan:corner:nokit", "a row of another kind"))
-    found = compare.pending_mismatch(FF, rows, pending)
+    found = compare.pending_mismatch(corner, rows, pending)
     print(found)
-    assert len(found) == 1 and f"{DLCLKP} is left out of {FF}" in found[0]
-    code, output = run([*map(str, tables), "--corner", FF, "--out-dir", str(tmp_path / "report"),
+    assert len(found) == 1 and f"{DLCLKP} is left out of {corner}" in found[0]
+    code, output = run([*map(str, tables), "--corner", corner, "--out-dir", str(tmp_path / "report"),
                         "--pending", str(pending)], capsys)
     assert code == 1
-    assert f"has no row jolk_corners:liberty:{DLCLKP}/{FF}/present" in output
+    assert f"has no row jolk_corners:liberty:{DLCLKP}/{corner}/present" in output
 
 
-def test_listed_cell_now_written_fails(tmp_path, capsys):
-    pending = pending_list(tmp_path, (f"jolk_corners:liberty:{DLCLKP}/{FF}/present", "left out: 131.7%"))
-    found = compare.pending_mismatch(FF, ff_rows(FF_TABLES), pending)
+@pytest.mark.parametrize("corner, median", [(FF, "33.59"), (SS, "28.31")])
+def test_listed_cell_now_written_fails(tmp_path, capsys, corner, median):
+    pending = pending_list(tmp_path, (f"jolk_corners:liberty:{DLCLKP}/{corner}/present", "left out: 131.7%"))
+    found = compare.pending_mismatch(corner, corner_rows(CORNER_TABLES[corner], corner), pending)
     print(found)
-    assert len(found) == 1 and "its median error there is 33.59%, within the 50% limit" in found[0]
-    code, output = run([*map(str, FF_TABLES), "--corner", FF, "--out-dir", str(tmp_path / "report"),
+    assert len(found) == 1 and f"its median error there is {median}%, within the 50% limit" in found[0]
+    code, output = run([*map(str, CORNER_TABLES[corner]), "--corner", corner, "--out-dir", str(tmp_path / "report"),
                         "--pending", str(pending)], capsys)
     assert code == 1
-    assert f"lists {DLCLKP} as left out of {FF}" in output
+    assert f"lists {DLCLKP} as left out of {corner}" in output
 
 
 def test_listed_cell_without_table_fails(tmp_path):
@@ -428,6 +444,7 @@ def test_listed_cell_without_table_fails(tmp_path):
     f"jolk_corners:liberty:{DLCLKP}/ss_n40C_1v60/present",
     f"jolk_corners:liberty:{DLCLKP}/ff_025C_1v95/present",
     f"jolk_corners:logic:{DLCLKP}/{FF}/present",
+    f"jolk_corners:liberty:sky130_fd_sc_hd__*/tt_n40C_1v80/present",
 ])
 def test_rows_of_another_configuration_corner_or_check_do_not_list(tmp_path, key):
     tables = doubled_dlclkp(tmp_path)
@@ -437,13 +454,18 @@ def test_rows_of_another_configuration_corner_or_check_do_not_list(tmp_path, key
     assert len(found) == 1 and "has no row" in found[0]
 
 
-@pytest.mark.parametrize("key", [
-    f"jolk_corners:liberty:*/{FF}/present",
-    f"jolk_corners:liberty:{DLCLKP}/ff_*/present",
-    f"jolk_*:liberty:{DLCLKP}/{FF}/present",
-])
-def test_wildcard_row_fails(tmp_path, key):
+@pytest.mark.parametrize("corner", LISTED)
+@pytest.mark.parametrize("item", ["*/{corner}/present", f"{DLCLKP}/*/present", "*", "*present",
+                                  "sky130_fd_sc_hd__dlclkp_?/{corner}/present", "jolk_regbank8/*/present"])
+def test_wildcard_row_fails(tmp_path, corner, item):
+    key = f"jolk_corners:liberty:{item.format(corner=corner)}"
     pending = pending_list(tmp_path, (key, "left out"))
+    with pytest.raises(ComparisonError, match="through a wildcard|leaves out the whole"):
+        compare.pending_mismatch(corner, corner_rows(doubled_dlclkp(tmp_path, corner), corner), pending)
+
+
+def test_wildcard_in_the_name_fails(tmp_path):
+    pending = pending_list(tmp_path, (f"jolk_*:liberty:{DLCLKP}/{FF}/present", "left out"))
     with pytest.raises(ComparisonError, match="through a wildcard"):
         compare.pending_mismatch(FF, ff_rows(doubled_dlclkp(tmp_path)), pending)
 
@@ -455,13 +477,15 @@ def test_whole_corner_row_fails(tmp_path, key):
         compare.pending_mismatch(FF, ff_rows(FF_TABLES), pending)
 
 
-def test_row_with_a_stale_median_fails(tmp_path):
-    tables = doubled_dlclkp(tmp_path)
-    median = compare.left_out(ff_rows(tables))[DLCLKP]
-    pending = pending_list(tmp_path, (f"jolk_corners:liberty:{DLCLKP}/{FF}/present",
-                                      f"left out: its median error is {median + 0.1:.1f}%"))
-    found = compare.pending_mismatch(FF, ff_rows(tables), pending)
-    print(found)
+@pytest.mark.parametrize("corner", LISTED)
+@pytest.mark.parametrize("stated", ["{above:.1f}%", "1{median:.1f}%", "{median:.1f}0%", "{median:.0f}%"])
+def test_row_with_a_stale_median_fails(tmp_path, corner, stated):
+    tables = doubled_dlclkp(tmp_path, corner)
+    median = compare.left_out(corner_rows(tables, corner))[DLCLKP]
+    reason = "left out: its median error is " + stated.format(median=median, above=median + 0.1)
+    pending = pending_list(tmp_path, (f"jolk_corners:liberty:{DLCLKP}/{corner}/present", reason))
+    found = compare.pending_mismatch(corner, corner_rows(tables, corner), pending)
+    print(reason, found)
     assert len(found) == 1 and f"does not give its measured median {median:.1f}%" in found[0]
 
 
@@ -480,8 +504,7 @@ def test_missing_pending_list_fails(tmp_path, capsys):
     assert code == 1
 
 
-@pytest.mark.parametrize("text", [f"jolk_corners:liberty:{DLCLKP}/{FF}/present\n",
-                                  f"{'k a'}\nk b\n"])
+@pytest.mark.parametrize("text", [f"jolk_corners:liberty:{DLCLKP}/{FF}/present\n", "k a\nk b\n"])
 def test_garbled_pending_list_fails(tmp_path, text):
     path = tmp_path / "pending"
     path.write_text(text)
@@ -489,10 +512,28 @@ def test_garbled_pending_list_fails(tmp_path, text):
         compare.pending_mismatch(FF, ff_rows(FF_TABLES), path)
 
 
-def test_gated_ff_point_needs_the_pending_list(tmp_path, capsys):
-    code, output = run([*map(str, FF_TABLES), "--corner", FF, "--out-dir", str(tmp_path / "report")], capsys)
+@pytest.mark.parametrize("corner", LISTED)
+def test_gated_release_point_needs_the_pending_list(tmp_path, capsys, corner):
+    code, output = run([*map(str, CORNER_TABLES[corner]), "--corner", corner, "--out-dir", str(tmp_path / "report")],
+                       capsys)
     assert code == 1
     assert "needs the pending list" in output
+
+
+def test_every_reason_is_printed(tmp_path, capsys):
+    # Both cells tripled: both are left out, so the corner fails, and neither is listed
+    paths = []
+    for source in FF_TABLES:
+        lines = source.read_text().splitlines()
+        rows = [",".join(line.split(",")[:-1] + [f"{3 * float(line.split(',')[-1]):.6e}"]) for line in lines[1:]]
+        paths.append(tmp_path / source.name)
+        paths[-1].write_text("\n".join([lines[0], *rows]) + "\n")
+    pending = pending_list(tmp_path, ("plan:corner:nokit", "a row of another kind"))
+    code, output = run([*map(str, paths), "--corner", FF, "--out-dir", str(tmp_path / "report"),
+                        "--pending", str(pending)], capsys)
+    assert code == 1
+    assert f"kit comparison at {FF} failed: no written state is left to compare" in output
+    assert f"{DLCLKP} is left out of {FF}" in output and f"{DLXTN} is left out of {FF}" in output
 
 
 def test_tt_point_is_left_to_signoff(tmp_path, capsys):

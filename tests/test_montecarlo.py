@@ -812,3 +812,35 @@ def test_special_nfet_garbled_fails(tmp_path, case, edit, problem):
     path.write_text(edit(special_source().read_text()))
     with pytest.raises(MonteCarloError, match=problem):
         montecarlo.special_nfet_file(path)
+
+
+# Start-up file
+
+def test_generated_sections_are_the_tt_sections(setup):
+    sections = re.findall(r"^\.lib (\S+)$", setup["models"].read_text(), re.M)
+    print(sections)
+    assert tuple(sections) == montecarlo.TT_SECTIONS
+    assert {variant.section for variant in montecarlo.VARIANTS.values()} <= set(montecarlo.TT_SECTIONS)
+
+
+def test_variant_at_another_process_is_refused(setup, tmp_path):
+    # Without the kit's start-up file a device on a bin edge of the ff models reads 28% apart, so only tt may run
+    variant = montecarlo.Variant("ff_mm", "ff_mm", False, "mismatch at ff")
+    with pytest.raises(SimulationError, match="only the tt models allow"):
+        montecarlo.measure(variant, setup["models"], setup["netlist"], setup["prepare"], range(45, 46),
+                           tmp_path / "run", tmp_path / "cache", HOT)
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.xfail(strict=True, raises=SimulationError,
+                   reason="listed miss (plan:montecarlo:hold_limit): under the kit's start-up file, sample 45 of the "
+                   "tt draw fails the hold limit, bit 6 master hold 144.2 pA against 128.9 pA at 125 C in "
+                   "!CLK&EN&M0&!RESET_B&D&!Q; whether the state is sound was not examined")
+def test_sample_45_under_the_kit_start_up_file_passes_the_hold_limit(setup, tmp_path, monkeypatch):
+    simulate = ngspice.simulate
+    monkeypatch.setattr(montecarlo.ngspice, "simulate",
+                        lambda deck, run_dir, cache_dir, start=None: simulate(deck, run_dir, cache_dir))
+    print("tt sample 45 at 125 C under the kit's start-up file")
+    rows, _ = montecarlo.measure(montecarlo.VARIANTS["tt"], setup["models"], setup["netlist"], setup["prepare"],
+                                 range(45, 46), tmp_path / "run", tmp_path / "cache", HOT)
+    assert rows

@@ -25,9 +25,10 @@ make test    # runs the tests
 | `build/report/leakage.md` and `build/report/CELL.png` | every state by rail, the lowest and highest state at each temperature with ties, the flip flag, the dominant devices, and a plot of every state at 25 and 125 C |
 | `build/mc/tt.csv` and `build/report/montecarlo.md` | raw Monte Carlo samples of the macro at tt, and their mean, SD, U and crossing (see Monte Carlo) |
 | `build/report/kit_CORNER.md` | comparison with the kit's shipped leakage at tt_025C_1v80, ff_n40C_1v95 and ss_n40C_1v60 (gated) and at the three 100 C points (printed), with its histogram and misses |
+| `build/report/kit_causes.md` | the causes of the kit comparison's misses: each left-out cell's leakage by rail and by device mechanism at its gated point, the kit's and the models' rise to 100 C, and the kit's ratio for inv_1, nand2_1 and buf_1 |
 | `build/map/CORNER/DESIGN.txt` | the cells that each small design maps onto |
 
-The default cells are sky130_fd_sc_hd__dfrtp_4, dlclkp_2, sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1, and the macro jolk_regbank8, which needs dlclkp_2 and dfrtp_4. Set `CELLS` to change the cells, for example `make CELLS='dlclkp_2 dfrtp_4'`, and `MACRO=` to leave the macro out of the libraries (`make libs MACRO=`). `CORNERS` names the libraries to write, tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80 by default. The macro, the capacitances and the device runs are made at every process that `CORNERS` names, and the leakage tables at every process of `PROCESSES` (tt, ff and ss by default). `make release` writes all nine libraries:
+The default cells are sky130_fd_sc_hd__dfrtp_4, dlclkp_2, sdfxtp_2, edfxtp_1, dlxtn_1 and sdlclkp_1, and the macro jolk_regbank8, which needs dlclkp_2 and dfrtp_4. Set `CELLS` to change the cells, for example `make CELLS='dlclkp_2 dfrtp_4' PROCESSES=tt`, and `MACRO=` to leave the macro out of the libraries (`make libs MACRO=`). `CORNERS` names the libraries to write, tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80 by default. The macro, the capacitances and the device runs are made at every process that `CORNERS` names, and the leakage tables at every process of `PROCESSES` (tt, ff and ss by default). The kit gates at ff and ss need the default cells, because `signoff/pending` names the cells that they leave out, so a build of fewer cells sets `PROCESSES=tt`. `make release` writes all nine libraries:
 
 | process | model section | VPWR and VPB | libraries |
 |---|---|---|---|
@@ -136,7 +137,7 @@ A sleep that keeps the register contents fixes Q, and you choose CLK, EN and eve
 
 The sigmas are those of the kit's commented statistics block. `make` writes the model library that the draws need into `build/mc/models/`. It is a copy of the kit's `tt_mm`, `tt` and `mc` sections in which the drawn lines of `parameters_fet_tt.spice` are plain, because `alterparam` cannot set a line that ends in an `AGAUSS` term. The kit's tt model of `sky130_fd_pr__special_nfet_01v8`, the pass gate of every flop and latch here, has no process parameter at all, so its copy takes the nfet_01v8 threshold draw with nfet_01v8's own scaling by length and width, and the two critical dimensions in `wint` and `lint`.
 
-One ngspice session runs 25 samples, with no start-up file, because the kit's `ngbehavior=hsa` draws other mismatch for the same seed, and at tt the two modes give the same nominal models. Under the kit's start-up file, sample 45 of the tt draw fails the hold limit below (the bit 6 master hold carries 144.2 pA against its bit's largest rail current of 128.9 pA at 125 C in `!CLK&EN&M0&!RESET_B&D&!Q`), which stands with the open review of that limit. Each sample has one `reset`, then 12 operating points at each temperature, each a uniform bank state. The stored values are set by hold sources on the storage nodes (the gate latch and each bit's master and slave), which `alter` moves between points, because nodesets act only at a `reset`. Every operating point starts from the nodesets of the first point on the nodes that no hold sets, because a start from 0 V fell into gmin stepping for a few dies. A point that still needs gmin or source stepping from there is refined in a second session: it is solved once with stepping, and that solution becomes the nodesets of a second solve under a `reset` with the sample's seed, which draws the same mismatch. Only the second solve is read, and it must converge by Newton alone. A hold carries the current that the latch's own transistors would otherwise carry, so its power (voltage times current) is booked with the rails. A point fails under the acceptance conditions of the leakage loop, when a hold carries more than its instance's largest rail current, and when the other node of a held latch is not within 10% of the opposite rail. A hold that fights its latch through the latch's own inverter moves that other node, and one that fights another hold through an open pass gate carries far more than any rail. Any error in the log fails the whole session. Each instance has its own rail ammeters, and every bit its own RESET_B ammeter, so the 12 points give every gate state and every bit state, and each of the 36 bank states is composed from the gate's and each bit's own measurement in that sample.
+One ngspice session runs 25 samples, with no start-up file, because the kit's `ngbehavior=hsa` draws other mismatch for the same seed, and at tt the two modes give the same nominal models. Under the kit's start-up file, sample 45 of the tt draw fails the hold limit below (the bit 6 master hold carries 144.2 pA against its bit's largest rail current of 128.9 pA at 125 C in `!CLK&EN&M0&!RESET_B&D&!Q`), which stands with the open review of that limit. The ff and ss models differ between the two modes, so a Monte Carlo variant at any other process is refused. Each sample has one `reset`, then 12 operating points at each temperature, each a uniform bank state. The stored values are set by hold sources on the storage nodes (the gate latch and each bit's master and slave), which `alter` moves between points, because nodesets act only at a `reset`. Every operating point starts from the nodesets of the first point on the nodes that no hold sets, because a start from 0 V fell into gmin stepping for a few dies. A point that still needs gmin or source stepping from there is refined in a second session: it is solved once with stepping, and that solution becomes the nodesets of a second solve under a `reset` with the sample's seed, which draws the same mismatch. Only the second solve is read, and it must converge by Newton alone. A hold carries the current that the latch's own transistors would otherwise carry, so its power (voltage times current) is booked with the rails. A point fails under the acceptance conditions of the leakage loop, when a hold carries more than its instance's largest rail current, and when the other node of a held latch is not within 10% of the opposite rail. A hold that fights its latch through the latch's own inverter moves that other node, and one that fights another hold through an open pass gate carries far more than any rail. Any error in the log fails the whole session. Each instance has its own rail ammeters, and every bit its own RESET_B ammeter, so the 12 points give every gate state and every bit state, and each of the 36 bank states is composed from the gate's and each bit's own measurement in that sample.
 
 | file | contents |
 |---|---|
@@ -158,6 +159,7 @@ CI also runs one sample of the kit's `mc` section as it stands. It draws every p
 | `when` consistency (`make check-when`) | every written cell and corner | every written `when` string is reachable under the cell's function and carries the loop's measurement |
 | kit comparison (`jolk compare`) | tt_025C_1v80, ff_n40C_1v95 and ss_n40C_1v60 | median error of the written states at most 50%; at ff_n40C_1v95 and ss_n40C_1v60 the cells left out are exactly those that `signoff/pending` lists for that corner |
 | `when` replay (`scripts/replay.py`, a `signoff` bench) | every state of the six cells at tt 25 and 125 C | each state within 2% or 1 pA of a direct run, whichever is larger |
+| extremes replay (`scripts/replay.py --extremes` and `scripts/replay_bank.py`, rows `replay_extremes_CELL` of `signoff/jolk_corners.toml`) | the lowest and highest written state of the six cells and of the macro at ff and ss, 25 and 125 C | each state within 2% or 1 pA of a direct run, whichever is larger |
 | device sums (`jolk devices`) | lowest and highest state of every cell at 25 and 125 C, at every process with a library | the devices' currents summed onto each rail within 1% plus 1 fA of the loop, and balanced at every inner node |
 | Yosys mapping (`make map`, `tests/test_synth.py`) | flops at tt_n40C_1v80 and tt_125C_1v80, the latch at tt_025C_1v80 | every flop and latch maps to a written cell: reset register to dfrtp_4, enable register to edfxtp_1, scan register to sdfxtp_2, latch to dlxtn_1 |
 | playback (`scripts/playback.py`, a `signoff` bench, rows `playback_25C` and `playback_125C`) | ten states of the macro with mixed data at tt 25 and 125 C, listed in `tests/cases/playback/states.csv` | each state's composed leakage within 2% or 1 pA of a direct run, whichever is larger |
@@ -172,4 +174,6 @@ The replay bench stops before it simulates when its own state table drives a pin
 
 A cell whose own median error against the kit exceeds 50% at a compared point is left out of that corner's library and stands on `signoff/pending` with its measured median, as `jolk:liberty:CELL/tt_025C_1v80/present` or `jolk_corners:liberty:CELL/CORNER/present`. It is left out of that corner only, not of the other temperatures of its process. The kit's 100 C files are compared in the report only, because no Liberty is written at 100 C.
 
-At tt_025C_1v80 `signoff` fails a cell missing from the library unless a row lists it. The ff and ss libraries are signed off only at a release, so at ff_n40C_1v95 and ss_n40C_1v60 `jolk compare` itself fails when the set of cells that it leaves out differs from that corner's `jolk_corners:` rows, in either direction, or when a row does not give the cell's measured median (to one or two decimals). A row that reaches such a corner through a wildcard, or that leaves out the whole corner, is refused. Without this the gate could not fail for one cell: a dlclkp_2 whose ff leakage doubles is left out, and the corner still passes on the other cells.
+`build/report/kit_causes.md` explains each miss with measured causes. For every cell left out at a gated point it splits the power of every state at that point by rail and, from BSIM4 values of every transistor (`jolk devices CELL --corner PROCESS --temp T`, written to `build/devices/PROCESS/CELL.TEMP.csv` with each device's power by mechanism), into the GIDL and GISL of off PMOS, channel, junction, gate and impact ionisation current. It sets the kit's rise from that point to its 100 C point beside the models'. Three plain cells, sky130_fd_sc_hd__inv_1, nand2_1 and buf_1, are run through the same loop in `build/plain/` for this report only and are never written to a library (the Liberty writer, the kit gate and the report refuse them).
+
+At tt_025C_1v80 `signoff` fails a cell missing from the library unless a row lists it. The ff and ss libraries are signed off only at a release, so at ff_n40C_1v95 and ss_n40C_1v60 `jolk compare` itself fails when the set of cells that it leaves out differs from that corner's `jolk_corners:` rows, in either direction, or when a row does not give the cell's measured median (to one or two decimals). The medians in the `jolk:` rows of tt_025C_1v80 are not compared by any check. A row that reaches such a corner through a wildcard, or that leaves out the whole corner, is refused. Without this the gate could not fail for one cell: a dlclkp_2 whose ff leakage doubles is left out, and the corner still passes on the other cells.

@@ -212,6 +212,80 @@ For states with mixed data no `when` group matches, and OpenSTA reported `cell_l
 
 `signoff` re-simulated the macro's leakage in three states at each corner and every pin capacitance, within its factor of 1.35 (143 of 143 arcs items for the seven cells), and its logic on a sample of input vectors (39 of 39). Two of the states it ran landed on the twin with the other gate latch, because the pins cannot set the latch: `CLK&EN&RESET_B&D0..D7&!Q0..!Q7` read 217.9 pW at -40 C against 240.1 pW written, and the loop's `CLK&EN&!M0&RESET_B&D&!Q` is 218.018 pW; `CLK&!EN&!RESET_B&D0..D7&!Q0..!Q7` read 3999 pW at 125 C against 3970 pW written, and the loop's `CLK&!EN&M0&!RESET_B&D&!Q` is 3999.275 pW. The pin capacitances it measured on the bank at -40 C were CLK 2.441 to 2.561 fF (written 2.56), EN 1.125 to 1.241 fF (1.24), RESET_B 14.64 to 15.17 fF (14.81) and each D 1.067 to 1.068 fF (1.068).
 
+## The ff and ss corners
+
+The figures of this section come from `make CORNERS='...'` with all nine corners in the working tree of commit eeb4227 on 2026-12-21 (8 cores), whose tree at the time of the runs differed from that commit only in two test files, unless a row names another run. The leakage tables of the six cells at ff and ss, the kit comparisons at ff_n40C_1v95 and ss_n40C_1v60 and the causes report are what CI builds as well.
+
+Every session of the loop now starts with the kit's own ngspice start-up file, which sets `ngbehavior=hsa`. Before that change the loop ran with none, and the ff tables read up to 18.4% higher (dlclkp_2 `!CLK&!GATE&!GCLK` at 125 C) and the ss tables up to 2.4% higher, while the tt tables moved by at most 3e-5. The cause is one device size on a bin edge of the kit's ff and ss models (see the design review). With no start-up file the ff and ss libraries missed their replay rows by up to 10.9 times the bound at ff_125C_1v95, and the kit comparison at ff_n40C_1v95 left edfxtp_1 out at 50.02%.
+
+### Kit comparison
+
+Median error of each cell's states against the kit's shipped leakage, in percent. A cell over 50% at a gated point is left out of that corner's library and stands on `signoff/pending`.
+
+| cell | tt_025C_1v80 | ff_n40C_1v95 | ss_n40C_1v60 | tt_100C_1v80 | ff_100C_1v95 | ss_100C_1v60 |
+|---|---|---|---|---|---|---|
+| dfrtp_4 | 115.1 (out) | 126.6 (out) | 81.7 (out) | 97.7 | 94.4 | 99.9 |
+| dlclkp_2 | 27.3 | 33.6 | 28.3 | 97.8 | 94.9 | 99.9 |
+| sdfxtp_2 | 85.8 (out) | 81.5 (out) | 59.1 (out) | 96.5 | 94.7 | 99.9 |
+| edfxtp_1 | 57.1 (out) | 49.5 | 43.7 | 97.1 | 96.2 | 99.9 |
+| dlxtn_1 | 26.4 | 35.0 | 29.3 | 97.7 | 96.0 | 99.9 |
+| sdlclkp_1 | 43.0 | 51.3 (out) | 33.5 | 97.6 | 95.7 | 99.9 |
+| gate: median over the written states | 35.6 | 44.9 | 33.3 | printed only | printed only | printed only |
+
+The planning probes, which ran without the kit's start-up file, forecast dfrtp_4 132%, sdfxtp_2 84%, sdlclkp_1 53% and edfxtp_1 50.0% at ff_n40C_1v95, and this build gave the same figures without it (131.7, 84.4, 53.2 and 50.02%). With it, edfxtp_1 is written at ff_n40C_1v95. The histograms and miss lists are in `build/report/kit_CORNER.md`.
+
+### Why the kit differs
+
+`build/report/kit_causes.md` splits the leakage of every cell left out at a gated point by rail and by device, from BSIM4 values of every transistor in every state at that point. In all eight cases the nwell (VPB) carries 95 to 100% of the power (median over the states), and the GIDL and GISL of off PMOS, all of them pfet_01v8_hvt, carry 90 to 99%. Subthreshold (channel) current is 0.1 to 3.8% of it. That current hardly moves with temperature, so the models rise 2.5 to 35 times from the gated point to 100 C, where the kit rises 330 to 7800 times.
+
+| point | cell | models over kit (median) | VPB share | PMOS GIDL and GISL | channel | kit from the point to 100 C | models |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | dfrtp_4 | 2.15 | 98.1% | 97.0% | 1.5% | 394 | 4.54 |
+| tt_025C_1v80 | sdfxtp_2 | 1.86 | 95.5% | 94.3% | 3.8% | 328 | 5.99 |
+| tt_025C_1v80 | edfxtp_1 | 1.57 | 96.0% | 94.3% | 3.1% | 334 | 6.07 |
+| ff_n40C_1v95 | dfrtp_4 | 2.27 | 99.7% | 99.3% | 0.1% | 1310 | 32.7 |
+| ff_n40C_1v95 | sdfxtp_2 | 1.81 | 99.5% | 99.0% | 0.2% | 1290 | 34.6 |
+| ff_n40C_1v95 | sdlclkp_1 | 1.51 | 99.6% | 99.1% | 0.1% | 1190 | 35.1 |
+| ss_n40C_1v60 | dfrtp_4 | 1.82 | 97.4% | 93.5% | 0.3% | 7820 | 2.47 |
+| ss_n40C_1v60 | sdfxtp_2 | 1.59 | 95.4% | 90.5% | 0.6% | 7510 | 4.56 |
+
+Three plain cells run through the same loop and definition show the same pattern (report only, never written to a library). Where the models' leakage is channel current, the kit agrees at tt 25 C (inv_1 `!A` 1.15 times the kit, nand2_1 `!A&B` 0.80 and `A&!B` 0.99). Where it is GIDL of an off hvt PMOS, the kit does not follow the models in either direction: inv_1 `A` is 0.26 of the kit at tt 25 C and 1.51 at ff_n40C_1v95, and buf_1 is 2.36, 80.4 and 10.5 times the kit at the three points, where the kit gives both of buf_1's states one value although a different PMOS is off in each. At ff_n40C_1v95 the hand-written deck of the kit's own inv_1 with A high gave the loop's value within 1% (`tests/test_causes.py`, `test_hand_deck_against_the_loop`, 9.47 pW in the run of this section's commit).
+
+### Libraries and sign-off
+
+`make` with all nine corners wrote every library. The kit comparison leaves dfrtp_4, sdfxtp_2 and sdlclkp_1 out of `jolk__ff_n40C_1v95` and dfrtp_4 and sdfxtp_2 out of `jolk__ss_n40C_1v60`. The other ff and ss libraries hold all six cells and the macro. The `when` consistency check passed at all nine corners. `lib/jolk__ff_125C_1v95.lib` is the committed sample.
+
+`signoff run signoff/jolk_corners.toml`, run whole once in the working tree of commit eeb4227 after that build, ended SIGNOFF OPEN in 154 s on 8 cores: lock 2 of 2, rebuilt 1 of 1, logic 93 of 93 (140 s), arcs 347 of 347 (152 s) and spec 7 of 7 (30 s) passed, and liberty failed only on the five cells left out at ff_n40C_1v95 and ss_n40C_1v60, each a `jolk_corners:liberty:CELL/CORNER/present` row of `signoff/pending`. The `reference` check had nothing to compare, because the libraries carry no timing tables.
+
+| replay row (lowest and highest written state, ff and ss, 25 and 125 C) | largest distance as a share of max(2%, 1 pA) | at |
+|---|---|---|
+| `replay_extremes_dfrtp_4` | 0.0009 | ss_125C_1v60 |
+| `replay_extremes_dlclkp_2` | 0.0003 | ff_025C_1v95 |
+| `replay_extremes_sdfxtp_2` | 0.0011 | ff_025C_1v95 |
+| `replay_extremes_edfxtp_1` | 0.0009 | ss_125C_1v60 |
+| `replay_extremes_dlxtn_1` | 0.0004 | ss_125C_1v60 |
+| `replay_extremes_sdlclkp_1` | 0.0004 | ff_025C_1v95 |
+| `replay_extremes_jolk_regbank8` | 0.0368 | ss_025C_1v60 |
+
+Under `signoff sim` each cell's row took 2 to 3 s a corner and the macro's 6 to 8 s (runs of the bench's author with the libraries of the first ff and ss build).
+
+### Parking at ff and ss
+
+Power of the macro in pW, the first of any tied states named. At every process the lowest state changes between 25 and 125 C.
+
+| process | T (C) | lowest state | power | highest state | power | highest / lowest |
+|---|---|---|---|---|---|---|
+| ff | -40 | `CLK&EN&M0&RESET_B&!D&Q` and one tied | 321.439 | `CLK&!EN&M0&RESET_B&D&!Q` * and three tied | 689.158 | 2.14 |
+| ff | 25 | `CLK&EN&M0&RESET_B&!D&Q` and one tied | 468.349 | `CLK&!EN&M0&RESET_B&D&!Q` * and three tied | 793.137 | 1.69 |
+| ff | 100 | `!CLK&EN&M0&RESET_B&D&Q` and two tied | 9366.865 | `CLK&!EN&M0&RESET_B&D&!Q` * and one tied | 22472.670 | 2.40 |
+| ff | 125 | `!CLK&EN&M0&RESET_B&D&Q` | 33622.520 | `CLK&!EN&M0&RESET_B&D&!Q` * and two tied | 97173.430 | 2.89 |
+| ss | -40 | `CLK&!EN&M0&RESET_B&!D&Q` * and five tied | 32.728 | `CLK&EN&M0&!RESET_B&D&!Q` and five tied | 48.808 | 1.49 |
+| ss | 25 | `CLK&EN&M0&RESET_B&!D&!Q` and five tied | 33.807 | `CLK&!EN&M0&RESET_B&D&Q` * and five tied | 50.108 | 1.48 |
+| ss | 100 | `!CLK&!EN&!M0&!RESET_B&!D&!Q` and five tied | 80.404 | `CLK&!EN&M0&RESET_B&D&Q` * and one tied | 255.528 | 3.18 |
+| ss | 125 | `!CLK&!EN&!M0&!RESET_B&!D&!Q` and five tied | 287.105 | `CLK&!EN&M0&RESET_B&!D&Q` * and three tied | 731.047 | 2.55 |
+
+At ff, parked at 125 C in the lowest state of 25 C the bank draws 21.5% more than in its own lowest state, and parked at 25 C in the lowest state of 125 C 2.5% more. At ss the two costs are 12.0% and 19.7%. The report gives the same for every cell at every process and temperature, with the flip flags.
+
 ## Monte Carlo at tt
 
 The figures of this section come from `make` in the working tree of commit ec2601c on 2026-12-20 (8 cores, shared with other jobs), with the release's four draws at 100 samples each (`MC_VARIANTS` and `MC_STATISTICS` set to all four and `MC_KIT_SAMPLES=100`, as `make release` sets them). The tt draw and the one-sample run of the kit's `mc` section are what CI builds. That run took each hold's current back to its rail before the hold limit, a rule since withdrawn. Under the plan's limit, which the project now applies, the same samples pass in the tt, tt_die and tt_kitmc draws (largest hold 0.94, 0.53 and 0.56 of its instance's largest rail current), and the tt_mismatch draw stops at sample 88 (1.042), which `signoff/pending` lists as `plan:montecarlo:hold_limit`. The tt_mismatch figures below are from the earlier rule.
