@@ -23,6 +23,14 @@ def excess(model: float, direct: float, vdd: float) -> float:
     return abs(model - direct) / max(SHARE * abs(direct), FLOOR_A * vdd)
 
 
+def judged(line: str, model: float, direct: float, vdd: float, digits: int = 2) -> float:
+    """Print a model value beside its direct run with the figure excess, and return the figure."""
+    share = excess(model, direct, vdd)
+    print(f"{line}, {100 * (model - direct) / direct:+.{digits}f}%", flush=True)
+    print(f"excess = {share:.4f}", flush=True)
+    return share
+
+
 def ngspice(deck: str, folder: Path, name: str, strict: bool) -> str:
     """Run one batch session with one thread, and return its log; with strict, refuse solver notes."""
     folder.mkdir(parents=True, exist_ok=True)

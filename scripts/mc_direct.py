@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from direct import OPTIONS, DirectError, excess, ngspice, printed
+from direct import OPTIONS, DirectError, judged, ngspice, printed
 from playback import (BITS, STEP_NS, STOP_NS, State, check_outputs, check_waves, direct_power, instances, kit_bank,
                       sources, waves)
 
@@ -125,11 +125,8 @@ def main() -> None:
             direct = run(state, sample, draws[sample], folder / f"sample{sample}_{state.name}", cells, ports,
                          probes, vdd, temp)
             model = float(powers[(label, temp)][sample])
-            share = excess(model, direct, vdd)
-            worst = max(worst, share)
-            print(f"mc_direct: sample {sample} {label} at {temp:g} C: direct {direct * 1e12:.4f} pW, "
-                  f"loop {model * 1e12:.4f} pW, {100 * (model - direct) / direct:+.3f}%", flush=True)
-            print(f"excess = {share:.4f}", flush=True)
+            worst = max(worst, judged(f"mc_direct: sample {sample} {label} at {temp:g} C: direct "
+                                      f"{direct * 1e12:.4f} pW, loop {model * 1e12:.4f} pW", model, direct, vdd, 3))
     print(f"worst_excess = {worst:.4f}")
 
 

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from direct import OPTIONS, DirectError, excess, ngspice, printed, subcircuit
+from direct import OPTIONS, DirectError, excess, judged, ngspice, printed, subcircuit
 
 from jolk import bank, kit
 from jolk.ngspice import SimulationError
@@ -351,11 +351,8 @@ def main() -> None:
     for state in table:
         direct = run_state(state, folder / state.name, header, cells, ports, probes, vdd)
         model = predictions[state.name]
-        share = excess(model, direct, vdd)
-        worst = max(worst, share)
-        print(f"playback: {state.name} ({state.pins}) at {corner}: direct {direct * 1e12:.4f} pW, "
-              f"predicted {model * 1e12:.4f} pW, {100 * (model - direct) / direct:+.2f}%", flush=True)
-        print(f"excess = {share:.4f}", flush=True)
+        worst = max(worst, judged(f"playback: {state.name} ({state.pins}) at {corner}: direct {direct * 1e12:.4f} pW, "
+                                  f"predicted {model * 1e12:.4f} pW", model, direct, vdd))
     print(f"worst_excess = {worst:.4f}")
 
 

@@ -10,7 +10,7 @@ import re
 import sys
 from pathlib import Path
 
-from direct import OPTIONS, DirectError, excess, ngspice, printed, subcircuit
+from direct import OPTIONS, DirectError, excess, judged, ngspice, printed, subcircuit
 
 from liberty.parser import parse_liberty
 
@@ -399,11 +399,8 @@ def main() -> None:
             level = vdd if name in ("VPWR", "VPB") else (vdd * inputs[name][-1][1] if name in inputs else 0.0)
             power -= level * current
         model = models[when]
-        share = excess(model, power, vdd)
-        worst = max(worst, share)
-        print(f"replay: {ranks.get(when, '')}{when} at {corner}: direct {power * 1e12:.4f} pW, "
-              f"written {model * 1e12:.4f} pW ({source}), {100 * (model - power) / power:+.2f}%")
-        print(f"excess = {share:.4f}")
+        worst = max(worst, judged(f"replay: {ranks.get(when, '')}{when} at {corner}: direct {power * 1e12:.4f} pW, "
+                                  f"written {model * 1e12:.4f} pW ({source})", model, power, vdd))
     print(f"worst_excess = {worst:.4f}")
 
 

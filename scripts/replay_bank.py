@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from direct import DirectError, excess
+from direct import DirectError, judged
 from playback import State, kit_bank, run_state
 from replay import extremes, fail, library_states, print_choice
 
@@ -67,11 +67,8 @@ def main() -> None:
         state = playback_state(label.replace(" ", "_"), found[when])
         direct = run_state(state, folder / state.name, header, cells, ports, probes, vdd)
         model = models[when]
-        share = excess(model, direct, vdd)
-        worst = max(worst, share)
-        print(f"replay: {label} {found[when].label} ({state.pins}) at {corner}: direct {direct * 1e12:.4f} pW, "
-              f"written {model * 1e12:.4f} pW ({source}), {100 * (model - direct) / direct:+.2f}%", flush=True)
-        print(f"excess = {share:.4f}", flush=True)
+        worst = max(worst, judged(f"replay: {label} {found[when].label} ({state.pins}) at {corner}: direct "
+                                  f"{direct * 1e12:.4f} pW, written {model * 1e12:.4f} pW ({source})", model, direct, vdd))
     print(f"worst_excess = {worst:.4f}")
 
 

@@ -76,7 +76,7 @@ The value written under `related_pg_pin : "VPWR"` is the power of all sources, t
 
 Input pin capacitance is measured by charge over swing. A transient ramps each input from rail to rail and back in 0.1 ns under every combination of levels on the other inputs of its cell, each combination in its own copy of the cell within one ngspice session. Each copy starts from the nodesets of the prepared state with the ramped pin low, the other inputs at their side levels and the least stored value that the cell allows there, because at ff and -40 C the initial point of sdfxtp_2 and sdlclkp_1 needed gmin stepping without them. The charge delivered by the pin's source over each edge and its settling, divided by the supply, gives the rise and fall capacitance. The Liberty carries the largest rise and the largest fall over those side states, and their mean as `capacitance`. The capacitance table names the side state that gave each value and gives the least value, so that you can see the spread.
 
-The device currents of each cell's lowest and highest state at 25 and 125 C come from ngspice's BSIM4 values, from the same nodesets as the leakage loop. The currents of all devices are summed onto the rails and must agree with the loop's rail currents of the same state within 1% plus 1 fA, and they must balance at every inner node within 1% of the largest device current there plus 1 fA. With a single device removed from the tables of this build, these checks stopped every removal except those of devices carrying at most 0.17% of the state's power.
+The device currents of each cell's lowest and highest state at 25 and 125 C come from ngspice's BSIM4 values, from the same nodesets as the leakage loop. The device deck sets reltol 1e-6 where the loop sets 1e-4, because a node between two off devices can sit microvolts from a rail (at ff 125 C), and at 1e-4 the devices on each side were read at different iterates and did not balance. The currents of all devices are summed onto the rails and must agree with the loop's rail currents of the same state within 1% plus 1 fA, and they must balance at every inner node within 1% of the largest device current there plus 1 fA. With a single device removed from the tables of this build, these checks stopped every removal except those of devices carrying at most 0.17% of the state's power.
 
 Two states whose powers differ by no more than 2% of the larger, or by 1 pA times the supply, are a tie. The report names tied states together, and flags a cell whose set of tied lowest (or highest) states at 25 C shares no state with that at 125 C. A cell whose order reverses while one state stays within a tie of the lowest at both temperatures is therefore not flagged, because that one state serves a cold and a hot sleep alike. At tt the 1 pA floor is 1.8 pW, more than the whole spread of dlclkp_2 at 25 C, so every state of that cell ties there.
 

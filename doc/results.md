@@ -23,9 +23,13 @@ The figures of the two first cells on this page come from one run of `.ci/run` o
 | whole `.ci/run`, CI corners tt_025C_1v80 and tt_125C_1v80, ten faults, 8 cores | 444 s | a clean clone of commit 783c277 beside the project (so that the lock is compared) on 2026-12-20 with an empty HOME: the virtual environment 25 s; `make test` (1077 tests, 141 s) beside `make -j8 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 142 s together; `signoff run` 277 s, in which logic took 110 s, arcs 46 s, the eight spec rows 59 s and the ten faults 166 s side by side. Commit 783c277 differs from 88d3ae4 in documents, the wording of pending rows and one refactored function of the cache key |
 | whole `.ci/run`, with the tt Monte Carlo (100 samples and one of the kit's `mc` section), eleven faults, limited to 2 cores with `taskset -c 0,1` | 1369 s | a clean clone of commit 35de89f on 2026-12-20 with an empty HOME, run beside the run below on cores 2 to 7: the virtual environment 31 s; `make test` (1290 tests and 2 listed misses, 419 s) beside `make -j2 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 772 s together, with the bank session 172 s and the four Monte Carlo sessions 105 to 180 s each; `signoff run` 566 s, in which logic took 171 s, arcs 249 s, the ten spec rows 290 s and the eleven faults 275 s side by side |
 | whole `.ci/run`, with the tt Monte Carlo, eleven faults, limited to cores 2 to 7 with `taskset` | 677 s | a clean clone of commit 35de89f on 2026-12-20 with an empty HOME, beside the 2-core run above: the virtual environment 33 s; `make test` (1290 tests, 280 s) beside `make -j6`, 292 s together, with the four Monte Carlo sessions 140 to 163 s each; `signoff run` 352 s, in which logic took 122 s, arcs 110 s, the ten spec rows 115 s and the eleven faults 229 s side by side |
+| whole `.ci/run`, with the ff and ss leakage tables and kit gates, twelve faults, limited to 2 cores with `taskset -c 0,1` | 1870 s | a clean clone of commit d88e411 on 2026-12-21 with an empty HOME, run beside the 6-core run below and then a nine-corner build and `signoff` run on cores 2 to 7: the virtual environment 32 s; `make test` (1477 tests and 3 listed misses, 565 s) beside `make -j2 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 1239 s together, with the bank session 78 s and the four Monte Carlo sessions 156 to 182 s each; `signoff run` 598 s, in which logic took 161 s, arcs 238 s, the ten spec rows 314 s and the twelve faults 282 s side by side |
+| whole `.ci/run`, with the ff and ss leakage tables and kit gates, twelve faults, limited to cores 2 to 7 with `taskset` | 820 s | a clean clone of commit d88e411 on 2026-12-21 with an empty HOME, beside the 2-core run above: the virtual environment 33 s; `make test` (1477 tests and 3 listed misses, 453 s) beside `make -j6`, 503 s together; `signoff run` 284 s, in which logic took 123 s, arcs 93 s, the ten spec rows 103 s and the twelve faults 160 s side by side |
 | whole `.ci/run`, six cells, eight faults, serial `make` | 1562 s | a clean clone of commit dc1a089 on 2026-12-20, 8 cores shared with a review build running `make` at the same time: `make test` 699 tests in 188 s, `make` (serial) 712 s, `signoff run` 606 s of which 105 s for the six replay rows and 499 s for the eight faults side by side |
 
 The 2-core run of commit c8753d3 ended 11 minutes inside the 60 minutes that CI may take.
+
+The 2-core run of commit d88e411, the first with the ff and ss leakage tables, ended 28.8 minutes inside the 60 minutes, 8.4 minutes later than that of commit 35de89f. The stages that it added cost, in session time on the loaded 8-core machine of the nine-corner build of commit eeb4227: the preparation and leakage loop of the six cells 223 s at ff and 217 s at ss (sdfxtp_2's preparation 77 s at each), the plain cells inv_1, nand2_1 and buf_1 at the three processes 125 s, the device runs of the six cells at the three gated points about 140 s (7 to 10 s each), the causes report 10 s and each kit comparison a second or two. The tests grew by 187 to 1477 and took 565 s on 2 cores against 419 s. The fault `nwell_booked_twice` took 12 s from its patch to its verdict in the 6-core run of commit d88e411: 4 s to remake dlclkp_2's ff table, whose ngspice log the cache holds because the patch changes no deck, and 7 s for the kit comparison. A release adds at each of ff and ss the capacitance of the six cells (149 s at ff and 127 s at ss, sdfxtp_2 68 and 56 s of it), the bank session (71 and 64 s), the device runs of the lowest and highest states (about 40 s) and the Liberty, and then `signoff run signoff/jolk_corners.toml`, 154 s on 8 cores (16.4 CPU minutes).
 
 The 2-core run of commit 35de89f, the first with the Monte Carlo, ended 37 minutes inside the 60 minutes. A sample of the bank costs about 4.2 s of CPU (24 operating points) and a session 2.3 s to load, measured alone on one core with 1 and 6 samples of the tt draw, so the 100 samples of CI cost about 7 CPU minutes, not the 28 that the plan allowed. The kit's `mc` section costs about 5.5 s a sample, because its `reset` draws every parameter of every device again. The plan's first lever, holds under one `reset` in the bank's own session, was not needed.
 
@@ -134,11 +138,12 @@ The least values are those of a mux input whose branch is not selected (sdfxtp_2
 |---|---|
 | `when` consistency | passed at tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80 |
 | kit comparison at tt_025C_1v80 | left out of that corner: dfrtp_4 (median 115.1%), sdfxtp_2 (85.8%) and edfxtp_1 (57.1%); written: dlclkp_2 (27.3%), dlxtn_1 (26.4%) and sdlclkp_1 (43.0%); gate median over the written states 35.6% (runs of dc1a089 and 0b02295) |
+| kit comparison at ff_n40C_1v95 and ss_n40C_1v60 | left out at ff: dfrtp_4 (126.6%), sdfxtp_2 (81.5%) and sdlclkp_1 (51.3%), gate median 44.9%; at ss: dfrtp_4 (81.7%) and sdfxtp_2 (59.1%), gate median 33.3%; the cells left out equal the `jolk_corners:` rows of `signoff/pending` (build of eeb4227 and `.ci/run` of d88e411; see The ff and ss corners) |
 | kit comparison at tt_100C_1v80 (report only) | medians 96.5 to 97.8% for all six cells (runs of dc1a089 and 0b02295); the kit's 100 C values are a median of 44 times the models' for the first two cells (19 to 58) |
 | `when` replay, tt 25 and 125 C, every state (runs of dc1a089 and 0b02295) | largest distance as a share of the bound: dlclkp_2 0.0003, dfrtp_4 0.0007, sdfxtp_2 0.0019, edfxtp_1 0.0009, dlxtn_1 0.0003, sdlclkp_1 0.0008 |
 | device sums against the loop (run of 0b02295) | every lowest and highest state of the six cells at 25 and 125 C within 1% plus 1 fA per pin, and balanced at every inner node |
 | `signoff` leakage re-simulation | 18 of 18 items within its factor of 1.35; every state it ran agreed within 0.1% at gmin 1e-15 |
-| faults | 11 of 11 caught in `.ci/run` on clean clones of commit 35de89f; 10 of 10 in `.ci/run` on a clean clone of commit 88d3ae4 (table below); 4 of 4 in the runs of commit 7312e74, 7 of 7 in those of 1e76796, 8 of 8 in those of dc1a089 and 0b02295, 10 of 10 in those of c8753d3 |
+| faults | 12 of 12 caught in `.ci/run` on a clean clone of commit d88e411; 11 of 11 in `.ci/run` on clean clones of commit 35de89f; 10 of 10 in `.ci/run` on a clean clone of commit 88d3ae4 (table below); 4 of 4 in the runs of commit 7312e74, 7 of 7 in those of 1e76796, 8 of 8 in those of dc1a089 and 0b02295, 10 of 10 in those of c8753d3 |
 
 Every fault remakes at most one cell's table at tt (the bank only for the playback fault) and is caught by one `[[spec]]` row or one test file. The margin is how far past its limit the caught figure lands, from the run of commit 88d3ae4 or, for the test files, from the same patches applied with `patch` to a copy of that commit's tree and the test file run there.
 
@@ -154,6 +159,7 @@ Every fault remakes at most one cell's table at tt (the bank only for the playba
 | a state exactly 50% from the kit counted as a miss (`kit_miss_inclusive`) | `tests/test_compare.py` | a miss only past 50% | a state at exactly 50.0% listed as a miss; 2 of 59 cases fail |
 | the state chooser returns the maximum (`chooser_maximum`) | `tests/test_rank.py` | the least power | the greatest returned; 20 of 72 cases fail, among them both orders of two unequal powers |
 | OpenSTA parks every Q at the opposite level (`sta_outputs_inverted`) | `tests/test_sta.py` | 0.1% from the Liberty value | 22.4% (`CLK&EN&M0&RESET_B&!D&Q`) and 13.9% (`CLK&EN&M0&RESET_B&D&!Q`); 4 cases fail |
+| the power sum books the VPB current twice, built into dlclkp_2's ff table only (`nwell_booked_twice`) | `make build/report/kit_ff_n40C_1v95.json` (`jolk compare --pending`) | the cells left out equal the pending rows | dlclkp_2 left out at a median of 166.6% with no row (run of d88e411); the corner median over the written cells stays 49.5%, so the gate alone would pass |
 | the Monte Carlo SD divides by the count, not the count less one (`sd_population`) | row `recompute_u` | 1 (share of 1e-9 relative) | 5.04e6 (run of 35de89f), every U 0.5% low |
 
 ## The register bank macro
@@ -255,7 +261,7 @@ Three plain cells run through the same loop and definition show the same pattern
 
 `make` with all nine corners wrote every library. The kit comparison leaves dfrtp_4, sdfxtp_2 and sdlclkp_1 out of `jolk__ff_n40C_1v95` and dfrtp_4 and sdfxtp_2 out of `jolk__ss_n40C_1v60`. The other ff and ss libraries hold all six cells and the macro. The `when` consistency check passed at all nine corners. `lib/jolk__ff_125C_1v95.lib` is the committed sample.
 
-`signoff run signoff/jolk_corners.toml`, run whole once in the working tree of commit eeb4227 after that build, ended SIGNOFF OPEN in 154 s on 8 cores: lock 2 of 2, rebuilt 1 of 1, logic 93 of 93 (140 s), arcs 347 of 347 (152 s) and spec 7 of 7 (30 s) passed, and liberty failed only on the five cells left out at ff_n40C_1v95 and ss_n40C_1v60, each a `jolk_corners:liberty:CELL/CORNER/present` row of `signoff/pending`. The `reference` check had nothing to compare, because the libraries carry no timing tables.
+`signoff run signoff/jolk_corners.toml`, run whole once in the working tree of commit eeb4227 after that build, ended SIGNOFF OPEN in 154 s on 8 cores: lock 2 of 2, rebuilt 1 of 1, logic 93 of 93 (140 s), arcs 347 of 347 (152 s) and spec 7 of 7 (30 s) passed, and liberty failed only on the five cells left out at ff_n40C_1v95 and ss_n40C_1v60, each a `jolk_corners:liberty:CELL/CORNER/present` row of `signoff/pending`. The `reference` check had nothing to compare, because the libraries carry no timing tables. It was run whole again on a clean clone of commit d88e411 beside the project, after `.ci/run` and `make` with all nine corners there (157 s on cores 2 to 7), and ended SIGNOFF OPEN in 238 s on cores 2 to 7 with the same items and the same replay figures, the lock compared and passed.
 
 | replay row (lowest and highest written state, ff and ss, 25 and 125 C) | largest distance as a share of max(2%, 1 pA) | at |
 |---|---|---|
