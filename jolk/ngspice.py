@@ -115,8 +115,9 @@ def file_digest(path: Path) -> str:
     return _file_digest(path, stat.st_size, stat.st_mtime)
 
 
-def cache_key(deck: str, base: Path, start: str = "") -> str:
+def cache_key(deck: str, base: Path, start: str | None = None) -> str:
     """Key of a deck by content only, so that a kit or project installed elsewhere keeps its cache."""
+    start = starting_lines(start)
     files = included_files(deck, base)
 
     # Name each included file in the deck by its digest instead of its path

@@ -286,7 +286,7 @@ def test_written_report_of_the_case(tmp_path):
     assert "| nwell (VPB) source | 92.5% | 80.0% (`D&!GATE_N&Q`) | 99.0% (`!D&GATE_N&Q`) |" in lines
     assert "| junction | 2.0% | 2.0% | 2.0% |" in lines
 
-    # The plain cells, model over kit by hand
+    # The plain cells, model over kit computed here from the case tables
     ratio = 10e-12 / kit_value(POINT, "inv_1", "A")
     plain = next(line for line in lines if line.startswith("| inv_1 | ff_n40C_1v95 | `A` |"))
     assert plain.startswith(f"| inv_1 | ff_n40C_1v95 | `A` | 10.000 | {kit_value(POINT, 'inv_1', 'A') * 1e12:.3f} | "
@@ -472,7 +472,7 @@ def test_hand_deck_against_the_loop(inv_run):
     assert shares["PMOS GIDL and GISL"]["A"] == pytest.approx(gisl / power, rel=0.01)
     assert shares["of it in hvt PMOS"]["A"] == pytest.approx(gisl / power, rel=0.01)
 
-    # The model over the kit, against the kit's value read by hand
+    # The model over the kit, against the kit's value read with a plain expression
     line = next(line for line in causes.plain_section(build, ("inv_1",), (POINT,)) if "| `A` |" in line)
     assert f"| {power / kit_value(POINT, 'inv_1', 'A'):.3g} |" in line
 

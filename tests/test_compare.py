@@ -42,7 +42,7 @@ def test_error_of_one_state_by_hand():
     ours_w = 12.0e-12
     expected = 100.0 * abs(ours_w - kit_w) / kit_w
     print(f"{row.when}: ours {row.ours * 1e12:.4f} pW, kit {row.kit * 1e12:.4f} pW, "
-          f"error {row.error_pct:.4f}% against {expected:.4f}% by hand")
+          f"error {row.error_pct:.4f}% against {expected:.4f}% from the hand calculation")
     assert row.cell == DLCLKP
     assert row.ours == pytest.approx(ours_w, rel=1e-9)
     assert row.kit == pytest.approx(kit_w, rel=1e-9)
