@@ -287,16 +287,6 @@ def left_out_cells(report_dir: Path, corners=compare.GATED) -> dict[str, dict[st
     return decisions
 
 
-def needed(build: Path, report_dir: Path, corners=compare.GATED) -> list[Path]:
-    """The device tables that the report reads: every state of each cell left out, at its point."""
-    paths = []
-    for corner, cells in left_out_cells(report_dir, corners).items():
-        process, temp, _ = kit.parse_liberty_corner(corner)
-        paths += [build / "devices" / process / f"{devices.table_name(netlist.short_name(cell), temp)}.csv"
-                  for cell in cells]
-    return paths
-
-
 def write(build: Path, plain_build: Path, report_dir: Path, out: Path, corners=compare.GATED) -> int:
     """Write the report of causes and return the number of cells and points that it splits."""
     splits = [split(build, cell, corner, median)

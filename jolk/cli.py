@@ -122,9 +122,6 @@ def kit_compare(args) -> int:
 def kit_causes(args) -> int:
     report_dir = args.report_dir or args.build / "report"
     corners = tuple(args.point or compare.GATED)
-    if args.needed:
-        print(" ".join(path.as_posix() for path in causes.needed(args.build, report_dir, corners)))
-        return 0
     if args.out is None:
         raise causes.CauseError("--out is needed to write the report")
     count = causes.write(args.build, args.plain_build, report_dir, args.out, corners)
@@ -297,7 +294,6 @@ def main(argv=None) -> int:
     command.add_argument("--point", action="append", choices=compare.GATED,
                          help="a gated point to explain; give each once (default: all three)")
     command.add_argument("--out", type=Path)
-    command.add_argument("--needed", action="store_true", help="print the device tables that the report reads and stop")
     command.set_defaults(run=kit_causes)
 
     command = commands.add_parser("check-when", help="check written when strings against the loop")

@@ -305,9 +305,11 @@ def test_plain_table_of_another_process_is_refused(tmp_path):
     assert not out.exists()
 
 
-def test_needed_device_tables():
-    assert causes.needed(BUILD, BUILD / "report") == [DEVICES]
-    assert causes.needed(BUILD, BUILD / "report", ("tt_025C_1v80",)) == []
+def test_left_out_cells_by_point():
+    found = causes.left_out_cells(BUILD / "report")
+    print(found)
+    assert set(found) == {"tt_025C_1v80", "ff_n40C_1v95", "ss_n40C_1v60"}
+    assert causes.left_out_cells(BUILD / "report", ("tt_025C_1v80",)) == {"tt_025C_1v80": found["tt_025C_1v80"]}
 
 
 def test_decisions_missing_garbled_or_plain(tmp_path):
@@ -319,11 +321,11 @@ def test_decisions_missing_garbled_or_plain(tmp_path):
 
     decision.write_text('{"corner": "ss_n40C_1v60", "left_out": {"sky130_fd_sc_hd__dfrtp_4": "high"}}')
     with pytest.raises(ComparisonError, match="cannot be read"):
-        causes.needed(build, build / "report")
+        causes.left_out_cells(build / "report")
 
     decision.write_text('{"corner": "ss_n40C_1v60", "left_out": {"sky130_fd_sc_hd__inv_1": 60.0}}')
     with pytest.raises(CauseError, match="inv_1 is left out of ss_n40C_1v60, but it is run for this report only"):
-        causes.needed(build, build / "report")
+        causes.left_out_cells(build / "report")
 
     with pytest.raises(CauseError, match="not a gated point"):
         causes.left_out_cells(build / "report", ("tt_100C_1v80",))
@@ -341,8 +343,6 @@ def test_command(tmp_path, capsys):
     assert cli.main(["causes", "--build", str(BUILD), "--plain-build", str(PLAIN), "--point", POINT,
                      "--out", str(out)]) == 0
     assert out.is_file()
-    assert cli.main(["causes", "--build", str(BUILD), "--needed"]) == 0
-    assert capsys.readouterr().out.splitlines()[-1] == DEVICES.as_posix()
 
     # A missing decision or output fails the command
     assert cli.main(["causes", "--build", str(tmp_path), "--plain-build", str(PLAIN), "--out", str(out)]) == 1
