@@ -276,10 +276,7 @@ def measure(corner: str, meter_netlist: Path, prepare_dir: Path, run_dir: Path, 
         voltages.update({pin: vdd * level for pin, level in state.pins.items() if pin in INPUTS})
         for temp in temps:
             label = f"{NAME} {corner} state {state.label} at {temp:g} C"
-            marker = f"{index} {temp:g}"
-            if marker not in found:
-                raise SimulationError(f"{label}: no values in the log")
-            values = ngspice.printed_values(found[marker], current_names + level_names, label)
+            values = ngspice.section_values(found, f"{index} {temp:g}", current_names + level_names, label)
 
             # Current into the bank at each pin, and into each instance at each rail
             currents = {name: -values[f"i(v{name})"] for name in RAILS + INPUTS}

@@ -151,10 +151,7 @@ def measure(job: leakage.Job, nodesets: dict, runs: list[dict]) -> list[dict]:
         index = order.index(run["when"])
         state = table[run["when"]]
         label = f"{job.cell} {job.corner} state {run['when']} at {run['temp']:g} C"
-        marker = f"{index} {run['temp']:g}"
-        if marker not in found:
-            raise SimulationError(f"{label}: no values in the log")
-        printed = ngspice.printed_values(found[marker], level_names + value_names, label)
+        printed = ngspice.section_values(found, f"{index} {run['temp']:g}", level_names + value_names, label)
 
         # Check the state held
         volts = {pin: leakage.rail_level(pin, job.vdd) for pin in leakage.RAILS}

@@ -177,9 +177,7 @@ def prepare(job: Job) -> dict:
     nodesets = {}
     for copy, state in zip(copies, table):
         label = f"{job.cell} {job.corner} preparation of {state.when}"
-        if str(copy["index"]) not in found:
-            raise SimulationError(f"{label}: no values in the log")
-        values = ngspice.printed_values(found[str(copy["index"])], copy["probe_names"], label)
+        values = ngspice.section_values(found, str(copy["index"]), copy["probe_names"], label)
         levels = {node: values[f"v(xp{copy['index']}.{node})[last]"] for node in nodes}
         for pin in function.outputs:
             levels[pin] = values[f"v({pin}_p{copy['index']})[last]"]
@@ -255,10 +253,7 @@ def measure(job: Job, nodesets: dict, temps=kit.TEMPS) -> list[dict]:
         voltages.update({pin: job.vdd * level for pin, level in state.inputs.items()})
         for temp in temps:
             label = f"{job.cell} {job.corner} state {state.when} at {temp:g} C"
-            marker = f"{index} {temp:g}"
-            if marker not in found:
-                raise SimulationError(f"{label}: no values in the log")
-            values = ngspice.printed_values(found[marker], current_names + level_names, label)
+            values = ngspice.section_values(found, f"{index} {temp:g}", current_names + level_names, label)
 
             # Current into the cell at each pin
             currents = {name: -values[f"i(v{name})"] for name in sources}

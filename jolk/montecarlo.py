@@ -419,10 +419,8 @@ def measure(variant: Variant, models: Path, netlist_path: Path, prepare_dir: Pat
         for index, state in enumerate(table):
             for temp in temps:
                 label = f"{bank.NAME} {variant.name} sample {sample} state {state.label} at {temp:g} C"
-                marker = f"{sample} {index} {temp:g}"
-                if marker not in found:
-                    raise SimulationError(f"{label}: no values in the log")
-                values = ngspice.printed_values(found[marker], current_names + level_names, label)
+                values = ngspice.section_values(found, f"{sample} {index} {temp:g}", current_names + level_names,
+                                                label)
 
                 # Keep the first measurement of a gate state that a later point repeats
                 for row in point_rows(label, state, values, held, vdd):

@@ -247,5 +247,12 @@ def printed_values(lines: list[str], names: list[str], label: str) -> dict[str, 
     return {name: values[name.lower()] for name in names}
 
 
+def section_values(found: dict[str, list[str]], marker: str, names: list[str], label: str) -> dict[str, float]:
+    """The values printed in one marked section, refusing a missing section as printed_values refuses a note."""
+    if marker not in found:
+        raise SimulationError(f"{label}: no values in the log")
+    return printed_values(found[marker], names, label)
+
+
 def chunks(items: list[str], size: int = 8) -> list[str]:
     return [" ".join(items[start:start + size]) for start in range(0, len(items), size)]

@@ -339,3 +339,21 @@ def test_device_on_a_bin_edge_takes_the_bin_of_its_mode(tmp_path, start, side):
     print(f"start-up {'kit' if start is None else 'none'}: {values}")
     assert values["i(vbelow)"] > 1.2 * values["i(vabove)"]
     assert values["i(vedge)"] == pytest.approx(values[f"i(v{side})"], rel=0.04)
+
+
+# Section values
+
+def test_section_values():
+    found = ngspice.sections(LOG)
+    assert ngspice.section_values(found, "0 125", ["i(vvpwr)"], "dlclkp_2 at 125 C") == {"i(vvpwr)": -2.5e-10}
+
+
+def test_missing_section_raises():
+    with pytest.raises(SimulationError, match="dlclkp_2 at 100 C: no values in the log"):
+        ngspice.section_values(ngspice.sections(LOG), "0 100", ["i(vvpwr)"], "dlclkp_2 at 100 C")
+
+
+def test_section_with_a_solver_note_raises():
+    found = {"0 25": ["Note: Starting dynamic gmin stepping", "i(vvpwr) = -1.25e-11"]}
+    with pytest.raises(SimulationError, match="gmin stepping"):
+        ngspice.section_values(found, "0 25", ["i(vvpwr)"], "dlclkp_2 at 25 C")
