@@ -178,13 +178,15 @@ $(BUILD)/report/opensta_mixed_%.csv: $(BUILD)/lib/jolk__%.lib $(BUILD)/leakage/t
 	$(PYTHON) -m jolk.sta --liberty $< $(MIXED_STATES:%=--mixed %) --instances $(BUILD)/leakage/tt/$(MACRO).instances.csv \
 		--csv $@ --out $(BUILD)/run/sta.$*
 
-# Monte Carlo of the macro at tt, one ngspice session a worker over a contiguous range of samples.
-# The kit's mc section runs one sample, which has no statistics, unless a release asks for more.
+# Monte Carlo of the macro, one ngspice session a worker over a contiguous range of samples: tt in every build, ff
+# and ss where CORNERS writes their libraries (a release). The kit's mc section runs one sample, which has no
+# statistics, unless a release asks for more.
 MC_SAMPLES ?= 100
 MC_KIT_SAMPLES ?= 1
 MC_CHUNK ?= 25
-MC_VARIANTS ?= tt tt_kitmc
-MC_STATISTICS ?= tt
+MC_PROCESSES := $(filter ff ss,$(LIB_PROCESSES))
+MC_VARIANTS ?= tt tt_kitmc $(MC_PROCESSES)
+MC_STATISTICS ?= tt $(MC_PROCESSES)
 MC_SOURCES := jolk/montecarlo.py jolk/bank.py jolk/kit.py jolk/leakage.py jolk/ngspice.py jolk/states.py \
 	templates/montecarlo.sp.j2
 
@@ -196,20 +198,21 @@ part = $(word $(2),$(subst ., ,$(1)))
 $(BUILD)/mc/models/sky130_montecarlo.lib.spice: jolk/montecarlo.py jolk/kit.py | $(PYTHON)
 	$(JOLK) mc-models --out $(@D)
 
-# Every op starts from the first point's nodesets, composed from the cells' preparation tables
-$(BUILD)/mc/parts/%.csv: $(BUILD)/mc/models/sky130_montecarlo.lib.spice $(BUILD)/netlist/$(MACRO)_mc.sp \
-		$(BANK_CELLS:%=$(BUILD)/leakage/tt/%.csv) $(MC_SOURCES)
-	$(JOLK) mc-run --variant $(call part,$*,1) --first $(call part,$*,2) --count $(call part,$*,3) --build $(BUILD) --out $@
-
+# Every op starts from the first point's nodesets, composed from the cells' preparation tables at the variant's process
 define mc_rules
+$(BUILD)/mc/parts/$(1).%.csv: $(BUILD)/mc/models/sky130_montecarlo.lib.spice $(BUILD)/netlist/$(MACRO)_mc.sp \
+		$(BANK_CELLS:%=$(BUILD)/leakage/$(2)/%.csv) $(MC_SOURCES)
+	$(JOLK) mc-run --variant $(1) --first $$(call part,$$*,1) --count $$(call part,$$*,2) --build $(BUILD) --out $$@
+
 $(BUILD)/mc/$(1).csv $(BUILD)/mc/$(1)_draws.csv &: $(call mc_parts,$(1)) jolk/montecarlo.py
 	$(JOLK) mc-merge $$(filter $(BUILD)/mc/parts/%,$$^) --variant $(1) --out $(BUILD)/mc/$(1).csv \
 		--draws $(BUILD)/mc/$(1)_draws.csv
 
 $(BUILD)/mc/$(1)_statistics.csv: $(BUILD)/mc/$(1).csv jolk/mcreport.py jolk/statistics.py jolk/montecarlo.py
-	$(JOLK) mc-statistics $$< --out $$@
+	$(JOLK) mc-statistics $$< --variant $(1) --out $$@
 endef
-$(foreach variant,tt tt_die tt_mismatch tt_kitmc,$(eval $(call mc_rules,$(variant))))
+$(foreach variant,tt tt_die tt_mismatch tt_kitmc,$(eval $(call mc_rules,$(variant),tt)))
+$(foreach process,ff ss,$(eval $(call mc_rules,$(process),$(process))))
 
 $(BUILD)/report/montecarlo.md: $(MC_STATISTICS:%=$(BUILD)/mc/%_statistics.csv) $(MC_VARIANTS:%=$(BUILD)/mc/%.csv) \
 		$(BANK_CELLS:%=$(BUILD)/devices/tt/%.csv) jolk/mcreport.py jolk/report.py jolk/rank.py jolk/statistics.py
@@ -218,11 +221,11 @@ $(BUILD)/report/montecarlo.md: $(MC_STATISTICS:%=$(BUILD)/mc/%_statistics.csv) $
 
 montecarlo: $(BUILD)/report/montecarlo.md
 
-# Release: Liberty at all nine corners, every Monte Carlo draw at full count, U recomputed for each, and both
-# sign-offs with the release bars.
+# Release: Liberty at all nine corners, every Monte Carlo draw at full count (tt, ff and ss), U recomputed for each,
+# and both sign-offs with the release bars.
 # The merged samples and statistics are removed and the statistics named as goals, because make does not remake a missing
 # secondary file whose dependents are up to date, and the count of the kit's mc samples changes here.
-RELEASE_VARIANTS := tt tt_die tt_mismatch tt_kitmc
+RELEASE_VARIANTS := tt tt_die tt_mismatch tt_kitmc ff ss
 
 release:
 	rm -f $(RELEASE_VARIANTS:%=$(BUILD)/mc/%.csv) $(RELEASE_VARIANTS:%=$(BUILD)/mc/%_statistics.csv)

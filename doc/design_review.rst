@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the build by reviewers who got only the specification and the plan. Their findings are listed first, each with the test or run of this project that covers it, or the row of ``signoff/pending`` that waits for it. Findings made while building the first two cells follow, then the review of the changed state preparation, the cases of the second review of the plan, the findings and reviews of the later cells and of the register bank macro, the review of the Monte Carlo plan with the findings of its build, and the review of the split between CI and a release.
+The plan was reviewed before the build by reviewers who got only the specification and the plan. Their findings are listed first, each with the test or run of this project that covers it, or the row of ``signoff/pending`` that waits for it. Findings made while building the first two cells follow, then the review of the changed state preparation, the cases of the second review of the plan, the findings and reviews of the later cells and of the register bank macro, the review of the Monte Carlo plan with the findings of its build, the review of the split between CI and a release, the ff and ss build and its review, and the review of the fourth plan change.
 
 Findings on the plan
 --------------------
@@ -177,8 +177,8 @@ These cases were raised by reading the plan, without simulation. Each was checke
      - ``plan:check:yosys_mapping``
    * - CI runs 30 Monte Carlo samples at ff and ss where 100 are asked for.
      - medium
-     - Not built yet. The row now asks for 100 samples in CI.
-     - ``plan:montecarlo:ff_ss``
+     - Built later at a release, not in CI (finding 20): ``make release`` runs 100 samples at ff and at ss.
+     - the ff and ss sections of ``build/report/montecarlo.md``; rows ``mc_direct``, ``recompute_u_ff`` and ``recompute_u_ss`` of ``signoff/jolk_corners.toml``
 
 Review of the first landing
 ---------------------------
@@ -469,12 +469,12 @@ These were found while the tt Monte Carlo was built. Each was shown by a run or 
      - ``make`` (each retried point is printed with its sample); ``tests/test_montecarlo.py``
    * - Under ``signoff``, the second simulation of sample 17 read 18% apart from the loop at 125 C, because ``signoff``'s start-up file sets ``ngbehavior=hsa``, under which the kit's mismatch draws differ for the same seed. The same decks run without it agreed within 0.01%.
      - high
-     - ``scripts/mc_direct.py`` runs ngspice without ``signoff``'s start-up file, as the loop does, and the loop's sessions point ngspice's user start-up at their run folder, so that a ``.spiceinit`` in HOME cannot change the draws.
-     - row ``mc_direct`` in ``.ci/run``
+     - ``scripts/mc_direct.py`` first ran without ``signoff``'s start-up file, as the loop then did. Since finding 27 both run in the kit's mode, so they draw the same mismatch for a seed. The loop's sessions point ngspice's user start-up at their run folder, so that a ``.spiceinit`` in HOME cannot change the draws, and ``scripts/mc_direct.py`` stops unless its session reports the kit's mode.
+     - row ``mc_direct`` in ``.ci/run``; ``tests/test_mc_direct.py``
    * - The hold limit of the plan fails a sound point: in tt_mismatch sample 88 at 125 C, bit 5 in ``!CLK&EN&M0&RESET_B&!D&Q``, the master hold at 0 V carried 192.7 pA against 184.9 pA of the instance's largest rail current, because the hold takes over the current of the inverter's pull-down, which leaves VGND with less than the hold. A direct run of tt sample 88's bit 5 in the same state agreed with the loop within 0.004%.
      - medium
-     - Open. Giving each hold's current back to its rail was tried and withdrawn, because it made the limit unable to fail a fight (see the next review). The plan's rule stands, so the release's mismatch-alone draw stops at this sample, which ``signoff/pending`` lists. In CI's draw the largest hold is 0.939 of its rail.
-     - pending row ``plan:montecarlo:hold_limit``
+     - Giving each hold's current back to its rail was tried and withdrawn, because it made the limit unable to fail a fight (see the next review). The limit is now 100 times the instance's largest rail current with the check of the held latch's other node (finding 26).
+     - ``test_sound_sample_is_accepted`` (tt_mismatch sample 88 at 125 C); finding 26
    * - ``alterparam`` cannot set the kit's ``sw_polycd`` and ``sw_activecd`` ("parameter not found"), whose lines end in an ``AGAUSS`` term.
      - high
      - The generated model library copies ``parameters_fet_tt.spice`` with those lines plain. A later ``.param`` also overrides them there, which the second simulation uses.
@@ -620,8 +620,8 @@ Building the ff and ss corners in full for the first time found these. Each was 
      - ``tests/test_ngspice.py`` (the start-up file written, the cache key, the device on the bin edge in each mode); the seven ``replay_extremes_*`` rows of ``signoff/jolk_corners.toml``
    * - Under the kit's start-up file the Monte Carlo draws other mismatch for a seed, and sample 45 of CI's tt draw fails the plan's hold limit (bit 6 master hold 144.2 pA against 128.9 pA at 125 C in ``!CLK&EN&M0&!RESET_B&D&!Q``).
      - medium
-     - The Monte Carlo and ``scripts/mc_direct.py`` still run without a start-up file, because the tt nominal models are the same in both modes. The case joins ``plan:montecarlo:hold_limit``, whose review stops a release.
-     - ``signoff/pending`` (``plan:montecarlo:hold_limit``)
+     - The Monte Carlo and ``scripts/mc_direct.py`` kept running without a start-up file until the plan's review of the hold limit (findings 26 and 27). Both now run in the kit's mode, and the state is accepted under the limit of 100 times the instance's largest rail current.
+     - ``test_sound_sample_is_accepted`` (tt sample 45 at 125 C, which passes in the kit's mode)
    * - The capacitance transient of sdfxtp_2 and sdlclkp_1 at ff needed gmin stepping for its initial point at -40 C, which the project refuses, so the ff libraries could not be written.
      - high
      - Each copy starts from the nodesets of the prepared state with the ramped pin low, its side levels and the least stored value allowed there. The tt capacitances moved by at most 0.1%.
@@ -655,8 +655,8 @@ A reviewer who had no part in the ff and ss work got the specification, the plan
      - ``tests/test_compare.py`` (``test_both_release_points_are_listed`` and the tests parametrised over both points)
    * - The Monte Carlo still runs without the kit's start-up file, and under it sample 45 of CI's draw fails the hold limit, so the mode looks chosen because it passes. At ff the modes differ on dfrtp_4's Q pull-up, which lies on the W 1 um bin edge, so a future ff or ss Monte Carlo without the start-up file would not simulate the models of the ff libraries.
      - medium
-     - The Monte Carlo keeps the mode that it had before this change, in which its figures and reviews were made, and the case under the kit's start-up file stays as a listed miss beside ``plan:montecarlo:hold_limit``, whose review stops a release. A Monte Carlo variant at any process but tt is refused before it simulates.
-     - ``tests/test_montecarlo.py`` (``test_variant_at_another_process_is_refused``; ``test_sample_45_under_the_kit_start_up_file_passes_the_hold_limit``, strict xfail on the hold limit); ``signoff/pending``
+     - At the time the Monte Carlo kept its mode, with the case under the kit's start-up file as a listed miss, and a variant at any process but tt was refused. Findings 26 to 28 settled both: every Monte Carlo session now runs in the kit's mode, and ff and ss are drawn about their own nominal.
+     - ``test_session_starts_with_the_kit_lines``; ``test_sound_sample_is_accepted`` (the listed miss of sample 45 now passes and is no longer listed); ``test_nominal_sample_equals_the_loop`` at ff and ss
    * - ``doc/results.md`` and this file had no record of the change: no 2-core CI, no named run of ``signoff/jolk_corners.toml``, and findings 21 and 22 still read "not built yet".
      - medium
      - Both files are written, with the CI runs on 2 and 6 cores, the whole run of ``signoff/jolk_corners.toml`` and the cost of each new stage.
@@ -687,3 +687,53 @@ A reviewer who had no part in the ff and ss work got the specification, the plan
      - ``tests/test_bank_liberty.py`` (``test_instance_tables_unlike_the_macro_tables_fail`` in three ways)
 
 The reviewer found these sound: the two bins of the ff models do not meet at W 1 um (0.999 um 1161.1 pA, 1.001 um 904.6 pA at 125 C), and tt reads the same in both modes; the committed tt values moved by at most 1.7e-5 and the tt pin capacitances not at all; the loop's ff tables at reltol 1e-6 differ from those at 1e-4 by at most 1.0e-4 of fA-level currents at -40 C and 1.5e-5 at 125 C; the whole run of ``signoff/jolk_corners.toml`` ends OPEN only on the five rows; ``signoff``'s ff header reads the same model files as the loop's ``ff`` section and starts with ``ngbehavior=hsa``; the medians on the pending rows match the build; the device rules of the Makefile pick the right recipe; and the plain cells are refused by the gate, the consistency check and the report.
+
+Review of the fourth plan change
+--------------------------------
+
+The fourth change of the plan puts the Monte Carlo in the kit's start-up mode with a measured hold limit, draws the ff and ss dies about their own nominal, and adds the extracted bank and the sleep profile with its hot-sleep derate. Findings 26 to 30 come from probes run before the change was written, with ngspice, Magic, OpenROAD, netgen and OpenSTA. A reviewer who had no part in the change then worked its cases and showed 31 and 32. The Monte Carlo part (26 to 28) is built now. The others name the issue that will build them and the row of ``signoff/pending`` that stands until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The hold limit of one rail current refuses sound states: tt sample 45 under the kit's mode (bit 6 master hold 144.25 pA against 128.86 pA at 125 C, ratio 1.12), the mismatch-alone sample 88 without it (1.04) and its sample 23 under it (1.51). With GCLK low, master and slave holds at opposite levels pass the closed pass gate's leakage from one to the other, past both rails.
+     - high
+     - A point is refused when a hold carries more than 100 times its instance's largest rail current in the same operating point, or when the other node of a held latch is not within 10% of the opposite rail. The margins of the release draws are in ``doc/results.md``.
+     - ``tests/test_montecarlo.py``: ``test_hold_limit`` (0.9999 and 1.0001 of the limit, two rails of unequal size in both orders and on VNB and VPB), ``test_free_node_limit`` (9.99% and 10.01% of the supply off either rail), ``test_hold_fighting_its_latch_fails`` (``master_clocked_fight`` fails the hold limit, ``master_hold_fight`` the other node), ``test_sound_sample_is_accepted`` (tt sample 45, tt_mismatch samples 23 and 88, at 125 C); the largest hold ratio of every draw in ``build/report/montecarlo.md``
+   * - 27
+     - The Monte Carlo ran without the kit's start-up lines while every other session ran with them. At ff an off pfet_01v8_hvt of W 1 um reads 28% apart between the modes, so a Monte Carlo at ff could not simulate the models of the libraries.
+     - high
+     - Every Monte Carlo session starts with the kit's lines. ``scripts/mc_direct.py`` runs under ``signoff``'s start-up file, prints the session's ``ngbehavior`` and stops unless it is the kit's.
+     - ``test_session_starts_with_the_kit_lines``; ``tests/test_mc_direct.py`` (``test_session_out_of_the_kit_mode_fails`` in four ways, every source's current printed at each process); row ``mc_direct`` at tt_025C_1v80 and tt_125C_1v80 and at the four ff and ss corners of ``signoff/jolk_corners.toml``
+   * - 28
+     - At ff and ss the kit's pass-gate model and parameter files already carry the corner's shift (``wint`` -6.61e-10 at ff and 4.4379e-8 at ss against 2.1859e-8 at tt), so a copy that adds the full drawn ``sw_activecd`` shifts the corner twice.
+     - high
+     - The die draw at ff and ss is taken about the corner's nominal, and the pass-gate copy adds only the deviation of the critical dimensions from it.
+     - ``test_special_nfet_copy`` at each process; ``test_nominal_copy_equals_the_kit`` (every device of the generated sections reads as under the kit's own section at the nominal, within 1e-9, at tt, ff and ss); ``test_die_draw_is_about_the_process_nominal``; ``test_nominal_sample_equals_the_loop`` (the nominal sample against the leakage loop of dlclkp_2 and dfrtp_4 at ff and ss, 25 and 125 C, within max(2%, 1 pA)); ``test_parameter_moves_its_devices`` at each process, both senses
+   * - 29
+     - The kit's schematic netlists have no junction geometry. Magic's extraction of dfrtp_4 reads 24 to 34% above the schematic at 125 C, and the bank in two states 37.5 and 39.7% higher, against the 12.5% between the hot and cold parking answers.
+     - high
+     - The bank is placed and routed, extracted with Magic, checked by netgen LVS and characterised again, and the parking answer is taken on it.
+     - not built yet: the issue "The bank placed, routed and re-extracted with Magic" and the next one; row ``plan:next_release:extracted_bank``
+   * - 30
+     - OpenSTA 3.1 ignores ``k_temp_cell_leakage_power`` and ``scaling_factors`` in ``report_power``, and a linear factor cannot follow a rise of 19 to 27 times from 25 to 125 C.
+     - medium
+     - The derate is a table and a Tcl step that combines one scene per library temperature, not a Liberty attribute.
+     - not built yet: the issue "The hot-sleep derate for the integrators' power sign-off"; row ``plan:next_release:hot_sleep_derate``
+   * - 31
+     - Magic names extracted subcircuits as the kit does. ngspice keeps the first definition and only warns of the second, so a direct run that includes the kit's cells first would simulate the schematic cells with a clean log.
+     - medium
+     - The extracted netlist gets its own subcircuit names, and every session refuses a log with "redefinition".
+     - not built yet: the issue "The bank placed, routed and re-extracted with Magic"; row ``plan:next_release:extracted_bank``
+   * - 32
+     - Log-linear interpolation on -40, 25, 100 and 125 C is 69.5% high at 62.5 C for dfrtp_4 ``RESET_B&CLK&D&!Q``, and on an eleven-point grid ``!RESET_B&CLK&D&!Q`` still misses by 2.10% at 112.5 C.
+     - medium
+     - The grid is refined until every state of every table meets the limit at the middle of every interval, the last one included, and direct runs of the bank's extreme states at the middles are a ``[[spec]]`` row.
+     - not built yet: the issue "Leakage over a sleep profile, on a temperature grid proven between its points"; row ``plan:next_release:hot_sleep_derate``

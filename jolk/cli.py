@@ -182,14 +182,14 @@ def mc_run(args) -> int:
 
 
 def mc_merge(args) -> int:
-    count = montecarlo.merge(args.parts, args.out)
+    count = montecarlo.merge(args.parts, args.out, montecarlo.VARIANTS[args.variant].process)
     montecarlo.write_draws(args.variant, count, args.draws)
     print(f"jolk: {count} samples -> {args.out}, their draws -> {args.draws}")
     return 0
 
 
 def mc_statistics(args) -> int:
-    count = mcreport.write_statistics(args.raw, args.out)
+    count = mcreport.write_statistics(args.raw, args.out, montecarlo.VARIANTS[args.variant].process)
     print(f"jolk: mean, SD and U of {count} states and temperatures -> {args.out}")
     return 0
 
@@ -340,6 +340,7 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("mc-statistics", help="mean, SD and U of every bank state from raw samples")
     command.add_argument("raw", type=Path)
+    command.add_argument("--variant", choices=sorted(montecarlo.VARIANTS), required=True)
     command.add_argument("--out", type=Path, required=True)
     command.set_defaults(run=mc_statistics)
 

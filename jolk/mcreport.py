@@ -8,6 +8,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from jolk import bank, devices, kit, montecarlo, rank, statistics
+from jolk.leakage import RAILS
 from jolk.report import PAPER_NOTE
 
 STATISTICS_COLUMNS = ("state", "temp_C", "samples", "mean_W", "sd_W", "u", "u_low", "u_high",
@@ -25,8 +26,8 @@ def summaries(powers: dict) -> dict:
     return {key: statistics.summarise(values) for key, values in powers.items()}
 
 
-def write_statistics(raw: Path, out: Path) -> int:
-    powers = montecarlo.compose(montecarlo.read_raw(raw))
+def write_statistics(raw: Path, out: Path, process: str = "tt") -> int:
+    powers = montecarlo.compose(montecarlo.read_raw(raw, process))
     out.parent.mkdir(parents=True, exist_ok=True)
     with out.open("w", newline="") as handle:
         writer = csv.writer(handle)
@@ -108,6 +109,69 @@ def special_share(paths: list[Path]) -> list[tuple[str, str, float, float]]:
     return shares
 
 
+def hold_ratio(rows: list[dict]) -> tuple[float, dict]:
+    """The largest ratio of a hold's current to its instance's largest rail current, and where it occurs."""
+    if not rows:
+        raise ReportError("no raw rows to take the hold ratio of")
+    worst, where = None, None
+    for row in rows:
+        place = f"sample {row['sample']}, {row['instance']} in {row['state']} at {row['temp']:g} C"
+        rails = [row["sources"].get(rail, (None,))[0] for rail in RAILS]
+        if any(current is None or not numpy.isfinite(current) for current in rails):
+            raise ReportError(f"{place}: rail currents {rails} are missing or not finite")
+        largest = max(abs(current) for current in rails)
+        if largest == 0.0:
+            raise ReportError(f"{place}: every rail current is zero, so no hold ratio can be taken")
+        holds = sorted(source for source in row["sources"] if source.startswith("hold_"))
+        if not holds:
+            raise ReportError(f"{place}: no hold")
+        for source in holds:
+            ratio = abs(row["sources"][source][0]) / largest
+            if not numpy.isfinite(ratio):
+                raise ReportError(f"{place}: {source} carries {row['sources'][source][0]!r} A")
+            if worst is None or ratio > worst:
+                worst = ratio
+                where = {"sample": row["sample"], "instance": row["instance"], "hold": source.removeprefix("hold_"),
+                         "state": row["state"], "temp": row["temp"]}
+    return worst, where
+
+
+def hold_margin_line(name: str, rows: list[dict]) -> str:
+    ratio, where = hold_ratio(rows)
+    within = "yes" if ratio <= montecarlo.HOLD_RATIO else "no"
+    return (f"| {name} | {ratio:.6g} | {montecarlo.HOLD_RATIO:g} | {within} | sample {where['sample']}, "
+            f"{where['instance']}, hold {where['hold']}, in {where['state']} at {where['temp']:g} C |")
+
+
+def joined(names: list[str]) -> str:
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def compare_best(powers: dict[str, dict], temp: float) -> tuple[dict[str, str], str]:
+    """The state with the lowest mean at each process, in the order of montecarlo.PROCESSES, and a sentence
+    saying whether it is the same at every process."""
+    unknown = sorted(set(powers) - set(montecarlo.PROCESSES))
+    if unknown:
+        raise ReportError(f"no Monte Carlo at process {', '.join(unknown)}")
+    if not powers:
+        raise ReportError("no process to compare")
+    best = {process: best_two(powers[process], temp)[0] for process in montecarlo.PROCESSES if process in powers}
+
+    # Group the processes by their best state
+    groups: dict[str, list[str]] = {}
+    for process, state in best.items():
+        groups.setdefault(state, []).append(process)
+    if len(best) == 1:
+        words = f"At {temp:g} C only {next(iter(best))} was run, so there is no other process to compare."
+    elif len(groups) == 1:
+        words = f"At {temp:g} C the best state is {next(iter(groups))} at every process run ({joined(best)})."
+    else:
+        named = ", ".join(f"{state} at {joined(processes)}" for state, processes in groups.items())
+        words = f"At {temp:g} C the best state differs by process: {named}."
+    return best, words
+
+
 # Report
 
 def pico(value: float) -> str:
@@ -181,7 +245,7 @@ def crossing_lines(powers: dict, temp: float, vdd: float) -> tuple[list[str], st
     return [" ".join(lines)], found, [first, second]
 
 
-def draw(powers: dict, temps, crossings: dict, path: Path) -> None:
+def draw(powers: dict, temps, crossings: dict, path: Path, process: str = "tt") -> None:
     figure = Figure(figsize=(10, 4))
     FigureCanvasAgg(figure)
     for position, temp in enumerate(temps, start=1):
@@ -196,24 +260,48 @@ def draw(powers: dict, temps, crossings: dict, path: Path) -> None:
         axes.set_xscale("log")
         axes.set_xlabel("leakage power (pW)")
         axes.set_ylabel("samples")
-        axes.set_title(f"{bank.NAME}, tt, {temp:g} C")
+        axes.set_title(f"{bank.NAME}, {process}, {temp:g} C")
         axes.legend(fontsize=7)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)
 
 
-def write(statistics_paths: dict[str, Path], raw_paths: dict[str, Path], device_paths: list[Path], out: Path) -> None:
-    if "tt" not in statistics_paths or "tt" not in raw_paths:
-        raise ReportError("the report needs the tt statistics and raw samples")
-    vdd = kit.CORNERS["tt"].vdd
-    tables = {name: read_statistics(path) for name, path in statistics_paths.items()}
-    rows = {name: montecarlo.read_raw(path) for name, path in raw_paths.items()}
-    powers = montecarlo.compose(rows["tt"])
-    temps = sorted({temp for _, temp in powers})
-    count = len(next(iter(powers.values())))
+def uncertainty_lines(table: dict, temps, others: dict[str, dict], heading: str = "") -> list[str]:
+    lines = []
+    for temp in temps:
+        header = "| state | written | mean (pW) | SD (pW) | U | U interval | samples |"
+        rule = "|---|---|---|---|---|---|---|"
+        for name in others:
+            header += f" U, {montecarlo.VARIANTS[name].about} (samples) |"
+            rule += "---|"
+        lines += [f"### {heading}{temp:g} C", "", header, rule]
+        for state in bank.bank_states():
+            entry = table[(state.label, temp)]
+            line = (f"| {state.label} | {'yes' if state.written else 'no'} | {pico(entry['mean_W'])} | "
+                    f"{pico(entry['sd_W'])} | {entry['u']:.4f} | {entry['u_low']:.4f} to {entry['u_high']:.4f} | "
+                    f"{entry['samples']} |")
+            for name, other_table in others.items():
+                other = other_table.get((state.label, temp))
+                line += f" {other['u']:.4f} ({other['samples']}) |" if other else " not run |"
+            lines.append(line)
+        lines.append("")
+    return lines
 
-    # Refuse a table that does not match its raw samples
+
+def crossing_section(powers: dict, temps, process: str, out: Path) -> list[str]:
+    lines, crossings = [], {}
+    for temp in temps:
+        words, found, pair = crossing_lines(powers, temp, kit.CORNERS[process].vdd)
+        crossings[temp] = (pair, found)
+        lines += words + [""]
+    plot = out.with_name(f"montecarlo_{process}.png")
+    draw(powers, temps, crossings, plot, process)
+    return lines + [f"![The two best states at each temperature at {process}]({plot.name})", ""]
+
+
+def check_tables(tables: dict, rows: dict) -> None:
+    """Refuse a statistics table that does not match its raw samples."""
     for name, table in tables.items():
         if name in rows:
             composed = montecarlo.compose(rows[name])
@@ -225,8 +313,39 @@ def write(statistics_paths: dict[str, Path], raw_paths: dict[str, Path], device_
                     raise ReportError(f"the statistics of {name} give {key[0]} at {key[1]:g} C a mean of "
                                       f"{entry['mean_W']:.6e} W, its raw samples {mean:.6e} W")
 
-    lines = [f"# Monte Carlo of {bank.NAME} at tt", "",
-             f"Each of the {count} samples is one die. The process parameters below are drawn once a die with NumPy "
+
+def write(statistics_paths: dict[str, Path], raw_paths: dict[str, Path], device_paths: list[Path], out: Path) -> None:
+    if "tt" not in statistics_paths or "tt" not in raw_paths:
+        raise ReportError("the report needs the tt statistics and raw samples")
+    unknown = sorted((set(statistics_paths) | set(raw_paths)) - set(montecarlo.VARIANTS))
+    if unknown:
+        raise ReportError(f"no Monte Carlo variant named {', '.join(unknown)}")
+
+    # Take a process section only with both its statistics and its raw samples
+    processes = [process for process in montecarlo.PROCESSES if process in statistics_paths or process in raw_paths]
+    for process in processes:
+        if process not in statistics_paths or process not in raw_paths:
+            raise ReportError(f"the {process} section needs both the {process} statistics and raw samples")
+
+    # Read every raw file at its own variant's supply
+    tables = {name: read_statistics(path) for name, path in statistics_paths.items()}
+    rows = {name: montecarlo.read_raw(path, montecarlo.VARIANTS[name].process) for name, path in raw_paths.items()}
+    check_tables(tables, rows)
+    powers = {process: montecarlo.compose(rows[process]) for process in processes}
+    temps = sorted({temp for _, temp in powers["tt"]})
+    for process in processes:
+        found = sorted({temp for _, temp in powers[process]})
+        if found != temps:
+            raise ReportError(f"the {process} samples are at {', '.join(f'{temp:g}' for temp in found)} C, "
+                              f"the tt samples at {', '.join(f'{temp:g}' for temp in temps)} C")
+    count = len(next(iter(powers["tt"].values())))
+
+    # Take the comparison and hold margins before any plot is drawn
+    compared = {temp: compare_best(powers, temp) for temp in temps}
+    margins = [hold_margin_line(name, rows[name]) for name in montecarlo.VARIANTS if name in rows]
+
+    lines = [f"# Monte Carlo of {bank.NAME} at {joined(processes)}", "",
+             f"Each of the {count} samples{' at tt' if len(processes) > 1 else ''} is one die. The process parameters below are drawn once a die with NumPy "
              f"(seed {montecarlo.SEED_BASE} + k for sample k) and applied to every device of the bank, and mismatch "
              f"is drawn for each device by the kit's `tt_mm` section after `setseed {montecarlo.SEED_BASE}+k`. "
              "Stored values are set by hold sources, whose power is booked with the rails. Every bank state is "
@@ -240,42 +359,17 @@ def write(statistics_paths: dict[str, Path], raw_paths: dict[str, Path], device_
              "dimensions.", ""]
 
     # Uncertainty by state
-    others = [name for name in ("tt_die", "tt_mismatch", "tt_kitmc") if name in tables]
+    others = {name: tables[name] for name in ("tt_die", "tt_mismatch", "tt_kitmc") if name in tables}
     lines += ["## Uncertainty by state", "",
               f"U = SD/mean with its bootstrap 95% interval ({statistics.RESAMPLES} resamples, seed "
               f"{statistics.BOOTSTRAP_SEED}). The states whose gate latch differs from EN are not written to Liberty.",
-              ""]
-    for temp in temps:
-        header = "| state | written | mean (pW) | SD (pW) | U | U interval | samples |"
-        rule = "|---|---|---|---|---|---|---|"
-        for name in others:
-            header += f" U, {montecarlo.VARIANTS[name].about} (samples) |"
-            rule += "---|"
-        lines += [f"### {temp:g} C", "", header, rule]
-        for state in bank.bank_states():
-            entry = tables["tt"][(state.label, temp)]
-            line = (f"| {state.label} | {'yes' if state.written else 'no'} | {pico(entry['mean_W'])} | "
-                    f"{pico(entry['sd_W'])} | {entry['u']:.4f} | {entry['u_low']:.4f} to {entry['u_high']:.4f} | "
-                    f"{entry['samples']} |")
-            for name in others:
-                other = tables[name].get((state.label, temp))
-                line += f" {other['u']:.4f} ({other['samples']}) |" if other else " not run |"
-            lines.append(line)
-        lines.append("")
+              "", *uncertainty_lines(tables["tt"], temps, others)]
 
     # Crossing of the two best states
     lines += ["## Crossing of the two best states", "",
               "The two states with the lowest mean are compared by their densities (Gaussian kernels on the "
               "logarithm of the leakage, Scott's bandwidth), searched over the whole range where the samples "
-              "overlap.", ""]
-    crossings = {}
-    for temp in temps:
-        words, found, pair = crossing_lines(powers, temp, vdd)
-        crossings[temp] = (pair, found)
-        lines += words + [""]
-    plot = out.with_name("montecarlo_tt.png")
-    draw(powers, temps, crossings, plot)
-    lines += [f"![The two best states at each temperature]({plot.name})", ""]
+              "overlap.", "", *crossing_section(powers["tt"], temps, "tt", out)]
 
     # One die or not
     lines += ["## The eight bits of one sample", "",
@@ -284,12 +378,50 @@ def write(statistics_paths: dict[str, Path], raw_paths: dict[str, Path], device_
               "bits must be equal.", "",
               "| draw | samples | " + " | ".join(f"spread at {temp:g} C" for temp in temps) + " |",
               "|---|---|" + "---|" * len(temps)]
-    for name in ["tt", "tt_die", "tt_mismatch", "tt_kitmc"]:
+    for name in montecarlo.VARIANTS:
         if name in rows:
             spread = [f"{bit_spread(rows[name], temp):.2%}" for temp in temps]
             samples = len({row['sample'] for row in rows[name]})
             lines.append(f"| {montecarlo.VARIANTS[name].about} | {samples} | {' | '.join(spread)} |")
     lines.append("")
+
+    # Other processes
+    for process in processes[1:]:
+        samples = len(next(iter(powers[process].values())))
+        lines += [f"## Process {process}", "",
+                  f"Each of the {samples} samples is one die at {kit.CORNERS[process].vdd:.2f} V. The die draw takes "
+                  f"the same standard normals as at tt, about the {process} nominal of each parameter from the kit's "
+                  f"`parameters_fet_{process}.spice`, and mismatch is drawn for each device by the kit's "
+                  f"`{process}_mm` section after `setseed {montecarlo.SEED_BASE}+k`. The pass gate takes the draw "
+                  f"through a generated copy of the kit's {process} model of it. That model already carries the "
+                  f"corner's size shift, so only the deviation of the critical dimensions from the {process} nominal "
+                  "is added.", "",
+                  *uncertainty_lines(tables[process], temps, {}, "Uncertainty at "),
+                  "### Crossing of the two best states", "", *crossing_section(powers[process], temps, process, out)]
+
+    # Best state by process
+    lines += ["## Best state by process", "",
+              "The state with the lowest mean at each process run, with that mean.", "",
+              "| process | " + " | ".join(f"{temp:g} C" for temp in temps) + " |",
+              "|---|" + "---|" * len(temps)]
+    for process in processes:
+        cells = []
+        for temp in temps:
+            state = compared[temp][0][process]
+            cells.append(f"{state} ({pico(float(numpy.mean(powers[process][(state, temp)])))} pW)")
+        lines.append(f"| {process} | {' | '.join(cells)} |")
+    if len(processes) == 1:
+        lines += ["", f"Only {processes[0]} was run, so there is no other process to compare.", ""]
+    else:
+        lines += ["", " ".join(words for _, words in compared.values()), ""]
+
+    # Hold margin
+    lines += ["## Hold margin", "",
+              f"A point is refused at run time when a hold carries more than {montecarlo.HOLD_RATIO:g} times its "
+              "instance's largest rail current. This is the largest such ratio in each variant's raw samples and "
+              "where it occurs.", "",
+              "| variant | largest ratio | limit | within the limit | where |", "|---|---|---|---|---|"]
+    lines += margins + [""]
 
     # Pass gate share
     if device_paths:

@@ -15,6 +15,12 @@ from jolk.ngspice import SimulationError
 SEED_BASE = 1000
 TEMPS = (25.0, 125.0)
 SPECIAL_NFET = "sky130_fd_pr__special_nfet_01v8"
+PROCESSES = ("tt", "ff", "ss")
+
+# Refuse a hold far above its instance's rails. Master and slave held apart with GCLK low pass the closed pass
+# gate's leakage past both rails, which took a sound hold to 3.1 times the largest rail at ff, while a fight
+# through an open pass gate carries 1.35e4 times it.
+HOLD_RATIO = 100.0
 
 # nfet_01v8's own scaling of its threshold offset with drawn length and width (um), from the kit's model
 NFET_DELVTO_SCALE = "(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)"
@@ -53,21 +59,24 @@ PARAMETERS = (
 
 @dataclass(frozen=True)
 class Variant:
-    """One way of drawing a sample: the model section and whether the die draw is applied."""
+    """One way of drawing a sample: the model section, whether the die draw is applied, and the process."""
     name: str
     section: str
     die: bool
     about: str
+    process: str = "tt"
 
 
-# Sections of the generated model library, every one from the kit's tt models
-TT_SECTIONS = ("die_mm", "die", "kit_mc")
+# Sections of the generated model library: each process with and without mismatch, and the kit's mc section
+SECTIONS = tuple(f"{process}_{kind}" for process in PROCESSES for kind in ("die_mm", "die")) + ("kit_mc",)
 
 VARIANTS = {
-    "tt": Variant("tt", "die_mm", True, "die-level draw and mismatch"),
-    "tt_die": Variant("tt_die", "die", True, "die-level draw alone"),
-    "tt_mismatch": Variant("tt_mismatch", "die_mm", False, "mismatch alone (tt_mm)"),
+    "tt": Variant("tt", "tt_die_mm", True, "die-level draw and mismatch"),
+    "tt_die": Variant("tt_die", "tt_die", True, "die-level draw alone"),
+    "tt_mismatch": Variant("tt_mismatch", "tt_die_mm", False, "mismatch alone (tt_mm)"),
     "tt_kitmc": Variant("tt_kitmc", "kit_mc", False, "the kit's mc section as it stands"),
+    "ff": Variant("ff", "ff_die_mm", True, "die-level draw about the ff nominal and mismatch (ff_mm)", "ff"),
+    "ss": Variant("ss", "ss_die_mm", True, "die-level draw about the ss nominal and mismatch (ss_mm)", "ss"),
 }
 
 
@@ -115,9 +124,13 @@ def evaluate(braced: str) -> float:
     return float(match.group(1)) + float(match.group(2))
 
 
-def special_nfet_file(source: Path) -> str:
-    """A copy of the tt pass-gate model that the die draw reaches: the nfet threshold offset, scaled as for
-    nfet_01v8, and the poly and active critical dimensions, which the kit's copy fixes."""
+def special_nfet_file(source: Path, nominals: dict[str, float]) -> str:
+    """A copy of a corner's pass-gate model that the die draw reaches: the nfet threshold offset, scaled as for
+    nfet_01v8, and the deviation of the poly and active critical dimensions from the corner's nominal.
+
+    The kit's ff and ss copies already carry the corner's size shift in wint and lint, so only the deviation is
+    added, never the drawn value itself, which would shift the corner twice.
+    """
     text = source.read_text()
     instance = re.compile(rf"^(m{SPECIAL_NFET}\s.*)$", re.M | re.I)
     if len(instance.findall(text)) != 1:
@@ -125,8 +138,11 @@ def special_nfet_file(source: Path) -> str:
     text = instance.sub(lambda match: match.group(1)
                         + f" delvto = {{sw_vth0_sky130_fd_pr__nfet_01v8_mc*{NFET_DELVTO_SCALE}}}", text)
     number = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
-    text, widths = re.subn(rf"^\+\s*wint\s*=\s*{number}\s*$", r"+ wint = {\1+sw_activecd}", text, flags=re.M)
-    text, lengths = re.subn(rf"^\+\s*lint\s*=\s*{number}\s*$", r"+ lint = {\1-sw_polycd}", text, flags=re.M)
+    active, poly = nominals["sw_activecd"], nominals["sw_polycd"]
+    text, widths = re.subn(rf"^\+\s*wint\s*=\s*{number}\s*$",
+                           lambda match: f"+ wint = {{{match.group(1)}+(sw_activecd-({active!r}))}}", text, flags=re.M)
+    text, lengths = re.subn(rf"^\+\s*lint\s*=\s*{number}\s*$",
+                            lambda match: f"+ lint = {{{match.group(1)}-(sw_polycd-({poly!r}))}}", text, flags=re.M)
     bins = len(re.findall(rf"^\.model\s+{SPECIAL_NFET}__model\.\d+", text, re.M))
     if bins == 0 or widths != bins or lengths != bins:
         raise MonteCarloError(f"{source}: {bins} model bins, {widths} wint and {lengths} lint lines")
@@ -145,36 +161,23 @@ def absolute_includes(lines: list[str], folder: Path, replaced: dict[str, Path])
 
 
 def write_models(out: Path) -> Path:
-    """The model library of the Monte Carlo: the kit's tt_mm, tt and mc sections with the die draw exposed."""
+    """The model library of the Monte Carlo: the kit's tt_mm, ff_mm and ss_mm sections and their sections without
+    mismatch, with the die draw exposed, and the kit's mc section."""
     folder = kit_folder()
     text = kit.model_lib().read_text()
     out = out.resolve()
     out.mkdir(parents=True, exist_ok=True)
-
-    # Parameter and pass-gate copies
-    parameters, _ = parameter_file(folder / "continuous" / "parameters_fet_tt.spice")
-    (out / "parameters_fet_tt.spice").write_text(parameters)
-    corner_lines = (folder / "corners" / "tt.spice").read_text().splitlines()
-    special = [line for line in corner_lines if "special_nfet_01v8__tt.pm3" in line]
-    if len(special) != 1:
-        raise MonteCarloError("corners/tt.spice does not include the tt pass-gate model once")
-    special_path = (folder / "corners" / re.search(r'"([^"]+)"', special[0]).group(1)).resolve()
-    (out / special_path.name).write_text(special_nfet_file(special_path))
-    replaced = {"parameters_fet_tt.spice": out / "parameters_fet_tt.spice", special_path.name: out / special_path.name}
-    corner_copy = absolute_includes(corner_lines, folder / "corners", replaced)
-    (out / "corners_tt.spice").write_text(
-        f"* generated by jolk.montecarlo from {folder / 'corners' / 'tt.spice'}; do not edit\n"
-        + "\n".join(corner_copy) + "\n")
-    replaced["tt.spice"] = out / "corners_tt.spice"
-
-    # Sections
     lines = [f"* Monte Carlo models, generated by jolk.montecarlo from {kit.model_lib()}; do not edit"]
-    for name, kit_section, switch in (("die_mm", "tt_mm", 1), ("die", "tt", 0)):
-        body = absolute_includes(lib_section(text, kit_section), folder, replaced)
-        body = [f".param MC_MM_SWITCH={switch}" if line.startswith(".param MC_MM_SWITCH") else line for line in body]
-        lines += [f".lib {name}", *body, f".endl {name}", ""]
+    for process in PROCESSES:
+        replaced, corner_lines = process_copies(folder, process, out)
+        for kind, kit_section, switch in (("die_mm", f"{process}_mm", 1), ("die", process, 0)):
+            body = absolute_includes(lib_section(text, kit_section), folder, replaced)
+            body = [f".param MC_MM_SWITCH={switch}" if line.startswith(".param MC_MM_SWITCH") else line
+                    for line in body]
+            lines += [f".lib {process}_{kind}", *body, f".endl {process}_{kind}", ""]
 
     # The kit's mc section lacks the pass gate, so the unvaried tt model of it is added
+    corner_lines = (folder / "corners" / "tt.spice").read_text().splitlines()
     body = absolute_includes(lib_section(text, "mc"), folder, {})
     kit_special = [line for line in absolute_includes(corner_lines, folder / "corners", {}) if "special_nfet_01v8" in line]
     lines += [".lib kit_mc", *body, *kit_special, ".endl kit_mc", ""]
@@ -183,12 +186,42 @@ def write_models(out: Path) -> Path:
     return path
 
 
-def nominal_values() -> dict[str, float]:
-    """Nominal value of every drawn parameter at tt."""
-    _, values = parameter_file(kit_folder() / "continuous" / "parameters_fet_tt.spice")
+def process_copies(folder: Path, process: str, out: Path) -> tuple[dict[str, Path], list[str]]:
+    """A process's parameter file, pass-gate model and corner file, copied with the die draw exposed, and the
+    kit's file names that the copies replace."""
+    parameters, nominals = parameter_file(folder / "continuous" / f"parameters_fet_{process}.spice")
+    nominals = with_defaults(nominals)
+    (out / f"parameters_fet_{process}.spice").write_text(parameters)
+    corner_lines = (folder / "corners" / f"{process}.spice").read_text().splitlines()
+    special = [line for line in corner_lines if f"special_nfet_01v8__{process}.pm3" in line]
+    if len(special) != 1:
+        raise MonteCarloError(f"corners/{process}.spice does not include the {process} pass-gate model once")
+    special_path = (folder / "corners" / re.search(r'"([^"]+)"', special[0]).group(1)).resolve()
+    (out / special_path.name).write_text(special_nfet_file(special_path, nominals))
+    replaced = {f"parameters_fet_{process}.spice": out / f"parameters_fet_{process}.spice",
+                special_path.name: out / special_path.name}
+    corner_copy = absolute_includes(corner_lines, folder / "corners", replaced)
+    (out / f"corners_{process}.spice").write_text(
+        f"* generated by jolk.montecarlo from {folder / 'corners' / f'{process}.spice'}; do not edit\n"
+        + "\n".join(corner_copy) + "\n")
+    replaced[f"{process}.spice"] = out / f"corners_{process}.spice"
+    return replaced, corner_lines
+
+
+def with_defaults(values: dict[str, float]) -> dict[str, float]:
+    """Every drawn parameter, at zero where the parameter file does not set it (models_global sets it so)."""
+    values = dict(values)
     for parameter in PARAMETERS:
         values.setdefault(parameter.name, 0.0)
     return values
+
+
+def nominal_values(process: str = "tt") -> dict[str, float]:
+    """Nominal value of every drawn parameter at a process."""
+    if process not in PROCESSES:
+        raise MonteCarloError(f"no Monte Carlo at process {process!r}")
+    _, values = parameter_file(kit_folder() / "continuous" / f"parameters_fet_{process}.spice")
+    return with_defaults(values)
 
 
 # Die draws
@@ -312,7 +345,7 @@ def deck(variant: Variant, models: Path, netlist_text: str, runs: list[tuple[int
     """A session of runs, each a sample's reset and some of its points. A refined run solves each point and
     temperature once by any means, takes that solution as nodesets, and solves it again by Newton alone under
     a reset with the same seed, which draws the same mismatch."""
-    vdd = kit.CORNERS["tt"].vdd
+    vdd = kit.CORNERS[variant.process].vdd
     table = points()
     held = holds()
     probes = list(start)
@@ -365,13 +398,8 @@ def reset_meter(instance: str) -> str:
 def session(variant: Variant, models: Path, netlist_text: str, runs: list, nominals: dict, start: dict,
             run_dir: Path, cache_dir: Path, temps) -> tuple[dict, list[str], list[str]]:
     """The log sections of one ngspice session, refusing an error anywhere in its log."""
-    if variant.section not in TT_SECTIONS:
-        raise SimulationError(f"{bank.NAME} {variant.name}: the Monte Carlo runs without the kit's start-up file, "
-                              f"which only the tt models allow, and section {variant.section} is not one of them")
     text, current_names, level_names = deck(variant, models, netlist_text, runs, nominals, start, temps)
-    # Run without start-up lines, because the kit's ngbehavior=hsa draws other mismatch for a seed, and at tt the
-    # two modes give the same nominal models
-    log = ngspice.simulate(text, run_dir, cache_dir, start="")
+    log = ngspice.simulate(text, run_dir, cache_dir)
     for line in log.splitlines():
         if "error" in line.lower():
             raise SimulationError(f"{bank.NAME} {variant.name} in {run_dir}: ngspice reported '{line.strip()}'")
@@ -391,8 +419,8 @@ def measure(variant: Variant, models: Path, netlist_path: Path, prepare_dir: Pat
     cannot solve from there without stepping is refined in a second session: solved once with stepping, and
     then by Newton alone from that solution, under resets with the sample's seed.
     """
-    vdd = kit.CORNERS["tt"].vdd
-    nominals = nominal_values()
+    vdd = kit.CORNERS[variant.process].vdd
+    nominals = nominal_values(variant.process)
     netlist_text = netlist_path.read_text()
     gate_tables = leakage.read_nodesets(prepare_dir / f"{bank.GATE_CELL}.json", bank.GATE_CELL)
     bit_tables = leakage.read_nodesets(prepare_dir / f"{bank.BIT_CELL}.json", bank.BIT_CELL)
@@ -465,9 +493,9 @@ def point_rows(label: str, state: bank.BankState, values: dict, held: list[Hold]
         own = [hold for hold in held if hold.instance == instance]
         for hold in own:
             current = delivered[hold.source]
-            if abs(current) > largest:
+            if abs(current) > HOLD_RATIO * largest:
                 raise SimulationError(f"{label}: hold {hold.role} of {instance} carries {current:.3e} A, more than "
-                                      f"the instance's largest rail current {largest:.3e} A")
+                                      f"{HOLD_RATIO:g} times the instance's largest rail current {largest:.3e} A")
             sources[f"hold_{hold.role}"] = (current, vdd * hold_level(hold, state))
         rows.append({"instance": instance, "state": instance_state(instance, state), "sources": sources})
 
@@ -499,9 +527,12 @@ def write_raw(rows: list[dict], path: Path) -> None:
             writer.writerow(fields)
 
 
-def read_raw(path: Path) -> list[dict]:
-    """Raw rows, refusing a missing, garbled, short or duplicated row, and a file without its hold columns."""
+def read_raw(path: Path, process: str = "tt") -> list[dict]:
+    """Raw rows of a process, refusing a missing, garbled, short or duplicated row, a source off the level of the
+    process's supply, and a file without its hold columns."""
     path = Path(path)
+    if process not in PROCESSES:
+        raise MonteCarloError(f"no Monte Carlo at process {process!r}")
     if not path.is_file():
         raise MonteCarloError(f"missing raw samples {path}")
     rows, seen = [], set()
@@ -521,7 +552,7 @@ def read_raw(path: Path) -> list[dict]:
             if len(fields) != len(RAW_COLUMNS):
                 raise MonteCarloError(f"{where}: {len(fields)} fields, not {len(RAW_COLUMNS)}")
             try:
-                row = raw_row(dict(zip(RAW_COLUMNS, fields)))
+                row = raw_row(dict(zip(RAW_COLUMNS, fields)), kit.CORNERS[process].vdd)
             except (ValueError, states.StateError, bank.BankError) as error:
                 raise MonteCarloError(f"{where}: cannot read the row ({error})") from None
             key = (row["sample"], row["instance"], row["state"], row["temp"])
@@ -541,7 +572,7 @@ def finite_number(text: str) -> float:
     return value
 
 
-def raw_row(fields: dict) -> dict:
+def raw_row(fields: dict, vdd: float) -> dict:
     sample = int(fields["sample"])
     if sample < 0 or int(fields["seed"]) != seed(sample):
         raise ValueError(f"sample {fields['sample']} with seed {fields['seed']}")
@@ -561,14 +592,13 @@ def raw_row(fields: dict) -> dict:
             if not current or not voltage:
                 raise ValueError(f"no current or voltage for {source}")
             sources[source] = (finite_number(current), finite_number(voltage))
-    check_voltages(cell, fields["state"], sources)
+    check_voltages(cell, fields["state"], sources, vdd)
     return {"sample": sample, "seed": seed(sample), "instance": instance, "state": fields["state"],
             "temp": finite_number(fields["temp_C"]), "sources": sources}
 
 
-def check_voltages(cell: str, when: str, sources: dict) -> None:
+def check_voltages(cell: str, when: str, sources: dict, vdd: float) -> None:
     """Every source at the level that the rail or the instance's state gives it."""
-    vdd = kit.CORNERS["tt"].vdd
     state = next(state for state in states.states(cell) if state.when == when)
     nodes = states.node_levels(cell, state)
     wanted = {rail: rail_level(rail, vdd) for rail in RAILS}
@@ -579,11 +609,11 @@ def check_voltages(cell: str, when: str, sources: dict) -> None:
             raise ValueError(f"{source} is at {voltage!r} V, not {wanted[source]:g} V in {when}")
 
 
-def merge(parts: list[Path], out: Path) -> int:
+def merge(parts: list[Path], out: Path, process: str = "tt") -> int:
     """One raw file from the workers' parts, whose samples must run on from 0 without a gap."""
     rows = []
     for part in parts:
-        rows += read_raw(part)
+        rows += read_raw(part, process)
     found = sorted({row["sample"] for row in rows})
     if found != list(range(len(found))):
         raise MonteCarloError(f"the parts hold samples {found[0]} to {found[-1]} with gaps or repeats")
@@ -631,7 +661,8 @@ def characterise(variant_name: str, first: int, count: int, build: Path, out: Pa
     if not models.is_file():
         raise MonteCarloError(f"missing model library {models}")
     samples = range(first, first + count)
-    rows, retried = measure(variant, models, build / "netlist" / f"{bank.MONTE_CARLO}.sp", build / "prepare" / "tt",
+    rows, retried = measure(variant, models, build / "netlist" / f"{bank.MONTE_CARLO}.sp",
+                            build / "prepare" / variant.process,
                             samples, build / "run" / f"mc.{variant.name}.{first}", build / "cache")
     write_raw(rows, out)
     return len(rows), retried
@@ -642,7 +673,7 @@ def characterise(variant_name: str, first: int, count: int, build: Path, out: Pa
 def write_draws(variant_name: str, count: int, path: Path) -> None:
     """The parameter values of samples 0 to count - 1, nominal where the variant draws no die."""
     variant = VARIANTS[variant_name]
-    nominals = nominal_values()
+    nominals = nominal_values(variant.process)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)

@@ -12,6 +12,10 @@ GRID_POINTS = 2001
 # Evaluate this many grid points at once to bound the memory of a kernel estimate
 CHUNK = 256
 
+# Count a sample within this relative distance above the crossing on the low side, because the
+# interpolated root can land a rounding error off a sample that sits exactly at the crossing
+AT_CROSSING = 1e-12
+
 
 class StatisticsError(ValueError):
     pass
@@ -183,6 +187,7 @@ def crossing(first, second, points: int = GRID_POINTS) -> Crossing:
     middle = 0.5 * (math.log(low_median) + math.log(high_median))
     nearest = min(roots, key=lambda root: (abs(root - middle), root))
     value = math.exp(nearest)
+    edge = value * (1.0 + AT_CROSSING)
     return Crossing(
         overlap=True,
         count=len(roots),
@@ -190,7 +195,7 @@ def crossing(first, second, points: int = GRID_POINTS) -> Crossing:
         crossings=tuple(math.exp(root) for root in roots),
         low_median=low_median,
         high_median=high_median,
-        fraction_low=float((low <= value).mean()),
-        fraction_high=float((high > value).mean()),
+        fraction_low=float((low <= edge).mean()),
+        fraction_high=float((high > edge).mean()),
         first_is_low=first_is_low,
     )

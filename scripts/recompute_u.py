@@ -235,11 +235,19 @@ def recompute(powers, count, path):
                                          f"in sample {sample}, which {label} needs")
                     total += powers[key]
                 values[sample] = total
-            mean = float(np.mean(values))
-            sd = float(np.std(values, ddof=1))
+            with np.errstate(all="ignore"):
+                mean = float(np.mean(values))
+                sd = float(np.std(values, ddof=1))
             if mean == 0.0:
                 raise InputError(f"{label} at {temperature(temp)} C: the mean power is zero, so U is undefined")
-            table[(label, temp)] = (values, mean, sd, sd / mean)
+            u = sd / mean
+
+            # Refuse an overflow, because the comparison in main would pass over a NaN. A mean or SD that
+            # is not finite always leaves U not finite.
+            if not math.isfinite(u):
+                raise InputError(f"{path}: {label} at {temperature(temp)} C has mean {mean!r} W, SD {sd!r} W "
+                                 f"and U {u!r}, which are not all finite")
+            table[(label, temp)] = (values, mean, sd, u)
     return table
 
 
@@ -258,7 +266,7 @@ def main(argv):
         powers, count = read_raw(raw_path)
         print(f"{len(powers)} rows, {count} samples", flush=True)
         if count < 2:
-            raise InputError(f"{raw_path}: {count} sample, an SD needs at least 2")
+            raise InputError(f"{raw_path}: {count} sample gives no SD and no U, at least 2 are needed")
         print(f"reading {statistics_path}", flush=True)
         report = read_statistics(statistics_path)
         table = recompute(powers, count, raw_path)

@@ -11,7 +11,7 @@ PATCHES = sorted((REPO / "tests" / "faults").glob("*.patch"))
 
 def test_every_patch_is_listed():
     print("\n".join(path.name for path in PATCHES))
-    assert len(PATCHES) >= 13
+    assert len(PATCHES) >= 16
 
 
 @pytest.mark.parametrize("path", PATCHES, ids=[path.stem for path in PATCHES])

@@ -27,39 +27,40 @@ def cell_states(instance):
     return sorted({montecarlo.instance_state(instance, state) for state in bank.bank_states()})
 
 
-def source_voltages(instance, when):
+def source_voltages(instance, when, vdd=VDD):
     """Every source of the instance at the level of its rail, pin or held node in the cell state."""
     cell = bank.GATE_CELL if instance == "gate" else bank.BIT_CELL
     state = next(state for state in states.states(cell) if state.when == when)
     nodes = states.node_levels(cell, state)
-    levels = {rail: leakage.rail_level(rail, VDD) for rail in leakage.RAILS}
-    levels.update({pin: VDD * level for pin, level in state.inputs.items()})
-    levels.update({f"hold_{role}": VDD * nodes[node] for role, node in montecarlo.HOLD_NODES[cell]})
+    levels = {rail: leakage.rail_level(rail, vdd) for rail in leakage.RAILS}
+    levels.update({pin: vdd * level for pin, level in state.inputs.items()})
+    levels.update({f"hold_{role}": vdd * nodes[node] for role, node in montecarlo.HOLD_NODES[cell]})
     return {source: levels[source] for source in montecarlo.instance_sources(instance)}
 
 
-def raw_row(sample, instance, when, temp, watts):
+def raw_row(sample, instance, when, temp, watts, vdd=VDD):
     # Book the whole power on VPWR and leave the other sources at zero current
-    sources = {source: (0.0, voltage) for source, voltage in source_voltages(instance, when).items()}
-    sources["VPWR"] = (watts / VDD, VDD)
+    sources = {source: (0.0, voltage) for source, voltage in source_voltages(instance, when, vdd).items()}
+    sources["VPWR"] = (watts / vdd, vdd)
     return {"sample": sample, "seed": montecarlo.seed(sample), "instance": instance, "state": when, "temp": temp,
             "sources": sources}
 
 
-def raw_rows(samples, temps, power):
+def raw_rows(samples, temps, power, vdd=VDD):
     """A row of every instance in every cell state that the bank states use, with power(sample, instance, when, temp)."""
     rows = []
     for sample in samples:
         for temp in temps:
             for instance in bank.INSTANCES:
                 for when in cell_states(instance):
-                    rows.append(raw_row(sample, instance, when, temp, power(sample, instance, when, temp)))
+                    rows.append(raw_row(sample, instance, when, temp, power(sample, instance, when, temp), vdd))
     return rows
 
 
-def write_raw(tmp_path, name, samples, temps, power):
+def write_raw(tmp_path, name, samples, temps, power, process="tt"):
+    """Raw samples of a process, whose sources sit at that process's supply."""
     path = tmp_path / f"{name}.csv"
-    montecarlo.write_raw(raw_rows(samples, temps, power), path)
+    montecarlo.write_raw(raw_rows(samples, temps, power, kit.CORNERS[process].vdd), path)
     return path
 
 
@@ -699,3 +700,275 @@ def test_write_refuses_without_tt(tmp_path, report_inputs):
     with pytest.raises(ReportError, match="tt"):
         mcreport.write({"tt": report_inputs["statistics"]}, {}, [], tmp_path / "report.md")
     assert not (tmp_path / "report.md").exists()
+
+
+# Other processes
+
+def process_power(process):
+    """ff a little above tt with the same best state, ss with SECOND ahead of FIRST."""
+    return {"tt": pair_power([20.0, 30.0, 40.0], [70.0, 80.0, 90.0]),
+            "ff": pair_power([60.0, 70.0, 80.0], [110.0, 120.0, 130.0]),
+            "ss": pair_power([70.0, 80.0, 90.0], [5.0, 10.0, 15.0])}[process]
+
+
+@pytest.fixture
+def process_inputs(tmp_path):
+    found = {}
+    for process in montecarlo.PROCESSES:
+        raw = write_raw(tmp_path / "mc", process, range(3), TEMPS, process_power(process), process)
+        table = tmp_path / "mc" / f"{process}_statistics.csv"
+        mcreport.write_statistics(raw, table, process)
+        found[process] = {"raw": raw, "statistics": table}
+    return found
+
+
+def section(text, heading):
+    start = text.index(f"\n{heading}\n")
+    end = text.find("\n## ", start + 1)
+    return text[start:] if end < 0 else text[start:end]
+
+
+def test_write_report_with_processes(tmp_path, process_inputs):
+    print("report of tt, ff and ss: a section, two crossing sentences and a plot for ff and for ss")
+    out = tmp_path / "report" / "montecarlo.md"
+    mcreport.write({name: paths["statistics"] for name, paths in process_inputs.items()},
+                   {name: paths["raw"] for name, paths in process_inputs.items()}, [], out)
+    text = out.read_text()
+    assert text.startswith(f"# Monte Carlo of {bank.NAME} at tt, ff and ss\n")
+    assert "Each of the 3 samples at tt is one die." in text
+
+    # Sections after the tt sections, in the order of the processes
+    headings = ["## Crossing of the two best states", "## The eight bits of one sample", "## Process ff",
+                "## Process ss", "## Best state by process", "## Hold margin", "## Caveat"]
+    places = [text.index(f"\n{heading}\n") for heading in headings]
+    assert places == sorted(places)
+
+    for process in ("ff", "ss"):
+        print(f"  {process}")
+        words = section(text, f"## Process {process}")
+        assert f"one die at {kit.CORNERS[process].vdd:.2f} V" in words
+        assert f"about the {process} nominal" in words and f"`{process}_mm` section" in words
+        assert words.count("### Uncertainty at 25 C") == 1 and words.count("### Uncertainty at 125 C") == 1
+        for state in bank.bank_states():
+            assert words.count(f"| {state.label} | {'yes' if state.written else 'no'} |") == 2
+        assert words.count("At 25 C: ") == 1 and words.count("At 125 C: ") == 1
+        assert "th-percentile die" in words
+        plot = out.with_name(f"montecarlo_{process}.png")
+        assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+        assert f"]({plot.name})" in words
+
+    # The ss pair is SECOND ahead of FIRST, tt and ff the other way round
+    assert f"At 25 C: {SECOND.label} and {FIRST.label} show no overlap" in section(text, "## Process ss")
+    assert f"At 125 C: {FIRST.label} and {SECOND.label} show no overlap" in section(text, "## Process ff")
+    best = section(text, "## Best state by process")
+    print(best)
+    # tt gates 20, 30, 40 pW and bits 8 x 10 pW give a mean of 30 + 80 = 110 pW, three times that at 125 C
+    assert f"| tt | {FIRST.label} (110.000 pW) | {FIRST.label} (330.000 pW) |" in best
+    assert f"| ss | {SECOND.label} (90.000 pW) | {SECOND.label} (270.000 pW) |" in best
+    assert (f"At 25 C the best state differs by process: {FIRST.label} at tt and ff, {SECOND.label} at ss."
+            in best)
+    for name in ("tt", "ff", "ss"):
+        assert f"\n| {name} | 0 | 100 | yes | sample 0, gate, hold M0, in " in section(text, "## Hold margin")
+
+
+def test_write_without_other_processes_says_so(tmp_path, report_inputs):
+    print("report of tt alone: one row of best states and no process section")
+    out = tmp_path / "montecarlo.md"
+    mcreport.write({"tt": report_inputs["statistics"]}, {"tt": report_inputs["raw"]}, [], out)
+    text = out.read_text()
+    assert "## Process" not in text
+    assert not out.with_name("montecarlo_ff.png").exists()
+    best = section(text, "## Best state by process")
+    assert best.count("\n| tt |") == 1 and "\n| ff |" not in best
+    assert best.count("Only tt was run, so there is no other process to compare.") == 1
+
+
+def test_draw_titles_follow_process(tmp_path, monkeypatch):
+    print("the plot of ff is titled ff at each temperature")
+    titles = []
+    monkeypatch.setattr(mcreport.Figure, "savefig",
+                        lambda figure, path, **options: titles.extend(axes.get_title() for axes in figure.axes))
+    raw = write_raw(tmp_path, "ff", range(3), TEMPS, process_power("ff"), "ff")
+    powers = montecarlo.compose(montecarlo.read_raw(raw, "ff"))
+    mcreport.crossing_section(powers, TEMPS, "ff", tmp_path / "montecarlo.md")
+    assert titles == [f"{bank.NAME}, ff, 25 C", f"{bank.NAME}, ff, 125 C"]
+
+
+def test_write_reads_raw_at_its_process(tmp_path, process_inputs):
+    print("a ff raw file at the tt supply is refused, and so is a ff file given as tt")
+    statistics_paths = {name: process_inputs[name]["statistics"] for name in ("tt", "ff")}
+    at_tt = write_raw(tmp_path / "wrong", "ff", range(3), TEMPS, process_power("ff"), "tt")
+    with pytest.raises(montecarlo.MonteCarloError, match="not 1.95 V"):
+        mcreport.write(statistics_paths, {"tt": process_inputs["tt"]["raw"], "ff": at_tt}, [], tmp_path / "a.md")
+    with pytest.raises(montecarlo.MonteCarloError, match="not 1.8 V"):
+        mcreport.write({"tt": process_inputs["ff"]["statistics"]}, {"tt": process_inputs["ff"]["raw"]}, [],
+                       tmp_path / "b.md")
+    assert not (tmp_path / "a.md").exists() and not (tmp_path / "b.md").exists()
+
+
+def test_write_refuses_statistics_of_another_process(tmp_path, process_inputs):
+    print("the ss statistics given as ff against the ff raw samples are refused")
+    with pytest.raises(ReportError, match="statistics of ff"):
+        mcreport.write({"tt": process_inputs["tt"]["statistics"], "ff": process_inputs["ss"]["statistics"]},
+                       {"tt": process_inputs["tt"]["raw"], "ff": process_inputs["ff"]["raw"]}, [], tmp_path / "r.md")
+    assert not (tmp_path / "r.md").exists()
+
+
+def test_write_refuses_half_a_process(tmp_path, process_inputs):
+    print("ff statistics without ff raw samples, and ff raw samples without statistics, are refused")
+    tt = process_inputs["tt"]
+    with pytest.raises(ReportError, match="ff section needs both"):
+        mcreport.write({"tt": tt["statistics"], "ff": process_inputs["ff"]["statistics"]}, {"tt": tt["raw"]}, [],
+                       tmp_path / "r.md")
+    with pytest.raises(ReportError, match="ss section needs both"):
+        mcreport.write({"tt": tt["statistics"]}, {"tt": tt["raw"], "ss": process_inputs["ss"]["raw"]}, [],
+                       tmp_path / "r.md")
+    assert not (tmp_path / "r.md").exists()
+
+
+def test_write_refuses_process_at_other_temperatures(tmp_path, process_inputs):
+    print("ff samples at 25 C alone against tt at 25 and 125 C are refused")
+    raw = write_raw(tmp_path / "cold", "ff", range(3), (25.0,), process_power("ff"), "ff")
+    table = tmp_path / "cold" / "ff_statistics.csv"
+    mcreport.write_statistics(raw, table, "ff")
+    with pytest.raises(ReportError, match="ff samples are at 25 C"):
+        mcreport.write({"tt": process_inputs["tt"]["statistics"], "ff": table},
+                       {"tt": process_inputs["tt"]["raw"], "ff": raw}, [], tmp_path / "r.md")
+
+
+# Best state by process
+
+def test_compare_best_same_state_either_order():
+    print("tt and ff both lowest in A, with the processes in either order")
+    tt = sample_table({"B": 200.0, "A": 100.0})
+    ff = sample_table({"A": 300.0, "B": 310.0})
+    for powers in ({"tt": tt, "ff": ff}, {"ff": ff, "tt": tt}):
+        best, words = mcreport.compare_best(powers, 25.0)
+        print(f"  {words}")
+        assert list(best.items()) == [("tt", "A"), ("ff", "A")]
+        assert words == "At 25 C the best state is A at every process run (tt and ff)."
+
+
+def test_compare_best_different_states_either_order():
+    print("tt lowest in A by 1 pW and ff lowest in B by 1 pW, with the processes in either order")
+    tt = sample_table({"A": 100.0, "B": 101.0})
+    ff = sample_table({"B": 299.0, "A": 300.0})
+    for powers in ({"tt": tt, "ff": ff}, {"ff": ff, "tt": tt}):
+        best, words = mcreport.compare_best(powers, 25.0)
+        print(f"  {words}")
+        assert list(best.items()) == [("tt", "A"), ("ff", "B")]
+        assert words == "At 25 C the best state differs by process: A at tt, B at ff."
+
+
+def test_compare_best_names_the_differing_process():
+    print("tt and ss lowest in A, ff in B: ff is named apart")
+    powers = {"ss": sample_table({"A": 50.0, "B": 60.0}), "ff": sample_table({"A": 400.0, "B": 390.0}),
+              "tt": sample_table({"A": 100.0, "B": 120.0})}
+    best, words = mcreport.compare_best(powers, 25.0)
+    assert list(best) == ["tt", "ff", "ss"]
+    assert words == "At 25 C the best state differs by process: A at tt and ss, B at ff."
+
+
+def test_compare_best_hand_case(tmp_path):
+    print(f"hand samples: {FIRST.label} is lowest at 25 C with a mean of 200 pW")
+
+    # FIRST is 100, 200, 300 pW, and every other gate state and bit state draws more in every sample
+    raw = write_raw(tmp_path, "tt", range(3), TEMPS, hand_power)
+    powers = montecarlo.compose(montecarlo.read_raw(raw))
+    best, words = mcreport.compare_best({"tt": powers}, 25.0)
+    assert best == {"tt": FIRST.label}
+    assert float(numpy.mean(powers[(FIRST.label, 25.0)])) == pytest.approx(200.0 * PICO, rel=1e-12)
+    assert words == "At 25 C only tt was run, so there is no other process to compare."
+
+
+def test_compare_best_refuses():
+    print("compare_best refuses an unknown process, no process and a process without the temperature")
+    with pytest.raises(ReportError, match="nokit"):
+        mcreport.compare_best({"tt": sample_table({"A": 1.0, "B": 2.0}), "nokit": sample_table({"A": 1.0})}, 25.0)
+    with pytest.raises(ReportError):
+        mcreport.compare_best({}, 25.0)
+    with pytest.raises(ReportError):
+        mcreport.compare_best({"tt": sample_table({"A": 1.0, "B": 2.0}),
+                               "ff": sample_table({"A": 1.0, "B": 2.0}, 125.0)}, 25.0)
+
+
+# Hold margin
+
+def hold_row(rails, holds, instance="gate", sample=0, temp=25.0):
+    """A raw row with the four rail currents in the order of RAILS and the hold currents by role."""
+    when = FIRST.gate_state().when if instance == "gate" else LOW_BITS
+    row = raw_row(sample, instance, when, temp, PICO)
+    for rail, current in zip(leakage.RAILS, rails):
+        row["sources"][rail] = (current, row["sources"][rail][1])
+    for role, current in holds.items():
+        row["sources"][f"hold_{role}"] = (current, row["sources"][f"hold_{role}"][1])
+    return row
+
+
+def test_hold_ratio_hand_calculation():
+    print("rails 1, -3, 0.5 and -0.2 pA with a hold of 4.5 pA give 4.5 / 3 = 1.5")
+    row = hold_row((1e-12, -3e-12, 0.5e-12, -0.2e-12), {"M0": 4.5e-12})
+    ratio, where = mcreport.hold_ratio([row])
+    assert ratio == pytest.approx(1.5, rel=1e-12)
+    assert where == {"sample": 0, "instance": "gate", "hold": "M0", "state": FIRST.gate_state().when, "temp": 25.0}
+
+    # The sign of the hold does not count
+    assert mcreport.hold_ratio([hold_row((1e-12, -3e-12, 0.5e-12, -0.2e-12), {"M0": -4.5e-12})])[0] == \
+        pytest.approx(1.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("place", range(4))
+def test_hold_ratio_takes_the_largest_rail(place):
+    print(f"the largest rail current of 3 pA on {leakage.RAILS[place]}, the others 1, 0.5 and 0.2 pA")
+    others = [1e-12, -0.5e-12, 0.2e-12]
+    rails = others[:place] + [-3e-12 if place % 2 else 3e-12] + others[place:]
+    ratio, _ = mcreport.hold_ratio([hold_row(rails, {"M0": 4.5e-12})])
+    assert ratio == pytest.approx(1.5, rel=1e-12)
+
+
+def test_hold_ratio_picks_the_larger_either_order():
+    print("a gate row at ratio 2 and a bit row at ratio 3, in either order, give 3 at the bit")
+    gate = hold_row((1e-12, -1e-12, 0.0, 0.0), {"M0": 2e-12}, sample=4)
+    bit = hold_row((1e-12, -1e-12, 0.0, 0.0), {"master": 0.5e-12, "slave": 3e-12}, instance="bit3", temp=125.0)
+    for rows in ([gate, bit], [bit, gate]):
+        ratio, where = mcreport.hold_ratio(rows)
+        assert ratio == pytest.approx(3.0, rel=1e-12)
+        assert (where["instance"], where["hold"], where["sample"], where["temp"]) == ("bit3", "slave", 0, 125.0)
+
+    # Within one row, the larger of master and slave either way round
+    for master, slave, hold in ((3e-12, 2e-12, "master"), (2e-12, 3e-12, "slave")):
+        row = hold_row((1e-12, -1e-12, 0.0, 0.0), {"master": master, "slave": slave}, instance="bit0")
+        assert mcreport.hold_ratio([row])[1]["hold"] == hold
+
+
+@pytest.mark.parametrize("rails", [(0.0, 0.0, 0.0, 0.0), (float("nan"), 1e-12, 0.0, 0.0),
+                                   (1e-12, float("inf"), 0.0, 0.0)])
+def test_hold_ratio_refuses_rails(rails):
+    print(f"hold_ratio refuses rails {rails}")
+    good = hold_row((1e-12, -1e-12, 0.0, 0.0), {"M0": 1e-12})
+    for rows in ([hold_row(rails, {"M0": 1e-12})], [good, hold_row(rails, {"M0": 1e-12})]):
+        with pytest.raises(ReportError, match="rail"):
+            mcreport.hold_ratio(rows)
+
+
+def test_hold_ratio_refuses_rows_without_holds():
+    print("hold_ratio refuses a row without a hold, and no rows")
+    row = hold_row((1e-12, -1e-12, 0.0, 0.0), {"M0": 1e-12})
+    del row["sources"]["hold_M0"]
+    with pytest.raises(ReportError, match="no hold"):
+        mcreport.hold_ratio([row])
+    with pytest.raises(ReportError, match="no hold"):
+        mcreport.hold_ratio([hold_row((1e-12, -1e-12, 0.0, 0.0), {"M0": 1e-12}), row])
+    with pytest.raises(ReportError, match="no raw rows"):
+        mcreport.hold_ratio([])
+
+
+@pytest.mark.parametrize("hold, within", [(0.5, "yes"), (0.500005, "no")])
+def test_hold_margin_line_at_the_limit(hold, within):
+    print(f"a hold of {hold} A against a largest rail of 5 mA is {'within' if within == 'yes' else 'past'} the limit")
+    row = hold_row((5e-3, -5e-3, 0.0, 0.0), {"M0": hold}, sample=7)
+    line = mcreport.hold_margin_line("tt", [row])
+    print(f"  {line}")
+    ratio = "100" if within == "yes" else "100.001"
+    assert line == (f"| tt | {ratio} | 100 | {within} | sample 7, gate, hold M0, in {FIRST.gate_state().when} "
+                    f"at 25 C |")

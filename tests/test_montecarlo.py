@@ -23,7 +23,7 @@ REPO = TESTS.parent
 CASES = TESTS / "cases" / "montecarlo"
 VDD = 1.8
 HOT = (125.0,)
-NOMINAL = montecarlo.Variant("nominal", "die", False, "nominal")
+NOMINAL = montecarlo.Variant("nominal", "tt_die", False, "nominal")
 
 # Limits of the die and mismatch checks (relative)
 EQUAL = 1e-9
@@ -202,25 +202,36 @@ def device_step(label, lines):
                     f'echo "JOLK-END {label}"']
 
 
-@pytest.fixture(scope="module")
-def devices(setup, tmp_path_factory):
-    """Leakage and AC capacitance of off devices of each type, at nominal and at 3 sigma of each parameter."""
-    nominals = montecarlo.nominal_values()
+def device_deck(model_lib, section, vdd, steps):
+    return string.Template((CASES / "devices_off.sp").read_text()).substitute(
+        model_lib=model_lib, section=section, vdd=f"{vdd:g}", steps="\n".join(steps))
+
+
+@pytest.fixture(scope="module", params=montecarlo.PROCESSES)
+def devices(request, setup, tmp_path_factory):
+    """Leakage and AC capacitance of off devices of each type at a process, at its nominal, at 3 sigma of each
+    parameter about it, and under the kit's own section for the process."""
+    process = request.param
+    nominals = montecarlo.nominal_values(process)
     steps = device_step("nominal", [])
     for parameter in montecarlo.PARAMETERS:
-        moved = nominals[parameter.name] + 3.0 * parameter.sigma * (nominals[parameter.name] if parameter.relative
-                                                                      else 1.0)
-        steps += device_step(parameter.name, [f"alterparam {parameter.name}={moved!r}"])
-        steps.append(f"alterparam {parameter.name}={nominals[parameter.name]!r}")
+        spread = 3.0 * parameter.sigma * (nominals[parameter.name] if parameter.relative else 1.0)
+        for label, moved in ((parameter.name, nominals[parameter.name] + spread),
+                             (f"{parameter.name}-", nominals[parameter.name] - spread)):
+            steps += device_step(label, [f"alterparam {parameter.name}={moved!r}"])
+            steps.append(f"alterparam {parameter.name}={nominals[parameter.name]!r}")
     steps += device_step("restored", [])
 
-    deck = string.Template((CASES / "devices_off.sp").read_text()).substitute(
-        model_lib=setup["models"], steps="\n".join(steps))
-    folder = tmp_path_factory.mktemp("devices")
+    vdd = kit.CORNERS[process].vdd
+    folder = tmp_path_factory.mktemp(f"devices_{process}")
     start = time.perf_counter()
+    deck = device_deck(setup["models"], f"{process}_die", vdd, steps)
     found = ngspice.sections(ngspice.simulate(deck, folder / "run", folder / "cache"))
-    print(f"\ndevice deck in {time.perf_counter() - start:.1f} s")
-    return {label: ngspice.printed_values(lines, PRINTED, label) for label, lines in found.items()}
+    kit_deck = device_deck(kit.model_lib(), process, vdd, device_step("kit", []))
+    found.update(ngspice.sections(ngspice.simulate(kit_deck, folder / "kit", folder / "cache")))
+    print(f"\ndevice decks at {process} in {time.perf_counter() - start:.1f} s")
+    values = {label: ngspice.printed_values(lines, PRINTED, label) for label, lines in found.items()}
+    return {"process": process, **values}
 
 
 def relative_change(devices, label, name):
@@ -232,18 +243,37 @@ def capacitance(devices, label, name):
 
 
 def test_devices_restored(devices):
-    print("nominal leakage at 125 C: " + ", ".join(f"{device} {abs(devices['nominal'][name]):.3e} A"
-                                                    for device, name in DEVICE_CURRENTS.items()))
+    print(f"{devices['process']} nominal leakage at 125 C: " + ", ".join(
+        f"{device} {abs(devices['nominal'][name]):.3e} A" for device, name in DEVICE_CURRENTS.items()))
     assert devices["restored"] == devices["nominal"]
+
+
+def test_nominal_copy_equals_the_kit(devices):
+    # The copies add the drawn deviation only, so at the nominal every device must read as under the kit's section
+    for name in PRINTED:
+        ratio = devices["nominal"][name] / devices["kit"][name]
+        print(f"{devices['process']}: {name} generated over kit {ratio:.9f}")
+        assert ratio == pytest.approx(1.0, abs=EQUAL), name
+
+
+# Listed miss: at ff the off nfet_01v8 of W 0.42 um sits near a turning point of its leakage against the active
+# critical dimension (-2.7% at -3 sigma, +0.5% at +1 sigma, +0.6% at +3 sigma about the ff nominal)
+UNDER_BOUND_UP = {("ff", "sw_activecd"): "at ff sw_activecd +3 sigma moves the off nfet_01v8 by +0.64%, under the "
+                                          "test's 1% bound for a response (it moves -2.7% at -3 sigma)"}
 
 
 @pytest.mark.parametrize("parameter", [parameter for parameter in montecarlo.PARAMETERS if parameter.direct_current],
                          ids=lambda parameter: parameter.name)
-def test_parameter_moves_its_devices(devices, parameter):
+@pytest.mark.parametrize("sense", ["+", "-"])
+def test_parameter_moves_its_devices(request, devices, parameter, sense):
+    label = parameter.name if sense == "+" else f"{parameter.name}-"
+    reason = UNDER_BOUND_UP.get((devices["process"], parameter.name))
+    if reason and sense == "+":
+        request.applymarker(pytest.mark.xfail(strict=True, reason=reason))
     for device, name in DEVICE_CURRENTS.items():
-        change = relative_change(devices, parameter.name, name)
-        ratio = devices[parameter.name][name] / devices["nominal"][name]
-        print(f"{parameter.name} +3 sigma: {device} leakage {ratio - 1.0:+.2%}")
+        change = relative_change(devices, label, name)
+        ratio = devices[label][name] / devices["nominal"][name]
+        print(f"{devices['process']} {parameter.name} {sense}3 sigma: {device} leakage {ratio - 1.0:+.2%}")
         if device in parameter.moves:
             assert change > 0.01, device
         else:
@@ -256,7 +286,7 @@ def test_capacitance_parameter_leaves_leakage(devices, parameter):
     # These parameters do not enter an operating point
     for device, name in DEVICE_CURRENTS.items():
         change = relative_change(devices, parameter.name, name)
-        print(f"{parameter.name} +3 sigma: {device} leakage moves by {change:.1e}")
+        print(f"{devices['process']} {parameter.name} +3 sigma: {device} leakage moves by {change:.1e}")
         assert change < EQUAL, device
 
 
@@ -277,7 +307,7 @@ def test_capacitance_parameter_moves_its_devices(devices, parameter):
     for device, names in DEVICE_CAPACITANCES.items():
         changes = {probe: capacitance(devices, parameter.name, name) / capacitance(devices, "nominal", name) - 1.0
                    for probe, name in names.items()}
-        print(f"{parameter.name} +3 sigma: {device} capacitance "
+        print(f"{devices['process']} {parameter.name} +3 sigma: {device} capacitance "
               + ", ".join(f"{probe} {change:+.2%}" for probe, change in changes.items()))
         if device in parameter.moves:
             assert max(abs(change) for change in changes.values()) > 0.01, device
@@ -336,27 +366,33 @@ def real_point(setup, nominal_run):
     return montecarlo.points()[index], ngspice.printed_values(lines, current_names + level_names, "point")
 
 
-def moved_point(values, state, instance, role, rail, factor):
-    """A balanced point in which one rail of the instance carries L, far above the others, and the hold carries
-    factor times L the other way."""
+def moved_point(values, instance, role, rails, factor):
+    """A balanced point in which the instance's first rail carries L and its second L/2, far above the others,
+    and the hold carries factor times L. The instance's own input returns the difference, so that no rail of the
+    instance carries more than L."""
     values = dict(values)
     hold = next(hold for hold in montecarlo.holds() if (hold.instance, hold.role) == (instance, role))
     source = f"i({hold.source})"
-    other = next(name for name in leakage.RAILS if name != rail)
+    pin = "CLK" if instance == "gate" else f"D{instance.removeprefix('bit')}"
     own = [abs(values[bank.meter(instance, name)]) for name in leakage.RAILS] + [abs(values[source])]
     largest = 1e6 * max(own)
-    sign = 1.0 if rail == "VPWR" else -1.0
+
+    def sign(rail):
+        return 1.0 if rail in ("VPWR", "VPB") else -1.0
 
     def move(name, step):
         values[bank.meter(instance, name)] += step
         values[f"i(v{name})"] -= step
 
-    # Set the rail to L and the hold to factor times L, and rebalance through another rail
-    rail_step = sign * largest - values[bank.meter(instance, rail)]
-    hold_step = -sign * factor * largest + values[source]
-    move(rail, rail_step)
+    # Set the two rails and the hold, and rebalance through another rail
+    steps = 0.0
+    for rail, size in zip(rails, (largest, 0.5 * largest)):
+        step = sign(rail) * size - values[bank.meter(instance, rail)]
+        move(rail, step)
+        steps += step
+    hold_step = -sign(rails[0]) * factor * largest + values[source]
     values[source] -= hold_step
-    move(other, -(rail_step + hold_step))
+    values[f"i({montecarlo.input_name(pin)})"] += steps + hold_step
     return values, largest
 
 
@@ -367,24 +403,74 @@ def test_real_point_passes(real_point):
     assert [row["instance"] for row in rows] == list(bank.INSTANCES)
 
 
-@pytest.mark.parametrize("instance, role", [("bit3", "master"), ("gate", "M0")])
-@pytest.mark.parametrize("rail", ["VPWR", "VNB"])
-@pytest.mark.parametrize("factor, passes", [(0.9999, True), (1.0001, False)])
-def test_hold_limit(real_point, instance, role, rail, factor, passes):
+def test_real_point_holds_are_far_inside_the_limit(real_point):
     state, values = real_point
-    moved, largest = moved_point(values, state, instance, role, rail, factor)
-    print(f"{instance} {role}: {rail} carries {largest:.3e} A, hold {factor} of it {'passes' if passes else 'fails'}")
+    rows = montecarlo.point_rows("point", state, values, montecarlo.holds(), VDD)
+    ratios = [abs(current) / max(abs(row["sources"][rail][0]) for rail in leakage.RAILS)
+              for row in rows for source, (current, _) in row["sources"].items() if source.startswith("hold_")]
+    print(f"{state.label}: largest hold over its instance's largest rail {max(ratios):.3f}")
+    assert max(ratios) < 0.1 * montecarlo.HOLD_RATIO
+
+
+@pytest.mark.parametrize("instance, role", [("bit3", "master"), ("gate", "M0")])
+@pytest.mark.parametrize("rails", [("VPWR", "VGND"), ("VGND", "VPWR"), ("VNB", "VPB")], ids="-".join)
+@pytest.mark.parametrize("factor, passes", [(montecarlo.HOLD_RATIO * 0.9999, True),
+                                            (montecarlo.HOLD_RATIO * 1.0001, False)])
+def test_hold_limit(real_point, instance, role, rails, factor, passes):
+    state, values = real_point
+    moved, largest = moved_point(values, instance, role, rails, factor)
+    print(f"{instance} {role}: {rails[0]} carries {largest:.3e} A and {rails[1]} half of it, hold {factor:g} times "
+          f"the larger {'passes' if passes else 'fails'}")
     currents = {name: moved[bank.meter(instance, name)] for name in leakage.RAILS}
-    assert currents[rail] == pytest.approx((1.0 if rail == "VPWR" else -1.0) * largest, rel=1e-12)
+    assert abs(currents[rails[0]]) == pytest.approx(largest, rel=1e-12)
+    assert abs(currents[rails[1]]) == pytest.approx(0.5 * largest, rel=1e-12)
     assert max(abs(current) for current in currents.values()) == pytest.approx(largest, rel=1e-12)
     if passes:
         rows = montecarlo.point_rows("point", state, moved, montecarlo.holds(), VDD)
         sources = next(row["sources"] for row in rows if row["instance"] == instance)
         assert abs(sources[f"hold_{role}"][0]) == pytest.approx(factor * largest, rel=1e-9)
     else:
-        with pytest.raises(SimulationError, match=rf"point: hold {role} of {instance} carries .* more than "
-                                                  rf"the instance's largest rail current"):
+        with pytest.raises(SimulationError, match=rf"point: hold {role} of {instance} carries .* more than 100 "
+                                                  rf"times the instance's largest rail current"):
             montecarlo.point_rows("point", state, moved, montecarlo.holds(), VDD)
+
+
+def free_probes(state):
+    """The other node of each held latch, with the level that it must have in the state."""
+    levels = montecarlo.expected_levels(state)
+    found = {}
+    for hold in montecarlo.holds():
+        cell = bank.GATE_CELL if hold.instance == "gate" else bank.BIT_CELL
+        for role, node in montecarlo.FREE_NODES[cell]:
+            if role == hold.role:
+                probe = bank.instance_probe(hold.instance, node)
+                found[probe] = levels[probe]
+    return found
+
+
+@pytest.mark.parametrize("wanted", [0, 1])
+@pytest.mark.parametrize("share, passes", [(0.0999, True), (0.1001, False)])
+def test_free_node_limit(real_point, wanted, share, passes):
+    state, values = real_point
+    probe = next(probe for probe, level in free_probes(state).items() if level == wanted)
+    moved = dict(values)
+    moved[f"v({probe})"] = VDD * (share if wanted == 0 else 1.0 - share)
+    print(f"{probe} wanted at {wanted * VDD:g} V, set {share:.2%} of the supply away: "
+          f"{'passes' if passes else 'fails'}")
+    if passes:
+        montecarlo.point_rows("point", state, moved, montecarlo.holds(), VDD)
+    else:
+        with pytest.raises(SimulationError, match=rf"point: {re.escape(probe)} is \S+ V, not within 10% of "
+                                                  rf"{wanted * VDD:g} V"):
+            montecarlo.point_rows("point", state, moved, montecarlo.holds(), VDD)
+
+
+def test_every_held_latch_has_its_other_node_checked(real_point):
+    state, _ = real_point
+    probes = free_probes(state)
+    print(f"{len(probes)} other nodes of {len(montecarlo.holds())} holds checked")
+    assert len(probes) == len(montecarlo.holds())
+    assert set(probes.values()) == {0, 1}
 
 
 # Hold fighting its latch
@@ -393,8 +479,8 @@ def test_hold_limit(real_point, instance, role, rail, factor, passes):
 # holds through the open pass gate leaves every level right and is seen by the hold limit only
 FIGHTS = [
     ("master_hold_fight.patch", r"\S+ is \S+ V, not within 10% of \S+ V"),
-    ("master_clocked_fight.patch", r"hold master of bit\d carries \S+ A, more than the instance's largest rail "
-                                   r"current \S+ A"),
+    ("master_clocked_fight.patch", r"hold master of bit\d carries \S+ A, more than 100 times the instance's "
+                                   r"largest rail current \S+ A"),
 ]
 FIGHT_RUN = """
 import sys
@@ -778,17 +864,27 @@ def test_draws_round_trip(tmp_path):
 
 # Pass-gate model copy
 
-def special_source():
-    return kit.root() / "libs.ref" / "sky130_fd_pr" / "spice" / f"{montecarlo.SPECIAL_NFET}__tt.pm3.spice"
+def special_source(process="tt"):
+    return kit.root() / "libs.ref" / "sky130_fd_pr" / "spice" / f"{montecarlo.SPECIAL_NFET}__{process}.pm3.spice"
 
 
-def test_special_nfet_copy():
-    text = montecarlo.special_nfet_file(special_source())
-    wint = re.findall(r"^\+ wint = \{[-+0-9.eE]+\+sw_activecd\}$", text, re.M)
-    lint = re.findall(r"^\+ lint = \{[-+0-9.eE]+-sw_polycd\}$", text, re.M)
+# The kit's pass-gate wint and lint at each process, and the nominal critical dimensions there
+KIT_PASS_GATE = {
+    "tt": ("2.1859e-8", "1.1932e-8", "0.0", "0.0"),
+    "ff": ("-6.60999999999998e-10", "2.40595e-8", "-2.25e-08", "-5.5e-09"),
+    "ss": ("4.4379e-8", "-1.955e-10", "2.25e-08", "5.5e-09"),
+}
+
+
+@pytest.mark.parametrize("process", montecarlo.PROCESSES)
+def test_special_nfet_copy(process):
+    wint, lint, active, poly = KIT_PASS_GATE[process]
+    text = montecarlo.special_nfet_file(special_source(process), montecarlo.nominal_values(process))
+    widths = re.findall(rf"^\+ wint = \{{{re.escape(wint)}\+\(sw_activecd-\({re.escape(active)}\)\)\}}$", text, re.M)
+    lengths = re.findall(rf"^\+ lint = \{{{re.escape(lint)}-\(sw_polycd-\({re.escape(poly)}\)\)\}}$", text, re.M)
     delvto = re.findall(r"delvto = \{sw_vth0_sky130_fd_pr__nfet_01v8_mc\*", text)
-    print(f"pass-gate copy: {len(wint)} wint, {len(lint)} lint, {len(delvto)} delvto")
-    assert (len(wint), len(lint), len(delvto)) == (2, 2, 1)
+    print(f"{process} pass-gate copy: {len(widths)} wint, {len(lengths)} lint, {len(delvto)} delvto")
+    assert (len(widths), len(lengths), len(delvto)) == (2, 2, 1)
 
 
 def drop_first(pattern):
@@ -811,36 +907,122 @@ def test_special_nfet_garbled_fails(tmp_path, case, edit, problem):
     path = tmp_path / "special.spice"
     path.write_text(edit(special_source().read_text()))
     with pytest.raises(MonteCarloError, match=problem):
-        montecarlo.special_nfet_file(path)
+        montecarlo.special_nfet_file(path, montecarlo.nominal_values())
 
 
-# Start-up file
+# Start-up mode
 
-def test_generated_sections_are_the_tt_sections(setup):
+def test_generated_sections(setup):
     sections = re.findall(r"^\.lib (\S+)$", setup["models"].read_text(), re.M)
     print(sections)
-    assert tuple(sections) == montecarlo.TT_SECTIONS
-    assert {variant.section for variant in montecarlo.VARIANTS.values()} <= set(montecarlo.TT_SECTIONS)
+    assert tuple(sections) == montecarlo.SECTIONS
+    assert {variant.section for variant in montecarlo.VARIANTS.values()} <= set(montecarlo.SECTIONS)
 
 
-def test_variant_at_another_process_is_refused(setup, tmp_path):
-    # Without the kit's start-up file a device on a bin edge of the ff models reads 28% apart, so only tt may run
-    variant = montecarlo.Variant("ff_mm", "ff_mm", False, "mismatch at ff")
-    with pytest.raises(SimulationError, match="only the tt models allow"):
-        montecarlo.measure(variant, setup["models"], setup["netlist"], setup["prepare"], range(45, 46),
-                           tmp_path / "run", tmp_path / "cache", HOT)
-    assert not (tmp_path / "run").exists()
+def test_session_starts_with_the_kit_lines(setup, tmp_path):
+    print("a Monte Carlo session runs with the kit's start-up lines as its only start-up file")
+    runs = [(0, [0], False)]
+    montecarlo.session(montecarlo.VARIANTS["tt"], setup["models"], setup["netlist"].read_text(), runs,
+                       montecarlo.nominal_values(), start_nodesets(setup), tmp_path / "run", tmp_path / "cache", HOT)
+    assert (tmp_path / "run" / ".spiceinit").read_text() == ngspice.startup()
+    assert "set ngbehavior=hsa" in ngspice.startup().splitlines()
 
 
-@pytest.mark.xfail(strict=True, raises=SimulationError,
-                   reason="listed miss (plan:montecarlo:hold_limit): under the kit's start-up file, sample 45 of the "
-                   "tt draw fails the hold limit, bit 6 master hold 144.2 pA against 128.9 pA at 125 C in "
-                   "!CLK&EN&M0&!RESET_B&D&!Q; whether the state is sound was not examined")
-def test_sample_45_under_the_kit_start_up_file_passes_the_hold_limit(setup, tmp_path, monkeypatch):
-    simulate = ngspice.simulate
-    monkeypatch.setattr(montecarlo.ngspice, "simulate",
-                        lambda deck, run_dir, cache_dir, start=None: simulate(deck, run_dir, cache_dir))
-    print("tt sample 45 at 125 C under the kit's start-up file")
-    rows, _ = montecarlo.measure(montecarlo.VARIANTS["tt"], setup["models"], setup["netlist"], setup["prepare"],
-                                 range(45, 46), tmp_path / "run", tmp_path / "cache", HOT)
-    assert rows
+# Samples that the hold limit of one rail current refused, each sound in a direct run of the same die
+SOUND_SAMPLES = [("tt", 45), ("tt_mismatch", 23), ("tt_mismatch", 88)]
+
+
+@pytest.mark.parametrize("name, sample", SOUND_SAMPLES, ids=[f"{name}-{sample}" for name, sample in SOUND_SAMPLES])
+def test_sound_sample_is_accepted(setup, tmp_path, name, sample):
+    print(f"{name} sample {sample} at 125 C")
+    rows, retried = montecarlo.measure(montecarlo.VARIANTS[name], setup["models"], setup["netlist"], setup["prepare"],
+                                       range(sample, sample + 1), tmp_path / "run", tmp_path / "cache", HOT)
+    ratios = {}
+    for row in rows:
+        largest = max(abs(row["sources"][rail][0]) for rail in leakage.RAILS)
+        for source, (current, _) in row["sources"].items():
+            if source.startswith("hold_"):
+                ratios[(row["instance"], source, row["state"])] = abs(current) / largest
+    worst = max(ratios, key=ratios.get)
+    print(f"{len(rows)} rows accepted, points refined {retried}; largest hold over its instance's largest rail "
+          f"{ratios[worst]:.3f} ({' '.join(worst)})")
+    assert len(rows) == 102
+    assert ratios[worst] < montecarlo.HOLD_RATIO
+
+
+# Processes
+
+@pytest.fixture(scope="module", params=["ff", "ss"])
+def process_nominal(request, tmp_path_factory):
+    """The nominal sample of a process (no deviation, mismatch off) beside the leakage loop of its two cells."""
+    process = request.param
+    folder = tmp_path_factory.mktemp(f"nominal_{process}")
+    models = montecarlo.write_models(folder / "models")
+    _, _, mc_netlist = bank.write_netlists(folder / "netlist")
+    prepare = folder / "prepare"
+    prepare.mkdir()
+    library = netlist.read_library(kit.cell_spice())
+    loop = {}
+    start = time.perf_counter()
+    for cell in (bank.GATE_CELL, bank.BIT_CELL):
+        shutil.copyfile(CASES / f"{cell}_{process}_nodesets.json", prepare / f"{cell}.json")
+        flat = netlist.flatten(netlist.full_name(cell), library)
+        netlist.write_flat(flat, folder / f"{cell}.sp", f"flat {cell} for test_montecarlo")
+        job = leakage.Job(cell, process, folder / f"{cell}.sp", folder / f"run_{cell}", folder / "cache")
+        nodesets = leakage.read_nodesets(prepare / f"{cell}.json", cell)
+        loop.update({(cell, record["when"], record["temp"]): record["power"]
+                     for record in leakage.measure(job, nodesets, montecarlo.TEMPS)})
+    variant = montecarlo.Variant(f"{process}_nominal", f"{process}_die", False, "nominal", process)
+    rows, retried = montecarlo.measure(variant, models, mc_netlist, prepare, range(0, 1), folder / "run",
+                                       folder / "cache")
+    print(f"\n{process}: loop of both cells and the nominal sample in {time.perf_counter() - start:.1f} s, "
+          f"points refined {retried}")
+    return {"process": process, "rows": rows, "loop": loop}
+
+
+def test_nominal_sample_equals_the_loop(process_nominal):
+    process = process_nominal["process"]
+    vdd = kit.CORNERS[process].vdd
+    worst, where = 0.0, None
+    for row in process_nominal["rows"]:
+        cell = bank.GATE_CELL if row["instance"] == "gate" else bank.BIT_CELL
+        loop = process_nominal["loop"][(cell, row["state"], row["temp"])]
+        share = abs(montecarlo.row_power(row) - loop) / max(0.02 * abs(loop), 1e-12 * vdd)
+        if share > worst:
+            worst, where = share, (row["instance"], row["state"], row["temp"], montecarlo.row_power(row), loop)
+    print(f"{process}: {len(process_nominal['rows'])} instance rows, worst {worst:.4f} of max(2%, 1 pA) "
+          f"({where[0]} {where[1]} at {where[2]:g} C: {where[3] * 1e12:.3f} pW against {where[4] * 1e12:.3f} pW)")
+    assert len(process_nominal["rows"]) == 102 * len(montecarlo.TEMPS)
+    assert {row["sources"]["VPWR"][1] for row in process_nominal["rows"]} == {vdd}
+    assert worst <= 1.0
+
+
+@pytest.mark.parametrize("process", ["ff", "ss"])
+def test_die_draw_is_about_the_process_nominal(process):
+    nominals = montecarlo.nominal_values(process)
+    typical = montecarlo.nominal_values("tt")
+    drawn = montecarlo.draw(4, montecarlo.VARIANTS[process], nominals)
+    at_tt = montecarlo.draw(4, montecarlo.VARIANTS["tt"], typical)
+    for parameter in montecarlo.PARAMETERS:
+        offset = drawn[parameter.name] - nominals[parameter.name]
+        expected = at_tt[parameter.name] - typical[parameter.name]
+        if parameter.relative:
+            expected *= nominals[parameter.name] / typical[parameter.name]
+        print(f"{process} {parameter.name}: nominal {nominals[parameter.name]:.4g}, drawn offset {offset:.4g}")
+        assert offset == pytest.approx(expected, rel=1e-9, abs=1e-30)
+    assert nominals["sw_polycd"] == pytest.approx(-5.5e-9 if process == "ff" else 5.5e-9, rel=1e-12)
+    assert nominals["sw_activecd"] == pytest.approx(-2.25e-8 if process == "ff" else 2.25e-8, rel=1e-12)
+
+
+def test_unknown_process_fails():
+    with pytest.raises(MonteCarloError, match="no Monte Carlo at process 'nokit'"):
+        montecarlo.nominal_values("nokit")
+
+
+@pytest.mark.parametrize("process", ["ff", "ss"])
+def test_raw_of_another_supply_fails(nominal_run, tmp_path, process):
+    print(f"tt raw samples read as {process} fail on the supply")
+    path = tmp_path / "tt.csv"
+    montecarlo.write_raw(nominal_run["rows"][:30], path)
+    with pytest.raises(MonteCarloError, match=rf"VPWR is at 1.8 V, not {kit.CORNERS[process].vdd:g} V"):
+        montecarlo.read_raw(path, process)

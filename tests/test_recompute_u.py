@@ -114,7 +114,7 @@ def raw_lines(rows):
     return lines
 
 
-def expected_statistics(rows):
+def expected_statistics(rows, count=SAMPLES):
     """Mean, SD and U of every bank state and temperature, keyed by (state, temp)."""
     power = {}
     for row in rows:
@@ -125,10 +125,10 @@ def expected_statistics(rows):
         for label, gate, bit in STATES:
             values = np.array([power[("gate", gate, temp, sample)]
                                + sum(power[(name, bit, temp, sample)] for name in BITS)
-                               for sample in range(SAMPLES)])
+                               for sample in range(count)])
             mean = float(values.mean())
             sd = float(values.std(ddof=1))
-            table[(label, temp)] = (SAMPLES, mean, sd, sd / mean)
+            table[(label, temp)] = (count, mean, sd, sd / mean)
     return table
 
 
@@ -354,6 +354,50 @@ def test_refused_raw(tmp_path, files, edit):
         assert f"{raw}: no row for bit7 in RESET_B&!CLK&D&Q at 125 C in sample 1" in done.stderr
     else:
         assert f"{raw}:{number}:" in done.stderr
+
+
+# Sample count
+
+@pytest.mark.parametrize("limit", [True, False], ids=["limit", "no limit"])
+def test_one_sample_refused(tmp_path, files, limit):
+    rows, _, _ = files
+    raw = write(tmp_path / "one.csv", raw_lines([row for row in rows if row["sample"] == 0]))
+
+    # Give the statistics finite figures, so only the sample count stands in the way
+    table = {key: (1, mean, sd, u) for key, (_, mean, sd, u) in expected_statistics(rows).items()}
+    statistics = write(tmp_path / "one_statistics.csv", statistics_lines(table))
+    print(f"raw file of sample 0 only, {'with' if limit else 'without'} --limit")
+    done = run(raw, statistics, limit=limit)
+    assert done.returncode == 2
+    assert f"{raw}: 1 sample gives no SD and no U" in done.stderr
+    assert "excess" not in done.stdout
+
+
+def test_two_samples_pass(tmp_path, files):
+    rows, _, _ = files
+    kept = [row for row in rows if row["sample"] < 2]
+    raw = write(tmp_path / "two.csv", raw_lines(kept))
+    statistics = write(tmp_path / "two_statistics.csv", statistics_lines(expected_statistics(kept, 2)))
+    print("raw file of samples 0 and 1")
+    done = run(raw, statistics)
+    assert done.returncode == 0
+    assert figure(done) <= 1.0
+
+
+# Figures that overflow
+
+@pytest.mark.parametrize("current, overflow", [("1e308", "the row power"), ("1e200", "the SD")])
+@pytest.mark.parametrize("limit", [True, False], ids=["limit", "no limit"])
+def test_overflow_refused(tmp_path, files, current, overflow, limit):
+    rows, _, statistics = files
+    lines = raw_lines(rows)
+    set_field(lines, line_of(lines, "bit3", "RESET_B&!CLK&D&Q", 125, 1), "I_VPWR_A", current)
+    raw = write(tmp_path / "huge.csv", lines)
+    print(f"I_VPWR_A of {current} A in one row overflows {overflow}, {'with' if limit else 'without'} --limit")
+    done = run(raw, statistics, limit=limit)
+    assert done.returncode == 2
+    assert f"{raw}: " in done.stderr and "at 125 C" in done.stderr and "not all finite" in done.stderr
+    assert "excess" not in done.stdout
 
 
 # Sources away from their levels

@@ -1,6 +1,7 @@
 # Monte Carlo statistics tests
 
 import math
+import re
 from statistics import NormalDist
 
 import numpy
@@ -122,6 +123,62 @@ def test_one_crossing_between_medians():
     assert_swapped(result, crossing(high, low, points))
 
 
+# A sample at the crossing
+
+# Mirror image sets in log, whose densities meet at exactly 1.0. The low set is the reciprocal
+# one, (e, 1, 1/e, 1/e^2), so three of its four samples lie at or below 1.0 and two of the four
+# of (1/e, 1, e, e^2) lie above it.
+SYMMETRIC = numpy.exp([-1.0, 0.0, 1.0, 2.0])
+
+
+@pytest.mark.parametrize("points", [2001, 2000, 1000, 100])
+def test_sample_at_crossing_counts_low(points):
+    first, second = SYMMETRIC, 1.0 / SYMMETRIC
+    result = crossing(first, second, points)
+    print(f"{points} grid points: crossing {result.value!r}, fractions {result.fraction_low} low, "
+          f"{result.fraction_high} high")
+    assert result.count == 1
+    assert not result.first_is_low
+    assert result.value == pytest.approx(1.0, rel=1e-15, abs=0.0)
+    assert result.fraction_low == 0.75
+    assert result.fraction_high == 0.5
+
+    backward = crossing(second, first, points)
+    print(f"swapped: crossing {backward.value!r}, fractions {backward.fraction_low} low, "
+          f"{backward.fraction_high} high")
+    assert backward.first_is_low
+    assert_swapped(result, backward)
+
+
+# Move one sample of a mirrored pair to 1 + steps x 1e-12, the other set holding its reciprocal.
+# The default grid puts the crossing at exactly 1.0, so one step lands on the edge of the low side.
+PROBED = numpy.exp([-2.0, -1.0, -0.5, 1.0])
+
+
+@pytest.mark.parametrize("steps, side, fractions", [
+    (0, "low", (0.8, 0.6)),
+    (1, "low", (0.8, 0.6)),
+    (2, "low", (0.6, 0.6)),
+    (0, "high", (0.8, 0.6)),
+    (1, "high", (0.8, 0.6)),
+    (2, "high", (0.8, 0.8)),
+])
+def test_sample_near_crossing(steps, side, fractions):
+    probe = 1.0 + steps * 1e-12
+    if side == "low":
+        low = numpy.append(PROBED, probe)
+        high = 1.0 / low
+    else:
+        low = numpy.append(PROBED, 1.0 / probe)
+        high = numpy.append(1.0 / PROBED, probe)
+    print(f"{probe!r} in the {side} set: expect {fractions[0]} low at or below, {fractions[1]} high above")
+    for first, second in ((low, high), (high, low)):
+        result = crossing(first, second)
+        assert result.value == 1.0
+        assert result.first_is_low is (first is low)
+        assert (result.fraction_low, result.fraction_high) == fractions
+
+
 # Disjoint ranges
 
 def test_separated_sets():
@@ -218,6 +275,28 @@ def test_mean_limit():
     # Refuse a set whose resamples can average exactly zero (two of -1 pW and one of 2 pW)
     with pytest.raises(StatisticsError, match="resample has a mean of zero"):
         summarise([-1.0 * PICO, 1.5 * PICO, 2.0 * PICO])
+
+
+@pytest.mark.parametrize("bad", [0.0, -0.0, -1.0 * PICO], ids=["zero", "minus zero", "negative"])
+@pytest.mark.parametrize("position", ["first", "second"])
+def test_no_logarithm(bad, position):
+    spread = [bad, 1.0 * PICO, 2.0 * PICO, 3.0 * PICO]
+    good = [1.5 * PICO, 2.5 * PICO, 3.5 * PICO]
+    print(f"{bad!r} W in the {position} of two well-spread sets")
+    message = re.escape(f"{position} sample set holds a value of zero or less, which has no logarithm")
+    with pytest.raises(StatisticsError, match=message):
+        crossing(spread, good) if position == "first" else crossing(good, spread)
+
+
+@pytest.mark.parametrize("position", ["first", "second"])
+def test_least_positive_value_has_a_logarithm(position):
+    least = float(numpy.nextafter(0.0, 1.0))
+    spread = [least, 1.0 * PICO, 2.0 * PICO, 3.0 * PICO]
+    good = [1.5 * PICO, 2.5 * PICO, 3.5 * PICO]
+    print(f"{least!r} W in the {position} set is taken")
+    result = crossing(spread, good) if position == "first" else crossing(good, spread)
+    assert result.overlap
+    assert result.low_median == 1.5 * PICO
 
 
 def test_zero_spread():

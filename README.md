@@ -23,7 +23,7 @@ make test    # runs the tests
 | `build/devices/tt/CELL.csv` | terminal currents of every transistor in the lowest and highest state at 25 and 125 C |
 | `build/lib/jolk__tt_n40C_1v80.lib` and the 25 C and 125 C libraries | Liberty, merged from one fragment per cell and corner |
 | `build/report/leakage.md` and `build/report/CELL.png` | every state by rail, the lowest and highest state at each temperature with ties, the flip flag, the dominant devices, and a plot of every state at 25 and 125 C |
-| `build/mc/tt.csv` and `build/report/montecarlo.md` | raw Monte Carlo samples of the macro at tt, and their mean, SD, U and crossing (see Monte Carlo) |
+| `build/mc/tt.csv` and `build/report/montecarlo.md` | raw Monte Carlo samples of the macro at tt (and at ff and ss when `CORNERS` names them), and their mean, SD, U and crossing (see Monte Carlo) |
 | `build/report/kit_CORNER.md` | comparison with the kit's shipped leakage at tt_025C_1v80, ff_n40C_1v95 and ss_n40C_1v60 (gated) and at the three 100 C points (printed), with its histogram and misses |
 | `build/report/kit_causes.md` | the causes of the kit comparison's misses: each left-out cell's leakage by rail and by device mechanism at its gated point, the kit's and the models' rise to 100 C, and the kit's ratio for inv_1, nand2_1 and buf_1 |
 | `build/map/CORNER/DESIGN.txt` | the cells that each small design maps onto |
@@ -70,7 +70,7 @@ Each state of a cell is a combination of input levels and stored values that the
 
 An operating point is accepted only when Newton converged without gmin or source stepping, when the currents of all sources sum to zero within 1 fA plus 0.1% of the largest rail current, and when every output and stored node is within 10% of the rail that the state requires. A point that fails any of these stops the build with the cell, state and temperature named.
 
-Every ngspice session of the loop, the preparation and the capacitance, bank and device runs starts with the kit's own start-up file (`libs.tech/ngspice/spinit`, which sets `ngbehavior=hsa`) and no other, as the `signoff` benches do. The mode matters for a device whose width lies exactly on the edge of two model bins: at ff 125 C an off pfet_01v8_hvt of W 1 um and L 0.15 um reads 908 pA with it and 1163 pA without, because the two bins of the ff models do not meet there. At tt the two modes agree within 3e-5 in every state of the six cells. The Monte Carlo runs without a start-up file (see Monte Carlo).
+Every ngspice session of the loop, the preparation and the capacitance, bank and device runs starts with the kit's own start-up file (`libs.tech/ngspice/spinit`, which sets `ngbehavior=hsa`) and no other, as the `signoff` benches do. The mode matters for a device whose width lies exactly on the edge of two model bins: at ff 125 C an off pfet_01v8_hvt of W 1 um and L 0.15 um reads 908 pA with it and 1163 pA without, because the two bins of the ff models do not meet there. At tt the two modes agree within 3e-5 in every state of the six cells. The Monte Carlo and its second simulation start with the same lines.
 
 The value written under `related_pg_pin : "VPWR"` is the power of all sources, the nwell (VPB) current included, because OpenSTA leaves out leakage booked to a pin of `pg_type` nwell. `cell_leakage_power` is the mean of the written states.
 
@@ -124,7 +124,7 @@ A sleep that keeps the register contents fixes Q, and you choose CLK, EN and eve
 
 ## Monte Carlo
 
-`make` runs 100 Monte Carlo samples of the macro at tt, at 25 and 125 C, and writes `build/report/montecarlo.md` with `build/report/montecarlo_tt.png`. Each sample is one die. The process parameters that the bank's three device types read are drawn once a die with NumPy, seeded with 1000 + k for sample k, and applied to every device through `alterparam` and `reset`. Mismatch is drawn for every device by the kit's `tt_mm` section after `setseed 1000+k`, and the deck has no `.option seed`, which `reset` would read again in place of the seed set.
+`make` runs 100 Monte Carlo samples of the macro at tt, at 25 and 125 C, and writes `build/report/montecarlo.md` with `build/report/montecarlo_tt.png`. When `CORNERS` names an ff or ss library, as `make release` does, it also runs 100 samples at that process, at the process's own supply. Each sample is one die. The process parameters that the bank's three device types read are drawn once a die with NumPy, seeded with 1000 + k for sample k, and applied to every device through `alterparam` and `reset`. Mismatch is drawn for every device by the kit's `tt_mm`, `ff_mm` or `ss_mm` section after `setseed 1000+k`, and the deck has no `.option seed`, which `reset` would read again in place of the seed set.
 
 | parameter | sigma | device types |
 |---|---|---|
@@ -135,22 +135,33 @@ A sleep that keeps the register contents fixes Q, and you choose CLK, EN and eve
 | `sw_tox_lv_mc` | 0.0375 nm | nfet_01v8, pfet_01v8_hvt (overlap capacitance only) |
 | `sw_nsd_pw_cj`, `sw_psd_nw_cj` | 2.5% | nfet_01v8 and pfet_01v8_hvt respectively (gate-edge sidewall junction capacitance only) |
 
-The sigmas are those of the kit's commented statistics block. `make` writes the model library that the draws need into `build/mc/models/`. It is a copy of the kit's `tt_mm`, `tt` and `mc` sections in which the drawn lines of `parameters_fet_tt.spice` are plain, because `alterparam` cannot set a line that ends in an `AGAUSS` term. The kit's tt model of `sky130_fd_pr__special_nfet_01v8`, the pass gate of every flop and latch here, has no process parameter at all, so its copy takes the nfet_01v8 threshold draw with nfet_01v8's own scaling by length and width, and the two critical dimensions in `wint` and `lint`.
+The sigmas are those of the kit's commented statistics block. At ff and ss each parameter is drawn about that corner's own nominal, which the kit's parameter files set away from zero for the critical dimensions and the junction terms (`sw_polycd` -5.5 nm at ff and +5.5 nm at ss, `sw_activecd` -22.5 nm and +22.5 nm).
 
-One ngspice session runs 25 samples, with no start-up file, because the kit's `ngbehavior=hsa` draws other mismatch for the same seed, and at tt the two modes give the same nominal models. Under the kit's start-up file, sample 45 of the tt draw fails the hold limit below (the bit 6 master hold carries 144.2 pA against its bit's largest rail current of 128.9 pA at 125 C in `!CLK&EN&M0&!RESET_B&D&!Q`), which stands with the open review of that limit. The ff and ss models differ between the two modes, so a Monte Carlo variant at any other process is refused. Each sample has one `reset`, then 12 operating points at each temperature, each a uniform bank state. The stored values are set by hold sources on the storage nodes (the gate latch and each bit's master and slave), which `alter` moves between points, because nodesets act only at a `reset`. Every operating point starts from the nodesets of the first point on the nodes that no hold sets, because a start from 0 V fell into gmin stepping for a few dies. A point that still needs gmin or source stepping from there is refined in a second session: it is solved once with stepping, and that solution becomes the nodesets of a second solve under a `reset` with the sample's seed, which draws the same mismatch. Only the second solve is read, and it must converge by Newton alone. A hold carries the current that the latch's own transistors would otherwise carry, so its power (voltage times current) is booked with the rails. A point fails under the acceptance conditions of the leakage loop, when a hold carries more than its instance's largest rail current, and when the other node of a held latch is not within 10% of the opposite rail. A hold that fights its latch through the latch's own inverter moves that other node, and one that fights another hold through an open pass gate carries far more than any rail. Any error in the log fails the whole session. Each instance has its own rail ammeters, and every bit its own RESET_B ammeter, so the 12 points give every gate state and every bit state, and each of the 36 bank states is composed from the gate's and each bit's own measurement in that sample.
+`make` writes the model library that the draws need into `build/mc/models/`. For each process it holds a copy of the kit's mismatch section (`tt_mm`, `ff_mm`, `ss_mm`) and of its plain section (`tt`, `ff`, `ss`), in which the drawn lines of the parameter file are plain, because `alterparam` cannot set a line that ends in an `AGAUSS` term, and it holds the kit's `mc` section. The kit's model of `sky130_fd_pr__special_nfet_01v8`, the pass gate of every flop and latch here, has no process parameter at all, so its copy takes the nfet_01v8 threshold draw with nfet_01v8's own scaling by length and width, and the deviation of the two critical dimensions from the corner's nominal in `wint` and `lint`. The kit's ff and ss copies of that model already carry the corner's size shift, so the deviation alone is added, and at the nominal draw every device reads exactly as under the kit's own section.
+
+One ngspice session runs 25 samples and starts with the kit's start-up lines, as every other session of the project. Each sample has one `reset`, then 12 operating points at each temperature, each a uniform bank state. The stored values are set by hold sources on the storage nodes (the gate latch and each bit's master and slave), which `alter` moves between points, because nodesets act only at a `reset`. Every operating point starts from the nodesets of the first point on the nodes that no hold sets, because a start from 0 V fell into gmin stepping for a few dies. A point that still needs gmin or source stepping from there is refined in a second session: it is solved once with stepping, and that solution becomes the nodesets of a second solve under a `reset` with the sample's seed, which draws the same mismatch. Only the second solve is read, and it must converge by Newton alone. Any error in the log fails the whole session. Each instance has its own rail ammeters, and every bit its own RESET_B ammeter, so the 12 points give every gate state and every bit state, and each of the 36 bank states is composed from the gate's and each bit's own measurement in that sample.
+
+A hold carries the current that the latch's own transistors would otherwise carry, so its power (voltage times current) is booked with the rails. With GCLK low, a bit's master and slave holds at opposite levels also pass the closed pass gate's leakage from one to the other, past both rails, so a sound hold can carry more than its instance's largest rail current (1.12 times in tt sample 45, bit 6 at 125 C). A point is accepted under the acceptance conditions of the leakage loop and two hold limits:
+
+| limit | refuses | caught in the tests |
+|---|---|---|
+| hold current | a hold that carries more than 100 times its instance's largest rail current in the same operating point | master and slave held at opposite levels through an open pass gate (1.35e4 times the largest rail or more) |
+| other node | a held latch whose other node is not within 10% of the opposite rail | a hold against the latch's own inverter, which returns through VPWR near a ratio of 1 |
+
+The report gives the largest hold ratio of every draw that it reads. In the release draws of `doc/results.md` it was 3.13 (ff sample 10 at 25 C), and that die and tt sample 45 (1.12) agreed with direct runs without holds within 0.005%.
 
 | file | contents |
 |---|---|
-| `build/mc/tt.csv` | one row per sample, instance, instance state and temperature, with the current and voltage of every source: the four rails, the inputs and each hold |
-| `build/mc/tt_draws.csv` | the drawn parameter values of every sample, written with the merged samples |
-| `build/mc/tt_statistics.csv` | mean, SD and U = SD/mean of every bank state at 25 and 125 C, each with its bootstrap 95% interval (1000 resamples, seed 1) |
-| `build/report/montecarlo.md` | the varied parameters, U of every state, the crossing of the two best states, the spread of the eight bits within a sample, and the pass gates' share |
+| `build/mc/PROCESS.csv` | one row per sample, instance, instance state and temperature, with the current and voltage of every source: the four rails, the inputs and each hold |
+| `build/mc/PROCESS_draws.csv` | the drawn parameter values of every sample, written with the merged samples |
+| `build/mc/PROCESS_statistics.csv` | mean, SD and U = SD/mean of every bank state at 25 and 125 C, each with its bootstrap 95% interval (1000 resamples, seed 1) |
+| `build/report/montecarlo.md` | the varied parameters, U of every state, the crossing of the two best states, the spread of the eight bits within a sample, the pass gates' share, and a section for each of ff and ss that was run |
 
-The crossing of the two states with the lowest mean is where their densities meet, Gaussian kernels on the logarithm of the leakage with Scott's bandwidth, searched over the whole range where the two samples overlap. The report gives the crossing nearest the midpoint of the two medians, the number of crossings, and each state's share of samples on its side, or "no overlap" when the ranges are disjoint. It also counts the samples in which each of the two is the lower, and says whether the best state is still the lowest in the die at the 90th percentile of its leakage.
+The crossing of the two states with the lowest mean is where their densities meet, Gaussian kernels on the logarithm of the leakage with Scott's bandwidth, searched over the whole range where the two samples overlap. The report gives the crossing nearest the midpoint of the two medians, the number of crossings, and each state's share of samples on its side (a sample at the crossing counts on the low side), or "no overlap" when the ranges are disjoint. It also counts the samples in which each of the two is the lower, says whether the best state is still the lowest in the die at the 90th percentile of its leakage, and compares the best state of each process at each temperature.
 
 CI also runs one sample of the kit's `mc` section as it stands. It draws every parameter again for every device, so the eight bits of one sample differ as if they were on eight dies, and it does not define `sky130_fd_pr__special_nfet_01v8`, whose unvaried tt model it therefore loads. `make release` runs 100 samples of it, of the die-level draw alone and of mismatch alone, and reports each one's U beside the combined one.
 
-`scripts/recompute_u.py` reads only the raw samples, sums every source's power with the holds, and recomputes U with NumPy. It shares no code with the package, and CI requires it to equal the report within 1e-9 relative. `scripts/mc_direct.py` runs samples 17 and 62 again, each in two states, as direct ngspice runs of the kit's hierarchical cells with the drawn values written into the deck, the same seed and no holds, and requires them to agree with the loop within 2% or 1 pA.
+`scripts/recompute_u.py` reads only the raw samples, sums every source's power with the holds, and recomputes U with NumPy. It shares no code with the package. CI requires it to equal the tt report within 1e-9 relative, and `make release` requires the same of every draw. `scripts/mc_direct.py` runs samples 17 and 62 again, each in two states, as direct ngspice runs of the kit's hierarchical cells with the drawn values written into the deck, the same seed and no holds, and requires them to agree with the loop within 2% or 1 pA. It runs at tt 25 and 125 C in `signoff/jolk.toml` and at ff and ss 25 and 125 C in `signoff/jolk_corners.toml`, and it stops when its session does not run in the kit's mode (`ngbehavior=hsa`), because another mode draws other mismatch for the same seed.
 
 ## Checks
 
@@ -164,8 +175,8 @@ CI also runs one sample of the kit's `mc` section as it stands. It draws every p
 | Yosys mapping (`make map`, `tests/test_synth.py`) | flops at tt_n40C_1v80 and tt_125C_1v80, the latch at tt_025C_1v80 | every flop and latch maps to a written cell: reset register to dfrtp_4, enable register to edfxtp_1, scan register to sdfxtp_2, latch to dlxtn_1 |
 | playback (`scripts/playback.py`, a `signoff` bench, rows `playback_25C` and `playback_125C`) | ten states of the macro with mixed data at tt 25 and 125 C, listed in `tests/cases/playback/states.csv` | each state's composed leakage within 2% or 1 pA of a direct run, whichever is larger |
 | OpenSTA power (`make sta-power`, `tests/test_sta.py`) | the macro at tt_025C_1v80, in two states | OpenSTA's leakage of the parked macro within 0.1% of the Liberty value of that state |
-| U recomputation (`scripts/recompute_u.py`, a `signoff` bench, row `recompute_u`) | the tt Monte Carlo, every bank state at 25 and 125 C | equal to the report within 1e-9 relative |
-| Monte Carlo second simulation (`scripts/mc_direct.py`, a `signoff` bench, row `mc_direct`) | samples 17 and 62 in two states each, at tt 25 and 125 C | each within 2% or 1 pA of a direct run, whichever is larger |
+| U recomputation (`scripts/recompute_u.py`, a `signoff` bench, rows `recompute_u`, `recompute_u_ff` and `recompute_u_ss`) | the tt Monte Carlo in CI, every draw at a release, every bank state at 25 and 125 C | equal to the report within 1e-9 relative |
+| Monte Carlo second simulation (`scripts/mc_direct.py`, a `signoff` bench, row `mc_direct` of both configurations) | samples 17 and 62 in two states each, at tt, ff and ss, 25 and 125 C | each within 2% or 1 pA of a direct run, whichever is larger |
 | corner coverage (`make corners`) | every corner of `signoff/jolk.limits.toml` and `signoff/jolk_corners.limits.toml` | a lib in its own configuration, or a `plan:corner` row on `signoff/pending`; a configured lib of a corner that the build wrote must exist |
 
 The flops are mapped at -40 and 125 C because the kit comparison leaves dfrtp_4, sdfxtp_2 and edfxtp_1 out of tt_025C_1v80. CI writes no -40 C library, so it maps them at 125 C only. Yosys 0.69's `dfflibmap` does not read a scan flop's two-input `next_state`, so `synth/map.ys` first takes each mux in front of a plain flop to sdfxtp_2 with `extract`, and only when the written library holds that cell.

@@ -292,29 +292,37 @@ Power of the macro in pW, the first of any tied states named. At every process t
 
 At ff, parked at 125 C in the lowest state of 25 C the bank draws 21.5% more than in its own lowest state, and parked at 25 C in the lowest state of 125 C 2.5% more. At ss the two costs are 12.0% and 19.7%. The report gives the same for every cell at every process and temperature, with the flip flags.
 
-## Monte Carlo at tt
+## Monte Carlo
 
-The figures of this section come from `make` in the working tree of commit ec2601c on 2026-12-20 (8 cores, shared with other jobs), with the release's four draws at 100 samples each (`MC_VARIANTS` and `MC_STATISTICS` set to all four and `MC_KIT_SAMPLES=100`, as `make release` sets them). The tt draw and the one-sample run of the kit's `mc` section are what CI builds. That run took each hold's current back to its rail before the hold limit, a rule since withdrawn. Under the plan's limit, which the project now applies, the same samples pass in the tt, tt_die and tt_kitmc draws (largest hold 0.94, 0.53 and 0.56 of its instance's largest rail current), and the tt_mismatch draw stops at sample 88 (1.042), which `signoff/pending` lists as `plan:montecarlo:hold_limit`. The tt_mismatch figures below are from the earlier rule.
+The figures of this section come from one run of every draw at 100 samples, in the working tree of the commit that moved the Monte Carlo into the kit's start-up mode and added ff and ss (parent c5ac9c3), on 2026-12-21 (8 cores, shared with test runs): `make CORNERS='tt_025C_1v80 tt_125C_1v80'` for the tt draw and one sample of the kit's `mc` section, then `make MC_KIT_SAMPLES=100` of the statistics of tt_die, tt_mismatch, tt_kitmc, ff and ss, which are the draws and counts that `make release` runs. After the runs a comment of `jolk/montecarlo.py` was reworded and the outputs were marked up to date with `touch`, because the generated models and decks did not change. Every session ran in the kit's mode, with the hold limit of 100 times the instance's largest rail current. `build/report/montecarlo.md` was then written from all six draws (generator: `jolk mc-report`).
 
-| draw | samples | U at 25 C (least, median, largest over the 36 states) | U at 125 C | bits of one sample apart, 25 C | 125 C | points refined |
-|---|---|---|---|---|---|---|
-| die-level draw and mismatch (`tt`, the reported answer) | 100 | 0.056, 0.068, 0.075 | 0.375, 0.675, 0.730 | 5.31% | 49.16% | 3 |
-| die-level draw alone (`tt_die`) | 100 | 0.050, 0.065, 0.070 | 0.385, 0.713, 0.779 | 0.01% | 0.00% | 0 |
-| mismatch alone (`tt_mismatch`) | 100 | 0.005, 0.013, 0.020 | 0.050, 0.070, 0.083 | 5.70% | 47.72% | 4 |
-| the kit's `mc` section as it stands (`tt_kitmc`) | 100 | 0.008, 0.009, 0.010 | 0.017, 0.050, 0.055 | 7.05% | 27.81% | 0 |
+| draw | samples | U at 25 C (least, median, largest over the 36 states) | U at 125 C | bits of one sample apart, 25 C | 125 C | points refined | largest hold over its instance's largest rail |
+|---|---|---|---|---|---|---|---|
+| die-level draw and mismatch at tt (`tt`, the reported answer) | 100 | 0.058, 0.068, 0.082 | 0.385, 0.643, 0.734 | 6.07% | 52.64% | 2 | 1.119 (sample 45, bit 6 master, 125 C) |
+| die-level draw alone (`tt_die`) | 100 | 0.050, 0.065, 0.071 | 0.385, 0.708, 0.776 | 0.01% | 0.00% | 0 | 0.533 |
+| mismatch alone (`tt_mismatch`) | 100 | 0.009, 0.011, 0.020 | 0.057, 0.065, 0.082 | 6.29% | 50.47% | 2 | 1.513 (sample 23, bit 4 master, 125 C) |
+| the kit's `mc` section as it stands (`tt_kitmc`) | 100 | 0.008, 0.009, 0.011 | 0.012, 0.048, 0.057 | 6.96% | 29.42% | 3 | 0.581 |
+| die-level draw about the ff nominal and mismatch (`ff`, 1.95 V) | 100 | 0.132, 0.256, 0.309 | 0.585, 1.228, 1.333 | 24.91% | 40.62% | 117 | 3.127 (sample 10, bit 2 slave, 25 C) |
+| die-level draw about the ss nominal and mismatch (`ss`, 1.60 V) | 100 | 0.053, 0.063, 0.070 | 0.356, 0.422, 0.609 | 1.84% | 55.48% | 121 | 0.963 |
 
-The die-level draw sets U. Mismatch moves single bits by half their leakage at 125 C, but the eight bits average it, and the kit's `mc` section, which draws every parameter again for every device, gives a U 7 to 14 times smaller than the die-level draw. At 25 C the bank's leakage is mostly the nwell current of the off hvt PMOS, which the threshold draws move little, so U is about 0.07. At 125 C subthreshold current dominates and U is about 0.7, with 95% intervals about 0.3 wide at 100 samples.
+The die-level draw sets U at every process. At tt and ss the bank's 25 C leakage is mostly the nwell current of the off hvt PMOS, which the threshold draws move little, so U is about 0.07 there. At ff the threshold is low enough that subthreshold current already counts at 25 C, so U is 0.26 and the bits of one die lie 25% apart. At 125 C subthreshold current dominates everywhere, and at ff U exceeds 1 for most states (a long upper tail of fast dies). The 95% intervals of U are about 0.3 wide at tt 125 C and 0.56 at ff 125 C at 100 samples, so only differences larger than that are worth reading.
 
-The two states with the lowest mean share their bit states at both temperatures and differ only in EN, so their crossing shows the gate alone. Against the best state with other bit levels, `CLK&EN&M0&RESET_B&!D&Q` is lower than `!CLK&!EN&!M0&RESET_B&!D&Q` in 99 of 100 dies at 25 C, and `!CLK&!EN&!M0&RESET_B&D&Q` is lower than `CLK&EN&M0&RESET_B&D&Q` in 66 of 100 at 125 C, with two density crossings. The best state at 25 C is still the lowest in its 90th-percentile die (sample 77). The best state at 125 C is not: in its 90th-percentile die (sample 25) the states with RESET_B low are lower.
+| process | best state at 25 C (mean) | best state at 125 C (mean) |
+|---|---|---|
+| tt | `CLK&EN&M0&RESET_B&!D&Q` (155.5 pW) | `!CLK&!EN&!M0&RESET_B&D&Q` (4507 pW) |
+| ff | `!CLK&!EN&!M0&RESET_B&D&Q` (553.1 pW) | `CLK&EN&M0&RESET_B&D&Q` (45831 pW) |
+| ss | `CLK&EN&M0&!RESET_B&!D&!Q` (34.0 pW) | `!CLK&!EN&!M0&!RESET_B&!D&!Q` (351.5 pW) |
 
-Each worker ran 25 samples in one session. In CI's draw one session took 97 to 101 s on a machine shared with three other sessions, about 4 s of CPU a sample with 24 operating points, and the kit's `mc` section 137 s, because its `reset` draws every parameter of every device again. Seven of the 400 samples had one point refined (solved once with stepping, then by Newton alone from that solution). Every hold stayed within 0.94 of its instance's largest rail current as measured.
+The best state at each temperature differs between the three processes. At ss both best states hold RESET_B low, and at ff the best 125 C state holds every Q high with CLK high. The two states with the lowest mean differ only in the clock gate at every process and temperature, so the report also sets the best state against the best with other bit levels. In the 90th-percentile die of its best state, that state is still the lowest at every process and temperature except tt at 125 C, where the states with RESET_B low are lower (sample 34).
+
+Each worker ran 25 samples in one session. A tt session took 125 to 130 s, a tt_die session 150 to 160 s and a tt_mismatch session 165 to 175 s beside four other sessions, and the kit's `mc` section 150 s. At ff and ss most samples had point 0 refined (solved once with stepping, then by Newton alone from that solution), and some at ff eight points, so a session took 173 to 316 s at ff and 221 to 265 s at ss.
 
 | check | result |
 |---|---|
-| U recomputed by `scripts/recompute_u.py` (row `recompute_u`) | equal to the report for all four draws (`excess = 0.0000`, the figure rounded up at the fourth decimal) |
-| second simulation (row `mc_direct`) | samples 17 and 62 in `CLK&!EN&M0&RESET_B&D&Q` and `!CLK&!EN&!M0&RESET_B&!D&Q`: within 0.009% at 125 C and 0.076 to 0.137% at 25 C (worst 0.069 of the bound). The loop is higher in all four at 25 C, by 0.16 to 0.23 pW, which this work did not explain |
-| second simulation with the next seed (a one-off copy of the script with the seed moved by one, not kept) | 7.9% apart at 125 C, so the agreement above needs the sample's own mismatch |
-| planted SD fault (`sd_population`) | see the fault table |
+| U recomputed by `scripts/recompute_u.py --limit` | equal to the report for all six draws (`excess = 0.0000`, the figure rounded up at the fourth decimal) |
+| second simulation (`signoff sim` of row `mc_direct`) | samples 17 and 62 in `CLK&!EN&M0&RESET_B&D&Q` and `!CLK&!EN&!M0&RESET_B&!D&Q`: at tt within 0.009% at 125 C and worst 0.070 of the bound at 25 C, where the loop is higher in all four, as before the change of mode; at ff 25 C within 0.004%; the other ff and ss points are in the table of the sign-off runs below |
+| holds above one rail current, run directly | ff sample 10 in `!CLK&EN&M0&!RESET_B&D&!Q` and `!CLK&!EN&!M0&!RESET_B&D&!Q` at 25 C (its bit 2 slave hold at 3.13 times the rail) within 0.005% of a direct run of the same die without holds, and tt sample 45 in `!CLK&EN&M0&!RESET_B&D&!Q` at 125 C (1.12 times) within 0.005%; both one-off runs of `scripts/mc_direct.py` with its samples and states replaced, not kept |
+| nominal sample (no deviation, mismatch off) against the leakage loop of dlclkp_2 and dfrtp_4 | within 0.005% at ff and at ss, 25 and 125 C (`test_nominal_sample_equals_the_loop`) |
 
 ## Leakage of every state
 
