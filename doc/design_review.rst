@@ -474,7 +474,7 @@ These were found while the tt Monte Carlo was built. Each was shown by a run or 
    * - The hold limit of the plan fails a sound point: in tt_mismatch sample 88 at 125 C, bit 5 in ``!CLK&EN&M0&RESET_B&!D&Q``, the master hold at 0 V carried 192.7 pA against 184.9 pA of the instance's largest rail current, because the hold takes over the current of the inverter's pull-down, which leaves VGND with less than the hold. A direct run of tt sample 88's bit 5 in the same state agreed with the loop within 0.004%.
      - medium
      - Giving each hold's current back to its rail was tried and withdrawn, because it made the limit unable to fail a fight (see the next review). The limit is now 100 times the instance's largest rail current with the check of the held latch's other node (finding 26).
-     - ``test_sound_sample_is_accepted`` (tt_mismatch sample 88 at 125 C); finding 26
+     - ``test_sound_sample_is_accepted`` (tt_mismatch sample 88 at 125 C, run without start-up lines as it was found, because in the kit's mode its largest hold is 0.51 of its rail); finding 26
    * - ``alterparam`` cannot set the kit's ``sw_polycd`` and ``sw_activecd`` ("parameter not found"), whose lines end in an ``AGAUSS`` term.
      - high
      - The generated model library copies ``parameters_fet_tt.spice`` with those lines plain. A later ``.param`` also overrides them there, which the second simulation uses.
@@ -706,7 +706,7 @@ The fourth change of the plan puts the Monte Carlo in the kit's start-up mode wi
      - The hold limit of one rail current refuses sound states: tt sample 45 under the kit's mode (bit 6 master hold 144.25 pA against 128.86 pA at 125 C, ratio 1.12), the mismatch-alone sample 88 without it (1.04) and its sample 23 under it (1.51). With GCLK low, master and slave holds at opposite levels pass the closed pass gate's leakage from one to the other, past both rails.
      - high
      - A point is refused when a hold carries more than 100 times its instance's largest rail current in the same operating point, or when the other node of a held latch is not within 10% of the opposite rail. The margins of the release draws are in ``doc/results.md``.
-     - ``tests/test_montecarlo.py``: ``test_hold_limit`` (0.9999 and 1.0001 of the limit, two rails of unequal size in both orders and on VNB and VPB), ``test_free_node_limit`` (9.99% and 10.01% of the supply off either rail), ``test_hold_fighting_its_latch_fails`` (``master_clocked_fight`` fails the hold limit, ``master_hold_fight`` the other node), ``test_sound_sample_is_accepted`` (tt sample 45, tt_mismatch samples 23 and 88, at 125 C); the largest hold ratio of every draw in ``build/report/montecarlo.md``
+     - ``tests/test_montecarlo.py``: ``test_hold_limit`` (0.9999 and 1.0001 of the limit, two rails of unequal size in both orders and on VNB and VPB), ``test_free_node_limit`` (9.99% and 10.01% of the supply off either rail), ``test_hold_fighting_its_latch_fails`` (``master_clocked_fight`` fails the hold limit, ``master_hold_fight`` the other node), ``test_sound_sample_is_accepted`` (tt sample 45 and tt_mismatch sample 23 at 125 C in the kit's mode, tt_mismatch sample 88 at 125 C without start-up lines as it was found, ff sample 10 at 25 C, each accepted with a hold above one rail current); the largest hold ratio of every draw in ``build/report/montecarlo.md``
    * - 27
      - The Monte Carlo ran without the kit's start-up lines while every other session ran with them. At ff an off pfet_01v8_hvt of W 1 um reads 28% apart between the modes, so a Monte Carlo at ff could not simulate the models of the libraries.
      - high
@@ -716,7 +716,7 @@ The fourth change of the plan puts the Monte Carlo in the kit's start-up mode wi
      - At ff and ss the kit's pass-gate model and parameter files already carry the corner's shift (``wint`` -6.61e-10 at ff and 4.4379e-8 at ss against 2.1859e-8 at tt), so a copy that adds the full drawn ``sw_activecd`` shifts the corner twice.
      - high
      - The die draw at ff and ss is taken about the corner's nominal, and the pass-gate copy adds only the deviation of the critical dimensions from it.
-     - ``test_special_nfet_copy`` at each process; ``test_nominal_copy_equals_the_kit`` (every device of the generated sections reads as under the kit's own section at the nominal, within 1e-9, at tt, ff and ss); ``test_die_draw_is_about_the_process_nominal``; ``test_nominal_sample_equals_the_loop`` (the nominal sample against the leakage loop of dlclkp_2 and dfrtp_4 at ff and ss, 25 and 125 C, within max(2%, 1 pA)); ``test_parameter_moves_its_devices`` at each process, both senses
+     - ``test_special_nfet_copy`` at each process; ``test_nominal_copy_equals_the_kit`` (every device of the generated sections reads as under the kit's own section at the nominal, within 1e-9, at tt, ff and ss); ``test_die_draw_is_about_the_process_nominal``; ``test_nominal_sample_equals_the_loop`` (the nominal sample against the leakage loop of dlclkp_2 and dfrtp_4 at ff and ss, 25 and 125 C, within max(2%, 1 pA)); ``test_parameter_moves_its_devices`` at each process, both senses, with one listed miss: at ff, ``sw_activecd`` raised by 3 sigma moves the off nfet_01v8 by +0.64%, under the test's 1% bound for a response, because its leakage turns near the ff nominal (-2.7% at -3 sigma, +0.5% at +1 sigma)
    * - 29
      - The kit's schematic netlists have no junction geometry. Magic's extraction of dfrtp_4 reads 24 to 34% above the schematic at 125 C, and the bank in two states 37.5 and 39.7% higher, against the 12.5% between the hot and cold parking answers.
      - high
@@ -737,3 +737,35 @@ The fourth change of the plan puts the Monte Carlo in the kit's start-up mode wi
      - medium
      - The grid is refined until every state of every table meets the limit at the middle of every interval, the last one included, and direct runs of the bank's extreme states at the middles are a ``[[spec]]`` row.
      - not built yet: the issue "Leakage over a sleep profile, on a temperature grid proven between its points"; row ``plan:next_release:hot_sleep_derate``
+
+Review of the Monte Carlo landing
+---------------------------------
+
+A reviewer who had no part in the work got the specification, the plan and commit b0fd7b8, and worked its cases in copies of the tree with ``pytest``, ngspice and ``signoff sim``. Four findings, each taken in before the landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - The sample 88 case of ``test_sound_sample_is_accepted`` could not fail: in the kit's mode its largest hold is 0.51 of its rail, so it passed with the hold limit planted back at one rail current, and the review rows cited it as the case that the old limit refused.
+     - medium
+     - Every case must now carry a hold above one rail current. Sample 88 runs without start-up lines, as it was found (1.042), and ff sample 10 at 25 C (3.127, the largest of the release draws) is added.
+     - ``test_sound_sample_is_accepted`` (four cases, all failing under the fault ``hold_limit_one_rail``)
+   * - The comparison of the best state between processes ignored the ranking's tie rule, so the report said that the best state at 125 C differs between tt and ff, although ff's best state is within 1.65% of tt's lowest.
+     - medium
+     - ``mcreport.compare_best`` takes every state within a tie of the lowest mean at each process, with that process's supply for the 1 pA floor, and says whether one state is among them at every process. The report's table lists the tied states, and ``doc/results.md`` says which processes share a tied state.
+     - ``tests/test_mcreport.py`` (``test_compare_best_different_states_either_order`` just inside and just past the tie in both orders, ``test_compare_best_uses_each_process_supply``)
+   * - The listed miss of ``test_parameter_moves_its_devices`` at ff (``sw_activecd`` at +3 sigma) stood nowhere but in the test, and it stopped at nfet_01v8, so the pass gate and the hvt PMOS were not judged in that case.
+     - low
+     - The miss is written in finding 28 above and in ``doc/results.md``. The test judges every device type before it fails, and the listed case must fail on nfet_01v8 alone.
+     - ``test_parameter_moves_its_devices[ff-+-sw_activecd]`` (strict xfail)
+   * - ``doc/results.md`` in commit b0fd7b8 pointed to a table of the ff and ss second simulation that was not there.
+     - low
+     - The table and the figures of the whole run of ``signoff/jolk_corners.toml`` are in the next commit.
+     - ``doc/results.md`` (The ff and ss corners, Libraries and sign-off)
+
+The reviewer found these sound: the generated ff and ss pass-gate copies add the deviation only, and every device of them reads as under the kit's section at the nominal; the ``.param`` lines of ``scripts/mc_direct.py`` move the drawn parameters exactly as ``alterparam`` and ``reset`` do; every other parameter, sense and device type at ff responds as listed; ``mc_direct`` agreed at all six points; a wrong master or slave hold in the bank's states is caught by the other node or by the ratio, and the rail-order cases of ``test_hold_limit`` fail a limit taken on the first, the least or the summed rail; a raw file of one process read as another is refused; CI runs no ff or ss Monte Carlo and a release runs both with U recomputed; and the figures of ``doc/results.md`` match the statistics and raw files.

@@ -148,28 +148,34 @@ def joined(names: list[str]) -> str:
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def compare_best(powers: dict[str, dict], temp: float) -> tuple[dict[str, str], str]:
-    """The state with the lowest mean at each process, in the order of montecarlo.PROCESSES, and a sentence
-    saying whether it is the same at every process."""
+def compare_best(powers: dict[str, dict], temp: float) -> tuple[dict[str, list[str]], str]:
+    """The states within a tie of the lowest mean at each process, in the order of montecarlo.PROCESSES, and a
+    sentence saying whether one state is among them at every process."""
     unknown = sorted(set(powers) - set(montecarlo.PROCESSES))
     if unknown:
         raise ReportError(f"no Monte Carlo at process {', '.join(unknown)}")
     if not powers:
         raise ReportError("no process to compare")
-    best = {process: best_two(powers[process], temp)[0] for process in montecarlo.PROCESSES if process in powers}
+    best = {}
+    for process in montecarlo.PROCESSES:
+        if process in powers:
+            means = {state: float(numpy.mean(values)) for (state, at), values in powers[process].items() if at == temp}
+            if len(means) < 2:
+                raise ReportError(f"fewer than two states at {temp:g} C at {process}")
+            best[process] = rank.lowest(means, kit.CORNERS[process].vdd)
 
-    # Group the processes by their best state
-    groups: dict[str, list[str]] = {}
-    for process, state in best.items():
-        groups.setdefault(state, []).append(process)
+    # Look for a state tied for the lowest at every process
     if len(best) == 1:
-        words = f"At {temp:g} C only {next(iter(best))} was run, so there is no other process to compare."
-    elif len(groups) == 1:
-        words = f"At {temp:g} C the best state is {next(iter(groups))} at every process run ({joined(best)})."
-    else:
-        named = ", ".join(f"{state} at {joined(processes)}" for state, processes in groups.items())
-        words = f"At {temp:g} C the best state differs by process: {named}."
-    return best, words
+        return best, f"At {temp:g} C only {next(iter(best))} was run, so there is no other process to compare."
+    shared = sorted(set.intersection(*(set(states) for states in best.values())))
+    if shared:
+        return best, (f"At {temp:g} C {joined(shared)} {'is' if len(shared) == 1 else 'are'} within a tie of the "
+                      f"lowest mean at every process run ({joined(best)}).")
+    groups: dict[tuple, list[str]] = {}
+    for process, states in best.items():
+        groups.setdefault(tuple(states), []).append(process)
+    named = ", ".join(f"{joined(states)} at {joined(processes)}" for states, processes in groups.items())
+    return best, f"At {temp:g} C no state is within a tie of the lowest mean at every process: {named}."
 
 
 # Report
@@ -401,14 +407,16 @@ def write(statistics_paths: dict[str, Path], raw_paths: dict[str, Path], device_
 
     # Best state by process
     lines += ["## Best state by process", "",
-              "The state with the lowest mean at each process run, with that mean.", "",
+              f"The states within a tie (max({rank.TIE_SHARE:.0%}, {rank.TIE_FLOOR_A * 1e12:g} pA)) of the lowest "
+              "mean at each process run, lowest first, with the lowest mean.", "",
               "| process | " + " | ".join(f"{temp:g} C" for temp in temps) + " |",
               "|---|" + "---|" * len(temps)]
     for process in processes:
         cells = []
         for temp in temps:
-            state = compared[temp][0][process]
-            cells.append(f"{state} ({pico(float(numpy.mean(powers[process][(state, temp)])))} pW)")
+            states = compared[temp][0][process]
+            mean = float(numpy.mean(powers[process][(states[0], temp)]))
+            cells.append(f"{', '.join(states)} ({pico(mean)} pW)")
         lines.append(f"| {process} | {' | '.join(cells)} |")
     if len(processes) == 1:
         lines += ["", f"Only {processes[0]} was run, so there is no other process to compare.", ""]

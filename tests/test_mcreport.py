@@ -765,8 +765,8 @@ def test_write_report_with_processes(tmp_path, process_inputs):
     # tt gates 20, 30, 40 pW and bits 8 x 10 pW give a mean of 30 + 80 = 110 pW, three times that at 125 C
     assert f"| tt | {FIRST.label} (110.000 pW) | {FIRST.label} (330.000 pW) |" in best
     assert f"| ss | {SECOND.label} (90.000 pW) | {SECOND.label} (270.000 pW) |" in best
-    assert (f"At 25 C the best state differs by process: {FIRST.label} at tt and ff, {SECOND.label} at ss."
-            in best)
+    assert (f"At 25 C no state is within a tie of the lowest mean at every process: {FIRST.label} at tt and ff, "
+            f"{SECOND.label} at ss." in best)
     for name in ("tt", "ff", "ss"):
         assert f"\n| {name} | 0 | 100 | yes | sample 0, gate, hold M0, in " in section(text, "## Hold margin")
 
@@ -845,19 +845,36 @@ def test_compare_best_same_state_either_order():
     for powers in ({"tt": tt, "ff": ff}, {"ff": ff, "tt": tt}):
         best, words = mcreport.compare_best(powers, 25.0)
         print(f"  {words}")
-        assert list(best.items()) == [("tt", "A"), ("ff", "A")]
-        assert words == "At 25 C the best state is A at every process run (tt and ff)."
+        assert list(best.items()) == [("tt", ["A"]), ("ff", ["A"])]
+        assert words == "At 25 C A is within a tie of the lowest mean at every process run (tt and ff)."
 
 
-def test_compare_best_different_states_either_order():
-    print("tt lowest in A by 1 pW and ff lowest in B by 1 pW, with the processes in either order")
-    tt = sample_table({"A": 100.0, "B": 101.0})
-    ff = sample_table({"B": 299.0, "A": 300.0})
+# B against A at 100 pW: the tie is 2% of the larger, 2.04 pW just inside and 2.1 pW just past
+@pytest.mark.parametrize("second, tied", [(102.04, True), (102.1, False)])
+def test_compare_best_different_states_either_order(second, tied):
+    print(f"tt lowest in A and ff lowest in B, the other {second - 100.0:.2f} pW above at both, "
+          f"{'within' if tied else 'past'} the tie, with the processes in either order")
+    tt = sample_table({"A": 100.0, "B": second})
+    ff = sample_table({"B": 100.0, "A": second})
     for powers in ({"tt": tt, "ff": ff}, {"ff": ff, "tt": tt}):
         best, words = mcreport.compare_best(powers, 25.0)
         print(f"  {words}")
-        assert list(best.items()) == [("tt", "A"), ("ff", "B")]
-        assert words == "At 25 C the best state differs by process: A at tt, B at ff."
+        if tied:
+            assert list(best.items()) == [("tt", ["A", "B"]), ("ff", ["B", "A"])]
+            assert words == "At 25 C A and B are within a tie of the lowest mean at every process run (tt and ff)."
+        else:
+            assert list(best.items()) == [("tt", ["A"]), ("ff", ["B"])]
+            assert words == "At 25 C no state is within a tie of the lowest mean at every process: A at tt, B at ff."
+
+
+def test_compare_best_uses_each_process_supply():
+    # 1 pA times the supply is the tie at a few pW: 1.95 pW at ff holds 1.9 pW apart, 1.6 pW at ss does not
+    print("states 1.9 pW apart at 10 pW: tied at ff (1.95 V), not at ss (1.60 V)")
+    powers = {"ff": sample_table({"A": 10.0, "B": 11.9}), "ss": sample_table({"B": 10.0, "A": 11.9})}
+    best, words = mcreport.compare_best(powers, 25.0)
+    print(f"  {words}")
+    assert best == {"ff": ["A", "B"], "ss": ["B"]}
+    assert words == "At 25 C B is within a tie of the lowest mean at every process run (ff and ss)."
 
 
 def test_compare_best_names_the_differing_process():
@@ -866,7 +883,7 @@ def test_compare_best_names_the_differing_process():
               "tt": sample_table({"A": 100.0, "B": 120.0})}
     best, words = mcreport.compare_best(powers, 25.0)
     assert list(best) == ["tt", "ff", "ss"]
-    assert words == "At 25 C the best state differs by process: A at tt and ss, B at ff."
+    assert words == "At 25 C no state is within a tie of the lowest mean at every process: A at tt and ss, B at ff."
 
 
 def test_compare_best_hand_case(tmp_path):
@@ -876,7 +893,7 @@ def test_compare_best_hand_case(tmp_path):
     raw = write_raw(tmp_path, "tt", range(3), TEMPS, hand_power)
     powers = montecarlo.compose(montecarlo.read_raw(raw))
     best, words = mcreport.compare_best({"tt": powers}, 25.0)
-    assert best == {"tt": FIRST.label}
+    assert best == {"tt": [FIRST.label]}
     assert float(numpy.mean(powers[(FIRST.label, 25.0)])) == pytest.approx(200.0 * PICO, rel=1e-12)
     assert words == "At 25 C only tt was run, so there is no other process to compare."
 

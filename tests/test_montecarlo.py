@@ -270,14 +270,17 @@ def test_parameter_moves_its_devices(request, devices, parameter, sense):
     reason = UNDER_BOUND_UP.get((devices["process"], parameter.name))
     if reason and sense == "+":
         request.applymarker(pytest.mark.xfail(strict=True, reason=reason))
+    # Judge every device type before failing, so that a listed miss still checks the others
+    wrong = []
     for device, name in DEVICE_CURRENTS.items():
         change = relative_change(devices, label, name)
         ratio = devices[label][name] / devices["nominal"][name]
         print(f"{devices['process']} {parameter.name} {sense}3 sigma: {device} leakage {ratio - 1.0:+.2%}")
-        if device in parameter.moves:
-            assert change > 0.01, device
-        else:
-            assert change < 1e-6, device
+        if (device in parameter.moves and not change > 0.01) or (device not in parameter.moves and not change < 1e-6):
+            wrong.append(device)
+    if reason and sense == "+":
+        assert wrong == ["sky130_fd_pr__nfet_01v8"], wrong
+    assert not wrong
 
 
 @pytest.mark.parametrize("parameter", [parameter for parameter in montecarlo.PARAMETERS
@@ -928,15 +931,30 @@ def test_session_starts_with_the_kit_lines(setup, tmp_path):
     assert "set ngbehavior=hsa" in ngspice.startup().splitlines()
 
 
-# Samples that the hold limit of one rail current refused, each sound in a direct run of the same die
-SOUND_SAMPLES = [("tt", 45), ("tt_mismatch", 23), ("tt_mismatch", 88)]
+# Sound points with a hold above one rail current, each run directly on the same die. Sample 88 of the
+# mismatch-alone draw was found without the kit's start-up lines (1.04 times), and runs so here.
+SOUND_SAMPLES = [("tt", 45, 125.0, None), ("tt_mismatch", 23, 125.0, None), ("tt_mismatch", 88, 125.0, ""),
+                 ("ff", 10, 25.0, None)]
 
 
-@pytest.mark.parametrize("name, sample", SOUND_SAMPLES, ids=[f"{name}-{sample}" for name, sample in SOUND_SAMPLES])
-def test_sound_sample_is_accepted(setup, tmp_path, name, sample):
-    print(f"{name} sample {sample} at 125 C")
-    rows, retried = montecarlo.measure(montecarlo.VARIANTS[name], setup["models"], setup["netlist"], setup["prepare"],
-                                       range(sample, sample + 1), tmp_path / "run", tmp_path / "cache", HOT)
+@pytest.mark.parametrize("name, sample, temp, start", SOUND_SAMPLES,
+                         ids=[f"{name}-{sample}" for name, sample, _, _ in SOUND_SAMPLES])
+def test_sound_sample_is_accepted(setup, tmp_path, monkeypatch, name, sample, temp, start):
+    variant = montecarlo.VARIANTS[name]
+    mode = "without start-up lines" if start == "" else "in the kit's mode"
+    print(f"{name} sample {sample} at {temp:g} C {mode}")
+    if start is not None:
+        simulate = ngspice.simulate
+        monkeypatch.setattr(montecarlo.ngspice, "simulate",
+                            lambda deck, run_dir, cache_dir: simulate(deck, run_dir, cache_dir, start=start))
+    prepare = setup["prepare"]
+    if variant.process != "tt":
+        prepare = tmp_path / "prepare"
+        prepare.mkdir()
+        for cell in (bank.GATE_CELL, bank.BIT_CELL):
+            shutil.copyfile(CASES / f"{cell}_{variant.process}_nodesets.json", prepare / f"{cell}.json")
+    rows, retried = montecarlo.measure(variant, setup["models"], setup["netlist"], prepare,
+                                       range(sample, sample + 1), tmp_path / "run", tmp_path / "cache", (temp,))
     ratios = {}
     for row in rows:
         largest = max(abs(row["sources"][rail][0]) for rail in leakage.RAILS)
@@ -947,7 +965,7 @@ def test_sound_sample_is_accepted(setup, tmp_path, name, sample):
     print(f"{len(rows)} rows accepted, points refined {retried}; largest hold over its instance's largest rail "
           f"{ratios[worst]:.3f} ({' '.join(worst)})")
     assert len(rows) == 102
-    assert ratios[worst] < montecarlo.HOLD_RATIO
+    assert 1.0 < ratios[worst] < montecarlo.HOLD_RATIO
 
 
 # Processes

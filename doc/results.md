@@ -275,6 +275,14 @@ Three plain cells run through the same loop and definition show the same pattern
 
 Under `signoff sim` each cell's row took 2 to 3 s a corner and the macro's 6 to 8 s (runs of the bench's author with the libraries of the first ff and ss build).
 
+After the Monte Carlo at ff and ss was added (commit b0fd7b8), `make` with all nine corners took 230 s on cores 2 to 7 of the working tree, with the ff and ss Monte Carlo of the section below already built, and `signoff run signoff/jolk_corners.toml`, run whole once after it on cores 2 to 7 beside a 2-core CI run, ended SIGNOFF OPEN in 457 s: lock 2 of 2, rebuilt 1 of 1, logic 93 of 93 (454 s), arcs 347 of 347 (328 s) and spec 10 of 10 (101 s) passed, and liberty failed only on the same five rows. The replay figures were the same as in the table above. The three new rows:
+
+| row | largest distance | at |
+|---|---|---|
+| `mc_direct` (samples 17 and 62 in two states, ff and ss, 25 and 125 C) | 0.0378 of max(2%, 1 pA) | ss_025C_1v60 |
+| `recompute_u_ff` | 0 of 1e-9 relative | |
+| `recompute_u_ss` | 0 of 1e-9 relative | |
+
 ### Parking at ff and ss
 
 Power of the macro in pW, the first of any tied states named. At every process the lowest state changes between 25 and 125 C.
@@ -307,22 +315,25 @@ The figures of this section come from one run of every draw at 100 samples, in t
 
 The die-level draw sets U at every process. At tt and ss the bank's 25 C leakage is mostly the nwell current of the off hvt PMOS, which the threshold draws move little, so U is about 0.07 there. At ff the threshold is low enough that subthreshold current already counts at 25 C, so U is 0.26 and the bits of one die lie 25% apart. At 125 C subthreshold current dominates everywhere, and at ff U exceeds 1 for most states (a long upper tail of fast dies). The 95% intervals of U are about 0.3 wide at tt 125 C and 0.56 at ff 125 C at 100 samples, so only differences larger than that are worth reading.
 
-| process | best state at 25 C (mean) | best state at 125 C (mean) |
-|---|---|---|
-| tt | `CLK&EN&M0&RESET_B&!D&Q` (155.5 pW) | `!CLK&!EN&!M0&RESET_B&D&Q` (4507 pW) |
-| ff | `!CLK&!EN&!M0&RESET_B&D&Q` (553.1 pW) | `CLK&EN&M0&RESET_B&D&Q` (45831 pW) |
-| ss | `CLK&EN&M0&!RESET_B&!D&!Q` (34.0 pW) | `!CLK&!EN&!M0&!RESET_B&!D&!Q` (351.5 pW) |
+The report names every state within a tie (max(2%, 1 pA)) of the lowest mean at each process, the rule of the ranking. The lowest state and the states tied with it:
 
-The best state at each temperature differs between the three processes. At ss both best states hold RESET_B low, and at ff the best 125 C state holds every Q high with CLK high. The two states with the lowest mean differ only in the clock gate at every process and temperature, so the report also sets the best state against the best with other bit levels. In the 90th-percentile die of its best state, that state is still the lowest at every process and temperature except tt at 125 C, where the states with RESET_B low are lower (sample 34).
+| process | 25 C | 125 C |
+|---|---|---|
+| tt | `CLK&EN&M0&RESET_B&!D&Q` (155.5 pW), and 1 more with the same bits | `!CLK&!EN&!M0&RESET_B&D&Q` (4507 pW), and 5 more with every D and Q high |
+| ff | `!CLK&!EN&!M0&RESET_B&D&Q` (553.1 pW), and 3 more with every D and Q high | `CLK&EN&M0&RESET_B&D&Q` (45831 pW), and `CLK&!EN&M0&RESET_B&D&Q` |
+| ss | `CLK&EN&M0&!RESET_B&!D&!Q` (34.0 pW), and 3 more with CLK and M0 high and every D and Q low | `!CLK&!EN&!M0&!RESET_B&!D&!Q` (351.5 pW), and 2 more with RESET_B low |
+
+The parking answer differs between the processes. At 25 C no state is tied for the lowest at two processes: tt parks best with D low and Q high, ff with D and Q high, and ss with D and Q low. At 125 C the two ff states are also tied for the lowest at tt (every D and Q high with CLK and M0 high), but at ss the lowest states all hold RESET_B low, and none of them is tied for the lowest at tt or ff. The two states with the lowest mean differ only in the clock gate at every process and temperature, so the report also sets the best state against the best with other bit levels. In the 90th-percentile die of its best state, that state is still the lowest at every process and temperature except tt at 125 C, where the states with RESET_B low are lower (sample 34).
 
 Each worker ran 25 samples in one session. A tt session took 125 to 130 s, a tt_die session 150 to 160 s and a tt_mismatch session 165 to 175 s beside four other sessions, and the kit's `mc` section 150 s. At ff and ss most samples had point 0 refined (solved once with stepping, then by Newton alone from that solution), and some at ff eight points, so a session took 173 to 316 s at ff and 221 to 265 s at ss.
 
 | check | result |
 |---|---|
 | U recomputed by `scripts/recompute_u.py --limit` | equal to the report for all six draws (`excess = 0.0000`, the figure rounded up at the fourth decimal) |
-| second simulation (`signoff sim` of row `mc_direct`) | samples 17 and 62 in `CLK&!EN&M0&RESET_B&D&Q` and `!CLK&!EN&!M0&RESET_B&!D&Q`: at tt within 0.009% at 125 C and worst 0.070 of the bound at 25 C, where the loop is higher in all four, as before the change of mode; at ff 25 C within 0.004%; the other ff and ss points are in the table of the sign-off runs below |
+| second simulation (`signoff sim` of row `mc_direct`) | samples 17 and 62 in `CLK&!EN&M0&RESET_B&D&Q` and `!CLK&!EN&!M0&RESET_B&!D&Q`: at tt within 0.009% at 125 C and worst 0.070 of the bound at 25 C, where the loop is higher in all four, as before the change of mode; at ff within 0.004% at 25 C and 0.002% at 125 C; at ss within 0.013% at 125 C and 0.09 to 0.17% at 25 C, where the loop is again higher in all four (worst 0.038 of the bound) |
 | holds above one rail current, run directly | ff sample 10 in `!CLK&EN&M0&!RESET_B&D&!Q` and `!CLK&!EN&!M0&!RESET_B&D&!Q` at 25 C (its bit 2 slave hold at 3.13 times the rail) within 0.005% of a direct run of the same die without holds, and tt sample 45 in `!CLK&EN&M0&!RESET_B&D&!Q` at 125 C (1.12 times) within 0.005%; both one-off runs of `scripts/mc_direct.py` with its samples and states replaced, not kept |
 | nominal sample (no deviation, mismatch off) against the leakage loop of dlclkp_2 and dfrtp_4 | within 0.005% at ff and at ss, 25 and 125 C (`test_nominal_sample_equals_the_loop`) |
+| every drawn parameter moves every device type that it should, by more than 1%, at 3 sigma either way (`test_parameter_moves_its_devices`) | at tt, ff and ss, with one listed miss: at ff `sw_activecd` +3 sigma moves the off nfet_01v8 by +0.64%, because its leakage turns near the ff nominal (-2.7% at -3 sigma) |
 
 ## Leakage of every state
 
