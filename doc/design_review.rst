@@ -705,7 +705,7 @@ The fourth change of the plan puts the Monte Carlo in the kit's start-up mode wi
    * - 26
      - The hold limit of one rail current refuses sound states: tt sample 45 under the kit's mode (bit 6 master hold 144.25 pA against 128.86 pA at 125 C, ratio 1.12), the mismatch-alone sample 88 without it (1.04) and its sample 23 under it (1.51). With GCLK low, master and slave holds at opposite levels pass the closed pass gate's leakage from one to the other, past both rails.
      - high
-     - A point is refused when a hold carries more than 100 times its instance's largest rail current in the same operating point, or when the other node of a held latch is not within 10% of the opposite rail. The margins of the release draws are in ``doc/results.md``.
+     - A point is refused when a hold carries more than 100 times its instance's largest rail current in the same operating point, or when the other node of a held latch is not within 10% of the opposite rail. Margins on both sides: the largest sound hold of the six release draws, 3.13 times its rail (ff sample 10 at 25 C), lies 32 times below the limit, and the planted fight through the open pass gate, 3.9e4 times its rail where it is first refused (tt sample 0, bit 0 at 125 C), 393 times above it. The fight against the latch's own inverter leaves its other node at 80 nV where 1.8 V is wanted.
      - ``tests/test_montecarlo.py``: ``test_hold_limit`` (0.9999 and 1.0001 of the limit, two rails of unequal size in both orders and on VNB and VPB), ``test_free_node_limit`` (9.99% and 10.01% of the supply off either rail), ``test_hold_fighting_its_latch_fails`` (``master_clocked_fight`` fails the hold limit, ``master_hold_fight`` the other node), ``test_sound_sample_is_accepted`` (tt sample 45 and tt_mismatch sample 23 at 125 C in the kit's mode, tt_mismatch sample 88 at 125 C without start-up lines as it was found, ff sample 10 at 25 C, each accepted with a hold above one rail current); the largest hold ratio of every draw in ``build/report/montecarlo.md``
    * - 27
      - The Monte Carlo ran without the kit's start-up lines while every other session ran with them. At ff an off pfet_01v8_hvt of W 1 um reads 28% apart between the modes, so a Monte Carlo at ff could not simulate the models of the libraries.

@@ -145,7 +145,7 @@ A hold carries the current that the latch's own transistors would otherwise carr
 
 | limit | refuses | caught in the tests |
 |---|---|---|
-| hold current | a hold that carries more than 100 times its instance's largest rail current in the same operating point | master and slave held at opposite levels through an open pass gate (1.35e4 times the largest rail or more) |
+| hold current | a hold that carries more than 100 times its instance's largest rail current in the same operating point | master and slave held at opposite levels through an open pass gate (3.9e4 times the largest rail where the test's planted fight is first refused) |
 | other node | a held latch whose other node is not within 10% of the opposite rail | a hold against the latch's own inverter, which returns through VPWR near a ratio of 1 |
 
 The report gives the largest hold ratio of every draw that it reads. In the release draws of `doc/results.md` it was 3.13 (ff sample 10 at 25 C), and that die and tt sample 45 (1.12) agreed with direct runs without holds within 0.005%.

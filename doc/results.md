@@ -25,9 +25,14 @@ The figures of the two first cells on this page come from one run of `.ci/run` o
 | whole `.ci/run`, with the tt Monte Carlo, eleven faults, limited to cores 2 to 7 with `taskset` | 677 s | a clean clone of commit 35de89f on 2026-12-20 with an empty HOME, beside the 2-core run above: the virtual environment 33 s; `make test` (1290 tests, 280 s) beside `make -j6`, 292 s together, with the four Monte Carlo sessions 140 to 163 s each; `signoff run` 352 s, in which logic took 122 s, arcs 110 s, the ten spec rows 115 s and the eleven faults 229 s side by side |
 | whole `.ci/run`, with the ff and ss leakage tables and kit gates, twelve faults, limited to 2 cores with `taskset -c 0,1` | 1870 s | a clean clone of commit d88e411 on 2026-12-21 with an empty HOME, run beside the 6-core run below and then a nine-corner build and `signoff` run on cores 2 to 7: the virtual environment 32 s; `make test` (1477 tests and 3 listed misses, 565 s) beside `make -j2 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 1239 s together, with the bank session 78 s and the four Monte Carlo sessions 156 to 182 s each; `signoff run` 598 s, in which logic took 161 s, arcs 238 s, the ten spec rows 314 s and the twelve faults 282 s side by side |
 | whole `.ci/run`, with the ff and ss leakage tables and kit gates, twelve faults, limited to cores 2 to 7 with `taskset` | 820 s | a clean clone of commit d88e411 on 2026-12-21 with an empty HOME, beside the 2-core run above: the virtual environment 33 s; `make test` (1477 tests and 3 listed misses, 453 s) beside `make -j6`, 503 s together; `signoff run` 284 s, in which logic took 123 s, arcs 93 s, the ten spec rows 103 s and the twelve faults 160 s side by side |
+| whole `.ci/run`, Monte Carlo in the kit's mode, fifteen faults, limited to 2 cores with `taskset -c 0,1` | 2651 s | a clean clone of commit b0fd7b8 beside the project on 2026-12-21 with an empty HOME, run while cores 2 to 7 built all nine corners and ran `signoff run signoff/jolk_corners.toml` (its first 17 minutes) and then test runs and a review: the virtual environment 53 s; `make test` (1616 tests and 3 listed misses, 999 s) beside `make -j2 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 1744 s together, with the bank session 148 s and the four Monte Carlo sessions 149 to 156 s each; `signoff run` 854 s, in which logic took 361 s, arcs 492 s, the ten spec rows 494 s and the fifteen faults 359 s side by side |
+| whole `.ci/run`, Monte Carlo in the kit's mode, fifteen faults, 8 cores | 1177 s | a clean clone of commit 0fe1a79 beside the project on 2026-12-21 with an empty HOME and nothing else running: the virtual environment 53 s; `make test` (1619 tests and 3 listed misses, 689 s) beside `make -j8`, 691 s together (the main job 487 s, with the bank session 158 s and the four Monte Carlo sessions 157 to 169 s each); `signoff run` 432 s, in which logic took 188 s, arcs 90 s, the ten spec rows 118 s and the fifteen faults 243 s side by side |
+| whole `.ci/run`, Monte Carlo in the kit's mode, fifteen faults, limited to 2 cores with `taskset -c 0,1` | 2338 s | a clean clone of commit 60a3010 beside the project on 2026-12-21 with an empty HOME and the other cores idle: the virtual environment 40 s; `make test` (1619 tests and 3 listed misses, 912 s) beside `make -j2 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 1617 s together, with the bank session 146 s and the four Monte Carlo sessions 118 to 146 s each; `signoff run` 681 s, in which logic took 279 s, arcs 369 s, the ten spec rows 369 s and the fifteen faults 311 s side by side. Commit 60a3010 differs from 0fe1a79 in one refactored function of the model writer, whose output was compared and is unchanged |
 | whole `.ci/run`, six cells, eight faults, serial `make` | 1562 s | a clean clone of commit dc1a089 on 2026-12-20, 8 cores shared with a review build running `make` at the same time: `make test` 699 tests in 188 s, `make` (serial) 712 s, `signoff run` 606 s of which 105 s for the six replay rows and 499 s for the eight faults side by side |
 
 The 2-core run of commit c8753d3 ended 11 minutes inside the 60 minutes that CI may take.
+
+The 2-core run of commit 60a3010, with the Monte Carlo in the kit's mode and the tests of the ff and ss draws, ended 21 minutes inside the 60 minutes, 7.8 minutes later than that of commit d88e411 on this machine. The tests grew by 142 to 1619 and took 912 s beside the main job against 565 s. The new Monte Carlo tests run the nominal ff and ss samples with the loop of dlclkp_2 and dfrtp_4 (about 30 s each), the device decks at three processes (about 11 s each) and four sound samples (about 6 s each). The three new faults run one test case each. A release adds the ff and ss Monte Carlo, whose sessions took 173 to 316 s at ff and 221 to 265 s at ss because most of their samples refine their first point, about 31 CPU minutes for the two. The review of commit c5ac9c3 timed its 2-core run at about 50 minutes on another machine, against 31 minutes here, so the same change could take that machine near its limit.
 
 The 2-core run of commit d88e411, the first with the ff and ss leakage tables, ended 28.8 minutes inside the 60 minutes, 8.4 minutes later than that of commit 35de89f. The stages that it added cost, in session time on the loaded 8-core machine of the nine-corner build of commit eeb4227: the preparation and leakage loop of the six cells 223 s at ff and 217 s at ss (sdfxtp_2's preparation 77 s at each), the plain cells inv_1, nand2_1 and buf_1 at the three processes 125 s, the device runs of the six cells at the three gated points about 140 s (7 to 10 s each), the causes report 10 s and each kit comparison a second or two. The tests grew by 187 to 1477 and took 565 s on 2 cores against 419 s. The fault `nwell_booked_twice` took 12 s from its patch to its verdict in the 6-core run of commit d88e411: 4 s to remake dlclkp_2's ff table, whose ngspice log the cache holds because the patch changes no deck, and 7 s for the kit comparison. A release adds at each of ff and ss the capacitance of the six cells (149 s at ff and 127 s at ss, sdfxtp_2 68 and 56 s of it), the bank session (71 and 64 s), the device runs of the lowest and highest states (about 40 s) and the Liberty, and then `signoff run signoff/jolk_corners.toml`, 154 s on 8 cores (16.4 CPU minutes).
 
