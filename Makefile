@@ -41,7 +41,7 @@ LIBERTY_SOURCES := jolk/liberty.py jolk/kitlib.py jolk/states.py jolk/capacitanc
 # Keep the netlists and capacitance tables that make would treat as intermediate
 .SECONDARY:
 
-all: libs report check-when corners map $(if $(MACRO),sta-power montecarlo)
+all: libs report check-when corners map $(if $(MACRO),sta-power montecarlo $(BUILD)/layout/lvs.txt)
 
 libs: $(LIBS)
 
@@ -69,12 +69,54 @@ $(foreach process,$(PROCESSES),$(eval $(call process_rules,$(process))))
 $(BUILD)/netlist/$(MACRO).sp $(BUILD)/netlist/$(MACRO)_meter.sp $(BUILD)/netlist/$(MACRO)_mc.sp &: jolk/bank.py jolk/netlist.py | $(PYTHON)
 	$(JOLK) bank-netlist --out $(BUILD)/netlist
 
+# Layout, extraction and LVS of the bank
+LAYOUT := $(BUILD)/layout
+LAYOUT_SOURCES := jolk/layout.py jolk/bank.py
+EXTRACTED_NETLISTS := $(BUILD)/netlist/$(MACRO)_extracted.sp $(BUILD)/netlist/$(MACRO)_extracted_meter.sp
+
+.PHONY: layout
+layout: $(LAYOUT)/lvs.txt
+
+$(LAYOUT)/$(MACRO).v: $(LAYOUT_SOURCES) | $(PYTHON)
+	$(JOLK) bank-verilog --out $@
+
+# OpenROAD, Magic and netgen each run with one thread in a run folder of their own
+$(LAYOUT)/$(MACRO).def $(LAYOUT)/$(MACRO).lef &: $(LAYOUT)/$(MACRO).v layout/place_route.tcl $(LAYOUT_SOURCES)
+	$(JOLK) layout --verilog $< --out $(LAYOUT) --run-dir $(BUILD)/run/layout.place_route
+
+$(EXTRACTED_NETLISTS) $(LAYOUT)/cells.txt &: $(LAYOUT)/$(MACRO).def layout/extract.tcl $(LAYOUT_SOURCES) jolk/netlist.py
+	$(JOLK) extract --def $< --out $(BUILD)/netlist --run-dir $(BUILD)/run/layout.extract --report $(LAYOUT)/cells.txt
+
+$(LAYOUT)/lvs.txt: $(BUILD)/netlist/$(MACRO)_extracted.sp $(BUILD)/netlist/$(MACRO).sp \
+		layout/lvs_setup.tcl $(LAYOUT_SOURCES) jolk/netlist.py
+	$(JOLK) lvs --extracted $< --schematic $(BUILD)/netlist/$(MACRO).sp --out $(LAYOUT) --run-dir $(BUILD)/run/layout.lvs
+
 # Bank loop, one ngspice session per process corner, with nodesets from its cells' tables
 define bank_rules
-$(BUILD)/leakage/$(1)/$(MACRO).csv $(BUILD)/leakage/$(1)/$(MACRO).instances.csv &: $(BUILD)/netlist/$(MACRO)_meter.sp $(BANK_CELLS:%=$(BUILD)/leakage/$(1)/%.csv) jolk/bank.py $(LEAKAGE_SOURCES)
+$(BUILD)/leakage/$(1)/$(MACRO).csv $(BUILD)/leakage/$(1)/$(MACRO).instances.csv &: $(BUILD)/netlist/$(MACRO)_meter.sp $(BANK_CELLS:%=$(BUILD)/leakage/$(1)/%.csv) jolk/bank.py \
+		templates/held.sp.j2 $(LEAKAGE_SOURCES)
 	$(JOLK) bank --corner $(1) --build $(BUILD)
 endef
 $(foreach process,$(PROCESSES),$(eval $(call bank_rules,$(process))))
+
+# Extracted bank: its two cells prepared for their nodesets, and its loop, once the LVS is clean
+EXTRACTED := $(MACRO)_extracted
+EXTRACTED_BUILD := $(BUILD)/extracted
+EXTRACTED_TABLES := $(if $(MACRO),$(foreach process,$(LIB_PROCESSES),$(BUILD)/leakage/$(process)/$(EXTRACTED).csv))
+
+$(BANK_CELLS:%=$(EXTRACTED_BUILD)/netlist/%.sp) &: $(BUILD)/netlist/$(EXTRACTED).sp jolk/bank.py jolk/netlist.py
+	$(JOLK) extracted-cells $< --out $(EXTRACTED_BUILD)/netlist
+
+define extracted_rules
+$(EXTRACTED_BUILD)/prepare/$(1)/%.json: $(EXTRACTED_BUILD)/netlist/%.sp $(LEAKAGE_SOURCES)
+	$(JOLK) prepare $$* --corner $(1) --build $(EXTRACTED_BUILD) --extracted
+
+$(BUILD)/leakage/$(1)/$(EXTRACTED).csv $(BUILD)/leakage/$(1)/$(EXTRACTED).instances.csv &: \
+		$(BUILD)/netlist/$(EXTRACTED)_meter.sp $(LAYOUT)/lvs.txt $(BANK_CELLS:%=$(EXTRACTED_BUILD)/prepare/$(1)/%.json) \
+		jolk/bank.py templates/held.sp.j2 $(LEAKAGE_SOURCES)
+	$(JOLK) bank --corner $(1) --build $(BUILD) --bank extracted
+endef
+$(foreach process,$(PROCESSES),$(eval $(call extracted_rules,$(process))))
 
 # Input pin capacitance, one ngspice session per cell and process corner, from the preparation's nodesets
 define capacitance_rules
@@ -151,9 +193,11 @@ corners: $(LIBS)
 report: $(BUILD)/report/leakage.md $(KIT_GATED:%=$(BUILD)/report/kit_%.json) $(REPORTED:%=$(BUILD)/report/kit_%.json) \
 	$(BUILD)/report/kit_causes.md
 
-$(BUILD)/report/leakage.md: $(TABLES) $(BANK_TABLES) $(DEVICE_TABLES) $(MIXED:%=$(BUILD)/report/opensta_mixed_%.csv) jolk/report.py jolk/rank.py jolk/devices.py jolk/bank.py
-	$(JOLK) report $(BANK_TABLES) $(TABLES) --devices $(DEVICE_TABLES) --opensta $(MIXED:%=$(BUILD)/report/opensta_mixed_%.csv) \
-		$(if $(BANK_TABLES),--instances $(BANK_TABLES:%.csv=%.instances.csv)) --out $@
+$(BUILD)/report/leakage.md: $(TABLES) $(BANK_TABLES) $(EXTRACTED_TABLES) $(DEVICE_TABLES) $(MIXED:%=$(BUILD)/report/opensta_mixed_%.csv) \
+		jolk/report.py jolk/rank.py jolk/devices.py jolk/bank.py
+	$(JOLK) report $(BANK_TABLES) $(EXTRACTED_TABLES) $(TABLES) --devices $(DEVICE_TABLES) \
+		--opensta $(MIXED:%=$(BUILD)/report/opensta_mixed_%.csv) \
+		$(if $(BANK_TABLES),--instances $(BANK_TABLES:%.csv=%.instances.csv) $(EXTRACTED_TABLES:%.csv=%.instances.csv)) --out $@
 
 # Yosys mapping: flops where the kit comparison keeps them written, the latch at 25 C
 FLOP_DESIGNS := reg_reset reg_enable reg_scan
@@ -188,7 +232,7 @@ MC_PROCESSES := $(filter ff ss,$(LIB_PROCESSES))
 MC_VARIANTS ?= tt tt_kitmc $(MC_PROCESSES)
 MC_STATISTICS ?= tt $(MC_PROCESSES)
 MC_SOURCES := jolk/montecarlo.py jolk/bank.py jolk/kit.py jolk/leakage.py jolk/ngspice.py jolk/states.py \
-	templates/montecarlo.sp.j2
+	templates/held.sp.j2
 
 mc_samples = $(if $(filter tt_kitmc,$(1)),$(MC_KIT_SAMPLES),$(MC_SAMPLES))
 mc_parts = $(foreach first,$(shell seq 0 $(MC_CHUNK) $$(($(call mc_samples,$(1)) - 1))),\

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from jolk import (bank, capacitance, causes, compare, consistency, coverage, devices, kit, kitlib, leakage, liberty, mcreport,
                   montecarlo, netlist, report, states)
+from jolk import layout
 from jolk.ngspice import SimulationError
 
 ERRORS = (bank.BankError, kit.KitError, kitlib.LibertyError, kitlib.LefError, netlist.NetlistError, SimulationError,
@@ -21,6 +22,15 @@ def characterise(args) -> int:
     return 0
 
 
+def prepare_cell(args) -> int:
+    netlist_path = args.build / "netlist" / f"{netlist.short_name(args.cell)}.sp"
+    subckt, solver = (bank.extracted_cell(netlist.short_name(args.cell)), bank.EXTRACTED.solver) if args.extracted \
+        else (None, None)
+    nodesets = leakage.prepare_cell(args.cell, args.corner, netlist_path, args.build, subckt, solver)
+    print(f"jolk: {subckt or args.cell} at {args.corner}: {len(nodesets)} states prepared")
+    return 0
+
+
 def bank_netlist(args) -> int:
     for path in bank.write_netlists(args.out):
         print(f"jolk: {bank.NAME} -> {path}")
@@ -29,9 +39,16 @@ def bank_netlist(args) -> int:
 
 def bank_leakage(args) -> int:
     started = time.monotonic()
-    records, rows = bank.characterise(args.corner, args.build)
-    print(f"jolk: {bank.NAME} at {args.corner}: {len(records)} operating points and {len(rows)} instance rows "
-          f"accepted in {time.monotonic() - started:.1f} s")
+    variant = bank.BANKS[args.bank]
+    records, rows, refined = bank.characterise(args.corner, args.build, variant)
+    print(f"jolk: {variant.name} at {args.corner}: {len(records)} operating points and {len(rows)} instance rows "
+          f"accepted in {time.monotonic() - started:.1f} s, under one reset with {len(refined)} states refined")
+    return 0
+
+
+def extracted_cells(args) -> int:
+    for path in bank.write_extracted_cells(args.netlist, args.out):
+        print(f"jolk: {bank.extracted_cell(path.stem)} -> {path}")
     return 0
 
 
@@ -208,6 +225,50 @@ def mc_report(args) -> int:
     return 0
 
 
+def layout_step(args) -> int:
+    """Run one step of the bank's layout, reporting a refusal as the other commands report their errors."""
+    try:
+        return args.step(args)
+    except (layout.LayoutError, kit.KitError, netlist.NetlistError) as error:
+        print(f"jolk: {error}", file=sys.stderr)
+        return 1
+
+
+def bank_verilog(args) -> int:
+    path = layout.write_verilog(args.out)
+    print(f"jolk: {bank.NAME} gate-level Verilog with {len(bank.INSTANCES)} instances -> {path}")
+    return 0
+
+
+def bank_layout(args) -> int:
+    started = time.monotonic()
+    routed, abstract, summary = layout.place_route(args.verilog, args.out, args.run_dir)
+    print(f"jolk: {bank.NAME} placed and routed by OpenROAD with no routing violations in "
+          f"{time.monotonic() - started:.1f} s: {'; '.join(summary)}")
+    print(f"jolk: {bank.NAME} -> {routed}, {abstract}")
+    return 0
+
+
+def bank_extract(args) -> int:
+    started = time.monotonic()
+    plain, meter, lines = layout.extract_bank(args.def_path, args.out, args.run_dir, args.report)
+    print(f"jolk: {bank.NAME} extracted by Magic in {time.monotonic() - started:.1f} s -> {plain}, {meter}")
+    for line in lines:
+        print(f"jolk: {line}" if line else "jolk:")
+    print(f"jolk: cell comparison -> {args.report}")
+    return 0
+
+
+def bank_lvs(args) -> int:
+    started = time.monotonic()
+    lines = layout.lvs(args.extracted, args.schematic, args.out, args.run_dir)
+    for line in lines:
+        print(f"jolk: {line}")
+    print(f"jolk: LVS passed in {time.monotonic() - started:.1f} s -> {args.out / 'lvs.txt'}, "
+          f"{args.out / 'lvs_report.txt'}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="jolk", description="Standby leakage of sky130_fd_sc_hd cells.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -223,13 +284,30 @@ def main(argv=None) -> int:
     command.add_argument("--build", type=Path, default=Path("build"))
     command.set_defaults(run=characterise)
 
+    command = commands.add_parser("prepare", help="prepare every state of a cell for its nodesets, without the "
+                                  "leakage loop")
+    command.add_argument("cell")
+    command.add_argument("--corner", choices=sorted(kit.CORNERS), required=True)
+    command.add_argument("--build", type=Path, default=Path("build"))
+    command.add_argument("--extracted", action="store_true",
+                         help=f"prepare the cell extracted from {bank.EXTRACTED.name}, with its solver")
+    command.set_defaults(run=prepare_cell)
+
     command = commands.add_parser("bank-netlist", help=f"write the {bank.NAME} netlist and its measurement variant")
     command.add_argument("--out", type=Path, required=True)
     command.set_defaults(run=bank_netlist)
 
+    command = commands.add_parser("extracted-cells", help=f"write the extracted {bank.GATE_CELL} and {bank.BIT_CELL} "
+                                  f"of {bank.EXTRACTED.name}, a file each")
+    command.add_argument("netlist", type=Path)
+    command.add_argument("--out", type=Path, required=True)
+    command.set_defaults(run=extracted_cells)
+
     command = commands.add_parser("bank", help=f"run the leakage loop of {bank.NAME}")
     command.add_argument("--corner", choices=sorted(kit.CORNERS), required=True)
     command.add_argument("--build", type=Path, default=Path("build"))
+    command.add_argument("--bank", choices=sorted(bank.BANKS), default="schematic",
+                         help="the schematic netlist or the extracted one")
     command.set_defaults(run=bank_leakage)
 
     command = commands.add_parser("bank-fragment", help=f"write the Liberty of {bank.NAME} at one corner")
@@ -350,6 +428,30 @@ def main(argv=None) -> int:
     command.add_argument("--devices", type=Path, nargs="*", default=[])
     command.add_argument("--out", type=Path, required=True)
     command.set_defaults(run=mc_report)
+
+    command = commands.add_parser("bank-verilog", help=f"write the gate-level Verilog of {bank.NAME}")
+    command.add_argument("--out", type=Path, required=True)
+    command.set_defaults(run=layout_step, step=bank_verilog)
+
+    command = commands.add_parser("layout", help=f"place and route {bank.NAME} with OpenROAD")
+    command.add_argument("--verilog", type=Path, required=True)
+    command.add_argument("--out", type=Path, required=True, help="folder of the DEF and the abstract LEF")
+    command.add_argument("--run-dir", type=Path, required=True, help="run folder of OpenROAD")
+    command.set_defaults(run=layout_step, step=bank_layout)
+
+    command = commands.add_parser("extract", help=f"extract the routed {bank.NAME} with Magic and write its netlists")
+    command.add_argument("--def", dest="def_path", type=Path, required=True)
+    command.add_argument("--out", type=Path, required=True, help="folder of the two extracted netlists")
+    command.add_argument("--run-dir", type=Path, required=True, help="run folder of Magic")
+    command.add_argument("--report", type=Path, required=True, help="the extracted cells against the kit's")
+    command.set_defaults(run=layout_step, step=bank_extract)
+
+    command = commands.add_parser("lvs", help=f"compare the extracted {bank.NAME} with the schematic one by netgen")
+    command.add_argument("--extracted", type=Path, required=True)
+    command.add_argument("--schematic", type=Path, required=True)
+    command.add_argument("--out", type=Path, required=True, help="folder of lvs.txt and netgen's report")
+    command.add_argument("--run-dir", type=Path, required=True, help="run folder of netgen")
+    command.set_defaults(run=layout_step, step=bank_lvs)
 
     args = parser.parse_args(argv)
     try:

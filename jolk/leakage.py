@@ -34,6 +34,8 @@ class Job:
     netlist: Path
     run_dir: Path
     cache_dir: Path
+    subckt: str | None = None
+    solver: str | None = None
 
     @property
     def function(self) -> states.CellFunction:
@@ -51,6 +53,7 @@ class Job:
             "section": self.corner,
             "netlist": self.netlist.read_text(),
             "vdd": self.vdd,
+            "solver": self.solver,
         }
 
 
@@ -62,9 +65,10 @@ def pattern_label(pattern: tuple) -> str:
     return ",".join(f"{name}={value}" for name, value in pattern)
 
 
-def load_cell(path: Path, cell: str) -> netlist.Subckt:
+def load_cell(path: Path, cell: str, name: str | None = None) -> netlist.Subckt:
+    """A cell's subcircuit, under the kit's name unless another is given."""
     library = netlist.read_library(path)
-    full = states.function(cell).full_name
+    full = name or states.function(cell).full_name
     if full not in library:
         raise SimulationError(f"{path} holds no subcircuit {full}")
     return library[full]
@@ -141,7 +145,7 @@ def prepare(job: Job) -> dict:
     """Nodeset table of every state, from a transient that writes its stored pattern and then
     moves the inputs to the state's levels."""
     function = job.function
-    subckt = load_cell(job.netlist, job.cell)
+    subckt = load_cell(job.netlist, job.cell, job.subckt)
     nodes = inner_nodes(subckt)
     table = states.states(job.cell)
 
@@ -225,7 +229,7 @@ def state_group(job: Job, index: int, state: states.State, nodesets: dict, param
 def measure(job: Job, nodesets: dict, temps=kit.TEMPS) -> list[dict]:
     """Rail and input currents of every state at every temperature, in one session."""
     function = job.function
-    subckt = load_cell(job.netlist, job.cell)
+    subckt = load_cell(job.netlist, job.cell, job.subckt)
     sources = list(RAILS) + list(function.inputs)
     parameters, probe_of, node_rows = nodeset_parameters(subckt, function)
 
@@ -265,7 +269,7 @@ def measure(job: Job, nodesets: dict, temps=kit.TEMPS) -> list[dict]:
                 check_level(label, node, values[f"v(xdut.{node})"], wanted, job.vdd)
 
             records.append({
-                "cell": function.full_name,
+                "cell": subckt.name,
                 "corner": job.corner,
                 "when": state.when,
                 "pattern": pattern_label(state.pattern),
@@ -348,15 +352,23 @@ def read_nodesets(path: Path, cell: str | None = None) -> dict:
     return table
 
 
-def characterise(cell: str, corner: str, netlist_path: Path, build: Path) -> list[dict]:
+def prepare_cell(cell: str, corner: str, netlist_path: Path, build: Path, subckt: str | None = None,
+                 solver: str | None = None) -> dict:
+    """Prepare every state and write the nodeset tables to BUILD/prepare/CORNER/CELL.json."""
     short = states.function(cell).name
-    cache_dir = build / "cache"
-    preparation = Job(cell, corner, netlist_path, build / "run" / f"prepare.{short}.{corner}", cache_dir)
+    preparation = Job(cell, corner, netlist_path, build / "run" / f"prepare.{short}.{corner}", build / "cache",
+                      subckt, solver)
     nodesets = prepare(preparation)
     (build / "prepare" / corner).mkdir(parents=True, exist_ok=True)
     (build / "prepare" / corner / f"{short}.json").write_text(json.dumps(nodesets, indent=1))
+    return nodesets
 
-    leakage = Job(cell, corner, netlist_path, build / "run" / f"leakage.{short}.{corner}", cache_dir)
+
+def characterise(cell: str, corner: str, netlist_path: Path, build: Path) -> list[dict]:
+    short = states.function(cell).name
+    nodesets = prepare_cell(cell, corner, netlist_path, build)
+
+    leakage = Job(cell, corner, netlist_path, build / "run" / f"leakage.{short}.{corner}", build / "cache")
     records = measure(leakage, nodesets)
     write_csv(records, build / "leakage" / corner / f"{short}.csv")
     return records

@@ -17,11 +17,6 @@ TEMPS = (25.0, 125.0)
 SPECIAL_NFET = "sky130_fd_pr__special_nfet_01v8"
 PROCESSES = ("tt", "ff", "ss")
 
-# Refuse a hold far above its instance's rails. Master and slave held apart with GCLK low pass the closed pass
-# gate's leakage past both rails, which took a sound hold to 3.1 times the largest rail at ff, while a fight
-# through an open pass gate carries 1.35e4 times it.
-HOLD_RATIO = 100.0
-
 # nfet_01v8's own scaling of its threshold offset with drawn length and width (um), from the kit's model
 NFET_DELVTO_SCALE = "(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)"
 
@@ -255,59 +250,15 @@ def points() -> list[bank.BankState]:
     return chosen
 
 
-@dataclass(frozen=True)
-class Hold:
-    instance: str
-    role: str
-    node: str
-
-    @property
-    def source(self) -> str:
-        return f"vhold_{self.instance}_{self.role}"
-
-    @property
-    def probe(self) -> str:
-        return bank.instance_probe(self.instance, self.node)
-
-
-# Storage nodes held, by the cell's own node names
-HOLD_NODES = {
-    bank.GATE_CELL: (("M0", "a_643_307#"),),
-    bank.BIT_CELL: (("master", "a_761_289#"), ("slave", "a_1108_47#")),
-}
-
-
-# The other node of each held latch, which no hold sets. Its level shows a hold that fights the latch,
-# whose current returns through a rail and so stays under the hold limit.
-FREE_NODES = {
-    bank.GATE_CELL: (("M0", "a_477_413#"),),
-    bank.BIT_CELL: (("master", "a_543_47#"), ("slave", "a_1283_21#")),
-}
-
-
-def expected_levels(state: bank.BankState) -> dict[str, int]:
-    """The bank's own level checks, and the held latches' other nodes at the opposite level."""
-    levels = bank.expected_levels(state)
-    for hold in holds():
-        cell = bank.GATE_CELL if hold.instance == "gate" else bank.BIT_CELL
-        for role, node in FREE_NODES[cell]:
-            if role == hold.role:
-                levels[bank.instance_probe(hold.instance, node)] = 1 - hold_level(hold, state)
-    return levels
-
-
-def holds() -> list[Hold]:
-    found = []
-    for instance in bank.INSTANCES:
-        cell = bank.GATE_CELL if instance == "gate" else bank.BIT_CELL
-        found += [Hold(instance, role, node) for role, node in HOLD_NODES[cell]]
-    return found
-
-
-def hold_level(hold: Hold, state: bank.BankState) -> int:
-    if hold.instance == "gate":
-        return states.node_levels(bank.GATE_CELL, state.gate_state())[hold.node]
-    return states.node_levels(bank.BIT_CELL, state.bit_state())[hold.node]
+# Holds on the stored nodes, as the bank's loop sets them
+Hold = bank.Hold
+HOLD_RATIO = bank.HOLD_RATIO
+HOLD_NODES = bank.HOLD_NODES
+FREE_NODES = bank.FREE_NODES
+holds = bank.holds
+hold_level = bank.hold_level
+expected_levels = bank.held_levels
+point_nodesets = bank.point_nodesets
 
 
 # Raw samples
@@ -331,13 +282,6 @@ def instance_state(instance: str, state: bank.BankState) -> str:
 
 def input_name(pin: str) -> str:
     return f"v{pin}"
-
-
-def point_nodesets(state: bank.BankState, gate_tables: dict, bit_tables: dict) -> dict[str, float]:
-    """A point's own nodesets on every node that no hold sets."""
-    held = {hold.probe for hold in holds()}
-    values = bank.composed_nodesets(state, gate_tables, bit_tables)
-    return {probe: value for probe, value in values.items() if probe not in held}
 
 
 def deck(variant: Variant, models: Path, netlist_text: str, runs: list[tuple[int, list[int], bool]],
@@ -370,10 +314,8 @@ def deck(variant: Variant, models: Path, netlist_text: str, runs: list[tuple[int
     level_names = [f"v({probe})" for probe in expected_levels(table[0])]
     samples = sorted({sample for sample, _, _ in runs})
     text = ngspice.render(
-        "montecarlo.sp.j2",
-        variant=variant.name,
-        first=samples[0],
-        last=samples[-1],
+        "held.sp.j2",
+        title=f"jolk montecarlo {variant.name} samples {samples[0]} to {samples[-1]}",
         model_lib=models,
         section=variant.section,
         netlist=netlist_text,
@@ -400,14 +342,11 @@ def session(variant: Variant, models: Path, netlist_text: str, runs: list, nomin
     """The log sections of one ngspice session, refusing an error anywhere in its log."""
     text, current_names, level_names = deck(variant, models, netlist_text, runs, nominals, start, temps)
     log = ngspice.simulate(text, run_dir, cache_dir)
-    for line in log.splitlines():
-        if "error" in line.lower():
-            raise SimulationError(f"{bank.NAME} {variant.name} in {run_dir}: ngspice reported '{line.strip()}'")
+    bank.session_errors(log, f"{bank.NAME} {variant.name} in {run_dir}")
     return ngspice.sections(log), current_names, level_names
 
 
-def solver_note(lines: list[str]) -> bool:
-    return any(word in line.lower() for line in lines for word in ngspice.STEPPING)
+solver_note = bank.solver_note
 
 
 def measure(variant: Variant, models: Path, netlist_path: Path, prepare_dir: Path, samples: range, run_dir: Path,
@@ -489,13 +428,10 @@ def point_rows(label: str, state: bank.BankState, values: dict, held: list[Hold]
             data = f"D{instance.removeprefix('bit')}"
             sources["D"] = (delivered[data], vdd * levels[data])
             sources["RESET_B"] = (values[reset_meter(instance)], vdd * levels["RESET_B"])
-        largest = max(abs(sources[rail][0]) for rail in RAILS)
         own = [hold for hold in held if hold.instance == instance]
         for hold in own:
             current = delivered[hold.source]
-            if abs(current) > HOLD_RATIO * largest:
-                raise SimulationError(f"{label}: hold {hold.role} of {instance} carries {current:.3e} A, more than "
-                                      f"{HOLD_RATIO:g} times the instance's largest rail current {largest:.3e} A")
+            bank.check_hold(label, hold, current, {rail: sources[rail][0] for rail in RAILS})
             sources[f"hold_{hold.role}"] = (current, vdd * hold_level(hold, state))
         rows.append({"instance": instance, "state": instance_state(instance, state), "sources": sources})
 

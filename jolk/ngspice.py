@@ -26,6 +26,10 @@ REFUSED = (
     "error",
 )
 
+# Log text that voids a whole session. ngspice keeps the first definition of a subcircuit and only warns of a
+# second, so a deck that loads the kit's cells before a netlist of the same names simulates the wrong ones.
+SHADOWED = "redefinition"
+
 CACHE_VERSION = 3
 
 
@@ -199,7 +203,15 @@ def simulate(deck: str, run_dir: Path, cache_dir: Path, start: str | None = None
     if log is None:
         log = run(deck, run_dir, start)
         cache_write(cache_dir, key, log)
+    check_shadowing(log, run_dir)
     return log
+
+
+def check_shadowing(log: str, run_dir: Path) -> None:
+    for line in log.splitlines():
+        if SHADOWED in line.lower():
+            raise SimulationError(f"ngspice in {run_dir} kept one definition of a name and ignored another: "
+                                  f"'{line.strip()}'")
 
 
 def sections(log: str) -> dict[str, list[str]]:

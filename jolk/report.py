@@ -14,6 +14,7 @@ from jolk import bank, devices, kit, leakage, netlist, rank, states
 PAPER_NOTE = ("The 65 nm and 45 nm figures of the paper on dual-Vt footed domino leakage are not "
               "reproduced here and are not used as pass marks.")
 FLIP_TEMPS = (25.0, 125.0)
+BANK_NAMES = tuple(variant.name for variant in bank.BANKS.values())
 
 
 class ReportError(ValueError):
@@ -170,7 +171,7 @@ def parking_section(table: Table) -> list[str]:
 
     cold, hot = FLIP_TEMPS
     flags = rank.flips(table.powers(cold), table.powers(hot), table.vdd)
-    lines = [f"## Parking {bank.NAME} at {table.corner}", "",
+    lines = [f"## Parking {table.cell} at {table.corner}", "",
              f"The bank was run in all {len(table.states)} states with uniform data, where D and Q stand for every "
              f"bit's D and Q and M0 is the gate latch. A state marked * holds a gate latch that differs from EN. "
              f"It is reached by changing EN after the last rising edge of CLK, and it is not in the Liberty, "
@@ -218,6 +219,94 @@ def parking_section(table: Table) -> list[str]:
     return lines
 
 
+def twin_name(cell: str) -> str | None:
+    """The schematic twin of an extracted bank or cell, or None for a schematic table."""
+    prefix = bank.EXTRACTED.name
+    if cell == prefix:
+        return bank.NAME
+    if cell.startswith(prefix + "_"):
+        return states.PREFIX + cell.removeprefix(prefix + "_")
+    return None
+
+
+def difference(extracted: float, schematic: float) -> str:
+    return f"{extracted / schematic - 1:+.1%}" if schematic else "n/a"
+
+
+def comparison_section(schematic: Table, extracted: Table) -> list[str]:
+    """Every state of an extracted netlist beside its schematic twin, in power and in each rail."""
+    if schematic.states != extracted.states or schematic.temps != extracted.temps:
+        raise ReportError(f"{extracted.path} and {schematic.path} do not hold the same states and temperatures")
+    theirs = {(record["when"], record["temp"]): record for record in schematic.records}
+    lines = [f"## {extracted.cell} against {schematic.cell} at {extracted.corner}", "",
+             "The extracted netlist carries the drain and source areas and perimeters that Magic writes, and the "
+             "schematic netlist carries none, so the junction currents count only in the extracted one. Power is "
+             f"in pW and rail currents in pA as {' / '.join(leakage.RAILS)}, each given as extracted against "
+             "schematic.", "",
+             "| state | T (C) | extracted | schematic | difference | extracted rails | schematic rails |",
+             "|---|---|---|---|---|---|---|"]
+    for record in extracted.records:
+        twin = theirs[(record["when"], record["temp"])]
+        lines.append(f"| `{record['when']}` | {record['temp']:g} | {pico(record['power'])} | {pico(twin['power'])} | "
+                     f"{difference(record['power'], twin['power'])} | "
+                     + " / ".join(pico(record["currents"][rail]) for rail in leakage.RAILS) + " | "
+                     + " / ".join(pico(twin["currents"][rail]) for rail in leakage.RAILS) + " |")
+    lines.append("")
+
+    # Lowest state and flip of each netlist
+    cold, hot = FLIP_TEMPS
+    lines += ["| T (C) | extracted lowest | power (pW) | schematic lowest | power (pW) | same |", "|---|---|---|---|---|---|"]
+    for temp in extracted.temps:
+        mine, twins = extracted.powers(temp), schematic.powers(temp)
+        low, twin_low = rank.lowest(mine, extracted.vdd), rank.lowest(twins, schematic.vdd)
+        same = "yes" if set(low) == set(twin_low) else ("shares a state" if set(low) & set(twin_low) else "no")
+        lines.append(f"| {temp:g} | {', '.join(f'`{name}`' for name in low)} | {pico(mine[low[0]])} | "
+                     f"{', '.join(f'`{name}`' for name in twin_low)} | {pico(twins[twin_low[0]])} | {same} |")
+    lines.append("")
+    flags = rank.flips(extracted.powers(cold), extracted.powers(hot), extracted.vdd)
+    twin_flags = rank.flips(schematic.powers(cold), schematic.powers(hot), schematic.vdd)
+    for kind in ("lowest", "highest"):
+        held = "holds" if flags[kind] == twin_flags[kind] else "does not hold"
+        lines.append(f"The {kind} state of the schematic netlist {'flips' if twin_flags[kind] else 'does not flip'} "
+                     f"between {cold:g} and {hot:g} C, and that of the extracted netlist "
+                     f"{'flips' if flags[kind] else 'does not flip'}, so the schematic answer {held} on the "
+                     f"extracted netlist.")
+    lines.append("")
+    return lines
+
+
+def instance_states(rows: list[dict], instance: str) -> dict[tuple[str, float], float]:
+    """An instance's power in each state of its own cell, from the first bank state that puts it there."""
+    cell_state = (lambda state: state.gate_state()) if instance == "gate" else (lambda state: state.bit_state())
+    found = {}
+    for row in rows:
+        if row["instance"] == instance:
+            key = (cell_state(bank.state_of_label(row["state"])).when, row["temp"])
+            found.setdefault(key, row["power"])
+    return found
+
+
+def extracted_cells_section(extracted: Table, rows: list[dict], cells: dict[str, Table]) -> list[str]:
+    """The extracted gate and bit cells, as the extracted bank's gate and bit0 draw, beside the schematic cells."""
+    lines = [f"## Extracted {bank.GATE_CELL} and {bank.BIT_CELL} against the schematic cells at {extracted.corner}", "",
+             f"The extracted cells are measured inside {extracted.cell}: each state's power is that of its gate "
+             f"instance or of bit0, under the first bank state that puts the instance in it, with its holds booked "
+             f"to the rails. The schematic cells are the kit's netlists in the cell loop. Power is in pW.", "",
+             "| cell | state | T (C) | extracted | schematic | difference |", "|---|---|---|---|---|---|"]
+    for instance, cell in (("gate", bank.GATE_CELL), ("bit0", bank.BIT_CELL)):
+        powers = instance_states(rows, instance)
+        table = cells[cell]
+        for record in table.records:
+            key = (record["when"], record["temp"])
+            if key not in powers:
+                raise ReportError(f"{extracted.cell} at {extracted.corner} never puts {instance} in {cell} "
+                                  f"{record['when']} at {record['temp']:g} C")
+            lines.append(f"| {cell} | `{record['when']}` | {record['temp']:g} | {pico(powers[key])} | "
+                         f"{pico(record['power'])} | {difference(powers[key], record['power'])} |")
+    lines.append("")
+    return lines
+
+
 FALLBACK_MATCH = 1e-6
 HELD_ONES = tuple(range(bank.BITS + 1))
 
@@ -248,7 +337,7 @@ def held_best(rows: list[dict], temp: float, ones: int, vdd: float, uniform: boo
 def held_section(table: Table, instances: Path) -> list[str]:
     """The cheapest inputs for data that the bank must keep, with a D of its own for each stored level."""
     rows = bank.read_instances(instances)
-    lines = [f"## Parking {bank.NAME} with held data at {table.corner}", "",
+    lines = [f"## Parking {table.cell} with held data at {table.corner}", "",
              "In a sleep that keeps the register contents, Q is given and you choose CLK, EN and every D. "
              "The bits are alike, so only the number of bits holding 1 matters, and the bits that hold the same "
              "value take the same D. The powers are composed from the instances' own currents, with Q high on "
@@ -354,18 +443,25 @@ def write(tables: list[Path], out: Path, device_paths: list[Path] = (), opensta_
           instances: list[Path] = ()) -> None:
     loaded = [load(path) for path in tables]
 
-    # Match instance tables (build/leakage/PROCESS/) and OpenSTA tables (opensta_mixed_CORNER.csv) to the macro
-    instance_tables = by_process(instances, lambda path: path.parent.name, "instance table")
-    for process, paths in instance_tables.items():
-        if len(paths) > 1:
-            raise ReportError(f"instance tables {', '.join(map(str, paths))} are for the same process")
+    # Match instance tables (build/leakage/PROCESS/BANK.instances.csv) to the banks, and OpenSTA tables
+    # (opensta_mixed_CORNER.csv) to the schematic macro
+    instance_tables = {}
+    for process, paths in by_process(instances, lambda path: path.parent.name, "instance table").items():
+        for path in paths:
+            key = (process, path.name.removesuffix(".instances.csv"))
+            if key[1] not in BANK_NAMES:
+                raise ReportError(f"{path} is not the instance table of {' or '.join(BANK_NAMES)}")
+            if key in instance_tables:
+                raise ReportError(f"instance tables {instance_tables[key]} and {path} are for the same bank and "
+                                  f"process")
+            instance_tables[key] = path
     opensta_tables = by_process(opensta_paths, opensta_process, "OpenSTA table")
 
-    # Pair every macro table with an instance table when any is given
-    macros = {table.corner for table in loaded if table.cell == bank.NAME}
+    # Pair every bank table with an instance table when any is given
+    macros = {(table.corner, table.cell) for table in loaded if table.cell in BANK_NAMES}
     if instance_tables and set(instance_tables) != macros:
-        raise ReportError(f"the instance tables are for {', '.join(sorted(instance_tables))}, but the macro's "
-                          f"tables for {', '.join(sorted(macros)) or 'none'}")
+        raise ReportError(f"the instance tables are for {', '.join(' '.join(key) for key in sorted(instance_tables))}, "
+                          f"but the banks' tables for {', '.join(' '.join(key) for key in sorted(macros)) or 'none'}")
 
     # Refuse a cell and corner given twice
     keys = [(table.corner, table.short) for table in loaded]
@@ -385,6 +481,17 @@ def write(tables: list[Path], out: Path, device_paths: list[Path] = (), opensta_
             raise ReportError(f"missing device table {path}")
         device_tables[key] = path
 
+    # Pair every extracted table with its schematic twin
+    by_key = {(table.corner, table.cell): table for table in loaded}
+    twins = {}
+    for table in loaded:
+        name = twin_name(table.cell)
+        if name is None:
+            continue
+        if (table.corner, name) not in by_key:
+            raise ReportError(f"{table.path}: no table of its schematic twin {name} at {table.corner}")
+        twins[(table.corner, table.cell)] = by_key[(table.corner, name)]
+
     # Build every section before anything is written
     lines = opening() + flip_table(loaded)
     plots = {}
@@ -393,12 +500,22 @@ def write(tables: list[Path], out: Path, device_paths: list[Path] = (), opensta_
         devices_lines = []
         if key in device_tables:
             devices_lines = devices.report_section(device_tables[key])
-        if table.cell == bank.NAME:
+        if table.cell in BANK_NAMES:
             lines += parking_section(table)
-            if table.corner in instance_tables:
-                lines += held_section(table, instance_tables[table.corner][0])
-            if table.corner in opensta_tables:
+            if (table.corner, table.cell) in instance_tables:
+                lines += held_section(table, instance_tables[(table.corner, table.cell)])
+            if table.cell == bank.NAME and table.corner in opensta_tables:
                 lines += opensta_section(opensta_tables[table.corner])
+        if (table.corner, table.cell) in twins:
+            lines += comparison_section(twins[(table.corner, table.cell)], table)
+        if table.cell == bank.EXTRACTED.name and (table.corner, table.cell) in instance_tables:
+            cells = {cell: by_key.get((table.corner, netlist.full_name(cell))) for cell in (bank.GATE_CELL, bank.BIT_CELL)}
+            missing = [cell for cell, found in cells.items() if found is None]
+            if missing:
+                raise ReportError(f"no table of the schematic {', '.join(missing)} at {table.corner} to set beside "
+                                  f"the extracted cells")
+            lines += extracted_cells_section(table, bank.read_instances(instance_tables[(table.corner, table.cell)]),
+                                             cells)
         lines += cell_section(table, f"{table.short}.png", devices_lines)
 
     # Draw one figure per cell, then write the markdown last

@@ -45,6 +45,10 @@ def ngspice(deck: str, folder: Path, name: str, strict: bool) -> str:
     if result.returncode != 0 or not log:
         raise DirectError(f"ngspice {folder.name}/{name} exited {result.returncode}")
     lowered = log.lower()
+
+    # Refuse a shadowed subcircuit in every run, because ngspice simulates the first definition with a clean log
+    if "redefinition" in lowered:
+        raise DirectError(f"ngspice {folder.name}/{name} kept one definition of a name and ignored another")
     for word in REFUSED if strict else ():
         if word in lowered:
             raise DirectError(f"ngspice {folder.name}/{name} reported '{word}'")

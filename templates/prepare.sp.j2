@@ -1,6 +1,9 @@
 * jolk state preparation {{ cell }} {{ corner }}
 .lib "{{ model_lib }}" {{ section }}
 .option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9
+{% if solver is defined and solver %}
+.option {{ solver }}
+{% endif %}
 .temp {{ temp }}
 
 {{ netlist }}

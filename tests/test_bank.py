@@ -3,8 +3,10 @@
 import itertools
 import json
 import re
+import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -263,6 +265,10 @@ INSTANCE_RAILS = {
     "vgnd_largest": {"VPWR": 1.0e-12, "VPB": 0.25e-12, "VNB": -0.01e-12},
     "vpwr_largest": {"VPWR": 1.0e-12, "VPB": 0.25e-12, "VNB": -0.8e-12},
 }
+
+# Hold currents on the same scale, small enough to leave the largest rail of each profile in place
+HOLD_CURRENT = {"M0": 0.12e-12, "master": 0.08e-12, "slave": 0.04e-12}
+
 INPUT_CURRENT = {"CLK": 3.0e-14, "EN": 5.0e-14, "RESET_B": 7.0e-14}
 DATA_CURRENT = 1.0e-15
 TEMPS = (25.0, 125.0)
@@ -272,9 +278,10 @@ def scale(index, temp):
     return (index + 1) * (3.0 if temp == 125.0 else 1.0)
 
 
-def fake_currents(index, state, temp, profile="vgnd_largest"):
-    """Bank pin currents and instance rail currents, balanced and different for every instance."""
-    factor = scale(index, temp)
+def fake_currents(index, state, temp, profile="vgnd_largest", gain=1.0):
+    """Bank pin currents, hold currents and instance rail currents, balanced and different for every instance
+    and hold. Every current is the one delivered into the circuit."""
+    factor = gain * scale(index, temp)
     own = {}
     for number, instance in enumerate(bank.INSTANCES):
         rails = {rail: value * factor * (number + 1) for rail, value in INSTANCE_RAILS[profile].items()}
@@ -282,13 +289,43 @@ def fake_currents(index, state, temp, profile="vgnd_largest"):
         rails["VGND"] = -sum(rails.values())
         own[instance] = rails
 
+    # Feed a node held high, which returns through VGND, and drain one held low, which VPWR feeds
+    held = {}
+    for hold in bank.holds():
+        current = HOLD_CURRENT[hold.role] * factor * (bank.INSTANCES.index(hold.instance) + 1)
+        if bank.hold_level(hold, state):
+            held[hold.source] = current
+            own[hold.instance]["VGND"] -= current
+        else:
+            held[hold.source] = -current
+            own[hold.instance]["VPWR"] += current
+
     pins = {pin: state.pins[pin] * value * factor for pin, value in INPUT_CURRENT.items()}
     pins.update({f"D{bit}": state.data * DATA_CURRENT * (bit + 1) * factor for bit in range(8)})
 
-    # the input currents leave through the gate's VGND
+    # Return the input currents through the gate's VGND
     own["gate"]["VGND"] -= sum(pins.values())
     bank_rails = {rail: sum(own[instance][rail] for instance in bank.INSTANCES) for rail in RAILS}
-    return {**bank_rails, **pins}, own
+    return {**bank_rails, **pins}, held, own
+
+
+def point_values(state, pins, held, own):
+    """The values that the deck prints for one operating point, with ngspice's sign of source current."""
+    values = {f"i(v{name})": -current for name, current in pins.items()}
+    values.update({f"i({source})": -current for source, current in held.items()})
+    for instance in bank.INSTANCES:
+        values.update({bank.meter(instance, rail): own[instance][rail] for rail in RAILS})
+    values.update({f"v({probe})": VDD * level for probe, level in bank.held_levels(state).items()})
+    return values
+
+
+def booked(own, held, instance):
+    """An instance's rails with each of its holds booked by sign, which the fake currents tie to the level."""
+    rails = dict(own[instance])
+    for hold in bank.holds():
+        if hold.instance == instance:
+            rails["VPWR" if held[hold.source] > 0 else "VGND"] += held[hold.source]
+    return rails
 
 
 def rail_limit(currents):
@@ -303,56 +340,67 @@ def write_tables(folder):
     return gate, bit
 
 
-def fake_log(gate, bit, temps=TEMPS, change=None, skip=None, note=None, profile="vgnd_largest"):
-    """A log as the bank deck prints it, with ngspice's sign of source current."""
+def fake_log(gate, bit, temps=TEMPS, change=None, skip=None, notes=(), profile="vgnd_largest", indices=None,
+             gain=1.0, extra=()):
+    """A log as the held deck prints it, for the states of indices (every state by default)."""
     table = bank.bank_states()
-    _, current_names, level_names = bank.deck("tt", "* stand-in", table, gate, bit, temps)
-    lines = []
-    for index, state in enumerate(table):
+    start = bank.point_nodesets(table[0], gate, bit)
+    _, current_names, level_names = bank.deck("tt", bank.SCHEMATIC, "* stand-in", [([0], False)], start, temps)
+    lines = ["Circuit: * jolk leakage jolk_regbank8 tt", *extra]
+    for index in range(len(table)) if indices is None else indices:
+        state = table[index]
         for temp in temps:
             marker = f"{index} {temp:g}"
             if marker == skip:
                 continue
-            pins, own = fake_currents(index, state, temp, profile)
-            values = {f"i(v{name})": -value for name, value in pins.items()}
-            for instance in bank.INSTANCES:
-                values.update({bank.meter(instance, rail): own[instance][rail] for rail in RAILS})
-            values.update({f"v({probe})": VDD * level for probe, level in bank.expected_levels(state).items()})
+            pins, held, own = fake_currents(index, state, temp, profile, gain)
+            values = point_values(state, pins, held, own)
             assert sorted(values) == sorted(current_names + level_names)
             if change:
                 change(state, temp, values, pins)
 
-            lines.append(f"JOLK-BEGIN {marker}")
+            lines.append(f"JOLK-BEGIN 0 {marker}")
             lines.append(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000")
-            if note and (state.label, temp) == note[:2]:
-                lines.append(note[2])
+            lines += [text for label, noted, text in notes if (label, noted) == (state.label, temp)]
             lines.append("No. of Data Rows : 1")
             lines += [f"{name.lower()} = {value:.15e}" for name, value in values.items()]
-            lines.append(f"JOLK-END {marker}")
+            lines.append(f"JOLK-END 0 {marker}")
     return "\n".join(lines) + "\n"
 
 
-def measure_with_log(tmp_path, monkeypatch, temps=TEMPS, **options):
+def measure_with_log(tmp_path, monkeypatch, temps=TEMPS, refine=None, sessions=None, variant=bank.SCHEMATIC,
+                     **options):
+    """Measure from a fake log, and with refine from a second fake log of the refined session."""
     gate, bit = write_tables(tmp_path / "prepare")
-    log = fake_log(gate, bit, temps, **options)
-    decks = []
+    run_dir = tmp_path / "run"
+    logs = {run_dir: fake_log(gate, bit, temps, **options)}
+    if refine is not None:
+        logs[run_dir / "refine"] = fake_log(gate, bit, temps, **refine)
+    sessions = [] if sessions is None else sessions
 
     def simulate(deck, run_dir, cache_dir):
-        decks.append(deck)
-        return log
+        sessions.append((run_dir, deck))
+        assert run_dir in logs, f"no session expected in {run_dir}"
+        return logs[run_dir]
 
     monkeypatch.setattr(ngspice, "simulate", simulate)
     stand_in = tmp_path / "meter.sp"
     stand_in.write_text("* stand-in for the meter netlist\n")
-    result = bank.measure("tt", stand_in, tmp_path / "prepare", tmp_path / "run", tmp_path / "cache", temps)
-    assert len(decks) == 1
-    assert decks[0].count("JOLK-BEGIN") == 36 * len(temps)
+    result = bank.measure("tt", variant, stand_in, tmp_path / "prepare", run_dir, tmp_path / "cache", temps)
+    assert sessions[0][0] == run_dir
+    assert sessions[0][1].count("JOLK-BEGIN") == 36 * len(temps)
     return result
 
 
+def input_power(record, state):
+    return sum(VDD * level * record["currents"][pin] for pin, level in state.pins.items() if pin in bank.INPUTS)
+
+
 def test_measure_reads_currents_and_power(tmp_path, monkeypatch):
-    print("a clean log gives the bank records and the instance rows")
-    records, rows = measure_with_log(tmp_path, monkeypatch)
+    print("a clean log gives the bank records and the instance rows, with every hold booked")
+    sessions = []
+    records, rows, refined = measure_with_log(tmp_path, monkeypatch, sessions=sessions)
+    assert len(sessions) == 1 and refined == []
     assert len(records) == 72
     assert len(rows) == 72 * 9
     table = bank.bank_states()
@@ -360,55 +408,120 @@ def test_measure_reads_currents_and_power(tmp_path, monkeypatch):
     for number, record in enumerate(records):
         index, temp = divmod(number, 2)
         state = table[index]
-        pins, own = fake_currents(index, state, TEMPS[temp])
+        pins, held, own = fake_currents(index, state, TEMPS[temp])
         assert (record["cell"], record["when"], record["temp"]) == ("jolk_regbank8", state.label, TEMPS[temp])
         assert record["pattern"] == f"IQ={state.stored},M0={state.latch}"
         assert list(record["currents"]) == list(RAILS + bank.INPUTS)
-        for pin, value in pins.items():
-            assert record["currents"][pin] == pytest.approx(value, rel=1e-9, abs=1e-27)
+        for pin in bank.INPUTS:
+            assert record["currents"][pin] == pytest.approx(pins[pin], rel=1e-9, abs=1e-27)
+        mine = {instance: booked(own, held, instance) for instance in bank.INSTANCES}
+        for rail in RAILS:
+            total = sum(mine[instance][rail] for instance in bank.INSTANCES)
+            assert record["currents"][rail] == pytest.approx(total, rel=1e-9)
         for offset, instance in enumerate(bank.INSTANCES):
             row = rows[9 * number + offset]
             assert (row["state"], row["temp"], row["instance"]) == (state.label, TEMPS[temp], instance)
             for rail in RAILS:
-                assert row["currents"][rail] == pytest.approx(own[instance][rail], rel=1e-9)
+                assert row["currents"][rail] == pytest.approx(mine[instance][rail], rel=1e-9)
+        instances = sum(row["power"] for row in rows[9 * number: 9 * number + 9])
+        assert record["power"] == pytest.approx(instances + input_power(record, state), rel=1e-9)
 
-    # every-pin-high state at 25 C: scale 36, instance n (gate 0) draws (n+1) pA from VPWR, (n+2)/4 pA from VPB
+    # every-pin-high state at 25 C: scale 36, instance n (gate 0) draws (n+1) pA from VPWR, (n+2)/4 pA from VPB,
+    # and its holds carry 0.12 (n+1) pA, which adds VDD times that current on either rail
     label = "CLK&EN&M0&RESET_B&D&Q"
     index = [state.label for state in table].index(label)
     assert index == 35
     record = records[2 * index]
     # rails: 1.8 V x 36 x (45 + 13.5) pA = 3790.8 pW
+    # holds: 1.8 V x 36 x 0.12 x 45 pA = 349.92 pW
     # inputs: 1.8 V x 36 x (0.03 + 0.05 + 0.07 + 0.036) pA = 12.0528 pW
-    assert record["power"] == pytest.approx(3802.8528e-12, rel=1e-9)
+    assert record["power"] == pytest.approx(4152.7728e-12, rel=1e-9)
     print(f"{label} at 25 C: {record['power']:.6e} W")
 
-    # gate 1.8 x 36 x (1 + 0.5) = 97.2 pW, bit3 1.8 x 36 x (5 + 1.5) = 421.2 pW
+    # gate 1.8 x 36 x (1 + 0.5 + 0.12) = 104.976 pW, bit3 1.8 x 36 x (5 + 1.5 + 0.6) = 460.08 pW
     by_instance = {row["instance"]: row for row in rows[9 * 2 * index: 9 * 2 * index + 9]}
-    assert by_instance["gate"]["power"] == pytest.approx(97.2e-12, rel=1e-9)
-    assert by_instance["bit3"]["power"] == pytest.approx(421.2e-12, rel=1e-9)
+    assert by_instance["gate"]["power"] == pytest.approx(104.976e-12, rel=1e-9)
+    assert by_instance["bit3"]["power"] == pytest.approx(460.08e-12, rel=1e-9)
 
 
-def move_pin(pin, factor):
+def state_block(deck, index, temp):
+    """The deck lines of one plain operating point, from the end of the one before to its op."""
+    end = deck.index(f'echo "JOLK-BEGIN 0 {index} {temp:g}"')
+    begin = max(deck.rfind("destroy all", 0, end), deck.rfind(".control", 0, end))
+    return deck[begin:end].splitlines()
+
+
+def test_deck_holds_every_stored_node(tmp_path, monkeypatch):
+    print("the deck holds 17 stored nodes under one reset and starts every op from the first state's nodesets")
+    sessions = []
+    measure_with_log(tmp_path, monkeypatch, (25.0,), sessions=sessions)
+    deck = sessions[0][1]
+    lines = deck.splitlines()
+
+    # One hold on the gate latch and on each bit's master and slave
+    sources = [line.split() for line in lines if line.startswith("vhold_")]
+    wanted = [["vhold_gate_M0", "xdut.xgate.a_643_307#", "0", "0"]]
+    for bit in range(8):
+        wanted += [[f"vhold_bit{bit}_master", f"xdut.xbit{bit}.a_761_289#", "0", "0"],
+                   [f"vhold_bit{bit}_slave", f"xdut.xbit{bit}.a_1108_47#", "0", "0"]]
+    assert sources == wanted
+    assert lines.count("reset") == 1
+    assert not [line for line in lines if line.startswith("alterparam")]
+
+    # Nodesets of the first state on the nodes that no hold sets
+    gate, bit = made_up_tables()
+    nodesets = [line for line in lines if line.startswith(".nodeset")]
+    assert len(nodesets) == 10
+    assert not [line for line in nodesets if "a_643_307#" in line or "a_761_289#" in line or "a_1108_47#" in line]
+    first = bank.bank_states()[0]
+    assert first.label == "!CLK&!EN&!M0&!RESET_B&!D&!Q"
+    assert f".param n1={gate['!CLK&!GATE&!GCLK']['GCLK']:.9g}" in lines
+    assert f".param n2={bit['!RESET_B&!CLK&!D&!Q']['Q']:.9g}" in lines
+
+    # Gate latch held high and the bits' master and slave held low, after the state's pins
+    index = [state.label for state in bank.bank_states()].index(OPEN_ZERO)
+    block = state_block(deck, index, 25.0)
+    assert "alter vCLK dc=1.8" in block and "alter vEN dc=0" in block and "alter vD3 dc=1.8" in block
+    assert "alter vhold_gate_M0 dc=1.8" in block
+    assert "alter vhold_bit3_master dc=0" in block and "alter vhold_bit3_slave dc=0" in block
+    assert "reset" not in block
+
+
+def test_measure_names_the_variant(tmp_path, monkeypatch):
+    print("the extracted variant names its records and its meter subcircuit")
+    sessions = []
+    records, rows, _ = measure_with_log(tmp_path, monkeypatch, (25.0,), sessions=sessions, variant=bank.EXTRACTED)
+    assert {record["cell"] for record in records} == {"jolk_regbank8_extracted"}
+    assert len(rows) == 36 * 9
+    assert "jolk leakage jolk_regbank8_extracted tt" in sessions[0][1]
+    assert [line for line in sessions[0][1].splitlines() if line.startswith("xdut ")][0].endswith(
+        " jolk_regbank8_extracted_meter")
+
+
+def move_source(name, factor):
     def change(state, temp, values, pins):
-        limit = rail_limit(pins)
-        values[f"i(v{pin})"] -= factor * limit
+        values[name] -= factor * rail_limit(pins)
     return change
 
 
+BALANCE_CASES = [("i(vEN)", 1), ("i(vD6)", -1), ("i(vVNB)", 1), ("i(vhold_bit2_slave)", -1)]
+
+
 @pytest.mark.parametrize("profile", sorted(INSTANCE_RAILS))
-@pytest.mark.parametrize("pin, factor", [("EN", 0.99), ("D6", -0.99), ("VNB", 0.99)])
-def test_balance_just_inside_passes(tmp_path, monkeypatch, profile, pin, factor):
-    print(f"{profile}: {pin} moved by {factor} of the limit passes")
-    records, _ = measure_with_log(tmp_path, monkeypatch, (25.0,), change=move_pin(pin, factor), profile=profile)
+@pytest.mark.parametrize("name, sense", BALANCE_CASES)
+def test_balance_just_inside_passes(tmp_path, monkeypatch, profile, name, sense):
+    print(f"{profile}: {name} moved by {sense * 0.99} of the limit passes")
+    records, _, _ = measure_with_log(tmp_path, monkeypatch, (25.0,), change=move_source(name, sense * 0.99),
+                                     profile=profile)
     assert len(records) == 36
 
 
 @pytest.mark.parametrize("profile", sorted(INSTANCE_RAILS))
-@pytest.mark.parametrize("pin, factor", [("EN", 1.01), ("D6", -1.01), ("VNB", 1.01)])
-def test_balance_just_past_fails(tmp_path, monkeypatch, profile, pin, factor):
-    print(f"{profile}: {pin} moved by {factor} of the limit fails")
+@pytest.mark.parametrize("name, sense", BALANCE_CASES)
+def test_balance_just_past_fails(tmp_path, monkeypatch, profile, name, sense):
+    print(f"{profile}: {name} moved by {sense * 1.01} of the limit fails")
     with pytest.raises(SimulationError, match=r"state !CLK&!EN&!M0&!RESET_B&!D&!Q at 25 C: currents sum to"):
-        measure_with_log(tmp_path, monkeypatch, (25.0,), change=move_pin(pin, factor), profile=profile)
+        measure_with_log(tmp_path, monkeypatch, (25.0,), change=move_source(name, sense * 1.01), profile=profile)
 
 
 def move_meter(instance, rail, factor, only=None):
@@ -422,8 +535,8 @@ def move_meter(instance, rail, factor, only=None):
 @pytest.mark.parametrize("instance, rail, factor", [("bit5", "VPB", 0.99), ("gate", "VGND", -0.99)])
 def test_meters_just_inside_pass(tmp_path, monkeypatch, profile, instance, rail, factor):
     print(f"{profile}: {instance} {rail} meter off by {factor} of the limit passes")
-    records, rows = measure_with_log(tmp_path, monkeypatch, (25.0,), change=move_meter(instance, rail, factor),
-                                     profile=profile)
+    records, rows, _ = measure_with_log(tmp_path, monkeypatch, (25.0,), change=move_meter(instance, rail, factor),
+                                        profile=profile)
     assert len(records) == 36 and len(rows) == 324
 
 
@@ -438,10 +551,23 @@ def test_meters_just_past_fail(tmp_path, monkeypatch, profile, instance, rail, f
                          profile=profile)
 
 
+def test_meters_are_checked_before_booking(tmp_path, monkeypatch):
+    print("booking moves VPWR or VGND far past the limit in every state, so the meters are read before it")
+    records, _, _ = measure_with_log(tmp_path, monkeypatch, (25.0,))
+    for index, (state, record) in enumerate(zip(bank.bank_states(), records)):
+        pins, held, _ = fake_currents(index, state, 25.0)
+        high = sum(current for current in held.values() if current > 0)
+        low = sum(current for current in held.values() if current < 0)
+        assert high - low > 10 * rail_limit(pins)
+        assert record["currents"]["VPWR"] == pytest.approx(pins["VPWR"] + high, rel=1e-9)
+        assert record["currents"]["VGND"] == pytest.approx(pins["VGND"] + low, rel=1e-9)
+
+
 LEVEL_CASES = [
     ("CLK&EN&M0&RESET_B&D&Q", "Q5", -1),
     ("CLK&EN&!M0&RESET_B&D&!Q", "xdut.GCLK", 1),
     ("!CLK&EN&M0&RESET_B&!D&Q", "xdut.xbit2.a_1108_47#", -1),
+    ("!CLK&EN&M0&RESET_B&!D&Q", "xdut.xbit6.a_1283_21#", 1),
 ]
 
 
@@ -455,7 +581,7 @@ def test_level_off_the_rail(tmp_path, monkeypatch, label, probe, sense, offset, 
             values[f"v({probe})"] += sense * offset
 
     if passes:
-        records, _ = measure_with_log(tmp_path, monkeypatch, (25.0,), change=change)
+        records, _, _ = measure_with_log(tmp_path, monkeypatch, (25.0,), change=change)
         assert len(records) == 36
     else:
         with pytest.raises(SimulationError, match=re.escape(f"state {label} at 25 C: {probe} is")):
@@ -469,21 +595,110 @@ def test_missing_section_fails(tmp_path, monkeypatch):
         measure_with_log(tmp_path, monkeypatch, skip="7 125")
 
 
-def test_solver_note_fails(tmp_path, monkeypatch):
-    print("a gmin stepping note in one section fails")
-    note = ("CLK&!EN&M0&RESET_B&D&!Q", 125.0, "Note: Starting dynamic gmin stepping")
+STEPPING_NOTES = ["Note: Starting dynamic gmin stepping", "Note: Starting source stepping",
+                  "Note: Transient op started"]
+
+
+@pytest.mark.parametrize("text", STEPPING_NOTES)
+def test_stepping_note_refines_the_state(tmp_path, monkeypatch, text):
+    print(f"'{text}' in two states runs them again in a refined session, whose sections replace theirs")
+    table = bank.bank_states()
+    noted = {12: 125.0, 30: 25.0}
+    notes = [(table[index].label, temp, text) for index, temp in noted.items()]
+    sessions = []
+    records, rows, refined = measure_with_log(tmp_path, monkeypatch, notes=notes, sessions=sessions,
+                                              refine={"indices": sorted(noted), "gain": 1.5})
+    assert refined == sorted(noted)
+
+    # A second session in its own folder, solving each refined state twice at every temperature
+    assert [run_dir for run_dir, _ in sessions] == [tmp_path / "run", tmp_path / "run" / "refine"]
+    deck = sessions[1][1]
+    markers = re.findall(r'^echo "JOLK-BEGIN (.*)"$', deck, re.M)
+    assert markers == [f"0 {index} {temp:g}" for index in sorted(noted) for temp in TEMPS]
+    assert deck.splitlines().count("reset") == 2 * 2 * len(TEMPS)
+    assert "alterparam n0 = $&jn0" in deck
+
+    # The refined states' sections at both temperatures, noted or not, come from the second session
+    for number, record in enumerate(records):
+        index, temp = divmod(number, 2)
+        gain = 1.5 if index in noted else 1.0
+        pins, held, own = fake_currents(index, table[index], TEMPS[temp], gain=gain)
+        assert record["currents"]["VPB"] == pytest.approx(pins["VPB"], rel=1e-9)
+        row = rows[9 * number + 4]
+        assert row["currents"]["VPWR"] == pytest.approx(booked(own, held, "bit3")["VPWR"], rel=1e-9)
+    print(f"refined {refined}: {records[24]['power']:.4e} W for {table[12].label} at 25 C")
+
+
+def test_note_left_after_refine_fails(tmp_path, monkeypatch):
+    print("a gmin stepping note that the refined session leaves fails")
+    table = bank.bank_states()
+    note = (table[12].label, 125.0, "Note: Starting dynamic gmin stepping")
     with pytest.raises(SimulationError, match=re.escape(f"state {note[0]} at 125 C: ngspice reported")):
-        measure_with_log(tmp_path, monkeypatch, note=note)
+        measure_with_log(tmp_path, monkeypatch, notes=[note], refine={"indices": [12], "notes": [note]})
 
 
-def test_missing_probe_fails(tmp_path, monkeypatch):
-    print("a section without the bit7 VNB meter fails")
+def test_refined_section_missing_fails(tmp_path, monkeypatch):
+    print("a refined session without the noted section leaves the note, which fails")
+    table = bank.bank_states()
+    note = (table[12].label, 125.0, "Note: Starting dynamic gmin stepping")
+    with pytest.raises(SimulationError, match=re.escape(f"state {note[0]} at 125 C: ngspice reported")):
+        measure_with_log(tmp_path, monkeypatch, notes=[note], refine={"indices": [12], "skip": "12 125"})
 
+
+@pytest.mark.parametrize("text", ["Warning: singular matrix:  check node xdut.gclk", "iteration limit reached"])
+def test_other_solver_note_fails(tmp_path, monkeypatch, text):
+    print(f"'{text}' in one section fails without a refined session")
+    note = ("CLK&!EN&M0&RESET_B&D&!Q", 125.0, text)
+    sessions = []
+    with pytest.raises(SimulationError, match=re.escape(f"state {note[0]} at 125 C: ngspice reported")):
+        measure_with_log(tmp_path, monkeypatch, notes=[note], sessions=sessions)
+    assert len(sessions) == 1
+
+
+@pytest.mark.parametrize("where", ["first", "refined"])
+def test_error_in_log_fails(tmp_path, monkeypatch, where):
+    print(f"an error line outside the sections of the {where} session fails")
+    table = bank.bank_states()
+    note = (table[3].label, 25.0, "Note: Starting source stepping")
+    error = ["Error: no such vector xdut.xbit9.a_761_289#"]
+    first = {"extra": error} if where == "first" else {}
+    refine = {"indices": [3], "extra": error if where == "refined" else ()}
+    folder = tmp_path / "run" / ("refine" if where == "refined" else "")
+    with pytest.raises(SimulationError, match=re.escape(f"jolk_regbank8 tt in {folder}: ngspice reported")):
+        measure_with_log(tmp_path, monkeypatch, notes=[note], refine=refine, **first)
+
+
+def drop(name):
     def change(state, temp, values, pins):
-        del values[bank.meter("bit7", "VNB")]
+        del values[name]
+    return change
 
-    with pytest.raises(SimulationError, match=r"no value printed for i\(v\.xdut\.vm_bit7_vnb\)"):
-        measure_with_log(tmp_path, monkeypatch, (25.0,), change=change)
+
+@pytest.mark.parametrize("case, name", [
+    ("the bit7 VNB meter", bank.meter("bit7", "VNB")),
+    ("the bit4 slave hold", "i(vhold_bit4_slave)"),
+    ("the gate latch's other node", "v(xdut.xgate.a_477_413#)"),
+])
+def test_missing_probe_fails(tmp_path, monkeypatch, case, name):
+    print(f"a section without {case} fails")
+    with pytest.raises(SimulationError, match=rf"no value printed for {re.escape(name)}"):
+        measure_with_log(tmp_path, monkeypatch, (25.0,), change=drop(name))
+
+
+def test_garbled_hold_current_fails(tmp_path, monkeypatch):
+    print("a hold current printed as nan or as a garbled number fails")
+    gate, bit = write_tables(tmp_path / "prepare")
+    stand_in = tmp_path / "meter.sp"
+    stand_in.write_text("* stand-in\n")
+    clean = fake_log(gate, bit, (25.0,))
+    line = re.search(r"^i\(vhold_bit1_master\) = \S+$", clean, re.M).group(0)
+    for text, problems in (("nan", SimulationError), ("1.2.3e-12", (SimulationError, ValueError))):
+        log = clean.replace(line, f"i(vhold_bit1_master) = {text}", 1)
+        monkeypatch.setattr(ngspice, "simulate", lambda *args, log=log: log)
+        with pytest.raises(problems) as caught:
+            bank.measure("tt", bank.SCHEMATIC, stand_in, tmp_path / "prepare", tmp_path / "run", tmp_path / "cache",
+                         (25.0,))
+        print(f"{text}: {caught.value}")
 
 
 def test_missing_nodeset_table_fails(tmp_path, monkeypatch):
@@ -493,7 +708,8 @@ def test_missing_nodeset_table_fails(tmp_path, monkeypatch):
     (tmp_path / "prepare" / "dlclkp_2.json").write_text(json.dumps(gate))
     monkeypatch.setattr(ngspice, "simulate", lambda *args: "")
     with pytest.raises(SimulationError, match="does not hold one table for every state of dlclkp_2"):
-        bank.measure("tt", tmp_path / "meter.sp", tmp_path / "prepare", tmp_path / "run", tmp_path / "cache")
+        bank.measure("tt", bank.SCHEMATIC, tmp_path / "meter.sp", tmp_path / "prepare", tmp_path / "run",
+                     tmp_path / "cache")
 
 
 def test_non_finite_nodeset_fails(tmp_path, monkeypatch):
@@ -505,7 +721,196 @@ def test_non_finite_nodeset_fails(tmp_path, monkeypatch):
     (tmp_path / "prepare" / "dfrtp_4.json").write_text(json.dumps(bit))
     monkeypatch.setattr(ngspice, "simulate", lambda *args: "")
     with pytest.raises(SimulationError, match=f"{re.escape(when)} gives {re.escape(node)} the voltage nan"):
-        bank.measure("tt", tmp_path / "meter.sp", tmp_path / "prepare", tmp_path / "run", tmp_path / "cache")
+        bank.measure("tt", bank.SCHEMATIC, tmp_path / "meter.sp", tmp_path / "prepare", tmp_path / "run",
+                     tmp_path / "cache")
+
+
+# Holds of one operating point, by hand
+
+PICO = 1e-12
+
+# Currents into each instance (pA) in OPEN_ZERO, where the gate latch node is held high and every bit's master
+# and slave low. The gate's hold feeds 4 pA and bit3's master hold drains 1.5 pA; every other hold is idle.
+HAND_RAILS = {
+    "gate": {"VPWR": 2.0, "VGND": -6.403, "VPB": 0.5, "VNB": -0.1},
+    "bit3": {"VPWR": 3.0, "VGND": -2.0, "VPB": 0.7, "VNB": -0.2},
+}
+OTHER_RAILS = {"VPWR": 1.0, "VGND": -1.2, "VPB": 0.25, "VNB": -0.05}
+HAND_HOLDS = {"vhold_gate_M0": 4.0, "vhold_bit3_master": -1.5}
+HAND_INPUTS = {"CLK": 0.002, "D3": 0.001}
+
+
+def hand_point(inputs=HAND_INPUTS):
+    """Delivered currents (A) of the hand point: bank pins, holds and instance rails."""
+    own = {instance: {rail: PICO * value for rail, value in HAND_RAILS.get(instance, OTHER_RAILS).items()}
+           for instance in bank.INSTANCES}
+    held = {hold.source: PICO * HAND_HOLDS.get(hold.source, 0.0) for hold in bank.holds()}
+    pins = {rail: sum(own[instance][rail] for instance in bank.INSTANCES) for rail in RAILS}
+    pins.update({pin: PICO * inputs.get(pin, 0.0) for pin in bank.INPUTS})
+    return pins, held, own
+
+
+def hand_records(values, variant=bank.SCHEMATIC):
+    state = bank.state_of_label(OPEN_ZERO)
+    return bank.point_records(variant, "tt", state, 25.0, values, "hand")
+
+
+def test_hand_point_levels():
+    print(f"{OPEN_ZERO}: the gate latch held at VPWR, bit3's master at VGND, other nodes opposite")
+    state = bank.state_of_label(OPEN_ZERO)
+    by_source = {hold.source: hold for hold in bank.holds()}
+    assert bank.booked_rail(by_source["vhold_gate_M0"], state) == "VPWR"
+    assert bank.booked_rail(by_source["vhold_bit3_master"], state) == "VGND"
+    assert bank.booked_rail(by_source["vhold_bit3_slave"], state) == "VGND"
+    levels = bank.held_levels(state)
+    assert (levels["xdut.xgate.a_643_307#"], levels["xdut.xgate.a_477_413#"]) == (1, 0)
+    assert (levels["xdut.xbit3.a_761_289#"], levels["xdut.xbit3.a_543_47#"]) == (0, 1)
+    assert (levels["xdut.xbit3.a_1108_47#"], levels["xdut.xbit3.a_1283_21#"]) == (0, 1)
+    assert len(levels) == len(bank.expected_levels(state)) + len(bank.holds())
+
+
+def test_booking_by_hand():
+    pins, held, own = hand_point()
+    print("hand point: 4 pA held high in the gate, 1.5 pA held low in bit3")
+
+    # Balance by hand: 12 + 2.95 - 0.65 - 16.803 + 0.003 + 4 - 1.5 = 0
+    assert pins["VPWR"] == pytest.approx(12.0 * PICO, rel=1e-12)
+    assert pins["VGND"] == pytest.approx(-16.803 * PICO, rel=1e-12)
+    assert abs(sum(pins.values()) + sum(held.values())) < 1e-26
+
+    state = bank.state_of_label(OPEN_ZERO)
+    record, rows = hand_records(point_values(state, pins, held, own))
+    by_instance = {row["instance"]: row for row in rows}
+
+    # Bank: VPWR 12 + 4 = 16 pA, VGND -16.803 - 1.5 = -18.303 pA
+    wanted = {"VPWR": 16.0, "VGND": -18.303, "VPB": 2.95, "VNB": -0.65}
+    for rail, value in wanted.items():
+        assert record["currents"][rail] == pytest.approx(value * PICO, rel=1e-9)
+    assert record["currents"]["CLK"] == pytest.approx(0.002 * PICO, rel=1e-9)
+
+    # Gate: VPWR 2 + 4 = 6 pA, 1.8 x (6 + 0.5) = 11.7 pW; bit3: VGND -2 - 1.5 = -3.5 pA, 1.8 x (3 + 0.7) = 6.66 pW
+    assert by_instance["gate"]["currents"] == pytest.approx(
+        {"VPWR": 6.0 * PICO, "VGND": -6.403 * PICO, "VPB": 0.5 * PICO, "VNB": -0.1 * PICO}, rel=1e-9)
+    assert by_instance["bit3"]["currents"] == pytest.approx(
+        {"VPWR": 3.0 * PICO, "VGND": -3.5 * PICO, "VPB": 0.7 * PICO, "VNB": -0.2 * PICO}, rel=1e-9)
+    assert by_instance["gate"]["power"] == pytest.approx(11.7 * PICO, rel=1e-9)
+    assert by_instance["bit3"]["power"] == pytest.approx(6.66 * PICO, rel=1e-9)
+    assert by_instance["bit0"]["power"] == pytest.approx(2.25 * PICO, rel=1e-9)
+
+    # Bank 1.8 x (16 + 2.95) + 1.8 x 0.003 = 34.1154 pW: the instances' 11.7 + 6.66 + 7 x 2.25 = 34.11 pW and
+    # the inputs' 0.0054 pW
+    instances = sum(row["power"] for row in rows)
+    assert instances == pytest.approx(34.11 * PICO, rel=1e-9)
+    assert record["power"] == pytest.approx(34.1154 * PICO, rel=1e-9)
+    assert record["power"] == pytest.approx(instances + input_power(record, state), rel=1e-9)
+    print(f"bank {record['power'] / PICO:.4f} pW, instances {instances / PICO:.4f} pW")
+
+
+def test_input_power_past_the_balance_limit():
+    print("inputs delivering 0.054 pW, above the 0.032 pW balance limit times VDD, are still a sound point")
+    state = bank.state_of_label(OPEN_ZERO)
+    pins, held, own = hand_point({"CLK": 0.002, "D3": 0.001})
+    limit = rail_limit(pins)
+
+    # Take 0.027 pA more into CLK from the gate's VGND: 1.8 x 0.03 pA = 0.054 pW
+    pins["CLK"] += 0.027 * PICO
+    own["gate"]["VGND"] -= 0.027 * PICO
+    pins["VGND"] -= 0.027 * PICO
+    assert abs(sum(pins.values()) + sum(held.values())) < 1e-26
+    assert VDD * 0.03 * PICO > VDD * limit
+    record, rows = hand_records(point_values(state, pins, held, own))
+    instances = sum(row["power"] for row in rows)
+    assert record["power"] == pytest.approx(instances + input_power(record, state), rel=1e-9)
+
+
+def moved_point(instance, role, rails, factor):
+    """The hand point with two of an instance's rails set apart and its hold set to factor times the larger,
+    balanced through EN, which is low in OPEN_ZERO and so adds no power."""
+    state = bank.state_of_label(OPEN_ZERO)
+    pins, held, own = hand_point()
+    largest = 1e-9
+    sign = {"VPWR": 1.0, "VPB": 1.0, "VGND": -1.0, "VNB": -1.0}
+    for rail, size in zip(rails, (largest, 0.5 * largest)):
+        step = sign[rail] * size - own[instance][rail]
+        own[instance][rail] += step
+        pins[rail] += step
+    hold = next(hold for hold in bank.holds() if (hold.instance, hold.role) == (instance, role))
+    current = (1.0 if bank.hold_level(hold, state) else -1.0) * factor * largest
+    held[hold.source] = current
+    pins["EN"] = -(sum(pins.values()) - pins["EN"] + sum(held.values()))
+    assert state.pins["EN"] == 0
+    return state, pins, held, own, largest
+
+
+HOLD_RAILS = [("VPWR", "VGND"), ("VGND", "VPWR"), ("VNB", "VPB")]
+
+
+@pytest.mark.parametrize("instance, role", [("bit3", "master"), ("gate", "M0"), ("bit6", "slave")])
+@pytest.mark.parametrize("rails", HOLD_RAILS, ids="-".join)
+@pytest.mark.parametrize("factor, passes", [(bank.HOLD_RATIO * 0.9999, True), (bank.HOLD_RATIO * 1.0001, False)])
+def test_hold_limit(instance, role, rails, factor, passes):
+    print(f"{instance} {role}: {rails[0]} carries 1 nA and {rails[1]} half of it, hold {factor:g} times the larger "
+          f"{'passes' if passes else 'fails'}")
+    state, pins, held, own, largest = moved_point(instance, role, rails, factor)
+    assert max(abs(current) for current in own[instance].values()) == pytest.approx(largest, rel=1e-12)
+    values = point_values(state, pins, held, own)
+    if passes:
+        record, rows = hand_records(values)
+        row = next(row for row in rows if row["instance"] == instance)
+        rail = "VPWR" if held[f"vhold_{instance}_{role}"] > 0 else "VGND"
+        assert row["currents"][rail] == pytest.approx(own[instance][rail] + held[f"vhold_{instance}_{role}"],
+                                                      rel=1e-9)
+        assert record["power"] == pytest.approx(sum(row["power"] for row in rows) + input_power(record, state),
+                                                rel=1e-9)
+    else:
+        with pytest.raises(SimulationError, match=rf"hand: hold {role} of {instance} carries .* more than 100 times "
+                                                  rf"the instance's largest rail current 1\.000e-09 A"):
+            hand_records(values)
+
+
+def test_hold_limit_takes_the_rails_before_booking():
+    print("bit6's slave hold at 100.01 times the larger rail fails, though its master's hold of 99.99 times it "
+          "is booked to the same rail")
+    state, pins, held, own, largest = moved_point("bit6", "slave", ("VPWR", "VGND"), bank.HOLD_RATIO * 1.0001)
+    held["vhold_bit6_master"] = -bank.HOLD_RATIO * 0.9999 * largest
+    pins["EN"] -= held["vhold_bit6_master"]
+    assert bank.holds().index(bank.Hold("bit6", "master", "a_761_289#")) < bank.holds().index(
+        bank.Hold("bit6", "slave", "a_1108_47#"))
+    with pytest.raises(SimulationError, match=r"hand: hold slave of bit6 carries .* 1\.000e-09 A"):
+        hand_records(point_values(state, pins, held, own))
+
+
+def test_hold_limit_takes_the_instance_rails():
+    print("a hold of 150 pA, 8 times the bank's largest rail but 125 times its own instance's, fails")
+    state = bank.state_of_label(OPEN_ZERO)
+    pins, held, own = hand_point()
+    held["vhold_bit5_slave"] = -150.0 * PICO
+    pins["EN"] -= held["vhold_bit5_slave"]
+    assert abs(sum(pins.values()) + sum(held.values())) < 1e-24
+    assert 150.0 > bank.HOLD_RATIO * max(abs(value) for value in OTHER_RAILS.values())
+    assert 150.0 < 10 * max(abs(pins[rail]) for rail in RAILS) / PICO
+    with pytest.raises(SimulationError, match="hand: hold slave of bit5 carries"):
+        hand_records(point_values(state, pins, held, own))
+
+
+FREE_PROBES = {0: "xdut.xgate.a_477_413#", 1: "xdut.xbit3.a_543_47#"}
+
+
+@pytest.mark.parametrize("wanted", sorted(FREE_PROBES))
+@pytest.mark.parametrize("share, passes", [(0.0999, True), (0.1001, False)])
+def test_free_node_limit(wanted, share, passes):
+    probe = FREE_PROBES[wanted]
+    print(f"{probe} wanted at {wanted * VDD:g} V, set {share:.2%} of the supply away: "
+          f"{'passes' if passes else 'fails'}")
+    state = bank.state_of_label(OPEN_ZERO)
+    values = point_values(state, *hand_point())
+    values[f"v({probe})"] = VDD * (share if wanted == 0 else 1.0 - share)
+    if passes:
+        hand_records(values)
+    else:
+        with pytest.raises(SimulationError, match=rf"hand: {re.escape(probe)} is \S+ V, not within 10% of "
+                                                  rf"{wanted * VDD:g} V"):
+            hand_records(values)
 
 
 # Instance table
@@ -709,3 +1114,120 @@ def test_compose_command_missing_table(tmp_path):
     print(f"missing table: exit {result.returncode}, {result.stderr.strip()}")
     assert result.returncode == 1
     assert "missing instance table" in result.stderr
+
+
+# Held session against the per-state reset session
+
+NODESET_CASES = REPO / "tests" / "cases" / "montecarlo"
+AGREEMENT = 1e-3
+
+
+def reset_deck(corner, netlist_text, gate_tables, bit_tables, temps):
+    """The deck before the holds: each state sets its own nodesets on every node and takes its own reset."""
+    vdd = kit.CORNERS[corner].vdd
+    table = bank.bank_states()
+    composed = [bank.composed_nodesets(state, gate_tables, bit_tables) for state in table]
+    probes = list(composed[0])
+    parameters = {probe: f"n{index}" for index, probe in enumerate(probes)}
+    groups = [{"index": index, "label": state.label,
+               "nodeset": [{"param": parameters[probe], "value": f"{values[probe]:.9g}"} for probe in probes],
+               "sources": [(pin, f"{vdd * level:g}") for pin, level in state.pins.items() if pin in bank.INPUTS]}
+              for index, (state, values) in enumerate(zip(table, composed))]
+    names = [f"i(v{name})" for name in RAILS + bank.INPUTS]
+    names += [bank.meter(instance, rail) for instance in bank.INSTANCES for rail in RAILS]
+    names += [f"v({probe})" for probe in bank.expected_levels(table[0])]
+    text = ngspice.render(
+        "leakage.sp.j2",
+        cell=bank.NAME,
+        corner=corner,
+        model_lib=kit.model_lib(),
+        section=corner,
+        netlist=netlist_text,
+        vdd=vdd,
+        inputs=bank.INPUTS,
+        instance="xdut " + " ".join(bank.PORTS) + f" {bank.METER}",
+        nodes=[{"param": parameters[probe], "probe": probe} for probe in probes],
+        states=groups,
+        temps=[f"{temp:g}" for temp in temps],
+        probes=ngspice.chunks(names),
+    )
+    return text, names
+
+
+def reset_session(corner, meter_netlist, prepare, run_dir, cache_dir, temps):
+    """Bank currents and power by state label and temperature, checked as the loop checked them before the
+    holds."""
+    vdd = kit.CORNERS[corner].vdd
+    gate = leakage.read_nodesets(prepare / f"{bank.GATE_CELL}.json", bank.GATE_CELL)
+    bit = leakage.read_nodesets(prepare / f"{bank.BIT_CELL}.json", bank.BIT_CELL)
+    text, names = reset_deck(corner, meter_netlist.read_text(), gate, bit, temps)
+    found = ngspice.sections(ngspice.simulate(text, run_dir, cache_dir))
+    results = {}
+    for index, state in enumerate(bank.bank_states()):
+        voltages = {name: leakage.rail_level(name, vdd) for name in RAILS}
+        voltages.update({pin: vdd * level for pin, level in state.pins.items() if pin in bank.INPUTS})
+        for temp in temps:
+            label = f"reset session {corner} state {state.label} at {temp:g} C"
+            values = ngspice.section_values(found, f"{index} {temp:g}", names, label)
+            currents = {name: -values[f"i(v{name})"] for name in RAILS + bank.INPUTS}
+            limit = leakage.check_balance(label, currents)
+            for rail in RAILS:
+                metered = sum(values[bank.meter(instance, rail)] for instance in bank.INSTANCES)
+                assert abs(metered - currents[rail]) <= limit, f"{label}: {rail} meters"
+            for probe, wanted in bank.expected_levels(state).items():
+                leakage.check_level(label, probe, values[f"v({probe})"], wanted, vdd)
+            results[state.label, temp] = {"currents": currents, "power": leakage.source_power(currents, voltages)}
+    return results
+
+
+@pytest.fixture(scope="module")
+def sessions(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sessions")
+    _, meter_netlist, _ = bank.write_netlists(folder / "netlist")
+
+    # Place the committed nodeset tables as the preparation writes them
+    prepare = folder / "prepare"
+    prepare.mkdir()
+    for cell in (bank.GATE_CELL, bank.BIT_CELL):
+        shutil.copyfile(NODESET_CASES / f"{cell}_tt_nodesets.json", prepare / f"{cell}.json")
+
+    start = time.perf_counter()
+    records, rows, refined = bank.measure("tt", bank.SCHEMATIC, meter_netlist, prepare, folder / "held",
+                                          folder / "cache")
+    held_seconds = time.perf_counter() - start
+    print(f"\nheld session at tt: {len(records)} points in {held_seconds:.1f} s, states refined {refined}")
+
+    start = time.perf_counter()
+    reset = reset_session("tt", meter_netlist, prepare, folder / "reset", folder / "cache", kit.TEMPS)
+    reset_seconds = time.perf_counter() - start
+    print(f"reset session at tt: {len(reset)} points in {reset_seconds:.1f} s")
+    return {"records": records, "rows": rows, "refined": refined, "reset": reset, "held_seconds": held_seconds,
+            "reset_seconds": reset_seconds}
+
+
+def test_held_session_agrees_with_reset_session(sessions):
+    print(f"bank power of the held session within {AGREEMENT:.1%} of the per-state reset session at tt, every "
+          f"state and temperature")
+    records, reset = sessions["records"], sessions["reset"]
+    assert len(records) == len(reset) == 36 * len(kit.TEMPS)
+    assert {(record["when"], record["temp"]) for record in records} == set(reset)
+
+    def difference(held, old):
+        return abs(held - old) / abs(old)
+
+    worst = {}
+    for record in records:
+        old = reset[record["when"], record["temp"]]
+        pairs = [("power", record["power"], old["power"])]
+        pairs += [(rail, record["currents"][rail], old["currents"][rail]) for rail in RAILS]
+        for name, held, before in pairs:
+            share = difference(held, before)
+            if share > worst.get(name, (-1.0,))[0]:
+                worst[name] = (share, record["when"], record["temp"], held, before)
+    for name, (share, label, temp, held, before) in worst.items():
+        print(f"worst {name}: {share:.4%} in {label} at {temp:g} C ({held:.6e} against {before:.6e})")
+    print(f"wall time: held {sessions['held_seconds']:.1f} s, reset {sessions['reset_seconds']:.1f} s")
+
+    missed = [(record["when"], record["temp"]) for record in records
+              if difference(record["power"], reset[record["when"], record["temp"]]["power"]) > AGREEMENT]
+    assert not missed

@@ -640,12 +640,15 @@ def ff_copy(path, folder):
     return moved
 
 
+INSTANCES = f"{bank.NAME}.instances.csv"
+
+
 def test_each_process_takes_its_own_instance_table(tmp_path):
     print("a report of the macro at tt and ff, each with its instance table")
     tt_table = park_table(tmp_path, STEADY)
     ff_table = ff_copy(tt_table, tmp_path / "ff")
-    instances = [held_rows(tmp_path / "leakage" / "tt" / "instances.csv"),
-                 held_rows(tmp_path / "leakage" / "ff" / "instances.csv")]
+    instances = [held_rows(tmp_path / "leakage" / "tt" / INSTANCES),
+                 held_rows(tmp_path / "leakage" / "ff" / INSTANCES)]
     out = tmp_path / "report" / "leakage.md"
     report.write([tt_table, ff_table], out, instances=instances[::-1])
     lines = out.read_text().splitlines()
@@ -659,7 +662,7 @@ def test_instance_tables_unlike_the_macro_tables_fail(tmp_path, given):
     # Macro tables at tt and ff: an instance table missing or with no macro table is refused
     tt_table = park_table(tmp_path, STEADY)
     ff_table = ff_copy(tt_table, tmp_path / "ff")
-    paths = [held_rows(tmp_path / "leakage" / process / "instances.csv") for process in given.split()]
+    paths = [held_rows(tmp_path / "leakage" / process / INSTANCES) for process in given.split()]
     with pytest.raises(ReportError, match="the instance tables are for"):
         report.write([tt_table, ff_table], tmp_path / "report" / "leakage.md", instances=paths)
 
@@ -672,15 +675,22 @@ def test_report_without_instance_tables_has_no_held_section(tmp_path):
 
 @pytest.mark.parametrize("folder", ["nokit", "build"])
 def test_instance_table_of_no_process_fails(tmp_path, folder):
-    path = held_rows(tmp_path / folder / "instances.csv")
+    path = held_rows(tmp_path / folder / INSTANCES)
     with pytest.raises(ReportError, match="cannot tell the process of the instance table"):
         report.write([park_table(tmp_path, STEADY)], tmp_path / "report" / "leakage.md", instances=[path])
 
 
 def test_two_instance_tables_of_one_process_fail(tmp_path):
-    paths = [held_rows(tmp_path / "a" / "tt" / "instances.csv"), held_rows(tmp_path / "b" / "tt" / "instances.csv")]
-    with pytest.raises(ReportError, match="are for the same process"):
+    paths = [held_rows(tmp_path / "a" / "tt" / INSTANCES), held_rows(tmp_path / "b" / "tt" / INSTANCES)]
+    with pytest.raises(ReportError, match="are for the same bank and process"):
         report.write([park_table(tmp_path, STEADY)], tmp_path / "report" / "leakage.md", instances=paths)
+
+
+def test_instance_table_of_no_bank_fails(tmp_path):
+    print("an instance table whose name names neither bank")
+    path = held_rows(tmp_path / "leakage" / "tt" / "instances.csv")
+    with pytest.raises(ReportError, match="is not the instance table of jolk_regbank8 or jolk_regbank8_extracted"):
+        report.write([park_table(tmp_path, STEADY)], tmp_path / "report" / "leakage.md", instances=[path])
 
 
 @pytest.mark.parametrize("name", ["opensta_mixed_nokit.csv", "opensta_mixed_tt_025C.csv", "mixed.csv"])

@@ -357,3 +357,74 @@ def test_section_with_a_solver_note_raises():
     found = {"0 25": ["Note: Starting dynamic gmin stepping", "i(vvpwr) = -1.25e-11"]}
     with pytest.raises(SimulationError, match="gmin stepping"):
         ngspice.section_values(found, "0 25", ["i(vvpwr)"], "dlclkp_2 at 25 C")
+
+
+# Shadowed subcircuits
+
+TWO_DEFINITIONS = """* one subcircuit name defined twice
+.subckt load a b
+r1 a b 1k
+.ends load
+.subckt load a b
+r1 a b 2k
+.ends load
+v1 in 0 1
+x1 in 0 load
+.control
+op
+echo "JOLK-BEGIN op"
+print i(v1)
+echo "JOLK-END op"
+.endc
+.end
+"""
+
+
+def kit_cells_beside(netlist: Path, cell: str) -> str:
+    """A deck that loads the kit's cells first and then a netlist, and runs one instance of a cell from it."""
+    lines = [f"* the kit's cells beside {netlist.name}", f'.lib "{kit.model_lib()}" tt', f".include {kit.cell_spice()}",
+             f".include {netlist}", "vpwr vpwr 0 1.8", "vgnd vgnd 0 0", "vin in 0 0"]
+    lines += [f"xdut in vgnd vgnd vpwr vpwr out {cell}", ".control", "op", 'echo "JOLK-BEGIN op"', "print i(vpwr)",
+              'echo "JOLK-END op"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_second_definition_is_refused(tmp_path):
+    with pytest.raises(SimulationError, match="redefinition of .subckt load"):
+        ngspice.simulate(TWO_DEFINITIONS, tmp_path / "run", tmp_path / "cache")
+
+
+def test_cached_log_with_a_second_definition_is_refused(tmp_path, monkeypatch):
+    log = "Warning: redefinition of .subckt load, ignored\nJOLK-BEGIN op\ni(v1) = -1e-3\nJOLK-END op\n"
+    key = ngspice.cache_key(TWO_DEFINITIONS, tmp_path / "run", ngspice.startup())
+    ngspice.cache_write(tmp_path / "cache", key, log)
+    monkeypatch.setattr(ngspice, "run", lambda *args: pytest.fail("the cached log was not used"))
+    with pytest.raises(SimulationError, match="ignored another"):
+        ngspice.simulate(TWO_DEFINITIONS, tmp_path / "run", tmp_path / "cache")
+
+
+def test_log_without_a_second_definition_passes():
+    ngspice.check_shadowing("Warning: redefined nothing\ni(v1) = -1e-3\n", Path("run"))
+
+
+def test_kit_cell_under_its_own_name_is_refused_beside_the_kit(tmp_path):
+    # A copy of the kit's inverter under the kit's name, loaded after the kit's cells
+    source = kit.cell_spice().read_text()
+    start = source.index(".subckt sky130_fd_sc_hd__inv_1 ")
+    copy = source[start:source.index(".ends", start)] + ".ends\n"
+    (tmp_path / "copy.sp").write_text(copy)
+    deck = kit_cells_beside(tmp_path / "copy.sp", "sky130_fd_sc_hd__inv_1")
+    with pytest.raises(SimulationError, match="sky130_fd_sc_hd__inv_1"):
+        ngspice.simulate(deck, tmp_path / "run", tmp_path / "cache")
+
+
+def test_renamed_kit_cell_runs_beside_the_kit(tmp_path):
+    source = kit.cell_spice().read_text()
+    start = source.index(".subckt sky130_fd_sc_hd__inv_1 ")
+    copy = source[start:source.index(".ends", start)].replace("sky130_fd_sc_hd__inv_1", "jolk_inv_1") + ".ends\n"
+    (tmp_path / "copy.sp").write_text(copy)
+    log = ngspice.simulate(kit_cells_beside(tmp_path / "copy.sp", "jolk_inv_1"), tmp_path / "run",
+                           tmp_path / "cache")
+    current = ngspice.section_values(ngspice.sections(log), "op", ["i(vpwr)"], "inverter")["i(vpwr)"]
+    print(f"renamed inverter beside the kit's cells: i(vpwr) = {current:.4e} A")
+    assert current < 0

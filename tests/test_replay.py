@@ -137,6 +137,15 @@ def test_missing_ngspice_is_a_direct_run_error(tmp_path, monkeypatch):
         replay.ngspice("* deck\n", tmp_path / "run", "point", True)
 
 
+@pytest.mark.parametrize("strict", [True, False])
+def test_second_definition_is_a_direct_run_error(tmp_path, strict):
+    print(f"a direct run whose deck defines one subcircuit twice, strict {strict}")
+    deck = ("* one name twice\n.subckt load a b\nr1 a b 1k\n.ends load\n.subckt load a b\nr1 a b 2k\n.ends load\n"
+            "v1 in 0 1\nx1 in 0 load\n.control\nop\nprint i(v1)\n.endc\n.end\n")
+    with pytest.raises(replay.DirectError, match="kept one definition"):
+        replay.ngspice(deck, tmp_path / "run", "point", strict)
+
+
 # Written value of a state
 
 def written(cell, when, corner, temp, process):

@@ -1,6 +1,9 @@
-* jolk montecarlo {{ variant }} samples {{ first }} to {{ last }}
+* {{ title }}
 .lib "{{ model_lib }}" {{ section }}
 .option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9
+{% if solver is defined and solver %}
+.option {{ solver }}
+{% endif %}
 
 {{ netlist }}
 
@@ -32,12 +35,14 @@ set num_threads=1
 set numdgt=12
 {% for run in runs %}
 
-* sample {{ run.sample }}
+* run {{ run.sample }}
 {% for name, value in run.parameters %}
 alterparam {{ name }}={{ value }}
 {% endfor %}
 {% if not run.refine %}
+{% if run.seed is not none %}
 setseed {{ run.seed }}
+{% endif %}
 reset
 {% for point in run.points %}
 {% for source, level in point.sources %}
@@ -59,7 +64,9 @@ destroy all
 {# Solve once by any means, then again by Newton alone from that solution as nodesets #}
 {% for point in run.points %}
 {% for temp in temps %}
+{% if run.seed is not none %}
 setseed {{ run.seed }}
+{% endif %}
 reset
 {% for source, level in point.sources %}
 alter {{ source }} dc={{ level }}
@@ -73,7 +80,9 @@ let j{{ node.param }} = v({{ node.probe }})
 alterparam {{ node.param }} = $&j{{ node.param }}
 {% endfor %}
 destroy all
+{% if run.seed is not none %}
 setseed {{ run.seed }}
+{% endif %}
 reset
 {% for source, level in point.sources %}
 alter {{ source }} dc={{ level }}

@@ -13,12 +13,14 @@ make         # characterises the default cells and writes Liberty at tt and a sh
 make test    # runs the tests
 ```
 
-`make` creates a Python virtual environment in `.venv` and installs Jolk with its dependencies into it. It then flattens the kit's cells, prepares every sleep state with a transient, runs the leakage loop at -40, 25, 100 and 125 C at the tt, ff and ss process corners, measures the input pin capacitances at tt, compares the figures with the kit's shipped leakage at the points that the kit ships, runs the device currents of each cell's lowest and highest state, maps small designs onto the written cells with Yosys, runs the Monte Carlo of the macro, and writes these files:
+`make` creates a Python virtual environment in `.venv` and installs Jolk with its dependencies into it. It then flattens the kit's cells, prepares every sleep state with a transient, runs the leakage loop at -40, 25, 100 and 125 C at the tt, ff and ss process corners, measures the input pin capacitances at tt, compares the figures with the kit's shipped leakage at the points that the kit ships, runs the device currents of each cell's lowest and highest state, maps small designs onto the written cells with Yosys, places, routes and extracts the macro and runs its extraction in the leakage loop, runs the Monte Carlo of the macro, and writes these files:
 
 | file | contents |
 |---|---|
 | `build/leakage/PROCESS/CELL.csv` | rail and input currents and total power of every state at every temperature, at tt, ff and ss |
 | `build/leakage/tt/jolk_regbank8.instances.csv` | rail currents and power of every instance of the macro in every state |
+| `build/leakage/tt/jolk_regbank8_extracted.csv` and `.instances.csv` | the same for the macro extracted with Magic |
+| `build/layout/` | the macro's Verilog, DEF, abstract LEF and LVS report (`lvs.txt`) |
 | `build/capacitance/tt/CELL.csv` | largest and least rise and fall capacitance of every input over its side states at -40, 25 and 125 C |
 | `build/devices/tt/CELL.csv` | terminal currents of every transistor in the lowest and highest state at 25 and 125 C |
 | `build/lib/jolk__tt_n40C_1v80.lib` and the 25 C and 125 C libraries | Liberty, merged from one fragment per cell and corner |
@@ -45,6 +47,9 @@ Each library's header is read from the kit's Liberty file of the same process an
 | ngspice 45 | every simulation, in batch mode with one thread per run |
 | OpenSTA (`sta`) | reading the written Liberty, through `signoff`, and the macro's sleep power with `sta/sleep_power.tcl` |
 | Yosys | reading the written Liberty, through `signoff`, and mapping the designs of `tests/cases/synth` with `synth/map.ys` |
+| OpenROAD | placing and routing the macro with `layout/place_route.tcl`, run directly with one thread |
+| Magic | extracting the routed macro with `layout/extract.tcl` and the kit's `.magicrc` |
+| netgen | the LVS of the extracted macro against the schematic one, with the kit's setup |
 | `signoff` | the project's sign-off, configured in `signoff/jolk.toml` and `signoff/jolk_corners.toml` |
 | Python 3.11 with venv | the package (numpy, jinja2, liberty-parser, matplotlib; pytest for the tests) |
 | the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) | cell netlists, device models, the kit's Liberty and LEF |
@@ -69,6 +74,8 @@ Run `signoff run signoff/jolk.toml` and `signoff run signoff/jolk_corners.toml` 
 Each state of a cell is a combination of input levels and stored values that the cell's function can reach, named by a `when` string in the kit's pin names. A transient writes the stored value with the clock and data pins and then moves the inputs to the state's levels. Its final node voltages become the nodesets of that state's operating points. The leakage deck runs one ngspice session per cell and corner, sets the nodesets with `alterparam` and `reset` before every state, and sets the temperature before every operating point.
 
 An operating point is accepted only when Newton converged without gmin or source stepping, when the currents of all sources sum to zero within 1 fA plus 0.1% of the largest rail current, and when every output and stored node is within 10% of the rail that the state requires. A point that fails any of these stops the build with the cell, state and temperature named.
+
+Every session also refuses a log that holds "redefinition". ngspice keeps the first definition of a subcircuit and only warns of a second, so a deck that loaded the kit's cells before a netlist that reuses their names would simulate the kit's cells with an otherwise clean log. The direct runs of the replay, playback and Monte Carlo benches refuse it too.
 
 Every ngspice session of the loop, the preparation and the capacitance, bank and device runs starts with the kit's own start-up file (`libs.tech/ngspice/spinit`, which sets `ngbehavior=hsa`) and no other, as the `signoff` benches do. The mode matters for a device whose width lies exactly on the edge of two model bins: at ff 125 C an off pfet_01v8_hvt of W 1 um and L 0.15 um reads 908 pA with it and 1163 pA without, because the two bins of the ff models do not meet there. At tt the two modes agree within 3e-5 in every state of the six cells. The Monte Carlo and its second simulation start with the same lines.
 
@@ -97,7 +104,7 @@ Results are cached in `build/cache/` by the SHA-256 of the rendered deck, the ng
 
 `make` writes two netlists from the flat cells: `build/netlist/jolk_regbank8.sp`, which `signoff` simulates, and a measurement variant, `jolk_regbank8_meter.sp`, with a 0 V source in every rail of every instance. The flat cells inside are renamed `jolk_regbank8_dlclkp_2` and `jolk_regbank8_dfrtp_4`, so that a deck can also load the kit's own subcircuits.
 
-The loop runs the bank in its 36 states with uniform data (all D equal and all Q equal). With CLK low the gate latch (M0) follows EN, which gives 12 states. With CLK high the latch holds whatever EN was at the last rising edge, so EN and M0 differ in 12 of the 24 states. The macro's table names its states by the levels of CLK, EN, M0, RESET_B, D and Q, such as `CLK&EN&M0&RESET_B&!D&Q`. Every state has its own nodesets, composed from the dlclkp_2 table of its gate state and the dfrtp_4 table of its bit state, and its own `alterparam` and `reset`, because one table for a whole stored pattern sent a dfrtp_4 state at -40 C to the wrong stored value. Each operating point must also have the instance currents sum to each rail's current within the balance limit, and GCLK, every Q and every stored node within 10% of its rail.
+The loop runs the bank in its 36 states with uniform data (all D equal and all Q equal). With CLK low the gate latch (M0) follows EN, which gives 12 states. With CLK high the latch holds whatever EN was at the last rising edge, so EN and M0 differ in 12 of the 24 states. The macro's table names its states by the levels of CLK, EN, M0, RESET_B, D and Q, such as `CLK&EN&M0&RESET_B&!D&Q`. The session takes one `reset` for all 36 states, as the Monte Carlo does. A 0 V source holds each stored node at the level of the state (the gate latch, and each bit's master and slave), so no state depends on the nodesets to reach its stored value, and every operating point starts from the nodesets of the first state, composed from the dlclkp_2 and dfrtp_4 tables. A state that Newton cannot solve from there without stepping is solved again in a second session, once by any means and then by Newton alone from that solution. Each operating point must have the currents of all sources, the holds included, sum to zero within the balance limit, the instance currents sum to each rail's current, GCLK, every Q and every stored node within 10% of its rail, and each held latch's other node within 10% of the opposite rail. A hold that carries more than 100 times its instance's largest rail current is refused, because a hold that fights its latch through an open pass gate carries about 10^4 times it. The current of each hold is then booked to the rail that it stands in for, VPWR for a node held high and VGND for one held low, because the latch's own pull-up or pull-down carries it when nothing holds the node. The held session agrees with the earlier session of one `reset` a state within 0.003% in power and 0.01% in every booked rail, in every state at every temperature (`tests/test_bank.py`).
 
 The Liberty cell holds the 24 states in which M0 equals EN, with `when` strings over all 19 signal pins. The other 12 cannot be told apart at the pins and go to the report only. The eight bits are written as eight `ff` groups, IQ0 to IQ7, each cleared by `!RESET_B`, clocked on CLK, with `next_state` `(Di&EN) | (IQi&!EN)`. An `ff_bank` would need bus or bundle pins, and Yosys 0.69 reads no bundle members. The area is the sum of the nine cells' LEF areas. The pin capacitances are those of the cell pins that each macro pin drives, from the cells' own tables (RESET_B is eight times dfrtp_4's).
 
@@ -121,6 +128,32 @@ OpenSTA reports the `cell_leakage_power` of the macro, the mean of its written s
 The report's parking section gives, at -40, 25, 100 and 125 C and at every process that the build runs the macro at, the lowest and highest of the 36 states with ties, the rail currents of each, the ratio of highest to lowest, whether the lowest state changes between 25 and 125 C, and how much more the bank draws at 125 C in the lowest state of 25 C, and the reverse. For each state marked * that it names, it gives the state that OpenSTA reads it as and that state's Liberty value.
 
 A sleep that keeps the register contents fixes Q, and you choose CLK, EN and every D. The report's section on parking with held data gives the cheapest inputs for every count of bits holding 1, from 0 to 8, composed from the instances, with a D of its own for the bits at 1 and for those at 0, beside the best with one D for all bits.
+
+## The extracted bank
+
+The kit's cell netlists carry no drain or source areas and perimeters (AD, AS, PD, PS), so the junction currents of their devices do not count. `make` therefore also places and routes the macro, extracts it with Magic and runs the extraction in the leakage loop, as `jolk_regbank8_extracted`.
+
+| step | tool and script | output |
+|---|---|---|
+| gate-level netlist | `jolk bank-verilog`, from the bank's own description | `build/layout/jolk_regbank8.v`, instances `gate` and `bit0` to `bit7` |
+| place and route | OpenROAD on `layout/place_route.tcl`, one thread | `build/layout/jolk_regbank8.def` and `.lef` |
+| extraction | Magic on `layout/extract.tcl` with the kit's `.magicrc`, the DEF read with its labels | `build/netlist/jolk_regbank8_extracted.sp` and its measurement variant `jolk_regbank8_extracted_meter.sp` |
+| LVS | netgen with the kit's setup, capacitors ignored | `build/layout/lvs.txt`, which must say "Circuits match uniquely." |
+| nodesets | `jolk prepare CELL --extracted`, the extracted dlclkp_2 and dfrtp_4 prepared as cells | `build/extracted/prepare/tt/CELL.json` |
+| leakage | `jolk bank --bank extracted`, the 36 states at -40, 25, 100 and 125 C | `build/leakage/tt/jolk_regbank8_extracted.csv` and `.instances.csv` |
+
+The die is 40.02 by 40.8 um with the inputs on the left edge and the outputs on the right, tap cells in every row and VPWR and VGND rails on met1 and met4. Two runs give the same DEF. The taps tie VPB to VPWR and VNB to VGND, so the extracted macro has two supply pins. The extraction is hierarchical and keeps each instance's four rail pins, so the measurement variant feeds each of them through its own 0 V source from the VPWR, VGND, VPB and VNB ports, as the schematic macro's variant does, and the report keeps the split by rail and instance. Every extracted subcircuit takes a name of the project's own (`jolk_regbank8_extracted_dfrtp_4` and so on), so that a deck can load the kit's cells beside it. The extracted cells have the same devices and node names as the kit's, so the hold and level checks name the same nodes.
+
+The extracted sessions use ngspice's KLU solver. Under the default solver Newton fails on the extracted dfrtp_4 within 0.01 C of -40 C in `RESET_B&!CLK&D&!Q`, and the stepped solution draws about 17000 times the leakage of its neighbours at -40.1 and -39.9 C. KLU solves it there within 1e-4 of the mean of those neighbours, and agrees with the default solver within 5e-6 at 125 C and within 1.7e-4 at 25 C, over the 1e-4 that its test asks, which stands as a listed miss (`tests/test_extracted.py`).
+
+A layout that does not match the schematic macro stops the build before the extracted loop runs. The LVS fails on a copy of the extraction with two bits' D swapped and on one with a net opened (`tests/test_layout.py`), and on a Verilog writer that wires bit3 to D4 (the planted fault `verilog_neighbour_data`).
+
+The report sets every extracted state beside its schematic twin at every temperature, with the rails, gives the parking answer and the held-data parking of the extracted macro, says whether the flip of the lowest state between 25 and 125 C holds on it, and sets the extracted dlclkp_2 and dfrtp_4, as the extracted macro's gate and bit0 draw, beside the kit's schematic cells. `jolk compose` takes the extracted macro's instance table as it takes the schematic one:
+
+```
+.venv/bin/python -m jolk compose build/leakage/tt/jolk_regbank8_extracted.instances.csv --temp 125 \
+    --state 'CLK&EN&M0&RESET_B' --data 10110000 --stored 11110000
+```
 
 ## Monte Carlo
 
