@@ -721,7 +721,7 @@ The fourth change of the plan puts the Monte Carlo in the kit's start-up mode wi
      - The kit's schematic netlists have no junction geometry. Magic's extraction of dfrtp_4 reads 24 to 34% above the schematic at 125 C, and the bank in two states 37.5 and 39.7% higher, against the 12.5% between the hot and cold parking answers.
      - high
      - The bank is placed and routed, extracted with Magic, checked by netgen LVS and characterised again, and the parking answer is taken on it.
-     - not built yet: the issue "The bank placed, routed and re-extracted with Magic" and the next one; row ``plan:next_release:extracted_bank``
+     - ``build/layout/lvs.txt`` before the extracted loop; ``tests/test_layout.py`` (two bits' D swapped and a net opened each fail the LVS); fault ``verilog_neighbour_data``; the report's comparison of the extracted bank with the schematic one; ``test_stripped_extracted_cell_equals_the_schematic_cell``. The extracted macro's Liberty, sign-off and playback are not built yet: row ``plan:next_release:extracted_bank``
    * - 30
      - OpenSTA 3.1 ignores ``k_temp_cell_leakage_power`` and ``scaling_factors`` in ``report_power``, and a linear factor cannot follow a rise of 19 to 27 times from 25 to 125 C.
      - medium
@@ -731,7 +731,7 @@ The fourth change of the plan puts the Monte Carlo in the kit's start-up mode wi
      - Magic names extracted subcircuits as the kit does. ngspice keeps the first definition and only warns of the second, so a direct run that includes the kit's cells first would simulate the schematic cells with a clean log.
      - medium
      - The extracted netlist gets its own subcircuit names, and every session refuses a log with "redefinition".
-     - not built yet: the issue "The bank placed, routed and re-extracted with Magic"; row ``plan:next_release:extracted_bank``
+     - ``tests/test_ngspice.py`` (a second definition refused in a fresh and in a cached log, a kit cell under its own name refused beside the kit's cells); ``test_extraction_under_the_kit_names_is_refused_beside_the_kit`` and ``test_meter_runs_beside_the_kit_cells`` in ``tests/test_layout.py``; ``test_second_definition_is_a_direct_run_error`` for the direct runs
    * - 32
      - Log-linear interpolation on -40, 25, 100 and 125 C is 69.5% high at 62.5 C for dfrtp_4 ``RESET_B&CLK&D&!Q``, and on an eleven-point grid ``!RESET_B&CLK&D&!Q`` still misses by 2.10% at 112.5 C.
      - medium
@@ -769,3 +769,43 @@ A reviewer who had no part in the work got the specification, the plan and commi
      - ``doc/results.md`` (The ff and ss corners, Libraries and sign-off)
 
 The reviewer found these sound: the generated ff and ss pass-gate copies add the deviation only, and every device of them reads as under the kit's section at the nominal; the ``.param`` lines of ``scripts/mc_direct.py`` move the drawn parameters exactly as ``alterparam`` and ``reset`` do; every other parameter, sense and device type at ff responds as listed; ``mc_direct`` agreed at all six points; a wrong master or slave hold in the bank's states is caught by the other node or by the ratio, and the rail-order cases of ``test_hold_limit`` fail a limit taken on the first, the least or the summed rail; a raw file of one process read as another is refused; CI runs no ff or ss Monte Carlo and a release runs both with U recomputed; and the figures of ``doc/results.md`` match the statistics and raw files.
+
+Review of the extracted bank landing
+------------------------------------
+
+A reviewer who had no part in the work got the specification, the plan and the working tree of the landing (the layout, extraction and LVS, the extracted loop with ngspice's KLU solver, both bank sessions under one ``reset`` with holds booked to their rails, and the report), and worked its cases in a clean copy with ``pytest``, ngspice, OpenROAD, Magic and netgen. Six findings, each taken in before the landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - A stepped operating point changes the solver's state for the points after it under the same ``reset``. The extracted dfrtp_4 in ``RESET_B&!CLK&D&!Q`` under the default solver read 26.147 pW at 25 C, and 26.396 pW (+0.95%, VPWR +18%) at 25 C again after a stepped op at -40 C. In the extracted bank under the default solver every point after the first stepped one carried 1.2 to 1.5 pA of imbalance, refused at -40 to 100 C and passed at 125 C 0.04 to 0.06% above KLU. Refining only the stepped state could not repair the points after it, in the bank session and in the Monte Carlo alike.
+     - medium
+     - ``bank.solve_held`` settles every point up to the first stepped one, refines that point alone under resets of its own, and solves the points after it again in a new session, until none steps. The bank session and the Monte Carlo both use it.
+     - ``test_solve_held_takes_each_point_from_the_session_that_settled_it`` (two runs, three steps in two passes), ``test_stepping_note_refines_the_state_and_solves_the_later_ones_again``, ``test_note_in_the_last_state_needs_no_second_pass``
+   * - The report said that the schematic answer holds on the extracted netlist whenever both netlists flip, or neither does, even when their lowest states at 125 C differ.
+     - medium
+     - The answer holds only when the tied lowest (or highest) states of the two netlists share a state at 25 and at 125 C. Otherwise the report names both answers.
+     - ``test_flip_to_another_hot_state_does_not_hold``, ``test_same_flip_holds``, ``test_neither_flips_but_the_states_differ``
+   * - The build wrote a mismatch of the extracted cells' nodes into ``cells.txt`` and went on, and ngspice makes a new node of a hold placed on a node that does not exist, which reads exactly its held level and 0 A.
+     - low
+     - The extraction stops when an extracted cell differs from the kit's in ports, nodes or devices, and the bank session refuses a measurement netlist whose instances lack a held, free or stored node.
+     - ``test_extracted_cells_unlike_the_kit_fail``, ``test_meter_netlist_without_a_probe_fails``, ``test_extracted_meter_has_every_probe``
+   * - ``doc/results.md`` and this file had no record of the landing and no 2-core CI.
+     - low
+     - Both are written with the runs of the landing.
+     - ``doc/results.md`` (Run times, The extracted bank)
+   * - The parking section of the extracted bank said that its marked states are "not in the Liberty", and gave the Liberty's reading of them, although no Liberty of the extracted bank is written.
+     - low
+     - The section says that no Liberty is written for the extracted bank yet, and gives the readings for the schematic macro only.
+     - ``test_report_sets_the_extracted_bank_beside_its_twin``
+   * - ``report.twin_name`` paired extracted cell tables that no build writes.
+     - low
+     - Removed. The extracted cells are set beside the schematic cells from the extracted bank's instance rows.
+     - ``test_report_sets_the_extracted_bank_beside_its_twin``
+
+The reviewer found these sound: no hold held high carries a negative current and no booked rail turns negative in any of the 144 points of either tt session, the worst hold being 0.39 of its instance's largest rail; power does not depend on the booking; the meters are compared before the booking; a wrong master or slave level either fights through an open pass gate, which the ratio refuses, or shows on Q or GCLK; the schematic bank's gate and bit0 rows agree with the dlclkp_2 and dfrtp_4 loops within 0.01%, and the extracted bank's with a loop of the extracted cells within 0.012%, whichever bank state is taken; under the default solver the extracted bank at -40 C equals KLU within 1e-6 in the states before the first step; a clean copy builds the extracted table from nothing; ``lvs.txt`` is removed before each LVS and written only on a match, and the extracted loop depends on it; the planted fault ``verilog_neighbour_data`` fails ``make build/layout/lvs.txt`` with netgen's pin-matching failure; every session of ``jolk/`` and every direct run of ``scripts/`` refuses "redefinition", cached logs included.

@@ -348,10 +348,10 @@ def state_sources(state: BankState, vdd: float) -> list[tuple[str, str]]:
     return sources + [(hold.source, f"{vdd * hold_level(hold, state):g}") for hold in holds()]
 
 
-def deck(corner: str, variant: Variant, netlist_text: str, runs: list[tuple[list[int], bool]], start: dict,
+def deck(corner: str, variant: Variant, netlist_text: str, runs: list[tuple[int, list[int], bool]], start: dict,
          temps) -> tuple[str, list[str], list[str]]:
     """A session of runs over the uniform states with hold sources on the stored nodes. A plain run takes one
-    reset and solves every state from the first state's nodesets; a refined run solves each of its states once
+    reset and solves its states from the first state's nodesets; a refined run solves each of its states once
     by any means and again by Newton alone from that solution."""
     vdd = kit.CORNERS[corner].vdd
     table = bank_states()
@@ -360,7 +360,7 @@ def deck(corner: str, variant: Variant, netlist_text: str, runs: list[tuple[list
     probes = list(start)
     parameters = {probe: f"n{index}" for index, probe in enumerate(probes)}
     sessions = [{"sample": number, "seed": None, "parameters": [], "refine": refine,
-                 "points": [groups[index] for index in indices]} for number, (indices, refine) in enumerate(runs)]
+                 "points": [groups[index] for index in indices]} for number, indices, refine in runs]
 
     current_names = [f"i(v{name})" for name in RAILS + INPUTS] + [f"i({hold.source})" for hold in holds()]
     current_names += [meter(instance, rail) for instance in INSTANCES for rail in RAILS]
@@ -448,45 +448,90 @@ def solver_note(lines: list[str]) -> bool:
     return any(word in line.lower() for line in lines for word in ngspice.STEPPING)
 
 
+def solve_held(session, runs: list[tuple[int, list[int]]], temps, run_dir: Path) -> tuple[dict, list[tuple[int, int]]]:
+    """Log sections of every point of every run, by marker, and the points that were refined.
+
+    `session(runs, folder)` runs one ngspice session of (run, points, refine) and returns its sections. A point
+    that steps leaves the solver's state changed for the points after it under the same reset, so those are
+    solved again in a new session, and the stepped point is refined alone. Each pass settles at least one point.
+    """
+    found, refined = {}, []
+    remaining = [(run, list(points)) for run, points in runs]
+    passes = 0
+    while remaining:
+        folder = run_dir if passes == 0 else run_dir / f"rerun{passes}"
+        sections = session([(run, points, False) for run, points in remaining], folder)
+        stepped, later = [], []
+        for run, points in remaining:
+            for position, index in enumerate(points):
+                markers = [f"{run} {index} {temp:g}" for temp in temps]
+                if any(solver_note(sections.get(marker, [])) for marker in markers):
+                    stepped.append((run, index))
+                    later.append((run, points[position + 1:]))
+                    break
+                found.update({marker: sections[marker] for marker in markers if marker in sections})
+
+        # Refine each stepped point under resets of its own
+        if stepped:
+            found.update(session([(run, [index], True) for run, index in stepped], run_dir / f"refine{passes}"))
+            refined += stepped
+        remaining = [(run, points) for run, points in later if points]
+        passes += 1
+    return found, refined
+
+
 def measure(corner: str, variant: Variant, meter_netlist: Path, prepare_dir: Path, run_dir: Path, cache_dir: Path,
             temps=kit.TEMPS) -> tuple[list[dict], list[dict], list[int]]:
     """Rail currents of the bank and of each instance, for every state at every temperature, and the states
     that were refined.
 
     One reset serves every state: hold sources set the stored nodes, and every op starts from the first
-    state's nodesets. A state that Newton cannot solve from there without stepping is refined in a second
-    session, as the Monte Carlo refines a point.
+    state's nodesets. A state that Newton cannot solve from there without stepping is refined, and the states
+    after it are solved again under a new reset.
     """
     gate_tables = leakage.read_nodesets(prepare_dir / f"{GATE_CELL}.json", GATE_CELL)
     bit_tables = leakage.read_nodesets(prepare_dir / f"{BIT_CELL}.json", BIT_CELL)
     table = bank_states()
     start = point_nodesets(table[0], gate_tables, bit_tables)
     netlist_text = meter_netlist.read_text()
-    every = list(range(len(table)))
+    check_probes(netlist.read_library(meter_netlist), variant)
+    _, current_names, level_names = deck(corner, variant, netlist_text, [(0, [0], False)], start, temps)
 
-    text, current_names, level_names = deck(corner, variant, netlist_text, [(every, False)], start, temps)
-    log = ngspice.simulate(text, run_dir, cache_dir)
-    session_errors(log, f"{variant.name} {corner} in {run_dir}")
-    found = {key.split(" ", 1)[1]: lines for key, lines in ngspice.sections(log).items()}
+    def session(runs: list, folder: Path) -> dict:
+        text, _, _ = deck(corner, variant, netlist_text, runs, start, temps)
+        log = ngspice.simulate(text, folder, cache_dir)
+        session_errors(log, f"{variant.name} {corner} in {folder}")
+        return ngspice.sections(log)
 
-    # Refine the states that stepped
-    refined = [index for index in every
-               if any(solver_note(found.get(f"{index} {temp:g}", [])) for temp in temps)]
-    if refined:
-        text, _, _ = deck(corner, variant, netlist_text, [(refined, True)], start, temps)
-        log = ngspice.simulate(text, run_dir / "refine", cache_dir)
-        session_errors(log, f"{variant.name} {corner} in {run_dir / 'refine'}")
-        found.update({key.split(" ", 1)[1]: lines for key, lines in ngspice.sections(log).items()})
+    found, refined = solve_held(session, [(0, list(range(len(table))))], temps, run_dir)
 
     records, instance_rows = [], []
     for index, state in enumerate(table):
         for temp in temps:
             label = f"{variant.name} {corner} state {state.label} at {temp:g} C"
-            values = ngspice.section_values(found, f"{index} {temp:g}", current_names + level_names, label)
+            values = ngspice.section_values(found, f"0 {index} {temp:g}", current_names + level_names, label)
             record, rows = point_records(variant, corner, state, temp, values, label)
             records.append(record)
             instance_rows += rows
-    return records, instance_rows, refined
+    return records, instance_rows, [index for _, index in refined]
+
+
+def check_probes(library: dict, variant: Variant) -> None:
+    """Refuse a measurement netlist whose instances lack a node that the holds and level checks name, because
+    ngspice would make a new node of it and read its held level there."""
+    if variant.meter not in library:
+        raise SimulationError(f"the measurement netlist holds no subcircuit {variant.meter}")
+    masters = {device.name.lower(): device.model for device in library[variant.meter].devices}
+    for instance in INSTANCES:
+        master = masters.get(f"x{instance}")
+        if master is None or master not in library:
+            raise SimulationError(f"{variant.meter} has no instance x{instance} of a subcircuit in its file")
+        nodes = {node for device in library[master].devices for node in device.nodes}
+        cell = instance_cell(instance)
+        wanted = [node for _, node in HOLD_NODES[cell] + FREE_NODES[cell]] + list(states.function(cell).stored_nodes)
+        missing = sorted(set(wanted) - nodes)
+        if missing:
+            raise SimulationError(f"{master} ({instance}) has no node {', '.join(missing)}")
 
 
 # Instance table

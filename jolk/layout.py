@@ -493,11 +493,23 @@ def extract_bank(def_path: Path, out: Path, run_dir: Path, report: Path) -> tupl
     bank_devices = sum(
         sum(is_transistor(device) for device in extraction.library[kit_cell(instance)].devices)
         for instance in bank.INSTANCES)
-    lines = cell_report(compare_cells(extraction.library, netlist.read_library(kit.cell_spice())), bank_devices)
+    rows = compare_cells(extraction.library, netlist.read_library(kit.cell_spice()))
+    lines = cell_report(rows, bank_devices)
     report = Path(report)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(lines) + "\n")
+    check_cells(rows, report)
     return plain, meter, lines
+
+
+def check_cells(rows: list[dict], report: Path) -> None:
+    """Refuse extracted cells unlike the kit's in ports, nodes or devices, because the bank's holds and level
+    checks name the kit's nodes."""
+    unlike = [row["cell"] for row in rows
+              if not row["ports"] or row["nodes"][0] != row["nodes"][1] or not row["same_devices"]]
+    if unlike:
+        raise LayoutError(f"the extracted {', '.join(unlike)} differ from the kit's cells in ports, nodes or devices "
+                          f"(see {report})")
 
 
 # LVS

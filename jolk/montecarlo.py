@@ -346,17 +346,15 @@ def session(variant: Variant, models: Path, netlist_text: str, runs: list, nomin
     return ngspice.sections(log), current_names, level_names
 
 
-solver_note = bank.solver_note
-
-
 def measure(variant: Variant, models: Path, netlist_path: Path, prepare_dir: Path, samples: range, run_dir: Path,
             cache_dir: Path, temps=TEMPS) -> tuple[list[dict], list[tuple[int, int]]]:
     """Raw rows of every instance in every sample, point and temperature, after the loop's acceptance checks,
     and the points that were refined.
 
     Each sample takes one reset, and every op starts from the first point's nodesets. A point that Newton
-    cannot solve from there without stepping is refined in a second session: solved once with stepping, and
-    then by Newton alone from that solution, under resets with the sample's seed.
+    cannot solve from there without stepping is refined: solved once with stepping, and then by Newton alone
+    from that solution, under resets with the sample's seed. The sample's points after it are solved again
+    under a new reset.
     """
     vdd = kit.CORNERS[variant.process].vdd
     nominals = nominal_values(variant.process)
@@ -366,18 +364,13 @@ def measure(variant: Variant, models: Path, netlist_path: Path, prepare_dir: Pat
     table = points()
     start = point_nodesets(table[0], gate_tables, bit_tables)
     every = list(range(len(table)))
-    found, current_names, level_names = session(variant, models, netlist_text,
-                                                [(sample, every, False) for sample in samples], nominals, start,
-                                                run_dir, cache_dir, temps)
+    _, current_names, level_names = deck(variant, models, netlist_text, [(samples[0], [0], False)], nominals, start,
+                                         temps)
 
-    # Refine the points that stepped
-    retried = [(sample, index) for sample in samples for index in every
-               if any(solver_note(found.get(f"{sample} {index} {temp:g}", [])) for temp in temps)]
-    if retried:
-        runs = [(sample, [index], True) for sample, index in retried]
-        again, _, _ = session(variant, models, netlist_text, runs, nominals, start, run_dir / "refine", cache_dir,
-                              temps)
-        found.update(again)
+    def run_session(runs: list, folder: Path) -> dict:
+        return session(variant, models, netlist_text, runs, nominals, start, folder, cache_dir, temps)[0]
+
+    found, retried = bank.solve_held(run_session, [(sample, every) for sample in samples], temps, run_dir)
     held = holds()
 
     rows = []

@@ -174,8 +174,9 @@ def parking_section(table: Table) -> list[str]:
     lines = [f"## Parking {table.cell} at {table.corner}", "",
              f"The bank was run in all {len(table.states)} states with uniform data, where D and Q stand for every "
              f"bit's D and Q and M0 is the gate latch. A state marked * holds a gate latch that differs from EN. "
-             f"It is reached by changing EN after the last rising edge of CLK, and it is not in the Liberty, "
-             f"whose pins cannot tell it from the state with M0 equal to EN.", "",
+             f"It is reached by changing EN after the last rising edge of CLK. "
+             + (f"It is not in the Liberty, whose pins cannot tell it from the state with M0 equal to EN."
+                if table.cell == bank.NAME else f"No Liberty is written for {table.cell} yet."), "",
              f"Rail currents into the bank are given in pA as {' / '.join(leakage.RAILS)}, power in pW.", "",
              "| T (C) | lowest state | power | rails | highest state | power | rails | highest / lowest |",
              "|---|---|---|---|---|---|---|---|"]
@@ -202,7 +203,7 @@ def parking_section(table: Table) -> list[str]:
             twin = bank.BankState(state.clock, state.enable, state.enable, state.reset_b, state.data, state.stored)
             readings.append(f"| {temp:g} | `{name}` | {pico(powers[name])} | `{twin.label}` | "
                             f"{pico(powers[twin.label])} |")
-    if readings:
+    if readings and table.cell == bank.NAME:
         lines += ["OpenSTA reads a state marked * as the state with M0 equal to EN, whose value the Liberty "
                   "gives. These are the marked states named above.", "",
                   "| T (C) | state | power (pW) | read as | Liberty value (pW) |", "|---|---|---|---|---|"]
@@ -220,13 +221,8 @@ def parking_section(table: Table) -> list[str]:
 
 
 def twin_name(cell: str) -> str | None:
-    """The schematic twin of an extracted bank or cell, or None for a schematic table."""
-    prefix = bank.EXTRACTED.name
-    if cell == prefix:
-        return bank.NAME
-    if cell.startswith(prefix + "_"):
-        return states.PREFIX + cell.removeprefix(prefix + "_")
-    return None
+    """The schematic twin of the extracted bank, or None for any other table."""
+    return bank.NAME if cell == bank.EXTRACTED.name else None
 
 
 def difference(extracted: float, schematic: float) -> str:
@@ -263,14 +259,20 @@ def comparison_section(schematic: Table, extracted: Table) -> list[str]:
         lines.append(f"| {temp:g} | {', '.join(f'`{name}`' for name in low)} | {pico(mine[low[0]])} | "
                      f"{', '.join(f'`{name}`' for name in twin_low)} | {pico(twins[twin_low[0]])} | {same} |")
     lines.append("")
-    flags = rank.flips(extracted.powers(cold), extracted.powers(hot), extracted.vdd)
-    twin_flags = rank.flips(schematic.powers(cold), schematic.powers(hot), schematic.vdd)
-    for kind in ("lowest", "highest"):
-        held = "holds" if flags[kind] == twin_flags[kind] else "does not hold"
-        lines.append(f"The {kind} state of the schematic netlist {'flips' if twin_flags[kind] else 'does not flip'} "
-                     f"between {cold:g} and {hot:g} C, and that of the extracted netlist "
-                     f"{'flips' if flags[kind] else 'does not flip'}, so the schematic answer {held} on the "
-                     f"extracted netlist.")
+    for kind, pick in (("lowest", rank.lowest), ("highest", rank.highest)):
+        answers = {name: {temp: pick(table.powers(temp), table.vdd) for temp in FLIP_TEMPS}
+                   for name, table in (("schematic", schematic), ("extracted", extracted))}
+        if all(set(answers["schematic"][temp]) & set(answers["extracted"][temp]) for temp in FLIP_TEMPS):
+            flips = rank.flips(extracted.powers(cold), extracted.powers(hot), extracted.vdd)[kind]
+            lines.append(f"The {kind} state of the extracted netlist ties that of the schematic netlist at {cold:g} "
+                         f"and at {hot:g} C, and {'flips' if flips else 'does not flip'} between them, so the "
+                         f"schematic answer holds on the extracted netlist.")
+        else:
+            said = {name: " and ".join(f"{', '.join(f'`{state}`' for state in found[temp])} at {temp:g} C"
+                                       for temp in FLIP_TEMPS) for name, found in answers.items()}
+            lines.append(f"The {kind} state of the schematic netlist is {said['schematic']}, and that of the "
+                         f"extracted netlist {said['extracted']}, so the schematic answer does not hold on the "
+                         f"extracted netlist.")
     lines.append("")
     return lines
 

@@ -345,7 +345,7 @@ def fake_log(gate, bit, temps=TEMPS, change=None, skip=None, notes=(), profile="
     """A log as the held deck prints it, for the states of indices (every state by default)."""
     table = bank.bank_states()
     start = bank.point_nodesets(table[0], gate, bit)
-    _, current_names, level_names = bank.deck("tt", bank.SCHEMATIC, "* stand-in", [([0], False)], start, temps)
+    _, current_names, level_names = bank.deck("tt", bank.SCHEMATIC, "* stand-in", [(0, [0], False)], start, temps)
     lines = ["Circuit: * jolk leakage jolk_regbank8 tt", *extra]
     for index in range(len(table)) if indices is None else indices:
         state = table[index]
@@ -368,14 +368,22 @@ def fake_log(gate, bit, temps=TEMPS, change=None, skip=None, notes=(), profile="
     return "\n".join(lines) + "\n"
 
 
-def measure_with_log(tmp_path, monkeypatch, temps=TEMPS, refine=None, sessions=None, variant=bank.SCHEMATIC,
+def meter_netlist(tmp_path, variant=bank.SCHEMATIC):
+    """The schematic bank's measurement netlist, under the variant's subcircuit name."""
+    path = bank.write_netlists(tmp_path / "netlist")[1]
+    if variant.meter != bank.METER:
+        path.write_text(path.read_text().replace(bank.METER, variant.meter))
+    return path
+
+
+def measure_with_log(tmp_path, monkeypatch, temps=TEMPS, later=None, sessions=None, variant=bank.SCHEMATIC,
                      **options):
-    """Measure from a fake log, and with refine from a second fake log of the refined session."""
+    """Measure from a fake log, and from a fake log of each later session, by its folder under run/ (refine0,
+    rerun1 and so on)."""
     gate, bit = write_tables(tmp_path / "prepare")
     run_dir = tmp_path / "run"
     logs = {run_dir: fake_log(gate, bit, temps, **options)}
-    if refine is not None:
-        logs[run_dir / "refine"] = fake_log(gate, bit, temps, **refine)
+    logs.update({run_dir / folder: fake_log(gate, bit, temps, **values) for folder, values in (later or {}).items()})
     sessions = [] if sessions is None else sessions
 
     def simulate(deck, run_dir, cache_dir):
@@ -384,9 +392,8 @@ def measure_with_log(tmp_path, monkeypatch, temps=TEMPS, refine=None, sessions=N
         return logs[run_dir]
 
     monkeypatch.setattr(ngspice, "simulate", simulate)
-    stand_in = tmp_path / "meter.sp"
-    stand_in.write_text("* stand-in for the meter netlist\n")
-    result = bank.measure("tt", variant, stand_in, tmp_path / "prepare", run_dir, tmp_path / "cache", temps)
+    result = bank.measure("tt", variant, meter_netlist(tmp_path, variant), tmp_path / "prepare", run_dir,
+                          tmp_path / "cache", temps)
     assert sessions[0][0] == run_dir
     assert sessions[0][1].count("JOLK-BEGIN") == 36 * len(temps)
     return result
@@ -600,33 +607,45 @@ STEPPING_NOTES = ["Note: Starting dynamic gmin stepping", "Note: Starting source
 
 
 @pytest.mark.parametrize("text", STEPPING_NOTES)
-def test_stepping_note_refines_the_state(tmp_path, monkeypatch, text):
-    print(f"'{text}' in two states runs them again in a refined session, whose sections replace theirs")
+def test_stepping_note_refines_the_state_and_solves_the_later_ones_again(tmp_path, monkeypatch, text):
+    print(f"'{text}' in two states refines each alone and solves the states after each again under a new reset")
     table = bank.bank_states()
-    noted = {12: 125.0, 30: 25.0}
-    notes = [(table[index].label, temp, text) for index, temp in noted.items()]
+    first, second = (table[12].label, 125.0, text), (table[30].label, 25.0, text)
     sessions = []
-    records, rows, refined = measure_with_log(tmp_path, monkeypatch, notes=notes, sessions=sessions,
-                                              refine={"indices": sorted(noted), "gain": 1.5})
-    assert refined == sorted(noted)
+    later = {"refine0": {"indices": [12], "gain": 1.5}, "rerun1": {"notes": [second], "gain": 1.25},
+             "refine1": {"indices": [30], "gain": 1.5}, "rerun2": {"gain": 1.75}}
+    records, rows, refined = measure_with_log(tmp_path, monkeypatch, notes=[first, second], sessions=sessions,
+                                              later=later)
+    assert refined == [12, 30]
+    run = tmp_path / "run"
+    assert [folder for folder, _ in sessions] == [run, run / "refine0", run / "rerun1", run / "refine1", run / "rerun2"]
 
-    # A second session in its own folder, solving each refined state twice at every temperature
-    assert [run_dir for run_dir, _ in sessions] == [tmp_path / "run", tmp_path / "run" / "refine"]
-    deck = sessions[1][1]
-    markers = re.findall(r'^echo "JOLK-BEGIN (.*)"$', deck, re.M)
-    assert markers == [f"0 {index} {temp:g}" for index in sorted(noted) for temp in TEMPS]
-    assert deck.splitlines().count("reset") == 2 * 2 * len(TEMPS)
-    assert "alterparam n0 = $&jn0" in deck
+    # Each refined state alone, with a reset before each of its two solutions at every temperature
+    for number in (1, 3):
+        deck = sessions[number][1]
+        index = 12 if number == 1 else 30
+        assert re.findall(r'^echo "JOLK-BEGIN (.*)"$', deck, re.M) == [f"0 {index} {temp:g}" for temp in TEMPS]
+        assert deck.splitlines().count("reset") == 2 * len(TEMPS)
+        assert "alterparam n0 = $&jn0" in deck
 
-    # The refined states' sections at both temperatures, noted or not, come from the second session
+    # The later states under one new reset
+    for number, states_after in ((2, range(13, 36)), (4, range(31, 36))):
+        deck = sessions[number][1]
+        assert re.findall(r'^echo "JOLK-BEGIN 0 (\d+) ', deck, re.M) == [str(index) for index in states_after
+                                                                       for _ in TEMPS]
+        assert deck.splitlines().count("reset") == 1
+
+    # Every state's sections come from the session that settled it
+    def gain(index):
+        return 1.0 if index < 12 else 1.5 if index in (12, 30) else 1.25 if index < 30 else 1.75
+
     for number, record in enumerate(records):
         index, temp = divmod(number, 2)
-        gain = 1.5 if index in noted else 1.0
-        pins, held, own = fake_currents(index, table[index], TEMPS[temp], gain=gain)
+        pins, held, own = fake_currents(index, table[index], TEMPS[temp], gain=gain(index))
         assert record["currents"]["VPB"] == pytest.approx(pins["VPB"], rel=1e-9)
         row = rows[9 * number + 4]
         assert row["currents"]["VPWR"] == pytest.approx(booked(own, held, "bit3")["VPWR"], rel=1e-9)
-    print(f"refined {refined}: {records[24]['power']:.4e} W for {table[12].label} at 25 C")
+    print(f"refined {refined}, {len(sessions)} sessions")
 
 
 def test_note_left_after_refine_fails(tmp_path, monkeypatch):
@@ -634,15 +653,27 @@ def test_note_left_after_refine_fails(tmp_path, monkeypatch):
     table = bank.bank_states()
     note = (table[12].label, 125.0, "Note: Starting dynamic gmin stepping")
     with pytest.raises(SimulationError, match=re.escape(f"state {note[0]} at 125 C: ngspice reported")):
-        measure_with_log(tmp_path, monkeypatch, notes=[note], refine={"indices": [12], "notes": [note]})
+        measure_with_log(tmp_path, monkeypatch, notes=[note],
+                         later={"refine0": {"indices": [12], "notes": [note]}, "rerun1": {}})
 
 
 def test_refined_section_missing_fails(tmp_path, monkeypatch):
-    print("a refined session without the noted section leaves the note, which fails")
+    print("a refined session without the noted section fails, because the noted section is never taken")
     table = bank.bank_states()
     note = (table[12].label, 125.0, "Note: Starting dynamic gmin stepping")
-    with pytest.raises(SimulationError, match=re.escape(f"state {note[0]} at 125 C: ngspice reported")):
-        measure_with_log(tmp_path, monkeypatch, notes=[note], refine={"indices": [12], "skip": "12 125"})
+    with pytest.raises(SimulationError, match=re.escape(f"state {note[0]} at 125 C: no values in the log")):
+        measure_with_log(tmp_path, monkeypatch, notes=[note],
+                         later={"refine0": {"indices": [12], "skip": "12 125"}, "rerun1": {}})
+
+
+def test_note_in_the_last_state_needs_no_second_pass(tmp_path, monkeypatch):
+    print("a stepping note in the last state refines it and solves nothing again")
+    note = (bank.bank_states()[35].label, 25.0, "Note: Starting source stepping")
+    sessions = []
+    _, _, refined = measure_with_log(tmp_path, monkeypatch, notes=[note], sessions=sessions,
+                                     later={"refine0": {"indices": [35]}})
+    assert refined == [35]
+    assert [folder.name for folder, _ in sessions] == ["run", "refine0"]
 
 
 @pytest.mark.parametrize("text", ["Warning: singular matrix:  check node xdut.gclk", "iteration limit reached"])
@@ -662,10 +693,10 @@ def test_error_in_log_fails(tmp_path, monkeypatch, where):
     note = (table[3].label, 25.0, "Note: Starting source stepping")
     error = ["Error: no such vector xdut.xbit9.a_761_289#"]
     first = {"extra": error} if where == "first" else {}
-    refine = {"indices": [3], "extra": error if where == "refined" else ()}
-    folder = tmp_path / "run" / ("refine" if where == "refined" else "")
+    later = {"refine0": {"indices": [3], "extra": error if where == "refined" else ()}, "rerun1": {}}
+    folder = tmp_path / "run" / ("refine0" if where == "refined" else "")
     with pytest.raises(SimulationError, match=re.escape(f"jolk_regbank8 tt in {folder}: ngspice reported")):
-        measure_with_log(tmp_path, monkeypatch, notes=[note], refine=refine, **first)
+        measure_with_log(tmp_path, monkeypatch, notes=[note], later=later, **first)
 
 
 def drop(name):
@@ -688,8 +719,7 @@ def test_missing_probe_fails(tmp_path, monkeypatch, case, name):
 def test_garbled_hold_current_fails(tmp_path, monkeypatch):
     print("a hold current printed as nan or as a garbled number fails")
     gate, bit = write_tables(tmp_path / "prepare")
-    stand_in = tmp_path / "meter.sp"
-    stand_in.write_text("* stand-in\n")
+    stand_in = meter_netlist(tmp_path)
     clean = fake_log(gate, bit, (25.0,))
     line = re.search(r"^i\(vhold_bit1_master\) = \S+$", clean, re.M).group(0)
     for text, problems in (("nan", SimulationError), ("1.2.3e-12", (SimulationError, ValueError))):
@@ -1231,3 +1261,69 @@ def test_held_session_agrees_with_reset_session(sessions):
     missed = [(record["when"], record["temp"]) for record in records
               if difference(record["power"], reset[record["when"], record["temp"]]["power"]) > AGREEMENT]
     assert not missed
+
+
+# Probes of the measurement netlist
+
+def test_meter_netlist_with_every_probe_passes(tmp_path):
+    print("the schematic bank's measurement netlist has every held, free and stored node")
+    bank.check_probes(netlist.read_library(meter_netlist(tmp_path)), bank.SCHEMATIC)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("a_761_289#", "a_761_290#", "has no node a_761_289#"),
+    ("a_477_413#", "a_477_414#", "(gate) has no node a_477_413#"),
+    ("xbit5 ", "xbit55 ", "has no instance xbit5"),
+    (bank.METER, "jolk_other", f"holds no subcircuit {bank.METER}"),
+])
+def test_meter_netlist_without_a_probe_fails(tmp_path, old, new, message):
+    print(f"a measurement netlist with {old} changed to {new} fails")
+    path = meter_netlist(tmp_path)
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(SimulationError, match=re.escape(message)):
+        bank.check_probes(netlist.read_library(path), bank.SCHEMATIC)
+
+
+# Passes of a held session
+
+def test_solve_held_takes_each_point_from_the_session_that_settled_it(tmp_path):
+    print("two runs: run 7 steps at point 2, run 9 at point 0 and then, solved again, at point 3")
+    steps = {("run", 7, 2), ("run", 9, 0), ("rerun1", 9, 3)}
+    calls = []
+
+    def session(runs, folder):
+        calls.append((folder.name, runs))
+        sections = {}
+        for run, points, refine in runs:
+            for index in points:
+                for temp in (25.0, 125.0):
+                    note = ["Note: Starting dynamic gmin stepping"] if (folder.name, run, index) in steps and \
+                        temp == 125.0 else []
+                    sections[f"{run} {index} {temp:g}"] = note + [f"from {folder.name}"]
+        return sections
+
+    found, refined = bank.solve_held(session, [(7, [0, 1, 2, 3]), (9, [0, 1, 2, 3])], (25.0, 125.0), tmp_path / "run")
+    print(calls)
+    assert refined == [(7, 2), (9, 0), (9, 3)]
+    assert calls == [("run", [(7, [0, 1, 2, 3], False), (9, [0, 1, 2, 3], False)]),
+                     ("refine0", [(7, [2], True), (9, [0], True)]),
+                     ("rerun1", [(7, [3], False), (9, [1, 2, 3], False)]),
+                     ("refine1", [(9, [3], True)])]
+    expected = {(7, 0): "run", (7, 1): "run", (7, 2): "refine0", (7, 3): "rerun1",
+                (9, 0): "refine0", (9, 1): "rerun1", (9, 2): "rerun1", (9, 3): "refine1"}
+    for (run, index), folder in expected.items():
+        for temp in ("25", "125"):
+            assert found[f"{run} {index} {temp}"] == [f"from {folder}"]
+    assert len(found) == 16
+
+
+def test_solve_held_without_a_step_runs_one_session(tmp_path):
+    calls = []
+
+    def session(runs, folder):
+        calls.append(folder.name)
+        return {f"{run} {index} 25": ["clean"] for run, points, _ in runs for index in points}
+
+    found, refined = bank.solve_held(session, [(0, list(range(36)))], (25.0,), tmp_path / "run")
+    print(f"{len(found)} sections from {calls}")
+    assert calls == ["run"] and refined == [] and len(found) == 36

@@ -235,8 +235,8 @@ def test_report_sets_the_extracted_bank_beside_its_twin(tmp_path):
     assert f"| `{first}` | 25 | 150.000 | 150.000 | +0.0% |" in text
 
     # The lowest state flips on both netlists
-    assert "The lowest state of the schematic netlist flips between 25 and 125 C, and that of the extracted netlist " \
-           "flips, so the schematic answer holds on the extracted netlist." in text
+    assert ("The lowest state of the extracted netlist ties that of the schematic netlist at 25 and at 125 C, and "
+            "flips between them, so the schematic answer holds on the extracted netlist.") in text
 
     # Gate instance 20 pW x 1.3 = 26 pW against dlclkp_2's first state, 10 pW: +160.0%
     gate_first = states.states(bank.GATE_CELL)[0].when
@@ -266,3 +266,48 @@ def test_extracted_bank_with_other_states_fails(tmp_path):
     leakage.write_csv(records, paths[bank.EXTRACTED.name])
     with pytest.raises(report.ReportError, match="do not hold the same states and temperatures|no rows at 100 C"):
         report.write([paths[bank.NAME], paths[bank.EXTRACTED.name]], tmp_path / "report" / "leakage.md")
+
+
+def flip_tables(tmp_path: Path, schematic_hot: str, extracted_hot: str) -> tuple:
+    """Bank tables whose lowest state at 100 and 125 C is the one named, all else alike."""
+    labels = [state.label for state in bank.bank_states()]
+    paths = []
+    for name, hot in ((bank.NAME, schematic_hot), (bank.EXTRACTED.name, extracted_hot)):
+        records = bank_records(name, 1.0)
+        for record in records:
+            if record["temp"] >= 100.0:
+                record["power"] = 1e-12 if record["when"] == labels[hot] else record["power"] * 10
+        path = tmp_path / f"{name}.csv"
+        leakage.write_csv(records, path)
+        paths.append(report.load(path))
+    return paths
+
+
+def test_flip_to_another_hot_state_does_not_hold(tmp_path):
+    print("both netlists flip, the schematic to the last state and the extracted to the one before it")
+    labels = [state.label for state in bank.bank_states()]
+    text = "\n".join(report.comparison_section(*flip_tables(tmp_path, -1, -2)))
+    print(text[-900:])
+    lowest = [line for line in text.splitlines() if line.startswith("The lowest state")]
+    cold = ", ".join(f"`{label}`" for label in labels[:3])
+    assert lowest == [f"The lowest state of the schematic netlist is {cold} at 25 C and `{labels[-1]}` at 125 C, and "
+                      f"that of the extracted netlist {cold} at 25 C and `{labels[-2]}` at 125 C, so the schematic "
+                      f"answer does not hold on the extracted netlist."]
+
+
+def test_same_flip_holds(tmp_path):
+    text = "\n".join(report.comparison_section(*flip_tables(tmp_path, -1, -1)))
+    print(text[-400:])
+    assert ("The lowest state of the extracted netlist ties that of the schematic netlist at 25 and at 125 C, and "
+            "flips between them, so the schematic answer holds on the extracted netlist.") in text
+
+
+def test_neither_flips_but_the_states_differ(tmp_path):
+    print("the lowest state never flips on either netlist, but the two netlists differ in it")
+    labels = [state.label for state in bank.bank_states()]
+    schematic, extracted = flip_tables(tmp_path, 0, 0)
+    for record in extracted.records:
+        if record["when"] == labels[0]:
+            record["power"] *= 1000
+    text = "\n".join(report.comparison_section(schematic, extracted))
+    assert "so the schematic answer does not hold on the extracted netlist" in text.split("lowest state")[1]

@@ -679,3 +679,27 @@ def test_extraction_under_the_kit_names_is_refused_beside_the_kit(built, tmp_pat
         ".control", "op", ".endc", ".end"]) + "\n"
     with pytest.raises(ngspice.SimulationError, match="redefinition of .subckt sky130_fd_sc_hd__dfrtp_4"):
         ngspice.simulate(deck, tmp_path / "run", tmp_path / "cache")
+
+
+@pytest.mark.parametrize("change, passes", [
+    (lambda row: None, True),
+    (lambda row: row.update(ports=False), False),
+    (lambda row: row.update(same_devices=False), False),
+    (lambda row: row.update(nodes=(row["nodes"][0] | {"a_1_1#"}, row["nodes"][1])), False),
+    (lambda row: row.update(nodes=(row["nodes"][0], row["nodes"][1] | {"a_1_1#"})), False),
+])
+def test_extracted_cells_unlike_the_kit_fail(change, passes):
+    print("an extracted cell unlike the kit's in ports, devices or either side's nodes fails")
+    kit_library = netlist.read_library(kit.cell_spice())
+    rows = layout.compare_cells(kit_library, kit_library)
+    change(rows[1])
+    if passes:
+        layout.check_cells(rows, Path("cells.txt"))
+    else:
+        with pytest.raises(LayoutError, match=f"the extracted {bank.BIT_CELL} differ from the kit's cells"):
+            layout.check_cells(rows, Path("cells.txt"))
+
+
+def test_extracted_meter_has_every_probe(built):
+    print("the extracted measurement netlist has every node that the holds and level checks name")
+    bank.check_probes(netlist.read_library(built["meter"]), bank.EXTRACTED)

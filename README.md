@@ -104,7 +104,7 @@ Results are cached in `build/cache/` by the SHA-256 of the rendered deck, the ng
 
 `make` writes two netlists from the flat cells: `build/netlist/jolk_regbank8.sp`, which `signoff` simulates, and a measurement variant, `jolk_regbank8_meter.sp`, with a 0 V source in every rail of every instance. The flat cells inside are renamed `jolk_regbank8_dlclkp_2` and `jolk_regbank8_dfrtp_4`, so that a deck can also load the kit's own subcircuits.
 
-The loop runs the bank in its 36 states with uniform data (all D equal and all Q equal). With CLK low the gate latch (M0) follows EN, which gives 12 states. With CLK high the latch holds whatever EN was at the last rising edge, so EN and M0 differ in 12 of the 24 states. The macro's table names its states by the levels of CLK, EN, M0, RESET_B, D and Q, such as `CLK&EN&M0&RESET_B&!D&Q`. The session takes one `reset` for all 36 states, as the Monte Carlo does. A 0 V source holds each stored node at the level of the state (the gate latch, and each bit's master and slave), so no state depends on the nodesets to reach its stored value, and every operating point starts from the nodesets of the first state, composed from the dlclkp_2 and dfrtp_4 tables. A state that Newton cannot solve from there without stepping is solved again in a second session, once by any means and then by Newton alone from that solution. Each operating point must have the currents of all sources, the holds included, sum to zero within the balance limit, the instance currents sum to each rail's current, GCLK, every Q and every stored node within 10% of its rail, and each held latch's other node within 10% of the opposite rail. A hold that carries more than 100 times its instance's largest rail current is refused, because a hold that fights its latch through an open pass gate carries about 10^4 times it. The current of each hold is then booked to the rail that it stands in for, VPWR for a node held high and VGND for one held low, because the latch's own pull-up or pull-down carries it when nothing holds the node. The held session agrees with the earlier session of one `reset` a state within 0.003% in power and 0.01% in every booked rail, in every state at every temperature (`tests/test_bank.py`).
+The loop runs the bank in its 36 states with uniform data (all D equal and all Q equal). With CLK low the gate latch (M0) follows EN, which gives 12 states. With CLK high the latch holds whatever EN was at the last rising edge, so EN and M0 differ in 12 of the 24 states. The macro's table names its states by the levels of CLK, EN, M0, RESET_B, D and Q, such as `CLK&EN&M0&RESET_B&!D&Q`. The session takes one `reset` for all 36 states, as the Monte Carlo does. A 0 V source holds each stored node at the level of the state (the gate latch, and each bit's master and slave), so no state depends on the nodesets to reach its stored value, and every operating point starts from the nodesets of the first state, composed from the dlclkp_2 and dfrtp_4 tables. A state that Newton cannot solve from there without stepping is solved again alone, once by any means and then by Newton alone from that solution, and the states after it are solved again under a new `reset`, because a stepped operating point changes the solver's state for those that follow it (the extracted dfrtp_4 read 0.95% high at 25 C after a stepped point at -40 C). Each operating point must have the currents of all sources, the holds included, sum to zero within the balance limit, the instance currents sum to each rail's current, GCLK, every Q and every stored node within 10% of its rail, and each held latch's other node within 10% of the opposite rail. A hold that carries more than 100 times its instance's largest rail current is refused, because a hold that fights its latch through an open pass gate carries about 10^4 times it. The current of each hold is then booked to the rail that it stands in for, VPWR for a node held high and VGND for one held low, because the latch's own pull-up or pull-down carries it when nothing holds the node. The held session agrees with the earlier session of one `reset` a state within 0.003% in power and 0.01% in every booked rail, in every state at every temperature (`tests/test_bank.py`).
 
 The Liberty cell holds the 24 states in which M0 equals EN, with `when` strings over all 19 signal pins. The other 12 cannot be told apart at the pins and go to the report only. The eight bits are written as eight `ff` groups, IQ0 to IQ7, each cleared by `!RESET_B`, clocked on CLK, with `next_state` `(Di&EN) | (IQi&!EN)`. An `ff_bank` would need bus or bundle pins, and Yosys 0.69 reads no bundle members. The area is the sum of the nine cells' LEF areas. The pin capacitances are those of the cell pins that each macro pin drives, from the cells' own tables (RESET_B is eight times dfrtp_4's).
 
@@ -172,7 +172,7 @@ The sigmas are those of the kit's commented statistics block. At ff and ss each 
 
 `make` writes the model library that the draws need into `build/mc/models/`. For each process it holds a copy of the kit's mismatch section (`tt_mm`, `ff_mm`, `ss_mm`) and of its plain section (`tt`, `ff`, `ss`), in which the drawn lines of the parameter file are plain, because `alterparam` cannot set a line that ends in an `AGAUSS` term, and it holds the kit's `mc` section. The kit's model of `sky130_fd_pr__special_nfet_01v8`, the pass gate of every flop and latch here, has no process parameter at all, so its copy takes the nfet_01v8 threshold draw with nfet_01v8's own scaling by length and width, and the deviation of the two critical dimensions from the corner's nominal in `wint` and `lint`. The kit's ff and ss copies of that model already carry the corner's size shift, so the deviation alone is added, and at the nominal draw every device reads exactly as under the kit's own section.
 
-One ngspice session runs 25 samples and starts with the kit's start-up lines, as every other session of the project. Each sample has one `reset`, then 12 operating points at each temperature, each a uniform bank state. The stored values are set by hold sources on the storage nodes (the gate latch and each bit's master and slave), which `alter` moves between points, because nodesets act only at a `reset`. Every operating point starts from the nodesets of the first point on the nodes that no hold sets, because a start from 0 V fell into gmin stepping for a few dies. A point that still needs gmin or source stepping from there is refined in a second session: it is solved once with stepping, and that solution becomes the nodesets of a second solve under a `reset` with the sample's seed, which draws the same mismatch. Only the second solve is read, and it must converge by Newton alone. Any error in the log fails the whole session. Each instance has its own rail ammeters, and every bit its own RESET_B ammeter, so the 12 points give every gate state and every bit state, and each of the 36 bank states is composed from the gate's and each bit's own measurement in that sample.
+One ngspice session runs 25 samples and starts with the kit's start-up lines, as every other session of the project. Each sample has one `reset`, then 12 operating points at each temperature, each a uniform bank state. The stored values are set by hold sources on the storage nodes (the gate latch and each bit's master and slave), which `alter` moves between points, because nodesets act only at a `reset`. Every operating point starts from the nodesets of the first point on the nodes that no hold sets, because a start from 0 V fell into gmin stepping for a few dies. A point that still needs gmin or source stepping from there is refined in a second session: it is solved once with stepping, and that solution becomes the nodesets of a second solve under a `reset` with the sample's seed, which draws the same mismatch. Only the second solve is read, and it must converge by Newton alone. The sample's points after a stepped one are solved again under a new `reset`, as in the bank's own session. Any error in the log fails the whole session. Each instance has its own rail ammeters, and every bit its own RESET_B ammeter, so the 12 points give every gate state and every bit state, and each of the 36 bank states is composed from the gate's and each bit's own measurement in that sample.
 
 A hold carries the current that the latch's own transistors would otherwise carry, so its power (voltage times current) is booked with the rails. With GCLK low, a bit's master and slave holds at opposite levels also pass the closed pass gate's leakage from one to the other, past both rails, so a sound hold can carry more than its instance's largest rail current (1.12 times in tt sample 45, bit 6 at 125 C). A point is accepted under the acceptance conditions of the leakage loop and two hold limits:
 
