@@ -310,7 +310,7 @@ def extracted_cell(cell: str) -> str:
 
 
 def write_extracted_cells(source: Path, out: Path) -> list[Path]:
-    """The bank's two extracted cells, each in a file of its own for its preparation and leakage loop."""
+    """The bank's two extracted cells, each in a file of its own for its preparation."""
     library = netlist.read_library(source)
     out.mkdir(parents=True, exist_ok=True)
     written = []

@@ -16,8 +16,8 @@ EXTRACT = SCRIPTS / "extract.tcl"
 LVS_SETUP = SCRIPTS / "lvs_setup.tcl"
 
 NAME = bank.NAME
-EXTRACTED = f"{NAME}_extracted"
-EXTRACTED_METER = f"{EXTRACTED}_meter"
+EXTRACTED = bank.EXTRACTED.name
+EXTRACTED_METER = bank.EXTRACTED.meter
 TAP = f"{kit.LIBRARY}__tapvpwrvgnd_1"
 TECH_LEF = f"{kit.LIBRARY}__nom.tlef"
 

@@ -28,6 +28,7 @@ The figures of the two first cells on this page come from one run of `.ci/run` o
 | whole `.ci/run`, Monte Carlo in the kit's mode, fifteen faults, limited to 2 cores with `taskset -c 0,1` | 2651 s | a clean clone of commit b0fd7b8 beside the project on 2026-12-21 with an empty HOME, run while cores 2 to 7 built all nine corners and ran `signoff run signoff/jolk_corners.toml` (its first 17 minutes) and then test runs and a review: the virtual environment 53 s; `make test` (1616 tests and 3 listed misses, 999 s) beside `make -j2 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 1744 s together, with the bank session 148 s and the four Monte Carlo sessions 149 to 156 s each; `signoff run` 854 s, in which logic took 361 s, arcs 492 s, the ten spec rows 494 s and the fifteen faults 359 s side by side |
 | whole `.ci/run`, Monte Carlo in the kit's mode, fifteen faults, 8 cores | 1177 s | a clean clone of commit 0fe1a79 beside the project on 2026-12-21 with an empty HOME and nothing else running: the virtual environment 53 s; `make test` (1619 tests and 3 listed misses, 689 s) beside `make -j8`, 691 s together (the main job 487 s, with the bank session 158 s and the four Monte Carlo sessions 157 to 169 s each); `signoff run` 432 s, in which logic took 188 s, arcs 90 s, the ten spec rows 118 s and the fifteen faults 243 s side by side |
 | whole `.ci/run`, Monte Carlo in the kit's mode, fifteen faults, limited to 2 cores with `taskset -c 0,1` | 2338 s | a clean clone of commit 60a3010 beside the project on 2026-12-21 with an empty HOME and the other cores idle: the virtual environment 40 s; `make test` (1619 tests and 3 listed misses, 912 s) beside `make -j2 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 1617 s together, with the bank session 146 s and the four Monte Carlo sessions 118 to 146 s each; `signoff run` 681 s, in which logic took 279 s, arcs 369 s, the ten spec rows 369 s and the fifteen faults 311 s side by side. Commit 60a3010 differs from 0fe1a79 in one refactored function of the model writer, whose output was compared and is unchanged |
+| whole `.ci/run`, the extracted bank and the held bank session, sixteen faults, 8 cores | 1304 s | a clean clone of commit 93b983d beside the project on 2026-12-21 with an empty HOME and nothing else running: the virtual environment 48 s; `make test` (1777 tests and 4 listed misses, 1001 s) beside `make -j8`, 1001 s together (the main job 457 s, with the schematic bank session 47.1 s, OpenROAD 9.6 s, Magic and netgen under 2 s, the extracted bank session 39.9 s); `signoff run` 253 s, in which logic took 130 s, arcs 54 s, the ten spec rows 86 s and the sixteen faults 121 s side by side |
 | whole `.ci/run`, six cells, eight faults, serial `make` | 1562 s | a clean clone of commit dc1a089 on 2026-12-20, 8 cores shared with a review build running `make` at the same time: `make test` 699 tests in 188 s, `make` (serial) 712 s, `signoff run` 606 s of which 105 s for the six replay rows and 499 s for the eight faults side by side |
 
 The 2-core run of commit c8753d3 ended 11 minutes inside the 60 minutes that CI may take.
@@ -171,7 +172,7 @@ Every fault remakes at most one cell's table at tt (the bank only for the playba
 
 The figures of `jolk_regbank8` come from `.ci/run` on a clean clone of commit 21f0930 on 2026-12-20 (8 cores, shared with a fault probe), unless a row names another run. Its leakage table was the same to the last digit as that of the working build of commit 8391121, and the held-data rows come from that table through the report of commit e584eb5.
 
-The bank's 36 states were measured in one ngspice session, with a `reset` per state, in 224.1 s, and in 203.7 s when the design review ran it again alone with an empty cache. All 144 operating points were accepted.
+The bank's 36 states were measured in one ngspice session, with a `reset` per state, in 224.1 s, and in 203.7 s when the design review ran it again alone with an empty cache. All 144 operating points were accepted. Since commit f53273c the session takes one `reset` for all 36 states, with the stored nodes held: 47.1 s in the 8-core CI of commit 93b983d, and 32.0 s against 129.9 s for the session of a `reset` a state in one run of `test_held_session_agrees_with_reset_session` (working tree of f53273c, other work on the machine). The held session's power was within 0.0028% of the old session's in every state at every temperature, and its booked rails within 0.0070%.
 
 ### Parking
 
@@ -222,6 +223,43 @@ For states with mixed data no `when` group matches, and OpenSTA reported `cell_l
 ### Sign-off of the macro
 
 `signoff` re-simulated the macro's leakage in three states at each corner and every pin capacitance, within its factor of 1.35 (143 of 143 arcs items for the seven cells), and its logic on a sample of input vectors (39 of 39). Two of the states it ran landed on the twin with the other gate latch, because the pins cannot set the latch: `CLK&EN&RESET_B&D0..D7&!Q0..!Q7` read 217.9 pW at -40 C against 240.1 pW written, and the loop's `CLK&EN&!M0&RESET_B&D&!Q` is 218.018 pW; `CLK&!EN&!RESET_B&D0..D7&!Q0..!Q7` read 3999 pW at 125 C against 3970 pW written, and the loop's `CLK&!EN&M0&!RESET_B&D&!Q` is 3999.275 pW. The pin capacitances it measured on the bank at -40 C were CLK 2.441 to 2.561 fF (written 2.56), EN 1.125 to 1.241 fF (1.24), RESET_B 14.64 to 15.17 fF (14.81) and each D 1.067 to 1.068 fF (1.068).
+
+## The extracted bank
+
+The figures of `jolk_regbank8_extracted` come from `.ci/run` on a clean clone of commit 93b983d on 2026-12-21 (8 cores), and its report `build/report/leakage.md` (generator: `jolk report`).
+
+OpenROAD placed and routed the nine instances with no routing violations in 9.6 s (die 40.02 by 40.8 um, 11 rows, 13 taps, 119 components with the fillers). Magic extracted 294 transistors, and the extracted dfrtp_4 (34) and dlclkp_2 (22) have the kit's ports, internal nodes and devices. netgen matched the extraction with the schematic macro uniquely (244 devices after parallel merging and 136 nets on each side) in 0.2 s. The two extracted cells were prepared for their nodesets, and the extracted bank's 36 states were run at the four loop temperatures under one `reset` in 39.9 s, with no state refined.
+
+The extracted bank against the schematic one, over the 36 states:
+
+| T (C) | extracted against schematic |
+|---|---|
+| -40 | -2.16% to -1.10% |
+| 25 | -2.03% to -1.06% |
+| 100 | +13.2% to +19.3% |
+| 125 | +24.4% to +35.3% |
+
+The extracted cells, as the extracted bank's gate and bit0 draw, against the kit's schematic cells in the cell loop:
+
+| cell | -40 C | 25 C | 100 C | 125 C |
+|---|---|---|---|---|
+| dfrtp_4 | -2.2% to -1.1% | -2.1% to -1.0% | +12.8% to +20.0% | +23.7% to +36.1% |
+| dlclkp_2 | -1.7% to -1.6% | -1.9% to -1.4% | +13.2% to +27.3% | +26.8% to +42.9% |
+
+Parking the extracted bank, power in pW:
+
+| T (C) | lowest state | power | highest state | power | highest / lowest |
+|---|---|---|---|---|---|
+| -40 | `CLK&!EN&M0&RESET_B&!D&Q` *, `CLK&EN&M0&RESET_B&!D&Q` | 130.426 | `CLK&!EN&M0&RESET_B&D&!Q` * and three tied | 237.421 | 1.82 |
+| 25 | `CLK&EN&M0&RESET_B&!D&Q`, `CLK&!EN&M0&RESET_B&!D&Q` * | 142.671 | `CLK&!EN&M0&RESET_B&D&!Q` * and three tied | 240.602 | 1.69 |
+| 100 | `CLK&EN&M0&!RESET_B&!D&!Q` and five tied | 1014.295 | `CLK&!EN&M0&RESET_B&!D&Q` *, `CLK&EN&M0&RESET_B&!D&Q` | 1335.664 | 1.32 |
+| 125 | `!CLK&!EN&!M0&RESET_B&D&Q` and three tied, one of them * | 4350.453 | `CLK&!EN&M0&RESET_B&D&!Q` *, `CLK&EN&M0&RESET_B&D&!Q` | 5301.157 | 1.22 |
+
+The parking answer of the schematic bank holds on the extracted one. Its tied lowest states share a state with the schematic bank's at 25 and at 125 C, and the lowest state flips between them on both. For a cold sleep, park the bank with CLK high, the gate open, D low and every Q high. For a hot sleep, park it with CLK low (or the gate closed), D high and every Q high. Parked at 125 C in the cold state, the extracted bank draws 4912.583 pW, 12.9% more than in the hot one (12.5% on the schematic bank). Parked at 25 C in the hot state, it draws 170.508 pW, 19.5% more than in the cold one (19.0%). At 100 C the tied lowest states share three states with the schematic bank's. With data held, the cheapest inputs at 125 C give each bit a D equal to its own Q, as on the schematic bank (4613.120 pW with four bits at 1, against 4682.316 pW with one D for all bits).
+
+The hand-built deck of `tests/test_extracted.py` runs the kit's dfrtp_4, the extracted dfrtp_4 and the extracted dfrtp_4 stripped of AD, AS, PD and PS side by side in `RESET_B&!CLK&D&Q`. The stripped cell read -0.0044% from the kit's at 25 C (20.2778 against 20.2787 pW) and +0.0000% at 125 C (374.8909 pW), and the extracted cell -1.58% and +31.80%.
+
+The extracted sessions use ngspice's KLU solver. Under the default solver, Newton failed on the extracted dfrtp_4 in `RESET_B&!CLK&D&!Q` within 0.01 C of -40 C (it converged at -40.1 and -39.9 C), and the stepped solution drew 243 nA from VGND against 14.2 pA. KLU solves it at -40 C within 1e-4 of the mean of those neighbours. It agrees with the default solver within 4.8e-6 at 125 C and within 1.65e-4 at 25 C in the 12 states of the extracted dfrtp_4, and the 25 C case, which asks for 1e-4, stands as a listed miss. Under KLU the extracted dlclkp_2's own cell loop stepped at -40 C in `!CLK&GATE&!GCLK`, which is why the extracted cells are set beside the schematic cells from the bank's instance rows rather than from a cell loop of their own.
 
 ## The ff and ss corners
 
