@@ -29,9 +29,12 @@ The figures of the two first cells on this page come from one run of `.ci/run` o
 | whole `.ci/run`, Monte Carlo in the kit's mode, fifteen faults, 8 cores | 1177 s | a clean clone of commit 0fe1a79 beside the project on 2026-12-21 with an empty HOME and nothing else running: the virtual environment 53 s; `make test` (1619 tests and 3 listed misses, 689 s) beside `make -j8`, 691 s together (the main job 487 s, with the bank session 158 s and the four Monte Carlo sessions 157 to 169 s each); `signoff run` 432 s, in which logic took 188 s, arcs 90 s, the ten spec rows 118 s and the fifteen faults 243 s side by side |
 | whole `.ci/run`, Monte Carlo in the kit's mode, fifteen faults, limited to 2 cores with `taskset -c 0,1` | 2338 s | a clean clone of commit 60a3010 beside the project on 2026-12-21 with an empty HOME and the other cores idle: the virtual environment 40 s; `make test` (1619 tests and 3 listed misses, 912 s) beside `make -j2 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 1617 s together, with the bank session 146 s and the four Monte Carlo sessions 118 to 146 s each; `signoff run` 681 s, in which logic took 279 s, arcs 369 s, the ten spec rows 369 s and the fifteen faults 311 s side by side. Commit 60a3010 differs from 0fe1a79 in one refactored function of the model writer, whose output was compared and is unchanged |
 | whole `.ci/run`, the extracted bank and the held bank session, sixteen faults, 8 cores | 1304 s | a clean clone of commit 93b983d beside the project on 2026-12-21 with an empty HOME and nothing else running: the virtual environment 48 s; `make test` (1777 tests and 4 listed misses, 1001 s) beside `make -j8`, 1001 s together (the main job 457 s, with the schematic bank session 47.1 s, OpenROAD 9.6 s, Magic and netgen under 2 s, the extracted bank session 39.9 s); `signoff run` 253 s, in which logic took 130 s, arcs 54 s, the ten spec rows 86 s and the sixteen faults 121 s side by side |
+| whole `.ci/run`, the extracted bank and the held bank session, sixteen faults, limited to 2 cores with `taskset -c 0,1` | 2191 s | a clean clone of commit 368c4fb beside the project on 2026-12-21 with an empty HOME, while cores 2 to 7 ran the ff and ss Monte Carlo draws again for its first 20 minutes: the virtual environment 38 s; `make test` (1777 tests and 4 listed misses, 1319 s) beside `make -j2 CORNERS='tt_025C_1v80 tt_125C_1v80'`, 1455 s together, with the schematic bank session 44.2 s, OpenROAD 8.2 s, the extracted bank session 29.6 s and the four Monte Carlo sessions 137 to 210 s each; `signoff run` 698 s, in which logic took 244 s, arcs 299 s, the ten spec rows 364 s and the sixteen faults 333 s side by side. Commit 368c4fb differs from 93b983d in documents and in two names of `jolk/layout.py` now taken from `jolk/bank.py` |
 | whole `.ci/run`, six cells, eight faults, serial `make` | 1562 s | a clean clone of commit dc1a089 on 2026-12-20, 8 cores shared with a review build running `make` at the same time: `make test` 699 tests in 188 s, `make` (serial) 712 s, `signoff run` 606 s of which 105 s for the six replay rows and 499 s for the eight faults side by side |
 
 The 2-core run of commit c8753d3 ended 11 minutes inside the 60 minutes that CI may take.
+
+The 2-core run of commit 368c4fb, with the extracted bank, ended 23.5 minutes inside the 60 minutes, 2.5 minutes earlier than that of commit 60a3010. The plan's first lever is taken: both bank sessions hold the stored nodes under one `reset`, and the schematic bank session took 44.2 s on 2 cores against 146 s in the run of 60a3010 (47.1 s against 158 s on 8 cores). The layout, extraction and LVS took about 12 s of tool time, the preparation of the two extracted cells and the extracted bank session about 70 s. The tests grew by 158 to 1777 and took 1319 s beside the main job against 912 s. The most costly new tests are the comparison of the held bank session with a session of a `reset` a state (about 160 s, the old session 130 s of it), the solver tests of the extracted dfrtp_4 (about 100 s), the layout tests, which place, route, extract and compare the bank once (about 45 s), and the loads of the kit's cells beside the extracted and renamed netlists (about 20 s). The fault `verilog_neighbour_data` remakes the layout and runs the LVS.
 
 The 2-core run of commit 60a3010, with the Monte Carlo in the kit's mode and the tests of the ff and ss draws, ended 21 minutes inside the 60 minutes, 7.8 minutes later than that of commit d88e411 on this machine. The tests grew by 142 to 1619 and took 912 s beside the main job against 565 s. The new Monte Carlo tests run the nominal ff and ss samples with the loop of dlclkp_2 and dfrtp_4 (about 30 s each), the device decks at three processes (about 11 s each) and four sound samples (about 6 s each). The three new faults run one test case each. A release adds the ff and ss Monte Carlo, whose sessions took 173 to 316 s at ff and 221 to 265 s at ss because most of their samples refine their first point, about 31 CPU minutes for the two. The review of commit c5ac9c3 timed its 2-core run at about 50 minutes on another machine, against 31 minutes here, so the same change could take that machine near its limit.
 
@@ -368,7 +371,7 @@ The report names every state within a tie (max(2%, 1 pA)) of the lowest mean at 
 
 The parking answer differs between the processes. At 25 C no state is tied for the lowest at two processes: tt parks best with D low and Q high, ff with D and Q high, and ss with D and Q low. At 125 C the two ff states are also tied for the lowest at tt (every D and Q high with CLK and M0 high), but at ss the lowest states all hold RESET_B low, and none of them is tied for the lowest at tt or ff. The two states with the lowest mean differ only in the clock gate at every process and temperature, so the report also sets the best state against the best with other bit levels. In the 90th-percentile die of its best state, that state is still the lowest at every process and temperature except tt at 125 C, where the states with RESET_B low are lower (sample 34).
 
-Each worker ran 25 samples in one session. A tt session took 125 to 130 s, a tt_die session 150 to 160 s and a tt_mismatch session 165 to 175 s beside four other sessions, and the kit's `mc` section 150 s. At ff and ss most samples had point 0 refined (solved once with stepping, then by Newton alone from that solution), and some at ff eight points, so a session took 173 to 316 s at ff and 221 to 265 s at ss.
+Each worker ran 25 samples in one session. A tt session took 125 to 130 s, a tt_die session 150 to 160 s and a tt_mismatch session 165 to 175 s beside four other sessions, and the kit's `mc` section 150 s. At ff and ss most samples had point 0 refined (solved once with stepping, then by Newton alone from that solution), and some at ff eight points, so a session took 173 to 316 s at ff and 221 to 265 s at ss. These draws were run before a point after a stepped one was solved again under a new `reset` (design review of the extracted bank landing). The ff and ss draws were run again with that rule in the working tree of commit 368c4fb on cores 2 to 7, beside the 2-core CI of that commit: 117 points were refined at ff and 121 at ss, as before, and every raw row's power was within 8.5e-6 (ff) and 1.02e-4 (ss) of the earlier draws, and the mean, SD and U of every state, recomputed with `jolk mc-statistics` and `scripts/recompute_u.py --limit` (excess 0.0000), within 2e-7 (ff) and 9e-6 (ss) of the earlier tables, so the figures above stand. Those sessions took 143 to 338 s at ff and 233 to 301 s at ss.
 
 | check | result |
 |---|---|
