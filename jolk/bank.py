@@ -348,6 +348,13 @@ def state_sources(state: BankState, vdd: float) -> list[tuple[str, str]]:
     return sources + [(hold.source, f"{vdd * hold_level(hold, state):g}") for hold in holds()]
 
 
+def probe_names() -> tuple[list[str], list[str]]:
+    """The currents and levels that every operating point prints."""
+    current_names = [f"i(v{name})" for name in RAILS + INPUTS] + [f"i({hold.source})" for hold in holds()]
+    current_names += [meter(instance, rail) for instance in INSTANCES for rail in RAILS]
+    return current_names, [f"v({probe})" for probe in held_levels(bank_states()[0])]
+
+
 def deck(corner: str, variant: Variant, netlist_text: str, runs: list[tuple[int, list[int], bool]], start: dict,
          temps) -> tuple[str, list[str], list[str]]:
     """A session of runs over the uniform states with hold sources on the stored nodes. A plain run takes one
@@ -362,9 +369,7 @@ def deck(corner: str, variant: Variant, netlist_text: str, runs: list[tuple[int,
     sessions = [{"sample": number, "seed": None, "parameters": [], "refine": refine,
                  "points": [groups[index] for index in indices]} for number, indices, refine in runs]
 
-    current_names = [f"i(v{name})" for name in RAILS + INPUTS] + [f"i({hold.source})" for hold in holds()]
-    current_names += [meter(instance, rail) for instance in INSTANCES for rail in RAILS]
-    level_names = [f"v({probe})" for probe in held_levels(table[0])]
+    current_names, level_names = probe_names()
     text = ngspice.render(
         "held.sp.j2",
         title=f"jolk leakage {variant.name} {corner}",
@@ -495,7 +500,7 @@ def measure(corner: str, variant: Variant, meter_netlist: Path, prepare_dir: Pat
     start = point_nodesets(table[0], gate_tables, bit_tables)
     netlist_text = meter_netlist.read_text()
     check_probes(netlist.read_library(meter_netlist), variant)
-    _, current_names, level_names = deck(corner, variant, netlist_text, [(0, [0], False)], start, temps)
+    current_names, level_names = probe_names()
 
     def session(runs: list, folder: Path) -> dict:
         text, _, _ = deck(corner, variant, netlist_text, runs, start, temps)

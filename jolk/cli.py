@@ -5,14 +5,13 @@ import sys
 import time
 from pathlib import Path
 
-from jolk import (bank, capacitance, causes, compare, consistency, coverage, devices, kit, kitlib, leakage, liberty, mcreport,
-                  montecarlo, netlist, report, states)
-from jolk import layout
+from jolk import (bank, capacitance, causes, compare, consistency, coverage, devices, kit, kitlib, layout, leakage, liberty,
+                  mcreport, montecarlo, netlist, report, states)
 from jolk.ngspice import SimulationError
 
 ERRORS = (bank.BankError, kit.KitError, kitlib.LibertyError, kitlib.LefError, netlist.NetlistError, SimulationError,
           consistency.ConsistencyError, compare.ComparisonError, coverage.CoverageError, causes.CauseError,
-          ValueError)
+          layout.LayoutError, ValueError)
 
 
 def characterise(args) -> int:
@@ -225,15 +224,6 @@ def mc_report(args) -> int:
     return 0
 
 
-def layout_step(args) -> int:
-    """Run one step of the bank's layout, reporting a refusal as the other commands report their errors."""
-    try:
-        return args.step(args)
-    except (layout.LayoutError, kit.KitError, netlist.NetlistError) as error:
-        print(f"jolk: {error}", file=sys.stderr)
-        return 1
-
-
 def bank_verilog(args) -> int:
     path = layout.write_verilog(args.out)
     print(f"jolk: {bank.NAME} gate-level Verilog with {len(bank.INSTANCES)} instances -> {path}")
@@ -431,27 +421,27 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("bank-verilog", help=f"write the gate-level Verilog of {bank.NAME}")
     command.add_argument("--out", type=Path, required=True)
-    command.set_defaults(run=layout_step, step=bank_verilog)
+    command.set_defaults(run=bank_verilog)
 
     command = commands.add_parser("layout", help=f"place and route {bank.NAME} with OpenROAD")
     command.add_argument("--verilog", type=Path, required=True)
     command.add_argument("--out", type=Path, required=True, help="folder of the DEF and the abstract LEF")
     command.add_argument("--run-dir", type=Path, required=True, help="run folder of OpenROAD")
-    command.set_defaults(run=layout_step, step=bank_layout)
+    command.set_defaults(run=bank_layout)
 
     command = commands.add_parser("extract", help=f"extract the routed {bank.NAME} with Magic and write its netlists")
     command.add_argument("--def", dest="def_path", type=Path, required=True)
     command.add_argument("--out", type=Path, required=True, help="folder of the two extracted netlists")
     command.add_argument("--run-dir", type=Path, required=True, help="run folder of Magic")
     command.add_argument("--report", type=Path, required=True, help="the extracted cells against the kit's")
-    command.set_defaults(run=layout_step, step=bank_extract)
+    command.set_defaults(run=bank_extract)
 
     command = commands.add_parser("lvs", help=f"compare the extracted {bank.NAME} with the schematic one by netgen")
     command.add_argument("--extracted", type=Path, required=True)
     command.add_argument("--schematic", type=Path, required=True)
     command.add_argument("--out", type=Path, required=True, help="folder of lvs.txt and netgen's report")
     command.add_argument("--run-dir", type=Path, required=True, help="run folder of netgen")
-    command.set_defaults(run=layout_step, step=bank_lvs)
+    command.set_defaults(run=bank_lvs)
 
     args = parser.parse_args(argv)
     try:

@@ -138,8 +138,8 @@ def hold_ratio(rows: list[dict]) -> tuple[float, dict]:
 
 def hold_margin_line(name: str, rows: list[dict]) -> str:
     ratio, where = hold_ratio(rows)
-    within = "yes" if ratio <= montecarlo.HOLD_RATIO else "no"
-    return (f"| {name} | {ratio:.6g} | {montecarlo.HOLD_RATIO:g} | {within} | sample {where['sample']}, "
+    within = "yes" if ratio <= bank.HOLD_RATIO else "no"
+    return (f"| {name} | {ratio:.6g} | {bank.HOLD_RATIO:g} | {within} | sample {where['sample']}, "
             f"{where['instance']}, hold {where['hold']}, in {where['state']} at {where['temp']:g} C |")
 
 
@@ -425,7 +425,7 @@ def write(statistics_paths: dict[str, Path], raw_paths: dict[str, Path], device_
 
     # Hold margin
     lines += ["## Hold margin", "",
-              f"A point is refused at run time when a hold carries more than {montecarlo.HOLD_RATIO:g} times its "
+              f"A point is refused at run time when a hold carries more than {bank.HOLD_RATIO:g} times its "
               "instance's largest rail current. This is the largest such ratio in each variant's raw samples and "
               "where it occurs.", "",
               "| variant | largest ratio | limit | within the limit | where |", "|---|---|---|---|---|"]

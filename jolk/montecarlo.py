@@ -250,17 +250,6 @@ def points() -> list[bank.BankState]:
     return chosen
 
 
-# Holds on the stored nodes, as the bank's loop sets them
-Hold = bank.Hold
-HOLD_RATIO = bank.HOLD_RATIO
-HOLD_NODES = bank.HOLD_NODES
-FREE_NODES = bank.FREE_NODES
-holds = bank.holds
-hold_level = bank.hold_level
-expected_levels = bank.held_levels
-point_nodesets = bank.point_nodesets
-
-
 # Raw samples
 
 SOURCES = RAILS + ("CLK", "GATE", "D", "RESET_B", "hold_M0", "hold_master", "hold_slave")
@@ -284,6 +273,15 @@ def input_name(pin: str) -> str:
     return f"v{pin}"
 
 
+def probe_names() -> tuple[list[str], list[str]]:
+    """The currents and levels that every operating point prints."""
+    current_names = [f"i({input_name(name)})" for name in RAILS + bank.INPUTS]
+    current_names += [f"i({hold.source})" for hold in bank.holds()]
+    current_names += [bank.meter(instance, rail) for instance in bank.INSTANCES for rail in RAILS]
+    current_names += [reset_meter(instance) for instance in bank.INSTANCES[1:]]
+    return current_names, [f"v({probe})" for probe in bank.held_levels(points()[0])]
+
+
 def deck(variant: Variant, models: Path, netlist_text: str, runs: list[tuple[int, list[int], bool]],
          nominals: dict[str, float], start: dict[str, float], temps=TEMPS) -> tuple[str, list[str], list[str]]:
     """A session of runs, each a sample's reset and some of its points. A refined run solves each point and
@@ -291,13 +289,13 @@ def deck(variant: Variant, models: Path, netlist_text: str, runs: list[tuple[int
     a reset with the same seed, which draws the same mismatch."""
     vdd = kit.CORNERS[variant.process].vdd
     table = points()
-    held = holds()
+    held = bank.holds()
     probes = list(start)
     parameters = {probe: f"n{index}" for index, probe in enumerate(probes)}
     groups = []
     for index, state in enumerate(table):
         sources = [(input_name(pin), f"{vdd * level:g}") for pin, level in state.pins.items() if pin in bank.INPUTS]
-        sources += [(hold.source, f"{vdd * hold_level(hold, state):g}") for hold in held]
+        sources += [(hold.source, f"{vdd * bank.hold_level(hold, state):g}") for hold in held]
         groups.append({"index": index, "label": state.label, "sources": sources})
 
     # Set no parameter without a die draw, because the kit's mc section cannot take alterparam of them
@@ -308,10 +306,7 @@ def deck(variant: Variant, models: Path, netlist_text: str, runs: list[tuple[int
         sessions.append({"sample": sample, "seed": seed(sample), "parameters": settings, "refine": refine,
                          "points": [groups[index] for index in indices]})
 
-    current_names = [f"i({input_name(name)})" for name in RAILS + bank.INPUTS] + [f"i({hold.source})" for hold in held]
-    current_names += [bank.meter(instance, rail) for instance in bank.INSTANCES for rail in RAILS]
-    current_names += [reset_meter(instance) for instance in bank.INSTANCES[1:]]
-    level_names = [f"v({probe})" for probe in expected_levels(table[0])]
+    current_names, level_names = probe_names()
     samples = sorted({sample for sample, _, _ in runs})
     text = ngspice.render(
         "held.sp.j2",
@@ -362,16 +357,15 @@ def measure(variant: Variant, models: Path, netlist_path: Path, prepare_dir: Pat
     gate_tables = leakage.read_nodesets(prepare_dir / f"{bank.GATE_CELL}.json", bank.GATE_CELL)
     bit_tables = leakage.read_nodesets(prepare_dir / f"{bank.BIT_CELL}.json", bank.BIT_CELL)
     table = points()
-    start = point_nodesets(table[0], gate_tables, bit_tables)
+    start = bank.point_nodesets(table[0], gate_tables, bit_tables)
     every = list(range(len(table)))
-    _, current_names, level_names = deck(variant, models, netlist_text, [(samples[0], [0], False)], nominals, start,
-                                         temps)
+    current_names, level_names = probe_names()
 
     def run_session(runs: list, folder: Path) -> dict:
         return session(variant, models, netlist_text, runs, nominals, start, folder, cache_dir, temps)[0]
 
     found, retried = bank.solve_held(run_session, [(sample, every) for sample in samples], temps, run_dir)
-    held = holds()
+    held = bank.holds()
 
     rows = []
     for sample in samples:
@@ -391,7 +385,7 @@ def measure(variant: Variant, models: Path, netlist_path: Path, prepare_dir: Pat
     return rows, retried
 
 
-def point_rows(label: str, state: bank.BankState, values: dict, held: list[Hold], vdd: float) -> list[dict]:
+def point_rows(label: str, state: bank.BankState, values: dict, held: list[bank.Hold], vdd: float) -> list[dict]:
     """Each instance's own sources in one operating point, after the balance, level and hold checks."""
     levels = state.pins
     delivered = {name: -values[f"i({input_name(name)})"] for name in RAILS + bank.INPUTS}
@@ -408,7 +402,7 @@ def point_rows(label: str, state: bank.BankState, values: dict, held: list[Hold]
     if abs(metered - delivered["RESET_B"]) > limit:
         raise SimulationError(f"{label}: the bits draw {metered:.3e} A from RESET_B, "
                               f"the pin delivers {delivered['RESET_B']:.3e} A")
-    for probe, wanted in expected_levels(state).items():
+    for probe, wanted in bank.held_levels(state).items():
         check_level(label, probe, values[f"v({probe})"], wanted, vdd)
 
     rows = []
@@ -425,14 +419,14 @@ def point_rows(label: str, state: bank.BankState, values: dict, held: list[Hold]
         for hold in own:
             current = delivered[hold.source]
             bank.check_hold(label, hold, current, {rail: sources[rail][0] for rail in RAILS})
-            sources[f"hold_{hold.role}"] = (current, vdd * hold_level(hold, state))
+            sources[f"hold_{hold.role}"] = (current, vdd * bank.hold_level(hold, state))
         rows.append({"instance": instance, "state": instance_state(instance, state), "sources": sources})
 
     # Instances against the bank's power
     total = sum(current * voltage for row in rows for current, voltage in row["sources"].values())
     bank_power = sum(delivered[name] * (rail_level(name, vdd) if name in RAILS else vdd * levels[name])
                      for name in RAILS + bank.INPUTS)
-    bank_power += sum(delivered[hold.source] * vdd * hold_level(hold, state) for hold in held)
+    bank_power += sum(delivered[hold.source] * vdd * bank.hold_level(hold, state) for hold in held)
     if abs(total - bank_power) > limit * vdd:
         raise SimulationError(f"{label}: the instances' power {total:.4e} W differs from the bank's {bank_power:.4e} W")
     return rows
@@ -532,7 +526,7 @@ def check_voltages(cell: str, when: str, sources: dict, vdd: float) -> None:
     nodes = states.node_levels(cell, state)
     wanted = {rail: rail_level(rail, vdd) for rail in RAILS}
     wanted.update({pin: vdd * level for pin, level in state.inputs.items() if pin in sources})
-    wanted.update({f"hold_{role}": vdd * nodes[node] for role, node in HOLD_NODES[cell]})
+    wanted.update({f"hold_{role}": vdd * nodes[node] for role, node in bank.HOLD_NODES[cell]})
     for source, (_, voltage) in sources.items():
         if abs(voltage - wanted[source]) > 1e-9:
             raise ValueError(f"{source} is at {voltage!r} V, not {wanted[source]:g} V in {when}")

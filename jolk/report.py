@@ -226,7 +226,7 @@ def twin_name(cell: str) -> str | None:
 
 
 def difference(extracted: float, schematic: float) -> str:
-    return f"{extracted / schematic - 1:+.1%}" if schematic else "n/a"
+    return f"{extracted / schematic - 1:+.1%}"
 
 
 def comparison_section(schematic: Table, extracted: Table) -> list[str]:

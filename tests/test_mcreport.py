@@ -34,7 +34,7 @@ def source_voltages(instance, when, vdd=VDD):
     nodes = states.node_levels(cell, state)
     levels = {rail: leakage.rail_level(rail, vdd) for rail in leakage.RAILS}
     levels.update({pin: vdd * level for pin, level in state.inputs.items()})
-    levels.update({f"hold_{role}": vdd * nodes[node] for role, node in montecarlo.HOLD_NODES[cell]})
+    levels.update({f"hold_{role}": vdd * nodes[node] for role, node in bank.HOLD_NODES[cell]})
     return {source: levels[source] for source in montecarlo.instance_sources(instance)}
 
 

@@ -56,7 +56,7 @@ def cell_tables(setup):
 
 
 def start_nodesets(setup):
-    return montecarlo.point_nodesets(montecarlo.points()[0], *cell_tables(setup))
+    return bank.point_nodesets(montecarlo.points()[0], *cell_tables(setup))
 
 
 def run(setup, tmp_path_factory, variant, samples, temps=HOT):
@@ -374,7 +374,7 @@ def moved_point(values, instance, role, rails, factor):
     and the hold carries factor times L. The instance's own input returns the difference, so that no rail of the
     instance carries more than L."""
     values = dict(values)
-    hold = next(hold for hold in montecarlo.holds() if (hold.instance, hold.role) == (instance, role))
+    hold = next(hold for hold in bank.holds() if (hold.instance, hold.role) == (instance, role))
     source = f"i({hold.source})"
     pin = "CLK" if instance == "gate" else f"D{instance.removeprefix('bit')}"
     own = [abs(values[bank.meter(instance, name)]) for name in leakage.RAILS] + [abs(values[source])]
@@ -401,24 +401,24 @@ def moved_point(values, instance, role, rails, factor):
 
 def test_real_point_passes(real_point):
     state, values = real_point
-    rows = montecarlo.point_rows("point", state, values, montecarlo.holds(), VDD)
+    rows = montecarlo.point_rows("point", state, values, bank.holds(), VDD)
     print(f"{state.label}: {len(rows)} instance rows")
     assert [row["instance"] for row in rows] == list(bank.INSTANCES)
 
 
 def test_real_point_holds_are_far_inside_the_limit(real_point):
     state, values = real_point
-    rows = montecarlo.point_rows("point", state, values, montecarlo.holds(), VDD)
+    rows = montecarlo.point_rows("point", state, values, bank.holds(), VDD)
     ratios = [abs(current) / max(abs(row["sources"][rail][0]) for rail in leakage.RAILS)
               for row in rows for source, (current, _) in row["sources"].items() if source.startswith("hold_")]
     print(f"{state.label}: largest hold over its instance's largest rail {max(ratios):.3f}")
-    assert max(ratios) < 0.1 * montecarlo.HOLD_RATIO
+    assert max(ratios) < 0.1 * bank.HOLD_RATIO
 
 
 @pytest.mark.parametrize("instance, role", [("bit3", "master"), ("gate", "M0")])
 @pytest.mark.parametrize("rails", [("VPWR", "VGND"), ("VGND", "VPWR"), ("VNB", "VPB")], ids="-".join)
-@pytest.mark.parametrize("factor, passes", [(montecarlo.HOLD_RATIO * 0.9999, True),
-                                            (montecarlo.HOLD_RATIO * 1.0001, False)])
+@pytest.mark.parametrize("factor, passes", [(bank.HOLD_RATIO * 0.9999, True),
+                                            (bank.HOLD_RATIO * 1.0001, False)])
 def test_hold_limit(real_point, instance, role, rails, factor, passes):
     state, values = real_point
     moved, largest = moved_point(values, instance, role, rails, factor)
@@ -429,22 +429,22 @@ def test_hold_limit(real_point, instance, role, rails, factor, passes):
     assert abs(currents[rails[1]]) == pytest.approx(0.5 * largest, rel=1e-12)
     assert max(abs(current) for current in currents.values()) == pytest.approx(largest, rel=1e-12)
     if passes:
-        rows = montecarlo.point_rows("point", state, moved, montecarlo.holds(), VDD)
+        rows = montecarlo.point_rows("point", state, moved, bank.holds(), VDD)
         sources = next(row["sources"] for row in rows if row["instance"] == instance)
         assert abs(sources[f"hold_{role}"][0]) == pytest.approx(factor * largest, rel=1e-9)
     else:
         with pytest.raises(SimulationError, match=rf"point: hold {role} of {instance} carries .* more than 100 "
                                                   rf"times the instance's largest rail current"):
-            montecarlo.point_rows("point", state, moved, montecarlo.holds(), VDD)
+            montecarlo.point_rows("point", state, moved, bank.holds(), VDD)
 
 
 def free_probes(state):
     """The other node of each held latch, with the level that it must have in the state."""
-    levels = montecarlo.expected_levels(state)
+    levels = bank.held_levels(state)
     found = {}
-    for hold in montecarlo.holds():
+    for hold in bank.holds():
         cell = bank.GATE_CELL if hold.instance == "gate" else bank.BIT_CELL
-        for role, node in montecarlo.FREE_NODES[cell]:
+        for role, node in bank.FREE_NODES[cell]:
             if role == hold.role:
                 probe = bank.instance_probe(hold.instance, node)
                 found[probe] = levels[probe]
@@ -461,18 +461,18 @@ def test_free_node_limit(real_point, wanted, share, passes):
     print(f"{probe} wanted at {wanted * VDD:g} V, set {share:.2%} of the supply away: "
           f"{'passes' if passes else 'fails'}")
     if passes:
-        montecarlo.point_rows("point", state, moved, montecarlo.holds(), VDD)
+        montecarlo.point_rows("point", state, moved, bank.holds(), VDD)
     else:
         with pytest.raises(SimulationError, match=rf"point: {re.escape(probe)} is \S+ V, not within 10% of "
                                                   rf"{wanted * VDD:g} V"):
-            montecarlo.point_rows("point", state, moved, montecarlo.holds(), VDD)
+            montecarlo.point_rows("point", state, moved, bank.holds(), VDD)
 
 
 def test_every_held_latch_has_its_other_node_checked(real_point):
     state, _ = real_point
     probes = free_probes(state)
-    print(f"{len(probes)} other nodes of {len(montecarlo.holds())} holds checked")
-    assert len(probes) == len(montecarlo.holds())
+    print(f"{len(probes)} other nodes of {len(bank.holds())} holds checked")
+    assert len(probes) == len(bank.holds())
     assert set(probes.values()) == {0, 1}
 
 
@@ -588,7 +588,7 @@ def test_refined_run_without_die(setup, tmp_path, name):
         montecarlo.nominal_values(), start_nodesets(setup), tmp_path / "run", tmp_path / "cache", HOT)
     assert list(found) == ["0 6 125"]
     values = ngspice.printed_values(found["0 6 125"], current_names + level_names, name)
-    rows = montecarlo.point_rows(name, table[6], values, montecarlo.holds(), VDD)
+    rows = montecarlo.point_rows(name, table[6], values, bank.holds(), VDD)
     print(f"{len(rows)} instance rows")
     assert len(rows) == len(bank.INSTANCES)
 
@@ -965,7 +965,7 @@ def test_sound_sample_is_accepted(setup, tmp_path, monkeypatch, name, sample, te
     print(f"{len(rows)} rows accepted, points refined {retried}; largest hold over its instance's largest rail "
           f"{ratios[worst]:.3f} ({' '.join(worst)})")
     assert len(rows) == 102
-    assert 1.0 < ratios[worst] < montecarlo.HOLD_RATIO
+    assert 1.0 < ratios[worst] < bank.HOLD_RATIO
 
 
 # Processes
